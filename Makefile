@@ -1,0 +1,49 @@
+# =============================================================================
+# Makefile -- build, test and sign-off targets of lenmodo
+# =============================================================================
+
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+
+CONFIG  := signoff/lenmodo.toml
+
+.PHONY: all setup channel replica test lane check clean
+
+all: check
+
+# Python environment
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# channel ladders, rebuilt beside the committed copies
+channel: setup
+	$(PYTHON) -m lenmodo.channel --out build/channel
+
+# forwarded-clock launch, rebuilt beside the committed copy
+replica: setup
+	$(PYTHON) -m lenmodo.replica --out build/replica
+
+# unit tests of the product code
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# lane30 at the typical corner
+lane: setup
+	signoff sim $(CONFIG) lane30 --corner tt
+
+# everything CI runs
+check: channel replica test
+	@echo "=== signoff/pending: figures and parts not met yet ==="
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+include benches/blocks/blocks.mk

@@ -1,0 +1,271 @@
+driver bench -- modal delay, levels and static crosstalk of the encoded driver
+* =============================================================================
+* driver.sp -- encoded pair driver with pads, terminations and channel
+* =============================================================================
+*
+* Modal delay of an edge is the 50 % crossing of an odd sub-driver gate minus
+* that of the even sub-driver gate of the same bit. Four edges are taken at
+* every code: wire 0 (O0 against E0, true path) and wire 1 (O1 against E1,
+* complement path), each on the rising and the falling edge of a. The range is
+* the smallest of the four (code 31 minus code 0), the step figures the worst
+* adjacent-code step over all four. The levels are DC operating points at the
+* near-end pads in the four states of the pair, and the static crosstalk is the
+* largest change of a wire's level when its partner's bit flips.
+
+* -----------------------------------------------------------------------------
+* supplies, 0.4 V rail through the package
+* -----------------------------------------------------------------------------
+Vdd     vdd   0     {vdd}
+Vpkg    pkg   0     {vdrv}
+Rpkg    pkg   pkgl  0.1
+Lpkg    pkgl  vdrv  0.5n
+Xdecap0 vdrv  0     vdrv_decap
+Xdecap1 vdrv  0     vdrv_decap
+
+* -----------------------------------------------------------------------------
+* data, 40 ps edges through an estimate of the final multiplexer's output
+* -----------------------------------------------------------------------------
+Va      a_s   0     dc 0      pwl(0 0 200p 0 240p {vdd} 700p {vdd} 740p 0)
+Vab     ab_s  0     dc {vdd}  pwl(0 {vdd} 200p {vdd} 240p 0 700p 0 740p {vdd})
+Vb      b_s   0     dc 0
+Vbb     bb_s  0     dc {vdd}
+Ra      a_s   a     300
+Rab     ab_s  ab    300
+Rb      b_s   b     300
+Rbb     bb_s  bb    300
+
+* -----------------------------------------------------------------------------
+* modal code, static
+* -----------------------------------------------------------------------------
+Vc4     c4_s  0     dc 0
+Vc3     c3_s  0     dc 0
+Vc2     c2_s  0     dc 0
+Vc1     c1_s  0     dc 0
+Vc0     c0_s  0     dc 0
+Rc4     c4_s  code4 1k
+Rc3     c3_s  code3 1k
+Rc2     c2_s  code2 1k
+Rc1     c1_s  code1 1k
+Rc0     c0_s  code0 1k
+
+* -----------------------------------------------------------------------------
+* drivers of the pair, partner inputs exchanged
+* -----------------------------------------------------------------------------
+X1      a ab b bb code4 code3 code2 code1 code0 w0n vdrv vdd 0  tx_driver
+X2      b bb a ab code4 code3 code2 code1 code0 w1n vdrv vdd 0  tx_driver
+
+* -----------------------------------------------------------------------------
+* near end, 30 mm channel, far end on its own ground
+* -----------------------------------------------------------------------------
+.include $ROOT/channel/channel_pair_30mm.spice
+
+Xpad0   w0n vdd 0      pad_esd
+Xpad1   w1n vdd 0      pad_esd
+Xtermn  w0n w1n 0      pi_termination
+
+Xline   w0n w1n w0f w1f 0 retf  channel_pair_30mm
+
+Vddf    vddf  retf  {vdd}
+Xpad2   w0f vddf retf  pad_esd
+Xpad3   w1f vddf retf  pad_esd
+Xtermf  w0f w1f retf   pi_termination
+
+.control
+set num_threads=1
+setplot new
+set res = $curplot
+
+* tight operating points, the crosstalk is a difference of two
+option reltol=1e-6
+
+* -----------------------------------------------------------------------------
+* DC levels for the four states of (a, b)
+* -----------------------------------------------------------------------------
+op
+set tp = $curplot
+strcmp same $tp $res
+if $same = 0
+  echo Error: no operating point
+  quit 1
+end
+setplot $res
+let vddv = {$tp}.vdd
+destroy $tp
+
+* state s: a = floor(s/2), b = s mod 2; wire 0 carries a, wire 1 carries b
+let lev = vector(8)
+let idrv = vector(4)
+let s = 0
+while s < 4
+  let bit_a = floor(s / 2)
+  let bit_b = s - 2 * bit_a
+  let va_dc = vddv * bit_a
+  let vb_dc = vddv * bit_b
+  let vab_dc = vddv - va_dc
+  let vbb_dc = vddv - vb_dc
+  alter va dc = $&va_dc
+  alter vab dc = $&vab_dc
+  alter vb dc = $&vb_dc
+  alter vbb dc = $&vbb_dc
+  op
+  set tp = $curplot
+  strcmp same $tp $res
+  if $same = 0
+    echo Error: no operating point in state $&s
+    quit 1
+  end
+  setplot $res
+  let lev[2*s] = {$tp}.w0n
+  let lev[2*s+1] = {$tp}.w1n
+  let idrv[s] = -{$tp}.vpkg#branch
+  destroy $tp
+  let s = s + 1
+end
+
+let zeros = vector(4)
+let zeros[0] = lev[0]
+let zeros[1] = lev[2]
+let zeros[2] = lev[1]
+let zeros[3] = lev[5]
+let ones = vector(4)
+let ones[0] = lev[4]
+let ones[1] = lev[6]
+let ones[2] = lev[3]
+let ones[3] = lev[7]
+let level_low  = 1000 * vecmax(zeros)
+let level_high = 1000 * vecmin(ones)
+let xt = vector(4)
+let xt[0] = abs(lev[0] - lev[2])
+let xt[1] = abs(lev[4] - lev[6])
+let xt[2] = abs(lev[1] - lev[5])
+let xt[3] = abs(lev[3] - lev[7])
+let crosstalk = 1000 * vecmax(xt)
+let i_wire = 1000 * mean(idrv) / 2
+
+* -----------------------------------------------------------------------------
+* modal delay over the 32 codes, a toggling, b held low
+* -----------------------------------------------------------------------------
+alter va dc = 0
+alter vab dc = $&vddv
+alter vb dc = 0
+alter vbb dc = $&vddv
+let half = vddv / 2
+
+* The default solver reorders badly on some codes and a run then takes minutes,
+* so the transients use KLU; the operating points above stay on the default.
+option reltol=1e-3
+option klu
+let dly = vector(128)
+let edge = vector(4)
+let tv = vector(8)
+let code = 0
+while code < 32
+
+  * code bits
+  let rest = code
+  let bit4 = floor(rest / 16)
+  let rest = rest - 16 * bit4
+  let bit3 = floor(rest / 8)
+  let rest = rest - 8 * bit3
+  let bit2 = floor(rest / 4)
+  let rest = rest - 4 * bit2
+  let bit1 = floor(rest / 2)
+  let bit0 = rest - 2 * bit1
+  let c4 = vddv * bit4
+  let c3 = vddv * bit3
+  let c2 = vddv * bit2
+  let c1 = vddv * bit1
+  let c0 = vddv * bit0
+  alter vc4 dc = $&c4
+  alter vc3 dc = $&c3
+  alter vc2 dc = $&c2
+  alter vc1 dc = $&c1
+  alter vc0 dc = $&c0
+
+  tran 5p 1.1n
+  set tp = $curplot
+  strcmp same $tp $res
+  if $same = 0
+    echo Error: transient failed at code $&code
+    quit 1
+  end
+
+  * gate crossings, failures left at -1
+  let thr = {$res}.half
+  let t_o0r = -1
+  let t_e0r = -1
+  let t_o0f = -1
+  let t_e0f = -1
+  let t_o1f = -1
+  let t_e1r = -1
+  let t_o1r = -1
+  let t_e1f = -1
+  meas tran t_o0r when v(x1.o0_g)=thr rise=1 > /dev/null
+  meas tran t_e0r when v(x1.e0_g)=thr rise=1 > /dev/null
+  meas tran t_o0f when v(x1.o0_g)=thr fall=1 > /dev/null
+  meas tran t_e0f when v(x1.e0_g)=thr fall=1 > /dev/null
+  meas tran t_o1f when v(x2.o1_g)=thr fall=1 > /dev/null
+  meas tran t_e1r when v(x2.e1_g)=thr rise=1 > /dev/null
+  meas tran t_o1r when v(x2.o1_g)=thr rise=1 > /dev/null
+  meas tran t_e1f when v(x2.e1_g)=thr fall=1 > /dev/null
+  setplot $res
+  let tv[0] = {$tp}.t_o0r
+  let tv[1] = {$tp}.t_e0r
+  let tv[2] = {$tp}.t_o0f
+  let tv[3] = {$tp}.t_e0f
+  let tv[4] = {$tp}.t_o1f
+  let tv[5] = {$tp}.t_e1r
+  let tv[6] = {$tp}.t_o1r
+  let tv[7] = {$tp}.t_e1f
+  destroy $tp
+  if vecmin(tv) <= 0
+    echo Error: an edge was not found at code $&code
+    quit 1
+  end
+  let edge[0] = 1e12 * (tv[0] - tv[1])
+  let edge[1] = 1e12 * (tv[2] - tv[3])
+  let edge[2] = 1e12 * (tv[4] - tv[5])
+  let edge[3] = 1e12 * (tv[6] - tv[7])
+  let dly[4*code]   = edge[0]
+  let dly[4*code+1] = edge[1]
+  let dly[4*code+2] = edge[2]
+  let dly[4*code+3] = edge[3]
+  echo code $&code modal delay in ps: $&edge
+  let code = code + 1
+end
+
+* -----------------------------------------------------------------------------
+* range and steps, worst of the four edges
+* -----------------------------------------------------------------------------
+let range = vector(4)
+let step_max = -1e9
+let step_min = 1e9
+let e = 0
+while e < 4
+  let range[e] = dly[124+e] - dly[e]
+  let code = 1
+  while code < 32
+    let step = dly[4*code+e] - dly[4*code-4+e]
+    if step > step_max
+      let step_max = step
+    end
+    if step < step_min
+      let step_min = step
+    end
+    let code = code + 1
+  end
+  let e = e + 1
+end
+let modal_range = vecmin(range)
+
+echo mean VDRV current per wire over the four states: $&i_wire mA
+echo modal_range_ps = $&modal_range
+echo modal_step_ps = $&step_max
+echo modal_step_min_ps = $&step_min
+echo level_low_mv = $&level_low
+echo level_high_mv = $&level_high
+echo static_crosstalk_mv = $&crosstalk
+quit 0
+.endc
+
+.end

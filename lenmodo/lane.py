@@ -1,0 +1,362 @@
+# =============================================================================
+# lane.py -- transistor lane bench, PRBS7 through pads and channel
+# =============================================================================
+
+import argparse
+import sys
+
+import numpy as np
+
+from lenmodo import characterise, measure, plots, prbs, spice, waveform
+from lenmodo.stimulus import (CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START, QUADRATURE, clock_sources,
+                              pwl, reset_source, static_source, step_points)
+
+UI            = 500e-12
+WORD_PERIOD   = 4e-9
+WORD_BITS     = 8
+WIRE_RATE     = 2e9
+LANE_RATE     = 2 * WIRE_RATE
+
+# -----------------------------------------------------------------------------
+# Stimulus
+# -----------------------------------------------------------------------------
+
+WORDS          = 17            # words sent on each wire
+WIRE_SHIFTS    = (0, 64)       # PRBS7 start of wires 0 and 1
+OTHER_SHIFTS   = ((16, 80), (32, 96), (48, 112))   # the three pairs on VDRV alone
+PRBS_SEED      = prbs.PRBS7_SEED
+
+TX_RESET_END   = 8e-9
+RX_RESET_END   = 14e-9
+FIRST_WORD     = 9e-9          # first launch edge at or after this time
+LAUNCH_DELAY   = 300e-12       # word bit change after its ck250 edge
+DATA_EDGE      = 60e-12
+DRAIN          = 12e-9         # time after the last launch for the pipeline to empty
+SETTLE         = 20e-9         # start of the measured window
+MAX_STEP       = 20e-12
+
+DECAPS_ON_BUS  = 8             # one vdrv_decap a wire of the bus
+PARENTS        = ("tx_serializer", "tx_slice", "rx_wire", "rx_slice")
+
+# word-clock capture of the deserializer outputs, after each ck250 rising edge,
+# and the nominal time from a word's last decision to its ck250 edge (half a
+# period to the capture edge, one more to the word, and the divider's delay)
+CAPTURE_DELAY  = 2e-9
+RX_LATENCY     = 1.95e-9
+
+# launch edge to the word's first bit at the pad, for the other pairs' currents
+TX_LATENCY     = 3.7e-9
+
+
+# =============================================================================
+# Sources
+# =============================================================================
+
+def wire_bits(shift, count):
+    return np.roll(prbs.prbs7(count + 127, PRBS_SEED), -shift)[:count]
+
+
+def word_sources(bits, launch_edges, wire, vdd):
+    """Serializer inputs from PWL sources through 1 kohm, changing like launch flops.
+
+    Each word bit changes LAUNCH_DELAY after its ck250 rising edge, where a
+    flip-flop of the word logic would change it.
+    """
+    lines = [f"* wire {wire} words, launched on ck250"]
+    count = len(launch_edges)
+    words = bits[: count * WORD_BITS].reshape(count, WORD_BITS)
+    change = launch_edges + LAUNCH_DELAY
+    for position in range(WORD_BITS):
+        node = f"w{wire}d{position}"
+        points = step_points(change, vdd * words[:, position], DATA_EDGE, 0.0)
+        lines.append(f"V{node} {node}_s 0 {pwl(points)}")
+        lines.append(f"R{node} {node}_s {node} 1k")
+    return lines
+
+
+def quadrature_source(vdd):
+    """1 GHz on the multiplexers' quadrature input, which the lane never selects."""
+    half = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    delay = CLOCK_START + QUADRATURE
+    return [f"Vckq_rx ckq_rx_s vss_rx pulse(0 {vdd} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+            f"{half:.4e} {CLOCK_PERIOD:.4e})",
+            "Rckq_rx ckq_rx_s ckq_rx_r 50",
+            "Xckq_rx_buf ckq_rx_r vss_rx vss_rx vdd_rxb vdd_rxb ckq_rx sky130_fd_sc_hd__clkbuf_4"]
+
+
+def other_pair_sources(currents, edge, launch_edges, latency):
+    """The three pairs not simulated, as their VDRV current under shifted PRBS7."""
+    lines = ["* other pairs of the bus, drawn from VDRV"]
+    count = len(launch_edges) * WORD_BITS
+    start = launch_edges[0] + latency
+    times = start + UI * np.arange(count)
+    for index, (shift0, shift1) in enumerate(OTHER_SHIFTS):
+        a = wire_bits(shift0, count)
+        b = wire_bits(shift1, count)
+        levels = np.array([currents[(int(x), int(y))] for x, y in zip(a, b)])
+        points = step_points(times, levels, edge, currents[(0, 0)])
+        lines.append(f"Ipair{index + 1} vdrv_die 0 {pwl(points)}")
+    return lines
+
+
+# =============================================================================
+# Lane deck
+# =============================================================================
+
+def lane_deck(corner, length, codes, timing, currents):
+    vdd, vdrv = corner.vdd, corner.vdrv
+    pair = f"channel_pair_{length}mm"
+    trace = f"channel_clock_{length}mm"
+    edges = timing["launch_edges"]
+    stop = edges[-1] + DRAIN
+
+    lines = [f"lenmodo lane, {length} mm, corner {corner.name}",
+             spice.includes(corner, PARENTS, (pair, trace)), ""]
+
+    lines += ["* transmitting die, ground 0",
+              "Vdd_tx     vdd_tx     0  {vdd}",
+              "Vdd_txc    vdd_txc    0  {vdd}",
+              "Vdd_bench  vdd_bench  0  {vdd}",
+              "Vdrv_pkg   vdrv_pkg   0  {vdrv}",
+              "Rdrv_pkg   vdrv_pkg   vdrv_l    0.1",
+              "Ldrv_pkg   vdrv_l     vdrv_die  0.5n"]
+    lines += [f"Xdecap{k} vdrv_die 0 vdrv_decap" for k in range(DECAPS_ON_BUS)]
+    lines += ["Vsense0 vdrv_die vdrv0 0", "Vsense1 vdrv_die vdrv1 0", "Vsensec vdrv_die vdrvc 0"]
+    lines += other_pair_sources(currents["pair"], currents["edge"], edges, timing["tx_latency"])
+    lines += clock_sources(vdd)
+    lines += reset_source("rst_tx", "rst_tx", TX_RESET_END, vdd)
+    modal = codes["modal"]
+    for bit in range(5):
+        lines += static_source(f"code{bit}", f"code{bit}", vdd * ((modal >> bit) & 1))
+    for wire, shift in enumerate(WIRE_SHIFTS):
+        lines += word_sources(wire_bits(shift, len(edges) * WORD_BITS), edges, wire, vdd)
+
+    data = " ".join(f"w{wire}d{k}" for wire in (0, 1) for k in range(WORD_BITS))
+    lines += ["", "* transmit slice",
+              f"Xtx {data} cki ckib ckq ckqb rst_tx code4 code3 code2 code1 code0",
+              "+ pad0 pad1 padc ck250 vdrv0 vdrv1 vdrvc vdd_tx vdd_txc 0 tx_slice"]
+
+    lines += ["", "* channel; each far return is the ground of its receiver",
+              f"Xpair pad0 pad1 far0 far1 0 vss_rx {pair}",
+              f"Xtrace padc farc 0 vss_rxc {trace}"]
+
+    lines += ["", "* receiving die, ground vss_rx",
+              "Vdd_rx   vdd_rx   vss_rx   {vdd}",
+              "Vdd_rxc  vdd_rxc  vss_rxc  {vdd}",
+              "Vdrv_rx  vdrv_rx_s vss_rx  {vdrv}",
+              "Rdrv_rx  vdrv_rx_s vdrv_rx 0.1",
+              "Vdd_rxb  vdd_rxb  vss_rx   {vdd}"]
+    lines += reset_source("rst_rx", "rst_rx", RX_RESET_END, vdd, "vss_rx", "vdd_rxb")
+    lines += quadrature_source(vdd)
+    short = vdd if characterise.short_tap(length) else 0.0
+    lines += static_source("short", "short", short, "vss_rx")
+    for wire in (0, 1):
+        lines += static_source(f"sel{wire}", f"sel{wire}", 0.0, "vss_rx")
+        for slicer in ("e", "o"):
+            code = codes["trim"][(wire, slicer)]
+            for bit in range(7):
+                level = vdd * ((code >> bit) & 1)
+                lines += static_source(f"t{wire}{slicer}{bit}", f"t{wire}{slicer}{bit}", level, "vss_rx")
+
+    trims = " ".join(f"t{wire}{slicer}{bit}" for wire in (0, 1) for slicer in ("e", "o")
+                     for bit in range(6, -1, -1))
+    outputs = " ".join(f"q{wire}{slicer}{bit}" for wire in (0, 1) for slicer in ("e", "o")
+                       for bit in range(3, -1, -1))
+    lines += ["Xrx far0 far1 farc ckq_rx sel0 sel1 rst_rx short",
+              f"+ {trims}",
+              f"+ {outputs}",
+              "+ cki_rx ck250e ck250o vdrv_rx vdd_rx vdd_rxc vss_rx vss_rxc rx_slice"]
+
+    probes = ["v(far0)", "v(far1)", "v(vss_rx)",
+              "v(xrx.xw0.ck)", "v(xrx.xw0.ckb)", "v(xrx.xw1.ck)", "v(xrx.xw1.ckb)",
+              "v(ck250e)", "v(ck250o)", "v(vdrv_die)",
+              "i(vdd_tx)", "i(vdd_txc)", "i(vsense0)", "i(vsense1)", "i(vsensec)",
+              "i(vdd_rx)", "i(vdd_rxc)", "i(vdrv_rx)"]
+    probes += [f"v(q{wire}{slicer}{bit})" for wire in (0, 1) for slicer in ("e", "o")
+               for bit in range(4)]
+
+    lines += ["", ".control", "set num_threads=1",
+              "save " + " ".join(probes),
+              f"tran {MAX_STEP:.1e} {stop:.4e}",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "wrdata lane.txt " + " ".join(probes),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes, stop
+
+
+# =============================================================================
+# Figures
+# =============================================================================
+
+def rising_edges(t, v, level):
+    rising, _ = measure.crossings(t, v, level)
+    return rising
+
+
+def received_stream(data, wire, vdd, window):
+    """Deserialized bits of one wire in decision order.
+
+    Each word bit is tied to the slicer clock edge that decided it: the nominal
+    deserializer latency points near the edge, and the nearest edge of that
+    slicer's clock is taken. A bit that finds no edge within a quarter period, or
+    two bits on one edge, void the run.
+    """
+    t = data["time"]
+    vss = data["v(vss_rx)"]
+    times, bits = [], []
+    for slicer, word_clock, pin in (("e", "v(ck250e)", "ck"), ("o", "v(ck250o)", "ckb")):
+        word_edges = rising_edges(t, data[word_clock] - vss, vdd / 2)
+        word_edges = word_edges[(word_edges > window[0]) & (word_edges + CAPTURE_DELAY < t[-1])]
+        slicer_edges = rising_edges(t, data[f"v(xrx.xw{wire}.{pin})"] - vss, vdd / 2)
+        for position in range(4):
+            sampled = waveform.sample_logic(t, data[f"v(q{wire}{slicer}{position})"] - vss,
+                                            word_edges + CAPTURE_DELAY, vdd)
+            nominal = word_edges - RX_LATENCY - (3 - position) * CLOCK_PERIOD
+            nearest = np.abs(nominal[:, None] - slicer_edges[None, :]).argmin(axis=1)
+            decided = slicer_edges[nearest]
+            if np.any(np.abs(decided - nominal) > CLOCK_PERIOD / 4):
+                raise RuntimeError(f"wire {wire}: a deserialized bit has no slicer edge near its "
+                                   "nominal decision time")
+            times.append(decided)
+            bits.append(sampled)
+    times = np.concatenate(times)
+    bits = np.concatenate(bits)
+    if np.unique(times).size != times.size:
+        raise RuntimeError(f"wire {wire}: two deserialized bits map to one slicer decision")
+    order = np.argsort(times)
+    return times[order], bits[order]
+
+
+def lane_figures(data, corner, levels, window, sent):
+    vdd = corner.vdd
+    t = data["time"]
+    vss = data["v(vss_rx)"]
+    results = {"errors": {}, "bits": {}, "height": {}, "width": {}, "offset": {},
+               "pad": {}, "edges": {}, "threshold": {}}
+
+    for wire in (0, 1):
+        decided, bits = received_stream(data, wire, vdd, window)
+        comparison = prbs.compare_bits(sent[wire], bits, lags=range(-20, 107))
+        if comparison.stuck is not None:
+            print(f"wire {wire}: received stream stuck at {comparison.stuck}")
+        results["errors"][wire] = comparison.errors
+        results["bits"][wire] = comparison.bits
+
+        pad = data[f"v(far{wire})"] - vss
+        threshold = levels["mid"][wire]
+        clock_edges = np.sort(np.concatenate([
+            rising_edges(t, data[f"v(xrx.xw{wire}.{pin})"] - vss, vdd / 2) for pin in ("ck", "ckb")]))
+        clock_edges = clock_edges[(clock_edges > window[0]) & (clock_edges < window[1])]
+
+        analog = (np.interp(clock_edges, t, pad) > threshold).astype(int)
+        alignment = prbs.compare_bits(sent[wire], analog, lags=range(-20, 107))
+        if alignment.lag is None:
+            raise RuntimeError(f"wire {wire}: the slicer input never changes level")
+        index = np.arange(analog.size) - alignment.lag
+        inside = (index >= 0) & (index < sent[wire].size)
+        height = measure.eye_height(t, pad, clock_edges[inside], sent[wire][index[inside]])
+        width, centre = measure.eye_width(t, pad, threshold, UI, *window)
+        offset = measure.sample_offset(clock_edges, centre, UI)
+
+        print(f"wire {wire}: {comparison.errors} errors in {comparison.bits} bits (lag {comparison.lag}), "
+              f"eye {1e3 * height:.1f} mV by {width:.3f} UI, clock {offset:+.1f} ps from centre, "
+              f"threshold {1e3 * threshold:.1f} mV")
+        results["height"][wire] = height
+        results["width"][wire] = width
+        results["offset"][wire] = offset
+        results["pad"][wire] = pad
+        results["edges"][wire] = clock_edges
+        results["threshold"][wire] = threshold
+
+    return results
+
+
+# =============================================================================
+# Set-up from block runs at this corner
+# =============================================================================
+
+def lane_setup(corner, length):
+    levels = characterise.pair_levels(corner, length)
+    print(f"far-end levels from a DC solve of the drivers, pads, terminations and ladder: "
+          f"{1e3 * levels['low'][0]:.1f} and {1e3 * levels['high'][0]:.1f} mV on wire 0, "
+          f"{1e3 * levels['low'][1]:.1f} and {1e3 * levels['high'][1]:.1f} mV on wire 1, "
+          f"reference {1e3 * levels['vref']:.1f} mV at its {'short' if levels['short'] else 'long'}-channel tap")
+
+    modal, edge, report = characterise.modal_code(corner, length)
+    print(report)
+    trim, reports = characterise.trim_codes(corner, levels)
+    print("trim codes from a search on each slicer at both data levels:")
+    for line in reports:
+        print(f"  {line}")
+
+    currents = {"pair": {state: levels["states"][state]["current"] for state in characterise.STATES},
+                "edge": edge}
+    timing = {"launch_edges": characterise.word_clock_edges(corner, TX_RESET_END, FIRST_WORD, WORDS),
+              "tx_latency": TX_LATENCY}
+    return {"modal": modal, "trim": trim}, levels, currents, timing
+
+
+# =============================================================================
+# Main
+# =============================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="transistor lane bench")
+    parser.add_argument("--length", type=int, choices=(8, 30), required=True)
+    args = parser.parse_args(argv)
+
+    corner = spice.corner_from_environment()
+    print(f"lane{args.length} at corner {corner.name}: {corner.process}, {corner.vdd} V, "
+          f"{corner.temp} C, vdrv {corner.vdrv} V")
+
+    codes, levels, currents, timing = lane_setup(corner, args.length)
+
+    deck, probes, stop = lane_deck(corner, args.length, codes, timing, currents)
+    spice.run(deck, corner.folder, f"lane{args.length}")
+    data = waveform.read_wrdata(corner.folder / "lane.txt", probes)
+
+    count = len(timing["launch_edges"]) * WORD_BITS
+    sent = [wire_bits(shift, count) for shift in WIRE_SHIFTS]
+    window = (max(SETTLE, RX_RESET_END + 4e-9), stop - 1e-9)
+    results = lane_figures(data, corner, levels, window, sent)
+
+    t = data["time"]
+    plots.eye_plot(corner.folder / f"eye_lane{args.length}.png", t,
+                   [results["pad"][wire] for wire in (0, 1)],
+                   [results["edges"][wire] for wire in (0, 1)],
+                   [results["threshold"][wire] for wire in (0, 1)], UI, window,
+                   f"lane{args.length}, corner {corner.name}, schematic, "
+                   f"{min(results['bits'].values())} bits a wire")
+    vdd = corner.vdd
+    v_drv = data["v(vdrv_die)"]
+    supplies = [
+        (vdd, data["i(vdd_tx)"], 1.0),
+        (vdd, data["i(vdd_rx)"], 1.0),
+        (v_drv, -data["i(vsense0)"], 1.0),
+        (v_drv, -data["i(vsense1)"], 1.0),
+        (vdd, data["i(vdd_txc)"], 0.25),
+        (vdd, data["i(vdd_rxc)"], 0.25),
+        (v_drv, -data["i(vsensec)"], 0.25),
+        (corner.vdrv, data["i(vdrv_rx)"], 1.0),
+    ]
+    energy = measure.energy_per_bit(t, supplies, window[0], window[1], LANE_RATE)
+
+    print(f"bits_simulated = {2 * count}")
+    print(f"prbs_seed = {PRBS_SEED}")
+    for wire, shift in enumerate(WIRE_SHIFTS):
+        print(f"prbs_shift_wire{wire} = {shift}")
+    print(f"bit_errors = {sum(results['errors'].values())}")
+    print(f"wire_bits = {min(results['bits'].values())}")
+    print(f"eye_height_mv = {1e3 * measure.worst(results['height'], 'min')[1]:.2f}")
+    print(f"eye_width_ui = {measure.worst(results['width'], 'min')[1]:.4f}")
+    print(f"sample_offset_ps = {measure.worst(results['offset'], 'abs')[1]:.1f}")
+    print(f"energy_pj_bit = {energy:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, ValueError) as failure:
+        print(f"Error: {failure}")
+        sys.exit(1)
