@@ -198,10 +198,13 @@ def magnitude_bits():
     return "\n".join(lines)
 
 
+TRIM_FULL_SCALE = 63
+
+
 def flip_code(corner, level, name, short=False):
     found, _ = spice.run(flip_deck(corner, level, "ck", short), corner.folder, name)
     (code,) = spice.need(found, "flip_code")
-    if code <= -63 or code >= 63:
+    if abs(code) >= TRIM_FULL_SCALE:
         raise RuntimeError(f"{name}: trim search ended at full scale ({code:+.0f})")
     return int(code)
 
@@ -209,18 +212,20 @@ def flip_code(corner, level, name, short=False):
 def trim_codes(corner, levels):
     """Each slicer's code: the mean of its flip codes at the low and high levels.
 
-    The code is returned as the DAC's 7-bit word, sign in bit 6.
+    The code is returned as the DAC's 7-bit word, sign in bit 6, with the
+    largest flip code magnitude, which sets the reach left for slicer offset.
     """
-    codes, report = {}, []
+    codes, report, reach = {}, [], 0
     for wire in (0, 1):
         for slicer in ("e", "o"):
             low = flip_code(corner, levels["low"][wire], f"trim_w{wire}{slicer}_low", levels["short"])
             high = flip_code(corner, levels["high"][wire], f"trim_w{wire}{slicer}_high", levels["short"])
             signed = int(round((low + high) / 2))
             codes[(wire, slicer)] = dac_word(signed)
+            reach = max(reach, abs(low), abs(high))
             report.append(f"wire {wire} slicer {slicer}: flips at {low:+d} (low level) and "
                           f"{high:+d} (high level), code {signed:+d}")
-    return codes, report
+    return codes, report, reach
 
 
 def dac_word(signed):

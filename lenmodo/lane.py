@@ -284,10 +284,11 @@ def lane_setup(corner, length):
 
     modal, edge, report = characterise.modal_code(corner, length)
     print(report)
-    trim, reports = characterise.trim_codes(corner, levels)
+    trim, reports, reach = characterise.trim_codes(corner, levels)
     print("trim codes from a search on each slicer at both data levels:")
     for line in reports:
         print(f"  {line}")
+    print(f"trim_reach_left_codes = {characterise.TRIM_FULL_SCALE - reach}")
 
     currents = {"pair": {state: levels["states"][state]["current"] for state in characterise.STATES},
                 "edge": edge}
