@@ -94,7 +94,10 @@ stands in signoff/pending.
        a copy of the driver (tx_clock_driver, generated from those blocks),
        and the data's last-stage clock passes a replica of the receiver's
        clock path (tx_clock_delay).
-     - lane30 prints sample_offset_ps at every corner
+     - lane30 prints sample_offset_ps at every corner; the rxclock_path
+       design bench holds the replica within 16 to 24 ps of the receive path,
+       but the lane's clock edge falls 52 to 104 ps ahead of the eye centre,
+       which stands in signoff/pending as sample_offset
    * - DR9
      - 0.5 nH with 2 nF resonates at 159 MHz with a Q near 5.
      - medium

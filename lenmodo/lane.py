@@ -21,7 +21,7 @@ LANE_RATE     = 2 * WIRE_RATE
 # Stimulus
 # -----------------------------------------------------------------------------
 
-WORDS          = 17            # words sent on each wire
+WORDS          = 18            # words sent on each wire
 WIRE_SHIFTS    = (0, 64)       # PRBS7 start of wires 0 and 1
 OTHER_SHIFTS   = ((16, 80), (32, 96), (48, 112))   # the three pairs on VDRV alone
 PRBS_SEED      = prbs.PRBS7_SEED
@@ -34,6 +34,7 @@ DATA_EDGE      = 60e-12
 DRAIN          = 12e-9         # time after the last launch for the pipeline to empty
 SETTLE         = 20e-9         # start of the measured window
 MAX_STEP       = 20e-12
+LABEL_OVERLAP  = 64            # least overlap of the slicer-input samples with the sent bits
 
 DECAPS_ON_BUS  = 8             # one vdrv_decap a wire of the bus
 PARENTS        = ("tx_serializer", "tx_slice", "rx_wire", "rx_slice")
@@ -203,7 +204,7 @@ def received_stream(data, wire, vdd, window):
     """
     t = data["time"]
     vss = data["v(vss_rx)"]
-    times, bits = [], []
+    times, bits, spans = [], [], []
     for slicer, word_clock, pin in (("e", "v(ck250e)", "ck"), ("o", "v(ck250o)", "ckb")):
         word_edges = rising_edges(t, data[word_clock] - vss, vdd / 2)
         word_edges = word_edges[(word_edges > window[0]) & (word_edges + CAPTURE_DELAY < t[-1])]
@@ -219,12 +220,27 @@ def received_stream(data, wire, vdd, window):
                                    "nominal decision time")
             times.append(decided)
             bits.append(sampled)
+        if word_edges.size == 0:
+            raise RuntimeError(f"wire {wire}: slicer {slicer} delivered no word")
+        ours = np.concatenate(times[-4:])
+        spans.append((ours.min(), ours.max()))
+
+    # Only the span that both slicers cover interleaves bit by bit; a word that
+    # one slicer delivered alone at either end would drop every other bit.
+    start = max(first for first, _ in spans) - CLOCK_PERIOD / 2
+    stop = min(last for _, last in spans) + CLOCK_PERIOD / 2
     times = np.concatenate(times)
     bits = np.concatenate(bits)
     if np.unique(times).size != times.size:
         raise RuntimeError(f"wire {wire}: two deserialized bits map to one slicer decision")
     order = np.argsort(times)
-    return times[order], bits[order]
+    times, bits = times[order], bits[order]
+    kept = (times >= start - CLOCK_PERIOD / 4) & (times <= stop + CLOCK_PERIOD / 4)
+    times, bits = times[kept], bits[kept]
+    gaps = np.diff(times)
+    if gaps.size == 0 or np.any(np.abs(gaps - UI) > UI / 4):
+        raise RuntimeError(f"wire {wire}: the deserialized bits are not one a UI apart")
+    return times, bits
 
 
 def lane_figures(data, corner, levels, window, sent):
@@ -248,10 +264,17 @@ def lane_figures(data, corner, levels, window, sent):
             rising_edges(t, data[f"v(xrx.xw{wire}.{pin})"] - vss, vdd / 2) for pin in ("ck", "ckb")]))
         clock_edges = clock_edges[(clock_edges > window[0]) & (clock_edges < window[1])]
 
+        # The sampled slicer input only labels each instant with its sent bit, so
+        # a shorter overlap than the bit comparison's is enough. A lag that leaves
+        # a quarter of the samples on the wrong side is no alignment at all.
         analog = (np.interp(clock_edges, t, pad) > threshold).astype(int)
-        alignment = prbs.compare_bits(sent[wire], analog, lags=range(-20, 107))
+        alignment = prbs.compare_bits(sent[wire], analog, lags=range(-20, 107),
+                                      min_overlap=LABEL_OVERLAP)
         if alignment.lag is None:
             raise RuntimeError(f"wire {wire}: the slicer input never changes level")
+        if alignment.errors > alignment.bits // 4:
+            raise RuntimeError(f"wire {wire}: the slicer input samples match the sent bits at no "
+                               f"lag ({alignment.errors} of {alignment.bits} apart at best)")
         index = np.arange(analog.size) - alignment.lag
         inside = (index >= 0) & (index < sent[wire].size)
         height = measure.eye_height(t, pad, clock_edges[inside], sent[wire][index[inside]])

@@ -21,9 +21,28 @@ The diagram below shows one pair and the clock path as the lane benches simulate
 
 ## 2. Results
 
-The table below gives the figures of the current design. Every figure comes from the schematic (no block is laid out yet), and each names the bench and corner that made it. The lane figures are from `signoff sim signoff/lenmodo.toml lane30 --corner tt`.
+The figures below come from the schematic (no block is laid out yet). The lane and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (benches lane30, lane8 and driver), and the trim reach is printed by the lane benches.
 
-{{RESULTS}}
+| Figure | Bench | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, both wires, 30 mm | lane30 | {{L30_ERR}} | 0 (max) |
+| Bits compared on each wire, 30 mm | lane30 | {{L30_BITS}} | at least 127 |
+| Eye height at the slicer input, worst wire, 30 mm, mV | lane30 | {{L30_EYE}} | at least 30 (extracted driver) |
+| Eye width at the threshold, worst wire, 30 mm, UI | lane30 | {{L30_WIDTH}} | at least 0.55 (extracted driver) |
+| In-phase clock edge from the eye centre, 30 mm, ps | lane30 | {{L30_OFFSET}} | 50 in the plan |
+| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30 | {{L30_ENERGY}} | 2.0 (stretch) |
+| Trim reach left after the search, 30 mm, codes | lane30 | {{L30_REACH}} | at least 30 (own goal) |
+| PRBS7 bit errors, both wires, 8 mm | lane8 | {{L8_ERR}} | | | 0 (max) |
+| Bits compared on each wire, 8 mm | lane8 | {{L8_BITS}} | | | at least 127 |
+| Eye height at the slicer input, 8 mm, mV | lane8 | {{L8_EYE}} | | | |
+| Trim reach left after the search, 8 mm, codes | lane8 | {{L8_REACH}} | | | at least 30 (own goal) |
+| Modal delay range, ps | driver | 34.0 | 41.8 | 28.0 | at least 20 |
+| Largest modal step, ps | driver | 1.25 | 1.66 | 1.10 | at most 3 |
+| Smallest modal step, ps | driver | 0.98 | 1.26 | 0.82 | at least 0 |
+| Static mode crosstalk, mV | driver | 2.47 | 3.01 | 2.47 | at most 5 (plan) |
+
+The eye rows of the specification hold the extracted driver. They are met here with the schematic driver, and the extracted driver is pending. The lane runs simulate {{BITS_SIM}} bits in all; a run this short proves no low error rate, and ngspice's devices are noiseless in transient. The model, the logic, the fext, droop and offset benches and the layout are not built yet.
+
 
 Figures not met yet, and every row, part and fault of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 
