@@ -21,28 +21,29 @@ The diagram below shows one pair and the clock path as the lane benches simulate
 
 ## 2. Results
 
-The figures below come from the schematic (no block is laid out yet). The lane and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (benches lane30, lane8 and driver), and the trim reach is printed by the lane benches.
+The figures below come from the schematic (no block is laid out yet). The lane and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (benches lane30, lane8 and driver), and the trim reach is printed by the lane benches and judged by two rows of the project's own (trim_reach30, trim_reach8). The eye of lane30 at tt is shown below.
+
+![lane30 eye at tt](doc/lane30_eye_tt.png)
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, both wires, 30 mm | lane30 | {{L30_ERR}} | 0 (max) |
-| Bits compared on each wire, 30 mm | lane30 | {{L30_BITS}} | at least 127 |
-| Eye height at the slicer input, worst wire, 30 mm, mV | lane30 | {{L30_EYE}} | at least 30 (extracted driver) |
-| Eye width at the threshold, worst wire, 30 mm, UI | lane30 | {{L30_WIDTH}} | at least 0.55 (extracted driver) |
-| In-phase clock edge from the eye centre, 30 mm, ps | lane30 | {{L30_OFFSET}} | 50 in the plan |
-| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30 | {{L30_ENERGY}} | 2.0 (stretch) |
-| Trim reach left after the search, 30 mm, codes | lane30 | {{L30_REACH}} | at least 30 (own goal) |
-| PRBS7 bit errors, both wires, 8 mm | lane8 | {{L8_ERR}} | | | 0 (max) |
-| Bits compared on each wire, 8 mm | lane8 | {{L8_BITS}} | | | at least 127 |
-| Eye height at the slicer input, 8 mm, mV | lane8 | {{L8_EYE}} | | | |
-| Trim reach left after the search, 8 mm, codes | lane8 | {{L8_REACH}} | | | at least 30 (own goal) |
+| PRBS7 bit errors, both wires, 30 mm | lane30 | 0 | 0 | 0 | 0 (max) |
+| Bits compared on each wire, 30 mm | lane30 | 136 | 136 | 137 | at least 127 |
+| Eye height at the slicer input, worst wire, 30 mm, mV | lane30 | 37.6 | 34.6 | 36.1 | at least 30 (extracted driver) |
+| Eye width at the threshold, worst wire, 30 mm, UI | lane30 | 0.937 | 0.906 | 0.943 | at least 0.55 (extracted driver) |
+| In-phase clock edge from the eye centre, 30 mm, ps | lane30 | -82.5 | -101.5 | -53.4 | 50 in the plan |
+| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30 | 2.43 | 2.04 | 2.93 | 2.0 (stretch) |
+| Trim reach left after the search, 30 mm, codes | lane30 | 46 | 46 | 48 | at least 30 (own row) |
+| PRBS7 bit errors, both wires, 8 mm | lane8 | 0 | | | 0 (max) |
+| Bits compared on each wire, 8 mm | lane8 | 136 | | | at least 127 |
+| Eye height at the slicer input, 8 mm, mV | lane8 | 68.7 | | | |
+| Trim reach left after the search, 8 mm, codes | lane8 | 42 | | | at least 30 (own row) |
 | Modal delay range, ps | driver | 34.0 | 41.8 | 28.0 | at least 20 |
 | Largest modal step, ps | driver | 1.25 | 1.66 | 1.10 | at most 3 |
 | Smallest modal step, ps | driver | 0.98 | 1.26 | 0.82 | at least 0 |
 | Static mode crosstalk, mV | driver | 2.47 | 3.01 | 2.47 | at most 5 (plan) |
 
-The eye rows of the specification hold the extracted driver. They are met here with the schematic driver, and the extracted driver is pending. The lane runs simulate {{BITS_SIM}} bits in all; a run this short proves no low error rate, and ngspice's devices are noiseless in transient. The model, the logic, the fext, droop and offset benches and the layout are not built yet.
-
+The eye rows of the specification hold the extracted driver. They are met here with the schematic driver, and the extracted driver is pending. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient. The model, the logic, the fext, droop and offset benches and the layout are not built yet.
 
 Figures not met yet, and every row, part and fault of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 
@@ -54,8 +55,8 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | Does |
 |---|---|
-| `make lane` | builds the Python environment and runs lane30 at the typical corner (about 25 minutes on one core) |
-| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI |
+| `make lane` | builds the Python environment and runs lane30 at the typical corner (about 30 to 45 minutes on one core) |
+| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took 52 minutes on eight cores, most of it the four lane runs side by side |
 
 `make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt.
 

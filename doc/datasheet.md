@@ -39,9 +39,23 @@ The pins of one pair's transmit and receive slices (the parents tx_slice and rx_
 
 The table below gives the lane benches' figures. Each run carries PRBS7 on both wires through the transistor blocks, pads and channel ladder and compares the deserialized bits with those sent. The modal and trim codes come from block runs at the same corner, as section 5 describes.
 
-{{LANE_TABLE}}
+The figures come from one whole `signoff run signoff/lenmodo.toml` (benches lane30 and lane8, schematic).
 
-The eye height is taken at the slicer input at the in-phase sampling instants, worst wire, and the width at the decision threshold. The energy is the plan's figure: the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 136 bits a wire shows no low error rate; ngspice devices are noiseless in transient.
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 bit errors, both wires, 30 mm | 0 | 0 | 0 | 0 |
+| Bits compared on each wire, 30 mm | 136 | 136 | 137 | at least 127 |
+| Eye height, worst wire, 30 mm, mV | 37.6 | 34.6 | 36.1 | at least 30 |
+| Eye width, worst wire, 30 mm, UI | 0.937 | 0.906 | 0.943 | at least 0.55 |
+| In-phase clock edge from the eye centre, 30 mm, ps | -82.5 | -101.5 | -53.4 | |
+| Energy, pJ/bit | 2.43 | 2.04 | 2.93 | 2.0 (stretch) |
+| Modal code | 10 | 8 | 12 | |
+| PRBS7 bit errors, both wires, 8 mm | 0 | | | 0 |
+| Bits compared on each wire, 8 mm | 136 | | | at least 127 |
+| Eye height, worst wire, 8 mm, mV | 68.7 | | | |
+| Modal code, 8 mm | 3 | | | |
+
+The eye height is taken at the slicer input at the in-phase sampling instants, worst wire, and the width at the decision threshold. The energy is the plan's figure: the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient. The specification's eye rows hold the extracted driver, which is not built yet, so these eye figures are those of the schematic driver.
 
 ## 4. Driver
 
