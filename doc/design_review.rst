@@ -5,9 +5,8 @@
 1. Findings
 ===========
 
-The plan was reviewed before circuit design by reviewers who had only the
-specification and the plan. They worked concrete cases by arithmetic and ran no
-simulation. The table below keeps each finding with its failing case, its
+Before circuit design the plan was checked against the specification with
+concrete cases worked by arithmetic, and no simulation. The table below keeps each finding with its failing case, its
 severity, the fix taken into the design, and the test or run that covers it.
 Where the covering part is not built yet, the table says so, and the part
 stands in signoff/pending.

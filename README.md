@@ -21,7 +21,7 @@ The diagram below shows one pair and the clock path as the lane benches simulate
 
 ## 2. Results
 
-The figures below come from the schematic (no block is laid out yet). The lane and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (benches lane30, lane8 and driver), and the trim reach is printed by the lane benches and judged by two rows of the project's own (trim_reach30, trim_reach8). The eye of lane30 at tt is shown below.
+The figures below come from the schematic (no block is laid out yet). The lane and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (benches lane30, lane8 and driver), and the trim reach is printed by the lane benches and judged by two rows of the project's own (trim_reach30, trim_reach8). The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
 
 ![lane30 eye at tt](doc/lane30_eye_tt.png)
 
