@@ -133,7 +133,8 @@ run that shows it where the part exists.
        path, but the receiver sits on another die. The receive path takes
        644 ps at ss and 344 ps at ff, and the replica 664 and 360 ps, so a
        slow transmitter with a fast receiver samples 320 ps early and the
-       reverse 285 ps late, beyond half a UI.
+       reverse 285 ps late, beyond half a UI (rxclock_path design bench at
+       ss and ff, schematic).
      - high
      - A coded delay in the clock path that the sequencer trains to the eye
        centre, checked in the model with the two dies at opposite corners.
@@ -154,11 +155,11 @@ run that shows it where the part exists.
        offset. At tt the 8 mm far-end levels are 126.5 and
        201.7 mV against a reference of 112.1 mV, and the search flips at
        codes +9 and +57 of 63, which leaves about 9 mV for the slicer's own
-       offset.
+       offset (the lane8 level solve and trim search at tt, schematic).
      - high
      - rx_reference has a second tap at the 8 mm mid-level (0.41 of VDRV),
        chosen by its short input before the trim. At 8 mm the search then
-       flips at -20 and +21.
+       flips at -20 and +21 (same runs), and lane8 leaves 42 codes.
      - lane8 prints its trim search and fails at full scale; the offset bench
        with mismatch samples is not built yet
    * - R4

@@ -8,7 +8,7 @@ Far-end crosstalk is cancelled at the transmitter. For a pair carrying bits a an
 
 A pi termination at each end of a pair matches the lossy line's even and odd impedances at 1 GHz. At the receiver each wire feeds two PMOS-input double-tail slicers, one on each edge of the forwarded clock, each with a 7-bit offset-trim DAC. The reference is a poly divider from the driver rail with one tap for each channel length.
 
-All figures in this datasheet come from schematic simulations (no block is laid out yet), at the corners below.
+Every circuit figure in this datasheet comes from schematic simulation (no block is laid out yet), and the channel figures of section 7 come from the channel model. The corners are given below.
 
 | Corner | Process | VDD | VDRV | Temperature |
 |---|---|---|---|---|
@@ -73,11 +73,11 @@ The figures below come from the driver bench (benches/driver.sp), with the 30 mm
 
 ## 5. Training and calibration in the lane bench
 
-Until the logic and the model exist, the lane bench finds its codes from the blocks at the run's corner and prints where each came from. The modal code is the one whose odd-minus-even predriver delay is nearest the channel's modal skew (11.46 ps at 30 mm and 1 GHz, from the channel model). Each slicer's trim code is the mean of its flip codes with the pair's far-end level held low and then high, found by a seven-step search on the slicer and trim DAC. The trim DAC moves the threshold by about 1.5 to 1.65 mV a code and reaches 92 to 104 mV each way over the three corners (slicer_trim design bench).
+Until the logic and the model exist, the lane bench finds its codes from the blocks at the run's corner and prints where each came from. The modal code is the one whose odd-minus-even predriver delay is nearest the channel's modal skew (11.46 ps at 30 mm and 1 GHz, from the channel model). Each slicer's trim code is the mean of its flip codes with the pair's far-end level held low and then high, found by a seven-step search on the slicer and trim DAC. The trim DAC moves the threshold by about 1.5 to 1.65 mV a code and reaches 92 to 104 mV each way over the three corners (slicer_trim design bench at tt, ss and ff, schematic).
 
 ## 6. Receiver blocks
 
-The figures below come from the block design benches in benches/blocks (`make block-benches`).
+The figures below come from the block design benches in benches/blocks (`make block-benches`), on the schematic.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -89,10 +89,10 @@ The figures below come from the block design benches in benches/blocks (`make bl
 
 ## 7. Channel
 
-The channel is the project's own coupled RLGC model, written as ladders by lenmodo/channel.py and held against the exact RLGC by tests/test_channel.py. The loss at 1 GHz is 1.5 dB at 8 mm and 5.0 dB at 30 mm, the modal skew at 30 mm is 11.46 ps, and the modal loss ratio at 30 mm is 0.991. No compliance with a standard is claimed.
+The channel is the project's own coupled RLGC model, written as ladders by lenmodo/channel.py and held against the exact RLGC by tests/test_channel.py. From the channel model, the loss at 1 GHz is 1.5 dB at 8 mm and 5.0 dB at 30 mm, the modal skew at 30 mm is 11.46 ps, and the modal loss ratio at 30 mm is 0.991. No compliance with a standard is claimed.
 
 ![Channel loss](channel_loss.png)
 
 ## 8. Limitations
 
-The slicers sample at the instant that the forwarded clock and its replica set. The replica sits on the transmitting die, so dies at opposite corners move the sampling instant by up to 320 ps (rxclock_path at ss and ff), and the trained clock delay that fixes it is not built. Every figure not met and every part not built are listed in signoff/pending.
+The slicers sample at the instant that the forwarded clock and its replica set. The replica sits on the transmitting die, so dies at opposite corners move the sampling instant by up to 320 ps (rxclock_path design bench at ss and ff, schematic), and the trained clock delay that fixes it is not built. Every figure not met and every part not built are listed in signoff/pending.

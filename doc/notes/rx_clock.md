@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The forwarded clock arrives at the receiver pad at about 55 mV peak-to-peak around 105 to 117 mV. `rx_clock_receiver` couples it through a 0.2 pF MIM capacitor onto the input of a CMOS inverter that a 170 kohm poly resistor biases at its own trip point, so the clock is sliced at its own average and never at the data reference. Two such linear stages and three limiting inverters bring it to full swing. `rx_clock_mux` selects the in-phase or the quadrature clock with transmission gates and splits it into ck and ckb through an inverter and a matched pass gate, with a weak cross-coupled pair at the outputs.
+The forwarded clock arrives at the receiver pad at about 55 mV peak-to-peak around 104 to 122 mV (rxclock_path, schematic, section 2). `rx_clock_receiver` couples it through a 0.2 pF MIM capacitor onto the input of a CMOS inverter that a 170 kohm poly resistor biases at its own trip point, so the clock is sliced at its own average and never at the data reference. Two such linear stages and three limiting inverters bring it to full swing. `rx_clock_mux` selects the in-phase or the quadrature clock with transmission gates and splits it into ck and ckb through an inverter and a matched pass gate, with a weak cross-coupled pair at the outputs.
 
 `tx_clock_delay` is the copy of that path on the transmitting die, ahead of the data's last serializer stage. A compensated divider (poly resistors with MIM capacitors of the same ratio) brings the 1.8 V quadrature clock down to the amplitude of the received clock. The divided clock then passes a copy of the receiver and a copy of the multiplexer with its select held to the in-phase input. The multiplexer copy is three devices wide in every position, because it drives the shared divider and two final multiplexers of the pair where the receive multiplexer drives two slicers. At the receiver, the clock pad, its termination and the clock receiver sit on the clock trace's own far-end return (vssc), so no return current of the pair flows through the clock's.
 
