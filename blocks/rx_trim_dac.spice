@@ -66,4 +66,8 @@ XZn   zn    vss   vss sky130_fd_pr__res_xhigh_po_0p35 l=1.15 $ 8.2 kohm, ladder 
 XCp   trimp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
 XCn   trimn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
 
+* wire estimates
+Cw_trimp  trimp  vss 3f $ route to the slicer
+Cw_trimn  trimn  vss 3f $ route to the slicer
+
 .ends rx_trim_dac

@@ -156,4 +156,22 @@ XE1X    pad     e1_g    pad     vss  sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 
 XO0D    vdrv    o0_g    pad     vss  sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 m=14 ad=0.1798 as=0.2055 pd=1.53 ps=1.749 $ odd unit, 7/6 of the even conductance
 XO1D    vdrv    o1_g    pad     vss  sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 m=14 ad=0.1798 as=0.2055 pd=1.53 ps=1.749 $ odd unit, copy of O0
 
+* wire estimates, equal on every predriver so code zero stays zero
+Cw_e0_1  e0_1  vss 1f $ route
+Cw_e0_2  e0_2  vss 2f $ route along the bank
+Cw_e0_3  e0_3  vss 1f $ route
+Cw_e0_g  e0_g  vss 6f $ gate route across the fingers
+Cw_e1_1  e1_1  vss 1f $ route
+Cw_e1_2  e1_2  vss 2f $ route along the bank
+Cw_e1_3  e1_3  vss 1f $ route
+Cw_e1_g  e1_g  vss 6f $ gate route across the fingers
+Cw_o0_1  o0_1  vss 1f $ route
+Cw_o0_2  o0_2  vss 2f $ route along the bank
+Cw_o0_3  o0_3  vss 1f $ route
+Cw_o0_g  o0_g  vss 6f $ gate route across the fingers
+Cw_o1_1  o1_1  vss 1f $ route
+Cw_o1_2  o1_2  vss 2f $ route along the bank
+Cw_o1_3  o1_3  vss 1f $ route
+Cw_o1_g  o1_g  vss 6f $ gate route across the fingers
+
 .ends tx_driver
