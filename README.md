@@ -30,17 +30,17 @@ The figures below come from the schematic (no block is laid out yet). The lane a
 | PRBS7 bit errors, both wires, 30 mm | lane30 | 0 | 0 | 0 | 0 (max) |
 | Bits compared on each wire, 30 mm | lane30 | 136 | 136 | 137 | at least 127 |
 | Eye height at the slicer input, worst wire, 30 mm, mV | lane30 | 37.6 | 34.6 | 36.1 | at least 30 (extracted driver) |
-| Eye width at the threshold, worst wire, 30 mm, UI | lane30 | 0.937 | 0.906 | 0.943 | at least 0.55 (extracted driver) |
-| In-phase clock edge from the eye centre, 30 mm, ps | lane30 | -82.5 | -101.5 | -53.4 | 50 in the plan |
-| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30 | 2.43 | 2.04 | 2.93 | 2.0 (stretch) |
+| Eye width at the threshold, worst wire, 30 mm, UI | lane30 | 0.918 | 0.893 | 0.928 | at least 0.55 (extracted driver) |
+| In-phase clock edge from the eye centre, 30 mm, ps | lane30 | -82.6 | -100.6 | -53.2 | 50 in the plan |
+| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30 | 2.47 | 2.07 | 2.98 | 2.0 (stretch) |
 | Trim reach left after the search, 30 mm, codes | lane30 | 46 | 46 | 48 | at least 30 (own row) |
 | PRBS7 bit errors, both wires, 8 mm | lane8 | 0 | | | 0 (max) |
 | Bits compared on each wire, 8 mm | lane8 | 136 | | | at least 127 |
-| Eye height at the slicer input, 8 mm, mV | lane8 | 68.7 | | | |
+| Eye height at the slicer input, 8 mm, mV | lane8 | 69.1 | | | |
 | Trim reach left after the search, 8 mm, codes | lane8 | 42 | | | at least 30 (own row) |
-| Modal delay range, ps | driver | 34.0 | 41.8 | 28.0 | at least 20 |
-| Largest modal step, ps | driver | 1.25 | 1.66 | 1.10 | at most 3 |
-| Smallest modal step, ps | driver | 0.98 | 1.26 | 0.82 | at least 0 |
+| Modal delay range, ps | driver | 34.4 | 42.5 | 28.3 | at least 20 |
+| Largest modal step, ps | driver | 1.32 | 1.71 | 1.07 | at most 3 |
+| Smallest modal step, ps | driver | 0.98 | 1.30 | 0.86 | at least 0 |
 | Static mode crosstalk, mV | driver | 2.47 | 3.01 | 2.47 | at most 5 (plan) |
 
 The eye rows of the specification hold the extracted driver. They are met here with the schematic driver, and the extracted driver is pending. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient. The model, the logic, the fext, droop and offset benches and the layout are not built yet.

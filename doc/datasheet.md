@@ -46,13 +46,13 @@ The figures come from one whole `signoff run signoff/lenmodo.toml` (benches lane
 | PRBS7 bit errors, both wires, 30 mm | 0 | 0 | 0 | 0 |
 | Bits compared on each wire, 30 mm | 136 | 136 | 137 | at least 127 |
 | Eye height, worst wire, 30 mm, mV | 37.6 | 34.6 | 36.1 | at least 30 |
-| Eye width, worst wire, 30 mm, UI | 0.937 | 0.906 | 0.943 | at least 0.55 |
-| In-phase clock edge from the eye centre, 30 mm, ps | -82.5 | -101.5 | -53.4 | |
-| Energy, pJ/bit | 2.43 | 2.04 | 2.93 | 2.0 (stretch) |
+| Eye width, worst wire, 30 mm, UI | 0.918 | 0.893 | 0.928 | at least 0.55 |
+| In-phase clock edge from the eye centre, 30 mm, ps | -82.6 | -100.6 | -53.2 | |
+| Energy, pJ/bit | 2.47 | 2.07 | 2.98 | 2.0 (stretch) |
 | Modal code | 10 | 8 | 12 | |
 | PRBS7 bit errors, both wires, 8 mm | 0 | | | 0 |
 | Bits compared on each wire, 8 mm | 136 | | | at least 127 |
-| Eye height, worst wire, 8 mm, mV | 68.7 | | | |
+| Eye height, worst wire, 8 mm, mV | 69.1 | | | |
 | Modal code, 8 mm | 3 | | | |
 
 The eye height is taken at the slicer input at the in-phase sampling instants, worst wire, and the width at the decision threshold. The energy is the plan's figure: the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient. The specification's eye rows hold the extracted driver, which is not built yet, so these eye figures are those of the schematic driver.
@@ -63,9 +63,9 @@ The figures below come from the driver bench (benches/driver.sp), with the 30 mm
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Modal delay range, ps | 34.0 | 41.8 | 28.0 | at least 20 |
-| Largest modal step, ps | 1.25 | 1.66 | 1.10 | at most 3 |
-| Smallest modal step, ps | 0.98 | 1.26 | 0.82 | |
+| Modal delay range, ps | 34.4 | 42.5 | 28.3 | at least 20 |
+| Largest modal step, ps | 1.32 | 1.71 | 1.07 | at most 3 |
+| Smallest modal step, ps | 0.98 | 1.30 | 0.86 | |
 | Near-end low level, mV | 173.5 | 140.7 | 196.6 | |
 | Near-end high level, mV | 265.8 | 227.3 | 293.2 | |
 | Static mode crosstalk, mV | 2.47 | 3.01 | 2.47 | at most 5 |

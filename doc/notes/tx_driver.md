@@ -23,21 +23,21 @@ The device sizes are given below (width of one finger times the number of finger
 
 ## 2. Figures
 
-The figures below come from the driver bench on the schematic, with the 30 mm pair ladder, pads and pi terminations at both ends, and the 0.4 V rail through 0.5 nH and 0.1 ohm with one decoupling block per wire.
+The figures below come from the driver bench in one whole signoff run on the schematic, with the block's wire estimates, with the 30 mm pair ladder, pads and pi terminations at both ends, and the 0.4 V rail through 0.5 nH and 0.1 ohm with one decoupling block per wire.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| modal_range_ps | 34.0 | 41.8 | 28.0 | at least 20 |
-| modal_step_ps | 1.25 | 1.66 | 1.10 | at most 3 |
-| modal_step_min_ps | 0.98 | 1.26 | 0.82 | at least 0 |
+| modal_range_ps | 34.4 | 42.5 | 28.3 | at least 20 |
+| modal_step_ps | 1.32 | 1.71 | 1.07 | at most 3 |
+| modal_step_min_ps | 0.98 | 1.30 | 0.86 | at least 0 |
 | level_low_mv | 173.5 | 140.7 | 196.6 | |
 | level_high_mv | 265.8 | 227.3 | 293.2 | |
 | static_crosstalk_mv | 2.47 | 3.01 | 2.47 | at most 5 |
 | Mean rail current per wire, four states, mA | 4.41 | 3.26 | 5.58 | |
 
-The range is the smallest of the four edges that the bench measures, and the steps are the worst over all four. The mean delay per code unit over the four edges is 1.14 ps at tt, 1.46 ps at ss and 0.94 ps at ff.
+The range is the smallest of the four edges that the bench measures, and the steps are the worst over all four. The mean delay per code unit, from the modal run of the lane bench in the same signoff run, is 1.16 ps at tt, 1.49 ps at ss and 0.95 ps at ff.
 
-Further figures from design decks run in a working folder on the same schematic are given below. They are not printed by the driver bench.
+Further figures from design decks run in a working folder are given below. They were taken before the predriver wire estimates (1 to 6 fF a node, equal on all four predrivers) were added, and they are not printed by the driver bench.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -49,7 +49,7 @@ Further figures from design decks run in a working folder on the same schematic 
 
 ## 3. Delay per code
 
-The modal delay at tt is given below for some codes, as the mean of the four edges relative to code zero.
+The modal delay at tt is given below for some codes, as the mean of the four edges relative to code zero, from the same design decks before the wire estimates.
 
 | Code | 0 | 1 | 2 | 4 | 8 | 12 | 16 | 20 | 24 | 28 | 31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
