@@ -56,7 +56,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | Does |
 |---|---|
 | `make lane` | builds the Python environment and runs lane30 at the typical corner (about 30 to 45 minutes on one core) |
-| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took 52 minutes on eight cores, most of it the four lane runs side by side |
+| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took 50 minutes on eight cores, most of it the four lane runs side by side |
 
 `make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt.
 

@@ -12,7 +12,7 @@ The words enter the serializers through 1 kohm from PWL sources that change 300 
 
 **Standard-cell netlist expansion.** Including the kit's whole standard-cell netlist for the bench's clock and reset buffers cost about 110 s of subcircuit expansion and parsing in every ngspice run, about 20 minutes over the eleven runs of a lane, and the first lane run under signoff hit its 30-minute limit. The bench now copies the three kit cells it uses into the run folder.
 
-**Simulation cost.** The lane deck has about 12,600 equations, since every sky130 MOSFET brings its body-resistance nodes, and it takes about 10 s of CPU a nanosecond at tt with about six Newton iterations a time point. KLU was slower than the default sparse solver on this deck, and no tolerance was loosened. A lane30 run of 144 bits a wire therefore takes 26 to 35 minutes of one core when it runs alone, and about 45 minutes when CI runs its four lane runs side by side, which sets most of CI's 52 minutes.
+**Simulation cost.** The lane deck has about 12,600 equations, since every sky130 MOSFET brings its body-resistance nodes, and it takes about 10 s of CPU a nanosecond at tt with about six Newton iterations a time point. KLU was slower than the default sparse solver on this deck, and no tolerance was loosened. A lane30 run of 144 bits a wire therefore takes 26 to 35 minutes of one core when it runs alone, and about 45 minutes when CI runs its four lane runs side by side, which sets most of CI's 50 minutes.
 
 **Eye labelled at a wrong lag.** With 17 words a wire, the samples of the slicer input inside the measured window overlapped the sent stream by only 125 bits. The alignment search then skipped the true lag, because it tries no lag that compares fewer than 127 bits, and labelled the samples at a lag with 62 of 131 bits wrong. lane30 printed an eye height of -54 mV at tt and ss while every bit was received correctly. The labelling now accepts an overlap of 64 bits, and a lag that leaves more than a quarter of the samples on the wrong side fails the run.
 
