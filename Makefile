@@ -9,7 +9,7 @@ export PIP_NO_CACHE_DIR := 1
 
 CONFIG  := signoff/lenmodo.toml
 
-.PHONY: all setup channel replica test lane check clean
+.PHONY: all setup channel replica test lane model check clean
 
 all: check
 
@@ -36,6 +36,10 @@ test: setup
 # lane30 at the typical corner
 lane: setup
 	signoff sim $(CONFIG) lane30 --corner tt
+
+# model bench at the typical corner (block characterisation and model, no lane)
+model: setup
+	signoff sim $(CONFIG) model --corner tt
 
 # everything CI runs
 check: channel replica test

@@ -3,11 +3,12 @@ driver bench -- modal delay, levels and static crosstalk of the encoded driver
 * driver.sp -- encoded pair driver with pads, terminations and channel
 * =============================================================================
 *
-* Modal delay of an edge is the 50 % crossing of an odd sub-driver gate minus
-* that of the even sub-driver gate of the same bit. Four edges are taken at
-* every code: wire 0 (O0 against E0, true path) and wire 1 (O1 against E1,
-* complement path), each on the rising and the falling edge of a. The range is
-* the smallest of the four (code 31 minus code 0), the step figures the worst
+* Modal delay of an edge is the mid-crossing of the odd-mode pad voltage
+* (w0n - w1n) minus that of the even-mode pad voltage ((w0n + w1n) / 2). Each
+* mode's mid-level lies halfway between its own values at the edge's source
+* step and 350 ps later. Four edges are taken at every code: a rising and
+* falling with b low, then b rising and falling with a low. The range is the
+* smallest of the four (code 31 minus code 0), the step figures the worst
 * adjacent-code step over all four. The levels are DC operating points at the
 * near-end pads in the four states of the pair, and the static crosstalk is the
 * largest change of a wire's level when its partner's bit flips.
@@ -25,10 +26,10 @@ Xdecap1 vdrv  0     vdrv_decap
 * -----------------------------------------------------------------------------
 * data, 40 ps edges through an estimate of the final multiplexer's output
 * -----------------------------------------------------------------------------
-Va      a_s   0     dc 0      pwl(0 0 200p 0 240p {vdd} 700p {vdd} 740p 0)
-Vab     ab_s  0     dc {vdd}  pwl(0 {vdd} 200p {vdd} 240p 0 700p 0 740p {vdd})
-Vb      b_s   0     dc 0
-Vbb     bb_s  0     dc {vdd}
+Va      a_s   0     dc 0      pwl(0 0 50p 0 90p {vdd} 400p {vdd} 440p 0)
+Vab     ab_s  0     dc {vdd}  pwl(0 {vdd} 50p {vdd} 90p 0 400p 0 440p {vdd})
+Vb      b_s   0     dc 0      pwl(0 0 750p 0 790p {vdd} 1100p {vdd} 1140p 0)
+Vbb     bb_s  0     dc {vdd}  pwl(0 {vdd} 750p {vdd} 790p 0 1100p 0 1140p {vdd})
 Ra      a_s   a     300
 Rab     ab_s  ab    300
 Rb      b_s   b     300
@@ -143,21 +144,16 @@ let crosstalk = 1000 * vecmax(xt)
 let i_wire = 1000 * mean(idrv) / 2
 
 * -----------------------------------------------------------------------------
-* modal delay over the 32 codes, a toggling, b held low
+* modal delay over the 32 codes, four edges a run
 * -----------------------------------------------------------------------------
-alter va dc = 0
-alter vab dc = $&vddv
-alter vb dc = 0
-alter vbb dc = $&vddv
-let half = vddv / 2
-
-* The default solver reorders badly on some codes and a run then takes minutes,
-* so the transients use KLU; the operating points above stay on the default.
-option reltol=1e-3
-option klu
+let starts = vector(4)
+let starts[0] = 50e-12
+let starts[1] = 400e-12
+let starts[2] = 750e-12
+let starts[3] = 1100e-12
+let settled = 350e-12
 let dly = vector(128)
 let edge = vector(4)
-let tv = vector(8)
 let code = 0
 while code < 32
 
@@ -176,50 +172,73 @@ while code < 32
   let c2 = vddv * bit2
   let c1 = vddv * bit1
   let c0 = vddv * bit0
+
+  * After a transient, ngspice solves the ladder's coupled inductors to a false
+  * operating point (pads near 0.21 V instead of 0.17 V at tt), so the circuit
+  * is reset before every code, which also drops the options. The transients
+  * run under KLU, because the default solver reorders badly on some codes and
+  * a run then takes minutes. The operating points above stay on the default.
+  reset
+  option reltol=1e-3
+  option klu
   alter vc4 dc = $&c4
   alter vc3 dc = $&c3
   alter vc2 dc = $&c2
   alter vc1 dc = $&c1
   alter vc0 dc = $&c0
 
-  tran 5p 1.1n
+  tran 5p 1.46n
   set tp = $curplot
   strcmp same $tp $res
   if $same = 0
     echo Error: transient failed at code $&code
     quit 1
   end
+  let odd = v(w0n) - v(w1n)
+  let even = (v(w0n) + v(w1n)) / 2
 
-  * gate crossings, failures left at -1
-  let thr = {$res}.half
-  let t_o0r = -1
-  let t_e0r = -1
-  let t_o0f = -1
-  let t_e0f = -1
-  let t_o1f = -1
-  let t_e1r = -1
-  let t_o1r = -1
-  let t_e1f = -1
-  meas tran t_o0r when v(x1.o0_g)=thr rise=1 > /dev/null
-  meas tran t_e0r when v(x1.e0_g)=thr rise=1 > /dev/null
-  meas tran t_o0f when v(x1.o0_g)=thr fall=1 > /dev/null
-  meas tran t_e0f when v(x1.e0_g)=thr fall=1 > /dev/null
-  meas tran t_o1f when v(x2.o1_g)=thr fall=1 > /dev/null
-  meas tran t_e1r when v(x2.e1_g)=thr rise=1 > /dev/null
-  meas tran t_o1r when v(x2.o1_g)=thr rise=1 > /dev/null
-  meas tran t_e1f when v(x2.e1_g)=thr fall=1 > /dev/null
+  * levels and mode crossings, a failed measurement left at 10 V or -1 s
+  let crossing = vector(8)
+  let step_size = vector(8)
+  let failed = 0
+  let k = 0
+  while k < 4
+    let t_from = {$res}.starts[k]
+    let t_to = t_from + {$res}.settled
+    let odd_from = 10
+    let odd_to = 10
+    let even_from = 10
+    let even_to = 10
+    meas tran odd_from find odd at=$&t_from > /dev/null
+    meas tran odd_to find odd at=$&t_to > /dev/null
+    meas tran even_from find even at=$&t_from > /dev/null
+    meas tran even_to find even at=$&t_to > /dev/null
+    let odd_mid = (odd_from + odd_to) / 2
+    let even_mid = (even_from + even_to) / 2
+    let t_odd = -1
+    let t_even = -1
+    meas tran t_odd when odd=odd_mid cross=1 td=$&t_from > /dev/null
+    meas tran t_even when even=even_mid cross=1 td=$&t_from > /dev/null
+    let failed = failed + (odd_from gt 5) + (odd_to gt 5) + (even_from gt 5) + (even_to gt 5)
+    let failed = failed + (t_odd lt 0) + (t_even lt 0)
+    let crossing[2*k] = t_odd - t_from
+    let crossing[2*k+1] = t_even - t_from
+    let step_size[2*k] = abs(odd_to - odd_from)
+    let step_size[2*k+1] = abs(even_to - even_from)
+    let k = k + 1
+  end
   setplot $res
-  let tv[0] = {$tp}.t_o0r
-  let tv[1] = {$tp}.t_e0r
-  let tv[2] = {$tp}.t_o0f
-  let tv[3] = {$tp}.t_e0f
-  let tv[4] = {$tp}.t_o1f
-  let tv[5] = {$tp}.t_e1r
-  let tv[6] = {$tp}.t_o1r
-  let tv[7] = {$tp}.t_e1f
+  let failures = {$tp}.failed
+  let tv = {$tp}.crossing
+  let swing = {$tp}.step_size
   destroy $tp
-  if vecmin(tv) <= 0
-    echo Error: an edge was not found at code $&code
+
+  if failures > 0
+    echo Error: a mode level or crossing was not found at code $&code
+    quit 1
+  end
+  if vecmin(swing) < 0.01
+    echo Error: a mode step below 10 mV at code $&code
     quit 1
   end
   let edge[0] = 1e12 * (tv[0] - tv[1])
@@ -257,11 +276,26 @@ while e < 4
   let e = e + 1
 end
 let modal_range = vecmin(range)
+let zero = vector(4)
+let zero[0] = abs(dly[0])
+let zero[1] = abs(dly[1])
+let zero[2] = abs(dly[2])
+let zero[3] = abs(dly[3])
+let code0_delay = vecmax(zero)
 
 echo mean VDRV current per wire over the four states: $&i_wire mA
 echo modal_range_ps = $&modal_range
 echo modal_step_ps = $&step_max
 echo modal_step_min_ps = $&step_min
+echo code0_delay_ps = $&code0_delay
+let reading = dly[0]
+echo code0_a_rise_ps = $&reading
+let reading = dly[1]
+echo code0_a_fall_ps = $&reading
+let reading = dly[2]
+echo code0_b_rise_ps = $&reading
+let reading = dly[3]
+echo code0_b_fall_ps = $&reading
 echo level_low_mv = $&level_low
 echo level_high_mv = $&level_high
 echo static_crosstalk_mv = $&crosstalk

@@ -68,7 +68,8 @@ stands in signoff/pending.
        impedances (76.0 and 51.5 ohm).
      - tests/test_channel.py compares each ladder with the analytic RLGC and
        prints the modal loss ratio (0.991 at 30 mm); the fext bench and the
-       model are not built yet
+       model bench print fext_ratio at every corner (the transistor row is
+       unmet, signoff/pending)
    * - DR6
      - The sequencer ran on the word clocks of the dividers that it held in
        reset, so bring-up hung in RESET.
@@ -93,10 +94,10 @@ stands in signoff/pending.
        a copy of the driver (tx_clock_driver, generated from those blocks),
        and the data's last-stage clock passes a replica of the receiver's
        clock path (tx_clock_delay).
-     - lane30 prints sample_offset_ps at every corner; the rxclock_path
-       design bench holds the replica within 16 to 24 ps of the receive path,
-       but the lane's clock edge falls 52 to 104 ps ahead of the eye centre,
-       which stands in signoff/pending as sample_offset
+     - lane30 prints sample_offset_ps at every corner, the slicers'
+       sampling instant (clock edge plus the slicer's decision delay) against
+       the eye centre, with the in-phase rx_clock_delay code that the model
+       puts at the eye centre
    * - DR9
      - 0.5 nH with 2 nF resonates at 159 MHz with a Q near 5.
      - medium
@@ -109,8 +110,9 @@ stands in signoff/pending.
        6-bit trim DAC.
      - medium
      - A 7-bit trim DAC with an LSB of 1.3 to 1.8 mV.
-     - slicer_trim design deck; the model's FEXT against code is not built
-       yet
+     - slicer_trim design deck; the model bench prints its hits and FEXT
+       against code at every corner, with 1 mV rms of slicer noise; the
+       logic bench case is not built yet
 
 2. Second review
 ================
@@ -138,8 +140,10 @@ run that shows it where the part exists.
      - high
      - A coded delay in the clock path that the sequencer trains to the eye
        centre, checked in the model with the two dies at opposite corners.
-     - rxclock_path design bench at tt, ss and ff (the crossing is taken from
-       its figures); the coded delay and its training are not built yet
+     - rx_clock_delay on both clocks of rx_slice (rxclock_delay design bench
+       at tt, ss and ff); the crossed-die shifts need codes 7 to 41 modulo
+       the UI (rxclock_path); the lane sets the in-phase code from the model,
+       and PHASE training waits for the logic
    * - R2
      - The plan has one sequencer for both dies and no signal between them,
        so a receiver can trim while the far transmitter sends PRBS7, and no
@@ -170,8 +174,9 @@ run that shows it where the part exists.
      - A coded delay on the quadrature clock, set to each wire's crossing
        with the aggressor toggling before MODAL, and the lane's measured
        sampling offset used in the model's training.
-     - logic bench and model training with a sampling offset; the logic and
-       the model are not built yet
+     - the model trains with the quadrature sample at the partner's
+       crossing, quantised to the delay's step; the logic's CROSSING search
+       is not built yet
    * - R5
      - The RX divider's reset is released on any 1 GHz cycle, so the received
        word boundary falls at any of eight positions, and the PRBS checker
@@ -190,3 +195,74 @@ run that shows it where the part exists.
        at least on VDRV, ground and the pad, and that netlist returns to
        lane30 and the droop bench.
      - the layout is not built yet
+
+3. Review of the changed plan
+=============================
+
+The changes that answered R1 to R6 (the coded receive clock delays, the two
+sequencer halves and their sideband, the PHASE, CROSSING and ALIGN states, the
+strap resistance of the drawn driver, and the voltage and CI budgets) were
+reviewed in one more round by reading and arithmetic. The table below keeps its
+five findings with the run that covers each. Where the covering part is not
+built yet, the table says so, and the part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR1
+     - The slow-corner voltage budget left out the drawn driver's strap
+       resistance (about 0.86 mV an ohm) and understated droop, which moves
+       both levels and costs about 0.26 of its peak-to-peak. The arithmetic
+       then gave about 27 mV against the 30 mV limit.
+     - high
+     - Straps held to 0.2 ohm on VDRV and on ground and 0.5 ohm to the pad,
+       computed by the layout script and placed in series with the extracted
+       driver. Droop target 10 mV.
+     - lane30 prints eye_height_mv at ss with the package, the decoupling and
+       the other pairs' currents in the deck (schematic driver); the layout
+       script, the extracted driver and the droop bench are not built yet
+   * - CR2
+     - CROSSING counted both slicers of a toggling 1010 wire, which read
+       opposite bits, so the search stopped at code 0. The mean over wires
+       and the PHASE run also broke where the codes wrap at the end of the
+       delay range.
+     - high
+     - CROSSING counts one slicer, starts half a UI from the PHASE code and
+       averages modulo the UI in codes. PHASE joins error-free runs that touch
+       both ends of the scan.
+     - the model places the quadrature sample at the partner's crossing
+       before its modal training (model bench); the logic bench cases at
+       each end of the delay range are not built yet
+   * - CR3
+     - With the reference at the 30 mm mid-level, the 8 mm steady-high trim
+       search needed about 90 mV of an 82 to 95 mV full scale.
+     - high
+     - rx_reference has a tap at the 8 mm mid-level, selected before OFFSET
+       (R3).
+     - lane8 trim search and the row trim_reach8; the offset bench with
+       mismatch samples is not built yet
+   * - CR4
+     - The RX word clock follows the forwarded clock while the RX reference
+       clock runs up to 200 ppm away, so a word FIFO between them slips a word
+       every 40 us.
+     - high
+     - The RX gearbox, checkers and counters stay in the RX word-clock domain,
+       and only codes, counts and status cross to the reference clock.
+     - the logic bench case with 200 ppm between the reference clocks is not
+       built yet
+   * - CR5
+     - LINK timed out when the transmitting die left reset late, FAIL had no
+       exit, and a transmitting die reset in READY left the receiver in READY
+       with every word rotated.
+     - medium
+     - LINK waits without a time-out and shows the partner absent, the
+       transmit half holds a ready level on the sideband, and a register
+       restart leaves FAIL.
+     - the logic bench cases with late and repeated transmit resets are not
+       built yet

@@ -362,15 +362,19 @@ def admittance_parameters(line, length, f):
     return ports
 
 
-def s_parameters(line, length, f, z_ref=50.0):
-    """S matrix of the 2n ports referred to real port impedances (scalar or per port)."""
+def s_parameters(line, length, f, z_ref=50.0, admittance=admittance_parameters):
+    """S matrix of the 2n ports referred to real port impedances (scalar or per port).
+
+    S = (1 - y)(1 + y)^-1 with y = sqrt(Z_ref) Y sqrt(Z_ref), where Y comes from
+    admittance(line, length, f); the bus passes its own.
+    """
     f = np.atleast_1d(_frequencies(f))
     size = 2 * line.wires
     z_ref = np.broadcast_to(np.asarray(z_ref, dtype=float), (size,))
     if np.any(z_ref <= 0):
         raise ValueError("port impedances must be positive")
     root = np.diag(np.sqrt(z_ref))
-    y = root @ admittance_parameters(line, length, f) @ root
+    y = root @ admittance(line, length, f) @ root
     identity = np.eye(size)
     return (identity - y) @ np.linalg.inv(identity + y)
 

@@ -1,10 +1,10 @@
 # =============================================================================
-# characterise.py -- block runs that set up the lane's codes
+# characterise.py -- block runs for the lane codes and model figures
 # =============================================================================
 
 import numpy as np
 
-from lenmodo import channel, measure, spice, waveform
+from lenmodo import measure, spice, waveform
 from lenmodo.stimulus import clock_sources, reset_source
 
 STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
@@ -235,107 +235,663 @@ def dac_word(signed):
 
 
 # =============================================================================
-# Modal delay per code against the channel's modal skew
+# Edge, crossing and search arithmetic
 # =============================================================================
 
-EDGES = (("x0.o0_g", "x0.e0_g", "rise"), ("x0.o0_g", "x0.e0_g", "fall"),
-         ("x1.o1_g", "x1.e1_g", "fall"), ("x1.o1_g", "x1.e1_g", "rise"))
+
+
+def step_crossing(t, v, start, settled, fraction=0.5, name="step"):
+    """First crossing after start of the level fraction of the way from v(start) to v(settled).
+
+    Returns the crossing time and the signed step v(settled) - v(start). The
+    crossing is taken in the direction of the step, so a bump that moves away
+    from the final level first is passed over.
+    """
+    try:
+        t, v = waveform.checked_waveform(t, v)
+        waveform.check_window(t, start, settled)
+    except ValueError as failure:
+        raise RuntimeError(f"{name}: {failure}") from failure
+    before, after = np.interp([start, settled], t, v)
+    step = after - before
+    if step == 0:
+        raise RuntimeError(f"{name}: no step between {start:.4g} s and {settled:.4g} s")
+
+    level = before + fraction * step
+    inside = (t >= start) & (t <= settled)
+    rising, falling = measure.crossings(t[inside], v[inside], level)
+    found = rising if step > 0 else falling
+    if found.size == 0:
+        raise RuntimeError(f"{name}: no crossing of {level:.6g} between {start:.4g} s and {settled:.4g} s")
+    return float(found[0]), float(step)
+
+
+def edge_time(t, v, start, settled, name="step"):
+    """10-90 % time of the step that starts at start and has settled by settled."""
+    first, _ = step_crossing(t, v, start, settled, 0.1, name)
+    last, _ = step_crossing(t, v, start, settled, 0.9, name)
+    if last <= first:
+        raise RuntimeError(f"{name}: the 90 % crossing does not follow the 10 % crossing")
+    return last - first
+
+
+def gate_skews(t, odd, even, starts, settle, name="gates"):
+    """Odd less even sub-driver gate mid-crossing of each edge, in seconds.
+
+    odd and even hold one gate waveform for each edge. Both gates of an edge
+    switch the same way, so code zero reads zero whatever the last stage's skew,
+    and a partner wired to the wrong polarity leaves the reading defined.
+    """
+    skews = []
+    for index, start in enumerate(starts):
+        crossings = []
+        for label, values in (("odd", odd[index]), ("even", even[index])):
+            time, step = step_crossing(t, values, start, start + settle, 0.5,
+                                       f"{name}, edge {index}, {label} gate")
+            crossings.append((time, step))
+        (odd_time, odd_step), (even_time, even_step) = crossings
+        if np.sign(odd_step) != np.sign(even_step):
+            raise RuntimeError(f"{name}, edge {index}: the odd and even gates switch opposite ways")
+        skews.append(odd_time - even_time)
+    return np.array(skews)
+
+
+def bisection(name, low, high, trials):
+    """Final bracket of a bisection, replayed from its trials.
+
+    trials holds (value, decision) in order. A decision of 1 moves the upper
+    bound down to the trial and a decision of 0 moves the lower bound up, and
+    each trial must lie in the middle of the bracket of its turn. A bracket
+    that still touches a starting bound means the answer may lie outside it.
+    """
+    if not low < high:
+        raise RuntimeError(f"{name}: empty search range {low:.6g} to {high:.6g}")
+    if not trials:
+        raise RuntimeError(f"{name}: no trials")
+    # ngspice prints six digits, so a trial is matched within 1e-5 of the bounds' size.
+    start_low, start_high = low, high
+    tolerance = 1e-5 * max(abs(low), abs(high), high - low)
+    for index, (value, decision) in enumerate(trials):
+        middle = (low + high) / 2
+        if not np.isfinite(value) or abs(value - middle) > tolerance:
+            raise RuntimeError(f"{name}: trial {index} at {value:.9g}, the bisection expects {middle:.9g}")
+        if decision == 1:
+            high = middle
+        elif decision == 0:
+            low = middle
+        else:
+            raise RuntimeError(f"{name}: trial {index} decided {decision!r}, 0 or 1 expected")
+    if low == start_low or high == start_high:
+        raise RuntimeError(f"{name}: search hit its bound ({start_low:.6g} to {start_high:.6g})")
+    return low, high
+
+
+def printed_trials(found, name, count, *extra):
+    """(value, decision) of each trial that a deck printed, and any extra columns."""
+    rows = []
+    for index in range(count):
+        keys = [f"{name}_value_{index}", f"{name}_decision_{index}"]
+        keys += [f"{name}_{column}_{index}" for column in extra]
+        rows.append(spice.need(found, *keys))
+    trials = [(value, decision) for value, decision, *_ in rows]
+    columns = [np.array([row[2 + k] for row in rows]) for k in range(len(extra))]
+    return trials, columns
+
+
+# =============================================================================
+# Modal delay per code at the sub-driver gates
+# =============================================================================
+
+EDGE_STARTS  = (50e-12, 400e-12, 750e-12, 1100e-12)   # a rises, a falls, b rises, b falls
+EDGE_SETTLE  = 350e-12
+MODAL_STOP   = 1.46e-9
+EDGE_GATES   = ("x0", "x0", "x1", "x1")                  # driver whose a input switches
+MODAL_PROBES = ["v(x0.o0_g)", "v(x0.e0_g)", "v(x1.o0_g)", "v(x1.e0_g)", "i(vout0)"]
+
+
+def data_source(name, node, starts, vdd, inverted=False):
+    """PWL data through 300 ohm with 40 ps edges, high between starts[0] and starts[1]."""
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    rise, fall = starts
+    return [f"V{name} {node}_s 0 dc {low} pwl(0 {low} {rise:.4e} {low} {rise + 40e-12:.4e} {high} "
+            f"{fall:.4e} {high} {fall + 40e-12:.4e} {low})",
+            f"R{name} {node}_s {node} 300"]
 
 
 def modal_deck(corner):
-    """Odd against even sub-driver gate crossings of the pair's drivers, every code.
+    """The pair's drivers into pads and two pi terminations, four edges at every code.
 
-    Wire 0's true path and wire 1's complement path are timed on both edges of a;
-    a last run at code zero steps both bits and times the VDRV current's edge.
+    The second pi termination stands in for the matched line. Each code's
+    sub-driver gates and wire 0's output current go to modal_CODE.txt.
     """
     vdd = corner.vdd
-    runs = []
+    lines = [f"lenmodo modal delay per code at the pads, corner {corner.name}",
+             spice.includes(corner), "",
+             "Vdd      vdd     0       {vdd}",
+             "Vdrv     vdrv    0       {vdrv}"]
+    lines += data_source("a", "a", EDGE_STARTS[0:2], vdd)
+    lines += data_source("ab", "ab", EDGE_STARTS[0:2], vdd, inverted=True)
+    lines += data_source("b", "b", EDGE_STARTS[2:4], vdd)
+    lines += data_source("bb", "bb", EDGE_STARTS[2:4], vdd, inverted=True)
+    for bit in range(4, -1, -1):
+        lines += [f"Vc{bit}      c{bit}_s    0       dc 0", f"Rc{bit}      c{bit}_s    code{bit}   1k"]
+    lines += ["",
+              "X0       a ab b bb code4 code3 code2 code1 code0 drv0 vdrv vdd 0  tx_driver",
+              "X1       b bb a ab code4 code3 code2 code1 code0 drv1 vdrv vdd 0  tx_driver",
+              "Vout0    drv0    near0   0",
+              "Vout1    drv1    near1   0",
+              "Xpad0    near0 vdd 0       pad_esd",
+              "Xpad1    near1 vdd 0       pad_esd",
+              "Xterm0   near0 near1 0     pi_termination",
+              "Xterm1   near0 near1 0     pi_termination"]
+
+    # wrdata needs twelve digits: source breakpoints leave steps of a femtosecond
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=12",
+              *spice.pad_diodes_without_series_resistance(["xpad0", "xpad1"]),
+              "option klu"]
     for code in range(32):
-        lines = [f"alter vc{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(5)]
-        lines.append("tran 2p 1.1n")
-        for index, (odd, even, direction) in enumerate(EDGES):
-            lines.append(f"meas tran odd{index} when v({odd})={vdd / 2} {direction}=1")
-            lines.append(f"meas tran even{index} when v({even})={vdd / 2} {direction}=1")
-            lines.append(f"let skew{index} = 1e12 * (odd{index} - even{index})")
-            lines.append(f'echo "delay_{code}_{index} = $&skew{index}"')
-        lines.append("destroy all")
-        runs.append("\n".join(lines))
+        lines += [f"alter vc{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(5)]
+        lines += [f"tran 5p {MODAL_STOP:.4e}",
+                  f"wrdata modal_{code}.txt " + " ".join(MODAL_PROBES),
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-    stepped = "\n".join([
-        *(f"alter vc{bit} dc = 0" for bit in range(5)),
-        "alter vb pwl = [ 0 0 200p 0 240p {vdd} ]".replace("{vdd}", str(vdd)),
-        "alter vbb pwl = [ 0 {vdd} 200p {vdd} 240p 0 ]".replace("{vdd}", str(vdd)),
-        "tran 1p 1.1n",
-        "meas tran i_low find i(vsense) at=150p",
-        "meas tran i_high find i(vsense) at=700p",
-        "let i_10 = i_low + 0.1 * (i_high - i_low)",
-        "let i_90 = i_low + 0.9 * (i_high - i_low)",
-        "meas tran t_10 when i(vsense)=i_10 rise=1",
-        "meas tran t_90 when i(vsense)=i_90 rise=1",
-        "let current_edge = t_90 - t_10",
-        'echo "current_edge = $&current_edge"',
-    ])
 
-    return f"""lenmodo modal delay per code
+def wave_file(path, names):
+    """Columns of a wrdata file that a run wrote, or an error naming the file."""
+    try:
+        return waveform.read_wrdata(path, names)
+    except (OSError, ValueError) as failure:
+        raise RuntimeError(f"run output {path} can't be used: {failure}") from failure
+
+
+def modal_runs(corner):
+    """Per-edge modal delays of every code, shape (32, 4) in seconds, and the driver's edge.
+
+    Each edge is timed on the driver whose a input switches, O0's gate against
+    E0's. The edge is the mean 10-90 % time of wire 0's output current on the
+    rising and falling steps of a at code zero, where two of its units switch
+    together.
+    """
+    spice.run(modal_deck(corner), corner.folder, "modal")
+    delays = []
+    for code in range(32):
+        data = wave_file(corner.folder / f"modal_{code}.txt", MODAL_PROBES)
+        odd = [data[f"v({driver}.o0_g)"] for driver in EDGE_GATES]
+        even = [data[f"v({driver}.e0_g)"] for driver in EDGE_GATES]
+        delays.append(gate_skews(data["time"], odd, even, EDGE_STARTS, EDGE_SETTLE,
+                                 name=f"modal code {code}"))
+        if code == 0:
+            edges = [edge_time(data["time"], data["i(vout0)"], start, start + EDGE_SETTLE,
+                               name=f"wire 0 output current, edge {index}")
+                     for index, start in enumerate(EDGE_STARTS[:2])]
+    return np.array(delays), float(np.mean(edges))
+
+
+def modal_delay_per_code(delays):
+    """Mean over the edges of each code, less code zero's, checked to rise with the code."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 2 or delays.shape[0] < 2:
+        raise RuntimeError(f"modal delays of shape {delays.shape}, codes by edges expected")
+    mean = delays.mean(axis=1)
+    mean = mean - mean[0]
+    falling = np.flatnonzero(np.diff(mean) <= 0)
+    if falling.size:
+        code = int(falling[0])
+        raise RuntimeError(f"the driver's modal delay is not monotonic: code {code + 1} reads "
+                           f"{1e12 * mean[code + 1]:.2f} ps after {1e12 * mean[code]:.2f} ps at code {code}")
+    return mean
+
+
+# =============================================================================
+# Driver output current against pad voltage
+# =============================================================================
+
+PAD_STEPS = 64                # pad voltage steps from 0 V to VDRV
+
+
+def driver_iv_deck(corner):
+    """One driver at code zero with its pad forced, swept in each input state."""
+    vdd = corner.vdd
+    step = corner.vdrv / PAD_STEPS
+    lines = [f"lenmodo driver output current against pad voltage, corner {corner.name}",
+             spice.includes(corner), "",
+             "Vdd      vdd     0       {vdd}",
+             "Vdrv     vdrv    0       {vdrv}",
+             "Vcode    code    0       dc 0"]
+    for name in ("a", "ab", "b", "bb"):
+        lines += [f"V{name}       {name}_s     0       dc 0", f"R{name}       {name}_s     {name}       300"]
+    lines += ["X0       a ab b bb code code code code code pad vdrv vdd 0  tx_driver",
+              "Xpad     pad vdd 0  pad_esd",
+              "Vpad     pad     0       dc 0",
+              "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=12"]
+    for state in STATES:
+        a, b = state
+        lines += [f"alter va dc = {vdd * a}", f"alter vab dc = {vdd * (1 - a)}",
+                  f"alter vb dc = {vdd * b}", f"alter vbb dc = {vdd * (1 - b)}",
+                  f"dc vpad 0 {corner.vdrv + step / 2:.6g} {step:.6g}",
+                  "let driver = -i(vdrv)",
+                  f"wrdata driver_iv_{a}{b}.txt driver",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def driver_curves(corner):
+    """driver_pad_volts and driver_current: current from VDRV into the pad in each state."""
+    spice.run(driver_iv_deck(corner), corner.folder, "driver_iv")
+    volts, currents = None, {}
+    for a, b in STATES:
+        path = corner.folder / f"driver_iv_{a}{b}.txt"
+        data = wave_file(path, ["driver"])
+        sweep = data[next(name for name in data if name != "driver")]
+        if volts is None:
+            volts = sweep
+        elif sweep.shape != volts.shape or np.any(np.abs(sweep - volts) > 1e-9):
+            raise RuntimeError(f"{path}: pad voltages differ from those of state 00")
+        currents[f"{a}{b}"] = [float(value) for value in data["driver"]]
+
+    step = corner.vdrv / PAD_STEPS
+    if abs(volts[0]) > 1e-9 or abs(volts[-1] - corner.vdrv) > step / 2 or np.any(np.diff(volts) <= 0):
+        raise RuntimeError(f"driver sweep runs {volts[0]:.4g} V to {volts[-1]:.4g} V, not 0 to "
+                           f"{corner.vdrv:.4g} V upwards")
+    if currents["00"][0] <= 0 or currents["11"][0] <= currents["00"][0]:
+        raise RuntimeError("driver current with the pad at 0 V does not grow from state 00 to 11")
+    return {"driver_pad_volts": [float(value) for value in volts], "driver_current": currents}
+
+
+# =============================================================================
+# Terminations and pad capacitance
+# =============================================================================
+
+DIFFERENTIAL  = 50e-3         # V, each wire's offset in the differential drive
+PAD_FREQUENCY = 1e9           # Hz
+
+
+def passive_deck(corner):
+    level = corner.vdrv / 2
+    return f"""lenmodo terminations and pad capacitance, corner {corner.name}
 {spice.includes(corner)}
 
 Vdd      vdd     0       {{vdd}}
-Vdrv     vdrv_s  0       {{vdrv}}
-Vsense   vdrv_s  vdrv    0
-Va       a_s     0       pwl(0 0 200p 0 240p {{vdd}} 700p {{vdd}} 740p 0)
-Vab      ab_s    0       pwl(0 {{vdd}} 200p {{vdd}} 240p 0 700p 0 740p {{vdd}})
-Vb       b_s     0       dc 0
-Vbb      bb_s    0       dc {{vdd}}
-Ra       a_s     a       300
-Rab      ab_s    ab      300
-Rb       b_s     b       300
-Rbb      bb_s    bb      300
-Vc4      c4_s    0       dc 0
-Vc3      c3_s    0       dc 0
-Vc2      c2_s    0       dc 0
-Vc1      c1_s    0       dc 0
-Vc0      c0_s    0       dc 0
-Rc4      c4_s    code4   1k
-Rc3      c3_s    code3   1k
-Rc2      c2_s    code2   1k
-Rc1      c1_s    code1   1k
-Rc0      c0_s    code0   1k
-
-X0       a ab b bb code4 code3 code2 code1 code0 near0 vdrv vdd 0  tx_driver
-X1       b bb a ab code4 code3 code2 code1 code0 near1 vdrv vdd 0  tx_driver
-Xpad0    near0 vdd 0       pad_esd
-Xpad1    near1 vdd 0       pad_esd
-Xterm0   near0 near1 0     pi_termination
-Xterm1   near0 near1 0     pi_termination
+Vcm0     cm0     0       dc {level:.6g}
+Vcm1     cm1     0       dc {level:.6g}
+Xcm      cm0 cm1 0       pi_termination
+Vdm0     dm0     0       dc {level + DIFFERENTIAL:.6g}
+Vdm1     dm1     0       dc {level - DIFFERENTIAL:.6g}
+Xdm      dm0 dm1 0       pi_termination
+Vck      ck      0       dc {level:.6g}
+Xck      ck 0            clock_termination
+Vpad     pad     0       dc {level:.6g} ac 1
+Xpad     pad vdd 0       pad_esd
 
 .control
 set num_threads=1
-option klu
-{chr(10).join(runs)}
-{stepped}
+op
+let common = -i(vcm0)
+let common1 = -i(vcm1)
+let differential0 = -i(vdm0)
+let differential1 = -i(vdm1)
+let clock = -i(vck)
+echo "common_current = $&common"
+echo "common_current1 = $&common1"
+echo "differential_current0 = $&differential0"
+echo "differential_current1 = $&differential1"
+echo "clock_current = $&clock"
+destroy all
+ac lin 1 {PAD_FREQUENCY:.6g} {PAD_FREQUENCY:.6g}
+let capacitance = imag(-i(vpad)) / (2 * pi * {PAD_FREQUENCY:.6g})
+echo "pad_capacitance = $&capacitance"
 .endc
 .end
 """
 
 
-def modal_code(corner, length):
-    """The code whose odd-mode launch delay best matches the channel's modal skew."""
-    found, _ = spice.run(modal_deck(corner), corner.folder, "modal")
-    delays = np.array([[spice.need(found, f"delay_{code}_{index}")[0] for index in range(4)]
-                       for code in range(32)]).mean(axis=1)
-    if np.any(np.diff(delays) <= 0):
-        raise RuntimeError("the driver's modal delay is not monotonic over the codes")
-    (edge,) = spice.need(found, "current_edge")
-    if not 0 < edge < 200e-12:
-        raise RuntimeError(f"driver current edge of {edge:.3g} s is not credible")
+def pi_resistances(level, delta, common, differential0, differential1):
+    """Shunt and bridge of a pi termination from its currents at two operating points.
 
-    skew = 1e12 * float(np.squeeze(channel.modal_skew(channel.coupled_pair(), length * 1e-3)))
-    delay = delays - delays[0]
-    code = int(np.argmin(np.abs(delay - skew)))
-    report = (f"modal code {code} from the driver's delay per code ({delay[code]:.2f} ps at "
-              f"code {code}, {delay[-1] / 31:.2f} ps a step on average) against the channel's "
-              f"modal skew of {skew:.2f} ps at {length} mm")
-    return code, edge, report
+    common is each wire's current with both wires at level, and differential0
+    and differential1 the wires' currents at level + delta and level - delta.
+    """
+    if common <= 0:
+        raise RuntimeError(f"pi termination draws {common:.4g} A in common mode")
+    shunt = level / common
+    bridge_current = (differential0 - differential1) / 2 - delta / shunt
+    if bridge_current <= 0:
+        raise RuntimeError(f"pi termination bridge carries {bridge_current:.4g} A in differential mode")
+    return shunt, 2 * delta / bridge_current
+
+
+def passive_figures(corner):
+    """termination_shunt, termination_bridge, clock_termination and pad_capacitance."""
+    found, _ = spice.run(passive_deck(corner), corner.folder, "passives")
+    common, common1, differential0, differential1, clock, capacitance = spice.need(
+        found, "common_current", "common_current1", "differential_current0", "differential_current1",
+        "clock_current", "pad_capacitance")
+    if abs(common1 - common) > 1e-3 * abs(common):
+        raise RuntimeError(f"pi termination wires draw {common:.6g} A and {common1:.6g} A in common mode")
+    level = corner.vdrv / 2
+    shunt, bridge = pi_resistances(level, DIFFERENTIAL, common, differential0, differential1)
+    if clock <= 0:
+        raise RuntimeError(f"clock termination draws {clock:.4g} A")
+    if not 10e-15 < capacitance < 2e-12:
+        raise RuntimeError(f"pad capacitance of {capacitance:.4g} F is not credible")
+    return {"termination_shunt": shunt, "termination_bridge": bridge,
+            "clock_termination": level / clock, "pad_capacitance": capacitance}
+
+
+# =============================================================================
+# Reference taps
+# =============================================================================
+
+def reference_deck(corner):
+    return f"""lenmodo reference taps, corner {corner.name}
+{spice.includes(corner)}
+
+Vdd      vdd     0       {{vdd}}
+Vdrv     vdrv    0       {{vdrv}}
+Vshort   short   0       dc 0
+Xref     vdrv short vref vdd 0 rx_reference
+
+.control
+set num_threads=1
+op
+let tap = v(vref)
+echo "reference_long = $&tap"
+destroy all
+alter vshort dc = {corner.vdd}
+op
+let tap = v(vref)
+echo "reference_short = $&tap"
+.endc
+.end
+"""
+
+
+def reference_figures(corner):
+    """reference_long and reference_short: rx_reference's output at each tap."""
+    found, _ = spice.run(reference_deck(corner), corner.folder, "reference")
+    long_tap, short_tap = spice.need(found, "reference_long", "reference_short")
+    if not 0 < long_tap < short_tap < corner.vdrv:
+        raise RuntimeError(f"reference taps of {long_tap:.4g} V (long) and {short_tap:.4g} V "
+                           f"(short) are not in order below VDRV")
+    return {"reference_long": long_tap, "reference_short": short_tap}
+
+
+# =============================================================================
+# Slicer threshold, trim steps and timing
+# =============================================================================
+
+THRESHOLD_RANGE  = 80e-3       # V, each side of vref
+THRESHOLD_TRIALS = 12
+TRIM_PROBE       = 32          # codes each way from zero for the trim steps
+CLOCK_DELAY      = 0.3e-9      # source edge of the slicer clock, through one inverter
+DECISION_TIME    = 0.85e-9     # from the clock edge to the reading of q
+STEP_SWING       = 20e-3       # V, input before a step, each side of the threshold
+OVERDRIVES       = (20e-3, 2e-3)
+STEP_RANGE       = 200e-12     # s, each side of the clock edge
+STEP_TRIALS      = 10
+STEP_EDGE        = 40e-12
+STEP_CENTRE      = CLOCK_DELAY + 130e-12
+
+
+def slicer_bench(corner):
+    """Slicer, trim DAC at code zero and reference, the wire's level through 38 ohm onto a pad."""
+    code_sources = "\n".join(f"V{bit}    k{bit}   0 0" for bit in range(6, -1, -1))
+    return f"""{spice.includes(corner)}
+
+Vdd   vdd  0 {{vdd}}
+Vdrv  vdrv 0 {{vdrv}}
+Vcks  cks  0 pulse({{vdd}} 0 {CLOCK_DELAY:.4e} 40p 40p 0.9n 4n)
+Xckb  cks  0 0 vdd vdd ck sky130_fd_sc_hd__inv_2
+
+Vin   ins  0 dc {corner.vdrv * 0.28:.6f}
+Rterm ins  inp 38
+Xpad  inp  vdd 0 pad_esd
+Vshort short 0 dc 0
+Xref  vdrv short vref vdd 0 rx_reference
+
+{code_sources}
+Xdac  k6 k5 k4 k3 k2 k1 k0 trimp trimn vdd 0 rx_trim_dac
+Xslc  inp vref ck trimp trimn q qb vdd 0 rx_slicer
+Cw_q  q 0 5f
+"""
+
+
+def trim_alters(code, vdd):
+    """alter lines that set the DAC word of a signed trim code."""
+    word = dac_word(code)
+    return [f"alter v{bit} dc = {vdd * ((word >> bit) & 1)}" for bit in range(7)]
+
+
+DECISION = """  let q_end = v(q)[length(v(q)) - 1]
+  let qb_end = v(qb)[length(v(qb)) - 1]
+  let one = (q_end gt 0.8 * $supply) * (qb_end lt 0.2 * $supply)
+  let zero = (q_end lt 0.2 * $supply) * (qb_end gt 0.8 * $supply)
+  if one + zero eq 0
+    echo "Error: no clean decision in {name} trial $&trial"
+    quit 1
+  end"""
+
+
+def threshold_deck(corner):
+    """Input level at which the slicer flips, at trim codes 0, +32 and -32.
+
+    Each search halves a range of vref +-80 mV twelve times. A trial reads a
+    one above the threshold, which moves the upper bound down.
+    """
+    stop = CLOCK_DELAY + 0.05e-9 + DECISION_TIME
+    lines = [f"lenmodo slicer threshold, corner {corner.name}",
+             slicer_bench(corner),
+             ".control", "set num_threads=1", f"set supply = {corner.vdd}",
+             "op",
+             "let reference = v(vref)",
+             "let drop = v(ins) - v(inp)",
+             'echo "threshold_reference = $&reference"',
+             'echo "threshold_drop = $&drop"',
+             'set reference = "$&reference"',
+             'set drop = "$&drop"',
+             "destroy all",
+             "setplot const"]
+    # Results pass through a vector of the const plot, which destroy all keeps.
+    lines += ["let result = vector(2)"]
+    for code in (0, TRIM_PROBE, -TRIM_PROBE):
+        name = threshold_name(code)
+        lines += trim_alters(code, corner.vdd)
+        lines += [f"let low = {-THRESHOLD_RANGE}", f"let high = {THRESHOLD_RANGE}", "let trial = 0",
+                  f"repeat {THRESHOLD_TRIALS}",
+                  "  let middle = (low + high) / 2",
+                  "  let level = $reference + $drop + middle",
+                  "  alter vin dc = $&level",
+                  f"  tran 5p {stop:.4e}",
+                  DECISION.format(name=name),
+                  "  let result[0] = one",
+                  "  destroy all",
+                  "  let decided = result[0]",
+                  f'  echo "{name}_value_$&trial = $&middle"',
+                  f'  echo "{name}_decision_$&trial = $&decided"',
+                  "  if decided eq 1",
+                  "    let high = middle",
+                  "  else",
+                  "    let low = middle",
+                  "  end",
+                  "  let trial = trial + 1",
+                  "end"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def threshold_name(code):
+    return f"threshold_{'p' if code > 0 else 'n' if code < 0 else ''}{abs(code)}"
+
+
+def trim_figures(reference, thresholds, probe=TRIM_PROBE):
+    """slicer_offset, trim_step_positive and trim_step_negative from three thresholds.
+
+    thresholds maps the trim codes 0, +probe and -probe to the input level at
+    which the slicer flips. A positive code must raise the threshold.
+    """
+    zero, positive, negative = thresholds[0], thresholds[probe], thresholds[-probe]
+    step_positive = (positive - zero) / probe
+    step_negative = (zero - negative) / probe
+    if step_positive <= 0 or step_negative <= 0:
+        raise RuntimeError(f"trim codes do not move the threshold the right way: {1e3 * negative:.3f}, "
+                           f"{1e3 * zero:.3f} and {1e3 * positive:.3f} mV at codes -{probe}, 0 and +{probe}")
+    return {"slicer_offset": zero - reference, "trim_step_positive": step_positive,
+            "trim_step_negative": step_negative}
+
+
+def slicer_thresholds(corner):
+    """The reference, the input drop of the pad, and the slicer's threshold at each probed code."""
+    found, _ = spice.run(threshold_deck(corner), corner.folder, "slicer_threshold")
+    reference, drop = spice.need(found, "threshold_reference", "threshold_drop")
+    thresholds = {}
+    for code in (0, TRIM_PROBE, -TRIM_PROBE):
+        name = threshold_name(code)
+        trials, _ = printed_trials(found, name, THRESHOLD_TRIALS)
+        low, high = bisection(f"slicer threshold at trim code {code:+d}", -THRESHOLD_RANGE,
+                              THRESHOLD_RANGE, trials)
+        thresholds[code] = reference + (low + high) / 2
+    return reference, drop, thresholds
+
+
+def step_name(rising, overdrive):
+    return f"step_{'rise' if rising else 'fall'}_{1e3 * overdrive:.0f}mv"
+
+
+def timing_deck(corner, threshold, drop):
+    """Step time at which the slicer's decision flips, for each step direction and overdrive.
+
+    A step runs from 20 mV on one side of the threshold to the overdrive on the
+    other. Each search halves +-200 ps around the clock edge ten times, and a
+    trial that still reads the old value moves the upper bound down. Each trial
+    also prints where the pad crosses the threshold and the clock's mid-crossing.
+    """
+    stop = CLOCK_DELAY + 0.05e-9 + DECISION_TIME
+    centre = STEP_CENTRE
+    lines = [f"lenmodo slicer sampling instant, corner {corner.name}",
+             slicer_bench(corner),
+             ".control", "set num_threads=1", f"set supply = {corner.vdd}", "setplot const",
+             "let result = vector(3)"]
+    for rising in (True, False):
+        for overdrive in OVERDRIVES:
+            name = step_name(rising, overdrive)
+            sign = 1 if rising else -1
+            before = threshold + drop - sign * STEP_SWING
+            after = threshold + drop + sign * overdrive
+            wanted = "one" if rising else "zero"
+            lines += [f"let low = {centre - STEP_RANGE:.6e}", f"let high = {centre + STEP_RANGE:.6e}",
+                      "let trial = 0",
+                      f"repeat {STEP_TRIALS}",
+                      "  let middle = (low + high) / 2",
+                      f"  let ramp_start = middle - {STEP_EDGE / 2:.4e}",
+                      f"  let ramp_end = middle + {STEP_EDGE / 2:.4e}",
+                      f"  alter vin pwl = [ 0 {before:.6f} $&ramp_start {before:.6f} $&ramp_end {after:.6f} ]",
+                      f"  tran 5p {stop:.4e}",
+                      "  let t_cross = -1",
+                      "  let t_clock = -1",
+                      f"  meas tran t_cross when v(inp)={threshold:.6f} cross=1 > /dev/null",
+                      f"  meas tran t_clock when v(ck)={corner.vdd / 2:.6f} rise=1 > /dev/null",
+                      DECISION.format(name=name),
+                      f"  let result[0] = 1 - {wanted}",
+                      "  let result[1] = t_cross",
+                      "  let result[2] = t_clock",
+                      "  destroy all",
+                      "  let late = result[0]",
+                      "  let crossed = result[1]",
+                      "  let clocked = result[2]",
+                      f'  echo "{name}_value_$&trial = $&middle"',
+                      f'  echo "{name}_decision_$&trial = $&late"',
+                      f'  echo "{name}_cross_$&trial = $&crossed"',
+                      f'  echo "{name}_clock_$&trial = $&clocked"',
+                      "  if late eq 1",
+                      "    let high = middle",
+                      "  else",
+                      "    let low = middle",
+                      "  end",
+                      "  let trial = trial + 1",
+                      "end"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def flip_instant(name, trials, crossings, clocks, low, high):
+    """Pad threshold crossing of the step at which the decision flips, from the clock edge.
+
+    The crossing lags the step's source time by the pad's RC and the part of
+    the ramp below the threshold. The clock's kick on the pad moves that lag by
+    about a picosecond from trial to trial, so the last trial's lag is taken,
+    because it lies nearest the flip.
+    """
+    values = np.array([value for value, _ in trials])
+    if np.any(crossings < 0) or np.any(clocks < 0):
+        raise RuntimeError(f"{name}: a threshold or clock crossing was not found")
+    lag = crossings - values
+    if np.any(lag < -STEP_EDGE) or np.any(lag > 3 * STEP_EDGE):
+        raise RuntimeError(f"{name}: the pad crosses the threshold {1e12 * lag.min():.1f} to "
+                           f"{1e12 * lag.max():.1f} ps from the step's middle")
+    if np.ptp(clocks) > 0.5e-12:
+        raise RuntimeError(f"{name}: the clock edge moves by {1e12 * np.ptp(clocks):.2f} ps between trials")
+    return (low + high) / 2 + float(lag[-1]) - float(np.mean(clocks))
+
+
+def sampling_figures(instants):
+    """slicer_sample_delay and slicer_aperture from the flip instants of each step.
+
+    instants maps (rising, overdrive) to the flip instant from the clock edge.
+    The sampling instant is the mean of the rising and falling flips at the
+    largest overdrive, and the aperture the spread of all the flips.
+    """
+    largest = max(overdrive for _, overdrive in instants)
+    rising, falling = instants[(True, largest)], instants[(False, largest)]
+    values = list(instants.values())
+    return {"slicer_sample_delay": (rising + falling) / 2,
+            "slicer_aperture": max(values) - min(values)}
+
+
+def slicer_figures(corner):
+    """slicer_offset, trim steps, slicer_sample_delay and slicer_aperture at trim code zero."""
+    reference, drop, thresholds = slicer_thresholds(corner)
+    figures = trim_figures(reference, thresholds)
+
+    found, _ = spice.run(timing_deck(corner, thresholds[0], drop), corner.folder, "slicer_timing")
+    instants = {}
+    for rising in (True, False):
+        for overdrive in OVERDRIVES:
+            name = step_name(rising, overdrive)
+            label = f"slicer {'rising' if rising else 'falling'} step, {1e3 * overdrive:.0f} mV overdrive"
+            trials, (crossings, clocks) = printed_trials(found, name, STEP_TRIALS, "cross", "clock")
+            low, high = bisection(label, STEP_CENTRE - STEP_RANGE, STEP_CENTRE + STEP_RANGE, trials)
+            instants[(rising, overdrive)] = flip_instant(label, trials, crossings, clocks, low, high)
+    figures.update(sampling_figures(instants))
+    return figures
+
+
+# =============================================================================
+# Figures of each die
+# =============================================================================
+
+def transmit_figures(corner):
+    """The transmitting die's figures that the driver, pad and termination runs give."""
+    delays, edge = modal_runs(corner)
+    figures = {"corner": corner.name, "vdd": corner.vdd, "vdrv": corner.vdrv}
+    figures.update(driver_curves(corner))
+    figures["driver_edge"] = edge
+    figures["modal_delay"] = [float(value) for value in modal_delay_per_code(delays)]
+    figures.update(passive_figures(corner))
+    return figures
+
+
+def receive_figures(corner):
+    """The receiving die's figures that the reference, slicer, pad and termination runs give."""
+    figures = {"corner": corner.name, "vdd": corner.vdd, "vdrv": corner.vdrv}
+    figures.update(passive_figures(corner))
+    figures.update(reference_figures(corner))
+    figures.update(slicer_figures(corner))
+    return figures
 
 
 # =============================================================================

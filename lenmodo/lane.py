@@ -3,11 +3,14 @@
 # =============================================================================
 
 import argparse
+import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from lenmodo import characterise, measure, plots, prbs, spice, waveform
+from lenmodo import characterise, dies, measure, plots, prbs, spice, waveform
+from lenmodo.model import Link
 from lenmodo.stimulus import (CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START, QUADRATURE, clock_sources,
                               pwl, reset_source, static_source, step_points)
 
@@ -47,6 +50,10 @@ RX_LATENCY     = 1.95e-9
 
 # launch edge to the word's first bit at the pad, for the other pairs' currents
 TX_LATENCY     = 3.7e-9
+
+PAD_DIODES     = spice.pad_diodes_without_series_resistance(
+    [f"x{die}.xpad{pad}" for die in ("tx", "rx") for pad in ("0", "1", "c")])
+OP_NODES_MIN   = 1000          # node voltages expected from the operating point
 
 
 # =============================================================================
@@ -104,7 +111,7 @@ def other_pair_sources(currents, edge, launch_edges, latency):
 # Lane deck
 # =============================================================================
 
-def lane_deck(corner, length, codes, timing, currents):
+def lane_deck(corner, length, codes, timing, currents, nodesets=()):
     vdd, vdrv = corner.vdd, corner.vdrv
     pair = f"channel_pair_{length}mm"
     trace = f"channel_clock_{length}mm"
@@ -163,7 +170,13 @@ def lane_deck(corner, length, codes, timing, currents):
                      for bit in range(6, -1, -1))
     outputs = " ".join(f"q{wire}{slicer}{bit}" for wire in (0, 1) for slicer in ("e", "o")
                        for bit in range(3, -1, -1))
+    for name, code in (("ci", codes["in_phase"]), ("cq", codes["quadrature"])):
+        for bit in range(6):
+            lines += static_source(f"{name}{bit}", f"{name}{bit}", vdd * ((code >> bit) & 1), "vss_rxc")
+
+    delays = " ".join(f"{name}{bit}" for name in ("ci", "cq") for bit in range(5, -1, -1))
     lines += ["Xrx far0 far1 farc ckq_rx sel0 sel1 rst_rx short",
+              f"+ {delays}",
               f"+ {trims}",
               f"+ {outputs}",
               "+ cki_rx ck250e ck250o vdrv_rx vdd_rx vdd_rxc vss_rx vss_rxc rx_slice"]
@@ -176,13 +189,45 @@ def lane_deck(corner, length, codes, timing, currents):
     probes += [f"v(q{wire}{slicer}{bit})" for wire in (0, 1) for slicer in ("e", "o")
                for bit in range(4)]
 
+    lines += list(nodesets)
+
+    # twelve digits of time keep femtosecond steps after breakpoints apart
     lines += ["", ".control", "set num_threads=1",
               "save " + " ".join(probes),
+              *PAD_DIODES,
+              "option klu",
               f"tran {MAX_STEP:.1e} {stop:.4e}",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               "wrdata lane.txt " + " ".join(probes),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", probes, stop
+
+
+def operating_point(deck, folder, name):
+    """The deck's operating point on the default solver, as nodesets for the KLU run.
+
+    KLU fails on some operating points of this deck (ff), and the nodesets also
+    start the transient from the latch states that the default solver finds.
+    """
+    netlist = deck.split(".control\n")[0]
+    control = [".control", "set num_threads=1", *PAD_DIODES, "op", "option numdgt=12",
+               "print all > operating_point.txt", ".endc", ".end"]
+    path = Path(folder) / "operating_point.txt"
+    path.unlink(missing_ok=True)
+    spice.run(netlist + "\n".join(control) + "\n", folder, name)
+    if not path.is_file():
+        raise RuntimeError(f"{path}: operating point not written")
+    nodesets = []
+    for line in path.read_text().splitlines():
+        fields = line.split("=")
+        if len(fields) != 2:
+            raise RuntimeError(f"{path}: unparsed line '{line[:60]}'")
+        node, value = fields[0].strip(), float(fields[1])
+        if "#" not in node:
+            nodesets.append(f".nodeset v({node})={value:.12g}")
+    if len(nodesets) < OP_NODES_MIN:
+        raise RuntimeError(f"{path}: {len(nodesets)} node voltages, at least {OP_NODES_MIN} expected")
+    return nodesets
 
 
 # =============================================================================
@@ -243,7 +288,13 @@ def received_stream(data, wire, vdd, window):
     return times, bits
 
 
-def lane_figures(data, corner, levels, window, sent):
+def lane_figures(data, corner, levels, window, sent, decision_delay):
+    """Bit errors and eye figures of both wires.
+
+    The eye is read at the slicers' sampling instants: each clock edge at the
+    slicer pins plus the slicer's own delay from its clock edge to the instant
+    that decides, as the slicer runs at the same corner measured it.
+    """
     vdd = corner.vdd
     t = data["time"]
     vss = data["v(vss_rx)"]
@@ -263,11 +314,12 @@ def lane_figures(data, corner, levels, window, sent):
         clock_edges = np.sort(np.concatenate([
             rising_edges(t, data[f"v(xrx.xw{wire}.{pin})"] - vss, vdd / 2) for pin in ("ck", "ckb")]))
         clock_edges = clock_edges[(clock_edges > window[0]) & (clock_edges < window[1])]
+        instants = clock_edges + decision_delay
 
         # The sampled slicer input only labels each instant with its sent bit, so
         # a shorter overlap than the bit comparison's is enough. A lag that leaves
         # a quarter of the samples on the wrong side is no alignment at all.
-        analog = (np.interp(clock_edges, t, pad) > threshold).astype(int)
+        analog = (np.interp(instants, t, pad) > threshold).astype(int)
         alignment = prbs.compare_bits(sent[wire], analog, lags=range(-20, 107),
                                       min_overlap=LABEL_OVERLAP)
         if alignment.lag is None:
@@ -277,18 +329,18 @@ def lane_figures(data, corner, levels, window, sent):
                                f"lag ({alignment.errors} of {alignment.bits} apart at best)")
         index = np.arange(analog.size) - alignment.lag
         inside = (index >= 0) & (index < sent[wire].size)
-        height = measure.eye_height(t, pad, clock_edges[inside], sent[wire][index[inside]])
+        height = measure.eye_height(t, pad, instants[inside], sent[wire][index[inside]])
         width, centre = measure.eye_width(t, pad, threshold, UI, *window)
-        offset = measure.sample_offset(clock_edges, centre, UI)
+        offset = measure.sample_offset(instants, centre, UI)
 
         print(f"wire {wire}: {comparison.errors} errors in {comparison.bits} bits (lag {comparison.lag}), "
-              f"eye {1e3 * height:.1f} mV by {width:.3f} UI, clock {offset:+.1f} ps from centre, "
+              f"eye {1e3 * height:.1f} mV by {width:.3f} UI, sampling instant {offset:+.1f} ps from centre, "
               f"threshold {1e3 * threshold:.1f} mV")
         results["height"][wire] = height
         results["width"][wire] = width
         results["offset"][wire] = offset
         results["pad"][wire] = pad
-        results["edges"][wire] = clock_edges
+        results["edges"][wire] = instants
         results["threshold"][wire] = threshold
 
     return results
@@ -305,8 +357,19 @@ def lane_setup(corner, length):
           f"{1e3 * levels['low'][1]:.1f} and {1e3 * levels['high'][1]:.1f} mV on wire 1, "
           f"reference {1e3 * levels['vref']:.1f} mV at its {'short' if levels['short'] else 'long'}-channel tap")
 
-    modal, edge, report = characterise.modal_code(corner, length)
-    print(report)
+    # Modal and clock codes come from the model on this corner's block runs,
+    # by the rules that the sequencer applies, until the logic finds them.
+    transmit, receive = dies.characterised(corner, length)
+    link = Link(transmit, receive, length)
+    training = link.training
+    in_phase = link.clock_code()
+    print("the logic that trains the modal and clock codes is not built, so they come from the model:")
+    print(f"modal code {training.code} from the model's modal training at {length} mm "
+          f"(fewest hits of both victims, margin {training.margin} trim codes)")
+    print(f"in-phase clock code {in_phase}, where the model puts the eye centre "
+          f"(predicted sampling offset {1e12 * link.sampling_offset(in_phase):+.1f} ps); "
+          f"quadrature clock code {training.quadrature_code}, at the model's crossing")
+
     trim, reports, reach = characterise.trim_codes(corner, levels)
     print("trim codes from a search on each slicer at both data levels:")
     for line in reports:
@@ -314,15 +377,32 @@ def lane_setup(corner, length):
     print(f"trim_reach_left_codes = {characterise.TRIM_FULL_SCALE - reach}")
 
     currents = {"pair": {state: levels["states"][state]["current"] for state in characterise.STATES},
-                "edge": edge}
+                "edge": transmit.driver_edge}
     timing = {"launch_edges": characterise.word_clock_edges(corner, TX_RESET_END, FIRST_WORD, WORDS),
               "tx_latency": TX_LATENCY}
-    return {"modal": modal, "trim": trim}, levels, currents, timing
+    codes = {"modal": training.code, "trim": trim, "in_phase": in_phase,
+             "quadrature": training.quadrature_code}
+    return codes, levels, currents, timing, link
+
+
+def model_error(link, code, offsets, height):
+    """Model's pattern eye at the lane's own sampling phase against the lane's eye, percent."""
+    phase = float(np.mean(list(offsets.values()))) * 1e-12
+    predicted = link.pattern_eye(phase=phase, code=code).height
+    print(f"model pattern eye at the lane's sampling phase ({1e12 * phase:+.1f} ps from its centre): "
+          f"{1e3 * predicted:.2f} mV against {1e3 * height:.2f} mV on transistors")
+    return 100 * abs(predicted - height) / abs(height)
 
 
 # =============================================================================
 # Main
 # =============================================================================
+
+def child_cpu_seconds():
+    """User and system CPU of the ngspice runs that this bench has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="transistor lane bench")
@@ -333,16 +413,22 @@ def main(argv=None):
     print(f"lane{args.length} at corner {corner.name}: {corner.process}, {corner.vdd} V, "
           f"{corner.temp} C, vdrv {corner.vdrv} V")
 
-    codes, levels, currents, timing = lane_setup(corner, args.length)
+    codes, levels, currents, timing, link = lane_setup(corner, args.length)
 
     deck, probes, stop = lane_deck(corner, args.length, codes, timing, currents)
+    before = child_cpu_seconds()
+    nodesets = operating_point(deck, corner.folder, f"lane{args.length}_op")
+    deck, probes, stop = lane_deck(corner, args.length, codes, timing, currents, nodesets)
     spice.run(deck, corner.folder, f"lane{args.length}")
+    transient_cpu = child_cpu_seconds() - before
     data = waveform.read_wrdata(corner.folder / "lane.txt", probes)
 
     count = len(timing["launch_edges"]) * WORD_BITS
     sent = [wire_bits(shift, count) for shift in WIRE_SHIFTS]
     window = (max(SETTLE, RX_RESET_END + 4e-9), stop - 1e-9)
-    results = lane_figures(data, corner, levels, window, sent)
+    decision_delay = link.receive.slicer_sample_delay
+    print(f"slicer decision {1e12 * decision_delay:.1f} ps after its clock edge (slicer runs at {corner.name})")
+    results = lane_figures(data, corner, levels, window, sent, decision_delay)
 
     t = data["time"]
     plots.eye_plot(corner.folder / f"eye_lane{args.length}.png", t,
@@ -365,13 +451,19 @@ def main(argv=None):
     ]
     energy = measure.energy_per_bit(t, supplies, window[0], window[1], LANE_RATE)
 
+    total_cpu = child_cpu_seconds()
+    print(f"cpu_seconds_transient = {transient_cpu:.1f}")
+    print(f"cpu_seconds_total = {total_cpu:.1f}")
+    print(f"cpu_seconds_per_bit = {total_cpu / (2 * count):.3f}")
     print(f"bits_simulated = {2 * count}")
     print(f"prbs_seed = {PRBS_SEED}")
     for wire, shift in enumerate(WIRE_SHIFTS):
         print(f"prbs_shift_wire{wire} = {shift}")
     print(f"bit_errors = {sum(results['errors'].values())}")
     print(f"wire_bits = {min(results['bits'].values())}")
-    print(f"eye_height_mv = {1e3 * measure.worst(results['height'], 'min')[1]:.2f}")
+    height = measure.worst(results['height'], 'min')[1]
+    print(f"eye_height_mv = {1e3 * height:.2f}")
+    print(f"model_error_pct = {model_error(link, codes['modal'], results['offset'], height):.2f}")
     print(f"eye_width_ui = {measure.worst(results['width'], 'min')[1]:.4f}")
     print(f"sample_offset_ps = {measure.worst(results['offset'], 'abs')[1]:.1f}")
     print(f"energy_pj_bit = {energy:.3f}")
@@ -381,6 +473,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, ValueError) as failure:
+    except (RuntimeError, ValueError) as failure:   # ParameterError is a ValueError
         print(f"Error: {failure}")
         sys.exit(1)

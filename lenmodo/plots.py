@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def eye_plot(path, t, pads, clock_edges, thresholds, ui, window, title):
-    """Slicer inputs folded over two UI around the in-phase clock edges.
+    """Slicer inputs folded over two UI around the sampling instants.
 
     pads and thresholds are per wire; clock_edges are each wire's sampling
     instants. Time zero of the plot is a sampling instant.
@@ -27,7 +27,7 @@ def eye_plot(path, t, pads, clock_edges, thresholds, ui, window, title):
         axis.axhline(1e3 * thresholds[wire], color="tab:red", linewidth=0.8)
         axis.axvline(0.0, color="black", linewidth=0.8, linestyle="--")
         axis.set_title(f"wire {wire}", fontsize=9)
-        axis.set_xlabel("time from in-phase clock edge (ps)", fontsize=8)
+        axis.set_xlabel("time from the sampling instant (ps)", fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("slicer input (mV)", fontsize=8)

@@ -89,6 +89,21 @@ def includes(corner, parents=(), channel=()):
 
 
 # =============================================================================
+# Pad diodes under KLU
+# =============================================================================
+
+def pad_diodes_without_series_resistance(pads):
+    """altermod lines that zero the series resistance of each pad_esd instance's diodes.
+
+    The kit's pad diodes at area 60 model about 1e-11 ohm of series resistance.
+    Its 1e11 S stamps drown every small conductance near them in rounding, so
+    KLU, which keeps its first pivot order, stops with "timestep too small". No
+    figure that a pad can produce changes (0.1 mA drops 1e-15 V across it).
+    """
+    return [f"altermod {pad}.{diode} rs=0" for pad in pads for diode in ("xd1:ndiode", "xd2:pdiode")]
+
+
+# =============================================================================
 # Runs
 # =============================================================================
 

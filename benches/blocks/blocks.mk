@@ -8,7 +8,7 @@ BLOCK_CORNERS := tt ss ff
 BLOCK_BENCHES := serializer_prbs serializer_dcd serializer_divider serializer_latch \
                  deserializer \
                  slicer_timing slicer_trim slicer_reference slicer_flipcode \
-                 rxclock_receiver rxclock_mux rxclock_settle rxclock_path
+                 rxclock_receiver rxclock_mux rxclock_settle rxclock_delay rxclock_path
 
 BLOCK_GOAL    := $(.DEFAULT_GOAL)
 BLOCK_TARGETS := $(addprefix block-bench-,$(BLOCK_BENCHES))
@@ -63,3 +63,4 @@ block-bench-force:
 
 # the including Makefile keeps its own default goal
 .DEFAULT_GOAL := $(BLOCK_GOAL)
+include benches/blocks/crossed.mk

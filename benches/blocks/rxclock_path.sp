@@ -12,6 +12,7 @@ lenmodo forwarded clock path against its transmit replica
 * -----------------------------------------------------------------------------
 Vbench  vdd    0  {vdd}
 Vrcv    vdd_r  0  {vdd}
+Vcdl    vdd_l  0  {vdd}
 Vmux    vdd_m  0  {vdd}
 Vdly    vdd_t  0  {vdd}
 Vdrv    vdrv   0  {vdrv}
@@ -49,11 +50,12 @@ Xpadr   padr vdd vss     pad_esd
 Xtermr  padr vss         clock_termination
 
 Xrcv    padr ckrx vdd_r vss  rx_clock_receiver
+Xcdl    ckrx vss vss vss vss vss vss ckdl vdd_l vss  rx_clock_delay
 
 * two wire multiplexers in operation and the dividers' select
-Xmux0   ckrx ckqr vss ck0 ckb0 vdd_m vss  rx_clock_mux
-Xmux1   ckrx ckqr vss ck1 ckb1 vdd_m vss  rx_clock_mux
-Xmuxd   ckrx ckrx vss ckd ckdb vdd_m vss  rx_clock_mux
+Xmux0   ckdl ckqr vss ck0 ckb0 vdd_m vss  rx_clock_mux
+Xmux1   ckdl ckqr vss ck1 ckb1 vdd_m vss  rx_clock_mux
+Xmuxd   ckdl ckdl vss ckd ckdb vdd_m vss  rx_clock_mux
 
 * next stages: one slicer on each clock, the two word-clock dividers
 Vinp    inp  0  0.21
@@ -76,7 +78,7 @@ Xtdiv   q qb vss t5 t5b t2 t2b vdd vss  tx_clock_divider
 
 .control
 set num_threads=1
-tran 2p 52n
+tran 2p 54n
 
 * levels: pad average over whole periods, CMOS mid-rail
 meas tran padavg avg v(padr) from=40n to=50n
@@ -85,6 +87,9 @@ let half = vdd_r[0] / 2
 let t0 = 40n
 
 * ten periods from t0
+* The path takes more than a period, so each edge is followed through the
+* receiver output, the delay's parity node (flip) and its output in turn.
+* The receiver and the parity node invert.
 let n = 1
 let acc_rxr = 0
 let acc_rxf = 0
@@ -99,8 +104,14 @@ let acc_sqf = 0
 while n <= 10
   meas tran pr when v(padr)=$&padavg rise=$&n td=$&t0
   meas tran pf when v(padr)=$&padavg fall=$&n td=$&t0
-  meas tran cf when v(ck0)=$&half fall=1 td=$&pr
-  meas tran cr when v(ck0)=$&half rise=1 td=$&pf
+  meas tran xr1 when v(ckrx)=$&half fall=1 td=$&pr
+  meas tran xr2 when v(xcdl.flip)=$&half rise=1 td=$&xr1
+  meas tran xr3 when v(ckdl)=$&half fall=1 td=$&xr2
+  meas tran cf when v(ck0)=$&half fall=1 td=$&xr3
+  meas tran xf1 when v(ckrx)=$&half rise=1 td=$&pf
+  meas tran xf2 when v(xcdl.flip)=$&half fall=1 td=$&xf1
+  meas tran xf3 when v(ckdl)=$&half rise=1 td=$&xf2
+  meas tran cr when v(ck0)=$&half rise=1 td=$&xf3
   meas tran cr2 when v(ck0)=$&half rise=1 td=$&cf
   meas tran cf2 when v(ck0)=$&half fall=1 td=$&cr
   let early = cf - 100p
@@ -147,9 +158,11 @@ let pad_mean_mv = padavg * 1e3
 
 * supply currents over whole periods
 meas tran i_rcv avg i(Vrcv) from=40n to=50n
+meas tran i_cdl avg i(Vcdl) from=40n to=50n
 meas tran i_mux avg i(Vmux) from=40n to=50n
 meas tran i_dly avg i(Vdly) from=40n to=50n
 let receiver_ua = -i_rcv * 1e6
+let clock_delay_ua = -i_cdl * 1e6
 let mux_each_ua = -i_mux / 3 * 1e6
 let delay_ua = -i_dly * 1e6
 
@@ -159,6 +172,6 @@ print tx_rise_ps tx_fall_ps tx_delay_ps
 print difference_ps
 print ck_duty_error_ps ck_skew_rise_ps ck_skew_fall_ps
 print q_duty_error_ps q_skew_rise_ps q_skew_fall_ps
-print receiver_ua mux_each_ua delay_ua
+print receiver_ua clock_delay_ua mux_each_ua delay_ua
 .endc
 .end

@@ -1,0 +1,346 @@
+# =============================================================================
+# test_model.py -- link model: driver, eyes, crosstalk, training, timing
+# =============================================================================
+
+from dataclasses import asdict, replace
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from lenmodo import channel, model, parameters
+from lenmodo.model import Budget, Link, TrainingError
+from lenmodo.parameters import ParameterError
+
+SYNTHETIC = Path(__file__).resolve().parent / "cases" / "model_tt_synthetic.json"
+LOSSLESS  = dict(pair=channel.coupled_pair(r_dc=0.0, tan_delta=0.0),
+                 clock=channel.clock_trace(r_dc=0.0, tan_delta=0.0))
+UI        = model.UI
+
+# Switched-triode driver of the synthetic curves through the 30 mm ladder in
+# ngspice (doc/notes/model.md, section 6): peak FEXT of victim 0 at three codes,
+# and the PRBS7 eye of wire 0 at the model's eye centre with code 12.
+LADDER_FEXT_MV = {0: 4.367, 7: 0.994, 12: 3.216}
+LADDER_EYE_MV  = 42.95
+
+
+@pytest.fixture(scope="module")
+def dies():
+    return parameters.read(SYNTHETIC)
+
+
+@pytest.fixture(scope="module")
+def link(dies):
+    return Link(*dies)
+
+
+def ideal_dies(dies, offset, even, odd, bridge=240.0, **receive):
+    """Dies with a current-source driver (flat curves) and matched lossless terminations.
+
+    Wire 0 sources offset + even (a + b) + odd (a - b), 1 fF pads, pi terminations
+    of the lossless pair (60 ohm, 240 ohm bridge) and 50 ohm on the clock.
+    """
+    transmit, rx = dies
+    volts = (-0.6, 0.0, 0.6)
+    currents = {f"{a}{b}": [offset + even * (a + b) + odd * (a - b)] * 3 for a in (0, 1) for b in (0, 1)}
+    ends = dict(termination_shunt=60.0, termination_bridge=bridge, clock_termination=50.0,
+                pad_capacitance=1e-15)
+    transmit = replace(transmit, driver_pad_volts=volts, driver_current=currents,
+                       modal_delay=tuple(k * 1e-12 for k in range(32)), **ends)
+    return transmit, replace(rx, **ends, **receive)
+
+
+@pytest.fixture
+def full_band(monkeypatch):
+    """The lossless lines' linear ramps have corners whose spectrum reaches past the
+    model's band, so these cases open the band to the Nyquist frequency."""
+    monkeypatch.setattr(model, "BAND", 0.5 / model.TIME_STEP)
+
+
+# =============================================================================
+# Lossless line and known crosstalk
+# =============================================================================
+
+def test_matched_lossless_pair_passes_each_mode_with_its_delay(dies, full_band):
+    cases = (("even", 1e-3, 0.0, 30.0, 6.7e-9), ("odd", 0.0, 1e-3, 20.0, 6.3e-9))
+    for mode, even, odd, impedance, delay in cases:
+        link = Link(*ideal_dies(dies, 1e-3, even, odd), **LOSSLESS)
+        pulse = link.bit_responses(0)[0]
+        expected = impedance * 1e-3
+        for wire, sign in ((0, 1), (1, 1 if mode == "even" else -1)):
+            t, v = link.time, sign * pulse[wire]
+            plateau = np.interp(30e-3 * delay + UI / 2, t, v)
+            assert plateau == pytest.approx(expected, rel=2e-3), f"{mode} mode, wire {wire}"
+            rising = t[np.flatnonzero((v[:-1] < expected / 2) & (v[1:] >= expected / 2))[0]]
+            assert rising == pytest.approx(30e-3 * delay, abs=1e-12), f"{mode} mode, wire {wire}"
+
+
+def test_fext_of_a_known_skew_has_both_signs(dies, full_band):
+    # Mode voltages 30 ohm x 1 mA and 20 ohm x 1.5 mA are equal, so the partner's
+    # far-end step is 60 mV and the quiet victim sees only the skew:
+    # (V/2)(skew/tr) = 30 mV x 12 ps / 75 ps, negative on a rising edge while the
+    # odd mode leads, positive when the modal delay overshoots by 12 ps.
+    link = Link(*ideal_dies(dies, 1e-3, 1e-3, 1.5e-3), **LOSSLESS)
+    expected = 0.030 * 12e-12 / (60e-12 / 0.8)
+    waves = link.quiet_victim_waveforms([0, 24]) - np.array(link.quiet_levels())[None, :, None]
+    rising = slice(100, 300)
+    for victim in (0, 1):
+        assert waves[0, victim, rising].min() == pytest.approx(-expected, rel=0.01)
+        assert waves[0, victim, rising].max() == pytest.approx(0.0, abs=0.01 * expected)
+        assert waves[1, victim, rising].max() == pytest.approx(expected, rel=0.01)
+        assert waves[1, victim, rising].min() == pytest.approx(0.0, abs=0.01 * expected)
+    assert link.fext(0).worse == pytest.approx(expected, rel=0.01)
+    assert link.fext(12).worse < 0.01 * expected
+
+    # the same crosstalk in the pulses of the peak-distortion eye: b's pulse at wire 0
+    for code, sign in ((0, -1), (24, 1)):
+        pulse = link.bit_responses(code)[1, 0]
+        edge = (link.time > 100e-12) & (link.time < 300e-12)
+        assert sign * pulse[edge][np.argmax(np.abs(pulse[edge]))] == pytest.approx(expected, rel=0.01)
+    assert np.max(np.abs(link.bit_responses(12)[1, 0])) < 0.01 * expected
+
+
+def test_uncoupled_bus_equals_four_pairs(dies):
+    link = Link(*dies, coupling=0.0)
+    pair = link.bit_responses(5)
+    whole = link.bit_responses(5, on_bus=True)
+    peak = np.abs(pair).max()
+    for k in range(4):
+        own = slice(2 * k, 2 * k + 2)
+        assert np.max(np.abs(whole[own, own] - pair)) < 1e-9 * peak
+        others = [w for w in range(8) if w // 2 != k]
+        assert np.max(np.abs(whole[own][:, others])) < 1e-9 * peak
+
+
+def test_neighbouring_pairs_cost_the_inner_wires(link):
+    heights, _ = link.peak_distortion(link.trained_code)
+    best = heights.max(axis=1)
+    assert best[0] == pytest.approx(best[7], abs=1e-6)
+    assert max(best[1:7]) < best[0] - 0.3e-3
+    assert link.bus_eye().wire in range(1, 7)
+
+
+# =============================================================================
+# Picking a worst
+# =============================================================================
+
+def test_worst_is_picked_in_either_order():
+    assert model.worst_wire([0.031, 0.029, 0.033]) == 1
+    assert model.worst_wire([0.029, 0.031, 0.033]) == 0
+    assert model.worst_wire([0.033, 0.031, 0.029]) == 2
+    assert model.worse_victim([1.2e-3, 2.5e-3]) == 1
+    assert model.worse_victim([2.5e-3, 1.2e-3]) == 0
+    assert model.pick_code([2, 4, 9]) == 0
+    assert model.pick_code([9, 4, 2]) == 2
+
+
+def test_a_tie_of_codes_picks_its_centre():
+    assert model.pick_code([5, 0, 0, 0, 0, 0, 3]) == 3
+    assert model.pick_code([5, 0, 0, 0, 0, 3]) == 2
+    assert model.pick_code([0, 0, 1, 0, 0, 0, 1]) == 4
+    assert model.pick_code([0, 0, 1, 0, 0]) == 0
+    assert model.pick_code([7] * 32) == 15
+
+
+# =============================================================================
+# Training
+# =============================================================================
+
+@pytest.mark.parametrize("driver", model.DRIVERS)
+def test_modal_training_finds_least_fext(dies, driver):
+    link = Link(*dies, driver=driver)
+    table = link.fext_table().max(axis=1)
+    training = link.training
+    print(f"\n{driver} driver: least FEXT at code {np.argmin(table)}, trained code {training.code}, "
+          f"margin {training.margin} codes")
+    assert abs(training.code - int(np.argmin(table))) <= 1
+    assert np.array_equal(np.sum(training.victim_hits, axis=0), training.hits)
+    assert training.hits[0] > 100 and training.hits[-1] > 100
+    assert link.fext_ratio() < 0.35
+
+
+def test_quadrature_error_moves_the_training_samples(link):
+    late = link.train(sample_offset=20e-12)
+    assert late.sample_phase == pytest.approx(np.mod(link.training.sample_phase + 20e-12, UI), abs=1e-15)
+    assert abs(late.code - link.trained_code) <= 2
+    early = link.train(sample_offset=-UI / 2)
+    assert max(early.hits) - min(early.hits) < max(link.training.hits) - min(link.training.hits)
+
+
+def test_switched_driver_follows_the_ladder(link):
+    table = link.fext_table(list(LADDER_FEXT_MV))[:, 0]
+    for (code, expected), found in zip(LADDER_FEXT_MV.items(), table):
+        assert found * 1e3 == pytest.approx(expected, abs=0.25), f"code {code}"
+    assert int(np.argmin(link.fext_table().max(axis=1))) in (6, 7, 8)
+    assert link.pattern_eye(code=12).heights[0] * 1e3 == pytest.approx(LADDER_EYE_MV, abs=0.3)
+
+
+def test_a_dead_aggressor_fails_training(dies):
+    # Each wire's driver carries only its own bit and no code delays it, the wires
+    # do not couple and the bridges are 100 kohm, so the victim moves by microvolts
+    # and, without noise, no code shows a hit at zero margin.
+    uncoupled = channel.Line("pair", {"even": (60.0, 6.5e-9), "odd": (60.0, 6.5e-9)}, return_fraction=0.0)
+    transmit, receive = ideal_dies(dies, 2e-3, 0.5e-3, 0.5e-3, bridge=1e5)
+    link = Link(replace(transmit, modal_delay=(0.0,) * 32), receive, budget=Budget(slicer_noise=0.0),
+                pair=uncoupled)
+    quiet = link.quiet_levels()[0]
+    assert link.fext_table().max() < 0.05e-3
+    assert link.trim_threshold(link.quiet_code(quiet)) - quiet > 2 * link.fext(0).worse
+    with pytest.raises(TrainingError, match="dead aggressor"):
+        link.train()
+
+    live = Link(*dies, budget=Budget(slicer_noise=0.0)).train()
+    assert live.margin == model.MODAL_MARGIN and live.hits[0] == 512
+
+
+# =============================================================================
+# Timing
+# =============================================================================
+
+def test_sampling_offset_of_a_known_link(dies, full_band):
+    # Lossless matched lines, equal mode voltages and no noise, so training delays
+    # the odd mode by the whole 12 ps skew and data edges cross the threshold
+    # 201 ps after launch: the eye centre lies 451 ps after the data launch. The
+    # clock reaches its far pad after 6.5 ps/mm x 30 mm = 195 ps, so the sampling
+    # instant is 400 + 195 + 500 + 30 - 250 - 700 - 451 + 9 k ps from the centre.
+    quiet = Budget(slicer_noise=0.0)
+    link = Link(*ideal_dies(dies, 1e-3, 1e-3, 1.5e-3), budget=quiet, **LOSSLESS)
+    assert link.trained_code == 12
+    assert link.clock_arrival == pytest.approx(195e-12, abs=0.2e-12)
+    assert link.eye_centre == pytest.approx(451e-12, abs=0.2e-12)
+    assert link.sampling_offset(31) == pytest.approx(3e-12, abs=0.3e-12)
+    assert link.sampling_offset(0) == pytest.approx(224e-12, abs=0.3e-12)
+    assert link.sampling_offset(33) == pytest.approx(21e-12, abs=0.3e-12)
+    assert link.clock_code() == 31
+
+    later = Link(*ideal_dies(dies, 1e-3, 1e-3, 1.5e-3, receive_path=520e-12), budget=quiet, **LOSSLESS)
+    assert later.sampling_offset(31) == pytest.approx(23e-12, abs=0.3e-12)
+    assert later.clock_code() == 28
+
+
+def test_clock_code_tie_takes_the_lower_code(dies):
+    delays = tuple(9e-12 * min(k, 30) for k in range(64))
+    link = Link(*ideal_dies(dies, 1e-3, 1e-3, 1.5e-3, clock_delay=delays), **LOSSLESS)
+    assert link.sampling_offset(30) == link.sampling_offset(40)
+    assert link.clock_code() == 30
+
+
+# =============================================================================
+# Synthetic corner
+# =============================================================================
+
+def test_synthetic_figures(link, dies):
+    figures = link.figures()
+    print("\nsynthetic typical corner:")
+    for name, value in figures.items():
+        print(f"  {name} = {value:.4g}")
+    assert figures["level_low_near_mv"] == pytest.approx(173.5, abs=1.0)
+    assert figures["level_high_near_mv"] == pytest.approx(266.0, abs=1.0)
+    assert 40 < figures["pattern_eye_height_mv"] < 46
+    assert figures["fext_ratio"] < 0.35
+    assert figures["bus_ber_log10"] < -12
+    assert abs(figures["sample_offset_ps"]) <= 4.5
+
+    linear = Link(*dies, driver="linear")
+    assert linear.dc_levels() == link.dc_levels()
+    assert linear.pattern_eye(code=12).height > link.pattern_eye(code=12).height
+
+
+def test_budget_items(link):
+    budget = link.budget
+    assert budget.q == pytest.approx(7.034, abs=1e-3)
+    deterministic, window = link.timing_window()
+    assert deterministic == pytest.approx(9e-12 + 15e-12 + (15e-12 + 4e-12) / 2 + 10e-12, rel=1e-9)
+    assert window == pytest.approx(deterministic + budget.q * 2e-12, rel=1e-9)
+    fixed, whole = link.voltage_budget()
+    assert fixed == pytest.approx(1.55e-3 + 2 * link.nonlinearity(), rel=1e-9)
+    assert whole == pytest.approx(fixed + 2 * budget.q * 1e-3, rel=1e-9)
+    eye = link.bus_eye()
+    assert eye.height == pytest.approx(eye.raw_height - whole, rel=1e-9)
+
+
+# =============================================================================
+# Missing or garbled input
+# =============================================================================
+
+def test_garbled_driver_input_fails(dies):
+    transmit, receive = dies
+    curves = dict(transmit.driver_current)
+
+    broken = dict(curves, **{"01": curves["01"][:5] + (float("nan"),) + curves["01"][6:]})
+    with pytest.raises(ParameterError, match=r"driver_current\[01\]\[5\] is not finite"):
+        Link(replace(transmit, driver_current=broken), receive)
+
+    missing = {state: curve for state, curve in curves.items() if state != "11"}
+    with pytest.raises(ParameterError, match="driver_current needs the states"):
+        Link(replace(transmit, driver_current=missing), receive)
+
+    with pytest.raises(ParameterError, match="modal_delay holds 31 values"):
+        Link(replace(transmit, modal_delay=transmit.modal_delay[:31]), receive)
+
+    with pytest.raises(ParameterError, match="clock_delay holds 63 values"):
+        Link(transmit, replace(receive, clock_delay=receive.clock_delay[:63]))
+
+
+def test_curves_that_miss_the_levels_fail(dies):
+    transmit, receive = dies
+    short = {state: curve[:11] for state, curve in transmit.driver_current.items()}
+    link = Link(replace(transmit, driver_pad_volts=transmit.driver_pad_volts[:11], driver_current=short),
+                receive)
+    with pytest.raises(ParameterError, match=r"driver_current\[00\]: the DC solution .* outside driver_pad_volts"):
+        link.driver
+
+    rising = {state: curve[::-1] for state, curve in transmit.driver_current.items()}
+    link = Link(replace(transmit, driver_current=rising), receive)
+    with pytest.raises(ParameterError, match="rises with the pad voltage"):
+        link.driver
+
+
+def test_corner_figures_come_from_the_block_runs(dies, monkeypatch, tmp_path):
+    from lenmodo import characterise, timing
+
+    transmit, receive = (asdict(die) for die in dies)
+    corner = SimpleNamespace(name="tt", folder=tmp_path)
+    monkeypatch.setattr(characterise, "transmit_figures", lambda corner: dict(transmit))
+    monkeypatch.setattr(characterise, "receive_figures", lambda corner: dict(receive))
+    monkeypatch.setattr(timing, "transmit_timing", lambda corner: {})
+    monkeypatch.setattr(timing, "receive_timing", lambda corner, length=30: {})
+    link = Link(*dies)
+    code, untrained, trained = model.fext_figures(corner)
+    assert code == link.trained_code
+    assert (untrained, trained) == (link.fext(0).worse, link.fext(code).worse)
+    assert (tmp_path / "parameters.json").is_file()
+
+    monkeypatch.setattr(characterise, "receive_figures",
+                        lambda corner: {k: v for k, v in receive.items() if k != "receive_path"})
+    with pytest.raises(ParameterError, match="receive_path is missing"):
+        model.fext_figures(corner)
+
+
+def test_wrong_arguments_fail(dies):
+    transmit, receive = dies
+    with pytest.raises(ParameterError, match="transmit must be a TransmitDie"):
+        Link(receive, receive)
+    with pytest.raises(ParameterError, match="channel length"):
+        Link(transmit, receive, length_mm=0)
+    with pytest.raises(ValueError, match="driver model"):
+        Link(transmit, receive, driver="ideal")
+    link = Link(transmit, receive)
+    with pytest.raises(ValueError, match="modal code"):
+        link.fext(32)
+    with pytest.raises(ValueError, match="clock code"):
+        link.sampling_offset(64)
+
+
+def test_receiving_die_from_another_file(dies, tmp_path, capsys):
+    transmit, receive = dies
+    slow = replace(receive, receive_path=receive.receive_path + 200e-12)
+    other = tmp_path / "slow.json"
+    parameters.write(other, transmit, slow)
+    model.main([str(SYNTHETIC), "--receive", str(other)])
+    crossed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    model.main([str(SYNTHETIC)])
+    same = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert crossed["modal_code"] == same["modal_code"]
+    assert crossed["clock_code"] != same["clock_code"]

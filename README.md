@@ -1,6 +1,6 @@
 # lenmodo
 
-Lenmodo is a 2 Gb/s per-wire, low-swing, single-ended die-to-die transmit and receive slice in SKY130 (sky130A). A bus carries eight data wires as four coupled microstrip pairs on an organic package, 8 mm or 30 mm long, and a 1 GHz forwarded clock on its own shielded trace. The transmitter cancels far-end crosstalk at its source with multi-mode encoding: each wire has four NMOS pull-up sub-drivers on a 0.4 V rail carrying the even and odd parts of both bits of its pair, and the odd-mode sub-drivers are delayed by a trained 5-bit code so that both modes arrive together. The far end sees plain binary and needs no decoder. Each wire is received by two PMOS-input double-tail slicers with 7-bit offset trim, one on each edge of the forwarded clock, and 1:4 deserializers.
+Lenmodo is a 2 Gb/s per-wire, low-swing, single-ended die-to-die transmit and receive slice in SKY130 (sky130A). A bus carries eight data wires as four coupled microstrip pairs on an organic package, 8 mm or 30 mm long, and a 1 GHz forwarded clock on its own shielded trace. The transmitter cancels far-end crosstalk at its source with multi-mode encoding: each wire has four NMOS pull-up sub-drivers on a 0.4 V rail carrying the even and odd parts of both bits of its pair, and the odd-mode sub-drivers are delayed by a trained 5-bit code so that both modes arrive together. The far end sees plain binary and needs no decoder. Each wire is received by two PMOS-input double-tail slicers with 7-bit offset trim, one on each edge of the forwarded clock, and 1:4 deserializers. A 6-bit coded delay on the received clock sets the sampling phase, and a second one the quadrature clock. A Python link model, run on block simulations at each corner, predicts the bus's eyes, crosstalk and error rate and trains the codes.
 
 ## 1. Block diagram
 
@@ -16,34 +16,42 @@ The diagram below shows one pair and the clock path as the lane benches simulate
               tx_clock_divider       |                                                                      |
                   ^                  |                                                rx_clock_mux ---------+
  CKQ -------> tx_clock_delay --------+                                                    ^      rx_clock_divider x2
- CKI -------> tx_clock_driver -> pad_esd, clock_termination  ==  30 mm trace  ==  pad_esd -> rx_clock_receiver
+                                                                                          |
+ CKI -------> tx_clock_driver -> pad_esd, clock_termination  ==  30 mm trace  ==  pad_esd -> rx_clock_receiver -> rx_clock_delay (ci[5:0])
+                                                                             quadrature clock -> rx_clock_delay (cq[5:0]) -> rx_clock_mux
 ```
 
 ## 2. Results
 
-The figures below come from the schematic (no block is laid out yet). The lane and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (benches lane30, lane8 and driver), and the trim reach is printed by the lane benches and judged by two rows of the project's own (trim_reach30, trim_reach8). The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
+The figures below come from the schematic (no block is laid out yet) and from one whole `signoff run signoff/lenmodo.toml` (`make check`); the datasheet (doc/datasheet.md) gives every figure with its bench and corner, and the project's design targets in its section 3. The model figures come from the link model on block simulations at the same corner. The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
 
 ![lane30 eye at tt](doc/lane30_eye_tt.png)
 
-| Figure | Bench | tt | ss | ff | Limit |
+| Figure | Bench, source | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, both wires, 30 mm | lane30 | 0 | 0 | 0 | 0 (max) |
-| Bits compared on each wire, 30 mm | lane30 | 136 | 136 | 137 | at least 127 |
-| Eye height at the slicer input, worst wire, 30 mm, mV | lane30 | 37.6 | 34.6 | 36.1 | at least 30 (extracted driver) |
-| Eye width at the threshold, worst wire, 30 mm, UI | lane30 | 0.918 | 0.893 | 0.928 | at least 0.55 (extracted driver) |
-| In-phase clock edge from the eye centre, 30 mm, ps | lane30 | -82.6 | -100.6 | -53.2 | 50 in the plan |
-| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30 | 2.47 | 2.07 | 2.98 | 2.0 (stretch) |
-| Trim reach left after the search, 30 mm, codes | lane30 | 46 | 46 | 48 | at least 30 (own row) |
-| PRBS7 bit errors, both wires, 8 mm | lane8 | 0 | | | 0 (max) |
-| Bits compared on each wire, 8 mm | lane8 | 136 | | | at least 127 |
-| Eye height at the slicer input, 8 mm, mV | lane8 | 69.1 | | | |
-| Trim reach left after the search, 8 mm, codes | lane8 | 42 | | | at least 30 (own row) |
-| Modal delay range, ps | driver | 34.4 | 42.5 | 28.3 | at least 20 |
-| Largest modal step, ps | driver | 1.32 | 1.71 | 1.07 | at most 3 |
-| Smallest modal step, ps | driver | 0.98 | 1.30 | 0.86 | at least 0 |
-| Static mode crosstalk, mV | driver | 2.47 | 3.01 | 2.47 | at most 5 (plan) |
+| PRBS7 bit errors, both wires, 30 mm | lane30, schematic | 0 | 0 | 0 | 0 (max) |
+| Bits compared on each wire, 30 mm | lane30, schematic | 136 | 136 | 137 | at least 127 |
+| Eye height at the slicer input, worst wire, 30 mm, mV | lane30, schematic | 41.81 | 41.76 | 38.40 | at least 30 (extracted driver) |
+| Eye width at the threshold, worst wire, 30 mm, UI | lane30, schematic | 0.924 | 0.902 | 0.935 | at least 0.55 (extracted driver) |
+| Model's eye against the transistors', 30 mm, % | lane30, model and schematic | 6.29 | 5.31 | 11.83 | at most 20 |
+| Sampling instant from the eye centre, 30 mm, ps | lane30, schematic | +38.1 | +40.2 | -8.9 | one rx_clock_delay step plus 15 ps after training (design target) |
+| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30, schematic | 2.69 | 2.26 | 3.22 | 2.0 (stretch) |
+| Trim reach left after the search, 30 mm, codes | lane30, schematic | 46 | 46 | 48 | at least 30 (own row) |
+| PRBS7 bit errors, both wires, 8 mm | lane8, schematic | 0 | | | 0 (max) |
+| Bits compared on each wire, 8 mm | lane8, schematic | 136 | | | at least 127 |
+| Eye height at the slicer input, 8 mm, mV | lane8, schematic | 69.70 | | | |
+| Trim reach left after the search, 8 mm, codes | lane8, schematic | 42 | | | at least 30 (own row) |
+| Trained FEXT over code zero | fext, schematic | 0.822 | 0.863 | 0.843 | at most 0.35 |
+| Trained FEXT over code zero | model | 0.170 | 0.196 | 0.294 | at most 0.35 |
+| Eye of the worst bus wire after the budget, mV | model | 26.79 | 24.50 | 26.25 | at least 30 (stretch) |
+| BER of the worst bus wire, log10 | model | -93.5 | -84.3 | -90.3 | at most -12 |
+| Modal delay range, ps | driver, schematic | 41.63 | 50.08 | 34.81 | at least 20 |
+| Largest modal step, ps | driver, schematic | 2.011 | 2.448 | 1.876 | at most 3 |
+| Smallest modal step, ps | driver, schematic | 0.983 | 1.240 | 0.790 | above 0 |
+| Static mode crosstalk, mV | driver, schematic | 2.47 | 3.01 | 2.47 | at most 5 (design target) |
+| CPU seconds a bit, 30 mm | lane30, schematic | 3.19 | 3.11 | 3.87 | 1 (design target) |
 
-The eye rows of the specification hold the extracted driver. They are met here with the schematic driver, and the extracted driver is pending. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient. The model, the logic, the fext, droop and offset benches and the layout are not built yet.
+The eye rows of the specification hold the extracted driver. They are met here with the schematic driver, and the extracted driver is pending. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate is the model's, with 1 mV rms of slicer noise and 2 ps rms of clock jitter. The modal and clock codes of the lane and fext benches come from the model's training rules at their corner, since the training logic is not built. The trained FEXT on transistors misses its limit at every corner (datasheet, section 5.2).
 
 Figures not met yet, and every row, part and fault of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 
@@ -55,10 +63,10 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | Does |
 |---|---|
-| `make lane` | builds the Python environment and runs lane30 at the typical corner (about 30 to 45 minutes on one core) |
-| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took 50 minutes on eight cores, most of it the four lane runs side by side |
+| `make lane` | builds the Python environment and runs lane30 at the typical corner (about 15 to 20 minutes on one core) |
+| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took about 25 minutes on eight cores |
 
-`make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt.
+`make model` runs the model bench at the typical corner (block characterisation and the model, a few minutes). `python3 -m lenmodo.model FILE [--receive FILE]` prints the model's figures for a parameter file that a model, lane or fext run wrote into its run folder, and with `--receive` takes the receiving die from another corner's file. `make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt, and `make crossed-corners` runs each block's shortest design bench at the crossed corners of the corner notes (outside CI).
 
 ## 4. Files
 
@@ -67,7 +75,7 @@ Two commands do all the set-up on a fresh machine:
 | blocks/ | one SPICE subcircuit a block; tx_clock_driver.spice is generated by lenmodo/replica.py |
 | channel/ | coupled RLGC ladders, generated by lenmodo/channel.py |
 | benches/ | the driver bench deck, and the block design benches in benches/blocks |
-| lenmodo/ | the channel generator, PRBS and eye measurement, block characterisation and the lane bench |
+| lenmodo/ | the channel generator, the link model and its parameters, block characterisation and timing decks, PRBS and eye measurement, and the lane, model and fext benches |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | unit tests of the measurement code, and the planted faults in tests/faults |
+| tests/ | unit tests of the model and measurement code, their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | the datasheet, the design review table and the design notes |

@@ -6,9 +6,9 @@ Lenmodo is a 2 Gb/s per-wire, low-swing die-to-die transmit and receive slice in
 
 Far-end crosstalk is cancelled at the transmitter. For a pair carrying bits a and b, each wire has four NMOS pull-up sub-drivers: E0 and E1 carry the even parts of a and b, and O0 and O1 the odd parts, with the complement realising the negative odd weight on the partner wire. The odd sub-drivers are delayed by a 5-bit modal code of switched transmission-gate loads on their predrivers, so the odd mode, which is faster on microstrip, arrives with the even mode. The far end sees plain binary.
 
-A pi termination at each end of a pair matches the lossy line's even and odd impedances at 1 GHz. At the receiver each wire feeds two PMOS-input double-tail slicers, one on each edge of the forwarded clock, each with a 7-bit offset-trim DAC. The reference is a poly divider from the driver rail with one tap for each channel length.
+A pi termination at each end of a pair matches the lossy line's even and odd impedances at 1 GHz. At the receiver each wire feeds two PMOS-input double-tail slicers, one on each edge of the forwarded clock, each with a 7-bit offset-trim DAC. The reference is a poly divider from the driver rail with one tap for each channel length. The forwarded clock passes a self-biased receiver and a 6-bit coded delay (rx_clock_delay) that sets the sampling phase; a second coded delay sets the quadrature clock that the crossing search uses.
 
-Every circuit figure in this datasheet comes from schematic simulation (no block is laid out yet), and the channel figures of section 7 come from the channel model. The corners are given below.
+Every circuit figure in this datasheet comes from schematic simulation, since no block is laid out yet, and the channel figures of section 9 come from the channel model. Each table names the bench that made its figures. Unless a table says otherwise, the lane, model, fext and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (`make check`, the test command of CI). The corners are given below.
 
 | Corner | Process | VDD | VDRV | Temperature |
 |---|---|---|---|---|
@@ -28,71 +28,184 @@ The pins of one pair's transmit and receive slices (the parents tx_slice and rx_
 | code4 to code0 | TX | modal code, 0 for no odd-mode delay |
 | ck250 | TX | 250 MHz transmit word clock |
 | pad0, pad1, padc | TX, RX | data and clock pads |
-| sel0, sel1 | RX | clock select of each wire, low for the in-phase clock |
+| ci5 to ci0 | RX | in-phase rx_clock_delay code, ci5 the MSB; sets the sampling phase of both wires |
+| ckq | RX | quadrature clock input of the quadrature rx_clock_delay |
+| cq5 to cq0 | RX | quadrature rx_clock_delay code, ci5's counterpart |
+| sel0, sel1 | RX | clock select of each wire, low for the in-phase clock, high for the quadrature clock |
 | short | RX | reference tap, high for the 8 mm channel |
 | t0e6 to t1o0 | RX | trim codes of the four slicers, sign in bit 6 |
 | q0e3 to q1o0 | RX | deserialized bits, even and odd slicer of each wire |
+| cki | RX | in-phase sampling clock out, after rx_clock_delay |
 | ck250e, ck250o | RX | 250 MHz receive word clocks of the even and odd slicers |
-| vdrv, vdd, vddc, vss, vssc | TX, RX | 0.4 V driver rail, 1.8 V core, clock-path supply and grounds |
+| vdrv, vdd, vddc, vss, vssc | TX, RX | 0.4 V driver rail, 1.8 V core, clock-path supply and grounds; both rx_clock_delay run from vddc and vssc |
 
-## 3. Lane performance
+## 3. Design targets
 
-The table below gives the lane benches' figures. Each run carries PRBS7 on both wires through the transistor blocks, pads and channel ladder and compares the deserialized bits with those sent. The modal and trim codes come from block runs at the same corner, as section 5 describes.
+The specification's rows are locked in signoff/lenmodo.limits.toml. The targets below are the project's own, set where the specification leaves a block's share open. signoff/pending lists those that a block misses.
 
-The figures come from one whole `signoff run signoff/lenmodo.toml` (benches lane30 and lane8, schematic).
+| Target | Value | Held by |
+|---|---|---|
+| tx_final_mux q/qb skew | 1 ps at most | serializer_dcd design bench |
+| tx_driver energy | 0.9 pJ/bit a wire (a mean pad level near 200 mV into about 50 ohm, from 0.4 V) | driver design runs |
+| Static mode crosstalk (level of a with b flipped) | 5 mV at most | driver bench |
+| Sampling instant from the eye centre | within 50 ps before training with the dies at one corner; within one rx_clock_delay step plus 15 ps after training, with the dies at any two corners | lane30, lane8 (sample_offset_ps) |
+| Duty-cycle error of the sampling clock | within 15 ps | rxclock_receiver, rxclock_path design benches |
+| rx_clock_delay | range at least one UI plus one step at ff, step at most 20 ps at ss, monotonic, high time within 10 ps over the codes | rxclock_delay design bench |
+| tx_clock_divider complements | within 12 ps | serializer_divider design bench |
+| VDRV droop, eight drivers on PRBS7 | 10 mV peak-to-peak (about 0.26 of it comes off the eye) | droop bench, not built |
+| Trim reach left after the offset search | at least 30 codes | lane30, lane8 (own rows trim_reach30 and trim_reach8) |
+| Lane simulation cost | one CPU second a bit | lane30, lane8 (cpu_seconds_per_bit) |
 
-| Figure | tt | ss | ff | Limit |
+## 4. Lane performance
+
+Each lane run carries PRBS7 on both wires through the transistor blocks, pads and channel ladder and compares the deserialized bits with those sent. The modal and clock codes come from the model at the same corner and the trim codes from block runs, as section 7 describes.
+
+| Figure | Bench | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, both wires, 30 mm | lane30 | 0 | 0 | 0 | 0 |
+| Bits compared on each wire, 30 mm | lane30 | 136 | 136 | 137 | at least 127 |
+| Eye height, worst wire, 30 mm, mV | lane30 | 41.81 | 41.76 | 38.40 | at least 30 |
+| Eye width, worst wire, 30 mm, UI | lane30 | 0.924 | 0.902 | 0.935 | at least 0.55 |
+| Model's eye against the transistors', 30 mm, % | lane30 | 6.29 | 5.31 | 11.83 | at most 20 |
+| Sampling instant from the eye centre, worst wire, 30 mm, ps | lane30 | +38.1 | +40.2 | -8.9 | one step plus 15 ps after training (section 3) |
+| Energy, pJ/bit | lane30 | 2.688 | 2.256 | 3.219 | 2.0 (stretch) |
+| Trim reach left, 30 mm, codes | lane30 | 46 | 46 | 48 | at least 30 (own row) |
+| Modal code, in-phase and quadrature clock codes, 30 mm | lane30 | 7, 58, 13 | 6, 25, 25 | 9, 37, 37 | |
+| PRBS7 bit errors, both wires, 8 mm | lane8 | 0 | | | 0 |
+| Bits compared on each wire, 8 mm | lane8 | 136 | | | at least 127 |
+| Eye height, worst wire, 8 mm, mV | lane8 | 69.70 | | | |
+| Model's eye against the transistors', 8 mm, % | lane8 | 3.15 | | | |
+| Sampling instant from the eye centre, 8 mm, ps | lane8 | -49.5 | | | as 30 mm |
+| Energy, 8 mm, pJ/bit | lane8 | 2.708 | | | |
+| Trim reach left, 8 mm, codes | lane8 | 42 | | | at least 30 (own row) |
+
+The eye height is taken at the slicer input at the slicers' decision instants (each in-phase clock edge plus the slicer's sampling delay from its characterisation run at the corner), worst wire, and the width at the decision threshold. The sampling instant is measured from the centre of the eye at the slicer input. The energy counts the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate comes from the model (section 5). The specification's eye rows hold the extracted driver, which is not built yet, so these eye figures are those of the schematic driver.
+
+The in-phase code is the one where the model puts the eye centre, and the transistors sample 38 to 50 ps from it at tt and ss (lane30 and lane8), inside the 50 ps before training and outside one step plus 15 ps. The model's timing chain (launch, clock path and slicer delay from the block runs) misses the transistors' by 36 to 45 ps at those runs, and the PHASE scan of the logic, which measures the eye itself, is not built; signoff/pending lists the row.
+
+![lane30 eye at tt](lane30_eye_tt.png)
+
+## 5. Link model and crosstalk
+
+### 5.1 Model
+
+The model (lenmodo/model.py, equations in the model notes) takes every parameter from block simulations at the same corner in the same command: the driver's four DC states and its edges, the modal delay of every code, the slicer's aperture, sampling delay and offset, the trim DAC's step, rx_clock_delay's delay per code and duty change, and the clock path delays. It computes the eight-wire bus (four pairs, coupling 0.03 between adjacent wires of adjacent pairs) by modal decomposition, pulse responses by FFT, the peak-distortion eye of every wire with its seven aggressors after a voltage and timing budget, the PRBS7 pattern eye of the simulated pair, the quiet-victim FEXT of each of the 32 modal codes, and modal training by the rule of the sequencer. The model bench prints the figures below.
+
+| Figure | Bench | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| Trained modal code | model | 7 | 6 | 9 | |
+| Peak FEXT at code 0 and at the trained code, mV | model | 5.90, 1.01 | 5.02, 0.99 | 6.43, 1.89 | |
+| FEXT ratio, trained over code 0 | model | 0.170 | 0.196 | 0.294 | at most 0.35 |
+| PRBS7 pattern eye of the pair at its centre, mV | model | 44.12 | 43.20 | 42.94 | |
+| Peak-distortion eye of the worst bus wire after the budget, mV | model | 26.79 | 24.50 | 26.25 | at least 30 (stretch) |
+| Peak-distortion eye width, UI | model | 0.702 | 0.676 | 0.720 | |
+| BER of the worst bus wire, log10 | model | -93.5 | -84.3 | -90.3 | at most -12 |
+
+The budget and the BER estimate assume 1 mV rms of Gaussian noise at the slicer input and 2 ps rms of random jitter on the sampling clock, taken at a BER of 1e-12 (Q = 7.03) in the eye height, and as deterministic items the residual offset of half a trim step, the driver's nonlinearity, one rx_clock_delay step plus 15 ps of phase error after training, half of 15 ps plus rx_clock_delay's duty change of duty-cycle error, and half the slicer aperture. The BER is the Gaussian tail of half the worst wire's peak-distortion eye, less the deterministic voltage items, at the worst instant that the deterministic timing items reach from the eye centre, with the noise and the jitter (through the eye's slope) added in quadrature.
+
+The model puts the two dies at different corners when the receiving die is read from another parameter file (`python3 -m lenmodo.model FILE --receive FILE`). On the parameter files of the model bench's ss and ff runs of the same signoff run, a slow transmitting die with a fast receiving die trains to modal code 6 and clock code 19 with a bus eye of 19.4 mV and a BER of 1e-63.2, and a fast transmitting die with a slow receiving die to modal code 9 and clock code 1 with 33.3 mV and 1e-123.6; the crossed-die case that moves the bus eye most is the slow transmitter, whose swing is the smallest.
+
+### 5.2 Far-end crosstalk on transistors
+
+The fext bench drives two tx_driver from tx_final_mux into pads, both pi terminations, decoupling and the 30 mm ladder, holds one wire quiet while its partner toggles, and takes the peak far-end crosstalk on the quiet wire at code zero and at the trained code, the worse of the two victims. Until the logic exists, the trained code is the model's code of least FEXT by the rule of modal training, and the bench prints the model's figures beside its own.
+
+| Figure | Bench | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| Trained code (model) | fext | 7 | 6 | 9 | |
+| Peak FEXT at code 0, mV | fext | 10.76 | 8.18 | 9.21 | |
+| Peak FEXT at the trained code, mV | fext | 8.84 | 7.06 | 7.76 | |
+| FEXT ratio, trained over code 0 | fext | 0.822 | 0.863 | 0.843 | at most 0.35 |
+| Best ratio over all 32 codes, and its code | fext, `--sweep` | 0.719 at 4 | 0.735 at 3 | 0.678 at 5 | |
+
+The fext row is missed at every corner. About 7 mV of the 10.8 mV code-zero glitch at tt keeps its sign on both partner edges: it comes from the exchange of two of the quiet wire's own sub-drivers on every partner edge, which the modal delay does not touch. Three predriver redesigns, recorded in the driver notes (section 4.10), reached 0.66 with every driver row held, and 0.41 to 0.49 only by breaking modal_step. The model's switched-conductance driver leaves that sag out, so it predicts 0.17 to 0.29 where the transistors give 0.82 to 0.86, and it trains three to four codes above the transistors' own best code. Both stand in signoff/pending. The FEXT against code, from the transistor sweeps and the model, is shown below.
+
+![FEXT against modal code](fext_vs_code.png)
+
+## 6. Driver
+
+The figures below come from the driver bench (benches/driver.sp), with the 30 mm ladder, pads and pi terminations at both ends, and VDRV through 0.5 nH and 0.1 ohm. The modal delay of an edge is the mid-crossing of the odd-mode pad voltage (the difference of the two near-end pads) less that of the even-mode pad voltage (their mean), for rising and falling edges of both bits, so that code zero reads a few picoseconds on every edge; the rows take the delay from code zero.
+
+| Figure | Bench | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| Modal delay range, ps | driver | 41.63 | 50.08 | 34.81 | at least 20 |
+| Largest modal step, ps | driver | 2.011 | 2.448 | 1.876 | at most 3 |
+| Smallest modal step, ps | driver | 0.983 | 1.240 | 0.790 | above 0 |
+| Code-zero delay on the four edges (a and b rising, a and b falling), ps | driver | -2.1, -3.7, +6.8, +7.0 | -3.0, -6.4, +6.8, +8.2 | +0.2, -1.1, +4.8, +4.9 | |
+| Near-end low and high level, mV | driver | 173.5, 265.8 | 140.7, 227.3 | 196.6, 293.2 | |
+| Static mode crosstalk, mV | driver | 2.47 | 3.01 | 2.47 | at most 5 (section 3) |
+
+The code-zero delay is not zero because the quiet and toggling sub-drivers exchange their currents with a sag (section 5.2), which shifts the odd-mode crossing by a few picoseconds differently on rising and falling edges. The driver bench feeds the driver ideal complementary inputs; with the multiplexer's 1.7 ps crossing offset added to its inputs, the largest step at tt grows from 2.01 to 2.90 ps (driver notes, section 4.10, design deck, schematic), still within 3 ps. tx_driver costs 1.26 pJ/bit a wire at tt, 0.36 in its predrivers and 0.90 from the rail (PRBS7 at code 12, driver notes, section 2, schematic), against the 0.9 pJ/bit target.
+
+## 7. Training and calibration in the lane bench
+
+Until the logic exists, the lane bench takes the modal code from the model's modal training at its corner (fewest hits of both victims over the 32 codes, with the stated slicer noise), the in-phase rx_clock_delay code where the model puts the eye centre, and the quadrature code at the model's crossing, and its log says so. Each slicer's trim code is the mean of its flip codes with the pair's far-end level held low and then high, found by a seven-step search on the slicer and trim DAC. The trim DAC moves the threshold by about 1.5 to 1.76 mV a code (slicer notes, section 4.2, schematic).
+
+## 8. Receiver blocks
+
+### 8.1 Slicer
+
+The slicer is a PMOS-input double-tail comparator: a clocked PMOS preamplifier integrates the wire against the reference onto two nodes that rise from ground, and they drive an NMOS StrongARM latch. It replaced the PMOS-input StrongARM, whose regeneration current passed three PMOS in series (tail, input and cross-coupled device); sky130A PMOS at ss and 100 C is weak, so a 20 mV input took 500 to 580 ps from clock to q at ss and a 2 mV input 710 ps or more, beyond what the deserializer leaves (slicer notes, section 1.1). In the double-tail form the regenerative stack is NMOS, with LVT devices in the stack.
+
+| Figure | Bench | tt | ss | ff |
 |---|---|---|---|---|
-| PRBS7 bit errors, both wires, 30 mm | 0 | 0 | 0 | 0 |
-| Bits compared on each wire, 30 mm | 136 | 136 | 137 | at least 127 |
-| Eye height, worst wire, 30 mm, mV | 37.6 | 34.6 | 36.1 | at least 30 |
-| Eye width, worst wire, 30 mm, UI | 0.918 | 0.893 | 0.928 | at least 0.55 |
-| In-phase clock edge from the eye centre, 30 mm, ps | -82.6 | -100.6 | -53.2 | |
-| Energy, pJ/bit | 2.47 | 2.07 | 2.98 | 2.0 (stretch) |
-| Modal code | 10 | 8 | 12 | |
-| PRBS7 bit errors, both wires, 8 mm | 0 | | | 0 |
-| Bits compared on each wire, 8 mm | 136 | | | at least 127 |
-| Eye height, worst wire, 8 mm, mV | 69.1 | | | |
-| Modal code, 8 mm | 3 | | | |
+| Clock to q, 2 mV and 20 mV input, ps | slicer_timing | 269.8, 238.0 | 360.8, 314.5 | 213.3, 188.5 |
+| Offset at trim code zero, mV | slicer_timing | -1.79 | -1.53 | -2.37 |
+| Sampling instant after the clock edge, ps | lane characterisation | 79.1 | 102.0 | 67.5 |
+| Aperture, ps | lane characterisation | 12.4 | 14.3 | 11.2 |
+| Kickback at the pad, peak-to-peak, mV | slicer_timing | 4.61 | 3.38 | 6.32 |
 
-The eye height is taken at the slicer input at the in-phase sampling instants, worst wire, and the width at the decision threshold. The energy is the plan's figure: the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient. The specification's eye rows hold the extracted driver, which is not built yet, so these eye figures are those of the schematic driver.
+The slicer_timing figures are those of the corner notes (section 3.4), and the sampling instant and aperture those of the slicer notes (section 4.2), from the same runs that the model takes.
 
-## 4. Driver
+### 8.2 Coded clock delay
 
-The figures below come from the driver bench (benches/driver.sp), with the 30 mm ladder, pads and pi terminations at both ends, and VDRV through 0.5 nH and 0.1 ohm.
+rx_clock_delay is a chain of sixteen inverters whose node pairs carry switched transmission-gate loads: seven thermometer-coded coarse cells and a binary fine cell of three bits, alternating between the two halves of the chain around a parity inverter so that the high time holds over the codes. The figures below come from the rxclock_delay design bench (schematic), with three rx_clock_mux as its load.
 
-| Figure | tt | ss | ff | Limit |
+| Figure | Bench | tt | ss | ff | Target |
+|---|---|---|---|---|---|
+| Range, code 63 less code 0, ps | rxclock_delay | 703.7 | 892.6 | 568.8 | at least 510 at ff |
+| Largest step, ps | rxclock_delay | 12.09 | 15.20 | 9.80 | at most 20 at ss |
+| Smallest step, ps | rxclock_delay | 9.44 | 11.88 | 7.63 | above 0 |
+| Change of the high time over the codes, ps | rxclock_delay | 3.89 | 3.96 | 3.45 | at most 10 |
+| Insertion delay at code 0, ps | rxclock_delay | 824.6 | 1101.3 | 639.7 | |
+| Supply current at code 0 and 63, uA | rxclock_delay | 771, 1393 | 763, 1361 | 789, 1450 | |
+
+### 8.3 Clock path
+
+The receive path runs from the far clock pad through rx_clock_receiver, rx_clock_delay at code 0 and rx_clock_mux to a slicer's clock, and the replica from CKQ through tx_clock_delay to the serializer clock (rxclock_path design bench, schematic).
+
+| Figure | Bench | tt | ss | ff |
 |---|---|---|---|---|
-| Modal delay range, ps | 34.4 | 42.5 | 28.3 | at least 20 |
-| Largest modal step, ps | 1.32 | 1.71 | 1.07 | at most 3 |
-| Smallest modal step, ps | 0.98 | 1.30 | 0.86 | |
-| Near-end low level, mV | 173.5 | 140.7 | 196.6 | |
-| Near-end high level, mV | 265.8 | 227.3 | 293.2 | |
-| Static mode crosstalk, mV | 2.47 | 3.01 | 2.47 | at most 5 |
-| Mean VDRV current a wire, mA | 4.41 | 3.26 | 5.58 | |
+| Receive path, pad to slicer clock, ps | rxclock_path | 1327 | 1768 | 993 |
+| Replica, CKQ to serializer clock, ps | rxclock_path | 512.0 | 664.4 | 359.9 |
+| Slicer clock duty-cycle error, ps | rxclock_path | 3.8 | 9.2 | 6.1 |
+| Serializer q/qb skew, PRBS7, largest, ps | serializer_prbs | 2.00 | 1.44 | 1.00 |
+| Serializer energy, PRBS7, pJ/bit | serializer_prbs | 0.297 | 0.272 | 0.334 |
 
-## 5. Training and calibration in the lane bench
+With the dies at opposite corners the sampling instant moves by about 320 ps. The in-phase code is trained modulo the UI, and crossed dies need codes 7 to 41 (rxclock_path design bench, clock notes, section 3), inside the 64 codes.
 
-Until the logic and the model exist, the lane bench finds its codes from the blocks at the run's corner and prints where each came from. The modal code is the one whose odd-minus-even predriver delay is nearest the channel's modal skew (11.46 ps at 30 mm and 1 GHz, from the channel model). Each slicer's trim code is the mean of its flip codes with the pair's far-end level held low and then high, found by a seven-step search on the slicer and trim DAC. The trim DAC moves the threshold by about 1.5 to 1.65 mV a code and reaches 92 to 104 mV each way over the three corners (slicer_trim design bench at tt, ss and ff, schematic).
-
-## 6. Receiver blocks
-
-The figures below come from the block design benches in benches/blocks (`make block-benches`), on the schematic.
-
-| Figure | tt | ss | ff | Bench |
-|---|---|---|---|---|
-| Slicer clock to q, 2 mV input, ps | 271 | 361 | 220 | slicer_timing |
-| Forwarded clock, receive path minus replica, ps | -24.1 | -20.0 | -16.0 | rxclock_path |
-| Slicer clock duty-cycle error, ps | -2.4 | 0.0 | -3.2 | rxclock_path |
-| Serializer q/qb skew, PRBS7, largest, ps | 2.00 | 1.44 | 1.00 | serializer_prbs |
-| Serializer energy, PRBS7, pJ/bit | 0.297 | 0.272 | 0.334 | serializer_prbs |
-
-## 7. Channel
+## 9. Channel
 
 The channel is the project's own coupled RLGC model, written as ladders by lenmodo/channel.py and held against the exact RLGC by tests/test_channel.py. From the channel model, the loss at 1 GHz is 1.5 dB at 8 mm and 5.0 dB at 30 mm, the modal skew at 30 mm is 11.46 ps, and the modal loss ratio at 30 mm is 0.991. No compliance with a standard is claimed.
 
 ![Channel loss](channel_loss.png)
 
-## 8. Limitations
+## 10. Simulation cost
 
-The slicers sample at the instant that the forwarded clock and its replica set. The replica sits on the transmitting die, so dies at opposite corners move the sampling instant by up to 320 ps (rxclock_path design bench at ss and ff, schematic), and the trained clock delay that fixes it is not built. Every figure not met and every part not built are listed in signoff/pending.
+Every lane transient runs under KLU, with its operating point from the default solver as nodesets and the pad diodes' series resistance zeroed (lane notes). The figures below are CPU seconds of one core, from the same signoff run, with the benches sharing eight cores.
+
+| Figure | Bench | tt | ss | ff | Target |
+|---|---|---|---|---|---|
+| Lane transient, s | lane30 | 597 | 516 | 746 | |
+| Whole bench with its characterisation, s | lane30 | 917 | 896 | 1114 | |
+| CPU seconds a bit, 288 bits | lane30 | 3.19 | 3.11 | 3.87 | 1 |
+| CPU seconds a bit, 288 bits, 8 mm | lane8 | 3.76 | | | 1 |
+| One fext transient, s | fext | 17.1 | 14.9 | 15.2 | |
+
+Both rx_clock_delay are in every lane deck. The same lane30 tt deck before them ran its transient in 559 s under KLU against 969 s on the default solver. The spec group of the signoff run took 1162 s of wall time on eight cores. The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
+
+## 11. Not run and limitations
+
+- The droop and offset benches, the logic, its closed-loop and reset benches, its OpenROAD flow and the layout of tx_driver are not built, so no extracted figure is given and the eye rows are judged on the schematic driver.
+- The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes ran each block's shortest design bench outside CI, and the misses there (the modal step at ss_cold, the clock receiver's gain and duty at ss_cold, the final-mux skew and the divider complement) stand in signoff/pending.
+- The lane's codes come from the model, not from training logic, and its sampling instant misses the after-training target by up to 25 ps.
+- Every figure not met and every part not built are listed in signoff/pending.

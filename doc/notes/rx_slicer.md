@@ -70,3 +70,53 @@ the end of each bisection the input lies within tens of microvolts of the thresh
 for 900 ps and q is read 850 ps after the edge, which settles any input above about a nanovolt.
 slicer_flipcode.sp uses the same read, because a data level can fall within microvolts of a code's
 threshold in the lane as well.
+
+## 4. Figures for the model
+
+The model takes the slicer's threshold, trim steps and timing, and the reference taps, from short
+runs in lenmodo/characterise.py at each corner (slicer_figures and reference_figures). Every run
+drives the wire's level through 38 ohm onto a pad_esd at the slicer input, with rx_reference on its
+30 mm tap and the slicer clock from a kit inverter, as the lane's trim search does. Each trial is one
+decision from reset, read about 850 ps after the clock edge, and a trial that gives no clean level on q
+and qb stops the run.
+
+### 4.1 Definitions
+The threshold is found by a bisection of the input level over vref +-80 mV, twelve trials (39 uV
+bracket). The offset is the threshold at trim code zero less vref, both at the pad, and is positive
+when the threshold sits above vref. The trim steps come from the thresholds at codes +32 and -32:
+the positive step is the move from code 0 to +32 over 32, and the negative step the move from -32
+to 0 over 32. They are mean steps over half the range, so the larger step across zero (section 2.3)
+is averaged in.
+
+For the timing, the input steps from 20 mV on one side of the threshold to an overdrive on the
+other, with a 40 ps source ramp, and the step time is found by a bisection over +-200 ps around the
+clock edge, ten trials (0.4 ps bracket). A flip instant is the time at which the pad crosses the
+threshold in the trial nearest the flip, less the clock's mid-crossing at the slicer. The sampling
+instant (slicer_sample_delay) is the mean of the rising and falling flip instants at 20 mV overdrive.
+The aperture (slicer_aperture) is the spread of the four flip instants, rising and falling at 20 mV
+and at 2 mV overdrive, which is how far the deciding instant moves between a large and a small
+final input. A search whose bracket still touches a bound stops the run.
+
+### 4.2 Results
+The figures below were run outside signoff on the corner headers and cells that signoff wrote for
+the lane bench, with no mismatch (schematic).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Offset at trim code zero, mV | -0.76 | -0.61 | -0.80 |
+| Trim step, positive codes, mV | 1.589 | 1.508 | 1.666 |
+| Trim step, negative codes, mV | 1.681 | 1.593 | 1.761 |
+| Flip instant, rising step, 20 mV overdrive, ps | 77.9 | 101.0 | 66.5 |
+| Flip instant, falling step, 20 mV overdrive, ps | 80.3 | 103.0 | 68.7 |
+| Flip instant, rising step, 2 mV overdrive, ps | 67.9 | 88.7 | 57.4 |
+| Flip instant, falling step, 2 mV overdrive, ps | 78.3 | 98.3 | 67.3 |
+| Sampling instant after the clock edge, ps | 79.1 | 102.0 | 67.5 |
+| Aperture, ps | 12.4 | 14.3 | 11.2 |
+| Reference, 30 mm tap, mV | 112.04 | 106.38 | 117.65 |
+| Reference, 8 mm tap, mV | 164.15 | 155.69 | 172.42 |
+
+A rising step with 2 mV of overdrive has to arrive 9 to 12 ps earlier than one with 20 mV, while a
+falling one needs only 1 to 5 ps, so the aperture is set by the rising steps. With a 2 ps time step
+in place of 5 ps, the tt figures moved by 39 uV (offset, one bracket), 2 uV (trim steps), 0.2 ps
+(sampling instant) and 0.1 ps (aperture), for 2.6 times the CPU. The slicer runs take 21 to 25 s of
+CPU a corner.

@@ -1,0 +1,199 @@
+# Link model
+
+## 1. Design
+
+The link model is `lenmodo/model.py`, with the eight-wire bus in `lenmodo/bus.py` and the per-unit-length RLGC of `lenmodo/channel.py`, the module that also writes the channel ladders. A `Link(transmit, receive, length_mm=30)` takes the transmitting die's figures (a `TransmitDie` with the driver I-V curves, edge, modal delays, launch times and near-end passives) and the receiving die's figures (a `ReceiveDie` with the far-end passives, reference, slicer, trim steps and clock delays), so the two dies can sit at different corners. Every figure is a method that returns SI units, and `python3 -m lenmodo.model FILE` prints them all as `name = value` for a file that `parameters.write()` made. `corner_link(corner)` builds the link from the block runs of `lenmodo/characterise.py` at one corner, and `fext_figures(corner)` returns the trained code and the crosstalk at code 0 and at that code for the fext bench.
+
+The model computes the bus's admittance and S-parameters from the RLGC matrices by modal decomposition, solves the drivers, pads and pi terminations around the line at each frequency, and builds waveforms in two ways. Pulse responses by FFT serve the peak-distortion eye of the bus, which needs superposition. Periodic steady states at the harmonics of a repeating pattern serve the PRBS7 pattern eye, the quiet-victim crosstalk, modal training and the forwarded clock, and they carry the driver's switched output conductance. One corner takes about 1.5 s of CPU (section 5).
+
+## 2. Equations
+
+### 2.1 Bus
+
+Each pair keeps the channel's own matrices, and neighbouring wires of neighbouring pairs (wire 1 of pair k and wire 0 of pair k + 1) get a scaled copy of the pair's mutual terms. With s = 0.03 L11 / L12 = 0.131, the neighbour terms are L_n = s L12 = 0.03 L11, C_n = s C12 and R_n = s R12, so the neighbour coupling is a weaker copy of the pair's microstrip coupling with its own far-end crosstalk. The diagonal entries stay those of the pair.
+
+Per metre, Z(f) = z_int(f) R_shape + j w L and Y(f) = j w d(f) C, with the causal skin and Debye forms of the channel model. The modes come from Z Y = T Gamma^2 T^-1, and the characteristic admittance is Yc = Z^-1 T Gamma T^-1. For a line of length l the 2N-port admittance matrix is
+
+    Y11 = Y22 =  Z^-1 T diag(gamma l coth(gamma l)) T^-1 / l
+    Y12 = Y21 = -Z^-1 T diag(gamma l csch(gamma l)) T^-1 / l
+
+which equals Yc T coth(Gamma l) T^-1 and -Yc T csch(Gamma l) T^-1. Both diagonals are even functions of gamma l, so no branch of the square root is chosen, and at DC they reduce to the inverse resistance matrix. S = (1 - y)(1 + y)^-1 with y = sqrt(Zref) Y sqrt(Zref). For the two-wire pair these agree with `channel.admittance_parameters` and `channel.s_parameters` within 1e-12.
+
+### 2.2 Driver
+
+The near-end pads of a pair see a load admittance Y_L at DC (both pi terminations and the line's resistance, pads open). For each pair state (a, b) the curves I_ab (wire 0) and I_ba (wire 1) are solved against Y_L by Newton, which gives the near-end levels V_ab. At each solution the slope gives the state's output conductance g_ab = -dI/dV, and the Norton source is J_ab = I_ab(V_ab) + g V_ab. Two driver models share these solutions and reproduce the DC levels exactly.
+
+| Model | Conductance | Source |
+|---|---|---|
+| linear | one value, g = mean of the four g_ab | J_ab with g |
+| switched (default) | g_ab, following the bits like the source | J_ab with g_ab |
+
+Each quantity x (source or conductance) is split from wire 0's four states into
+
+    x(a, b) = x0 + e (a + b) + o (a_d - b_d) + n a b        (wire 1: o (b_d - a_d))
+
+where the suffix d marks a bit delayed by modal_delay[code]. The parts come from the curves alone, so a driver wired wrongly is followed as it is. A bit waveform has linear edges of full length driver_edge / 0.8 (the 10-90 % time of a linear ramp is 0.8 of its length), with its mid-steps at the launch instants.
+
+### 2.3 Network and waveforms
+
+At each frequency the near end of every wire holds the driver conductance, the pad capacitance and the pi termination (shunt and bridge) of the transmitting die, and the far end the pad and pi termination of the receiving die. The clock trace has clock_termination at both ends and is driven by the same curves in states 00 (low) and 11 (high).
+
+Pulse responses use the linear driver fitted without the product term (n a b = -n/4 + n (a + b)/2 within n/4 at every state), with 1 ps steps in a 32 ns window and the transfer computed to 100 GHz. Bit 2k is a of pair k and bit 2k + 1 is its b.
+
+A repeating pattern is solved at its own harmonics. The network H_g holds the mean conductance g, and the switched rest is iterated as a current,
+
+    v(t) = H_g * [ J(t) - (g(t) - g) v(t) ]
+
+which converges to 1 nV in 15 to 20 steps on the synthetic set, because g(t) - g is a small part of the load. With the linear driver g(t) = g and one step suffices.
+
+### 2.4 Figures
+
+The figures and their definitions are given below.
+
+| Method | Figure |
+|---|---|
+| `dc_levels()` | near-end and far-end DC volts of both wires in the four pair states |
+| `thresholds()` | mean of a wire's four far-end DC levels |
+| `pattern_eye(phase)` | PRBS7 (seed 0x7F, wire 0 shifted 0 and wire 1 shifted 64 bits) on the pair alone, with the eye height (lowest one minus highest zero) of the worst wire at a phase from the eye centre, and the width and centre from the threshold crossings folded modulo the UI |
+| `bus_eye()` | peak-distortion eye of every wire of the bus, H_i(t) = h_ii(t) - sum over k not 0 of abs(h_ii(t + k UI)) - sum over the seven other bits j and all k of abs(h_ji(t + k UI)), taken as the worst height over the timing window around the centre of the open span, less the voltage budget, with the width the span of instants whose whole window stays above the voltage budget |
+| `bus_eye().ber_log10` | log10 Q(h / sigma) for the worst wire at the worst instant of the deterministic timing window, with h half the height less the deterministic voltage items, and sigma the slicer noise and the random jitter times half the slope of the height there, added in quadrature |
+| `fext(code)` | largest deviation of each quiet victim (own bit low, partner toggling 1010 at 2 Gb/s) over a whole period in steady state from its quiet level, which is the mean of its far-end levels with the partner steady low and steady high, for both victims and the worse |
+| `train()` | MODAL, section 2.5 |
+| `fext_ratio()` | peak crosstalk at the trained code over that at code 0, worse victim at each |
+| `sampling_offset(code)` | in-phase sampling instant from the eye centre, folded into half a UI either side, positive when late |
+| `clock_code()` | in-phase code nearest the eye centre, the lower on a tie |
+
+The sampling instant of the in-phase slicers, counted from the data launch (CKQ + data_launch, with CKQ = CKI + 250 ps), is
+
+    t_s = clock_launch + t_clock + receive_path + clock_delay[code] + slicer_sample_delay - 250 ps - data_launch
+
+where t_clock runs from the clock driver's mid-step to the far pad's crossing of its own average (rising and falling crossings averaged modulo the UI). The slicers sample on both clock edges, so t_s is compared with the eye centre modulo the UI.
+
+### 2.5 Modal training
+
+Training follows the MODAL state. CROSSING is modelled first. Each wire toggles 1010 alone at modal code 0, the crossings of both wires through their thresholds are averaged modulo the UI, and the quadrature code is the rx_clock_delay code whose instant (the in-phase instant plus 250 ps) is nearest. For each victim in turn the partner toggles 1010, and both slicers of the victim decide at the quadrature instants, one at the partner's rising edges and one at its falling edges. Each victim's threshold is its quiet code plus a margin, where the quiet code is the lowest trim code whose threshold (reference + slicer_offset + code times the trim step of its sign) sits at or above the quiet level. At each of the 32 codes each slicer takes 256 decisions with Gaussian noise of 1 mV rms from a generator of fixed seed, and a hit is a victim reading 1.
+
+A quadrature path with a timing error of its own is modelled by `train(sample_offset=...)`, which moves the instants from where CROSSING put them. The hits of both slicers and both victims are summed per code before the code is chosen. The code with fewest hits is kept, and on a tie the centre of the longest run of tied codes (the first of equal runs, the lower of two middle codes). The margin starts at two trim codes, and where no code shows a hit it shrinks by one code at a time. No hit at zero margin ends training with the cause "dead aggressor".
+
+## 3. Budgets
+
+The budget items are given below with their values on the synthetic set of section 5. Items marked as constants are held in `model.Budget`, and the rest come from the two dies' figures.
+
+| Item | Rule | Synthetic tt | Source |
+|---|---|---|---|
+| Slicer noise | Gaussian, rms | 1 mV | constant |
+| Target BER | sets Q for the noise and jitter items | 1e-12, Q = 7.03 | constant |
+| Noise in the eye height | 2 Q times the slicer noise | 14.07 mV | from the two above |
+| Residual offset after trim | half a trim step on each side | 2 x 0.775 mV | ReceiveDie trim steps, larger sign |
+| Driver nonlinearity | on each side, the larger of n/4 times the even DC transimpedance (source product term) and half the pattern-eye height that the switched conductance costs | 2 x 0.535 mV | TransmitDie curves |
+| Random jitter | Q times the rms, each side | 2 ps rms, 14.07 ps | constant |
+| Phase error after training | one rx_clock_delay step (largest step of the table) plus 15 ps, each side | 9 + 15 ps | ReceiveDie clock_delay, constant |
+| Duty-cycle error | half of 15 ps plus clock_duty_change, each side, because training centres both slicers' mean phase | 9.5 ps | constant, ReceiveDie |
+| Slicer aperture | half the aperture, each side | 10 ps | ReceiveDie |
+| Timing window | sum of the timing items, each side | 57.6 ps (43.5 ps without jitter) | |
+| Voltage budget | sum of the voltage items | 16.69 mV (2.62 mV without noise) | |
+
+The noise and jitter items are taken at the target BER, so the bus eye height is the opening left at a BER of 1e-12 after every deterministic item.
+
+## 4. Approximations
+
+The model is linear in the line, pads and terminations, and its driver is a Norton source whose conductance either stays at the mean of the four states (linear) or switches with the bits (switched). The switched driver follows a nonlinear triode driver of the same curves within 0.17 mV of crosstalk and 0.02 mV of eye height (section 6). The points below are what the model leaves out.
+
+- Each sub-driver's current edge is a linear ramp of one 10-90 % time, equal for rising and falling edges and for turn-on and turn-off, and the odd delay is one value a code for every edge.
+- The peak-distortion eye of the bus uses the linear driver at the trained code, fitted without the product term, so its partner crosstalk is that of the linear driver (1.85 mV at code 6 against 1.42 mV for the switched driver on the synthetic set), and the rest of the nonlinearity is a budget item.
+- The supply is ideal, so VDRV droop and the other pairs' currents on it are not modelled. The receiver load is the pad capacitance alone, because ReceiveDie holds no slicer input capacitance.
+- The slicer decides at an instant, with its aperture in the timing budget, and its noise is a stated constant, as are the jitter, the phase error and the clock path's duty-cycle error.
+- The DC point of every transfer is evaluated at 1 Hz, so that a lossless line can be solved. On the lossy line this moves no level by more than 1e-12 of itself.
+
+## 5. Figures of the synthetic set
+
+The figures below are **synthetic**. They come from the model on `tests/cases/model_tt_synthetic.json`, a hand-made typical-corner set for development and tests, and not from a characterisation. The set has four triode NMOS sub-drivers per wire (gate at 1.8 V, drain at 0.40 V, threshold 0.5 V, the even unit's channel 70 ohm at a pad of 0.2 V and the odd unit 7/6 of its conductance), 60 ps edges, 1.16 ps a modal code, 200 fF pads, 76 and 320 ohm pi terminations and 64 ohm on the clock, references of 0.112 and 0.164 V, trim steps of 1.55 mV, a 30 ps slicer delay and 20 ps aperture, a 500 ps receive path, 9 ps a clock code with 4 ps of duty-cycle change, and launches of 700 ps (data) and 400 ps (clock). It is written by `tests/cases/model_tt_synthetic.py`.
+
+| Figure, 30 mm, synthetic tt | Switched driver (default) | Linear driver |
+|---|---|---|
+| Near-end levels, zero and one (both wires alike) | 173.6, 266.0 mV | 173.6, 266.0 mV |
+| Far-end levels, zero and one | 90.7, 139.0 mV | 90.7, 139.0 mV |
+| Peak FEXT at code 0, worse victim (both equal) | 4.37 mV | 3.69 mV |
+| Code of least FEXT | 7 (0.92 mV) | 11 (0.42 mV) |
+| Trained code, margin | 6, 2 codes | 11, 2 codes |
+| Peak FEXT at the trained code | 1.42 mV | 0.42 mV |
+| fext_ratio | 0.325 | 0.114 |
+| Quadrature code | 30 | 30 |
+| Pattern eye height at the centre, worst wire | 42.97 mV | 43.53 mV |
+| Pattern eye width, worst wire | 0.950 UI | 0.992 UI |
+| Bus eye before the voltage budget, worst wire (interior) | 42.61 mV | 42.57 mV |
+| Bus eye height, at BER 1e-12 after both budgets | 25.92 mV | 25.88 mV |
+| Bus eye width after both budgets | 0.678 UI | 0.688 UI |
+| BER estimate, worst wire, log10 | -89.5 | -89.4 |
+| In-phase clock code, offset from the eye centre | 31, +4.2 ps | 31, +2.2 ps |
+| CPU time, all figures | 1.5 s | 0.4 s |
+
+The bus's edge wires keep 0.65 mV more height than the interior wires, which carry a neighbouring pair on each side.
+
+The crosstalk pulse of each edge at code 0 is 63 ps wide at half its height (switched driver). Training was repeated over 10 seeds with the quadrature instants moved from the crossing, and the result is given below (switched driver, synthetic tt).
+
+| Quadrature instant from the crossing | -75 ps | -50 ps | -25 ps | 0 | +25 ps | +50 ps | +75 ps |
+|---|---|---|---|---|---|---|---|
+| Trained codes | 6 to 26 | 2 to 10 | 6 to 8 | 6, 7 | 6 to 8 | 4 to 6 | 0 to 9 |
+| Worst fext_ratio | 2.39 | 0.78 | 0.33 | 0.33 | 0.33 | 0.55 | 1.00 |
+
+Training therefore holds within 25 ps of the crossing, and the quadrature code's own step (9 ps here) is well inside that. Over 20 seeds of the slicer noise, training lands on code 6 or 7 nine times each and on 8 twice with the switched driver, and on codes 9 to 13 (11 ten times) with the linear driver.
+
+## 6. Cross-check against the ladder
+
+The model was checked against the 30 mm pair ladder (`channel_pair_30mm`) in ngspice, in decks run in a working folder and not kept in the project. The pads, pi terminations and far-end return were those of the model. Two drivers were run, the model's own linear Norton sources as PWL current sources with the mean conductance, and a switched triode driver, each sub-driver a behavioural current beta s(t) [(VDD - V - Vt)(VDRV - V) - (VDRV - V)^2 / 2] whose switch s(t) ramps like the model's edges, with the synthetic set's sizes. The figures below are from those runs (synthetic tt).
+
+| Figure | ngspice, linear Norton | model, linear | ngspice, switched triode | model, switched |
+|---|---|---|---|---|
+| PRBS7 waveform, largest difference, one period, code 12 | 0.10 mV | | | |
+| Pattern eye height, wire 0 and wire 1, code 12 | 43.52, 43.87 mV | 43.53, 43.86 mV | 42.95, 43.48 mV | 42.96, 43.49 mV |
+| Pattern eye width, wire 0, code 12 | 0.991 UI | 0.993 UI | 0.956 UI | 0.957 UI |
+
+The quiet-victim crosstalk of the switched triode driver, against the model's quiet level, is compared with both driver models below (victim 0, mV).
+
+| Code | 0 | 4 | 6 | 7 | 8 | 9 | 10 | 12 |
+|---|---|---|---|---|---|---|---|---|
+| ngspice, switched triode | 4.37 | 2.38 | 1.37 | 0.99 | 1.37 | 1.83 | 2.30 | 3.22 |
+| model, switched | 4.37 | 2.43 | 1.42 | 0.92 | 1.25 | 1.68 | 2.14 | 3.05 |
+| model, linear | 3.69 | 2.47 | 1.85 | 1.54 | 1.23 | 0.92 | 0.61 | 0.45 |
+
+The test `test_switched_driver_follows_the_ladder` holds the model to the crosstalk at codes 0, 7 and 12 within 0.25 mV and to the eye within 0.3 mV.
+
+## 7. Design failures
+
+### 7.1 One output conductance put the crosstalk minimum four codes off
+
+With one output conductance, the mean of the four states, the model put the least crosstalk at code 11 (0.42 mV), close to the channel's 11.5 ps modal skew. A triode driver of the same curves in ngspice put it at code 7 (0.99 mV), and at the linear model's code 12 it left 3.2 mV, a ratio of 0.74. A wire's conductance changes about threefold between one unit on and three, and the odd sub-drivers switch while the pad is still moving, so the conductance itself carries part of each mode's edge. The switched driver splits the conductance from the curves' slopes like the source current and solves the time-varying part by iteration, and it follows the ngspice driver within 0.17 mV at every code run. It is the default for every pattern figure. The linear driver stays for the peak-distortion pulses, which need superposition, and as `driver="linear"`.
+
+### 7.2 Start margin of MODAL
+
+Over-compensated codes leave more crosstalk than code 0 (13.4 mV at code 31 against 4.4 mV), so a start margin above code 0's crosstalk lets only the highest codes hit, and the centre of the zero-hit tie then drifts upward. On the synthetic set over 20 seeds, start margins of 1 to 4 codes gave codes 5 to 8, a start of 5 gave 7 to 9, and a start of 6 gave 9 to 11. The model starts at two codes (3.1 mV), and the logic must use the same start.
+
+### 7.3 Dead aggressor hidden by noise
+
+A dead aggressor ends training only when no code shows a hit at zero margin. With 1 mV of noise, the victim of a dead aggressor at the start margin (two codes, about 3.3 mV above its quiet level) still gives about 20 noise hits spread over the 32 codes, so training keeps a code picked by the noise (15 to 21 over five seeds) and never reaches zero margin. `test_a_dead_aggressor_fails_training` therefore runs the case without noise. A hit table that noise alone has filled needs its own rule in the logic, for example a least number of hits at the worst code.
+
+### 7.4 Band limit rang on the ramp corners
+
+With the transfers cut at 50 GHz, the corners of the linear ramps rang through the cut and the crosstalk of a lossless line came out 3.8 % high. On the synthetic set the cut moved the trained crosstalk by 0.03 mV. The transfers now run to 100 GHz, which moves no synthetic figure by more than 0.003 mV from a cut at the Nyquist frequency, and the lossless tests open the band to the Nyquist frequency.
+
+### 7.5 Peak-distortion axis centred on the pulse peak
+
+The first peak-distortion eye spanned one UI centred on the peak of the bus's own pulses. The pulse peaks about 130 ps after the eye centre, because the skin branches keep it rising through the bit, so the span cut the open eye and its width came out 0.46 UI. The heights now span one UI either side of the peak, and the centre is the middle of the open span (470 ps after launch, against 472 ps for the pattern eye).
+
+### 7.6 Receive clock path taken over the wrong trace
+
+The receive_path figure was first measured over the 30 mm clock trace for every run. On the 8 mm channel the clock reaches the pad with more amplitude and the receiver switches sooner (373 ps at 50 mV against 344 ps at 80 mV, rxclock_receiver at tt), so the model put the in-phase code at 13 and lane8 sampled 49.5 ps early at tt (schematic). The deck now takes the clock trace of the run's length, and lane8 at tt then took code 17 and sampled 11.1 ps late (one lane8 run at tt outside CI, schematic). lane30 samples 38 to 40 ps late at tt and ss at the model's code, with the 30 mm trace in both, and the part of the timing chain that misses there was not found; PHASE training, which measures the eye itself, is the remedy, and signoff/pending holds the row.
+
+## 8. Inputs not in the parameter set
+
+The model uses stated constants where the parameter set has no field, as listed below.
+
+| Quantity | Constant | Field that would replace it |
+|---|---|---|
+| Slicer noise | 1 mV rms | slicer input-referred noise from a noise run of rx_slicer |
+| Random jitter of the sampling clock | 2 ps rms | jitter of the clock path |
+| Duty-cycle error of the clock path | 15 ps | duty-cycle error of rx_clock_receiver and rx_clock_mux (rxclock_path bench) |
+| Phase error after training | 15 ps beyond one step | |
+| Receiver input load | none beyond pad_capacitance | input capacitance of two slicers and the clock multiplexer load on the wire |
+| Edge and modal delay by direction | one driver_edge and one modal_delay table | rising and falling values, which differ by up to 1.6 ps at code 31 at tt |
