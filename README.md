@@ -23,7 +23,7 @@ The diagram below shows one pair and the clock path as the lane benches simulate
 
 ## 2. Results
 
-The figures below come from the schematic (no block is laid out yet) and from one whole `signoff run signoff/lenmodo.toml` (`make check`); the datasheet (doc/datasheet.md) gives every figure with its bench and corner, and the project's design targets in its section 3. The model figures come from the link model on block simulations at the same corner. The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
+The figures below come from the schematic (no block is laid out yet) and from one whole `signoff run signoff/lenmodo.toml` (`make check`, run by `.ci/run` on a clean clone); the datasheet gives every figure with its bench and corner, and the project's design targets in its section 3. The model figures come from the link model on block simulations at the same corner. The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
 
 ![lane30 eye at tt](doc/lane30_eye_tt.png)
 
@@ -32,14 +32,15 @@ The figures below come from the schematic (no block is laid out yet) and from on
 | PRBS7 bit errors, both wires, 30 mm | lane30, schematic | 0 | 0 | 0 | 0 (max) |
 | Bits compared on each wire, 30 mm | lane30, schematic | 136 | 136 | 137 | at least 127 |
 | Eye height at the slicer input, worst wire, 30 mm, mV | lane30, schematic | 41.81 | 41.76 | 38.40 | at least 30 (extracted driver) |
-| Eye width at the threshold, worst wire, 30 mm, UI | lane30, schematic | 0.924 | 0.902 | 0.935 | at least 0.55 (extracted driver) |
-| Model's eye against the transistors', 30 mm, % | lane30, model and schematic | 6.29 | 5.31 | 11.83 | at most 20 |
-| Sampling instant from the eye centre, 30 mm, ps | lane30, schematic | +38.1 | +40.2 | -8.9 | one rx_clock_delay step plus 15 ps after training (design target) |
+| Eye width at the threshold, worst wire, 30 mm, UI | lane30, schematic | 0.924 | 0.902 | 0.933 | at least 0.55 (extracted driver) |
+| Model's eye against the transistors', 30 mm, % | lane30, model and schematic | 6.29 | 5.30 | 11.69 | at most 20 |
+| Sampling instant from the eye centre, 30 mm, ps | lane30, schematic | +38.1 | +40.2 | -10.2 | one rx_clock_delay step plus 15 ps after training (design target) |
 | Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30, schematic | 2.69 | 2.26 | 3.22 | 2.0 (stretch) |
 | Trim reach left after the search, 30 mm, codes | lane30, schematic | 46 | 46 | 48 | at least 30 (own row) |
 | PRBS7 bit errors, both wires, 8 mm | lane8, schematic | 0 | | | 0 (max) |
 | Bits compared on each wire, 8 mm | lane8, schematic | 136 | | | at least 127 |
-| Eye height at the slicer input, 8 mm, mV | lane8, schematic | 69.70 | | | |
+| Eye height at the slicer input, 8 mm, mV | lane8, schematic | 68.84 | | | |
+| Sampling instant from the eye centre, 8 mm, ps | lane8, schematic | +11.1 | | | as 30 mm |
 | Trim reach left after the search, 8 mm, codes | lane8, schematic | 42 | | | at least 30 (own row) |
 | Trained FEXT over code zero | fext, schematic | 0.822 | 0.863 | 0.843 | at most 0.35 |
 | Trained FEXT over code zero | model | 0.170 | 0.196 | 0.294 | at most 0.35 |
@@ -49,7 +50,7 @@ The figures below come from the schematic (no block is laid out yet) and from on
 | Largest modal step, ps | driver, schematic | 2.011 | 2.448 | 1.876 | at most 3 |
 | Smallest modal step, ps | driver, schematic | 0.983 | 1.240 | 0.790 | above 0 |
 | Static mode crosstalk, mV | driver, schematic | 2.47 | 3.01 | 2.47 | at most 5 (design target) |
-| CPU seconds a bit, 30 mm | lane30, schematic | 3.19 | 3.11 | 3.87 | 1 (design target) |
+| CPU seconds a bit, 30 mm | lane30, schematic | 3.05 | 2.83 | 3.58 | 1 (design target) |
 
 The eye rows of the specification hold the extracted driver. They are met here with the schematic driver, and the extracted driver is pending. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate is the model's, with 1 mV rms of slicer noise and 2 ps rms of clock jitter. The modal and clock codes of the lane and fext benches come from the model's training rules at their corner, since the training logic is not built. The trained FEXT on transistors misses its limit at every corner (datasheet, section 5.2).
 
@@ -64,7 +65,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | Does |
 |---|---|
 | `make lane` | builds the Python environment and runs lane30 at the typical corner (about 15 to 20 minutes on one core) |
-| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took about 25 minutes on eight cores |
+| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took 21.6 minutes on eight cores |
 
 `make model` runs the model bench at the typical corner (block characterisation and the model, a few minutes). `python3 -m lenmodo.model FILE [--receive FILE]` prints the model's figures for a parameter file that a model, lane or fext run wrote into its run folder, and with `--receive` takes the receiving die from another corner's file. `make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt, and `make crossed-corners` runs each block's shortest design bench at the crossed corners of the corner notes (outside CI).
 

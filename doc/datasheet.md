@@ -8,7 +8,7 @@ Far-end crosstalk is cancelled at the transmitter. For a pair carrying bits a an
 
 A pi termination at each end of a pair matches the lossy line's even and odd impedances at 1 GHz. At the receiver each wire feeds two PMOS-input double-tail slicers, one on each edge of the forwarded clock, each with a 7-bit offset-trim DAC. The reference is a poly divider from the driver rail with one tap for each channel length. The forwarded clock passes a self-biased receiver and a 6-bit coded delay (rx_clock_delay) that sets the sampling phase; a second coded delay sets the quadrature clock that the crossing search uses.
 
-Every circuit figure in this datasheet comes from schematic simulation, since no block is laid out yet, and the channel figures of section 9 come from the channel model. Each table names the bench that made its figures. Unless a table says otherwise, the lane, model, fext and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (`make check`, the test command of CI). The corners are given below.
+Every circuit figure in this datasheet comes from schematic simulation, since no block is laid out yet, and the channel figures of section 9 come from the channel model. Each table names the bench that made its figures. Unless a table says otherwise, the lane, model, fext and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (`make check`, the test command of CI, run by `.ci/run` on a clean clone of the commit that added the model, which ended in SIGNOFF OPEN after 21.6 minutes on eight cores). The corners are given below.
 
 | Corner | Process | VDD | VDRV | Temperature |
 |---|---|---|---|---|
@@ -65,23 +65,24 @@ Each lane run carries PRBS7 on both wires through the transistor blocks, pads an
 | PRBS7 bit errors, both wires, 30 mm | lane30 | 0 | 0 | 0 | 0 |
 | Bits compared on each wire, 30 mm | lane30 | 136 | 136 | 137 | at least 127 |
 | Eye height, worst wire, 30 mm, mV | lane30 | 41.81 | 41.76 | 38.40 | at least 30 |
-| Eye width, worst wire, 30 mm, UI | lane30 | 0.924 | 0.902 | 0.935 | at least 0.55 |
-| Model's eye against the transistors', 30 mm, % | lane30 | 6.29 | 5.31 | 11.83 | at most 20 |
-| Sampling instant from the eye centre, worst wire, 30 mm, ps | lane30 | +38.1 | +40.2 | -8.9 | one step plus 15 ps after training (section 3) |
+| Eye width, worst wire, 30 mm, UI | lane30 | 0.924 | 0.902 | 0.933 | at least 0.55 |
+| Model's eye against the transistors', 30 mm, % | lane30 | 6.29 | 5.30 | 11.69 | at most 20 |
+| Sampling instant from the eye centre, worst wire, 30 mm, ps | lane30 | +38.1 | +40.2 | -10.2 | one step plus 15 ps after training (section 3) |
 | Energy, pJ/bit | lane30 | 2.688 | 2.256 | 3.219 | 2.0 (stretch) |
 | Trim reach left, 30 mm, codes | lane30 | 46 | 46 | 48 | at least 30 (own row) |
 | Modal code, in-phase and quadrature clock codes, 30 mm | lane30 | 7, 58, 13 | 6, 25, 25 | 9, 37, 37 | |
+| Modal code, in-phase and quadrature clock codes, 8 mm | lane8 | 3, 17, 17 | | | |
 | PRBS7 bit errors, both wires, 8 mm | lane8 | 0 | | | 0 |
 | Bits compared on each wire, 8 mm | lane8 | 136 | | | at least 127 |
-| Eye height, worst wire, 8 mm, mV | lane8 | 69.70 | | | |
-| Model's eye against the transistors', 8 mm, % | lane8 | 3.15 | | | |
-| Sampling instant from the eye centre, 8 mm, ps | lane8 | -49.5 | | | as 30 mm |
-| Energy, 8 mm, pJ/bit | lane8 | 2.708 | | | |
+| Eye height, worst wire, 8 mm, mV | lane8 | 68.84 | | | |
+| Model's eye against the transistors', 8 mm, % | lane8 | 4.65 | | | |
+| Sampling instant from the eye centre, 8 mm, ps | lane8 | +11.1 | | | as 30 mm |
+| Energy, 8 mm, pJ/bit | lane8 | 2.716 | | | |
 | Trim reach left, 8 mm, codes | lane8 | 42 | | | at least 30 (own row) |
 
 The eye height is taken at the slicer input at the slicers' decision instants (each in-phase clock edge plus the slicer's sampling delay from its characterisation run at the corner), worst wire, and the width at the decision threshold. The sampling instant is measured from the centre of the eye at the slicer input. The energy counts the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate comes from the model (section 5). The specification's eye rows hold the extracted driver, which is not built yet, so these eye figures are those of the schematic driver.
 
-The in-phase code is the one where the model puts the eye centre, and the transistors sample 38 to 50 ps from it at tt and ss (lane30 and lane8), inside the 50 ps before training and outside one step plus 15 ps. The model's timing chain (launch, clock path and slicer delay from the block runs) misses the transistors' by 36 to 45 ps at those runs, and the PHASE scan of the logic, which measures the eye itself, is not built; signoff/pending lists the row.
+The in-phase code is the one where the model puts the eye centre. On lane30 the transistors sample 38.1 and 40.2 ps late at tt and ss, inside the 50 ps before training and outside one step plus 15 ps (27 and 30 ps), while lane8 at tt (+11.1 ps) and lane30 at ff (-10.2 ps) fall inside it. The model's timing chain (launch, clock path and slicer delay from the block runs) misses the transistors' on the 30 mm channel at tt and ss by 34 to 44 ps (predicted +2.6 and -3.3 ps), and the PHASE scan of the logic, which measures the eye itself, is not built; signoff/pending lists the row.
 
 ![lane30 eye at tt](lane30_eye_tt.png)
 
@@ -94,7 +95,7 @@ The model (lenmodo/model.py, equations in the model notes) takes every parameter
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | Trained modal code | model | 7 | 6 | 9 | |
-| Peak FEXT at code 0 and at the trained code, mV | model | 5.90, 1.01 | 5.02, 0.99 | 6.43, 1.89 | |
+| Peak FEXT at code 0 and at the trained code, mV | model | 5.90, 1.01 | 5.02, 0.98 | 6.44, 1.89 | |
 | FEXT ratio, trained over code 0 | model | 0.170 | 0.196 | 0.294 | at most 0.35 |
 | PRBS7 pattern eye of the pair at its centre, mV | model | 44.12 | 43.20 | 42.94 | |
 | Peak-distortion eye of the worst bus wire after the budget, mV | model | 26.79 | 24.50 | 26.25 | at least 30 (stretch) |
@@ -103,7 +104,7 @@ The model (lenmodo/model.py, equations in the model notes) takes every parameter
 
 The budget and the BER estimate assume 1 mV rms of Gaussian noise at the slicer input and 2 ps rms of random jitter on the sampling clock, taken at a BER of 1e-12 (Q = 7.03) in the eye height, and as deterministic items the residual offset of half a trim step, the driver's nonlinearity, one rx_clock_delay step plus 15 ps of phase error after training, half of 15 ps plus rx_clock_delay's duty change of duty-cycle error, and half the slicer aperture. The BER is the Gaussian tail of half the worst wire's peak-distortion eye, less the deterministic voltage items, at the worst instant that the deterministic timing items reach from the eye centre, with the noise and the jitter (through the eye's slope) added in quadrature.
 
-The model puts the two dies at different corners when the receiving die is read from another parameter file (`python3 -m lenmodo.model FILE --receive FILE`). On the parameter files of the model bench's ss and ff runs of the same signoff run, a slow transmitting die with a fast receiving die trains to modal code 6 and clock code 19 with a bus eye of 19.4 mV and a BER of 1e-63.2, and a fast transmitting die with a slow receiving die to modal code 9 and clock code 1 with 33.3 mV and 1e-123.6; the crossed-die case that moves the bus eye most is the slow transmitter, whose swing is the smallest.
+The model puts the two dies at different corners when the receiving die is read from another parameter file (`python3 -m lenmodo.model FILE --receive FILE`). On the parameter files that the model bench wrote at ss and ff in the same signoff run, a slow transmitting die with a fast receiving die trains to modal code 6 and clock code 19 with a bus eye of 19.4 mV and a BER of 1e-63.2, and a fast transmitting die with a slow receiving die to modal code 9 and clock code 1 with 33.3 mV and 1e-123.6; the crossed-die case that moves the bus eye most is the slow transmitter, whose swing is the smallest.
 
 ### 5.2 Far-end crosstalk on transistors
 
@@ -195,17 +196,18 @@ Every lane transient runs under KLU, with its operating point from the default s
 
 | Figure | Bench | tt | ss | ff | Target |
 |---|---|---|---|---|---|
-| Lane transient, s | lane30 | 597 | 516 | 746 | |
-| Whole bench with its characterisation, s | lane30 | 917 | 896 | 1114 | |
-| CPU seconds a bit, 288 bits | lane30 | 3.19 | 3.11 | 3.87 | 1 |
-| CPU seconds a bit, 288 bits, 8 mm | lane8 | 3.76 | | | 1 |
-| One fext transient, s | fext | 17.1 | 14.9 | 15.2 | |
+| Lane transient, s | lane30 | 578.5 | 492.3 | 706.6 | |
+| Whole bench with its characterisation, s | lane30 | 879.6 | 815.0 | 1029.9 | |
+| CPU seconds a bit, 288 bits | lane30 | 3.05 | 2.83 | 3.58 | 1 |
+| Lane transient and whole bench, 8 mm, s | lane8 | 576.2, 1024.2 | | | |
+| CPU seconds a bit, 288 bits, 8 mm | lane8 | 3.56 | | | 1 |
+| One fext transient, s | fext | 15.0 | 18.3 | 19.5 | |
 
-Both rx_clock_delay are in every lane deck. The same lane30 tt deck before them ran its transient in 559 s under KLU against 969 s on the default solver. The spec group of the signoff run took 1162 s of wall time on eight cores. The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
+Both rx_clock_delay are in every lane deck. The same lane30 tt deck before them ran its transient in 559 s under KLU against 969 s on the default solver. The spec group of the signoff run took 1035 s of wall time on eight cores, the two planted faults 234 s, and the whole CI run 21.6 minutes (106 CPU minutes). The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
 
 ## 11. Not run and limitations
 
 - The droop and offset benches, the logic, its closed-loop and reset benches, its OpenROAD flow and the layout of tx_driver are not built, so no extracted figure is given and the eye rows are judged on the schematic driver.
 - The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes ran each block's shortest design bench outside CI, and the misses there (the modal step at ss_cold, the clock receiver's gain and duty at ss_cold, the final-mux skew and the divider complement) stand in signoff/pending.
-- The lane's codes come from the model, not from training logic, and its sampling instant misses the after-training target by up to 25 ps.
+- The lane's codes come from the model, not from training logic, and lane30's sampling instant misses the after-training target by up to 11 ps at tt and ss.
 - Every figure not met and every part not built are listed in signoff/pending.
