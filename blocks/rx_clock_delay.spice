@@ -123,14 +123,14 @@ XU1t1n    n1     t1     u1t1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m
 XU1t1p    n1     z1     u1t1   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK1t1n    vss    u1t1   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK1t1p    vdd    u1t1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n1     n1     vss    1f
+Cw_n1     n1     vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 XI2n      n2     n1     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
 XI2p      n2     n1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98        $ P/N 3.3, smallest duty shift a cell over the corners
 XU2t1n    n2     t1     u2t1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units on t1
 XU2t1p    n2     z1     u2t1   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK2t1n    vss    u2t1   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK2t1p    vdd    u2t1   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n2     n2     vss    1f
+Cw_n2     n2     vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 
 * cell t3
 XI3n      n3     n2     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
@@ -139,14 +139,14 @@ XU3t3n    n3     t3     u3t3   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m
 XU3t3p    n3     z3     u3t3   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK3t3n    vss    u3t3   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK3t3p    vdd    u3t3   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n3     n3     vss    1f
+Cw_n3     n3     vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 XI4n      n4     n3     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
 XI4p      n4     n3     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98        $ P/N 3.3, smallest duty shift a cell over the corners
 XU4t3n    n4     t3     u4t3   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units on t3
 XU4t3p    n4     z3     u4t3   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK4t3n    vss    u4t3   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK4t3p    vdd    u4t3   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n4     n4     vss    1f
+Cw_n4     n4     vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 
 * cell t5
 XI5n      n5     n4     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
@@ -155,14 +155,14 @@ XU5t5n    n5     t5     u5t5   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m
 XU5t5p    n5     z5     u5t5   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK5t5n    vss    u5t5   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK5t5p    vdd    u5t5   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n5     n5     vss    1f
+Cw_n5     n5     vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 XI6n      n6     n5     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
 XI6p      n6     n5     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98        $ P/N 3.3, smallest duty shift a cell over the corners
 XU6t5n    n6     t5     u6t5   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units on t5
 XU6t5p    n6     z5     u6t5   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK6t5n    vss    u6t5   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK6t5p    vdd    u6t5   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n6     n6     vss    1f
+Cw_n6     n6     vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 
 * cell t7
 XI7n      n7     n6     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
@@ -171,14 +171,14 @@ XU7t7n    n7     t7     u7t7   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m
 XU7t7p    n7     z7     u7t7   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK7t7n    vss    u7t7   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK7t7p    vdd    u7t7   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n7     n7     vss    1f
+Cw_n7     n7     vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 XI8n      n8     n7     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
 XI8p      n8     n7     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98        $ P/N 3.3, smallest duty shift a cell over the corners
 XU8t7n    n8     t7     u8t7   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units on t7
 XU8t7p    n8     z7     u8t7   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK8t7n    vss    u8t7   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK8t7p    vdd    u8t7   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n8     n8     vss    1f
+Cw_n8     n8     vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 
 * parity swap
 XPFn      flip   n8     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ copy of a chain inverter
@@ -187,7 +187,7 @@ XUPFn     flip   vss    upf    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m
 XUPFp     flip   vdd    upf    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate
 XKPFn     vss    upf    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor
 XKPFp     vdd    upf    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor
-Cw_flip   flip   vss    1f
+Cw_flip   flip   vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 
 * cell fine
 XI9n      n9     flip   vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
@@ -208,7 +208,7 @@ XU9dn     n9     vss    u9d    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 a
 XU9dp     n9     vdd    u9d    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ PMOS half of the same gate, full swing
 XK9dn     vss    u9d    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ NMOS capacitor, loads the upper half of the swing
 XK9dp     vdd    u9d    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ PMOS capacitor, loads the lower half of the swing
-Cw_n9     n9     vss    1f
+Cw_n9     n9     vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 XI10n     n10    n9     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
 XI10p     n10    n9     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98        $ P/N 3.3, smallest duty shift a cell over the corners
 XU10f0n   n10    f0     u10f0  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ 1 unit of code0
@@ -227,7 +227,7 @@ XU10dn    n10    vss    u10d   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 a
 XU10dp    n10    vdd    u10d   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ PMOS half of the same gate, full swing
 XK10dn    vss    u10d   vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ NMOS capacitor, loads the upper half of the swing
 XK10dp    vdd    u10d   vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ PMOS capacitor, loads the lower half of the swing
-Cw_n10    n10    vss    1f
+Cw_n10    n10    vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 
 * cell t2
 XI11n     n11    n10    vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
@@ -236,14 +236,14 @@ XU11t2n   n11    t2     u11t2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m
 XU11t2p   n11    z2     u11t2  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK11t2n   vss    u11t2  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK11t2p   vdd    u11t2  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n11    n11    vss    1f
+Cw_n11    n11    vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 XI12n     n12    n11    vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
 XI12p     n12    n11    vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98        $ P/N 3.3, smallest duty shift a cell over the corners
 XU12t2n   n12    t2     u12t2  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units on t2
 XU12t2p   n12    z2     u12t2  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK12t2n   vss    u12t2  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK12t2p   vdd    u12t2  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n12    n12    vss    1f
+Cw_n12    n12    vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 
 * cell t4
 XI13n     n13    n12    vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
@@ -252,14 +252,14 @@ XU13t4n   n13    t4     u13t4  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m
 XU13t4p   n13    z4     u13t4  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK13t4n   vss    u13t4  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK13t4p   vdd    u13t4  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n13    n13    vss    1f
+Cw_n13    n13    vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 XI14n     n14    n13    vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
 XI14p     n14    n13    vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98        $ P/N 3.3, smallest duty shift a cell over the corners
 XU14t4n   n14    t4     u14t4  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units on t4
 XU14t4p   n14    z4     u14t4  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK14t4n   vss    u14t4  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK14t4p   vdd    u14t4  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n14    n14    vss    1f
+Cw_n14    n14    vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 
 * cell t6
 XI15n     n15    n14    vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
@@ -268,14 +268,14 @@ XU15t6n   n15    t6     u15t6  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m
 XU15t6p   n15    z6     u15t6  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK15t6n   vss    u15t6  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK15t6p   vdd    u15t6  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n15    n15    vss    1f
+Cw_n15    n15    vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 XI16n     n16    n15    vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ drives 8 units, about 5 ps a unit at tt
 XI16p     n16    n15    vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98        $ P/N 3.3, smallest duty shift a cell over the corners
 XU16t6n   n16    t6     u16t6  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units on t6
 XU16t6p   n16    z6     u16t6  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate, full swing
 XK16t6n   vss    u16t6  vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor, loads the upper half of the swing
 XK16t6p   vdd    u16t6  vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor, loads the lower half of the swing
-Cw_n16    n16    vss    1f
+Cw_n16    n16    vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 
 * -----------------------------------------------------------------------------
 * Output driver
@@ -288,28 +288,28 @@ XUR1n     r1     vss    ur1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m
 XUR1p     r1     vdd    ur1    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same gate
 XKR1n     vss    ur1    vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NMOS capacitor
 XKR1p     vdd    ur1    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.28 nf=1 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS capacitor
-Cw_r1     r1     vss    1f
+Cw_r1     r1     vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 XR2n      r2     r1     vss    vss  sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1       $ copy of a chain inverter
 XR2p      r2     r1     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98        $ copy of a chain inverter
-Cw_r2     r2     vss    1f
+Cw_r2     r2     vss    1f                                                                                     $ wire estimate, the short hop from one chain inverter to the next
 XOn       q      r2     vss    vss  sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58            $ three multiplexer inputs and 20 fF of route
 XOp       q      r2     vdd    vdd  sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58          $ rise matched to fall
 
 * wire estimates
 Cw_q      q      vss    20f                                                                                    $ route to three multiplexers
 Cw_t1     t1     vss    8f                                                                                     $ each thermometer line runs along the chain
-Cw_t2     t2     vss    8f
-Cw_t3     t3     vss    8f
-Cw_t4     t4     vss    8f
-Cw_t5     t5     vss    8f
-Cw_t6     t6     vss    8f
-Cw_t7     t7     vss    8f
-Cw_z1     z1     vss    8f
-Cw_z2     z2     vss    8f
-Cw_z3     z3     vss    8f
-Cw_z4     z4     vss    8f
-Cw_z5     z5     vss    8f
-Cw_z6     z6     vss    8f
-Cw_z7     z7     vss    8f
+Cw_t2     t2     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
+Cw_t3     t3     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
+Cw_t4     t4     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
+Cw_t5     t5     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
+Cw_t6     t6     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
+Cw_t7     t7     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
+Cw_z1     z1     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
+Cw_z2     z2     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
+Cw_z3     z3     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
+Cw_z4     z4     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
+Cw_z5     z5     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
+Cw_z6     z6     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
+Cw_z7     z7     vss    8f                                                                                     $ wire estimate, the line runs along the chain to its cells
 
 .ends rx_clock_delay

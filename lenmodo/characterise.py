@@ -117,6 +117,22 @@ def pair_levels(corner, length):
 # Slicer trim at the data levels
 # =============================================================================
 
+def decision(where):
+    """ngspice lines that read one decision from q and qb at the end of a run.
+
+    one and zero are set for clean full-swing levels, and a reading that is
+    neither stops the run with an Error line that says where.
+    """
+    return "\n".join(["  let q_end = v(q)[length(v(q)) - 1]",
+                      "  let qb_end = v(qb)[length(v(qb)) - 1]",
+                      "  let one = (q_end gt 0.8 * $supply) * (qb_end lt 0.2 * $supply)",
+                      "  let zero = (q_end lt 0.2 * $supply) * (qb_end gt 0.8 * $supply)",
+                      "  if one + zero eq 0",
+                      f'    echo "Error: no clean decision {where}"',
+                      "    quit 1",
+                      "  end"])
+
+
 def flip_deck(corner, level, edge, short=False):
     """Seven-step search for the largest trim code at which a level reads as a one.
 
@@ -166,14 +182,7 @@ repeat 7
   alter v6 dc = bit
 {magnitude_bits()}
   tran 2p 1.0n
-  let q_end = v(q)[length(v(q)) - 1]
-  let qb_end = v(qb)[length(v(qb)) - 1]
-  let one = (q_end gt 0.8 * $supply) * (qb_end lt 0.2 * $supply)
-  let zero = (q_end lt 0.2 * $supply) * (qb_end gt 0.8 * $supply)
-  if one + zero eq 0
-    echo "Error: no clean decision at trim code $code_text"
-    quit 1
-  end
+{decision("at trim code $code_text")}
   if one eq 1
     set u = $trial_text
   end
@@ -667,16 +676,6 @@ def trim_alters(code, vdd):
     return [f"alter v{bit} dc = {vdd * ((word >> bit) & 1)}" for bit in range(7)]
 
 
-DECISION = """  let q_end = v(q)[length(v(q)) - 1]
-  let qb_end = v(qb)[length(v(qb)) - 1]
-  let one = (q_end gt 0.8 * $supply) * (qb_end lt 0.2 * $supply)
-  let zero = (q_end lt 0.2 * $supply) * (qb_end gt 0.8 * $supply)
-  if one + zero eq 0
-    echo "Error: no clean decision in {name} trial $&trial"
-    quit 1
-  end"""
-
-
 def threshold_deck(corner):
     """Input level at which the slicer flips, at trim codes 0, +32 and -32.
 
@@ -707,21 +706,30 @@ def threshold_deck(corner):
                   "  let level = $reference + $drop + middle",
                   "  alter vin dc = $&level",
                   f"  tran 5p {stop:.4e}",
-                  DECISION.format(name=name),
+                  decision(f"in {name} trial $&trial"),
                   "  let result[0] = one",
                   "  destroy all",
                   "  let decided = result[0]",
                   f'  echo "{name}_value_$&trial = $&middle"',
                   f'  echo "{name}_decision_$&trial = $&decided"',
-                  "  if decided eq 1",
-                  "    let high = middle",
-                  "  else",
-                  "    let low = middle",
-                  "  end",
-                  "  let trial = trial + 1",
-                  "end"]
+                  *bisection_step("decided")]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def bisection_step(flag):
+    """ngspice lines that close one trial of a bisection loop and the loop itself.
+
+    A trial whose flag is 1 moves the upper bound down to the middle, any other
+    the lower bound up.
+    """
+    return [f"  if {flag} eq 1",
+            "    let high = middle",
+            "  else",
+            "    let low = middle",
+            "  end",
+            "  let trial = trial + 1",
+            "end"]
 
 
 def threshold_name(code):
@@ -795,7 +803,7 @@ def timing_deck(corner, threshold, drop):
                       "  let t_clock = -1",
                       f"  meas tran t_cross when v(inp)={threshold:.6f} cross=1 > /dev/null",
                       f"  meas tran t_clock when v(ck)={corner.vdd / 2:.6f} rise=1 > /dev/null",
-                      DECISION.format(name=name),
+                      decision(f"in {name} trial $&trial"),
                       f"  let result[0] = 1 - {wanted}",
                       "  let result[1] = t_cross",
                       "  let result[2] = t_clock",
@@ -807,13 +815,7 @@ def timing_deck(corner, threshold, drop):
                       f'  echo "{name}_decision_$&trial = $&late"',
                       f'  echo "{name}_cross_$&trial = $&crossed"',
                       f'  echo "{name}_clock_$&trial = $&clocked"',
-                      "  if late eq 1",
-                      "    let high = middle",
-                      "  else",
-                      "    let low = middle",
-                      "  end",
-                      "  let trial = trial + 1",
-                      "end"]
+                      *bisection_step("late")]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

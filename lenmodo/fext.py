@@ -425,14 +425,22 @@ def sweep(corner, path):
     found = peaks(table)
     write_results(corner.folder / path, corner.name, found)
     best = least_code(found)
-    untrained = worse_victim(found[0])[1]
-    trained = worse_victim(found[best])[1]
     print(f"least_code = {best}")
-    print(f"fext_code0_mv = {1e3 * untrained:.3f}")
-    print(f"fext_least_mv = {1e3 * trained:.3f}")
-    print(f"fext_least_ratio = {fext_ratio(trained, untrained):.4f}")
+    print_figures(*worse_pair(found, best), "fext_least_mv", "fext_least_ratio")
     print(f"cpu_seconds_per_transient = {cpu:.1f}")
     return 0
+
+
+def worse_pair(found, code):
+    """Worse-victim FEXT at code zero and at the code, V."""
+    return worse_victim(found[0])[1], worse_victim(found[code])[1]
+
+
+def print_figures(untrained, trained, trained_name, ratio_name, prefix=""):
+    """Print code zero's and a code's FEXT (mV) and their ratio under the given names."""
+    print(f"{prefix}fext_code0_mv = {1e3 * untrained:.3f}")
+    print(f"{prefix}{trained_name} = {1e3 * trained:.3f}")
+    print(f"{prefix}{ratio_name} = {fext_ratio(trained, untrained):.4f}")
 
 
 def main(argv=None):
@@ -457,17 +465,11 @@ def main(argv=None):
     table, cpu = measure_codes(corner, codes)
     report(table)
     found = peaks(table)
-    untrained = worse_victim(found[0])[1]
-    trained = worse_victim(found[code])[1]
 
     print(f"cpu_seconds_per_transient = {cpu:.1f}")
     print(f"trained_code = {code}")
-    print(f"fext_code0_mv = {1e3 * untrained:.3f}")
-    print(f"fext_trained_mv = {1e3 * trained:.3f}")
-    print(f"fext_ratio = {fext_ratio(trained, untrained):.4f}")
-    print(f"model_fext_code0_mv = {1e3 * model_untrained:.3f}")
-    print(f"model_fext_trained_mv = {1e3 * model_trained:.3f}")
-    print(f"model_fext_ratio = {fext_ratio(model_trained, model_untrained):.4f}")
+    print_figures(*worse_pair(found, code), "fext_trained_mv", "fext_ratio")
+    print_figures(model_untrained, model_trained, "fext_trained_mv", "fext_ratio", prefix="model_")
     return 0
 
 

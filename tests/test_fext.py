@@ -311,3 +311,21 @@ def test_model_code_out_of_range_fails(monkeypatch):
                         SimpleNamespace(fext_figures=lambda corner: (32, 8e-3, 1e-3)))
     with pytest.raises(ValueError, match="trained code 32"):
         fext.model_figures(FakeCorner())
+
+
+def test_sweep_prints_least_code_of_worse_victims(monkeypatch, capsys, tmp_path):
+    # victim 1 is worse at code 0, victim 0 at code 2, so each code takes its own worse victim
+    measured = {code: {0: fake_result(peak0), 1: fake_result(peak1)}
+                for code, (peak0, peak1) in enumerate([(9e-3, 10e-3), (6e-3, 5e-3), (3e-3, 2e-3),
+                                                        (4e-3, 4.5e-3)] + [(20e-3, 20e-3)] * 28)}
+    corner = FakeCorner()
+    corner.folder = tmp_path
+    monkeypatch.setattr(fext, "measure_codes", lambda corner, codes: (
+        {code: measured[code] for code in codes}, 30.0))
+    assert fext.sweep(corner, "sweep.csv") == 0
+    found = spice.figures(capsys.readouterr().out)
+    assert found["least_code"] == 2
+    assert found["fext_code0_mv"] == pytest.approx(10.0)
+    assert found["fext_least_mv"] == pytest.approx(3.0)
+    assert found["fext_least_ratio"] == pytest.approx(0.3)
+    assert (tmp_path / "sweep.csv").is_file()

@@ -118,7 +118,7 @@ The fext bench drives two tx_driver from tx_final_mux into pads, both pi termina
 | FEXT ratio, trained over code 0 | fext | 0.822 | 0.863 | 0.843 | at most 0.35 |
 | Best ratio over all 32 codes, and its code | fext, `--sweep` | 0.719 at 4 | 0.735 at 3 | 0.678 at 5 | |
 
-The fext row is missed at every corner. About 7 mV of the 10.8 mV code-zero glitch at tt keeps its sign on both partner edges: it comes from the exchange of two of the quiet wire's own sub-drivers on every partner edge, which the modal delay does not touch. Three predriver redesigns, recorded in the driver notes (section 4.10), reached 0.66 with every driver row held, and 0.41 to 0.49 only by breaking modal_step. The model's switched-conductance driver leaves that sag out, so it predicts 0.17 to 0.29 where the transistors give 0.82 to 0.86, and it trains three to four codes above the transistors' own best code. Both stand in signoff/pending. The FEXT against code, from the transistor sweeps and the model, is shown below.
+The fext row is missed at every corner. About 7 mV of the 10.8 mV code-zero glitch at tt keeps its sign on both partner edges (fext bench at tt, schematic, fext notes, section 5): it comes from the exchange of two of the quiet wire's own sub-drivers on every partner edge, which the modal delay does not touch. Three predriver redesigns, recorded in the driver notes (section 4.10), reached 0.66 with every driver row held, and 0.41 to 0.49 only by breaking modal_step. The model's switched-conductance driver leaves that sag out, so it predicts 0.17 to 0.29 where the transistors give 0.82 to 0.86, and it trains three to four codes above the transistors' own best code. Both stand in signoff/pending. The FEXT against code, from the transistor sweeps and the model, is shown below.
 
 ![FEXT against modal code](fext_vs_code.png)
 
@@ -135,7 +135,7 @@ The figures below come from the driver bench (benches/driver.sp), with the 30 mm
 | Near-end low and high level, mV | driver | 173.5, 265.8 | 140.7, 227.3 | 196.6, 293.2 | |
 | Static mode crosstalk, mV | driver | 2.47 | 3.01 | 2.47 | at most 5 (section 3) |
 
-The code-zero delay is not zero because the quiet and toggling sub-drivers exchange their currents with a sag (section 5.2), which shifts the odd-mode crossing by a few picoseconds differently on rising and falling edges. The driver bench feeds the driver ideal complementary inputs; with the multiplexer's 1.7 ps crossing offset added to its inputs, the largest step at tt grows from 2.01 to 2.90 ps (driver notes, section 4.10, design deck, schematic), still within 3 ps. tx_driver costs 1.26 pJ/bit a wire at tt, 0.36 in its predrivers and 0.90 from the rail (PRBS7 at code 12, driver notes, section 2, schematic), against the 0.9 pJ/bit target.
+The code-zero delay is not zero because the quiet and toggling sub-drivers exchange their currents with a sag (section 5.2), which shifts the odd-mode crossing by a few picoseconds differently on rising and falling edges. The driver bench feeds the driver ideal complementary inputs; with the multiplexer's 1.7 ps crossing offset added to its inputs, the largest step at tt grows from 2.01 to 2.90 ps (driver notes, section 4.10, design deck, schematic), still within 3 ps. tx_driver costs 1.26 pJ/bit a wire at tt, 0.36 in its predrivers and 0.90 from the rail (driver design deck in a working folder, PRBS7 at code 12, before the predriver wire estimates, driver notes, section 2, schematic), against the 0.9 pJ/bit target.
 
 ## 7. Training and calibration in the lane bench
 
@@ -145,7 +145,7 @@ Until the logic exists, the lane bench takes the modal code from the model's mod
 
 ### 8.1 Slicer
 
-The slicer is a PMOS-input double-tail comparator: a clocked PMOS preamplifier integrates the wire against the reference onto two nodes that rise from ground, and they drive an NMOS StrongARM latch. It replaced the PMOS-input StrongARM, whose regeneration current passed three PMOS in series (tail, input and cross-coupled device); sky130A PMOS at ss and 100 C is weak, so a 20 mV input took 500 to 580 ps from clock to q at ss and a 2 mV input 710 ps or more, beyond what the deserializer leaves (slicer notes, section 1.1). In the double-tail form the regenerative stack is NMOS, with LVT devices in the stack.
+The slicer is a PMOS-input double-tail comparator: a clocked PMOS preamplifier integrates the wire against the reference onto two nodes that rise from ground, and they drive an NMOS StrongARM latch. It replaced the PMOS-input StrongARM, whose regeneration current passed three PMOS in series (tail, input and cross-coupled device); sky130A PMOS at ss and 100 C is weak, so a 20 mV input took 500 to 580 ps from clock to q at ss and a 2 mV input 710 ps or more, beyond what the deserializer leaves (exploration runs of the replaced circuit on the schematic at ss, slicer notes, section 1.1). In the double-tail form the regenerative stack is NMOS, with LVT devices in the stack.
 
 | Figure | Bench | tt | ss | ff |
 |---|---|---|---|---|
@@ -182,7 +182,7 @@ The receive path runs from the far clock pad through rx_clock_receiver, rx_clock
 | Serializer q/qb skew, PRBS7, largest, ps | serializer_prbs | 2.00 | 1.44 | 1.00 |
 | Serializer energy, PRBS7, pJ/bit | serializer_prbs | 0.297 | 0.272 | 0.334 |
 
-With the dies at opposite corners the sampling instant moves by about 320 ps. The in-phase code is trained modulo the UI, and crossed dies need codes 7 to 41 (rxclock_path design bench, clock notes, section 3), inside the 64 codes.
+With the dies at opposite corners the sampling instant moves by -320.5 and +284.6 ps before rx_clock_delay corrects it (rxclock_path design bench at ss and ff, schematic). The in-phase code is trained modulo the UI, and crossed dies need codes 7 to 41 (rxclock_path design bench, clock notes, section 3), inside the 64 codes.
 
 ## 9. Channel
 
@@ -203,7 +203,7 @@ Every lane transient runs under KLU, with its operating point from the default s
 | CPU seconds a bit, 288 bits, 8 mm | lane8 | 3.56 | | | 1 |
 | One fext transient, s | fext | 15.0 | 18.3 | 19.5 | |
 
-Both rx_clock_delay are in every lane deck. The same lane30 tt deck before them ran its transient in 559 s under KLU against 969 s on the default solver. The spec group of the signoff run took 1035 s of wall time on eight cores, the two planted faults 234 s, and the whole CI run 21.6 minutes (106 CPU minutes). The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
+Both rx_clock_delay are in every lane deck. The lane30 deck at tt before them ran its transient in 559 s under KLU against 969 s on the default solver (runs outside signoff on that deck, schematic, lane notes). The spec group of the signoff run took 1035 s of wall time on eight cores, the two planted faults 234 s, and the whole CI run 21.6 minutes (106 CPU minutes). The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
 
 ## 11. Not run and limitations
 
