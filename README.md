@@ -50,7 +50,7 @@ The figures below come from the schematic (no block is laid out yet) and from on
 | Largest modal step, ps | driver, schematic | 2.011 | 2.448 | 1.876 | at most 3 |
 | Smallest modal step, ps | driver, schematic | 0.983 | 1.240 | 0.790 | above 0 |
 | Static mode crosstalk, mV | driver, schematic | 2.47 | 3.01 | 2.47 | at most 5 (design target) |
-| CPU seconds a bit, 30 mm | lane30, schematic | 3.05 | 2.83 | 3.58 | 1 (design target) |
+| CPU seconds a bit, 30 mm | lane30, schematic | 3.13 | 2.82 | 3.58 | 1 (design target) |
 
 The eye rows of the specification hold the extracted driver. They are met here with the schematic driver, and the extracted driver is pending. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate is the model's, with 1 mV rms of slicer noise and 2 ps rms of clock jitter. The modal and clock codes of the lane and fext benches come from the model's training rules at their corner, since the training logic is not built. The trained FEXT on transistors misses its limit at every corner (datasheet, section 5.2).
 
@@ -65,7 +65,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | Does |
 |---|---|
 | `make lane` | builds the Python environment and runs lane30 at the typical corner (about 15 to 20 minutes on one core) |
-| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took 21.6 minutes on eight cores |
+| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took 21.9 minutes on eight cores |
 
 `make model` runs the model bench at the typical corner (block characterisation and the model, a few minutes). `python3 -m lenmodo.model FILE [--receive FILE]` prints the model's figures for a parameter file that a model, lane or fext run wrote into its run folder, and with `--receive` takes the receiving die from another corner's file. `make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt, and `make crossed-corners` runs each block's shortest design bench at the crossed corners of the corner notes (outside CI).
 

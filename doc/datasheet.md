@@ -8,7 +8,7 @@ Far-end crosstalk is cancelled at the transmitter. For a pair carrying bits a an
 
 A pi termination at each end of a pair matches the lossy line's even and odd impedances at 1 GHz. At the receiver each wire feeds two PMOS-input double-tail slicers, one on each edge of the forwarded clock, each with a 7-bit offset-trim DAC. The reference is a poly divider from the driver rail with one tap for each channel length. The forwarded clock passes a self-biased receiver and a 6-bit coded delay (rx_clock_delay) that sets the sampling phase; a second coded delay sets the quadrature clock that the crossing search uses.
 
-Every circuit figure in this datasheet comes from schematic simulation, since no block is laid out yet, and the channel figures of section 9 come from the channel model. Each table names the bench that made its figures. Unless a table says otherwise, the lane, model, fext and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (`make check`, the test command of CI, run by `.ci/run` on a clean clone of the commit that added the model, which ended in SIGNOFF OPEN after 21.6 minutes on eight cores). The corners are given below.
+Every circuit figure in this datasheet comes from schematic simulation, since no block is laid out yet, and the channel figures of section 9 come from the channel model. Each table names the bench that made its figures. Unless a table says otherwise, the lane, model, fext and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (`make check`, the test command of CI, run by `.ci/run` on a clean clone, which ended in SIGNOFF OPEN after 21.9 minutes on eight cores). The corners are given below.
 
 | Corner | Process | VDD | VDRV | Temperature |
 |---|---|---|---|---|
@@ -196,14 +196,14 @@ Every lane transient runs under KLU, with its operating point from the default s
 
 | Figure | Bench | tt | ss | ff | Target |
 |---|---|---|---|---|---|
-| Lane transient, s | lane30 | 578.5 | 492.3 | 706.6 | |
-| Whole bench with its characterisation, s | lane30 | 879.6 | 815.0 | 1029.9 | |
-| CPU seconds a bit, 288 bits | lane30 | 3.05 | 2.83 | 3.58 | 1 |
-| Lane transient and whole bench, 8 mm, s | lane8 | 576.2, 1024.2 | | | |
-| CPU seconds a bit, 288 bits, 8 mm | lane8 | 3.56 | | | 1 |
-| One fext transient, s | fext | 15.0 | 18.3 | 19.5 | |
+| Lane transient, s | lane30 | 599.6 | 504.0 | 723.3 | |
+| Whole bench with its characterisation, s | lane30 | 900.4 | 811.6 | 1030.9 | |
+| CPU seconds a bit, 288 bits | lane30 | 3.13 | 2.82 | 3.58 | 1 |
+| Lane transient and whole bench, 8 mm, s | lane8 | 570.7, 1007.6 | | | |
+| CPU seconds a bit, 288 bits, 8 mm | lane8 | 3.50 | | | 1 |
+| One fext transient, s | fext | 16.3 | 19.6 | 18.4 | |
 
-Both rx_clock_delay are in every lane deck. The lane30 deck at tt before them ran its transient in 559 s under KLU against 969 s on the default solver (runs outside signoff on that deck, schematic, lane notes). The spec group of the signoff run took 1035 s of wall time on eight cores, the two planted faults 234 s, and the whole CI run 21.6 minutes (106 CPU minutes). The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
+Both rx_clock_delay are in every lane deck. The lane30 deck at tt before them ran its transient in 559 s under KLU against 969 s on the default solver (runs outside signoff on that deck, schematic, lane notes). The spec group of the signoff run took 1036 s of wall time on eight cores, the two planted faults 248 s, and the whole CI run 21.9 minutes (108 CPU minutes). The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
 
 ## 11. Not run and limitations
 
