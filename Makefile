@@ -9,7 +9,7 @@ export PIP_NO_CACHE_DIR := 1
 
 CONFIG  := signoff/lenmodo.toml
 
-.PHONY: all setup channel replica test lane model check clean
+.PHONY: all setup channel replica test lane model logic check clean
 
 all: check
 
@@ -40,6 +40,12 @@ lane: setup
 # model bench at the typical corner (block characterisation and model, no lane)
 model: setup
 	signoff sim $(CONFIG) model --corner tt
+
+# closed-loop logic bench, reset test and synthesis of both sequencer halves
+logic: setup
+	signoff sim $(CONFIG) logic --corner tt
+	signoff sim $(CONFIG) reset --corner tt
+	signoff sim $(CONFIG) synth --corner tt
 
 # everything CI runs
 check: channel replica test

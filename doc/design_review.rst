@@ -39,9 +39,10 @@ stands in signoff/pending.
      - Each slicer's flip code is found with its pair held steady low and
        then steady high, and the mean code is loaded. There is no
        calibration input.
-     - lane30 and lane8 search each slicer at both data levels before the
-       PRBS run; the logic bench case with levels off the reference is not
-       built yet
+     - lane30 and lane8 load the trim codes that OFFSET found on the model
+       of their corner; logic bench case 8 moves the reference 30 mV above
+       and below the levels' mid, and every loaded threshold lands within
+       0.69 mV of its wire's mid-level
    * - DR3
      - A two-unit calibration level sits 7 to 13 mV above the mid-point of the
        compressed levels, against a half-eye of 14 to 19 mV at ss.
@@ -77,15 +78,18 @@ stands in signoff/pending.
      - Sequencer on a free-running reference clock; each divider synchronises
        its own reset.
      - the dividers synchronise their reset (lane runs release it while the
-       clock runs); the logic and its Icarus reset test are not built yet
+       clock runs); the reset test holds both halves in reset with
+       their word clocks stopped and finds none of 20 outputs unknown (reset
+       bench); every logic bench case brings both halves up from reset
    * - DR7
      - A dead wire reached READY, because a flat tie of zero hits was accepted
        and the checker locked on all zeros.
      - high
      - MODAL shrinks its margin until a hit appears and fails with its own
        cause otherwise; a checker locks only after words holding both values.
-     - the lane's comparison reports a stuck stream as such and counts every
-       bit of it as an error; the logic bench case is not built yet
+     - logic bench case 7: a wire stuck low ends in FAIL in OFFSET, and an
+       aggressor without crosstalk in FAIL in MODAL, both with the dead-wire
+       cause (LR2 and LR4 below)
    * - DR8
      - The forwarded clock skipped the final multiplexer's delay, so both
        phases sampled 60 to 100 ps early.
@@ -111,8 +115,9 @@ stands in signoff/pending.
      - medium
      - A 7-bit trim DAC with an LSB of 1.3 to 1.8 mV.
      - slicer_trim design deck; the model bench prints its hits and FEXT
-       against code at every corner, with 1 mV rms of slicer noise; the
-       logic bench case is not built yet
+       against code at every corner, with 1 mV rms of slicer noise; logic
+       bench case 9 trains within one code of the least-FEXT code at tt, ss
+       and ff
 
 2. Second review
 ================
@@ -142,8 +147,9 @@ run that shows it where the part exists.
        centre, checked in the model with the two dies at opposite corners.
      - rx_clock_delay on both clocks of rx_slice (rxclock_delay design bench
        at tt, ss and ff); the crossed-die shifts need codes 7 to 41 modulo
-       the UI (rxclock_path); the lane sets the in-phase code from the model,
-       and PHASE training waits for the logic
+       the UI (rxclock_path); PHASE trains the in-phase code on the model
+       with the dies at one corner and at opposite corners (logic bench cases
+       1 and 2), and the lanes take it from the logic
    * - R2
      - The plan has one sequencer for both dies and no signal between them,
        so a receiver can trim while the far transmitter sends PRBS7, and no
@@ -151,8 +157,9 @@ run that shows it where the part exists.
      - high
      - The sequencer is split into a transmit half and a receive half joined
        by a slow sideband port (request, acknowledge, hit result).
-     - logic bench with the two halves started at different times; the logic
-       is not built yet
+     - logic bench case 5: the transmit half released 104 us after the
+       receive half, and reset in READY, with user words compared after each
+       training
    * - R3
      - The reference sits at the 30 mm mid-level, so on 8 mm the trim search
        with the pair high needs most of the DAC's full scale before any slicer
@@ -175,8 +182,8 @@ run that shows it where the part exists.
        with the aggressor toggling before MODAL, and the lane's measured
        sampling offset used in the model's training.
      - the model trains with the quadrature sample at the partner's
-       crossing, quantised to the delay's step; the logic's CROSSING search
-       is not built yet
+       crossing, quantised to the delay's step; CROSSING puts the quadrature
+       sample within 7.3 ps of the crossing in logic bench cases 2 and 3
    * - R5
      - The RX divider's reset is released on any 1 GHz cycle, so the received
        word boundary falls at any of eight positions, and the PRBS checker
@@ -184,8 +191,8 @@ run that shows it where the part exists.
      - medium
      - After PRBS a known marker word is sent and the RX gearbox slips until
        it matches, with a time-out.
-     - logic bench comparing whole user words over several restarts; the
-       logic is not built yet
+     - logic bench case 10: four restarts by register, user words compared
+       after each
    * - R6
      - Capacitance-only extraction leaves the straps, contacts and pad route
        of the drawn driver at zero ohms, about 2 mV of the slow-corner eye,
@@ -236,9 +243,10 @@ built yet, the table says so, and the part stands in signoff/pending.
      - CROSSING counts one slicer, starts half a UI from the PHASE code and
        averages modulo the UI in codes. PHASE joins error-free runs that touch
        both ends of the scan.
-     - the model places the quadrature sample at the partner's crossing
-       before its modal training (model bench); the logic bench cases at
-       each end of the delay range are not built yet
+     - logic bench case 3 moves the eye centre and the crossing to codes 2
+       and 61: PHASE samples +10.3 and -1.4 ps from the eye centre and
+       CROSSING +5.1 and +3.7 ps from the crossing, against 27.4 ps; case 2
+       puts the dies at opposite corners (LR1 and LR3 below)
    * - CR3
      - With the reference at the 30 mm mid-level, the 8 mm steady-high trim
        search needed about 90 mV of an 82 to 95 mV full scale.
@@ -254,8 +262,8 @@ built yet, the table says so, and the part stands in signoff/pending.
      - high
      - The RX gearbox, checkers and counters stay in the RX word-clock domain,
        and only codes, counts and status cross to the reference clock.
-     - the logic bench case with 200 ppm between the reference clocks is not
-       built yet
+     - logic bench case 4: 200 ppm between the reference clocks, 219,992
+       user words compared over 220 us, none wrong
    * - CR5
      - LINK timed out when the transmitting die left reset late, FAIL had no
        exit, and a transmitting die reset in READY left the receiver in READY
@@ -264,5 +272,56 @@ built yet, the table says so, and the part stands in signoff/pending.
      - LINK waits without a time-out and shows the partner absent, the
        transmit half holds a ready level on the sideband, and a register
        restart leaves FAIL.
-     - the logic bench cases with late and repeated transmit resets are not
-       built yet
+     - logic bench case 5: LINK waits 104 us with the partner absent; a
+       transmit reset in READY gives one new training; FAIL from stopped word
+       clocks leaves by a register restart; user words compared after each
+
+4. Findings while building the logic
+====================================
+
+Building the logic on the model showed four more faults in the plan's training
+table. Each was fixed in the RTL, and the logic notes give the rules as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR1
+     - A toggling 1010 wire repeats every two UI, so the one-UI step back of
+       the quadrature code at the wrap inverts one slicer's reading. CROSSING
+       took the wrap for the crossing (at tt, every wire at step 8 of 44), and
+       MODAL then sampled between the aggressor's edges.
+     - high
+     - The reading is inverted past the wrap before it is compared.
+     - logic bench cases 1 to 3 (quadrature sample within 7.3 ps of the
+       crossing)
+   * - LR2
+     - With 1 mV rms of slicer noise, a victim trimmed to its quiet level plus
+       zero margin always shows hits, so MODAL's dead-aggressor FAIL is never
+       reached and a dead aggressor passes with a code drawn by the noise.
+     - high
+     - A pair shows crosstalk only where its most and least hit codes differ
+       by 128 of 1024 decisions; otherwise the margin shrinks, and at zero
+       margin the pair fails with the dead-wire cause.
+     - logic bench case 7 (an aggressor without crosstalk) and case 9
+   * - LR3
+     - At ff the in-phase range covers about 1.1 UI, so a scan often holds a
+       single error region and no two error edges of one kind, and the UI in
+       codes, which the joining of runs needs, cannot be taken from it.
+     - medium
+     - PHASE then scans the quadrature code as well; an in-phase and a
+       quadrature edge of one kind lie half a UI apart in codes.
+     - logic bench cases 1 to 3 (UI of 55 to 56 codes found at ff)
+   * - LR4
+     - A wire stuck low never reaches MODAL: both OFFSET searches find its
+       low level, which leaves the threshold on that level, and PHASE then
+       fails for no eye with no sign of the dead wire.
+     - medium
+     - OFFSET fails with the dead-wire cause where a slicer's two searches
+       lie fewer than 8 codes apart.
+     - logic bench case 7 (FAIL in OFFSET, dead wire, wire 2)

@@ -12,7 +12,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from lenmodo import spice, waveform
+from lenmodo import dies, logicbench, spice, waveform
 from lenmodo.measure import crossings
 from lenmodo.stimulus import CLOCK_PERIOD, clock_sources, pwl, static_source, step_points
 
@@ -50,6 +50,7 @@ MIN_PERIODS      = 3           # whole steady-state periods needed
 MIN_SWING        = 10e-3       # V, aggressor far-end swing
 PERIOD_TOLERANCE = 0.1         # of the period, between aggressor rising edges
 LIMIT            = 0.35        # trained over code-zero FEXT, drawn on the plot
+LENGTH_MM        = 30
 
 PROBES = ["v(far0)", "v(far1)", "v(vss_far)", "v(pad0)", "v(pad1)", "v(vdrv)"]
 
@@ -460,7 +461,13 @@ def main(argv=None):
     if args.sweep:
         return sweep(corner, args.sweep)
 
-    code, model_untrained, model_trained = model_figures(corner)
+    model_code, model_untrained, model_trained = model_figures(corner)
+    trained = logicbench.train(corner.folder / dies.PARAMETER_FILE, LENGTH_MM, corner.folder)
+    if trained["reached"] != "READY":
+        raise RuntimeError(f"the logic ended in {trained['reached']} on the model: {trained['status']}")
+    code = trained["modal"][0]
+    print(f"trained code {code} from the logic's MODAL on pair 0 of the link model of this corner "
+          f"(pairs {' '.join(map(str, trained['modal']))}); the model's own training rule gives {model_code}")
     codes = [0] if code == 0 else [0, code]
     table, cpu = measure_codes(corner, codes)
     report(table)
@@ -468,6 +475,7 @@ def main(argv=None):
 
     print(f"cpu_seconds_per_transient = {cpu:.1f}")
     print(f"trained_code = {code}")
+    print(f"model_trained_code = {model_code}")
     print_figures(*worse_pair(found, code), "fext_trained_mv", "fext_ratio")
     print_figures(model_untrained, model_trained, "fext_trained_mv", "fext_ratio", prefix="model_")
     return 0

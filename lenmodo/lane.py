@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lenmodo import characterise, dies, measure, plots, prbs, spice, waveform
+from lenmodo import characterise, dies, logicbench, measure, plots, prbs, spice, waveform
 from lenmodo.model import Link
 from lenmodo.stimulus import (CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START, QUADRATURE, clock_sources,
                               pwl, reset_source, static_source, step_points)
@@ -357,31 +357,38 @@ def lane_setup(corner, length):
           f"{1e3 * levels['low'][1]:.1f} and {1e3 * levels['high'][1]:.1f} mV on wire 1, "
           f"reference {1e3 * levels['vref']:.1f} mV at its {'short' if levels['short'] else 'long'}-channel tap")
 
-    # Modal and clock codes come from the model on this corner's block runs,
-    # by the rules that the sequencer applies, until the logic finds them.
+    # every code from the logic, trained on the model of this corner's block runs
     transmit, receive = dies.characterised(corner, length)
     link = Link(transmit, receive, length)
-    training = link.training
-    in_phase = link.clock_code()
-    print("the logic that trains the modal and clock codes is not built, so they come from the model:")
-    print(f"modal code {training.code} from the model's modal training at {length} mm "
-          f"(fewest hits of both victims, margin {training.margin} trim codes)")
-    print(f"in-phase clock code {in_phase}, where the model puts the eye centre "
-          f"(predicted sampling offset {1e12 * link.sampling_offset(in_phase):+.1f} ps); "
-          f"quadrature clock code {training.quadrature_code}, at the model's crossing")
+    trained = logicbench.train(corner.folder / dies.PARAMETER_FILE, length, corner.folder)
+    if trained["reached"] != "READY":
+        raise RuntimeError(f"the logic ended in {trained['reached']} on the model: {trained['status']}")
+    modal, in_phase, quadrature = trained["modal"][0], trained["in_phase"], trained["quadrature"]
+    print(f"codes from the logic (both sequencer halves, Icarus) trained on the link model of this "
+          f"corner's block runs at {length} mm:")
+    print(f"  modal code {modal} from MODAL on pair 0 (pairs {' '.join(map(str, trained['modal']))}); "
+          f"the model's own training rule gives {link.trained_code}")
+    print(f"  in-phase clock code {in_phase} from PHASE (UI {trained['ui_codes']} codes), predicted "
+          f"sampling offset {1e12 * link.sampling_offset(in_phase):+.1f} ps from the model's eye centre")
+    print(f"  quadrature clock code {quadrature} from CROSSING")
 
-    trim, reports, reach = characterise.trim_codes(corner, levels)
-    print("trim codes from a search on each slicer at both data levels:")
-    for line in reports:
-        print(f"  {line}")
+    trim, reach = {}, 0
+    for wire in (0, 1):
+        for index, slicer in enumerate(("e", "o")):
+            number = 2 * wire + index
+            signed = trained["trim"][number]
+            flips = (trained["low"][number] + 1, trained["high"][number] + 1)
+            trim[(wire, slicer)] = characterise.dac_word(signed)
+            reach = max(reach, *map(abs, flips))
+            print(f"  trim of wire {wire} slicer {slicer} {signed:+d} from OFFSET, flips at {flips[0]:+d} "
+                  f"(low level) and {flips[1]:+d} (high level)")
     print(f"trim_reach_left_codes = {characterise.TRIM_FULL_SCALE - reach}")
 
     currents = {"pair": {state: levels["states"][state]["current"] for state in characterise.STATES},
                 "edge": transmit.driver_edge}
     timing = {"launch_edges": characterise.word_clock_edges(corner, TX_RESET_END, FIRST_WORD, WORDS),
               "tx_latency": TX_LATENCY}
-    codes = {"modal": training.code, "trim": trim, "in_phase": in_phase,
-             "quadrature": training.quadrature_code}
+    codes = {"modal": modal, "trim": trim, "in_phase": in_phase, "quadrature": quadrature}
     return codes, levels, currents, timing, link
 
 

@@ -3,9 +3,11 @@
 # =============================================================================
 
 import sys
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
+
 import pytest
 
 from lenmodo import fext, spice
@@ -276,6 +278,7 @@ def test_plot_is_small(tmp_path):
 
 class FakeCorner:
     name, process, vdd, vdrv, temp = "tt", "tt", 1.8, 0.4, 25.0
+    folder = Path("run")
 
 
 def fake_result(peak):
@@ -286,18 +289,30 @@ def test_bench_prints_ratio_of_worse_victims(monkeypatch, capsys):
     measured = {0: {0: fake_result(9e-3), 1: fake_result(10e-3)},
                 13: {0: fake_result(2.5e-3), 1: fake_result(2e-3)}}
     monkeypatch.setattr(fext.spice, "corner_from_environment", lambda: FakeCorner())
-    monkeypatch.setattr(fext, "model_figures", lambda corner: (13, 8e-3, 1.6e-3))
+    monkeypatch.setattr(fext, "model_figures", lambda corner: (12, 8e-3, 1.6e-3))
+    monkeypatch.setattr(fext.logicbench, "train", lambda parameters, length, folder: {
+        "reached": "READY", "status": {}, "modal": [13, 11, 11, 11]})
     monkeypatch.setattr(fext, "measure_codes", lambda corner, codes: (
         {code: measured[code] for code in codes}, 30.0))
     assert fext.main([]) == 0
     found = spice.figures(capsys.readouterr().out)
     assert found["trained_code"] == 13
+    assert found["model_trained_code"] == 12
     assert found["fext_code0_mv"] == pytest.approx(10.0)
     assert found["fext_trained_mv"] == pytest.approx(2.5)
     assert found["fext_ratio"] == pytest.approx(0.25)
     assert found["model_fext_code0_mv"] == pytest.approx(8.0)
     assert found["model_fext_trained_mv"] == pytest.approx(1.6)
     assert found["model_fext_ratio"] == pytest.approx(0.2)
+
+
+def test_bench_fails_where_the_logic_does_not_train(monkeypatch):
+    monkeypatch.setattr(fext.spice, "corner_from_environment", lambda: FakeCorner())
+    monkeypatch.setattr(fext, "model_figures", lambda corner: (12, 8e-3, 1.6e-3))
+    monkeypatch.setattr(fext.logicbench, "train", lambda parameters, length, folder: {
+        "reached": "FAIL", "status": {"cause": "dead wire"}, "modal": [0, 0, 0, 0]})
+    with pytest.raises(RuntimeError, match="FAIL"):
+        fext.main([])
 
 
 def test_bench_without_model_fails(monkeypatch):

@@ -1,0 +1,517 @@
+# =============================================================================
+# logiccases.py -- cases of the closed-loop logic testbench (cocotb)
+# =============================================================================
+
+import json
+import os
+import random
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import RisingEdge, Timer
+
+from lenmodo import parameters
+from lenmodo.front import SLICERS, WIRES, Controls, Front
+from lenmodo.model import QUADRATURE, Link, fold
+
+ROOT = Path(__file__).resolve().parent.parent
+DIES = ROOT / "tests" / "cases" / "dies"
+
+STATES = ("RESET", "LINK", "CLOCKS", "OFFSET", "PHASE", "CROSSING", "MODAL", "PRBS", "ALIGN",
+          "READY", "FAIL")
+CAUSES = ("none", "sideband", "receive clock", "trim range", "dead wire", "no eye", "no crossing",
+          "PRBS lock", "align")
+READY = STATES.index("READY")
+FAIL = STATES.index("FAIL")
+
+TRAINING_TICKS  = 400_000      # word-clock cycles allowed for one bring-up
+POLL_TICKS      = 64
+BATCH           = 8          # word-clock cycles a call of the front, as in the testbench
+TICK            = 4          # ns
+USER_TICKS      = 4_000        # word-clock cycles of user words after each bring-up
+LONG_USER_TICKS = 55_000       # 220 us, past a word slip at 200 ppm (every 40 us)
+LATE_TICKS      = 26_000       # 104 us
+PHASE_LIMIT     = 15e-12       # beyond one rx_clock_delay step
+RESTARTS        = 4
+STUCK_WIRE      = 2
+SILENT_PAIR     = 1
+OFFSET_SLICER   = 5
+OFFSET_BEYOND   = 0.150        # V, past the trim DAC's full scale
+REFERENCE_SHIFT = 0.030        # V
+CENTRE_LIMIT    = 2            # trim steps between the loaded threshold and the levels' mid
+WIDTH = {"trim": 7 * SLICERS, "in_phase": 6, "quadrature": 6, "select": WIRES, "short": 1, "modal": 20}
+
+
+# =============================================================================
+# Links of the recorded corners
+# =============================================================================
+
+_links = {}
+
+
+def link(transmit, receive=None, length=30):
+    """Link with the transmitting die from one corner file and the receiving die from another."""
+    receive = receive or transmit
+    key = (transmit, receive, length)
+    if key not in _links:
+        tx, _ = parameters.read(DIES / f"{transmit}.json")
+        _, rx = parameters.read(DIES / f"{receive}.json")
+        _links[key] = Link(tx, rx, length)
+    return _links[key]
+
+
+def switched_front(link, **options):
+    """Front whose crosstalk pulses follow the switched driver, as the transistors do."""
+    return Front(link, pulses="switched", **options)
+
+
+def decode_controls(value):
+    fields = {}
+    for name, width in WIDTH.items():
+        fields[name] = value & ((1 << width) - 1)
+        value >>= width
+    trims = []
+    for s in range(SLICERS):
+        code = (fields["trim"] >> (7 * s)) & 0x7F
+        trims.append(-(code & 0x3F) if code & 0x40 else code & 0x3F)
+    return Controls(trim=tuple(trims),
+                    modal=tuple((fields["modal"] >> (5 * p)) & 0x1F for p in range(4)),
+                    in_phase=fields["in_phase"], quadrature=fields["quadrature"],
+                    select=tuple(bool((fields["select"] >> w) & 1) for w in range(WIRES)),
+                    short=bool(fields["short"]))
+
+
+# =============================================================================
+# Testbench
+# =============================================================================
+
+class Bench:
+    """Both halves around one analog front, one call of the front a word-clock cycle."""
+
+    def __init__(self, dut, seed):
+        self.dut = dut
+        self.random = random.Random(seed)
+        self.front = None
+        self.checks = []
+        self.notes = []
+        self.ticks = 0
+        self.unknown = 0
+        self._controls_value = None
+        self._controls = None
+        self._receiving = False
+        self._boundary = 0
+
+    # -------------------------------------------------------------------------
+    # Word-clock loop
+    # -------------------------------------------------------------------------
+
+    async def loop(self):
+        dut = self.dut
+        edge = RisingEdge(dut.batch_clock)
+        mask = (1 << 8) - 1
+        while True:
+            await edge
+            self.ticks += BATCH
+            if self.front is None:
+                continue
+            try:
+                serial = int(dut.serial_batch.value)
+                value = int(dut.controls.value)
+                running = int(dut.running_batch.value)
+            except ValueError:
+                self.unknown += 1
+                continue
+            self.front.transmit_words([[(serial >> (64 * k + 8 * w)) & mask for w in range(WIRES)]
+                                       for k in range(BATCH)])
+            if value != self._controls_value:
+                self._controls_value = value
+                self._controls = decode_controls(value)
+
+            # a divider restarts on a whole 1 GHz cycle, at a word boundary of its own
+            previous = self._receiving
+            for k in range(BATCH):
+                now = bool((running >> k) & 1)
+                if now and not previous:
+                    boundary = self.random.choice((0, 2, 4, 6))
+                    self.front.restart_receiver(boundary - self._boundary)
+                    self._boundary = boundary
+                previous = now
+            self._receiving = previous
+            received = self.front.receive_words(self._controls, BATCH)
+            dut.deserializer_batch.value = sum(word << (64 * k + 8 * w) for k, words in enumerate(received)
+                                               for w, word in enumerate(words))
+
+    # -------------------------------------------------------------------------
+    # Controls of the dies
+    # -------------------------------------------------------------------------
+
+    async def reset_both(self, front, short=False):
+        dut = self.dut
+        dut.tx_reset_n.value = 0
+        dut.rx_reset_n.value = 0
+        dut.compare.value = 0
+        await Timer(TICK * 16, "ns")
+        self.front = front
+        self._receiving = False
+        self._boundary = 0
+        if short:
+            await self.write_register(0x00, 0b010, hold_reset=True)
+        dut.rx_reset_n.value = 1
+        dut.tx_reset_n.value = 1
+
+    async def write_register(self, address, value, hold_reset=False):
+        dut = self.dut
+        if hold_reset:
+            # the register block leaves reset with the receive half; set short right after
+            dut.rx_reset_n.value = 1
+            await Timer(40, "ns")
+        await RisingEdge(dut.rx_reference_clock)
+        dut.register_address.value = address
+        dut.register_write_data.value = value
+        dut.register_write.value = 1
+        await RisingEdge(dut.rx_reference_clock)
+        dut.register_write.value = 0
+
+    def state(self):
+        return int(self.dut.receive.state.value)
+
+    def status(self):
+        receive = self.dut.receive
+        return {"state": STATES[int(receive.state.value)],
+                "cause": CAUSES[int(receive.cause.value)],
+                "fail_state": STATES[int(receive.fail_state.value)],
+                "fail_index": int(receive.fail_index.value)}
+
+    def codes(self):
+        controls = decode_controls(int(self.dut.controls.value))
+        receive = self.dut.receive
+        return {"in_phase": controls.in_phase, "quadrature": controls.quadrature,
+                "modal": [int(receive.modal_code[p].value) for p in range(4)],
+                "transmit_modal": list(controls.modal), "trim": list(controls.trim),
+                "ui_codes": int(receive.ui_codes.value),
+                "low": [self._signed(receive.low_code[s].value) for s in range(SLICERS)],
+                "high": [self._signed(receive.high_code[s].value) for s in range(SLICERS)],
+                "trainings": int(receive.trainings.value),
+                "crossing_start": int(receive.start_code.value),
+                "crossing_at": [int(receive.crossing_at[w].value) for w in range(WIRES)],
+                "crossing_code": int(receive.crossing_code.value)}
+
+    @staticmethod
+    def _signed(value):
+        value = int(value)
+        return value - 256 if value > 127 else value
+
+    async def settle(self, limit=TRAINING_TICKS, leave=(READY, FAIL)):
+        """Run until the receive half reaches one of the states, or the limit."""
+        start = self.ticks
+        while self.ticks - start < limit:
+            await Timer(TICK * POLL_TICKS, "ns")
+            if self.state() in leave:
+                return STATES[self.state()]
+        return None
+
+    async def user_words(self, ticks=USER_TICKS):
+        """Whole user words compared over a number of word-clock cycles: (compared, wrong)."""
+        dut = self.dut
+        compared, wrong = int(dut.words_compared.value), int(dut.word_errors.value)
+        dut.compare.value = 1
+        await Timer(TICK * ticks, "ns")
+        dut.compare.value = 0
+        await Timer(TICK * 2, "ns")
+        return int(dut.words_compared.value) - compared, int(dut.word_errors.value) - wrong
+
+    # -------------------------------------------------------------------------
+    # Checks
+    # -------------------------------------------------------------------------
+
+    def ended(self, reached):
+        status = self.status()
+        return (f"ended in {reached or 'no state within the limit'}, cause {status['cause']} in "
+                f"{status['fail_state']}, index {status['fail_index']}")
+
+    def check(self, name, passed, detail):
+        self.checks.append({"name": name, "passed": bool(passed), "detail": detail})
+        cocotb.log.info(f"{'pass' if passed else 'MISS'}  {name}: {detail}")
+
+    async def bring_up(self, name, front, short=False, words=USER_TICKS):
+        """Reset, training to READY and user words compared; the codes found."""
+        await self.reset_both(front, short)
+        start = self.ticks
+        reached = await self.settle()
+        status = self.status()
+        codes = self.codes()
+        self.check(f"{name}: READY", reached == "READY",
+                   f"ended in {reached or 'no state within the limit'} after {self.ticks - start} word "
+                   f"cycles, cause {status['cause']} in {status['fail_state']}, index {status['fail_index']}")
+        if reached == "READY":
+            compared, wrong = await self.user_words(words)
+            self.check(f"{name}: user words", compared > 0 and wrong == 0,
+                       f"{compared} words compared, {wrong} wrong")
+        return reached, codes
+
+    def phase_check(self, name, front, codes):
+        offset = front.sampling_offset(codes["in_phase"])
+        limit = front.step() + PHASE_LIMIT
+        self.check(f"{name}: sampling phase", abs(offset) <= limit,
+                   f"in-phase code {codes['in_phase']} samples {1e12 * offset:+.1f} ps from the eye "
+                   f"centre, limit {1e12 * limit:.1f} ps")
+
+    def crossing_check(self, name, front, codes):
+        link = front.link
+        _, crossing = link.quadrature_code()
+        instant = link._instants()[codes["quadrature"]] + QUADRATURE + front.clock_shift
+        error = float(fold(instant - crossing))
+        limit = front.step() + PHASE_LIMIT
+        self.check(f"{name}: crossing", abs(error) <= limit,
+                   f"quadrature code {codes['quadrature']} samples {1e12 * error:+.1f} ps from the "
+                   f"crossing, limit {1e12 * limit:.1f} ps")
+
+    def finish(self, case):
+        self.check(f"{case}: no unknown value read", self.unknown == 0,
+                   f"{self.unknown} word cycles with X or Z on the serial words or codes")
+        underflow = str(self.dut.underflow.value)
+        self.check(f"{case}: TX FIFO never empty", underflow == "0",
+                   f"underflow flag {underflow} at the end of the case")
+        path = os.environ.get("LENMODO_RESULT")
+        if path:
+            Path(path).write_text(json.dumps({"case": case, "checks": self.checks,
+                                              "notes": self.notes, "ticks": self.ticks}, indent=1))
+
+
+async def start(dut, seed=1):
+    bench = Bench(dut, seed)
+    cocotb.start_soon(bench.loop())
+    return bench
+
+
+# =============================================================================
+# Cases
+# =============================================================================
+
+@cocotb.test()
+async def bring_up_at_each_corner(dut):
+    bench = await start(dut)
+    for corner in ("tt", "ss", "ff"):
+        front = switched_front(link(corner), seed=11)
+        _, codes = await bench.bring_up(corner, front)
+        bench.notes.append({"corner": corner, **codes})
+        bench.phase_check(corner, front, codes)
+    bench.finish("bring_up_at_each_corner")
+
+
+@cocotb.test()
+async def dies_at_opposite_corners(dut):
+    bench = await start(dut)
+    for transmit, receive in (("ss", "ff"), ("ff", "ss")):
+        name = f"tx {transmit}, rx {receive}"
+        front = switched_front(link(transmit, receive), seed=12)
+        _, codes = await bench.bring_up(name, front)
+        bench.notes.append({"transmit": transmit, "receive": receive, **codes})
+        bench.phase_check(name, front, codes)
+        bench.crossing_check(name, front, codes)
+    bench.finish("dies_at_opposite_corners")
+
+
+@cocotb.test()
+async def eye_at_the_ends_of_the_range(dut):
+    bench = await start(dut)
+    plain = switched_front(link("tt"), seed=13)
+    for code in (2, 61):
+        # the eye centre moved onto this code, the crossing with it
+        shift = -plain.sampling_offset(code)
+        front = switched_front(link("tt"), seed=13, clock_shift=shift)
+        name = f"eye centre at code {code}"
+        _, codes = await bench.bring_up(name, front)
+        bench.notes.append({"centre_code": code, "shift_ps": 1e12 * shift, **codes})
+        bench.phase_check(name, front, codes)
+        bench.crossing_check(name, front, codes)
+    bench.finish("eye_at_the_ends_of_the_range")
+
+
+@cocotb.test()
+async def reference_clocks_200_ppm_apart(dut):
+    bench = await start(dut)
+    front = switched_front(link("tt"), seed=14)
+    _, codes = await bench.bring_up("200 ppm", front, words=LONG_USER_TICKS)
+    bench.notes.append({"ppm": float(dut.ppm.value), "user_ticks": LONG_USER_TICKS, **codes})
+    bench.check("200 ppm: clocks apart", abs(float(dut.ppm.value) - 200) < 1e-6,
+                f"receive reference {float(dut.ppm.value):.0f} ppm slow")
+    bench.finish("reference_clocks_200_ppm_apart")
+
+
+@cocotb.test()
+async def late_partner_reset_and_restart(dut):
+    bench = await start(dut)
+    front = switched_front(link("tt"), seed=15)
+
+    # transmit half released 104 us after the receive half
+    dut.tx_reset_n.value = 0
+    dut.rx_reset_n.value = 0
+    await Timer(TICK * 16, "ns")
+    bench.front = front
+    dut.rx_reset_n.value = 1
+    await Timer(TICK * LATE_TICKS, "ns")
+    waiting = bench.status()
+    absent = bool(int(dut.receive.ready_seen.value) == 0)
+    bench.check("late partner: waits in LINK", waiting["state"] == "LINK" and absent,
+                f"state {waiting['state']} after {LATE_TICKS * 4e-3:.0f} us, partner absent {absent}")
+    dut.tx_reset_n.value = 1
+    reached = await bench.settle()
+    bench.check("late partner: READY", reached == "READY", bench.ended(reached))
+    if reached == "READY":
+        compared, wrong = await bench.user_words()
+        bench.check("late partner: user words", compared > 0 and wrong == 0,
+                    f"{compared} words compared, {wrong} wrong")
+
+    # transmit half reset in READY
+    trainings = int(dut.receive.trainings.value)
+    dut.tx_reset_n.value = 0
+    await Timer(TICK * 200, "ns")
+    dut.tx_reset_n.value = 1
+    reached = await bench.settle()
+    again = int(dut.receive.trainings.value) - trainings
+    bench.check("transmit reset in READY: retrained", reached == "READY" and again == 1,
+                f"{bench.ended(reached)}, {again} new training")
+    if reached == "READY":
+        compared, wrong = await bench.user_words()
+        bench.check("transmit reset in READY: user words", compared > 0 and wrong == 0,
+                    f"{compared} words compared, {wrong} wrong")
+
+    # word clocks lost during training, then a restart from FAIL by register
+    await bench.write_register(0x00, 0b001)
+    await bench.settle(leave=(STATES.index("PHASE"),))
+    dut.word_clocks_enabled.value = 0
+    reached = await bench.settle(leave=(FAIL,))
+    status = bench.status()
+    bench.check("word clocks lost: FAIL", reached == "FAIL",
+                f"ended in {reached}, cause {status['cause']} in {status['fail_state']}")
+    dut.word_clocks_enabled.value = 1
+    await Timer(TICK * 100, "ns")
+    await bench.write_register(0x00, 0b001)
+    reached = await bench.settle()
+    bench.check("restart from FAIL by register: READY", reached == "READY", bench.ended(reached))
+    if reached == "READY":
+        compared, wrong = await bench.user_words()
+        bench.check("restart from FAIL by register: user words", compared > 0 and wrong == 0,
+                    f"{compared} words compared, {wrong} wrong")
+    bench.finish("late_partner_reset_and_restart")
+
+
+@cocotb.test()
+async def calibration_out_of_reach(dut):
+    bench = await start(dut)
+    offsets = np.zeros(SLICERS)
+    offsets[OFFSET_SLICER] = OFFSET_BEYOND
+    front = switched_front(link("tt"), seed=16, slicer_offsets=offsets)
+    await bench.reset_both(front)
+    reached = await bench.settle()
+    status = bench.status()
+    bench.check("slicer offset beyond the trim: FAIL with its cause",
+                reached == "FAIL" and status["cause"] == "trim range" and status["fail_index"] == OFFSET_SLICER,
+                f"ended in {reached}, cause {status['cause']} in {status['fail_state']}, "
+                f"index {status['fail_index']} (slicer {OFFSET_SLICER} offset {1e3 * OFFSET_BEYOND:.0f} mV)")
+    bench.finish("calibration_out_of_reach")
+
+
+@cocotb.test()
+async def wire_stuck_low(dut):
+    bench = await start(dut)
+    front = switched_front(link("tt"), seed=17, stuck_low=(STUCK_WIRE,))
+    await bench.reset_both(front)
+    reached = await bench.settle()
+    status = bench.status()
+    bench.check("wire stuck low: FAIL, dead wire",
+                reached == "FAIL" and status["cause"] == "dead wire" and status["fail_index"] == STUCK_WIRE,
+                f"ended in {reached}, cause {status['cause']} in {status['fail_state']}, "
+                f"index {status['fail_index']} (wire {STUCK_WIRE} stuck)")
+
+    # an aggressor whose crosstalk never reaches its victim
+    front = switched_front(link("tt"), seed=17, silent_pairs=(SILENT_PAIR,))
+    await bench.reset_both(front)
+    reached = await bench.settle()
+    status = bench.status()
+    bench.check("dead aggressor: FAIL in MODAL",
+                reached == "FAIL" and status["cause"] == "dead wire" and status["fail_state"] == "MODAL"
+                and status["fail_index"] == SILENT_PAIR,
+                f"ended in {reached}, cause {status['cause']} in {status['fail_state']}, "
+                f"index {status['fail_index']} (pair {SILENT_PAIR} silent)")
+    bench.finish("wire_stuck_low")
+
+
+@cocotb.test()
+async def levels_off_the_reference(dut):
+    bench = await start(dut)
+    for shift in (REFERENCE_SHIFT, -REFERENCE_SHIFT):
+        front = switched_front(link("tt"), seed=18, reference_shift=shift)
+        name = f"reference {1e3 * shift:+.0f} mV"
+        _, codes = await bench.bring_up(name, front)
+        levels = front.levels()
+        thresholds = front._slicer_thresholds(codes["trim"], False)
+        worst = 0.0
+        for s in range(SLICERS):
+            side = (s // 2) % 2
+            middle = (levels[(0, 0)][side] + levels[(1, 1)][side]) / 2
+            worst = max(worst, abs(thresholds[s] - middle))
+        step = max(front.link.receive.trim_step_positive, front.link.receive.trim_step_negative)
+        bench.check(f"{name}: thresholds centred", worst <= CENTRE_LIMIT * step,
+                    f"worst loaded threshold {1e3 * worst:.2f} mV from the mid of its wire's levels, "
+                    f"limit {CENTRE_LIMIT} steps ({1e3 * CENTRE_LIMIT * step:.2f} mV)")
+        bench.notes.append({"reference_shift_mv": 1e3 * shift, **codes})
+    bench.finish("levels_off_the_reference")
+
+
+@cocotb.test()
+async def modal_training_finds_least_fext(dut):
+    bench = await start(dut)
+    for corner in ("tt", "ss", "ff"):
+        front = switched_front(link(corner), seed=19)
+        await bench.reset_both(front)
+        reached = await bench.settle(leave=(STATES.index("PRBS"), FAIL))
+        codes = bench.codes()
+        best = front.least_fext_code()
+        table = front.fext_table()
+        trained = codes["modal"]
+        bench.check(f"{corner}: least-FEXT code within one code",
+                    reached == "PRBS" and all(abs(code - best) <= 1 for code in trained),
+                    f"reached {reached}, trained {trained}, least FEXT at code {best} "
+                    f"({1e3 * table[best].max():.2f} mV against {1e3 * table[0].max():.2f} mV at code 0)")
+        bench.notes.append({"corner": corner, "least_fext_code": best, **codes})
+    bench.finish("modal_training_finds_least_fext")
+
+
+@cocotb.test()
+async def four_restarts(dut):
+    bench = await start(dut)
+    front = switched_front(link("tt"), seed=20)
+    await bench.bring_up("first training", front)
+    for restart in range(1, RESTARTS + 1):
+        await bench.write_register(0x00, 0b001)
+        reached = await bench.settle()
+        bench.check(f"restart {restart}: READY", reached == "READY", bench.ended(reached))
+        if reached == "READY":
+            compared, wrong = await bench.user_words()
+            bench.check(f"restart {restart}: user words", compared > 0 and wrong == 0,
+                        f"{compared} words compared, {wrong} wrong")
+        bench.notes.append({"restart": restart, **bench.codes()})
+    bench.finish("four_restarts")
+
+
+# =============================================================================
+# Training for the transistor benches
+# =============================================================================
+
+@cocotb.test()
+async def train(dut):
+    """One bring-up on the link of a parameter file; the codes go to LENMODO_RESULT."""
+    bench = await start(dut)
+    transmit, receive = parameters.read(os.environ["LENMODO_PARAMETERS"])
+    length = float(os.environ["LENMODO_LENGTH"])
+    front = switched_front(Link(transmit, receive, length), seed=int(os.environ.get("LENMODO_SEED", "1")))
+    reached, codes = await bench.bring_up("training", front, short=front.link.reference
+                                          == front.link.receive.reference_short)
+    codes = bench.codes()
+    bench.notes.append({"reached": reached, "status": bench.status(), **codes,
+                        "sampling_offset_ps": 1e12 * front.sampling_offset(codes["in_phase"]),
+                        "least_fext_code": front.least_fext_code()})
+    bench.finish("train")

@@ -1,0 +1,335 @@
+# =============================================================================
+# test_front.py -- analog front of the bus for the logic testbench
+# =============================================================================
+
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lenmodo import model, parameters, prbs
+from lenmodo.front import LATENCY, SLICERS, WIRES, Controls, Front
+from lenmodo.model import UI, Link
+
+TT         = Path(__file__).resolve().parent / "cases" / "dies" / "tt.json"
+MARGIN     = 6e-3      # V beyond a level, six times the slicer noise
+WARM_UP    = 16        # words before the pulses' tails have settled
+PRBS_WORDS = 40
+
+
+@pytest.fixture(scope="module")
+def link():
+    return Link(*parameters.read(TT))
+
+
+@pytest.fixture(scope="module")
+def front(link):
+    return Front(link)
+
+
+def trim_for(link, volts):
+    """Trim code whose threshold lies nearest a voltage."""
+    return min(range(-model.TRIM_CODES, model.TRIM_CODES + 1), key=lambda k: abs(link.trim_threshold(k) - volts))
+
+
+def controls(link, trim=0, modal=7, in_phase=None, quadrature=0, select=False, short=False):
+    trim = (trim,) * SLICERS if isinstance(trim, int) else tuple(trim)
+    select = (select,) * WIRES if isinstance(select, bool) else tuple(select)
+    in_phase = link.clock_code() if in_phase is None else in_phase
+    return Controls(trim, (modal,) * 4, in_phase, quadrature, select, short)
+
+
+def centre_trims(link):
+    thresholds = link.thresholds()
+    return tuple(trim_for(link, thresholds[(s // 2) % 2]) for s in range(SLICERS))
+
+
+def steady(front, controls, word, count=4):
+    """Words read after the bus has carried one word on every wire for a while."""
+    for _ in range(WARM_UP):
+        front.transmit([word] * WIRES)
+        front.receive(controls)
+    read = set()
+    for _ in range(count):
+        front.transmit([word] * WIRES)
+        read.update(front.receive(controls))
+    return read
+
+
+def stream_bits(count):
+    """PRBS7 on every wire, wire w shifted by 16 w bits, (wires, bits)."""
+    return np.array([np.roll(prbs.prbs7(count), -16 * wire) for wire in range(WIRES)])
+
+
+def words_of(bits, cycle):
+    chunk = bits[:, 8 * cycle:8 * cycle + 8]
+    return [int(word) for word in chunk @ (1 << np.arange(8))]
+
+
+def run(front, bits, controls, restarts=None):
+    """Received bits by sample index, {n: (wires,)}, with restarts {cycle: offset}."""
+    restarts = restarts or {}
+    first, samples = -LATENCY, {}
+    for cycle in range(bits.shape[1] // 8):
+        if cycle in restarts:
+            front.restart_receiver(restarts[cycle])
+            first += restarts[cycle]
+        front.transmit(words_of(bits, cycle))
+        words = np.array(front.receive(controls))
+        for k in range(8):
+            samples[first + k] = (words >> k) & 1
+        first += 8
+    return samples
+
+
+def bit_shift(link, instant):
+    """d such that the sample at n UI + instant after bit 0's launch decides bit n + d.
+
+    The main cursor is the UI in which the link's own pulse peaks at the eye
+    centre, as the link's pattern eye takes it.
+    """
+    centre = link.eye_centre
+    own = link.bit_responses(0)[0, 0]
+    slots = np.arange(link.count // link.samples_per_ui)
+    main = int(slots[np.argmax(np.interp(centre + slots * UI, link.time, own))])
+    return int(round((instant - centre) / UI)) - main
+
+
+def assert_stream(samples, bits, shift, wires=range(WIRES), skip=WARM_UP * 8):
+    checked = 0
+    for n, decided in samples.items():
+        j = n + shift
+        if n >= skip - LATENCY and 0 <= j < bits.shape[1]:
+            for wire in wires:
+                assert decided[wire] == bits[wire, j], f"wire {wire}, sample {n}"
+            checked += 1
+    assert checked > 100
+
+
+# =============================================================================
+# Levels and thresholds
+# =============================================================================
+
+def test_levels_match_the_link_dc_solve(link, front):
+    far = link.dc_levels()["far"]
+    levels = front.levels()
+    for state in model.PAIR_STATES:
+        for wire in (0, 1):
+            assert levels[state][wire] == pytest.approx(far[state][wire], abs=1e-3), f"{state}, wire {wire}"
+    assert levels[(1, 1)][0] - levels[(0, 0)][0] == pytest.approx(far[(1, 1)][0] - far[(0, 0)][0], rel=0.03)
+
+
+def test_steady_levels_read_as_sent_and_flip_beyond_them(link):
+    far = link.dc_levels()["far"]
+    low, high = far[(0, 0)][0], far[(1, 1)][0]
+    centre = controls(link, centre_trims(link))
+    assert steady(Front(link), centre, 0x00) == {0x00}
+    assert steady(Front(link), centre, 0xFF) == {0xFF}
+
+    # low level: flips below it, holds above it
+    assert steady(Front(link), controls(link, trim_for(link, low - MARGIN)), 0x00) == {0xFF}
+    assert steady(Front(link), controls(link, trim_for(link, low + MARGIN)), 0x00) == {0x00}
+
+    # high level: flips above it, holds below it
+    assert steady(Front(link), controls(link, trim_for(link, high + MARGIN)), 0xFF) == {0x00}
+    assert steady(Front(link), controls(link, trim_for(link, high - MARGIN)), 0xFF) == {0xFF}
+
+    # short tap, reference shift and one slicer's offset move the thresholds
+    below = controls(link, trim_for(link, low - MARGIN))
+    assert steady(Front(link, reference_shift=2 * MARGIN), below, 0x00) == {0x00}
+    rx = link.receive
+    tap = replace(below, short=True, trim=(trim_for(link, low - MARGIN - rx.reference_short + rx.reference_long),) * SLICERS)
+    assert steady(Front(link), tap, 0x00) == {0xFF}
+    offsets = [0.0] * SLICERS
+    offsets[0] = 2 * MARGIN
+    front = Front(link, slicer_offsets=offsets)
+    for _ in range(WARM_UP):
+        front.transmit([0] * WIRES)
+        words = front.receive(below)
+    assert words == [0xAA] + [0xFF] * 7
+
+
+# =============================================================================
+# Timing
+# =============================================================================
+
+def test_prbs_reads_back_at_the_eye_centre(link):
+    code = link.clock_code()
+    bits = stream_bits(8 * PRBS_WORDS)
+    trims = controls(link, centre_trims(link), in_phase=code)
+    shift = bit_shift(link, link._instants()[code])
+    assert_stream(run(Front(link), bits, trims), bits, shift)
+
+    # a clock one UI late decides one bit later
+    assert_stream(run(Front(link, clock_shift=UI), bits, trims), bits, shift + 1)
+
+    # quadrature clock on every wire, in-phase code at the crossing
+    quadrature = int(np.argmin(np.abs(model.fold(link._instants() + model.QUADRATURE - link.eye_centre))))
+    crossing = int(np.argmin(np.abs(model.fold(link._instants() - link.eye_centre - UI / 2))))
+    swapped = replace(trims, in_phase=crossing, quadrature=quadrature, select=(True,) * WIRES)
+    shift = bit_shift(link, link._instants()[quadrature] + model.QUADRATURE)
+    assert_stream(run(Front(link), bits, swapped), bits, shift)
+
+
+def test_restart_moves_the_samples(link):
+    code = link.clock_code()
+    bits = stream_bits(8 * PRBS_WORDS)
+    trims = controls(link, centre_trims(link), in_phase=code)
+    shift = bit_shift(link, link._instants()[code])
+    samples = run(Front(link), bits, trims, restarts={4: 3, 9: 7})
+    assert_stream(samples, bits, shift)
+    assert min(samples) == -LATENCY and max(samples) == 8 * PRBS_WORDS - LATENCY + 10 - 1
+
+
+def test_toggle_reads_alternate_bits_on_each_slicer(link):
+    code = link.clock_code()
+    shift = bit_shift(link, link._instants()[code])
+    centre = centre_trims(link)
+    expected = 0x55 if (shift - LATENCY) % 2 == 0 else 0xAA
+    assert steady(Front(link), controls(link, centre, in_phase=code), 0x55) == {expected}
+
+    # slicer 0 held off: wire 0 loses the bits that slicer 0 takes
+    trims = list(centre)
+    trims[0] = model.TRIM_CODES
+    front = Front(link)
+    held = controls(link, trims, in_phase=code)
+    for _ in range(WARM_UP):
+        front.transmit([0x55] * WIRES)
+        words = front.receive(held)
+    assert words == [expected & 0xAA] + [expected] * 7
+
+    # an odd restart hands slicer 0 the odd bits of the word
+    front.restart_receiver(1)
+    for _ in range(2):
+        front.transmit([0x55] * WIRES)
+        words = front.receive(held)
+    assert words[0] == (expected ^ 0xFF) & 0x55
+    assert words[1:] == [expected ^ 0xFF] * 7
+
+
+# =============================================================================
+# Faults
+# =============================================================================
+
+def test_stuck_low_wire_reads_zeros_and_its_partner_works(link):
+    code = link.clock_code()
+    bits = stream_bits(8 * PRBS_WORDS)
+    trims = controls(link, centre_trims(link), in_phase=code)
+    samples = run(Front(link, stuck_low=(1,)), bits, trims)
+    assert_stream(samples, bits, bit_shift(link, link._instants()[code]), wires=[0, 2, 3, 4, 5, 6, 7])
+    assert all(decided[1] == 0 for decided in samples.values())
+
+
+def test_silent_pair_takes_no_crosstalk(link):
+    # partner toggles, victim quiet and sampled at the crossings with its threshold
+    # 2.5 mV above its quiet level: the falling edges' crosstalk crosses it
+    quadrature, _ = link.quadrature_code()
+    levels = Front(link).levels(0)
+    quiet = (levels[(0, 0)][1] + levels[(1, 0)][1]) / 2
+    trims = [0] * SLICERS
+    for victim in (1, 3):
+        trims[2 * victim] = trims[2 * victim + 1] = trim_for(link, quiet + 2.5e-3)
+    crossings = controls(link, trims, modal=0, quadrature=quadrature, select=True)
+
+    def hits(front):
+        counts = np.zeros(WIRES, dtype=int)
+        for cycle in range(32):
+            front.transmit([0x55, 0, 0x55, 0, 0, 0, 0, 0])
+            words = front.receive(crossings)
+            if cycle >= WARM_UP:
+                counts += [bin(word).count("1") for word in words]
+        return counts
+
+    normal, silent = hits(Front(link, noise=0.0)), hits(Front(link, noise=0.0, silent_pairs=(0,)))
+    assert normal[1] == normal[3] == 16 * 4
+    assert silent[1] == 0 and silent[3] == 16 * 4
+
+    front = Front(link, silent_pairs=(0,))
+    assert not front.fext_table(0).any()
+    assert np.array_equal(front.fext_table(1), Front(link).fext_table(1))
+
+
+# =============================================================================
+# Crosstalk and clock figures
+# =============================================================================
+
+def test_least_fext_code_follows_the_link(link, front):
+    linear = Link(*parameters.read(TT), driver="linear")
+    assert front.least_fext_code() == int(np.argmin(linear.fext_table().max(axis=1)))
+
+    switched = Front(link, pulses="switched")
+    assert abs(switched.least_fext_code() - int(np.argmin(link.fext_table().max(axis=1)))) <= 1
+    peaks = switched.fext_table().max(axis=1)
+    assert peaks[0] == pytest.approx(link.fext(0).worse, rel=0.1)
+    assert peaks[0] > 4 * peaks.min()
+
+
+def test_least_fext_code_ties_take_the_lowest(front, monkeypatch):
+    table = np.full((32, 2), 2e-3)
+    table[[9, 4, 20]] = 1e-3
+    monkeypatch.setattr(front, "_fext", table)
+    assert front.least_fext_code() == 4
+    table[3, 0] = 0.5e-3
+    assert front.least_fext_code() == 4
+    table[3, 1] = 0.5e-3
+    assert front.least_fext_code() == 3
+
+
+def test_sampling_offset_and_step(link, front):
+    code = link.clock_code()
+    assert front.sampling_offset(code) == pytest.approx(link.sampling_offset(code), abs=1e-15)
+    shifted = Front(link, clock_shift=40e-12)
+    assert shifted.sampling_offset(code) == pytest.approx(float(model.fold(link.sampling_offset(code) + 40e-12)),
+                                                          abs=1e-15)
+    assert abs(front.sampling_offset(code)) <= front.step() / 2 + 1e-15
+
+    delays = [k * 10e-12 for k in range(64)]
+    delays[40:] = [d + 15e-12 for d in delays[40:]]
+    transmit, receive = parameters.read(TT)
+    stepped = Front(Link(transmit, replace(receive, clock_delay=tuple(delays))))
+    assert stepped.step() == pytest.approx(25e-12)
+
+
+# =============================================================================
+# Garbled inputs
+# =============================================================================
+
+def test_garbled_inputs_fail(link, front):
+    good = controls(link)
+    cases = [
+        ("words", lambda: front.transmit([0] * 7)),
+        (r"words\[3\]", lambda: front.transmit([0, 0, 0, 256, 0, 0, 0, 0])),
+        (r"words\[0\]", lambda: front.transmit([-1] + [0] * 7)),
+        (r"words\[2\]", lambda: front.transmit([0, 0, 1.0, 0, 0, 0, 0, 0])),
+        ("words", lambda: front.transmit(None)),
+        ("controls", lambda: front.receive((0,) * 16)),
+        ("trim", lambda: front.receive(replace(good, trim=(0,) * 15))),
+        (r"trim\[5\]", lambda: front.receive(replace(good, trim=(0,) * 5 + (64,) + (0,) * 10))),
+        (r"trim\[0\]", lambda: front.receive(replace(good, trim=(-64,) + (0,) * 15))),
+        (r"modal\[2\]", lambda: front.receive(replace(good, modal=(0, 0, 32, 0)))),
+        ("modal", lambda: front.receive(replace(good, modal=(0, 0, 0)))),
+        ("in_phase", lambda: front.receive(replace(good, in_phase=64))),
+        ("quadrature", lambda: front.receive(replace(good, quadrature=-1))),
+        ("select", lambda: front.receive(replace(good, select=(False,) * 7))),
+        (r"select\[1\]", lambda: front.receive(replace(good, select=(False, "yes") + (False,) * 6))),
+        ("short", lambda: front.receive(replace(good, short=2))),
+        ("offset", lambda: front.restart_receiver(8)),
+        ("offset", lambda: front.restart_receiver(-8)),
+        ("clock code", lambda: front.sampling_offset(64)),
+        ("pair", lambda: front.fext_table(4)),
+        ("link", lambda: Front(None)),
+        ("seed", lambda: Front(link, seed=-1)),
+        ("slicer_offsets", lambda: Front(link, slicer_offsets=[0.0] * 15)),
+        (r"slicer_offsets\[2\]", lambda: Front(link, slicer_offsets=[0.0, 0.0, float("nan")] + [0.0] * 13)),
+        ("clock_shift", lambda: Front(link, clock_shift=float("inf"))),
+        ("reference_shift", lambda: Front(link, reference_shift="1 mV")),
+        ("noise", lambda: Front(link, noise=-1e-3)),
+        ("stuck_low", lambda: Front(link, stuck_low=(8,))),
+        ("silent_pairs", lambda: Front(link, silent_pairs=(4,))),
+        ("silent_pairs", lambda: Front(link, silent_pairs=3)),
+        ("pulses", lambda: Front(link, pulses="nonlinear")),
+    ]
+    for name, call in cases:
+        with pytest.raises(ValueError, match=name):
+            call()

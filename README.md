@@ -1,6 +1,6 @@
 # lenmodo
 
-Lenmodo is a 2 Gb/s per-wire, low-swing, single-ended die-to-die transmit and receive slice in SKY130 (sky130A). A bus carries eight data wires as four coupled microstrip pairs on an organic package, 8 mm or 30 mm long, and a 1 GHz forwarded clock on its own shielded trace. The transmitter cancels far-end crosstalk at its source with multi-mode encoding: each wire has four NMOS pull-up sub-drivers on a 0.4 V rail carrying the even and odd parts of both bits of its pair, and the odd-mode sub-drivers are delayed by a trained 5-bit code so that both modes arrive together. The far end sees plain binary and needs no decoder. Each wire is received by two PMOS-input double-tail slicers with 7-bit offset trim, one on each edge of the forwarded clock, and 1:4 deserializers. A 6-bit coded delay on the received clock sets the sampling phase, and a second one the quadrature clock. A Python link model, run on block simulations at each corner, predicts the bus's eyes, crosstalk and error rate and trains the codes.
+Lenmodo is a 2 Gb/s per-wire, low-swing, single-ended die-to-die transmit and receive slice in SKY130 (sky130A). A bus carries eight data wires as four coupled microstrip pairs on an organic package, 8 mm or 30 mm long, and a 1 GHz forwarded clock on its own shielded trace. The transmitter cancels far-end crosstalk at its source with multi-mode encoding: each wire has four NMOS pull-up sub-drivers on a 0.4 V rail carrying the even and odd parts of both bits of its pair, and the odd-mode sub-drivers are delayed by a trained 5-bit code so that both modes arrive together. The far end sees plain binary and needs no decoder. Each wire is received by two PMOS-input double-tail slicers with 7-bit offset trim, one on each edge of the forwarded clock, and 1:4 deserializers. A 6-bit coded delay on the received clock sets the sampling phase, and a second one the quadrature clock. A Python link model, run on block simulations at each corner, predicts the bus's eyes, crosstalk and error rate. The SystemVerilog logic, in a transmit half and a receive half joined by a five-wire sideband, trains every code on that model (slicer offset trim, sampling phase, crossing, modal code and word alignment), and the transistor lane runs on the codes that it finds.
 
 ## 1. Block diagram
 
@@ -19,6 +19,15 @@ The diagram below shows one pair and the clock path as the lane benches simulate
                                                                                           |
  CKI -------> tx_clock_driver -> pad_esd, clock_termination  ==  30 mm trace  ==  pad_esd -> rx_clock_receiver -> rx_clock_delay (ci[5:0])
                                                                              quadrature clock -> rx_clock_delay (cq[5:0]) -> rx_clock_mux
+```
+
+The logic (rtl/) sits on either side of the analog slices: tx_half feeds the serializers 8-bit words at 250 MHz and sets the modal codes, and rx_half takes the deserializer words and sets the trim codes, both rx_clock_delay codes, the clock selects and the reference tap. The two halves talk over the sideband only.
+
+```
+ TX die                                                                    RX die
+ user words 16 b   tx_half: FIFO, TX gearbox, PRBS7, patterns    sideband    rx_half: sequencer, registers, RX gearbox,
+ at 125 MHz  ----> modal codes -> tx_driver code[4:0]           <=======>   PRBS7 checkers and counters  ----> user words
+                   8 b at 250 MHz -> serializers                              <- deserializers, trims, ci/cq codes, sel, short
 ```
 
 ## 2. Results
@@ -50,15 +59,19 @@ The figures below come from the schematic (no block is laid out yet) and from on
 | Largest modal step, ps | driver, schematic | 2.011 | 2.448 | 1.876 | at most 3 |
 | Smallest modal step, ps | driver, schematic | 0.983 | 1.240 | 0.790 | above 0 |
 | Static mode crosstalk, mV | driver, schematic | 2.47 | 3.01 | 2.47 | at most 5 (design target) |
+| Failed checks of the closed-loop logic bench (no corner) | logic, RTL on the model | 0 | | | 0 (max) |
+| Cases run by the logic bench (no corner) | logic, RTL on the model | 10 | | | at least 6 |
+| Outputs unknown after reset, word clocks stopped (no corner) | reset, RTL | 0 | | | 0 (max) |
+| Latches in both halves after synthesis (no corner) | synth, RTL | 0 | | | 0 (own row) |
 | CPU seconds a bit, 30 mm | lane30, schematic | 3.13 | 2.82 | 3.58 | 1 (design target) |
 
-The eye rows of the specification hold the extracted driver. They are met here with the schematic driver, and the extracted driver is pending. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate is the model's, with 1 mV rms of slicer noise and 2 ps rms of clock jitter. The modal and clock codes of the lane and fext benches come from the model's training rules at their corner, since the training logic is not built. The trained FEXT on transistors misses its limit at every corner (datasheet, section 5.2).
+The eye rows of the specification hold the extracted driver. They are met here with the schematic driver, and the extracted driver is pending. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate is the model's, with 1 mV rms of slicer noise and 2 ps rms of clock jitter. Every code of the lane and fext benches (modal, in-phase and quadrature clock, and trim codes) comes from one bring-up of both logic halves on the link model of the bench's own block runs at its corner. The trained FEXT on transistors misses its limit at every corner (datasheet, section 5.2).
 
 Figures not met yet, and every row, part and fault of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 
 ## 3. Use
 
-The project needs ngspice, Python 3 with venv, GNU make, patch, the sky130A kit under $PDK_ROOT and the sign-off command `signoff`. `signoff` judges what the project has built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice, Icarus Verilog (iverilog and vvp), Yosys with read_slang, Python 3 with venv, GNU make, patch, the sky130A kit under $PDK_ROOT and the sign-off command `signoff`. The Python environment takes numpy, matplotlib, pytest, cocotb and find_libpython from PyPI. `signoff` judges what the project has built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -67,7 +80,7 @@ Two commands do all the set-up on a fresh machine:
 | `make lane` | builds the Python environment and runs lane30 at the typical corner (about 15 to 20 minutes on one core) |
 | `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took 21.9 minutes on eight cores |
 
-`make model` runs the model bench at the typical corner (block characterisation and the model, a few minutes). `python3 -m lenmodo.model FILE [--receive FILE]` prints the model's figures for a parameter file that a model, lane or fext run wrote into its run folder, and with `--receive` takes the receiving die from another corner's file. `make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt, and `make crossed-corners` runs each block's shortest design bench at the crossed corners of the corner notes (outside CI).
+`make model` runs the model bench at the typical corner (block characterisation and the model, a few minutes). `make logic` runs the closed-loop logic bench (about 2 minutes on four cores), the reset test and the synthesis of both halves. `python3 -m lenmodo.model FILE [--receive FILE]` prints the model's figures for a parameter file that a model, lane or fext run wrote into its run folder, and with `--receive` takes the receiving die from another corner's file. `make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt, and `make crossed-corners` runs each block's shortest design bench at the crossed corners of the corner notes (outside CI).
 
 ## 4. Files
 
@@ -75,8 +88,9 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | blocks/ | one SPICE subcircuit a block; tx_clock_driver.spice is generated by lenmodo/replica.py |
 | channel/ | coupled RLGC ladders, generated by lenmodo/channel.py |
-| benches/ | the driver bench deck, and the block design benches in benches/blocks |
-| lenmodo/ | the channel generator, the link model and its parameters, block characterisation and timing decks, PRBS and eye measurement, and the lane, model and fext benches |
+| rtl/ | the logic: both sequencer halves, gearboxes, PRBS7 generator and checker, register block and clock-domain crossings |
+| benches/ | the driver bench deck, the block design benches in benches/blocks, and the logic testbench and reset test in benches/logic |
+| lenmodo/ | the channel generator, the link model and its parameters, block characterisation and timing decks, PRBS and eye measurement, the analog front of the logic bench, and the lane, model, fext, logic, reset and synthesis benches |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests/ | unit tests of the model and measurement code, their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | the datasheet, the design review table and the design notes |

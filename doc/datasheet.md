@@ -108,7 +108,7 @@ The model puts the two dies at different corners when the receiving die is read 
 
 ### 5.2 Far-end crosstalk on transistors
 
-The fext bench drives two tx_driver from tx_final_mux into pads, both pi terminations, decoupling and the 30 mm ladder, holds one wire quiet while its partner toggles, and takes the peak far-end crosstalk on the quiet wire at code zero and at the trained code, the worse of the two victims. Until the logic exists, the trained code is the model's code of least FEXT by the rule of modal training, and the bench prints the model's figures beside its own.
+The fext bench drives two tx_driver from tx_final_mux into pads, both pi terminations, decoupling and the 30 mm ladder, holds one wire quiet while its partner toggles, and takes the peak far-end crosstalk on the quiet wire at code zero and at the trained code, the worse of the two victims. The trained code is pair 0's code from one bring-up of the logic on the link model of the same run's block runs (section 7.6), and the bench prints the model's figures at the model's own trained code beside its own.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -137,9 +137,125 @@ The figures below come from the driver bench (benches/driver.sp), with the 30 mm
 
 The code-zero delay is not zero because the quiet and toggling sub-drivers exchange their currents with a sag (section 5.2), which shifts the odd-mode crossing by a few picoseconds differently on rising and falling edges. The driver bench feeds the driver ideal complementary inputs; with the multiplexer's 1.7 ps crossing offset added to its inputs, the largest step at tt grows from 2.01 to 2.90 ps (driver notes, section 4.10, design deck, schematic), still within 3 ps. tx_driver costs 1.26 pJ/bit a wire at tt, 0.36 in its predrivers and 0.90 from the rail (driver design deck in a working folder, PRBS7 at code 12, before the predriver wire estimates, driver notes, section 2, schematic), against the 0.9 pJ/bit target.
 
-## 7. Training and calibration in the lane bench
+## 7. Logic and training
 
-Until the logic exists, the lane bench takes the modal code from the model's modal training at its corner (fewest hits of both victims over the 32 codes, with the stated slicer noise), the in-phase rx_clock_delay code where the model puts the eye centre, and the quadrature code at the model's crossing, and its log says so. Each slicer's trim code is the mean of its flip codes with the pair's far-end level held low and then high, found by a seven-step search on the slicer and trim DAC. The trim DAC moves the threshold by about 1.5 to 1.76 mV a code (slicer notes, section 4.2, schematic).
+The logic (rtl/, synthesisable SystemVerilog) is split between the dies. tx_half, on the transmitting die, holds the TX gearbox with its FIFO from the reference clock, a PRBS7 generator on every wire, the patterns and the modal codes. rx_half, on the receiving die, holds the sequencer, the register block, the RX gearbox with its bit slip, and the PRBS7 checkers and counters in the RX word-clock domain. Each half runs on its own die's free-running 125 MHz reference clock, and the two are joined by a sideband of five wires with no shared clock. Only codes, counts and status cross between a word-clock domain and a reference clock, through four-phase handshakes and two-flop synchronisers, and user words never leave the RX word-clock domain. The logic notes give the design and its failures in full.
+
+### 7.1 Training
+
+rx_half steps through the states below. Every wait has a time-out that ends in FAIL with a cause, except LINK's wait for an absent partner.
+
+| State | Code | Action | Leaves when |
+|---|---|---|---|
+| RESET | 0 | RX dividers held; codes cleared | 16 cycles |
+| LINK | 1 | waits for the partner's ready level (status bit partner absent), then a break and a PING command | acknowledged |
+| CLOCKS | 2 | TX dividers re-phased by command, then the RX dividers | 64 cycles after the release |
+| OFFSET | 3 | all 16 slicers searched bit by bit (7 bits, 64 samples a step) with the pairs steady low, then steady high; the mean code is loaded | every search inside the trim range, with at least 8 codes between its two levels |
+| PHASE | 4 | PRBS7 on every wire; the in-phase code scanned over 64 codes, 64 user words a code; UI in codes from two error edges of one kind, or from the quadrature scan where the in-phase scan holds one error region; error-free codes folded onto one UI; centre of the longest run kept; RX dividers re-phased | a run of at least a quarter UI |
+| CROSSING | 5 | in each pair each wire in turn toggles 1010, the other low; one slicer on the quadrature clock, from half a UI before the PHASE code upwards modulo the UI; the codes where the reading changes are averaged | every wire found within one UI |
+| MODAL | 6 | in each pair each wire in turn is the quiet victim while its partner toggles; quadrature clock at the crossing code; victim trims at their quiet level plus 2 codes; 32 codes, 256 decisions a slicer; fewest hits kept, the centre of a tie | crosstalk shows above the noise spread (128 of 1024 hits between the most and the least hit code), else the margin shrinks one code at a time |
+| PRBS | 7 | trims restored, in-phase clock, each pair's modal code sent, PRBS7 on every wire, PHASE once more | every checker locked within 64 cycles, after words holding both ones and zeros |
+| ALIGN | 8 | marker word 0F35 (all 16 rotations differ); each wire's RX gearbox slips one bit at a time until 8 words in a row match | aligned within 4096 cycles |
+| READY | 9 | user words; error counters read without a stop | restart by register, or the partner's ready level drops |
+| FAIL | 10 | cause held | restart by register |
+
+A bring-up from reset to READY takes 74,304 word-clock cycles (297 us) at tt, 44,800 at ss and 60,608 at ff (logic bench, case 1).
+
+The causes of FAIL are given below. The status register also holds the state in which FAIL was entered and the index of the slicer, wire or pair that caused it.
+
+| Cause | Code | Meaning |
+|---|---|---|
+| none | 0 | |
+| sideband | 1 | no acknowledge within 1024 cycles |
+| receive clock | 2 | no measurement from the RX word-clock domain within 1024 cycles |
+| trim range | 3 | a trim search ended at full scale (index: slicer) |
+| dead wire | 4 | a wire without swing in OFFSET (index: wire), or an aggressor without crosstalk at zero margin in MODAL (dead aggressor, index: pair) |
+| no eye | 5 | no UI found in codes, or no error-free run of a quarter UI |
+| no crossing | 6 | a toggling wire's reading did not change within one UI (index: wire) |
+| PRBS lock | 7 | a checker not locked in PRBS (index: wire) |
+| align | 8 | a wire not aligned to the marker (index: wire) |
+
+### 7.2 Sideband
+
+A command is one byte, opcode in bits 7 to 5 and argument in bits 4 to 0, sent as four two-bit symbols, each with a four-phase handshake. The commands are listed below.
+
+| Opcode | Command | Argument |
+|---|---|---|
+| 0 | PING | none |
+| 1 | pattern of every wire | pattern: 0 user words, 1 low, 2 high, 3 toggle 1010, 4 PRBS7, 5 marker |
+| 2 | pattern of wires 0, 2, 4 and 6 | pattern |
+| 3 | pattern of wires 1, 3, 5 and 7 | pattern |
+| 4 | modal code of every pair | code |
+| 5 | select a pair | pair |
+| 6 | modal code of the selected pair | code |
+| 7 | re-phase the TX dividers | none |
+
+The wires of the sideband are given below.
+
+| Wire | Direction | Description |
+|---|---|---|
+| sideband_request | RX to TX | four-phase request of one symbol |
+| sideband_data[1:0] | RX to TX | symbol, set two cycles ahead of the request; 11 with the request low for 16 cycles is a break |
+| sideband_ready | TX to RX | high while tx_half is out of reset; rx_half returns to RESET when it drops |
+| sideband_acknowledge | TX to RX | four-phase acknowledge; for a pattern command, raised once the TX word-clock domain has taken the pattern |
+
+### 7.3 Registers
+
+The register block of rx_half sits on a synchronous bus on the receiving die's reference clock (6-bit word address, 32-bit data, one-cycle write strobe, read data from the address). Its registers are listed below.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x00 | CONTROL | write, read | bit 0 restart (write 1), bit 1 short-channel reference tap, bit 2 clear error counters (write 1) |
+| 0x01 | STATUS | read | bits 3:0 state, 7:4 cause, 11:8 state at FAIL, 15:12 index, 16 partner absent, 17 link ready, 25:18 checkers locked |
+| 0x02 | CLOCK | read | bits 5:0 in-phase code, 13:8 quadrature code, 22:16 UI in codes |
+| 0x03 | MODAL | read | modal code of pair p in bits 8p+4 to 8p |
+| 0x04 | TRAININGS | read | trainings started since reset |
+| 0x10 to 0x1F | TRIM | read | for slicer s at 0x10+s: bits 6:0 trim code as driven (sign in bit 6), 14:8 low-level search code, 22:16 high-level search code (two's complement) |
+| 0x20 to 0x27 | ERRORS | read | PRBS7 errors of wire w at 0x20+w, saturating at 65535, refreshed every 255 word-clock cycles in READY |
+
+### 7.4 Ports
+
+The ports of both halves are listed below; each side of a slice in section 2 takes its codes from them.
+
+| Port | Half | Description |
+|---|---|---|
+| reference_clock, reset_n | both | the die's 125 MHz reference clock and its reset, asserted low without a clock |
+| divider_reset | both | reset of the die's clock dividers; the word-clock domain's reset follows it at once and is released in that domain |
+| word_clock | both | 250 MHz word clock from the die's divider |
+| user_words[127:0] | TX | a 16-bit word a wire on each reference cycle, low byte sent first |
+| serial_words[63:0] | TX | 8 bits a wire to the serializers (w0d0 to w0d7 of section 2) |
+| modal_codes[19:0] | TX | 5-bit modal code of each pair |
+| patterns[23:0], underflow | TX | each wire's pattern, and a sticky flag of an empty FIFO |
+| deserializer_words[63:0] | RX | 8 bits a wire from the deserializers, even bits from the rising-edge slicer |
+| trim_codes[111:0] | RX | 7-bit trim code of each slicer, slicer 2w on the rising edge of wire w |
+| in_phase_code, quadrature_code | RX | 6-bit codes of both rx_clock_delay |
+| clock_select[7:0], reference_short | RX | quadrature clock for a wire, and the short-channel reference tap |
+| user_words[127:0], user_valid, user_clock | RX | received user words, their strobe and a 125 MHz clock divided from the word clock |
+| link_ready | RX | high in READY |
+| register_* | RX | register bus |
+
+### 7.5 Logic bench
+
+The logic bench (lenmodo/logicbench.py, cases in lenmodo/logiccases.py) simulates both halves in Icarus with cocotb, around an analog front built from the link model (lenmodo/front.py). The front turns each word-clock cycle's serial words into deserializer words with the pair's pulse responses at the selected clock instant and the modal code of each pair, the thresholds of each slicer's trim code, and 1 mV rms of Gaussian slicer noise. Each divider restart moves the received word boundary by 0, 2, 4 or 6 bits, drawn with a fixed seed. The model's parameters are those of the recorded tt, ss and ff block runs in tests/cases/dies, since the bench has no corner of its own. A user word on each wire follows a 16-bit LFSR, and every received word is compared with the successor of the one before it. The cases and their results are given below (logic bench, RTL at zero delay, link model).
+
+| Case | Result |
+|---|---|
+| 1. Bring-up at tt, ss and ff | READY at each; 15,992 user words compared at each, none wrong; sampling +3.4, -3.3 and -2.3 ps from the eye centre |
+| 2. Dies at opposite corners | READY both ways; sampling -7.2 ps (TX ss, RX ff) and +25.7 ps (TX ff, RX ss) from the eye centre against one step plus 15 ps (24.9 and 30.2 ps); quadrature sample +7.3 and +5.6 ps from the crossing |
+| 3. Eye centre and crossing moved to codes 2 and 61 | READY both; PHASE and CROSSING joined the runs across the wrap; sampling +10.3 and -1.4 ps, quadrature sample +5.1 and +3.7 ps from the crossing, against 27.4 ps |
+| 4. Reference clocks 200 ppm apart | READY; 219,992 user words over 220 us compared, none wrong |
+| 5. Late partner, transmit reset, restart | waits in LINK with the partner absent for 104 us, then READY; a transmit reset in READY gives one new training and READY; word clocks stopped in PHASE end in FAIL (sideband), and a register restart gives READY; user words compared after each |
+| 6. Slicer offset of 150 mV | FAIL in OFFSET, trim range, slicer 5 |
+| 7. Wire stuck low, and an aggressor without crosstalk | FAIL in OFFSET, dead wire, wire 2; FAIL in MODAL, dead wire, pair 1 |
+| 8. Reference 30 mV above and below the levels' mid | READY; every loaded threshold within 0.69 mV of its wire's mid-level |
+| 9. Least-FEXT code | trained codes 7 6 7 7, 6 6 6 6 and 8 9 8 8 against the front's least-FEXT codes 7, 7 and 8 at tt, ss and ff |
+| 10. Four restarts | READY after each, user words compared, none wrong |
+
+The bench counts 10 cases and 0 failed checks, in about 2 minutes on four cores. A reset test in Icarus (benches/logic/reset_test.sv) holds both halves in reset with their word clocks stopped, releases them, starts the word clocks 2 us later, and checks all 20 outputs on every reference cycle for 22 us: none is unknown. Yosys maps tx_half to 3,381 cells of sky130_fd_sc_hd (1,453 flip-flops) and rx_half to 24,548 cells (4,338 flip-flops) with the typical Liberty, with no latch and no unmapped cell (synth bench).
+
+### 7.6 Codes of the lane benches
+
+lane30, lane8 and fext write their corner's parameter file from their own block runs and run one bring-up of both halves on the link model of that file (the logic bench's train case). Every code of the transistor run comes from it: pair 0's modal code, the in-phase and quadrature codes and the four trim codes of wires 0 and 1. The lane's log gives each code with the state that found it, and the model's own training rule beside it. The trim reach left is counted from the OFFSET searches.
 
 ## 8. Receiver blocks
 
@@ -207,7 +323,8 @@ Both rx_clock_delay are in every lane deck. The lane30 deck at tt before them ra
 
 ## 11. Not run and limitations
 
-- The droop and offset benches, the logic, its closed-loop and reset benches, its OpenROAD flow and the layout of tx_driver are not built, so no extracted figure is given and the eye rows are judged on the schematic driver.
+- The droop and offset benches, the logic's OpenROAD flow and the layout of tx_driver are not built, so no extracted figure is given and the eye rows are judged on the schematic driver.
+- The logic bench closes its loops around the link model of recorded tt, ss and ff block runs, not around transistors, and at zero delay. Its slicer noise is Gaussian at 1 mV rms, and it models no clock jitter and no glitch of the word clock when a clock code changes.
 - The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes ran each block's shortest design bench outside CI, and the misses there (the modal step at ss_cold, the clock receiver's gain and duty at ss_cold, the final-mux skew and the divider complement) stand in signoff/pending.
 - The lane's codes come from the model, not from training logic, and lane30's sampling instant misses the after-training target by up to 11 ps at tt and ss.
 - Every figure not met and every part not built are listed in signoff/pending.

@@ -171,7 +171,7 @@ Over-compensated codes leave more crosstalk than code 0 (13.4 mV at code 31 agai
 
 ### 7.3 Dead aggressor hidden by noise
 
-A dead aggressor ends training only when no code shows a hit at zero margin. With 1 mV of noise, the victim of a dead aggressor at the start margin (two codes, about 3.3 mV above its quiet level) still gives about 20 noise hits spread over the 32 codes, so training keeps a code picked by the noise (15 to 21 over five seeds) and never reaches zero margin. `test_a_dead_aggressor_fails_training` therefore runs the case without noise. A hit table that noise alone has filled needs its own rule in the logic, for example a least number of hits at the worst code.
+A dead aggressor ends training only when no code shows a hit at zero margin. With 1 mV of noise, the victim of a dead aggressor at the start margin (two codes, about 3.3 mV above its quiet level) still gives about 20 noise hits spread over the 32 codes, so training keeps a code picked by the noise (15 to 21 over five seeds) and never reaches zero margin. `test_a_dead_aggressor_fails_training` therefore runs the case without noise. A hit table that noise alone has filled needs its own rule in the logic. MODAL in the logic takes one: a pair shows crosstalk only where its most and least hit codes differ by 128 of 1024 decisions (logic notes, section 2).
 
 ### 7.4 Band limit rang on the ramp corners
 

@@ -38,7 +38,7 @@ Each die has its own process, supply and temperature, so the receive path and th
 | ss | ff | 328.6 | 328.6 | 171.4 | 20 | -0.7 |
 | ff | ss | 1407.8 | 407.8 | 92.2 | 7 | -0.3 |
 
-These cases need codes 7 to 41. The delay's range exceeds one UI plus a step at every corner (568.8 ps at ff), so every error modulo the UI has a code within half a step of it. The two crossings lost bits with the replica alone (-320.5 and +284.6 ps before the delay was added), and training corrects them. The training belongs to the logic, which is not built yet.
+These cases need codes 7 to 41. The delay's range exceeds one UI plus a step at every corner (568.8 ps at ff), so every error modulo the UI has a code within half a step of it. The two crossings lost bits with the replica alone (-320.5 and +284.6 ps before the delay was added), and training corrects them. PHASE in the logic trains them, and the logic bench puts the dies at opposite corners on the model (datasheet, section 7.5).
 
 ## 4. Design failures
 
