@@ -333,3 +333,23 @@ def test_garbled_inputs_fail(link, front):
     for name, call in cases:
         with pytest.raises(ValueError, match=name):
             call()
+
+
+def test_batches_equal_single_words(link):
+    words = [[(17 * k + 29 * w) % 256 for w in range(WIRES)] for k in range(24)]
+    setting = controls(link, trim=3, quadrature=20, select=(True, False) * 4)
+    single, batch = Front(link, noise=0.0), Front(link, noise=0.0)
+    one_by_one = []
+    for word in words:
+        single.transmit(word)
+        one_by_one.append(single.receive(setting))
+    batch.transmit_words(words[:8])
+    batched = batch.receive_words(setting, 8)
+    batch.transmit_words(words[8:])
+    batched += batch.receive_words(setting, 16)
+    assert batched == one_by_one
+    assert any(any(word) for word in batched)
+    with pytest.raises(ValueError, match="count"):
+        batch.receive_words(setting, 0)
+    with pytest.raises(ValueError, match=r"words\[1\]"):
+        batch.transmit_words([[0] * WIRES, [0] * 7])
