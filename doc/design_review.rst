@@ -100,8 +100,8 @@ stands in signoff/pending.
        clock path (tx_clock_delay).
      - lane30 prints sample_offset_ps at every corner, the slicers'
        sampling instant (clock edge plus the slicer's decision delay) against
-       the eye centre, with the in-phase rx_clock_delay code that the model
-       puts at the eye centre
+       the eye centre, with the in-phase rx_clock_delay code that PHASE
+       found on the model
    * - DR9
      - 0.5 nH with 2 nF resonates at 159 MHz with a Q near 5.
      - medium

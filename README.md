@@ -40,18 +40,18 @@ The figures below come from the schematic (no block is laid out yet) and from on
 |---|---|---|---|---|---|
 | PRBS7 bit errors, both wires, 30 mm | lane30, schematic | 0 | 0 | 0 | 0 (max) |
 | Bits compared on each wire, 30 mm | lane30, schematic | 136 | 136 | 137 | at least 127 |
-| Eye height at the slicer input, worst wire, 30 mm, mV | lane30, schematic | 41.81 | 41.76 | 38.40 | at least 30 (extracted driver) |
-| Eye width at the threshold, worst wire, 30 mm, UI | lane30, schematic | 0.924 | 0.902 | 0.933 | at least 0.55 (extracted driver) |
-| Model's eye against the transistors', 30 mm, % | lane30, model and schematic | 6.29 | 5.30 | 11.69 | at most 20 |
-| Sampling instant from the eye centre, 30 mm, ps | lane30, schematic | +38.1 | +40.2 | -10.2 | one rx_clock_delay step plus 15 ps after training (design target) |
-| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30, schematic | 2.69 | 2.26 | 3.22 | 2.0 (stretch) |
-| Trim reach left after the search, 30 mm, codes | lane30, schematic | 46 | 46 | 48 | at least 30 (own row) |
+| Eye height at the slicer input, worst wire, 30 mm, mV | lane30, schematic | 40.27 | 41.76 | 38.65 | at least 30 (extracted driver) |
+| Eye width at the threshold, worst wire, 30 mm, UI | lane30, schematic | 0.914 | 0.902 | 0.933 | at least 0.55 (extracted driver) |
+| Model's eye against the transistors', 30 mm, % | lane30, model and schematic | 9.59 | 5.30 | 11.26 | at most 20 |
+| Sampling instant from the eye centre, 30 mm, ps | lane30, schematic | +8.7 | +40.2 | +15.7 | one rx_clock_delay step plus 15 ps after training (design target) |
+| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30, schematic | 2.64 | 2.26 | 3.22 | 2.0 (stretch) |
+| Trim reach left after the search, 30 mm, codes | lane30, schematic | 44 | 46 | 47 | at least 30 (own row) |
 | PRBS7 bit errors, both wires, 8 mm | lane8, schematic | 0 | | | 0 (max) |
 | Bits compared on each wire, 8 mm | lane8, schematic | 136 | | | at least 127 |
 | Eye height at the slicer input, 8 mm, mV | lane8, schematic | 68.84 | | | |
 | Sampling instant from the eye centre, 8 mm, ps | lane8, schematic | +11.1 | | | as 30 mm |
-| Trim reach left after the search, 8 mm, codes | lane8, schematic | 42 | | | at least 30 (own row) |
-| Trained FEXT over code zero | fext, schematic | 0.822 | 0.863 | 0.843 | at most 0.35 |
+| Trim reach left after the search, 8 mm, codes | lane8, schematic | 37 | | | at least 30 (own row) |
+| Trained FEXT over code zero | fext, schematic | 0.822 | 0.863 | 0.795 | at most 0.35 |
 | Trained FEXT over code zero | model | 0.170 | 0.196 | 0.294 | at most 0.35 |
 | Eye of the worst bus wire after the budget, mV | model | 26.79 | 24.50 | 26.25 | at least 30 (stretch) |
 | BER of the worst bus wire, log10 | model | -93.5 | -84.3 | -90.3 | at most -12 |
@@ -63,7 +63,7 @@ The figures below come from the schematic (no block is laid out yet) and from on
 | Cases run by the logic bench (no corner) | logic, RTL on the model | 10 | | | at least 6 |
 | Outputs unknown after reset, word clocks stopped (no corner) | reset, RTL | 0 | | | 0 (max) |
 | Latches in both halves after synthesis (no corner) | synth, RTL | 0 | | | 0 (own row) |
-| CPU seconds a bit, 30 mm | lane30, schematic | 3.13 | 2.82 | 3.58 | 1 (design target) |
+| CPU seconds a bit, 30 mm | lane30, schematic | 3.23 | 2.69 | 3.41 | 1 (design target) |
 
 The eye rows of the specification hold the extracted driver. They are met here with the schematic driver, and the extracted driver is pending. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate is the model's, with 1 mV rms of slicer noise and 2 ps rms of clock jitter. Every code of the lane and fext benches (modal, in-phase and quadrature clock, and trim codes) comes from one bring-up of both logic halves on the link model of the bench's own block runs at its corner. The trained FEXT on transistors misses its limit at every corner (datasheet, section 5.2).
 
@@ -78,7 +78,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | Does |
 |---|---|
 | `make lane` | builds the Python environment and runs lane30 at the typical corner (about 15 to 20 minutes on one core) |
-| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took 21.9 minutes on eight cores |
+| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took 25.8 minutes on eight cores |
 
 `make model` runs the model bench at the typical corner (block characterisation and the model, a few minutes). `make logic` runs the closed-loop logic bench (about 2 minutes on four cores), the reset test and the synthesis of both halves. `python3 -m lenmodo.model FILE [--receive FILE]` prints the model's figures for a parameter file that a model, lane or fext run wrote into its run folder, and with `--receive` takes the receiving die from another corner's file. `make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt, and `make crossed-corners` runs each block's shortest design bench at the crossed corners of the corner notes (outside CI).
 

@@ -8,7 +8,7 @@ Far-end crosstalk is cancelled at the transmitter. For a pair carrying bits a an
 
 A pi termination at each end of a pair matches the lossy line's even and odd impedances at 1 GHz. At the receiver each wire feeds two PMOS-input double-tail slicers, one on each edge of the forwarded clock, each with a 7-bit offset-trim DAC. The reference is a poly divider from the driver rail with one tap for each channel length. The forwarded clock passes a self-biased receiver and a 6-bit coded delay (rx_clock_delay) that sets the sampling phase; a second coded delay sets the quadrature clock that the crossing search uses.
 
-Every circuit figure in this datasheet comes from schematic simulation, since no block is laid out yet, and the channel figures of section 9 come from the channel model. Each table names the bench that made its figures. Unless a table says otherwise, the lane, model, fext and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (`make check`, the test command of CI, run by `.ci/run` on a clean clone, which ended in SIGNOFF OPEN after 21.9 minutes on eight cores). The corners are given below.
+Every circuit figure in this datasheet comes from schematic simulation, since no block is laid out yet, and the channel figures of section 9 come from the channel model. Each table names the bench that made its figures. Unless a table says otherwise, the lane, model, fext and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (`make check`, the test command of CI, run by `.ci/run` on a clean clone, which ended in SIGNOFF OPEN after 25.8 minutes on eight cores). The corners are given below.
 
 | Corner | Process | VDD | VDRV | Temperature |
 |---|---|---|---|---|
@@ -58,31 +58,31 @@ The specification's rows are locked in signoff/lenmodo.limits.toml. The targets 
 
 ## 4. Lane performance
 
-Each lane run carries PRBS7 on both wires through the transistor blocks, pads and channel ladder and compares the deserialized bits with those sent. The modal and clock codes come from the model at the same corner and the trim codes from block runs, as section 7 describes.
+Each lane run carries PRBS7 on both wires through the transistor blocks, pads and channel ladder and compares the deserialized bits with those sent. Every code comes from one bring-up of both logic halves on the link model of the run's own block runs, as section 7.6 describes.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, both wires, 30 mm | lane30 | 0 | 0 | 0 | 0 |
 | Bits compared on each wire, 30 mm | lane30 | 136 | 136 | 137 | at least 127 |
-| Eye height, worst wire, 30 mm, mV | lane30 | 41.81 | 41.76 | 38.40 | at least 30 |
-| Eye width, worst wire, 30 mm, UI | lane30 | 0.924 | 0.902 | 0.933 | at least 0.55 |
-| Model's eye against the transistors', 30 mm, % | lane30 | 6.29 | 5.30 | 11.69 | at most 20 |
-| Sampling instant from the eye centre, worst wire, 30 mm, ps | lane30 | +38.1 | +40.2 | -10.2 | one step plus 15 ps after training (section 3) |
-| Energy, pJ/bit | lane30 | 2.688 | 2.256 | 3.219 | 2.0 (stretch) |
-| Trim reach left, 30 mm, codes | lane30 | 46 | 46 | 48 | at least 30 (own row) |
-| Modal code, in-phase and quadrature clock codes, 30 mm | lane30 | 7, 58, 13 | 6, 25, 25 | 9, 37, 37 | |
-| Modal code, in-phase and quadrature clock codes, 8 mm | lane8 | 3, 17, 17 | | | |
+| Eye height, worst wire, 30 mm, mV | lane30 | 40.27 | 41.76 | 38.65 | at least 30 |
+| Eye width, worst wire, 30 mm, UI | lane30 | 0.914 | 0.902 | 0.933 | at least 0.55 |
+| Model's eye against the transistors', 30 mm, % | lane30 | 9.59 | 5.30 | 11.26 | at most 20 |
+| Sampling instant from the eye centre, worst wire, 30 mm, ps | lane30 | +8.7 | +40.2 | +15.7 | one step plus 15 ps after training (section 3) |
+| Energy, pJ/bit | lane30 | 2.644 | 2.256 | 3.218 | 2.0 (stretch) |
+| Trim reach left, 30 mm, codes | lane30 | 44 | 46 | 47 | at least 30 (own row) |
+| Modal code, in-phase and quadrature clock codes from the logic, 30 mm | lane30 | 7, 14, 14 | 6, 25, 25 | 8, 38, 37 | |
+| Modal code, in-phase and quadrature clock codes from the logic, 8 mm | lane8 | 3, 17, 17 | | | |
 | PRBS7 bit errors, both wires, 8 mm | lane8 | 0 | | | 0 |
 | Bits compared on each wire, 8 mm | lane8 | 136 | | | at least 127 |
 | Eye height, worst wire, 8 mm, mV | lane8 | 68.84 | | | |
 | Model's eye against the transistors', 8 mm, % | lane8 | 4.65 | | | |
 | Sampling instant from the eye centre, 8 mm, ps | lane8 | +11.1 | | | as 30 mm |
-| Energy, 8 mm, pJ/bit | lane8 | 2.716 | | | |
-| Trim reach left, 8 mm, codes | lane8 | 42 | | | at least 30 (own row) |
+| Energy, 8 mm, pJ/bit | lane8 | 2.726 | | | |
+| Trim reach left, 8 mm, codes | lane8 | 37 | | | at least 30 (own row) |
 
 The eye height is taken at the slicer input at the slicers' decision instants (each in-phase clock edge plus the slicer's sampling delay from its characterisation run at the corner), worst wire, and the width at the decision threshold. The sampling instant is measured from the centre of the eye at the slicer input. The energy counts the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate comes from the model (section 5). The specification's eye rows hold the extracted driver, which is not built yet, so these eye figures are those of the schematic driver.
 
-The in-phase code is the one where the model puts the eye centre. On lane30 the transistors sample 38.1 and 40.2 ps late at tt and ss, inside the 50 ps before training and outside one step plus 15 ps (27 and 30 ps), while lane8 at tt (+11.1 ps) and lane30 at ff (-10.2 ps) fall inside it. The model's timing chain (launch, clock path and slicer delay from the block runs) misses the transistors' on the 30 mm channel at tt and ss by 34 to 44 ps (predicted +2.6 and -3.3 ps), and the PHASE scan of the logic, which measures the eye itself, is not built; signoff/pending lists the row.
+The in-phase code is the centre of the error-free codes that PHASE found on the model. lane30 samples +8.7 ps from the eye centre at tt and +15.7 ps at ff, and lane8 +11.1 ps at tt, inside one step plus 15 ps (27.4, 24.9 and 27.4 ps). At ss lane30 samples 40.2 ps late against 30.2 ps, where the model predicts -3.3 ps at the same code. The model's timing chain (launch, clock path and slicer delay from the block runs) misses the 30 mm transistors there by 43.5 ps, a part not yet found, and PHASE on the model cannot see it; signoff/pending lists the row. At tt the logic took code 14 where the model's nearest code to the eye centre was 58, one UI in codes higher, and the transistors sample 29 ps nearer the centre at code 14 than they did at code 58.
 
 ![lane30 eye at tt](lane30_eye_tt.png)
 
@@ -112,13 +112,13 @@ The fext bench drives two tx_driver from tx_final_mux into pads, both pi termina
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Trained code (model) | fext | 7 | 6 | 9 | |
+| Trained code (logic, pair 0) | fext | 7 | 6 | 8 | |
 | Peak FEXT at code 0, mV | fext | 10.76 | 8.18 | 9.21 | |
-| Peak FEXT at the trained code, mV | fext | 8.84 | 7.06 | 7.76 | |
-| FEXT ratio, trained over code 0 | fext | 0.822 | 0.863 | 0.843 | at most 0.35 |
+| Peak FEXT at the trained code, mV | fext | 8.84 | 7.06 | 7.32 | |
+| FEXT ratio, trained over code 0 | fext | 0.822 | 0.863 | 0.795 | at most 0.35 |
 | Best ratio over all 32 codes, and its code | fext, `--sweep` | 0.719 at 4 | 0.735 at 3 | 0.678 at 5 | |
 
-The fext row is missed at every corner. About 7 mV of the 10.8 mV code-zero glitch at tt keeps its sign on both partner edges (fext bench at tt, schematic, fext notes, section 5): it comes from the exchange of two of the quiet wire's own sub-drivers on every partner edge, which the modal delay does not touch. Three predriver redesigns, recorded in the driver notes (section 4.10), reached 0.66 with every driver row held, and 0.41 to 0.49 only by breaking modal_step. The model's switched-conductance driver leaves that sag out, so it predicts 0.17 to 0.29 where the transistors give 0.82 to 0.86, and it trains three to four codes above the transistors' own best code. Both stand in signoff/pending. The FEXT against code, from the transistor sweeps and the model, is shown below.
+The fext row is missed at every corner. About 7 mV of the 10.8 mV code-zero glitch at tt keeps its sign on both partner edges (fext bench at tt, schematic, fext notes, section 5): it comes from the exchange of two of the quiet wire's own sub-drivers on every partner edge, which the modal delay does not touch. Three predriver redesigns, recorded in the driver notes (section 4.10), reached 0.66 with every driver row held, and 0.41 to 0.49 only by breaking modal_step. The model's switched-conductance driver leaves that sag out, so it predicts 0.17 to 0.29 where the transistors give 0.80 to 0.86, and the model and the logic train three to four codes above the transistors' own best code. Both stand in signoff/pending. The FEXT against code, from the transistor sweeps and the model, is shown below.
 
 ![FEXT against modal code](fext_vs_code.png)
 
@@ -251,7 +251,7 @@ The logic bench (lenmodo/logicbench.py, cases in lenmodo/logiccases.py) simulate
 | 9. Least-FEXT code | trained codes 7 6 7 7, 6 6 6 6 and 8 9 8 8 against the front's least-FEXT codes 7, 7 and 8 at tt, ss and ff |
 | 10. Four restarts | READY after each, user words compared, none wrong |
 
-The bench counts 10 cases and 0 failed checks, in about 2 minutes on four cores. A reset test in Icarus (benches/logic/reset_test.sv) holds both halves in reset with their word clocks stopped, releases them, starts the word clocks 2 us later, and checks all 20 outputs on every reference cycle for 22 us: none is unknown. Yosys maps tx_half to 3,381 cells of sky130_fd_sc_hd (1,453 flip-flops) and rx_half to 24,548 cells (4,338 flip-flops) with the typical Liberty, with no latch and no unmapped cell (synth bench).
+The bench counts 10 cases and 0 failed checks; the ten cases took 424 s of wall time, summed, in four Icarus processes during the signoff run. A reset test in Icarus (benches/logic/reset_test.sv) holds both halves in reset with their word clocks stopped, releases them, starts the word clocks 2 us later, and checks all 20 outputs on every reference cycle for 22 us: none is unknown. Yosys maps tx_half to 3,381 cells of sky130_fd_sc_hd (1,453 flip-flops) and rx_half to 24,521 cells (4,338 flip-flops) with the typical Liberty, with no latch and no unmapped cell (synth bench).
 
 ### 7.6 Codes of the lane benches
 
@@ -312,19 +312,20 @@ Every lane transient runs under KLU, with its operating point from the default s
 
 | Figure | Bench | tt | ss | ff | Target |
 |---|---|---|---|---|---|
-| Lane transient, s | lane30 | 599.6 | 504.0 | 723.3 | |
-| Whole bench with its characterisation, s | lane30 | 900.4 | 811.6 | 1030.9 | |
-| CPU seconds a bit, 288 bits | lane30 | 3.13 | 2.82 | 3.58 | 1 |
-| Lane transient and whole bench, 8 mm, s | lane8 | 570.7, 1007.6 | | | |
-| CPU seconds a bit, 288 bits, 8 mm | lane8 | 3.50 | | | 1 |
-| One fext transient, s | fext | 16.3 | 19.6 | 18.4 | |
+| Lane transient, s | lane30 | 628.6 | 494.8 | 673.1 | |
+| Whole bench with its characterisation, s | lane30 | 929.8 | 775.2 | 983.3 | |
+| CPU seconds a bit, 288 bits | lane30 | 3.23 | 2.69 | 3.41 | 1 |
+| Lane transient and whole bench, 8 mm, s | lane8 | 571.7, 856.5 | | | |
+| CPU seconds a bit, 288 bits, 8 mm | lane8 | 2.97 | | | 1 |
+| One fext transient, s | fext | 16.4 | 18.3 | 19.4 | |
+| Ten cases of the logic bench, wall time of each summed, s | logic | 424 | | | |
 
-Both rx_clock_delay are in every lane deck. The lane30 deck at tt before them ran its transient in 559 s under KLU against 969 s on the default solver (runs outside signoff on that deck, schematic, lane notes). The spec group of the signoff run took 1036 s of wall time on eight cores, the two planted faults 248 s, and the whole CI run 21.9 minutes (108 CPU minutes). The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
+Both rx_clock_delay are in every lane deck. The lane30 deck at tt before them ran its transient in 559 s under KLU against 969 s on the default solver (runs outside signoff on that deck, schematic, lane notes). The whole-bench CPU seconds count the ngspice runs only; the logic training that each lane and fext run adds took 12 to 17 s of its own in the lane30 runs. The logic bench runs its ten cases as four Icarus processes. The spec group of the signoff run took 1010 s of wall time on eight cores, the three planted faults 502 s, and the whole CI run 25.8 minutes. The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
 
 ## 11. Not run and limitations
 
 - The droop and offset benches, the logic's OpenROAD flow and the layout of tx_driver are not built, so no extracted figure is given and the eye rows are judged on the schematic driver.
 - The logic bench closes its loops around the link model of recorded tt, ss and ff block runs, not around transistors, and at zero delay. Its slicer noise is Gaussian at 1 mV rms, and it models no clock jitter and no glitch of the word clock when a clock code changes.
 - The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes ran each block's shortest design bench outside CI, and the misses there (the modal step at ss_cold, the clock receiver's gain and duty at ss_cold, the final-mux skew and the divider complement) stand in signoff/pending.
-- The lane's codes come from the model, not from training logic, and lane30's sampling instant misses the after-training target by up to 11 ps at tt and ss.
+- lane30's sampling instant misses the after-training target by 10 ps at ss, where the model's timing chain misses the transistors (section 4).
 - Every figure not met and every part not built are listed in signoff/pending.
