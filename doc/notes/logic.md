@@ -20,6 +20,8 @@ The training follows the plan's table of states. These rules were added or made 
 
 ## 3. Failures met and their fixes
 
+The failures below were met in runs of the logic bench, its train case and the synth bench in a working folder while the logic was built, on the link model of the recorded tt, ss and ff block runs (tests/cases/dies). The times and cell counts are from those runs.
+
 | Failure | Cause | Fix |
 |---|---|---|
 | At tt every wire's crossing was found at the wrap (k = 8 of 44), and MODAL then failed for a dead aggressor | a 1010 toggle is two UI long, so the one-UI jump at the wrap inverts the reading of one slicer | the reading is inverted past the wrap |
