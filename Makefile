@@ -9,7 +9,7 @@ export PIP_NO_CACHE_DIR := 1
 
 CONFIG  := signoff/lenmodo.toml
 
-.PHONY: all setup channel replica test lane model logic check clean
+.PHONY: all setup channel replica layout test lane model logic driver check clean
 
 all: check
 
@@ -29,17 +29,28 @@ channel: setup
 replica: setup
 	$(PYTHON) -m lenmodo.replica --out build/replica
 
+# tx_driver drawn in Magic, with its strap resistance for the decks, and its
+# extraction with parallel fingers merged, which the lane benches simulate
+layout: setup
+	$(PYTHON) -m lenmodo.layout --out build/layout
+	signoff extract signoff/tx_driver.toml tx_driver
+	$(PYTHON) -m lenmodo.extraction build/extracted/tx_driver.spice build/layout/tx_driver_merged.spice
+
 # unit tests of the product code
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # lane30 at the typical corner
-lane: setup
+lane: layout
 	signoff sim $(CONFIG) lane30 --corner tt
 
 # model bench at the typical corner (block characterisation and model, no lane)
-model: setup
+model: layout
 	signoff sim $(CONFIG) model --corner tt
+
+# the drawn driver: design rules, layout against schematic, extraction, its own row
+driver: layout
+	signoff run signoff/tx_driver.toml
 
 # closed-loop logic bench, reset test and synthesis of both sequencer halves
 logic: setup
@@ -48,9 +59,10 @@ logic: setup
 	signoff sim $(CONFIG) synth --corner tt
 
 # everything CI runs
-check: channel replica test
+check: channel replica layout test
 	@echo "=== signoff/pending: figures and parts not met yet ==="
 	@cat signoff/pending
+	signoff run signoff/tx_driver.toml
 	signoff run $(CONFIG)
 
 clean:

@@ -50,10 +50,11 @@ Rc1     c1_s  code1 1k
 Rc0     c0_s  code0 1k
 
 * -----------------------------------------------------------------------------
-* drivers of the pair, partner inputs exchanged
+* drivers of the pair, partner inputs exchanged, with the drawn straps
 * -----------------------------------------------------------------------------
-X1      a ab b bb code4 code3 code2 code1 code0 w0n vdrv vdd 0  tx_driver
-X2      b bb a ab code4 code3 code2 code1 code0 w1n vdrv vdd 0  tx_driver
+.include $ROOT/blocks/tx_driver_straps.spice
+X1      a ab b bb code4 code3 code2 code1 code0 w0n vdrv vdd 0  tx_driver_straps
+X2      b bb a ab code4 code3 code2 code1 code0 w1n vdrv vdd 0  tx_driver_straps
 
 * -----------------------------------------------------------------------------
 * near end, 30 mm channel, far end on its own ground

@@ -48,9 +48,9 @@ XE01N   e0_1    a       vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 XE01P   e0_1    a       vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 2.4 times the pull-down, equal edges
 XE02N   e0_2    e0_1    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 ad=0.1933 as=0.1933 pd=1.72 ps=1.72 $ bank driver, 1.1 ps a unit at tt
 XE02P   e0_2    e0_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ 2.4 times the pull-down, equal edges
-XE03N   e0_3    e0_2    vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ restores the edge after the bank
+XE03N   e0_3    e0_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ restores the edge after the bank
 XE03P   e0_3    e0_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ 2.4 times the pull-down
-XE04N   e0_g    e0_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ weak pull-down, turn-off current meets turn-on
+XE04N   e0_g    e0_3    vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 ad=0.07 as=0.105 pd=0.78 ps=1.17 $ weak pull-down, turn-off current meets turn-on
 XE04P   e0_g    e0_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ 42 ps gate edges into 14 fingers
 XE0S0N  e0_2    vss     e0_k0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch, its channel is the load
 XE0S0P  e0_2    vdd     e0_k0   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same units
@@ -70,9 +70,9 @@ XE11N   e1_1    b       vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 XE11P   e1_1    b       vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy of the E0 stage, equal delay at code zero
 XE12N   e1_2    e1_1    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 ad=0.1933 as=0.1933 pd=1.72 ps=1.72 $ copy of the E0 stage, equal delay at code zero
 XE12P   e1_2    e1_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ copy of the E0 stage, equal delay at code zero
-XE13N   e1_3    e1_2    vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the E0 stage, equal delay at code zero
+XE13N   e1_3    e1_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ copy of the E0 stage, equal delay at code zero
 XE13P   e1_3    e1_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ copy of the E0 stage, equal delay at code zero
-XE14N   e1_g    e1_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ copy of the E0 stage, equal delay at code zero
+XE14N   e1_g    e1_3    vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 ad=0.07 as=0.105 pd=0.78 ps=1.17 $ copy of the E0 stage, equal delay at code zero
 XE14P   e1_g    e1_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ copy of the E0 stage, equal delay at code zero
 XE1S0N  e1_2    vss     e1_k0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
 XE1S0P  e1_2    vdd     e1_k0   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same units
@@ -92,9 +92,9 @@ XO01N   o0_1    a       vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 XO01P   o0_1    a       vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy of the E0 stage, equal delay at code zero
 XO02N   o0_2    o0_1    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 ad=0.1933 as=0.1933 pd=1.72 ps=1.72 $ copy of the E0 stage, equal delay at code zero
 XO02P   o0_2    o0_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ copy of the E0 stage, equal delay at code zero
-XO03N   o0_3    o0_2    vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the E0 stage, equal delay at code zero
+XO03N   o0_3    o0_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ copy of the E0 stage, equal delay at code zero
 XO03P   o0_3    o0_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ copy of the E0 stage, equal delay at code zero
-XO04N   o0_g    o0_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ copy of the E0 stage, equal delay at code zero
+XO04N   o0_g    o0_3    vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 ad=0.07 as=0.105 pd=0.78 ps=1.17 $ copy of the E0 stage, equal delay at code zero
 XO04P   o0_g    o0_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ copy of the E0 stage, equal delay at code zero
 XO0S0N  o0_2    codet0  o0_k0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
 XO0S0P  o0_2    codeb0  o0_k0   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same units
@@ -114,9 +114,9 @@ XO11N   o1_1    bb      vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 XO11P   o1_1    bb      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy of the E0 stage, equal delay at code zero
 XO12N   o1_2    o1_1    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 ad=0.1933 as=0.1933 pd=1.72 ps=1.72 $ copy of the E0 stage, equal delay at code zero
 XO12P   o1_2    o1_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ copy of the E0 stage, equal delay at code zero
-XO13N   o1_3    o1_2    vss     vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the E0 stage, equal delay at code zero
+XO13N   o1_3    o1_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ copy of the E0 stage, equal delay at code zero
 XO13P   o1_3    o1_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ copy of the E0 stage, equal delay at code zero
-XO14N   o1_g    o1_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.145 as=0.29 pd=1.29 ps=2.58 $ copy of the E0 stage, equal delay at code zero
+XO14N   o1_g    o1_3    vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 ad=0.07 as=0.105 pd=0.78 ps=1.17 $ copy of the E0 stage, equal delay at code zero
 XO14P   o1_g    o1_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ copy of the E0 stage, equal delay at code zero
 XO1S0N  o1_2    codet0  o1_k0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
 XO1S0P  o1_2    codeb0  o1_k0   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same units
@@ -155,23 +155,5 @@ XE1D    vdrv    e1_g    pad     vss  sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 
 XE1X    pad     e1_g    pad     vss  sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 m=2 ad=0.1798 as=0.3596 pd=1.53 ps=3.06 $ gate load only, copy of E0
 XO0D    vdrv    o0_g    pad     vss  sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 m=14 ad=0.1798 as=0.2055 pd=1.53 ps=1.749 $ odd unit, 7/6 of the even conductance
 XO1D    vdrv    o1_g    pad     vss  sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 m=14 ad=0.1798 as=0.2055 pd=1.53 ps=1.749 $ odd unit, copy of O0
-
-* wire estimates, equal on every predriver so code zero stays zero
-Cw_e0_1  e0_1  vss 1f $ route
-Cw_e0_2  e0_2  vss 2f $ route along the bank
-Cw_e0_3  e0_3  vss 1f $ route
-Cw_e0_g  e0_g  vss 6f $ gate route across the fingers
-Cw_e1_1  e1_1  vss 1f $ route
-Cw_e1_2  e1_2  vss 2f $ route along the bank
-Cw_e1_3  e1_3  vss 1f $ route
-Cw_e1_g  e1_g  vss 6f $ gate route across the fingers
-Cw_o0_1  o0_1  vss 1f $ route
-Cw_o0_2  o0_2  vss 2f $ route along the bank
-Cw_o0_3  o0_3  vss 1f $ route
-Cw_o0_g  o0_g  vss 6f $ gate route across the fingers
-Cw_o1_1  o1_1  vss 1f $ route
-Cw_o1_2  o1_2  vss 2f $ route along the bank
-Cw_o1_3  o1_3  vss 1f $ route
-Cw_o1_g  o1_g  vss 6f $ gate route across the fingers
 
 .ends tx_driver

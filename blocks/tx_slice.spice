@@ -21,8 +21,8 @@ Xser1   w1d0 w1d1 w1d2 w1d3 w1d4 w1d5 w1d6 w1d7 ckd ckdb ck500 ck500b ck250 ck25
 +       tx_serializer
 
 * encoded drivers, partner inputs exchanged
-Xdrv0   q0 q0b q1 q1b code4 code3 code2 code1 code0 pad0 vdrv0 vdd vss  tx_driver
-Xdrv1   q1 q1b q0 q0b code4 code3 code2 code1 code0 pad1 vdrv1 vdd vss  tx_driver
+Xdrv0   q0 q0b q1 q1b code4 code3 code2 code1 code0 pad0 vdrv0 vdd vss  tx_driver_straps
+Xdrv1   q1 q1b q0 q0b code4 code3 code2 code1 code0 pad1 vdrv1 vdd vss  tx_driver_straps
 
 * forwarded clock
 Xclk    cki ckib padc vdrvc vddc vss  tx_clock_driver

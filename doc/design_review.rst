@@ -198,10 +198,13 @@ run that shows it where the part exists.
        of the drawn driver at zero ohms, about 2 mV of the slow-corner eye,
        and hides resistive supply bounce.
      - medium
-     - The drawn driver is extracted with resistance as well as capacitance,
-       at least on VDRV, ground and the pad, and that netlist returns to
-       lane30 and the droop bench.
-     - the layout is not built yet
+     - Extraction stays capacitance only (CR1): the layout script counts
+       the resistance of the straps and of the sub-drivers' diffusion
+       contacts on VDRV, ground and the pad, and the decks place it in series
+       with the extracted driver.
+     - layout bench and blocks/tx_driver_straps.spice; lane30, lane8, fext,
+       driver and droop benches on the extracted driver with those resistors
+       (CR1)
 
 3. Review of the changed plan
 =============================

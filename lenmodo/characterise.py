@@ -41,8 +41,8 @@ Rb       b_s     b       300
 Rbb      bb_s    bb      300
 Vcode    code    0       dc 0
 
-X0       a ab b bb code code code code code near0 vdrv vdd 0  tx_driver
-X1       b bb a ab code code code code code near1 vdrv vdd 0  tx_driver
+X0       a ab b bb code code code code code near0 vdrv vdd 0  tx_driver_straps
+X1       b bb a ab code code code code code near1 vdrv vdd 0  tx_driver_straps
 Xpad0    near0 vdd 0       pad_esd
 Xpad1    near1 vdd 0       pad_esd
 Xterm0   near0 near1 0     pi_termination
@@ -355,7 +355,7 @@ EDGE_STARTS  = (50e-12, 400e-12, 750e-12, 1100e-12)   # a rises, a falls, b rise
 EDGE_SETTLE  = 350e-12
 MODAL_STOP   = 1.46e-9
 EDGE_GATES   = ("x0", "x0", "x1", "x1")                  # driver whose a input switches
-MODAL_PROBES = ["v(x0.o0_g)", "v(x0.e0_g)", "v(x1.o0_g)", "v(x1.e0_g)", "i(vout0)"]
+MODAL_PROBES = ["v(x0.xcell.o0_g)", "v(x0.xcell.e0_g)", "v(x1.xcell.o0_g)", "v(x1.xcell.e0_g)", "i(vout0)"]
 
 
 def data_source(name, node, starts, vdd, inverted=False):
@@ -385,8 +385,8 @@ def modal_deck(corner):
     for bit in range(4, -1, -1):
         lines += [f"Vc{bit}      c{bit}_s    0       dc 0", f"Rc{bit}      c{bit}_s    code{bit}   1k"]
     lines += ["",
-              "X0       a ab b bb code4 code3 code2 code1 code0 drv0 vdrv vdd 0  tx_driver",
-              "X1       b bb a ab code4 code3 code2 code1 code0 drv1 vdrv vdd 0  tx_driver",
+              "X0       a ab b bb code4 code3 code2 code1 code0 drv0 vdrv vdd 0  tx_driver_straps",
+              "X1       b bb a ab code4 code3 code2 code1 code0 drv1 vdrv vdd 0  tx_driver_straps",
               "Vout0    drv0    near0   0",
               "Vout1    drv1    near1   0",
               "Xpad0    near0 vdd 0       pad_esd",
@@ -428,8 +428,8 @@ def modal_runs(corner):
     delays = []
     for code in range(32):
         data = wave_file(corner.folder / f"modal_{code}.txt", MODAL_PROBES)
-        odd = [data[f"v({driver}.o0_g)"] for driver in EDGE_GATES]
-        even = [data[f"v({driver}.e0_g)"] for driver in EDGE_GATES]
+        odd = [data[f"v({driver}.xcell.o0_g)"] for driver in EDGE_GATES]
+        even = [data[f"v({driver}.xcell.e0_g)"] for driver in EDGE_GATES]
         delays.append(gate_skews(data["time"], odd, even, EDGE_STARTS, EDGE_SETTLE,
                                  name=f"modal code {code}"))
         if code == 0:
@@ -472,7 +472,7 @@ def driver_iv_deck(corner):
              "Vcode    code    0       dc 0"]
     for name in ("a", "ab", "b", "bb"):
         lines += [f"V{name}       {name}_s     0       dc 0", f"R{name}       {name}_s     {name}       300"]
-    lines += ["X0       a ab b bb code code code code code pad vdrv vdd 0  tx_driver",
+    lines += ["X0       a ab b bb code code code code code pad vdrv vdd 0  tx_driver_straps",
               "Xpad     pad vdd 0  pad_esd",
               "Vpad     pad     0       dc 0",
               "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

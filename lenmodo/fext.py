@@ -253,8 +253,8 @@ def fext_deck(corner, victim, code):
     lines += ["", "* final multiplexers and encoded drivers, partner inputs exchanged",
               "Xmux0   w0d0 w0d1 ckq ckqb q0 q0b vdd 0  tx_final_mux",
               "Xmux1   w1d0 w1d1 ckq ckqb q1 q1b vdd 0  tx_final_mux",
-              "Xdrv0   q0 q0b q1 q1b code4 code3 code2 code1 code0 pad0 vdrv vdd 0  tx_driver",
-              "Xdrv1   q1 q1b q0 q0b code4 code3 code2 code1 code0 pad1 vdrv vdd 0  tx_driver",
+              "Xdrv0   q0 q0b q1 q1b code4 code3 code2 code1 code0 pad0 vdrv vdd 0  tx_driver_straps",
+              "Xdrv1   q1 q1b q0 q0b code4 code3 code2 code1 code0 pad1 vdrv vdd 0  tx_driver_straps",
               "Xpad0   pad0 vdd 0  pad_esd",
               "Xpad1   pad1 vdd 0  pad_esd",
               "Xterm0  pad0 pad1 0  pi_termination"]

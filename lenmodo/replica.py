@@ -18,6 +18,27 @@ BANNER = """\
 * delay at every corner. Do not edit; edit those blocks and run it again.
 """
 
+ESTIMATES = """\
+* estimated wire loads; the clock's copy of the driver is not drawn
+Cw_e0_1  e0_1  vss 1f $ route
+Cw_e0_2  e0_2  vss 2f $ route along the bank
+Cw_e0_3  e0_3  vss 1f $ route
+Cw_e0_g  e0_g  vss 6f $ gate route across the fingers
+Cw_e1_1  e1_1  vss 1f $ route
+Cw_e1_2  e1_2  vss 2f $ route along the bank
+Cw_e1_3  e1_3  vss 1f $ route
+Cw_e1_g  e1_g  vss 6f $ gate route across the fingers
+Cw_o0_1  o0_1  vss 1f $ route
+Cw_o0_2  o0_2  vss 2f $ route along the bank
+Cw_o0_3  o0_3  vss 1f $ route
+Cw_o0_g  o0_g  vss 6f $ gate route across the fingers
+Cw_o1_1  o1_1  vss 1f $ route
+Cw_o1_2  o1_2  vss 2f $ route along the bank
+Cw_o1_3  o1_3  vss 1f $ route
+Cw_o1_g  o1_g  vss 6f $ gate route across the fingers
+"""
+
+
 TOP = """\
 .subckt tx_clock_driver ck ckb pad vdrv vdd vss
 
@@ -49,6 +70,11 @@ def renamed(name, new_name):
     return re.sub(r"^\.ends\b[^\n]*$", f".ends {new_name}", inner, flags=re.I | re.M)
 
 
+def with_estimates(inner):
+    """A subcircuit with the estimated wire loads put in ahead of its .ends."""
+    return re.sub(r"^\.ends\b", ESTIMATES.replace("\\", "\\\\") + "\n.ends", inner, count=1, flags=re.M | re.I)
+
+
 def clock_driver():
     return "\n".join([
         BANNER,
@@ -61,7 +87,7 @@ def clock_driver():
         "* -----------------------------------------------------------------------------",
         "* copy of tx_driver",
         "* -----------------------------------------------------------------------------",
-        renamed("tx_driver", "tx_clock_driver_output"),
+        with_estimates(renamed("tx_driver", "tx_clock_driver_output")),
         "",
     ])
 

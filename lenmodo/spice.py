@@ -82,7 +82,8 @@ def standard_cells(folder):
 
 def includes(corner, parents=(), channel=()):
     """.include lines for the corner, the leaf cells, parent subcircuits and ladders."""
-    lines = [f".include {corner.header}", f".include {standard_cells(corner.folder)}", f".include {corner.netlist}"]
+    lines = [f".include {corner.header}", f".include {standard_cells(corner.folder)}", f".include {corner.netlist}",
+             f".include {ROOT / 'blocks' / 'tx_driver_straps.spice'}"]
     lines += [f".include {ROOT / 'blocks' / (name + '.spice')}" for name in parents]
     lines += [f".include {ROOT / 'channel' / (name + '.spice')}" for name in channel]
     return "\n".join(lines)
