@@ -108,7 +108,8 @@ stands in signoff/pending.
      - About 4 ohm of series damping in each wire's decoupling, 0.5 ohm for
        the bus.
      - lane benches include the package network and all eight decouplers;
-       the droop bench is not built yet
+       the droop bench runs eight extracted drivers on them, 6.82 to 7.40 mV
+       peak-to-peak at the three corners
    * - DR10
      - On the corrected channel the code-zero FEXT is about one LSB of a
        6-bit trim DAC.
@@ -234,9 +235,12 @@ built yet, the table says so, and the part stands in signoff/pending.
      - Straps held to 0.2 ohm on VDRV and on ground and 0.5 ohm to the pad,
        computed by the layout script and placed in series with the extracted
        driver. Droop target 10 mV.
-     - lane30 prints eye_height_mv at ss with the package, the decoupling and
-       the other pairs' currents in the deck (schematic driver); the layout
-       script, the extracted driver and the droop bench are not built yet
+     - layout bench: straps of 0.185 ohm on VDRV, 0.044 ohm on ground and
+       0.150 ohm to the pad (own rows strap_vdrv, strap_vss, strap_pad), and
+       2.2 and 1.9 ohm of diffusion contacts on VDRV and the pad, all placed
+       in series with the extracted driver; droop bench, eight extracted
+       drivers: 6.82, 7.40 and 7.22 mV at tt, ss and ff; lane30 eye_height_mv
+       on the extracted driver: 38.56 mV at ss, 33.81 mV at ff (the lowest)
    * - CR2
      - CROSSING counted both slicers of a toggling 1010 wire, which read
        opposite bits, so the search stopped at code 0. The mean over wires

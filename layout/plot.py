@@ -12,7 +12,7 @@ import klayout.lay as lay
 LAYERS = "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
-def main(gds, png, width=640):
+def main(gds, png, width=480):
     view = lay.LayoutView()
     index = view.load_layout(gds, True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], LAYERS))

@@ -32,65 +32,70 @@ The logic (rtl/) sits on either side of the analog slices: tx_half feeds the ser
 
 ## 2. Results
 
-The figures below come from the schematic (no block is laid out yet) and from one whole `signoff run signoff/lenmodo.toml` (`make check`, run by `.ci/run` on a clean clone); the datasheet gives every figure with its bench and corner, and the project's design targets in its section 3. The model figures come from the link model on block simulations at the same corner. The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
+The figures below come from one whole `make check` (run by `.ci/run` on a clean clone). tx_driver is drawn in Magic, and every bench that instantiates it simulates its extraction with the resistance of its straps and diffusion contacts in series ("extracted driver" below); every other block is simulated from its schematic. The schematic driver's figures, from the run before the driver was drawn, stand beside the eye rows. The datasheet gives every figure with its bench and corner, and the project's design targets in its section 3. The model figures come from the link model on block simulations at the same corner. The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
 
 ![lane30 eye at tt](doc/lane30_eye_tt.png)
 
 | Figure | Bench, source | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, both wires, 30 mm | lane30, schematic | 0 | 0 | 0 | 0 (max) |
-| Bits compared on each wire, 30 mm | lane30, schematic | 136 | 136 | 137 | at least 127 |
-| Eye height at the slicer input, worst wire, 30 mm, mV | lane30, schematic | 40.27 | 41.76 | 38.65 | at least 30 (extracted driver) |
-| Eye width at the threshold, worst wire, 30 mm, UI | lane30, schematic | 0.914 | 0.902 | 0.933 | at least 0.55 (extracted driver) |
-| Model's eye against the transistors', 30 mm, % | lane30, model and schematic | 9.59 | 5.30 | 11.26 | at most 20 |
-| Sampling instant from the eye centre, 30 mm, ps | lane30, schematic | +8.7 | +40.2 | +15.7 | one rx_clock_delay step plus 15 ps after training (design target) |
-| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30, schematic | 2.64 | 2.26 | 3.22 | 2.0 (stretch) |
-| Trim reach left after the search, 30 mm, codes | lane30, schematic | 44 | 46 | 47 | at least 30 (own row) |
-| PRBS7 bit errors, both wires, 8 mm | lane8, schematic | 0 | | | 0 (max) |
-| Bits compared on each wire, 8 mm | lane8, schematic | 136 | | | at least 127 |
-| Eye height at the slicer input, 8 mm, mV | lane8, schematic | 68.84 | | | |
-| Sampling instant from the eye centre, 8 mm, ps | lane8, schematic | +11.1 | | | as 30 mm |
-| Trim reach left after the search, 8 mm, codes | lane8, schematic | 37 | | | at least 30 (own row) |
-| Trained FEXT over code zero | fext, schematic | 0.822 | 0.863 | 0.795 | at most 0.35 |
-| Trained FEXT over code zero | model | 0.170 | 0.196 | 0.294 | at most 0.35 |
-| Eye of the worst bus wire after the budget, mV | model | 26.79 | 24.50 | 26.25 | at least 30 (stretch) |
-| BER of the worst bus wire, log10 | model | -93.5 | -84.3 | -90.3 | at most -12 |
-| Modal delay range, ps | driver, schematic | 41.63 | 50.08 | 34.81 | at least 20 |
-| Largest modal step, ps | driver, schematic | 2.011 | 2.448 | 1.876 | at most 3 |
-| Smallest modal step, ps | driver, schematic | 0.983 | 1.240 | 0.790 | above 0 |
-| Static mode crosstalk, mV | driver, schematic | 2.47 | 3.01 | 2.47 | at most 5 (design target) |
+| PRBS7 bit errors, both wires, 30 mm | lane30, extracted driver | 0 | 0 | 0 | 0 (max) |
+| Bits compared on each wire, 30 mm | lane30, extracted driver | 136 | 136 | 137 | at least 127 |
+| Eye height at the slicer input, worst wire, 30 mm, mV | lane30, extracted driver | 36.33 | 38.56 | 33.81 | at least 30 |
+| Eye height, 30 mm, schematic driver, mV | lane30, previous run | 40.27 | 41.76 | 38.65 | |
+| Eye width at the threshold, worst wire, 30 mm, UI | lane30, extracted driver | 0.911 | 0.902 | 0.920 | at least 0.55 |
+| Model's eye against the transistors', 30 mm, % | lane30, model and extracted driver | 9.24 | 5.77 | 12.11 | at most 20 |
+| Sampling instant from the eye centre, 30 mm, ps | lane30, extracted driver | -13.7 | +47.6 | +16.1 | one rx_clock_delay step plus 15 ps after training (design target) |
+| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30, extracted driver | 2.68 | 2.31 | 3.26 | 2.0 (stretch) |
+| Trim reach left after the search, 30 mm, codes | lane30, extracted driver | 49 | 45 | 49 | at least 30 (own row) |
+| PRBS7 bit errors, both wires, 8 mm | lane8, extracted driver | 0 | | | 0 (max) |
+| Bits compared on each wire, 8 mm | lane8, extracted driver | 136 | | | at least 127 |
+| Eye height at the slicer input, 8 mm, mV | lane8, extracted driver | 61.85 | | | |
+| Sampling instant from the eye centre, 8 mm, ps | lane8, extracted driver | -11.2 | | | as 30 mm |
+| Trim reach left after the search, 8 mm, codes | lane8, extracted driver | 38 | | | at least 30 (own row) |
+| Trained FEXT over code zero | fext, extracted driver | 0.956 | 1.047 | 1.009 | at most 0.35 |
+| Trained FEXT over code zero | model | 0.186 | 0.199 | 0.260 | at most 0.35 |
+| Eye of the worst bus wire after the budget, mV | model | 22.13 | 21.09 | 21.11 | at least 30 (stretch) |
+| BER of the worst bus wire, log10 | model | -73.8 | -70.4 | -69.2 | at most -12 |
+| Modal delay range, ps | driver, extracted driver | 38.96 | 44.51 | 31.79 | at least 20 |
+| Largest modal step, ps | driver, extracted driver | 2.311 | 2.595 | 2.103 | at most 3 |
+| Smallest modal step, ps | driver, extracted driver | 0.662 | 0.478 | 0.536 | above 0 |
+| Static mode crosstalk, mV | driver, extracted driver | 3.02 | 3.35 | 2.95 | at most 5 (design target) |
+| VDRV droop at the drivers' pins, eight drivers on PRBS7, mV | droop, extracted driver | 6.82 | 7.40 | 7.22 | at most 60 (target 10) |
+| Strap resistance of VDRV, ground and pad, ohm (no corner) | layout, drawing | 0.185, 0.044, 0.150 | | | 0.2, 0.2, 0.5 (own rows) |
+| Design rules, layout against schematic, layout fault | tx_driver configuration | clean, match, caught | | | |
 | Failed checks of the closed-loop logic bench (no corner) | logic, RTL on the model | 0 | | | 0 (max) |
 | Cases run by the logic bench (no corner) | logic, RTL on the model | 10 | | | at least 6 |
 | Outputs unknown after reset, word clocks stopped (no corner) | reset, RTL | 0 | | | 0 (max) |
 | Latches in both halves after synthesis (no corner) | synth, RTL | 0 | | | 0 (own row) |
-| CPU seconds a bit, 30 mm | lane30, schematic | 3.23 | 2.69 | 3.41 | 1 (design target) |
+| CPU seconds a bit, 30 mm | lane30, extracted driver | 3.29 | 3.26 | 3.72 | 1 (design target) |
 
-The eye rows of the specification hold the extracted driver. They are met here with the schematic driver, and the extracted driver is pending. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate is the model's, with 1 mV rms of slicer noise and 2 ps rms of clock jitter. Every code of the lane and fext benches (modal, in-phase and quadrature clock, and trim codes) comes from one bring-up of both logic halves on the link model of the bench's own block runs at its corner. The trained FEXT on transistors misses its limit at every corner (datasheet, section 5.2).
+The eye rows of the specification hold the extracted driver and are met on it. The drawn driver's diffusion contacts (about 2.2 ohm on VDRV and 1.9 ohm to the pad, counted by the layout script) cost about 10 % of the swing against the schematic driver. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate is the model's, with 1 mV rms of slicer noise and 2 ps rms of clock jitter. Every code of the lane and fext benches (modal, in-phase and quadrature clock, and trim codes) comes from one bring-up of both logic halves on the link model of the bench's own block runs at its corner. The trained FEXT on transistors misses its limit at every corner (datasheet, section 5.2).
 
 Figures not met yet, and every row, part and fault of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 
 ## 3. Use
 
-The project needs ngspice, Icarus Verilog (iverilog and vvp), Yosys with read_slang, Python 3 with venv, GNU make, patch, the sky130A kit under $PDK_ROOT and the sign-off command `signoff`. The Python environment takes numpy, matplotlib, pytest, cocotb and find_libpython from PyPI. `signoff` judges what the project has built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs ngspice, Icarus Verilog (iverilog and vvp), Yosys with read_slang, Magic, Python 3 with venv, GNU make, patch, the sky130A kit under $PDK_ROOT and the sign-off command `signoff`, which runs KLayout, Magic and Netgen on the drawn driver. The Python environment takes numpy, matplotlib, pytest, cocotb and find_libpython from PyPI. `signoff` judges what the project has built. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | Does |
 |---|---|
-| `make lane` | builds the Python environment and runs lane30 at the typical corner (about 15 to 20 minutes on one core) |
-| `make check` | rebuilds the channel ladders and the clock replica, runs the unit tests, prints signoff/pending and runs `signoff run signoff/lenmodo.toml` whole; this is the test command of CI, and took 25.8 minutes on eight cores |
+| `make lane` | builds the Python environment, draws tx_driver and runs lane30 at the typical corner (about 15 to 20 minutes on one core) |
+| `make check` | rebuilds the channel ladders, the clock replica and the drawn driver, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/tx_driver.toml and signoff/lenmodo.toml whole; this is the test command of CI, and took 27.3 minutes on eight cores |
 
-`make model` runs the model bench at the typical corner (block characterisation and the model, a few minutes). `make logic` runs the closed-loop logic bench (about 2 minutes on four cores), the reset test and the synthesis of both halves. `python3 -m lenmodo.model FILE [--receive FILE]` prints the model's figures for a parameter file that a model, lane or fext run wrote into its run folder, and with `--receive` takes the receiving die from another corner's file. `make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt, and `make crossed-corners` runs each block's shortest design bench at the crossed corners of the corner notes (outside CI).
+`make layout` draws tx_driver in Magic (layout/tx_driver.tcl) into build/layout with its strap figures, extracts it and merges its parallel fingers, and `make driver` runs the drawn driver's own sign-off (design rules, layout against schematic, extraction, its alone row and its layout fault). `make model` runs the model bench at the typical corner (block characterisation and the model, a few minutes). `make logic` runs the closed-loop logic bench (about 2 minutes on four cores), the reset test and the synthesis of both halves. `python3 -m lenmodo.model FILE [--receive FILE]` prints the model's figures for a parameter file that a model, lane or fext run wrote into its run folder, and with `--receive` takes the receiving die from another corner's file. `make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt, and `make crossed-corners` runs each block's shortest design bench at the crossed corners of the corner notes (outside CI).
 
 ## 4. Files
 
 | Folder | Contents |
 |---|---|
-| blocks/ | one SPICE subcircuit a block; tx_clock_driver.spice is generated by lenmodo/replica.py |
+| blocks/ | one SPICE subcircuit a block; tx_clock_driver.spice is generated by lenmodo/replica.py, and tx_driver_straps.spice (the drawn driver with its strap resistance) by layout/tx_driver.tcl |
+| layout/ | the Magic script that draws tx_driver, and the script of its picture |
 | channel/ | coupled RLGC ladders, generated by lenmodo/channel.py |
 | rtl/ | the logic: both sequencer halves, gearboxes, PRBS7 generator and checker, register block and clock-domain crossings |
-| benches/ | the driver bench deck, the block design benches in benches/blocks, and the logic testbench and reset test in benches/logic |
-| lenmodo/ | the channel generator, the link model and its parameters, block characterisation and timing decks, PRBS and eye measurement, the analog front of the logic bench, and the lane, model, fext, logic, reset and synthesis benches |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| benches/ | the driver, alone and droop bench decks, the block design benches in benches/blocks, and the logic testbench and reset test in benches/logic |
+| lenmodo/ | the channel generator, the link model and its parameters, block characterisation and timing decks, PRBS and eye measurement, the analog front of the logic bench, the layout bench and the merging of the extracted driver's fingers, and the lane, model, fext, logic, reset and synthesis benches |
+| signoff/ | the sign-off configurations of the slice and of the drawn driver, the copy of the locked limits and the pending list |
 | tests/ | unit tests of the model and measurement code, their inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | the datasheet, the design review table and the design notes |

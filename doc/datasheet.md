@@ -8,7 +8,7 @@ Far-end crosstalk is cancelled at the transmitter. For a pair carrying bits a an
 
 A pi termination at each end of a pair matches the lossy line's even and odd impedances at 1 GHz. At the receiver each wire feeds two PMOS-input double-tail slicers, one on each edge of the forwarded clock, each with a 7-bit offset-trim DAC. The reference is a poly divider from the driver rail with one tap for each channel length. The forwarded clock passes a self-biased receiver and a 6-bit coded delay (rx_clock_delay) that sets the sampling phase; a second coded delay sets the quadrature clock that the crossing search uses.
 
-Every circuit figure in this datasheet comes from schematic simulation, since no block is laid out yet, and the channel figures of section 9 come from the channel model. Each table names the bench that made its figures. Unless a table says otherwise, the lane, model, fext and driver figures are those of one whole `signoff run signoff/lenmodo.toml` (`make check`, the test command of CI, run by `.ci/run` on a clean clone, which ended in SIGNOFF OPEN after 25.8 minutes on eight cores). The corners are given below.
+tx_driver is drawn (section 6.2). Every bench that instantiates it simulates its extraction (capacitance only, parallel fingers merged) with the resistance of its straps and diffusion contacts in series, and every other block is simulated from its schematic. The channel figures of section 9 come from the channel model. Each table names the bench that made its figures and says where a figure comes from the schematic driver. Unless a table says otherwise, the lane, model, fext, driver and droop figures are those of one whole `make check` (`signoff run` of signoff/tx_driver.toml and signoff/lenmodo.toml, the test command of CI, run by `.ci/run` on a clean clone, which ended in SIGNOFF OPEN after 27.3 minutes on eight cores), and the schematic driver's figures beside them are those of the previous such run, before the driver was drawn. The corners are given below.
 
 | Corner | Process | VDD | VDRV | Temperature |
 |---|---|---|---|---|
@@ -52,7 +52,8 @@ The specification's rows are locked in signoff/lenmodo.limits.toml. The targets 
 | Duty-cycle error of the sampling clock | within 15 ps | rxclock_receiver, rxclock_path design benches |
 | rx_clock_delay | range at least one UI plus one step at ff, step at most 20 ps at ss, monotonic, high time within 10 ps over the codes | rxclock_delay design bench |
 | tx_clock_divider complements | within 12 ps | serializer_divider design bench |
-| VDRV droop, eight drivers on PRBS7 | 10 mV peak-to-peak (about 0.26 of it comes off the eye) | droop bench, not built |
+| VDRV droop, eight drivers on PRBS7 | 10 mV peak-to-peak at the drivers' VDRV pins (about 0.26 of it comes off the eye) | droop bench |
+| Strap resistance of the drawn driver | 0.2 ohm on VDRV and on ground, 0.5 ohm to the pad | layout bench (own rows strap_vdrv, strap_vss, strap_pad) |
 | Trim reach left after the offset search | at least 30 codes | lane30, lane8 (own rows trim_reach30 and trim_reach8) |
 | Lane simulation cost | one CPU second a bit | lane30, lane8 (cpu_seconds_per_bit) |
 
@@ -64,25 +65,30 @@ Each lane run carries PRBS7 on both wires through the transistor blocks, pads an
 |---|---|---|---|---|---|
 | PRBS7 bit errors, both wires, 30 mm | lane30 | 0 | 0 | 0 | 0 |
 | Bits compared on each wire, 30 mm | lane30 | 136 | 136 | 137 | at least 127 |
-| Eye height, worst wire, 30 mm, mV | lane30 | 40.27 | 41.76 | 38.65 | at least 30 |
-| Eye width, worst wire, 30 mm, UI | lane30 | 0.914 | 0.902 | 0.933 | at least 0.55 |
-| Model's eye against the transistors', 30 mm, % | lane30 | 9.59 | 5.30 | 11.26 | at most 20 |
-| Sampling instant from the eye centre, worst wire, 30 mm, ps | lane30 | +8.7 | +40.2 | +15.7 | one step plus 15 ps after training (section 3) |
-| Energy, pJ/bit | lane30 | 2.644 | 2.256 | 3.218 | 2.0 (stretch) |
-| Trim reach left, 30 mm, codes | lane30 | 44 | 46 | 47 | at least 30 (own row) |
-| Modal code, in-phase and quadrature clock codes from the logic, 30 mm | lane30 | 7, 14, 14 | 6, 25, 25 | 8, 38, 37 | |
-| Modal code, in-phase and quadrature clock codes from the logic, 8 mm | lane8 | 3, 17, 17 | | | |
+| Eye height, worst wire, 30 mm, mV | lane30 | 36.33 | 38.56 | 33.81 | at least 30 |
+| Eye height, schematic driver, mV | lane30, previous run | 40.27 | 41.76 | 38.65 | |
+| Eye width, worst wire, 30 mm, UI | lane30 | 0.911 | 0.902 | 0.920 | at least 0.55 |
+| Eye width, schematic driver, UI | lane30, previous run | 0.914 | 0.902 | 0.933 | |
+| Model's eye against the transistors', 30 mm, % | lane30 | 9.24 | 5.77 | 12.11 | at most 20 |
+| Sampling instant from the eye centre, worst wire, 30 mm, ps | lane30 | -13.7 | +47.6 | +16.1 | one step plus 15 ps after training (section 3) |
+| Sampling instant, schematic driver, ps | lane30, previous run | +8.7 | +40.2 | +15.7 | |
+| Energy, pJ/bit | lane30 | 2.684 | 2.311 | 3.260 | 2.0 (stretch) |
+| Energy, schematic driver, pJ/bit | lane30, previous run | 2.644 | 2.256 | 3.218 | |
+| Trim reach left, 30 mm, codes | lane30 | 49 | 45 | 49 | at least 30 (own row) |
+| Modal code, in-phase and quadrature clock codes from the logic, 30 mm | lane30 | 8, 18, 18 | 8, 30, 30 | 10, 43, 42 | |
+| Modal code, in-phase and quadrature clock codes from the logic, 8 mm | lane8 | 4, 21, 22 | | | |
 | PRBS7 bit errors, both wires, 8 mm | lane8 | 0 | | | 0 |
 | Bits compared on each wire, 8 mm | lane8 | 136 | | | at least 127 |
-| Eye height, worst wire, 8 mm, mV | lane8 | 68.84 | | | |
-| Model's eye against the transistors', 8 mm, % | lane8 | 4.65 | | | |
-| Sampling instant from the eye centre, 8 mm, ps | lane8 | +11.1 | | | as 30 mm |
-| Energy, 8 mm, pJ/bit | lane8 | 2.726 | | | |
-| Trim reach left, 8 mm, codes | lane8 | 37 | | | at least 30 (own row) |
+| Eye height, worst wire, 8 mm, mV | lane8 | 61.85 | | | |
+| Eye height, 8 mm, schematic driver, mV | lane8, previous run | 68.84 | | | |
+| Model's eye against the transistors', 8 mm, % | lane8 | 4.26 | | | |
+| Sampling instant from the eye centre, 8 mm, ps | lane8 | -11.2 | | | as 30 mm |
+| Energy, 8 mm, pJ/bit | lane8 | 2.767 | | | |
+| Trim reach left, 8 mm, codes | lane8 | 38 | | | at least 30 (own row) |
 
-The eye height is taken at the slicer input at the slicers' decision instants (each in-phase clock edge plus the slicer's sampling delay from its characterisation run at the corner), worst wire, and the width at the decision threshold. The sampling instant is measured from the centre of the eye at the slicer input. The energy counts the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate comes from the model (section 5). The specification's eye rows hold the extracted driver, which is not built yet, so these eye figures are those of the schematic driver.
+The eye height is taken at the slicer input at the slicers' decision instants (each in-phase clock edge plus the slicer's sampling delay from its characterisation run at the corner), worst wire, and the width at the decision threshold. The sampling instant is measured from the centre of the eye at the slicer input. The energy counts the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate comes from the model (section 5). The eye rows are judged on the extracted driver as the specification states them. The drawn driver's diffusion contacts (about 2.2 ohm on VDRV and 1.9 ohm to the pad) cost about 10 % of the swing, which is most of the 2.9 to 4.8 mV that the eye lost against the schematic driver.
 
-The in-phase code is the centre of the error-free codes that PHASE found on the model. lane30 samples +8.7 ps from the eye centre at tt and +15.7 ps at ff, and lane8 +11.1 ps at tt, inside one step plus 15 ps (27.4, 24.9 and 27.4 ps). At ss lane30 samples 40.2 ps late against 30.2 ps, where the model predicts -3.3 ps at the same code. The model's timing chain (launch, clock path and slicer delay from the block runs) misses the 30 mm transistors there by 43.5 ps, a part not yet found, and PHASE on the model cannot see it; signoff/pending lists the row. At tt the logic took code 14 where the model's nearest code to the eye centre was 58, one UI in codes higher, and the transistors sample 29 ps nearer the centre at code 14 than they did at code 58.
+The in-phase code is the centre of the error-free codes that PHASE found on the model. lane30 samples -13.7 ps from the eye centre at tt and +16.1 ps at ff, and lane8 -11.2 ps at tt, inside one step plus 15 ps (27.4, 24.9 and 27.4 ps). At ss lane30 samples 47.6 ps late against 30.2 ps, where the model predicts +8.0 ps at the same code. The model's timing chain (launch, clock path and slicer delay from the block runs) misses the 30 mm transistors there, a part not yet found, and PHASE on the model cannot see it; signoff/pending lists the row. The schematic driver sampled 40.2 ps late there.
 
 ![lane30 eye at tt](lane30_eye_tt.png)
 
@@ -94,17 +100,18 @@ The model (lenmodo/model.py, equations in the model notes) takes every parameter
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Trained modal code | model | 7 | 6 | 9 | |
-| Peak FEXT at code 0 and at the trained code, mV | model | 5.90, 1.01 | 5.02, 0.98 | 6.44, 1.89 | |
-| FEXT ratio, trained over code 0 | model | 0.170 | 0.196 | 0.294 | at most 0.35 |
-| PRBS7 pattern eye of the pair at its centre, mV | model | 44.12 | 43.20 | 42.94 | |
-| Peak-distortion eye of the worst bus wire after the budget, mV | model | 26.79 | 24.50 | 26.25 | at least 30 (stretch) |
-| Peak-distortion eye width, UI | model | 0.702 | 0.676 | 0.720 | |
-| BER of the worst bus wire, log10 | model | -93.5 | -84.3 | -90.3 | at most -12 |
+| Trained modal code | model | 9 | 9 | 11 | |
+| Peak FEXT at code 0 and at the trained code, mV | model | 4.95, 0.92 | 4.28, 0.85 | 5.30, 1.38 | |
+| FEXT ratio, trained over code 0 | model | 0.186 | 0.199 | 0.260 | at most 0.35 |
+| PRBS7 pattern eye of the pair at its centre, mV | model | 39.81 | 39.88 | 37.84 | |
+| Peak-distortion eye of the worst bus wire after the budget, mV | model | 22.13 | 21.09 | 21.11 | at least 30 (stretch) |
+| Peak-distortion eye of the worst bus wire, schematic driver, mV | model, previous run | 26.79 | 24.50 | 26.25 | |
+| Peak-distortion eye width, UI | model | 0.694 | 0.666 | 0.710 | |
+| BER of the worst bus wire, log10 | model | -73.8 | -70.4 | -69.2 | at most -12 |
 
 The budget and the BER estimate assume 1 mV rms of Gaussian noise at the slicer input and 2 ps rms of random jitter on the sampling clock, taken at a BER of 1e-12 (Q = 7.03) in the eye height, and as deterministic items the residual offset of half a trim step, the driver's nonlinearity, one rx_clock_delay step plus 15 ps of phase error after training, half of 15 ps plus rx_clock_delay's duty change of duty-cycle error, and half the slicer aperture. The BER is the Gaussian tail of half the worst wire's peak-distortion eye, less the deterministic voltage items, at the worst instant that the deterministic timing items reach from the eye centre, with the noise and the jitter (through the eye's slope) added in quadrature.
 
-The model puts the two dies at different corners when the receiving die is read from another parameter file (`python3 -m lenmodo.model FILE --receive FILE`). On the parameter files that the model bench wrote at ss and ff in the same signoff run, a slow transmitting die with a fast receiving die trains to modal code 6 and clock code 19 with a bus eye of 19.4 mV and a BER of 1e-63.2, and a fast transmitting die with a slow receiving die to modal code 9 and clock code 1 with 33.3 mV and 1e-123.6; the crossed-die case that moves the bus eye most is the slow transmitter, whose swing is the smallest.
+The model puts the two dies at different corners when the receiving die is read from another parameter file (`python3 -m lenmodo.model FILE --receive FILE`). On the parameter files that the model bench wrote at ss and ff in the same signoff run, a slow transmitting die with a fast receiving die trains to modal code 9 and clock code 25 with a bus eye of 16.4 mV and a BER of 1e-52.7, and a fast transmitting die with a slow receiving die to modal code 11 and clock code 40 with 27.1 mV and 1e-95.0; the crossed-die case that moves the bus eye most is the slow transmitter, whose swing is the smallest.
 
 ### 5.2 Far-end crosstalk on transistors
 
@@ -112,30 +119,69 @@ The fext bench drives two tx_driver from tx_final_mux into pads, both pi termina
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Trained code (logic, pair 0) | fext | 7 | 6 | 8 | |
-| Peak FEXT at code 0, mV | fext | 10.76 | 8.18 | 9.21 | |
-| Peak FEXT at the trained code, mV | fext | 8.84 | 7.06 | 7.32 | |
-| FEXT ratio, trained over code 0 | fext | 0.822 | 0.863 | 0.795 | at most 0.35 |
-| Best ratio over all 32 codes, and its code | fext, `--sweep` | 0.719 at 4 | 0.735 at 3 | 0.678 at 5 | |
+| Trained code (logic, pair 0) | fext | 8 | 8 | 10 | |
+| Peak FEXT at code 0, mV | fext | 10.28 | 6.83 | 9.23 | |
+| Peak FEXT at the trained code, mV | fext | 9.83 | 7.15 | 9.31 | |
+| FEXT ratio, trained over code 0 | fext | 0.956 | 1.047 | 1.009 | at most 0.35 |
+| FEXT ratio, schematic driver at its logic codes 7, 6 and 8 | fext, previous run | 0.822 | 0.863 | 0.795 | |
+| Best ratio over all 32 codes, and its code | fext, `--sweep` | 0.779 at 4 | not run | not run | |
+| Best ratio over all 32 codes, schematic driver | fext, `--sweep` | 0.719 at 4 | 0.735 at 3 | 0.678 at 5 | |
 
-The fext row is missed at every corner. About 7 mV of the 10.8 mV code-zero glitch at tt keeps its sign on both partner edges (fext bench at tt, schematic, fext notes, section 5): it comes from the exchange of two of the quiet wire's own sub-drivers on every partner edge, which the modal delay does not touch. Three predriver redesigns, recorded in the driver notes (section 4.10), reached 0.66 with every driver row held, and 0.41 to 0.49 only by breaking modal_step. The model's switched-conductance driver leaves that sag out, so it predicts 0.17 to 0.29 where the transistors give 0.80 to 0.86, and the model and the logic train three to four codes above the transistors' own best code. Both stand in signoff/pending. The FEXT against code, from the transistor sweeps and the model, is shown below.
+The fext row is missed at every corner. About 7 mV of the 10.8 mV code-zero glitch at tt keeps its sign on both partner edges (fext bench at tt, schematic, fext notes, section 5): it comes from the exchange of two of the quiet wire's own sub-drivers on every partner edge, which the modal delay does not touch. Three predriver redesigns, recorded in the driver notes (section 4.10), reached 0.66 with every driver row held, and 0.41 to 0.49 only by breaking modal_step. The model's switched-conductance driver leaves that sag out, so it predicts 0.19 to 0.26 where the transistors give 0.96 to 1.05, and the model and the logic train four codes above the extracted driver's own best code at tt (code 4, 0.78, one sweep at tt on the extracted driver, outside CI with the fext bench's `--sweep`). The extracted driver's best ratio at tt (0.78) lies near the schematic driver's (0.72). Its trained ratio is higher because the logic trains one code further above the best code (four codes against three) and the extracted driver's FEXT climbs faster above it (0.92 three codes above, against 0.82). Both rows stand in signoff/pending. The FEXT against code, from the sweeps of the schematic driver and the model, is shown below.
 
 ![FEXT against modal code](fext_vs_code.png)
 
 ## 6. Driver
 
-The figures below come from the driver bench (benches/driver.sp), with the 30 mm ladder, pads and pi terminations at both ends, and VDRV through 0.5 nH and 0.1 ohm. The modal delay of an edge is the mid-crossing of the odd-mode pad voltage (the difference of the two near-end pads) less that of the even-mode pad voltage (their mean), for rising and falling edges of both bits, so that code zero reads a few picoseconds on every edge; the rows take the delay from code zero.
+### 6.1 Modal delay and levels
+
+The figures below come from the driver bench (benches/driver.sp), with the 30 mm ladder, pads and pi terminations at both ends, and VDRV through 0.5 nH and 0.1 ohm, on the extracted driver with its strap and contact resistance in series. The modal delay of an edge is the mid-crossing of the odd-mode pad voltage (the difference of the two near-end pads) less that of the even-mode pad voltage (their mean), for rising and falling edges of both bits, so that code zero reads a few picoseconds on every edge; the rows take the delay from code zero. The schematic driver's figures are given beside them.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Modal delay range, ps | driver | 41.63 | 50.08 | 34.81 | at least 20 |
-| Largest modal step, ps | driver | 2.011 | 2.448 | 1.876 | at most 3 |
-| Smallest modal step, ps | driver | 0.983 | 1.240 | 0.790 | above 0 |
-| Code-zero delay on the four edges (a and b rising, a and b falling), ps | driver | -2.1, -3.7, +6.8, +7.0 | -3.0, -6.4, +6.8, +8.2 | +0.2, -1.1, +4.8, +4.9 | |
-| Near-end low and high level, mV | driver | 173.5, 265.8 | 140.7, 227.3 | 196.6, 293.2 | |
-| Static mode crosstalk, mV | driver | 2.47 | 3.01 | 2.47 | at most 5 (section 3) |
+| Modal delay range, ps | driver | 38.96 | 44.51 | 31.79 | at least 20 |
+| Modal delay range, schematic driver, ps | driver, previous run | 41.63 | 50.08 | 34.81 | |
+| Largest modal step, ps | driver | 2.311 | 2.595 | 2.103 | at most 3 |
+| Largest modal step, schematic driver, ps | driver, previous run | 2.011 | 2.448 | 1.876 | |
+| Smallest modal step, ps | driver | 0.662 | 0.478 | 0.536 | above 0 |
+| Smallest modal step, schematic driver, ps | driver, previous run | 0.983 | 1.240 | 0.790 | |
+| Code-zero delay on the four edges (a and b rising, a and b falling), ps | driver | -0.6, -3.1, +7.2, +7.6 | -2.2, -5.1, +4.6, +7.7 | +1.2, -0.6, +5.7, +5.8 | |
+| Near-end low and high level, mV | driver | 167.7, 251.1 | 136.9, 217.3 | 188.6, 273.9 | |
+| Near-end low and high level, schematic driver, mV | driver, previous run | 173.5, 265.8 | 140.7, 227.3 | 196.6, 293.2 | |
+| Static mode crosstalk, mV | driver | 3.02 | 3.35 | 2.95 | at most 5 (section 3) |
+| Modal delay range into the kit's termination resistors, ps | alone (tx_driver configuration) | 35.20 | 45.30 | 29.61 | at least 20 (own row) |
 
-The code-zero delay is not zero because the quiet and toggling sub-drivers exchange their currents with a sag (section 5.2), which shifts the odd-mode crossing by a few picoseconds differently on rising and falling edges. The driver bench feeds the driver ideal complementary inputs; with the multiplexer's 1.7 ps crossing offset added to its inputs, the largest step at tt grows from 2.01 to 2.90 ps (driver notes, section 4.10, design deck, schematic), still within 3 ps. tx_driver costs 1.26 pJ/bit a wire at tt, 0.36 in its predrivers and 0.90 from the rail (driver design deck in a working folder, PRBS7 at code 12, before the predriver wire estimates, driver notes, section 2, schematic), against the 0.9 pJ/bit target.
+The code-zero delay is not zero because the quiet and toggling sub-drivers exchange their currents with a sag (section 5.2), which shifts the odd-mode crossing by a few picoseconds differently on rising and falling edges. The driver bench feeds the driver ideal complementary inputs; with the multiplexer's 1.7 ps crossing offset added to its inputs, the largest step of the schematic driver at tt grew from 2.01 to 2.90 ps (driver notes, section 4.10, design deck, schematic), which was not rerun on the extracted driver. tx_driver costs 1.26 pJ/bit a wire at tt, 0.36 in its predrivers and 0.90 from the rail (driver design deck in a working folder, PRBS7 at code 12, before the predriver wire estimates, driver notes, section 2, schematic), against the 0.9 pJ/bit target.
+
+The alone bench (benches/driver_alone.sp) drives two pairs, one at code zero and one at full code, into the near-end termination's shunts and bridge drawn from the kit's resistors, and takes the shift of the odd-mode crossing. It is the one row of signoff/tx_driver.toml, which runs the drawn block's design rules, layout against schematic and extraction.
+
+### 6.2 Layout
+
+tx_driver is drawn by layout/tx_driver.tcl in Magic (layout notes) and measures 32.6 by 53.3 um (1735 um2). Four predriver strips, each with its sub-driver at the pad edge, are stacked with the code buffers above them, and the four predrivers are drawn alike, so that their nets agree within 0.003 fF in the extraction. signoff/tx_driver.toml passes the kit's KLayout and Magic design rules and Netgen's comparison of the layout against blocks/tx_driver.spice, and its planted fault (one sub-driver's VDRV columns without their via) fails the comparison. The drawing is shown below (layout/plot.py).
+
+![tx_driver layout](tx_driver_layout.png)
+
+Extraction is capacitance only, so the layout script counts the series resistance of the VDRV, pad and ground nets from the drawing, at the sheet and contact resistance of the kit's Magic technology file. The strap runs from the li over the sub-drivers' diffusion contacts (for ground, their body ties) to the metal 3 straps, which are the pins. The licons of the sub-drivers' diffusions are counted apart. The decks place both in series with the extracted driver (blocks/tx_driver_straps.spice, written by the script). The figures come from the layout bench.
+
+| Net | Strap, ohm | Limit, ohm | Diffusion contacts, ohm | In series in the decks, ohm |
+|---|---|---|---|---|
+| VDRV | 0.185 | 0.2 | 2.202 | 2.388 |
+| ground | 0.044 | 0.2 | not counted | 0.044 |
+| pad | 0.150 | 0.5 | 1.927 | 2.077 |
+
+The extracted predriver nets carry 3.2 to 11.2 fF of wiring against the schematic's 1 to 6 fF estimates, the bank node the most, and the pad 34 fF (layout notes, section 3). The kit's device models may already hold part of the diffusion contacts' resistance, so the series figures can be pessimistic by that part.
+
+### 6.3 Supply droop
+
+The droop bench (benches/droop.sp) runs eight extracted drivers on PRBS7, each wire a different shift of the lane's sequence, into four loaded 30 mm pairs, with VDRV through 0.5 nH and 0.1 ohm and eight vdrv_decap on the rail (droop notes). The figures are taken over one PRBS7 period after 20 ns.
+
+| Figure | Bench | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| Rail peak-to-peak at the drivers' VDRV pins, mV | droop | 6.82 | 7.40 | 7.22 | at most 60 (target 10) |
+| Rail mean, mV | droop | 396.6 | 377.5 | 415.8 | |
+| Peak-to-peak behind the straps and contacts, worst driver, mV | droop | 14.93 | 14.05 | 16.79 | |
+
+The ripple behind the straps includes the drop of each driver's own current across its 2.4 ohm of VDRV strap and diffusion contact, which the lane decks hold as well.
 
 ## 7. Logic and training
 
@@ -312,19 +358,23 @@ Every lane transient runs under KLU, with its operating point from the default s
 
 | Figure | Bench | tt | ss | ff | Target |
 |---|---|---|---|---|---|
-| Lane transient, s | lane30 | 628.6 | 494.8 | 673.1 | |
-| Whole bench with its characterisation, s | lane30 | 929.8 | 775.2 | 983.3 | |
-| CPU seconds a bit, 288 bits | lane30 | 3.23 | 2.69 | 3.41 | 1 |
-| Lane transient and whole bench, 8 mm, s | lane8 | 571.7, 856.5 | | | |
-| CPU seconds a bit, 288 bits, 8 mm | lane8 | 2.97 | | | 1 |
-| One fext transient, s | fext | 16.4 | 18.3 | 19.4 | |
+| Lane transient, s | lane30 | 624.4 | 609.6 | 708.0 | |
+| Whole bench with its characterisation, s | lane30 | 948.1 | 938.7 | 1072.1 | |
+| CPU seconds a bit, 288 bits | lane30 | 3.29 | 3.26 | 3.72 | 1 |
+| Lane transient and whole bench, 8 mm, s | lane8 | 579.2, 938.6 | | | |
+| CPU seconds a bit, 288 bits, 8 mm | lane8 | 3.26 | | | 1 |
+| One fext transient, s | fext | 33.8 | 29.5 | 28.8 | |
 | Ten cases of the logic bench, wall time of each summed, s | logic | 424 | | | |
 
-Both rx_clock_delay are in every lane deck. The lane30 deck at tt before them ran its transient in 559 s under KLU against 969 s on the default solver (runs outside signoff on that deck, schematic, lane notes). The whole-bench CPU seconds count the ngspice runs only; the logic training that each lane and fext run adds took 12 to 17 s of its own in the lane30 runs. The logic bench runs its ten cases as four Icarus processes. The spec group of the signoff run took 1010 s of wall time on eight cores, the three planted faults 502 s, and the whole CI run 25.8 minutes. The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
+Both rx_clock_delay are in every lane deck. The lane30 deck at tt before them ran its transient in 559 s under KLU against 969 s on the default solver (runs outside signoff on that deck, schematic, lane notes). The whole-bench CPU seconds count the ngspice runs only; the logic training that each lane and fext run adds took 12 to 17 s of its own in the lane30 runs. The logic bench runs its ten cases as four Icarus processes. The spec group of the signoff run took 1116 s of wall time on eight cores, the three planted faults 427 s, and the whole CI run 27.3 minutes, with signoff/tx_driver.toml (design rules, layout against schematic, extraction, the alone row and the layout fault) taking about a minute of it. The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
+
+Magic extracts every finger of the drawn driver as its own device, which gives ngspice about four times the equations of the schematic. The alone bench's transient took 130 s on that netlist against 7 s on the schematic, and the droop bench's tt run 1077 s against 271 s (runs outside signoff on the decks that signoff wrote, and droop notes). `make layout` therefore writes a second netlist with the parallel fingers of each device merged into one device with m (lenmodo/extraction.py), which keeps every capacitor of Magic's extraction, and signoff/lenmodo.toml names it as tx_driver's extraction. On it the alone transient took 14 s with the same modal range within 0.01 ps, and the droop bench 488 s with the same ripple within 0.04 mV.
 
 ## 11. Not run and limitations
 
-- The droop and offset benches, the logic's OpenROAD flow and the layout of tx_driver are not built, so no extracted figure is given and the eye rows are judged on the schematic driver.
+- The offset bench and the logic's OpenROAD flow are not built. tx_driver is the only drawn block; every other block, and the forwarded clock's copy of the driver (tx_clock_driver, with its estimated wire loads), is simulated from its schematic.
+- Extraction is capacitance only. The strap and diffusion-contact resistance of the drawn driver's VDRV, ground and pad nets is counted by the layout script and placed in series; the resistance of its inner nets (poly gates, li straps) is not counted anywhere.
+- The fext sweep over all codes and the driver bench with the multiplexer's crossing offset were not rerun on the extracted driver at ss and ff.
 - The logic bench closes its loops around the link model of recorded tt, ss and ff block runs, not around transistors, and at zero delay. Its slicer noise is Gaussian at 1 mV rms, and it models no clock jitter and no glitch of the word clock when a clock code changes.
 - The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes ran each block's shortest design bench outside CI, and the misses there (the modal step at ss_cold, the clock receiver's gain and duty at ss_cold, the final-mux skew and the divider complement) stand in signoff/pending.
 - lane30's sampling instant misses the after-training target by 10 ps at ss, where the model's timing chain misses the transistors (section 4).

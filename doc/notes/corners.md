@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners hold every device of both dies at one process, supply and temperature. The specification's ranges (1.8 V and 0.4 V each within 5 %, 0 to 100 C) also allow a process to meet the other end of the supply or temperature range, and the resistors and capacitors to sit at the other end from the transistors. Four such crossings are run outside CI, once for the shortest design bench of each leaf block, by `make crossed-corners` (benches/blocks/crossed.mk with the configuration benches/blocks/crossed.toml). Every figure in this note comes from the schematic, since no block is laid out yet.
+The locked corners hold every device of both dies at one process, supply and temperature. The specification's ranges (1.8 V and 0.4 V each within 5 %, 0 to 100 C) also allow a process to meet the other end of the supply or temperature range, and the resistors and capacitors to sit at the other end from the transistors. Four such crossings are run outside CI, once for the shortest design bench of each leaf block, by `make crossed-corners` (benches/blocks/crossed.mk with the configuration benches/blocks/crossed.toml). Every figure in this note comes from the schematic; the crossed corners were run before tx_driver was drawn and were not rerun on its extraction.
 
 ## 1. Corners
 

@@ -24,7 +24,7 @@ Extraction is capacitance only, so the script counts the series resistance of th
 
 blocks/tx_driver_straps.spice, written by the script, wraps tx_driver with these three resistors, and the lane, driver, fext, droop and characterisation decks instantiate the wrapper. The licons of the body ties carry no current and are left out. The kit's device models may already hold part of the diffusion contacts' resistance, so the series figures can be pessimistic by that part.
 
-The contacts, not the straps, set the drawn driver's loss. In the driver bench at tt the near-end levels fell from 173.5 and 265.8 mV on the schematic to 167.7 and 251.0 mV on the extracted driver with these resistors (swing 92.3 to 83.3 mV), and lane30 at tt gave 36.33 mV of eye against 40.27 mV (lane30, tt, extracted driver, before the final run).
+The contacts, not the straps, set the drawn driver's loss. In the driver bench at tt the near-end levels fell from 173.5 and 265.8 mV on the schematic to 167.7 and 251.0 mV on the extracted driver with these resistors (swing 92.3 to 83.3 mV), and lane30 gave 36.33, 38.56 and 33.81 mV of eye at tt, ss and ff against 40.27, 41.76 and 38.65 mV with the schematic driver (lane30, extracted driver, in the clean-clone CI run that the datasheet quotes, and the run before it).
 
 ## 3. Wiring against the estimates
 
@@ -39,7 +39,7 @@ The schematic carried 1 to 6 fF estimates on the predriver nets. The extraction 
 | input a | none | 7.03 |
 | pad | none | 34.2, of which 23.0 to VDRV |
 
-The four predrivers agree within 0.003 fF on every net, so code zero stays at zero modal delay as far as the wiring goes. The extracted driver still gives a modal range of 39.0 ps and steps of 0.66 to 2.35 ps at tt (driver bench, extracted driver with straps), against 41.6 ps and 0.98 to 2.01 ps on the schematic.
+The four predrivers agree within 0.003 fF on every net, so code zero stays at zero modal delay as far as the wiring goes. The extracted driver gives a modal range of 38.96, 44.51 and 31.79 ps at tt, ss and ff and steps of 0.48 to 2.60 ps (driver bench, extracted driver with straps, in the CI run that the datasheet quotes), against 41.63, 50.08 and 34.81 ps and 0.79 to 2.45 ps on the schematic.
 
 ## 4. Design failures
 

@@ -183,7 +183,7 @@ The first peak-distortion eye spanned one UI centred on the peak of the bus's ow
 
 ### 7.6 Receive clock path taken over the wrong trace
 
-The receive_path figure was first measured over the 30 mm clock trace for every run. On the 8 mm channel the clock reaches the pad with more amplitude and the receiver switches sooner (373 ps at 50 mV against 344 ps at 80 mV, rxclock_receiver at tt), so the model put the in-phase code at 13 and lane8 sampled 49.5 ps early at tt (schematic). The deck now takes the clock trace of the run's length, and lane8 at tt then took code 17 and sampled 11.1 ps late (a lane8 run at tt outside CI, and the same figure in the signoff run that the datasheet quotes, schematic). lane30 sampled 38 to 40 ps late at tt and ss at the model's code, with the 30 mm trace in both, and the part of the timing chain that misses there was not found. With the code that PHASE finds on the model, lane30 samples +8.7 ps from the eye centre at tt (code 14, one UI in codes below the model's 58) and still +40.2 ps at ss (code 25, the model's own), in the signoff run that the datasheet quotes. PHASE on the model cannot see a miss of the model itself, so signoff/pending holds the row at ss.
+The receive_path figure was first measured over the 30 mm clock trace for every run. On the 8 mm channel the clock reaches the pad with more amplitude and the receiver switches sooner (373 ps at 50 mV against 344 ps at 80 mV, rxclock_receiver at tt), so the model put the in-phase code at 13 and lane8 sampled 49.5 ps early at tt (schematic). The deck now takes the clock trace of the run's length, and lane8 at tt then took code 17 and sampled 11.1 ps late (a lane8 run at tt outside CI, and the same figure in the signoff run that the datasheet quotes, schematic). lane30 sampled 38 to 40 ps late at tt and ss at the model's code, with the 30 mm trace in both, and the part of the timing chain that misses there was not found. With the code that PHASE finds on the model, lane30 sampled +8.7 ps from the eye centre at tt (code 14, one UI in codes below the model's 58) and still +40.2 ps at ss (code 25, the model's own), in the signoff run before tx_driver was drawn. On the extracted driver it samples -13.7 ps at tt and +47.6 ps at ss, where the model predicts +8.0 ps (the signoff run that the datasheet quotes). PHASE on the model cannot see a miss of the model itself, so signoff/pending holds the row at ss.
 
 ## 8. Inputs not in the parameter set
 

@@ -23,7 +23,7 @@ The device sizes are given below (width of one finger times the number of finger
 
 ## 2. Figures
 
-The figures below come from the driver bench (benches/driver.sp, `signoff sim` at each corner) on the schematic, with the block's wire estimates, with the 30 mm pair ladder, pads and pi terminations at both ends, and the 0.4 V rail through 0.5 nH and 0.1 ohm with one decoupling block per wire.
+The figures below come from the driver bench (benches/driver.sp, `signoff sim` at each corner) on the schematic, with the block's wire estimates, before the block was drawn (the drawn driver's figures are in the layout notes and the datasheet, section 6), with the 30 mm pair ladder, pads and pi terminations at both ends, and the 0.4 V rail through 0.5 nH and 0.1 ohm with one decoupling block per wire.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
