@@ -86,7 +86,7 @@ Each lane run carries PRBS7 on both wires through the transistor blocks, pads an
 | Energy, 8 mm, pJ/bit | lane8 | 2.767 | | | |
 | Trim reach left, 8 mm, codes | lane8 | 38 | | | at least 30 (own row) |
 
-The eye height is taken at the slicer input at the slicers' decision instants (each in-phase clock edge plus the slicer's sampling delay from its characterisation run at the corner), worst wire, and the width at the decision threshold. The sampling instant is measured from the centre of the eye at the slicer input. The energy counts the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate comes from the model (section 5). The eye rows are judged on the extracted driver as the specification states them. The drawn driver's diffusion contacts (about 2.2 ohm on VDRV and 1.9 ohm to the pad) cost about 10 % of the swing, which is most of the 2.9 to 4.8 mV that the eye lost against the schematic driver.
+The eye height is taken at the slicer input at the slicers' decision instants (each in-phase clock edge plus the slicer's sampling delay from its characterisation run at the corner), worst wire, and the width at the decision threshold. The sampling instant is measured from the centre of the eye at the slicer input. The energy counts the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate comes from the model (section 5). The eye rows are judged on the extracted driver as the specification states them. The drawn driver's diffusion contacts (about 2.2 ohm on VDRV and 1.9 ohm to the pad) cost about 10 % of the swing, which is most of the 3.2 to 4.8 mV that the eye lost against the schematic driver.
 
 The in-phase code is the centre of the error-free codes that PHASE found on the model. lane30 samples -13.7 ps from the eye centre at tt and +16.1 ps at ff, and lane8 -11.2 ps at tt, inside one step plus 15 ps (27.4, 24.9 and 27.4 ps). At ss lane30 samples 47.6 ps late against 30.2 ps, where the model predicts +8.0 ps at the same code. The model's timing chain (launch, clock path and slicer delay from the block runs) misses the 30 mm transistors there, a part not yet found, and PHASE on the model cannot see it; signoff/pending lists the row. The schematic driver sampled 40.2 ps late there.
 

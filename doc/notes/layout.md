@@ -49,7 +49,7 @@ The first drawing failed LVS with 71 nmos against 56. The drain columns of the f
 
 ### 4.2 Bank node wiring of 26 fF
 
-With metal 1 straps from the bank's nmos row to its pmos row, 3.7 um apart under the middle tracks, the bank node carried 25.7 fF and coupled 8.9 fF to the 16-unit node. An off unit then loads the bank node through that coupling, and the extracted modal range at tt fell to 4 ps on one edge in the alone bench. Joining the halves on li cut the node to 17.4 fF. Moving the bank's nmos and pmos rows together under the four tracks of the bank node and the joined unit nodes cut it to 11.2 fF, with 1.9 fF to the 16-unit node.
+With metal 1 straps from the bank's nmos row to its pmos row, 3.7 um apart under the middle tracks, the bank node carried 25.7 fF and coupled 8.9 fF to the 16-unit node. An off unit then loads the bank node through that coupling, and the modal delay at the sub-driver gates at full code fell to 25.9 ps at tt against 35.3 ps on the schematic (probe run outside signoff on the alone bench's deck). Joining the halves on li cut the node to 17.4 fF. Moving the bank's nmos and pmos rows together under the four tracks of the bank node and the joined unit nodes cut it to 11.2 fF, with 1.9 fF to the 16-unit node.
 
 ### 4.3 One bank node 0.8 fF light
 
@@ -61,4 +61,4 @@ With both the VDRV and the pad columns running on metal 1 to two straps beside t
 
 ### 4.5 Even-mode pause at the mid-level
 
-The first alone bench took the modal delay as the odd-mode crossing less the even-mode one, as the driver bench does. The drawn driver's even mode pauses within 2 mV of its mid-level at code zero, so that crossing jumped by some 50 ps between the two pairs. The alone bench now takes the shift of the odd-mode crossing alone, which only the odd units move on an edge of a with b low: 35.2 ps at tt and 29.6 ps at ff on the extracted driver, 38.2 ps at tt on the schematic.
+The first alone bench took the modal delay as the odd-mode crossing less the even-mode one, as the driver bench does. The drawn driver's even mode pauses within 2 mV of its mid-level at code zero, so that crossing jumped between the two pairs, and the rising edge read 77 ps where the odd-mode crossings alone give 35 ps. The alone bench now takes the shift of the odd-mode crossing alone, which only the odd units move on an edge of a with b low: 35.2 ps at tt and 29.6 ps at ff on the extracted driver, 38.2 ps at tt on the schematic.
