@@ -23,6 +23,9 @@ Lpkg    pkgl  vdrv  0.5n
 Xdecap0 vdrv  0     vdrv_decap
 Xdecap1 vdrv  0     vdrv_decap
 
+* gate-low rail of the sub-drivers
+Xvgl    vgl   vdrv  vdd   0  tx_gate_bias
+
 * -----------------------------------------------------------------------------
 * data, 40 ps edges through an estimate of the final multiplexer's output
 * -----------------------------------------------------------------------------
@@ -53,8 +56,8 @@ Rc0     c0_s  code0 1k
 * drivers of the pair, partner inputs exchanged, with the drawn straps
 * -----------------------------------------------------------------------------
 .include $ROOT/blocks/tx_driver_straps.spice
-X1      a ab b bb code4 code3 code2 code1 code0 w0n vdrv vdd 0  tx_driver_straps
-X2      b bb a ab code4 code3 code2 code1 code0 w1n vdrv vdd 0  tx_driver_straps
+X1      a ab b bb code4 code3 code2 code1 code0 w0n vdrv vgl vdd 0  tx_driver_straps
+X2      b bb a ab code4 code3 code2 code1 code0 w1n vdrv vgl vdd 0  tx_driver_straps
 
 * -----------------------------------------------------------------------------
 * near end, 30 mm channel, far end on its own ground

@@ -12,6 +12,9 @@ driver alone bench -- modal range of the drawn driver into kit resistors
 * driver bench subtracts, is left out here because the drawn driver's even
 * mode pauses near its mid-level, where a crossing jumps.
 
+* The gate-low rail's block is not drawn, so its schematic is included here.
+.include $ROOT/blocks/tx_gate_bias.spice
+
 * supplies
 Vdd     vdd    0      {vdd}
 Vpkga   pkga   0      {vdrv}
@@ -20,6 +23,8 @@ Lpkga   pkgla  vdrva  0.5n
 Vpkgb   pkgb   0      {vdrv}
 Rpkgb   pkgb   pkglb  0.1
 Lpkgb   pkglb  vdrvb  0.5n
+Xvgla   vgla   vdrva  vdd  0  tx_gate_bias
+Xvglb   vglb   vdrvb  vdd  0  tx_gate_bias
 
 * data, 40 ps edges through an estimate of the final multiplexer's output
 Va      a_s    0      dc 0      pwl(0 0 50p 0 90p {vdd} 1000p {vdd} 1040p 0)
@@ -30,12 +35,12 @@ Rb      b      0      300
 Rbb     bb     vdd    300
 
 * pair at code zero
-XA0     a ab b bb 0 0 0 0 0 w0a vdrva vdd 0  tx_driver
-XA1     b bb a ab 0 0 0 0 0 w1a vdrva vdd 0  tx_driver
+XA0     a ab b bb 0 0 0 0 0 w0a vdrva vgla vdd 0  tx_driver
+XA1     b bb a ab 0 0 0 0 0 w1a vdrva vgla vdd 0  tx_driver
 
 * pair at full code
-XB0     a ab b bb vdd vdd vdd vdd vdd w0b vdrvb vdd 0  tx_driver
-XB1     b bb a ab vdd vdd vdd vdd vdd w1b vdrvb vdd 0  tx_driver
+XB0     a ab b bb vdd vdd vdd vdd vdd w0b vdrvb vglb vdd 0  tx_driver
+XB1     b bb a ab vdd vdd vdd vdd vdd w1b vdrvb vglb vdd 0  tx_driver
 
 * terminations from the kit's poly, as the slice's near end
 XRA1    w0a 0   0  sky130_fd_pr__res_high_po w=5.73 l=1.40

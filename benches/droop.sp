@@ -24,6 +24,9 @@ Xdecap5 vdrv_die 0  vdrv_decap
 Xdecap6 vdrv_die 0  vdrv_decap
 Xdecap7 vdrv_die 0  vdrv_decap
 
+* gate-low rail of the sub-drivers, one for the bus
+Xvgl    vgl      vdrv_die  vdd  0  tx_gate_bias
+
 * -----------------------------------------------------------------------------
 * 2 GHz bit clock
 * -----------------------------------------------------------------------------
@@ -165,14 +168,14 @@ Rcode   code_s   code  1k
 * -----------------------------------------------------------------------------
 * encoded drivers with straps, partner inputs exchanged
 * -----------------------------------------------------------------------------
-Xdrv00  q00 q00b q01 q01b code code code code code pad00 vdrv_die vdd 0  tx_driver_straps
-Xdrv01  q01 q01b q00 q00b code code code code code pad01 vdrv_die vdd 0  tx_driver_straps
-Xdrv10  q10 q10b q11 q11b code code code code code pad10 vdrv_die vdd 0  tx_driver_straps
-Xdrv11  q11 q11b q10 q10b code code code code code pad11 vdrv_die vdd 0  tx_driver_straps
-Xdrv20  q20 q20b q21 q21b code code code code code pad20 vdrv_die vdd 0  tx_driver_straps
-Xdrv21  q21 q21b q20 q20b code code code code code pad21 vdrv_die vdd 0  tx_driver_straps
-Xdrv30  q30 q30b q31 q31b code code code code code pad30 vdrv_die vdd 0  tx_driver_straps
-Xdrv31  q31 q31b q30 q30b code code code code code pad31 vdrv_die vdd 0  tx_driver_straps
+Xdrv00  q00 q00b q01 q01b code code code code code pad00 vdrv_die vgl vdd 0  tx_driver_straps
+Xdrv01  q01 q01b q00 q00b code code code code code pad01 vdrv_die vgl vdd 0  tx_driver_straps
+Xdrv10  q10 q10b q11 q11b code code code code code pad10 vdrv_die vgl vdd 0  tx_driver_straps
+Xdrv11  q11 q11b q10 q10b code code code code code pad11 vdrv_die vgl vdd 0  tx_driver_straps
+Xdrv20  q20 q20b q21 q21b code code code code code pad20 vdrv_die vgl vdd 0  tx_driver_straps
+Xdrv21  q21 q21b q20 q20b code code code code code pad21 vdrv_die vgl vdd 0  tx_driver_straps
+Xdrv30  q30 q30b q31 q31b code code code code code pad30 vdrv_die vgl vdd 0  tx_driver_straps
+Xdrv31  q31 q31b q30 q30b code code code code code pad31 vdrv_die vgl vdd 0  tx_driver_straps
 
 * -----------------------------------------------------------------------------
 * near ends, 30 mm pairs, far ends on the receiving die's ground
@@ -211,7 +214,7 @@ Xtermf3 far30 far31 vss_rx   pi_termination
 
 .control
 set num_threads=1
-save v(vdrv_die) i(vpkg)
+save v(vdrv_die) i(vpkg) v(vgl)
 + v(pad00) v(pad01) v(pad10) v(pad11) v(pad20) v(pad21) v(pad30) v(pad31)
 + v(xdrv00.vdrv_cell) v(xdrv01.vdrv_cell) v(xdrv10.vdrv_cell) v(xdrv11.vdrv_cell)
 + v(xdrv20.vdrv_cell) v(xdrv21.vdrv_cell) v(xdrv30.vdrv_cell) v(xdrv31.vdrv_cell)
@@ -276,6 +279,19 @@ foreach driver xdrv00 xdrv01 xdrv10 xdrv11 xdrv20 xdrv21 xdrv30 xdrv31
 end
 
 * -----------------------------------------------------------------------------
+* gate-low rail, PRBS7 against the steady seed states of the operating point
+* -----------------------------------------------------------------------------
+let vgl_pp = -1
+let vgl_mean = -1
+meas tran vgl_pp pp v(vgl) from=$&window_from to=$&window_to > /dev/null
+meas tran vgl_mean avg v(vgl) from=$&window_from to=$&window_to > /dev/null
+let vgl_steady = v(vgl)[0]
+if vgl_pp <= 0 | vgl_mean <= 0 | vgl_steady <= 0
+  echo Error: a gate-low rail measurement failed
+  quit 1
+end
+
+* -----------------------------------------------------------------------------
 * near-end swing, every wire must carry data
 * -----------------------------------------------------------------------------
 * A wire whose register or bridge stalls leaves the rail quiet and the droop
@@ -299,12 +315,18 @@ let rail_min_mv = 1000 * rail_min
 let cell_rail_pp_mv = 1000 * cell_pp
 let pad_swing_min_mv = 1000 * swing_min
 let supply_current_ma = -1000 * current
+let vgl_mv = 1000 * vgl_steady
+let vgl_pp_mv = 1000 * vgl_pp
+let vgl_shift_mv = 1000 * (vgl_mean - vgl_steady)
 echo rail_pp_mv = $&rail_pp_mv
 echo rail_mean_mv = $&rail_mean_mv
 echo rail_min_mv = $&rail_min_mv
 echo cell_rail_pp_mv = $&cell_rail_pp_mv
 echo pad_swing_min_mv = $&pad_swing_min_mv
 echo supply_current_ma = $&supply_current_ma
+echo vgl_mv = $&vgl_mv
+echo vgl_pp_mv = $&vgl_pp_mv
+echo vgl_shift_mv = $&vgl_shift_mv
 quit 0
 .endc
 

@@ -6,7 +6,7 @@
 + w0d0 w0d1 w0d2 w0d3 w0d4 w0d5 w0d6 w0d7
 + w1d0 w1d1 w1d2 w1d3 w1d4 w1d5 w1d6 w1d7
 + cki ckib ckq ckqb rst code4 code3 code2 code1 code0
-+ pad0 pad1 padc ck250 vdrv0 vdrv1 vdrvc vdd vddc vss
++ pad0 pad1 padc ck250 vdrv0 vdrv1 vdrvc vgl vdd vddc vss
 
 * last-stage clock through the receiver replica
 Xdelay  ckq ckqb ckd ckdb vddc vss  tx_clock_delay
@@ -21,11 +21,14 @@ Xser1   w1d0 w1d1 w1d2 w1d3 w1d4 w1d5 w1d6 w1d7 ckd ckdb ck500 ck500b ck250 ck25
 +       tx_serializer
 
 * encoded drivers, partner inputs exchanged
-Xdrv0   q0 q0b q1 q1b code4 code3 code2 code1 code0 pad0 vdrv0 vdd vss  tx_driver_straps
-Xdrv1   q1 q1b q0 q0b code4 code3 code2 code1 code0 pad1 vdrv1 vdd vss  tx_driver_straps
+Xdrv0   q0 q0b q1 q1b code4 code3 code2 code1 code0 pad0 vdrv0 vgl vdd vss  tx_driver_straps
+Xdrv1   q1 q1b q0 q0b code4 code3 code2 code1 code0 pad1 vdrv1 vgl vdd vss  tx_driver_straps
+
+* gate-low rail of the bus, beside the forwarded clock as the other shared block
+Xvgl    vgl vdrvc vddc vss  tx_gate_bias
 
 * forwarded clock
-Xclk    cki ckib padc vdrvc vddc vss  tx_clock_driver
+Xclk    cki ckib padc vdrvc vgl vddc vss  tx_clock_driver
 
 * pads and near-end terminations
 Xpad0   pad0 vdd vss   pad_esd

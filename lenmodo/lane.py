@@ -77,6 +77,7 @@ ENERGY_GROUPS = (
     ("tx_clock_delay",            "tx_clock_delay",   None,   None),
     ("tx_clock_driver_vdd",       "tx_clock_driver",  "vdd",  None),
     ("tx_clock_driver_vdrv",      "tx_clock_driver",  "vdrv", None),
+    ("tx_gate_bias",              "tx_gate_bias",     None,   None),
     ("tx_pads",                   "pad_esd",          None,   "xtx"),
     ("rx_pads",                   "pad_esd",          None,   "xrx"),
     ("rx_reference",              "rx_reference",     None,   None),
@@ -201,7 +202,7 @@ def lane_deck(corner, length, codes, timing, currents, nodesets=()):
 
     data = " ".join(f"w{wire}d{k}" for wire in (0, 1) for k in range(WORD_BITS))
     transmit = (f"Xtx {data} cki ckib ckq ckqb rst_tx code4 code3 code2 code1 code0 "
-                "pad0 pad1 padc ck250 vdrv0 vdrv1 vdrvc vdd_tx vdd_txc 0 tx_slice")
+                "pad0 pad1 padc ck250 vdrv0 vdrv1 vdrvc vgl vdd_tx vdd_txc 0 tx_slice")
     lines += ["", "* transmit slice", transmit]
 
     lines += ["", "* channel; each far return is the ground of its receiver",

@@ -128,7 +128,8 @@ def transmit_deck(corner):
              "Vdrv      vdrv      0  {vdrv}",
              "Vsense0   vdrv      vdrv0  0",
              "Vsense1   vdrv      vdrv1  0",
-             "Vsensec   vdrv      vdrvc  0"]
+             "Vsensec   vdrv      vdrvc  0",
+             "Xvgl      vgl       vdrv   vdd 0  tx_gate_bias"]
     lines += clock_sources(vdd)
     lines += ["",
               "* last-stage clock through the replica, loaded as in tx_slice",
@@ -138,8 +139,8 @@ def transmit_deck(corner):
               "Xmux1   vdd 0 ckd ckdb q1 q1b vdd 0  tx_final_mux",
               "",
               "* the pair, partner inputs exchanged, code zero",
-              "Xdrv0   q0 q0b q1 q1b 0 0 0 0 0 pad0 vdrv0 vdd 0  tx_driver_straps",
-              "Xdrv1   q1 q1b q0 q0b 0 0 0 0 0 pad1 vdrv1 vdd 0  tx_driver_straps",
+              "Xdrv0   q0 q0b q1 q1b 0 0 0 0 0 pad0 vdrv0 vgl vdd 0  tx_driver_straps",
+              "Xdrv1   q1 q1b q0 q0b 0 0 0 0 0 pad1 vdrv1 vgl vdd 0  tx_driver_straps",
               "Xpad0   pad0 vdd 0  pad_esd",
               "Xpad1   pad1 vdd 0  pad_esd",
               "Xterm0  pad0 pad1 0  pi_termination",
@@ -149,7 +150,7 @@ def transmit_deck(corner):
               "Xterm1  far0 far1 0  pi_termination",
               "",
               "* forwarded clock",
-              "Xclk    cki ckib padc vdrvc vdd 0  tx_clock_driver",
+              "Xclk    cki ckib padc vdrvc vgl vdd 0  tx_clock_driver",
               "Xpadc   padc vdd 0  pad_esd",
               "Xtermc  padc 0  clock_termination",
               "Xtrace  padc farc 0 0  channel_clock_30mm",

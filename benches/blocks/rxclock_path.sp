@@ -6,6 +6,7 @@ lenmodo forwarded clock path against its transmit replica
 * signoff sim.
 
 .include $ROOT/channel/channel_clock_30mm.spice
+.include $ROOT/blocks/tx_driver_straps.spice
 
 * -----------------------------------------------------------------------------
 * supplies, one per measured block
@@ -17,6 +18,7 @@ Vmux    vdd_m  0  {vdd}
 Vdly    vdd_t  0  {vdd}
 Vdrv    vdrv   0  {vdrv}
 Vss     vss    0  0
+Xvgl    vgl    vdrv  vdd  vss  tx_gate_bias
 
 * -----------------------------------------------------------------------------
 * bench clocks, 1 GHz with 40 ps edges through kit inverters
@@ -42,7 +44,7 @@ XI5p  ckqr  sr   vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=1
 * -----------------------------------------------------------------------------
 * forwarded clock: driver, 30 mm trace, receiver
 * -----------------------------------------------------------------------------
-Xclk    cki ckib padt vdrv vdd vss  tx_clock_driver
+Xclk    cki ckib padt vdrv vgl vdd vss  tx_clock_driver
 Xpadt   padt vdd vss     pad_esd
 Xtermt  padt vss         clock_termination
 Xtrace  padt padr vss vss  channel_clock_30mm
