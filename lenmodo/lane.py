@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from lenmodo import ammeters, characterise, dies, logicbench, measure, plots, prbs, spice, waveform
+from lenmodo.timing import gate_charge
 from lenmodo.model import Link
 from lenmodo.stimulus import (CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START, QUADRATURE, clock_sources,
                               pwl, reset_source, static_source, step_points)
@@ -147,6 +148,38 @@ def other_pair_sources(currents, edge, launch_edges, latency):
     return lines
 
 
+def gate_turn_offs(a, b):
+    """Sub-driver gates of a pair that fall at each bit boundary, from both wires' bits.
+
+    Wire 0 holds E0 on a, E1 on b, O0 on a and O1 on not b, and wire 1 the same
+    with a and b exchanged, so a falling bit turns three gates off and a rising
+    one turns one off.
+    """
+    a, b = np.asarray(a, dtype=int), np.asarray(b, dtype=int)
+    if a.shape != b.shape or a.ndim != 1 or np.any((a != 0) & (a != 1)) or np.any((b != 0) & (b != 1)):
+        raise ValueError("gate turn-offs need two equal bit sequences of zeros and ones")
+    falls = np.zeros(a.size, dtype=int)
+    for bits in (a, b):
+        step = np.diff(bits, prepend=bits[0])
+        falls += 3 * (step < 0) + (step > 0)
+    return falls
+
+
+def other_pair_gate_sources(charge, edge, launch_edges, latency):
+    """The three pairs not simulated, as the charge that their turning-off gates return to VGL."""
+    lines = ["* other pairs of the bus, gate charge into VGL"]
+    count = len(launch_edges) * WORD_BITS
+    times = launch_edges[0] + latency + UI * np.arange(count)
+    for index, (shift0, shift1) in enumerate(OTHER_SHIFTS):
+        falls = gate_turn_offs(wire_bits(shift0, count), wire_bits(shift1, count))
+        points = [(0.0, 0.0)]
+        for time, number in zip(times, falls):
+            if number:
+                points += [(time - edge, 0.0), (time, number * charge / edge), (time + edge, 0.0)]
+        lines.append(f"Igate{index + 1} 0 vgl {pwl(points)}")
+    return lines
+
+
 # =============================================================================
 # Lane deck
 # =============================================================================
@@ -192,6 +225,7 @@ def lane_deck(corner, length, codes, timing, currents, nodesets=()):
     lines += [f"Xdecap{k} vdrv_die 0 vdrv_decap" for k in range(DECAPS_ON_BUS)]
     lines += ["Vsense0 vdrv_die vdrv0 0", "Vsense1 vdrv_die vdrv1 0", "Vsensec vdrv_die vdrvc 0"]
     lines += other_pair_sources(currents["pair"], currents["edge"], edges, timing["tx_latency"])
+    lines += other_pair_gate_sources(currents["gate_charge"], currents["edge"], edges, timing["tx_latency"])
     lines += clock_sources(vdd)
     lines += reset_source("rst_tx", "rst_tx", TX_RESET_END, vdd)
     modal = codes["modal"]
@@ -447,7 +481,7 @@ def lane_setup(corner, length):
     print(f"trim_reach_left_codes = {characterise.TRIM_FULL_SCALE - reach}")
 
     currents = {"pair": {state: levels["states"][state]["current"] for state in characterise.STATES},
-                "edge": transmit.driver_edge}
+                "edge": transmit.driver_edge, "gate_charge": gate_charge(corner)}
     timing = {"launch_edges": characterise.word_clock_edges(corner, TX_RESET_END, FIRST_WORD, WORDS),
               "tx_latency": TX_LATENCY}
     codes = {"modal": modal, "trim": trim, "in_phase": in_phase, "quadrature": quadrature}

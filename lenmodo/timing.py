@@ -11,6 +11,7 @@ CODES          = 64
 PERIODS        = 4            # clock periods averaged in each launch and path figure
 SPREAD_LIMIT   = 5e-12        # largest spread allowed between those periods
 SETTLE         = 24e-9        # the clock receivers' and the replica's bias settles by then
+GATE_FALLS_PER_PERIOD = 8     # sub-driver gates turned off a period, pair toggling in phase
 CODE_STEP      = "10p"        # time step of the code sweep
 CODE_CLOCK_START = 0.1e-9     # first clock edge of each code's run
 FIRST_EDGE     = 4            # edge measured at code 0, three ahead of it
@@ -129,7 +130,8 @@ def transmit_deck(corner):
              "Vsense0   vdrv      vdrv0  0",
              "Vsense1   vdrv      vdrv1  0",
              "Vsensec   vdrv      vdrvc  0",
-             "Xvgl      vgl       vdrv   vdd 0  tx_gate_bias"]
+             "Xvgl      vgl_bias  vdrv   vdd 0  tx_gate_bias",
+             "Vsgl      vgl_bias  vgl    0"]
     lines += clock_sources(vdd)
     lines += ["",
               "* last-stage clock through the replica, loaded as in tx_slice",
@@ -150,7 +152,7 @@ def transmit_deck(corner):
               "Xterm1  far0 far1 0  pi_termination",
               "",
               "* forwarded clock",
-              "Xclk    cki ckib padc vdrvc vgl vdd 0  tx_clock_driver",
+              "Xclk    cki ckib padc vdrvc vgl_bias vdd 0  tx_clock_driver",
               "Xpadc   padc vdd 0  pad_esd",
               "Xtermc  padc 0  clock_termination",
               "Xtrace  padc farc 0 0  channel_clock_30mm",
@@ -179,8 +181,25 @@ def transmit_deck(corner):
                          ("i(vsense0)", None, "rise")])
     lines += edge_chain("clock_launch", ("cki_s", "rise"),
                         [("v(xclk.q)", "$&half", "cross"), ("i(vsensec)", None, "cross")])
+    # Both wires toggle together, so every period turns off eight sub-driver
+    # gates into VGL: one a wire as the pair rises and three as it falls.
+    window = (SETTLE, SETTLE + PERIODS * CLOCK_PERIOD)
+    lines += [f"meas tran vgl_current avg i(vsgl) from={window[0]:.4e} to={window[1]:.4e}",
+              f"let gate_charge = -vgl_current * {CLOCK_PERIOD:.4e} / {GATE_FALLS_PER_PERIOD}",
+              'echo "gate_charge = $&gate_charge"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def gate_charge(corner):
+    """Charge that one sub-driver gate returns to VGL as it turns off, C, from the transmit run."""
+    path = corner.folder / "transmit_timing.log"
+    if not path.is_file():
+        raise RuntimeError(f"{path}: the transmit timing run is missing")
+    charge, = spice.need(spice.figures(path.read_text(errors="replace")), "gate_charge")
+    if not 1e-15 < charge < 1e-12:
+        raise RuntimeError(f"gate charge of {charge:.3e} C a turn-off is not a sub-driver's")
+    return charge
 
 
 def transmit_timing(corner):
