@@ -231,7 +231,8 @@ def receive_path_deck(corner, length=30):
     lines += clock_sources(vdd)
     lines += ["",
               f"* forwarded clock from its driver over the {length} mm trace",
-              "Xclk    cki ckib padt vdrv vdd 0  tx_clock_driver",
+              "Xvgl    vgl vdrv vdd 0  tx_gate_bias",
+              "Xclk    cki ckib padt vdrv vgl vdd 0  tx_clock_driver",
               "Xpadt   padt vdd 0  pad_esd",
               "Xtermt  padt 0  clock_termination",
               f"Xtrace  padt padr 0 0  {trace}",
