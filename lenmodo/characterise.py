@@ -4,8 +4,8 @@
 
 import numpy as np
 
-from lenmodo import measure, spice, waveform
-from lenmodo.stimulus import clock_sources, reset_source
+from lenmodo import ammeters, measure, spice, waveform
+from lenmodo.stimulus import CLOCK_PERIOD, CLOCK_START, QUADRATURE, clock_sources, pwl, reset_source, step_points
 
 STATES = ((0, 0), (0, 1), (1, 0), (1, 1))
 
@@ -41,8 +41,8 @@ Rb       b_s     b       300
 Rbb      bb_s    bb      300
 Vcode    code    0       dc 0
 
-X0       a ab b bb code code code code code near0 vdrv vdd 0  tx_driver_straps
-X1       b bb a ab code code code code code near1 vdrv vdd 0  tx_driver_straps
+{driver_instance("X0", {"a": "a", "ab": "ab", "b": "b", "bb": "bb", "pad": "near0", **CODE_ZERO})}
+{driver_instance("X1", {"a": "b", "ab": "bb", "b": "a", "bb": "ab", "pad": "near1", **CODE_ZERO})}
 Xpad0    near0 vdd 0       pad_esd
 Xpad1    near1 vdd 0       pad_esd
 Xterm0   near0 near1 0     pi_termination
@@ -284,27 +284,6 @@ def edge_time(t, v, start, settled, name="step"):
     return last - first
 
 
-def gate_skews(t, odd, even, starts, settle, name="gates"):
-    """Odd less even sub-driver gate mid-crossing of each edge, in seconds.
-
-    odd and even hold one gate waveform for each edge. Both gates of an edge
-    switch the same way, so code zero reads zero whatever the last stage's skew,
-    and a partner wired to the wrong polarity leaves the reading defined.
-    """
-    skews = []
-    for index, start in enumerate(starts):
-        crossings = []
-        for label, values in (("odd", odd[index]), ("even", even[index])):
-            time, step = step_crossing(t, values, start, start + settle, 0.5,
-                                       f"{name}, edge {index}, {label} gate")
-            crossings.append((time, step))
-        (odd_time, odd_step), (even_time, even_step) = crossings
-        if np.sign(odd_step) != np.sign(even_step):
-            raise RuntimeError(f"{name}, edge {index}: the odd and even gates switch opposite ways")
-        skews.append(odd_time - even_time)
-    return np.array(skews)
-
-
 def bisection(name, low, high, trials):
     """Final bracket of a bisection, replayed from its trials.
 
@@ -348,51 +327,242 @@ def printed_trials(found, name, count, *extra):
 
 
 # =============================================================================
-# Modal delay per code at the sub-driver gates
+# Driver ports and sub-driver probes
 # =============================================================================
 
-EDGE_STARTS  = (50e-12, 400e-12, 750e-12, 1100e-12)   # a rises, a falls, b rises, b falls
-EDGE_SETTLE  = 350e-12
-MODAL_STOP   = 1.46e-9
-EDGE_GATES   = ("x0", "x0", "x1", "x1")                  # driver whose a input switches
-MODAL_PROBES = ["v(x0.xcell.o0_g)", "v(x0.xcell.e0_g)", "v(x1.xcell.o0_g)", "v(x1.xcell.e0_g)", "i(vout0)"]
+# tx_driver_straps in port order, and the deck's nets for its supply ports. A
+# port added to the driver is one entry in each, and one source in the decks.
+DRIVER_PORTS    = ("a", "ab", "b", "bb", "code4", "code3", "code2", "code1", "code0",
+                   "pad", "vdrv", "vdd", "vss")
+DRIVER_SUPPLIES = {"vdrv": "vdrv", "vdd": "vdd", "vss": "0"}
+CODE_ZERO       = {f"code{bit}": "code" for bit in range(5)}
+DRIVER_CELL     = "tx_driver"
+STRAPS_CELL     = "tx_driver_straps"
+PROBED          = "_probed"
+
+# Sub-driver units by their gate nets, which LVS keeps in the extracted view.
+UNIT_GATES = {"E0": "e0_g", "E1": "e1_g", "O0": "o0_g", "O1": "o1_g"}
+UNITS      = tuple(UNIT_GATES)
 
 
-def data_source(name, node, starts, vdd, inverted=False):
-    """PWL data through 300 ohm with 40 ps edges, high between starts[0] and starts[1]."""
-    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
-    rise, fall = starts
-    return [f"V{name} {node}_s 0 dc {low} pwl(0 {low} {rise:.4e} {low} {rise + 40e-12:.4e} {high} "
-            f"{fall:.4e} {high} {fall + 40e-12:.4e} {low})",
-            f"R{name} {node}_s {node} 300"]
+def driver_instance(name, nets, cell=STRAPS_CELL):
+    """Instance line of the driver with its ports on the named nets, supplies on the deck's rails."""
+    nets = {**DRIVER_SUPPLIES, **nets}
+    missing = [port for port in DRIVER_PORTS if port not in nets]
+    if missing:
+        raise ValueError(f"{name}: no net given for driver port {missing[0]}")
+    return f"{name:<8} {' '.join(nets[port] for port in DRIVER_PORTS)}  {cell}"
 
 
-def modal_deck(corner):
-    """The pair's drivers into pads and two pi terminations, four edges at every code.
+def unit_source(unit):
+    return f"vunit_{unit.lower()}"
 
-    The second pi termination stands in for the matched line. Each code's
-    sub-driver gates and wire 0's output current go to modal_CODE.txt.
+
+def probe_units(cell):
+    """Text of a copy of the driver with a 0 V source between each unit and the pad, and the units.
+
+    A sub-driver device is a transistor with one diffusion on the VDRV port, the
+    other on the pad port and its gate on a unit's gate net, and a device with
+    both diffusions on the pad and its gate on that net (a gate-only finger)
+    belongs to the same unit. Extracted devices carry Magic's names, so only
+    their connections are read. Returns the text and the device names of each
+    unit.
+    """
+    where = f"subcircuit {cell.name}"
+    for port in ("vdrv", "pad"):
+        if port not in cell.ports:
+            raise RuntimeError(f"{where} has no {port} port")
+    units = {net: unit for unit, net in UNIT_GATES.items()}
+    nets = set(cell.ports)
+    for _, line in cell.body:
+        nets.update(field.lower() for field in line.split()[1:] if "=" not in field)
+
+    # The pad side is probed, because the gate charge that a unit's gate-source
+    # capacitance moves on each edge enters the pad there and not at the drain.
+    found = {unit: [] for unit in UNITS}
+    body = []
+    for number, line in cell.body:
+        fields = line.split()
+        transistor = fields[0][0].lower() in "xm" and len(fields) > 5 and "fet" in fields[5].lower()
+        if transistor:
+            drain, gate, source = (field.lower() for field in fields[1:4])
+            ends = {drain, source}
+            if ends == {"vdrv", "pad"} and gate not in units:
+                raise RuntimeError(f"{where}, line {number}: {fields[0]} joins VDRV to the pad with "
+                                   f"its gate on {gate}, not on a sub-driver gate net")
+            if ends == {"vdrv", "pad"} or (ends == {"pad"} and gate in units):
+                unit = units[gate]
+                for position in (1, 3):
+                    if fields[position].lower() == "pad":
+                        fields[position] = f"pad_{unit.lower()}"
+                if "vdrv" in ends:
+                    found[unit].append(fields[0])
+        body.append(" ".join(fields))
+
+    for unit, devices in found.items():
+        if not devices:
+            raise RuntimeError(f"{where}: no sub-driver device of unit {unit} (drain on vdrv, gate on "
+                               f"{UNIT_GATES[unit]}, source on the pad)")
+        for net in (f"pad_{unit.lower()}", unit_source(unit)):
+            if net in nets:
+                raise RuntimeError(f"{where}: net {net} exists, so unit {unit} can't be probed")
+
+    lines = [f".subckt {cell.name}{PROBED} {' '.join(cell.ports)}", *body]
+    lines += [f"{unit_source(unit)} pad_{unit.lower()} pad 0" for unit in UNITS]
+    lines.append(f".ends {cell.name}{PROBED}")
+    return "\n".join(lines) + "\n", {unit: tuple(devices) for unit, devices in found.items()}
+
+
+def probe_straps(straps):
+    """Copy of tx_driver_straps on the probed driver, and the cell's instance, pad and VDRV nets."""
+    where = f"subcircuit {straps.name}"
+    if tuple(straps.ports) != DRIVER_PORTS:
+        raise RuntimeError(f"{where} has ports {' '.join(straps.ports)}, the decks expect "
+                           f"{' '.join(DRIVER_PORTS)}")
+    body, cells = [], []
+    for number, line in straps.body:
+        fields = line.split()
+        if fields[0][0].lower() == "x" and fields[-1].lower() == DRIVER_CELL:
+            fields[-1] = DRIVER_CELL + PROBED
+            cells.append((fields[0].lower(), [field.lower() for field in fields[1:-1]]))
+        body.append(" ".join(fields))
+    if len(cells) != 1:
+        raise RuntimeError(f"{where} holds {len(cells)} instances of {DRIVER_CELL}, one expected")
+    name, nodes = cells[0]
+    if len(nodes) != len(DRIVER_PORTS):
+        raise RuntimeError(f"{where}: {name} has {len(nodes)} nodes, {DRIVER_CELL} has {len(DRIVER_PORTS)} ports")
+    ports = dict(zip(DRIVER_PORTS, nodes))
+    text = "\n".join([f".subckt {straps.name}{PROBED} {' '.join(straps.ports)}", *body,
+                      f".ends {straps.name}{PROBED}"]) + "\n"
+    return text, name, ports["pad"], ports["vdrv"]
+
+
+def probed_driver(corner):
+    """The corner's driver, schematic or extracted, copied with unit probes into the run folder.
+
+    Returns the file and, for an instance name, the vectors of its unit currents,
+    pad and VDRV nets.
+    """
+    cells = ammeters.netlist_subcircuits(corner.netlist)
+    if DRIVER_CELL not in cells:
+        raise RuntimeError(f"{corner.netlist} holds no {DRIVER_CELL}")
+    straps = ammeters.netlist_subcircuits(spice.ROOT / "blocks" / f"{STRAPS_CELL}.spice")
+    if STRAPS_CELL not in straps:
+        raise RuntimeError(f"blocks/{STRAPS_CELL}.spice holds no {STRAPS_CELL}")
+    driver_text, _ = probe_units(cells[DRIVER_CELL])
+    straps_text, inner, pad, vdrv = probe_straps(straps[STRAPS_CELL])
+
+    path = corner.folder / "driver_probed.spice"
+    path.write_text(f"* {DRIVER_CELL} of {corner.netlist.name} with a 0 V source from each unit to the pad, "
+                    "written by lenmodo/characterise.py\n\n" + driver_text + "\n" + straps_text)
+
+    def vectors(instance):
+        def node(net):
+            return net if net in DRIVER_PORTS else f"{instance}.{net}"
+        found = {unit: f"i(v.{instance}.{inner}.{unit_source(unit)})" for unit in UNITS}
+        found.update(pad=f"v({node(pad)})", vdrv=f"v({node(vdrv)})")
+        return found
+    return path, vectors
+
+
+# =============================================================================
+# Unit edges and modal delay per code at the pads
+# =============================================================================
+
+# The bits step through all eight edges of a pair, each once, from state 00:
+# every unit turns on and off with the driver's other data bit low and high.
+# Each wire's final multiplexer, on the bench's CKQ, sends its bit at 2 Gb/s,
+# so the units see the true and complement edges that they see in the lane.
+EDGES         = (("a", 1), ("b", 1), ("a", 0), ("b", 0), ("b", 1), ("a", 1), ("b", 0), ("a", 0))
+BIT_TIME      = CLOCK_PERIOD / 2
+FIRST_SLOT    = CLOCK_START + QUADRATURE          # CKQ's first rising source edge
+LEAD_SLOTS    = 4                                 # bits of state 00 before the first edge
+MUX_LATENCY   = 1                                 # bits from a data input to the output
+EDGE_FIRST    = FIRST_SLOT + (LEAD_SLOTS + MUX_LATENCY) * BIT_TIME
+EDGE_SPACING  = BIT_TIME
+DATA_EDGE     = 60e-12
+MUX_PARITY    = 1                                 # slots whose bit d0 carries, odd or even
+MODAL_STOP    = EDGE_FIRST + (len(EDGES) + 1) * EDGE_SPACING
+UNIT_STEP     = 1e-12            # grid of the unit edges
+UNIT_SETTLED  = 0.03             # largest move of a settled edge over its last 30 ps, of the edge
+UNIT_SWING    = 1e-3             # S, least conductance change of a switching unit
+
+# Units that an edge of each bit moves: driver, unit and polarity (the odd unit
+# on the complement input moves against the bit).
+MOVED = {"a": (("x0", "E0", 1), ("x1", "E1", 1), ("x0", "O0", 1), ("x1", "O1", -1)),
+         "b": (("x1", "E0", 1), ("x0", "E1", 1), ("x1", "O0", 1), ("x0", "O1", -1))}
+
+
+def edge_states():
+    """Each edge's start time, moving bit, direction and the other bit's value."""
+    bits, found = {"a": 0, "b": 0}, []
+    for index, (bit, level) in enumerate(EDGES):
+        if bits[bit] == level:
+            raise RuntimeError(f"edge {index} does not change bit {bit}")
+        other = "b" if bit == "a" else "a"
+        found.append((EDGE_FIRST + index * EDGE_SPACING, bit, level == 1, bits[other]))
+        bits[bit] = level
+    if any(bits.values()):
+        raise RuntimeError("the edges do not return the pair to state 00")
+    return found
+
+
+def slot_bits(bit):
+    """The bit of every slot from the first clock edge, state 00 before and after the edges."""
+    values, value = [0] * LEAD_SLOTS, 0
+    for moving, level in EDGES:
+        if moving == bit:
+            value = level
+        values.append(value)
+    return values + [0, 0]
+
+
+def mux_sources(wire, bit, vdd):
+    """d0 and d1 of one wire's final multiplexer, each changing in the middle of the other's slot."""
+    lines = []
+    for port, parity in (("d0", MUX_PARITY), ("d1", 1 - MUX_PARITY)):
+        times, levels = [], []
+        for slot, value in enumerate(slot_bits(bit)):
+            if slot % 2 == parity:
+                times.append(FIRST_SLOT + (slot - 0.5) * BIT_TIME - DATA_EDGE / 2)
+                levels.append(vdd * value)
+        name = f"w{wire}{port}"
+        lines += [f"V{name} {name}_s 0 {pwl(step_points(times, levels, DATA_EDGE, 0.0))}",
+                  f"R{name} {name}_s {name} 1k"]
+    return lines
+
+
+def modal_deck(corner, probed, vectors):
+    """The pair's probed drivers behind their final multiplexers into pads and two pi terminations.
+
+    The second pi termination stands in for the matched line. Each code's unit
+    currents, pad and VDRV nets, and wire 0's output current go to modal_CODE.txt.
     """
     vdd = corner.vdd
-    lines = [f"lenmodo modal delay per code at the pads, corner {corner.name}",
-             spice.includes(corner), "",
+    lines = [f"lenmodo unit edges and modal delay per code at the pads, corner {corner.name}",
+             spice.includes(corner), f".include {probed}", "",
              "Vdd      vdd     0       {vdd}",
+             "Vdd_bench vdd_bench 0    {vdd}",
              "Vdrv     vdrv    0       {vdrv}"]
-    lines += data_source("a", "a", EDGE_STARTS[0:2], vdd)
-    lines += data_source("ab", "ab", EDGE_STARTS[0:2], vdd, inverted=True)
-    lines += data_source("b", "b", EDGE_STARTS[2:4], vdd)
-    lines += data_source("bb", "bb", EDGE_STARTS[2:4], vdd, inverted=True)
+    lines += clock_sources(vdd)
+    lines += mux_sources(0, "a", vdd) + mux_sources(1, "b", vdd)
+    lines += ["Xmux0    w0d0 w0d1 ckq ckqb a ab vdd 0  tx_final_mux",
+              "Xmux1    w1d0 w1d1 ckq ckqb b bb vdd 0  tx_final_mux"]
     for bit in range(4, -1, -1):
         lines += [f"Vc{bit}      c{bit}_s    0       dc 0", f"Rc{bit}      c{bit}_s    code{bit}   1k"]
+    codes = {f"code{bit}": f"code{bit}" for bit in range(5)}
+    cell = STRAPS_CELL + PROBED
     lines += ["",
-              "X0       a ab b bb code4 code3 code2 code1 code0 drv0 vdrv vdd 0  tx_driver_straps",
-              "X1       b bb a ab code4 code3 code2 code1 code0 drv1 vdrv vdd 0  tx_driver_straps",
+              driver_instance("X0", {"a": "a", "ab": "ab", "b": "b", "bb": "bb", "pad": "drv0", **codes}, cell),
+              driver_instance("X1", {"a": "b", "ab": "bb", "b": "a", "bb": "ab", "pad": "drv1", **codes}, cell),
               "Vout0    drv0    near0   0",
               "Vout1    drv1    near1   0",
               "Xpad0    near0 vdd 0       pad_esd",
               "Xpad1    near1 vdd 0       pad_esd",
               "Xterm0   near0 near1 0     pi_termination",
               "Xterm1   near0 near1 0     pi_termination"]
+
+    probes = [vector for driver in ("x0", "x1") for vector in vectors(driver).values()] + ["i(vout0)"]
 
     # wrdata needs twelve digits: source breakpoints leave steps of a femtosecond
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -402,10 +572,10 @@ def modal_deck(corner):
     for code in range(32):
         lines += [f"alter vc{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(5)]
         lines += [f"tran 5p {MODAL_STOP:.4e}",
-                  f"wrdata modal_{code}.txt " + " ".join(MODAL_PROBES),
+                  f"wrdata modal_{code}.txt " + " ".join(probes),
                   "destroy all"]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", probes
 
 
 def wave_file(path, names):
@@ -416,36 +586,136 @@ def wave_file(path, names):
         raise RuntimeError(f"run output {path} can't be used: {failure}") from failure
 
 
-def modal_runs(corner):
-    """Per-edge modal delays of every code, shape (32, 4) in seconds, and the driver's edge.
+def unit_progress(t, current, drain, pad, start, name):
+    """Fraction of its edge that a unit has made, on a 1 ps grid over one edge spacing.
 
-    Each edge is timed on the driver whose a input switches, O0's gate against
-    E0's. The edge is the mean 10-90 % time of wire 0's output current on the
-    rising and falling steps of a at code zero, where two of its units switch
-    together.
+    The unit's conductance, its drain current over drain less pad voltage, is
+    taken, so the pad's own movement on a switching wire does not bend the edge.
     """
-    spice.run(modal_deck(corner), corner.folder, "modal")
+    try:
+        t, current = waveform.checked_waveform(t, current)
+        _, drain = waveform.checked_waveform(t, drain)
+        _, pad = waveform.checked_waveform(t, pad)
+    except ValueError as failure:
+        raise RuntimeError(f"{name}: {failure}") from failure
+    grid = start + np.arange(int(round(EDGE_SPACING / UNIT_STEP)) + 1) * UNIT_STEP
+    if grid[0] < t[0] or grid[-1] > t[-1]:
+        raise RuntimeError(f"{name}: the run ends before the edge has settled")
+    across = np.interp(grid, t, drain) - np.interp(grid, t, pad)
+    if np.min(across) < 10e-3:
+        raise RuntimeError(f"{name}: drain within {1e3 * np.min(across):.1f} mV of the pad")
+    conductance = np.interp(grid, t, current) / across
+    swing = conductance[-1] - conductance[0]
+    if abs(swing) < UNIT_SWING:
+        raise RuntimeError(f"{name}: the unit's conductance moves {1e3 * swing:.3f} mS, it does not switch")
+    progress = (conductance - conductance[0]) / swing
+    tail = progress[-int(round(30e-12 / UNIT_STEP)):]
+    if np.ptp(tail) > UNIT_SETTLED:
+        raise RuntimeError(f"{name}: the edge still moves {100 * np.ptp(tail):.1f} % over its last 30 ps")
+    return progress, swing
+
+
+def mid_time(progress, name):
+    """First crossing of half way, s after the start of the grid."""
+    above = np.flatnonzero(progress >= 0.5)
+    if above.size == 0 or above[0] == 0:
+        raise RuntimeError(f"{name}: no crossing of half way")
+    k = above[0]
+    return (k - 1 + (0.5 - progress[k - 1]) / (progress[k] - progress[k - 1])) * UNIT_STEP
+
+
+def edge_units(data, vectors, name):
+    """Progress of every moved unit on each edge: {(edge, driver, unit): progress}.
+
+    An edge's units must switch the way the bit and their polarity say.
+    """
+    found = {}
+    for index, (start, bit, rising, other) in enumerate(edge_states()):
+        for driver, unit, polarity in MOVED[bit]:
+            where = f"{name}, edge {index} ({bit} {'rising' if rising else 'falling'}), {driver} {unit}"
+            names = vectors(driver)
+            progress, swing = unit_progress(data["time"], data[names[unit]], data[names["vdrv"]],
+                                            data[names["pad"]], start, where)
+            turning_on = rising == (polarity > 0)
+            if (swing > 0) != turning_on:
+                raise RuntimeError(f"{where}: the unit turns {'off' if turning_on else 'on'}, "
+                                   f"{'on' if turning_on else 'off'} expected")
+            found[(index, driver, unit)] = progress
+    return found
+
+
+def mode_delays(progress, name):
+    """Odd less even mid-crossing of each edge, s: the odd units' mean progress against the even units'."""
+    delays = []
+    for index, (_, bit, _, _) in enumerate(edge_states()):
+        moved = MOVED[bit]
+        odd = np.mean([progress[(index, driver, unit)] for driver, unit, _ in moved if unit[0] == "O"], axis=0)
+        even = np.mean([progress[(index, driver, unit)] for driver, unit, _ in moved if unit[0] == "E"], axis=0)
+        delays.append(mid_time(odd, f"{name}, edge {index}, odd units")
+                      - mid_time(even, f"{name}, edge {index}, even units"))
+    return np.array(delays)
+
+
+def unit_edges(progress):
+    """Each unit's fraction on around its edges, both drivers averaged, and the grid's first instant.
+
+    Keys are on0, on1, off0 and off1, the digit being the driver's other data
+    bit. Time zero is the mean mid-crossing of E0's edges with that bit low.
+    """
+    shapes, mids = {}, []
+    for unit in UNITS:
+        shapes[unit] = {}
+        for on in (True, False):
+            for other in (0, 1):
+                taken = []
+                for index, (_, bit, rising, level) in enumerate(edge_states()):
+                    for driver, moved, polarity in MOVED[bit]:
+                        if moved == unit and level == other and (rising == (polarity > 0)) == on:
+                            taken.append(progress[(index, driver, unit)])
+                if len(taken) != 2:
+                    raise RuntimeError(f"unit {unit}: {len(taken)} edges {'on' if on else 'off'} with the "
+                                       f"other bit {other}, two expected")
+                mean = np.mean(taken, axis=0)
+                shapes[unit][f"{'on' if on else 'off'}{other}"] = mean if on else 1 - mean
+                if unit == "E0" and other == 0:
+                    mids.append(mid_time(mean, f"unit E0 {'on' if on else 'off'}"))
+    start = -float(np.mean(mids))
+    return {unit: {key: [float(v) for v in values] for key, values in edges.items()}
+            for unit, edges in shapes.items()}, start
+
+
+def modal_runs(corner):
+    """Per-edge modal delays at the pads of every code, (32, edges) in s, the unit edges and the driver's edge.
+
+    The unit edges come from code zero. The driver's edge is the mean 10-90 %
+    time of wire 0's output current on the rising and falling steps of a with b
+    low, where two of its units switch together.
+    """
+    probed, vectors = probed_driver(corner)
+    deck, probes = modal_deck(corner, probed, vectors)
+    spice.run(deck, corner.folder, "modal")
     delays = []
     for code in range(32):
-        data = wave_file(corner.folder / f"modal_{code}.txt", MODAL_PROBES)
-        odd = [data[f"v({driver}.xcell.o0_g)"] for driver in EDGE_GATES]
-        even = [data[f"v({driver}.xcell.e0_g)"] for driver in EDGE_GATES]
-        delays.append(gate_skews(data["time"], odd, even, EDGE_STARTS, EDGE_SETTLE,
-                                 name=f"modal code {code}"))
+        data = wave_file(corner.folder / f"modal_{code}.txt", probes)
+        progress = edge_units(data, vectors, f"modal code {code}")
+        delays.append(mode_delays(progress, f"modal code {code}"))
         if code == 0:
-            edges = [edge_time(data["time"], data["i(vout0)"], start, start + EDGE_SETTLE,
-                               name=f"wire 0 output current, edge {index}")
-                     for index, start in enumerate(EDGE_STARTS[:2])]
-    return np.array(delays), float(np.mean(edges))
+            edges, start = unit_edges(progress)
+            steps = [index for index, (_, bit, _, other) in enumerate(edge_states()) if bit == "a" and other == 0]
+            driver_edge = float(np.mean([
+                edge_time(data["time"], data["i(vout0)"], edge_states()[index][0],
+                          edge_states()[index][0] + EDGE_SPACING, name=f"wire 0 output current, edge {index}")
+                for index in steps]))
+    return np.array(delays), {"unit_edges": edges, "unit_edge_start": start, "unit_edge_step": UNIT_STEP,
+                              "driver_edge": driver_edge}
 
 
 def modal_delay_per_code(delays):
-    """Mean over the edges of each code, less code zero's, checked to rise with the code."""
+    """Mean over the edges of each code, code zero's offset kept, checked to rise with the code."""
     delays = np.asarray(delays, dtype=float)
     if delays.ndim != 2 or delays.shape[0] < 2:
         raise RuntimeError(f"modal delays of shape {delays.shape}, codes by edges expected")
     mean = delays.mean(axis=1)
-    mean = mean - mean[0]
     falling = np.flatnonzero(np.diff(mean) <= 0)
     if falling.size:
         code = int(falling[0])
@@ -472,7 +742,7 @@ def driver_iv_deck(corner):
              "Vcode    code    0       dc 0"]
     for name in ("a", "ab", "b", "bb"):
         lines += [f"V{name}       {name}_s     0       dc 0", f"R{name}       {name}_s     {name}       300"]
-    lines += ["X0       a ab b bb code code code code code pad vdrv vdd 0  tx_driver_straps",
+    lines += [driver_instance("X0", {"a": "a", "ab": "ab", "b": "b", "bb": "bb", "pad": "pad", **CODE_ZERO}),
               "Xpad     pad vdd 0  pad_esd",
               "Vpad     pad     0       dc 0",
               "", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -878,10 +1148,10 @@ def slicer_figures(corner):
 
 def transmit_figures(corner):
     """The transmitting die's figures that the driver, pad and termination runs give."""
-    delays, edge = modal_runs(corner)
+    delays, edges = modal_runs(corner)
     figures = {"corner": corner.name, "vdd": corner.vdd, "vdrv": corner.vdrv}
     figures.update(driver_curves(corner))
-    figures["driver_edge"] = edge
+    figures.update(edges)
     figures["modal_delay"] = [float(value) for value in modal_delay_per_code(delays)]
     figures.update(passive_figures(corner))
     return figures

@@ -233,11 +233,14 @@ class Drive:
         product = value[(1, 1)] - value[(1, 0)] - value[(0, 1)] + offset
         return cls(offset, even, odd, product)
 
-    def wires(self, a, b, a_late, b_late):
-        """Both wires' values from the bits, the odd part on the delayed bits."""
-        common = self.offset + self.even * (a + b) + self.product * a * b
-        return np.stack([common + self.odd * (a_late - b_late), common + self.odd * (b_late - a_late)],
-                        axis=-2)
+    def units(self, e0, e1, o0, o1):
+        """A wire's value from the fraction on of each of its units.
+
+        With whole bits E0 = a, E1 = b, O0 = a_d and O1 = 1 - b_d on wire 0, so
+        the odd part o (a_d - b_d) becomes o (O0 + O1) less o.
+        """
+        return (self.offset - self.odd + self.even * (e0 + e1) + self.odd * (o0 + o1)
+                + self.product * e0 * e1)
 
     @property
     def fitted(self):
@@ -268,6 +271,47 @@ class ClockDriver:
     source:               tuple     # A, low and high with the mean conductance
     switched_conductance: tuple     # S, low and high
     switched_source:      tuple     # A, low and high
+
+
+class UnitEdge:
+    """Fraction of one sub-driver unit that is on around one of its edges.
+
+    Time runs from the edge's launch instant. Before the first sample the unit
+    holds its old state and after the last one its new state.
+    """
+
+    def __init__(self, time, fraction, on):
+        self.time = np.asarray(time, dtype=float)
+        self.fraction = np.asarray(fraction, dtype=float)
+        self.on = bool(on)
+
+    @classmethod
+    def ramp(cls, length, on, step=0.5e-12):
+        """Linear edge of full length centred on the launch instant."""
+        time = np.arange(-length, length + step / 2, step)
+        fraction = np.clip(time / length + 0.5, 0.0, 1.0)
+        return cls(time, fraction if on else 1 - fraction, on)
+
+    def residual(self, tau):
+        """The edge less an ideal step at tau = 0, zero outside its samples."""
+        tau = np.asarray(tau, dtype=float)
+        inside = (tau >= self.time[0]) & (tau <= self.time[-1])
+        step = (tau[inside] >= 0) if self.on else (tau[inside] < 0)
+        residual = np.zeros(tau.shape)
+        residual[inside] = np.interp(tau[inside], self.time, self.fraction) - step
+        return residual
+
+    def slope_spectrum(self, f):
+        """Spectrum of the edge's slope, +1 (on) or -1 (off) at DC."""
+        first, last = (0.0, 1.0) if self.on else (1.0, 0.0)
+        values = np.concatenate([[first], self.fraction, [last]])
+        times = np.concatenate([[self.time[0]], (self.time[:-1] + self.time[1:]) / 2, [self.time[-1]]])
+        return np.exp(-2j * np.pi * np.outer(f, times)) @ np.diff(values)
+
+
+def unit_pulse_spectrum(on, off, f):
+    """Spectrum of a unit on for one UI: its on edge at 0 and its off edge at UI."""
+    return (on.slope_spectrum(f) + off.slope_spectrum(f) * np.exp(-2j * np.pi * f * UI)) / (2j * np.pi * f)
 
 
 # =============================================================================
@@ -435,6 +479,23 @@ class Link:
                           Drive.from_states(switched), near)
 
     @cached_property
+    def unit_edges(self):
+        """{unit: {(on, other bit): UnitEdge}} from the measured edges, or mirrored ramps without them."""
+        tx = self.transmit
+        edges = {}
+        for unit in parameters.UNITS:
+            edges[unit] = {}
+            for name in parameters.UNIT_EDGES:
+                on, other = name.startswith("on"), int(name[-1])
+                if tx.unit_edges is None:
+                    edges[unit][(on, other)] = UnitEdge.ramp(self.edge, on)
+                else:
+                    fraction = tx.unit_edges[unit][name]
+                    time = tx.unit_edge_start + np.arange(len(fraction)) * tx.unit_edge_step
+                    edges[unit][(on, other)] = UnitEdge(time, fraction, on)
+        return edges
+
+    @cached_property
     def clock_driver(self):
         curves = self._curves()
         near, far = self._ends(1, [0.0], pads=False)
@@ -461,6 +522,46 @@ class Link:
         harmonics = np.fft.fft(bits)[np.arange(f.size) % bits.size]
         spectrum = pulse_spectrum(f, self.edge) * np.exp(-2j * np.pi * f * shift) * harmonics
         return np.fft.irfft(spectrum / TIME_STEP, samples)
+
+    def unit_waveform(self, unit, bits, other, shift=0.0):
+        """Fraction on of one unit over one period of repeating bits, edges at n UI + shift.
+
+        Each edge is the unit's measured edge for its direction and for the
+        driver's other data bit in the same slot.
+        """
+        bits, other = np.asarray(bits, dtype=int), np.asarray(other, dtype=int)
+        period = bits.size * UI
+        t = np.arange(bits.size * self.samples_per_ui) * TIME_STEP
+        slot = np.floor((t - shift) / UI + 1e-9).astype(int) % bits.size
+        wave = bits[slot].astype(float)
+        for k in np.flatnonzero(bits != np.roll(bits, 1)):
+            edge = self.unit_edges[unit][(bool(bits[k]), int(other[k]))]
+            wave += edge.residual(fold(t - k * UI - shift, period))
+        return wave
+
+    def _odd_shift(self, code):
+        """Odd units' delay at a code beyond code zero's, which their measured edges hold."""
+        return self._modal_delay(code) - self.transmit.modal_delay[0]
+
+    def unit_waves(self, a_bits, b_bits, codes):
+        """Fraction on of E0, E1, O0 and O1 of both wires, each (codes, wires, samples).
+
+        Wire 0's units follow a, b, a_d and not b_d, and wire 1's b, a, b_d and
+        not a_d, where d marks the modal delay of the code.
+        """
+        a, b = np.asarray(a_bits, dtype=int), np.asarray(b_bits, dtype=int)
+        even = {"E0": np.stack([self.unit_waveform("E0", a, b), self.unit_waveform("E0", b, a)]),
+                "E1": np.stack([self.unit_waveform("E1", b, a), self.unit_waveform("E1", a, b)])}
+        odd = {"O0": [], "O1": []}
+        for code in codes:
+            shift = self._odd_shift(code)
+            odd["O0"].append([self.unit_waveform("O0", a, b, shift), self.unit_waveform("O0", b, a, shift)])
+            odd["O1"].append([self.unit_waveform("O1", 1 - b, a, shift),
+                              self.unit_waveform("O1", 1 - a, b, shift)])
+        count = len(odd["O0"])
+        waves = {unit: np.broadcast_to(wave, (count,) + wave.shape) for unit, wave in even.items()}
+        waves.update({unit: np.array(wave) for unit, wave in odd.items()})
+        return waves
 
     def _network(self, line, samples, conductance):
         key = (line.wires, samples)
@@ -516,17 +617,18 @@ class Link:
         if model not in DRIVERS:
             raise ValueError(f"driver model must be one of {', '.join(DRIVERS)}, got {model!r}")
         driver = self.driver
-        a, b = self.bit_waveform(a_bits), self.bit_waveform(b_bits)
-        late = [self._modal_delay(code) for code in codes]
-        a_late = np.array([self.bit_waveform(a_bits, tau) for tau in late])
-        b_late = np.array([self.bit_waveform(b_bits, tau) for tau in late])
+        units = self.unit_waves(a_bits, b_bits, list(codes))
         if model == "switched":
-            source = driver.switched_source.wires(a, b, a_late, b_late)
-            conductance = driver.switched_conductance.wires(a, b, a_late, b_late)
+            source = driver.switched_source.units(**self._unit_arguments(units))
+            conductance = driver.switched_conductance.units(**self._unit_arguments(units))
         else:
-            source = driver.source.wires(a, b, a_late, b_late)
+            source = driver.source.units(**self._unit_arguments(units))
             conductance = None
         return self.steady_state(self.pair_line, source, conductance, driver.conductance)
+
+    @staticmethod
+    def _unit_arguments(units):
+        return {unit.lower(): wave for unit, wave in units.items()}
 
     def _modal_delay(self, code):
         if isinstance(code, bool) or not (isinstance(code, (int, np.integer))
@@ -563,6 +665,15 @@ class Link:
         near, far = self._ends(wires, self.frequencies, self.driver.conductance)
         return network_transfer(self.bus_line, self.length, self.frequencies, near, far)[:, wires:, :]
 
+    @cached_property
+    def _unit_pulses(self):
+        """Spectrum of each unit's one-UI pulse with the other bit low; O1's is the pulse it turns off for."""
+        f, edges = self.frequencies, self.unit_edges
+        pulses = {unit: unit_pulse_spectrum(edges[unit][(True, 0)], edges[unit][(False, 0)], f)
+                  for unit in ("E0", "E1", "O0")}
+        pulses["O1"] = -unit_pulse_spectrum(edges["O1"][(False, 0)], edges["O1"][(True, 0)], f)
+        return pulses
+
     def bit_responses(self, code, on_bus=False, fitted=False):
         """Far-end volts of every bit's unit pulse at every far-end wire, (bits, wires, time).
 
@@ -576,15 +687,16 @@ class Link:
             transfer = self.bus_transfer if on_bus else self.pair_transfer
             drive = self.driver.source.fitted if fitted else self.driver.source
             f = self.frequencies
-            odd = drive.odd * np.exp(-2j * np.pi * f * self._modal_delay(code))
+            pulses = self._unit_pulses
+            late = np.exp(-2j * np.pi * f * self._odd_shift(code))
+            own = drive.even * pulses["E0"] + drive.odd * pulses["O0"] * late
+            partner = drive.even * pulses["E1"] - drive.odd * pulses["O1"] * late
             wires = transfer.shape[-1]
             currents = np.zeros((wires, wires, f.size), dtype=complex)
             for k in range(0, wires, 2):
-                for bit, sign in ((k, 1), (k + 1, -1)):
-                    currents[bit, k] = drive.even + sign * odd
-                    currents[bit, k + 1] = drive.even - sign * odd
-            pulse = pulse_spectrum(f, self.edge) * np.exp(-2j * np.pi * f * LEAD)
-            spectra = np.einsum("fwn,bnf->bwf", transfer, currents) * pulse
+                currents[k, k] = currents[k + 1, k + 1] = own
+                currents[k, k + 1] = currents[k + 1, k] = partner
+            spectra = np.einsum("fwn,bnf->bwf", transfer, currents) * np.exp(-2j * np.pi * f * LEAD)
             full = np.zeros(spectra.shape[:-1] + (self.count // 2 + 1,), dtype=complex)
             full[..., :f.size] = spectra
             self._responses[key] = np.fft.irfft(full / TIME_STEP, self.count)
@@ -746,42 +858,66 @@ class Link:
     # Quiet-victim crosstalk
     # -------------------------------------------------------------------------
 
-    def toggle_waveforms(self, codes):
-        """Far-end volts of both wires with one wire toggling 1010 and the other low.
+    def toggle_waveforms(self, codes, level=0):
+        """Far-end volts of both wires with one wire toggling 1010 and the other held at level.
 
         Shape (toggling wire, codes, wires, samples) over one 2 UI period from the
         launch of the toggling wire's first one.
         """
-        toggle, quiet = np.array([1, 0]), np.array([0, 0])
+        toggle, quiet = np.array([1, 0]), np.array([level, level])
         codes = list(codes)
         return np.array([self.pair_steady_state(toggle, quiet, codes)[1],
                          self.pair_steady_state(quiet, toggle, codes)[1]])
 
-    def quiet_victim_waveforms(self, codes):
+    def quiet_victim_waveforms(self, codes, level=0):
         """Far-end volts of each quiet victim while its partner toggles, (codes, victims, samples)."""
-        waves = self.toggle_waveforms(codes)
+        waves = self.toggle_waveforms(codes, level)
         return np.stack([waves[1, :, 0], waves[0, :, 1]], axis=1)
 
-    def quiet_levels(self):
-        """Each victim's far-end level with its own bit low, mean over the partner's bit."""
+    def quiet_levels(self, level=0):
+        """Each victim's far-end level with its own bit at level, mean over the partner's bit."""
         far = self.dc_levels()["far"]
-        return (float((far[(0, 0)][0] + far[(0, 1)][0]) / 2),
-                float((far[(0, 0)][1] + far[(1, 0)][1]) / 2))
+        return (float((far[(level, 0)][0] + far[(level, 1)][0]) / 2),
+                float((far[(0, level)][1] + far[(1, level)][1]) / 2))
 
-    def fext_table(self, codes=range(parameters.MODAL_CODES)):
+    def fext_table(self, codes=range(parameters.MODAL_CODES), level=0):
         """Peak crosstalk of both victims at each code, V, (codes, victims)."""
-        waves = self.quiet_victim_waveforms(codes)
-        quiet = np.array(self.quiet_levels())
+        waves = self.quiet_victim_waveforms(codes, level)
+        quiet = np.array(self.quiet_levels(level))
         return np.max(np.abs(waves - quiet[None, :, None]), axis=-1)
 
-    def fext(self, code):
+    def fext(self, code, level=0):
         """Peak far-end crosstalk on each quiet victim, partner toggling 1010."""
-        peaks = self.fext_table([code])[0]
+        peaks = self.fext_table([code], level)[0]
         return Fext(tuple(float(p) for p in peaks), float(peaks[worse_victim(peaks)]))
 
     def fext_ratio(self):
         """Peak crosstalk at the trained code over that at code zero, worse victim at each."""
         return self.fext(self.trained_code).worse / self.fext(0).worse
+
+    def same_sign(self, codes, level=0):
+        """Far-end part of each quiet victim's crosstalk that keeps its sign, V, (codes, victims).
+
+        The victim's deviation from its quiet level after the partner's rising
+        and falling edges, each aligned at the partner's far-end crossing of its
+        own mean, is averaged. The value of largest magnitude is returned.
+        """
+        waves = self.toggle_waveforms(codes, level)
+        quiet = self.quiet_levels(level)
+        offsets = np.arange(-self.samples_per_ui // 2, self.samples_per_ui // 2) * TIME_STEP
+        parts = np.zeros((waves.shape[1], 2))
+        for victim in (0, 1):
+            partner = 1 - victim
+            for index in range(waves.shape[1]):
+                toggling = waves[partner, index, partner]
+                edges = self._crossings(toggling, toggling.mean())
+                if edges.size != 2:
+                    raise ValueError(f"partner wire {partner} crosses its mean {edges.size} times a "
+                                     "period, 2 expected")
+                deviation = waves[partner, index, victim] - quiet[victim]
+                mean = (self._sample(deviation, edges[0] + offsets) + self._sample(deviation, edges[1] + offsets)) / 2
+                parts[index, victim] = mean[np.argmax(np.abs(mean))]
+        return parts
 
     # -------------------------------------------------------------------------
     # Modal training
@@ -915,6 +1051,9 @@ class Link:
         """Every figure of the model by name, in the unit that the name gives."""
         training = self.training
         fext_zero, fext_trained = self.fext(0), self.fext(training.code)
+        high_zero, high_trained = self.fext(0, level=1), self.fext(training.code, level=1)
+        same_sign = self.same_sign([0, training.code])
+        same_zero, same_trained = (row[worse_victim(np.abs(row))] for row in same_sign)
         pattern = self.pattern_eye()
         eye = self.bus_eye()
         levels = self.dc_levels()
@@ -926,6 +1065,10 @@ class Link:
             "fext_code0_mv": fext_zero.worse * 1e3,
             "fext_trained_mv": fext_trained.worse * 1e3,
             "fext_ratio": fext_trained.worse / fext_zero.worse,
+            "fext_high_code0_mv": high_zero.worse * 1e3,
+            "fext_high_trained_mv": high_trained.worse * 1e3,
+            "fext_same_sign_code0_mv": same_zero * 1e3,
+            "fext_same_sign_trained_mv": same_trained * 1e3,
             "level_low_near_mv": levels["near"][(0, 0)][0] * 1e3,
             "level_high_near_mv": levels["near"][(1, 1)][0] * 1e3,
             "level_low_far_mv": levels["far"][(0, 0)][0] * 1e3,
@@ -945,19 +1088,52 @@ class Link:
 # Corner figures
 # =============================================================================
 
+_LINKS = {}
+
+
 def corner_link(corner, length_mm=30):
-    """Link with both dies characterised at one corner by the block runs."""
+    """Link with both dies characterised at one corner by the block runs, once a process."""
     from lenmodo import dies
 
-    transmit, receive = dies.characterised(corner)
-    return Link(transmit, receive, length_mm)
+    key = (corner.name, str(corner.folder), float(length_mm))
+    if key not in _LINKS:
+        transmit, receive = dies.characterised(corner)
+        _LINKS[key] = Link(transmit, receive, length_mm)
+    return _LINKS[key]
 
 
 def fext_figures(corner, length_mm=30):
-    """(trained code, code-zero FEXT, trained FEXT) of the model at one corner, V."""
+    """(trained code, code-zero FEXT, trained FEXT) of the model at one corner, V, worse victim."""
     link = corner_link(corner, length_mm)
     code = link.trained_code
     return code, link.fext(0).worse, link.fext(code).worse
+
+
+def fext_table(corner, codes, length_mm=30):
+    """{code: {"low": V, "high": V, "same_sign": V}} of the model at one corner.
+
+    low and high are the peak far-end crosstalk of the worse victim, held quiet
+    low and quiet high while its partner toggles 1010. same_sign is the part
+    that keeps its sign on both partner edges with the victim low, the worse
+    victim's value of largest magnitude.
+    """
+    codes = list(codes)
+    for code in codes:
+        if isinstance(code, bool) or not (isinstance(code, (int, np.integer))
+                                          and 0 <= code < parameters.MODAL_CODES):
+            raise ValueError(f"modal code must be 0 to {parameters.MODAL_CODES - 1}, got {code!r}")
+    link = corner_link(corner, length_mm)
+    low = link.fext_table(codes, level=0).max(axis=1)
+    high = link.fext_table(codes, level=1).max(axis=1)
+    same = link.same_sign(codes, level=0)
+    return {int(code): {"low": float(low[index]), "high": float(high[index]),
+                        "same_sign": float(same[index, worse_victim(np.abs(same[index]))])}
+            for index, code in enumerate(codes)}
+
+
+def fext_sweep(corner, length_mm=30):
+    """fext_table over every modal code."""
+    return fext_table(corner, range(parameters.MODAL_CODES), length_mm)
 
 
 # =============================================================================

@@ -3,7 +3,9 @@
 # =============================================================================
 
 import argparse
+import resource
 import sys
+import time
 
 from lenmodo import dies, spice
 from lenmodo.model import Link
@@ -24,15 +26,26 @@ def main(argv=None):
 
     transmit, receive = dies.characterised(corner)
     print(f"both dies characterised at {corner.name}, written to {dies.PARAMETER_FILE}")
-    link = Link(transmit, receive, LENGTH_MM)
+    print("modal delay at the pads a code, odd units less even units, ps: "
+          + " ".join(f"{1e12 * delay:.2f}" for delay in transmit.modal_delay))
 
+    start = time.process_time()
+    link = Link(transmit, receive, LENGTH_MM)
     training = link.training
+    codes = range(len(training.hits))
+    low, high = link.fext_table(codes).max(axis=1), link.fext_table(codes, level=1).max(axis=1)
+    same = link.same_sign(codes)
     print("modal training hits a code, both victims summed: "
           + " ".join(str(hits) for hits in training.hits))
-    print("peak FEXT a code, worse victim, mV: "
-          + " ".join(f"{1e3 * link.fext(code).worse:.2f}" for code in range(len(training.hits))))
+    print("peak FEXT a code, worse victim quiet low, mV: " + " ".join(f"{1e3 * value:.2f}" for value in low))
+    print("peak FEXT a code, worse victim quiet high, mV: " + " ".join(f"{1e3 * value:.2f}" for value in high))
+    print("same-sign far-end part a code, victim low, wire 0 and wire 1, mV: "
+          + " ".join(f"{1e3 * row[0]:+.2f}/{1e3 * row[1]:+.2f}" for row in same))
     for name, value in link.figures().items():
         print(f"{name} = {value:.6g}")
+    print(f"model_cpu_s = {time.process_time() - start:.3g}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"characterise_cpu_s = {children.ru_utime + children.ru_stime:.4g}")
     return 0
 
 

@@ -9,6 +9,11 @@ from dataclasses import asdict, dataclass, fields
 STATES       = ("00", "01", "10", "11")     # inputs a and b of one tx_driver
 MODAL_CODES  = 32
 CLOCK_CODES  = 64
+UNITS        = ("E0", "E1", "O0", "O1")     # sub-drivers of one tx_driver
+UNIT_EDGES   = ("on0", "on1", "off0", "off1")  # direction, then the driver's other data bit
+UNIT_FIELDS  = ("unit_edge_start", "unit_edge_step", "unit_edges")
+MODAL_OFFSET = 50e-12                       # s, largest modal delay at code zero
+EDGE_SETTLED = 0.05                         # largest distance of a unit edge's ends from 0 and 1
 
 
 class ParameterError(ValueError):
@@ -30,7 +35,7 @@ class TransmitDie:
     driver_pad_volts:   tuple     # V, increasing
     driver_current:     dict      # state "ab" -> A at each pad voltage
     driver_edge:        float     # s, 10-90 % of the driver's output current step
-    modal_delay:        tuple     # s, odd-mode launch delay of each code less code zero's
+    modal_delay:        tuple     # s, odd units' mid-crossing less the even units' at the pads, each code
 
     termination_shunt:  float     # ohm, pi_termination, each wire to ground
     termination_bridge: float     # ohm, pi_termination, wire to wire
@@ -41,6 +46,14 @@ class TransmitDie:
     # path's bias has settled
     data_launch:        float     # s, CKQ source mid-crossing to the data driver's mid-step
     clock_launch:       float     # s, CKI source mid-crossing to the clock driver's mid-step
+
+    # Fraction of each sub-driver unit that is on around its edges at code zero,
+    # from the instant of the first sample after the launch mid-step. A set
+    # recorded before the units were measured holds none, and its units switch
+    # on mirrored linear ramps of driver_edge.
+    unit_edge_start:    float = None   # s
+    unit_edge_step:     float = None   # s
+    unit_edges:         dict = None    # unit -> edge -> fraction on
 
 
 # =============================================================================
@@ -110,11 +123,15 @@ def _common(die, raw):
     }
 
 
-def _present(die, raw, cls):
+def _present(die, raw, cls, optional=()):
     if not isinstance(raw, dict):
         raise ParameterError(f"{die}: characterisation inputs are not a table")
     names = [field.name for field in fields(cls)]
-    missing = [name for name in names if name not in raw]
+    given = [name for name in optional if raw.get(name) is not None]
+    if given and len(given) != len(optional):
+        absent = next(name for name in optional if name not in given)
+        raise ParameterError(f"{die}: characterisation input {absent} is missing")
+    missing = [name for name in names if name not in raw and name not in optional]
     if missing:
         raise ParameterError(f"{die}: characterisation input {missing[0]} is missing")
     unknown = sorted(set(raw) - set(names))
@@ -125,7 +142,7 @@ def _present(die, raw, cls):
 def transmit_die(raw):
     """TransmitDie from a table of figures, every field checked."""
     die = f"transmitting die {raw.get('corner', '?') if isinstance(raw, dict) else '?'}"
-    _present(die, raw, TransmitDie)
+    _present(die, raw, TransmitDie, UNIT_FIELDS)
 
     volts = _series(die, "driver_pad_volts", raw["driver_pad_volts"])
     if len(volts) < 3 or any(b <= a for a, b in zip(volts, volts[1:])):
@@ -139,8 +156,14 @@ def transmit_die(raw):
                 for state in STATES}
 
     modal = _series(die, "modal_delay", raw["modal_delay"], MODAL_CODES)
-    if abs(modal[0]) > 1e-15:
-        raise ParameterError(f"{die}: characterisation input modal_delay must read zero at code zero")
+    if abs(modal[0]) > MODAL_OFFSET:
+        raise ParameterError(f"{die}: characterisation input modal_delay reads {modal[0] * 1e12:.1f} ps "
+                             "at code zero")
+    units = {}
+    if raw.get("unit_edges") is not None:
+        units = {"unit_edge_start": _number(die, "unit_edge_start", raw["unit_edge_start"], -1e-9, 0),
+                 "unit_edge_step": _number(die, "unit_edge_step", raw["unit_edge_step"], 0.01e-12, 5e-12),
+                 "unit_edges": _unit_edges(die, raw["unit_edges"])}
 
     return TransmitDie(
         **_common(die, raw),
@@ -150,7 +173,32 @@ def transmit_die(raw):
         modal_delay=modal,
         data_launch=_number(die, "data_launch", raw["data_launch"], 0, 5e-9),
         clock_launch=_number(die, "clock_launch", raw["clock_launch"], 0, 5e-9),
+        **units,
     )
+
+
+def _unit_edges(die, raw):
+    """Every unit's four edges, one length, each settled at 0 and 1 at its ends."""
+    if not isinstance(raw, dict) or sorted(raw) != sorted(UNITS):
+        raise ParameterError(f"{die}: characterisation input unit_edges needs the units {', '.join(UNITS)}")
+    edges, length = {}, None
+    for unit in UNITS:
+        if not isinstance(raw[unit], dict) or sorted(raw[unit]) != sorted(UNIT_EDGES):
+            raise ParameterError(f"{die}: characterisation input unit_edges[{unit}] needs the edges "
+                                 f"{', '.join(UNIT_EDGES)}")
+        edges[unit] = {}
+        for edge in UNIT_EDGES:
+            name = f"unit_edges[{unit}][{edge}]"
+            values = _series(die, name, raw[unit][edge], length)
+            length = len(values)
+            if length < 3:
+                raise ParameterError(f"{die}: characterisation input {name} holds {length} values")
+            first, last = (0.0, 1.0) if edge.startswith("on") else (1.0, 0.0)
+            if abs(values[0] - first) > EDGE_SETTLED or abs(values[-1] - last) > EDGE_SETTLED:
+                raise ParameterError(f"{die}: characterisation input {name} runs from {values[0]:.3f} "
+                                     f"to {values[-1]:.3f}, not from {first:.0f} to {last:.0f}")
+            edges[unit][edge] = values
+    return edges
 
 
 def receive_die(raw):

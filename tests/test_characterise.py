@@ -5,12 +5,19 @@
 import numpy as np
 import pytest
 
-from lenmodo.characterise import (bisection, dac_word, edge_time, flip_instant,
-                                  gate_skews, modal_delay_per_code, pi_resistances, printed_trials,
-                                  sampling_figures, step_crossing, trim_alters, trim_figures,
+from pathlib import Path
+
+from lenmodo import ammeters, characterise
+from lenmodo.characterise import (DRIVER_PORTS, EDGE_SPACING, MOVED, UNITS, bisection, dac_word,
+                                  driver_instance, edge_states, edge_time, flip_instant,
+                                  mid_time, modal_delay_per_code, mode_delays, pi_resistances,
+                                  mux_sources, printed_trials, probe_straps, probe_units, sampling_figures, slot_bits,
+                                  step_crossing, trim_alters, trim_figures, unit_edges, unit_progress,
                                   wave_file)
 
 PS = 1e-12
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = Path(__file__).resolve().parent / "cases" / "model_driver_extracted.spice"
 
 
 def ramp(t, start, duration, low, high):
@@ -72,44 +79,6 @@ def test_edge_time_is_eighty_percent_of_a_linear_ramp(low, high):
 def test_edge_time_of_a_slower_ramp_doubles():
     v = ramp(T, 200 * PS, 200 * PS, 0.0, 1e-3)
     assert edge_time(T, v, 100 * PS, 500 * PS) == pytest.approx(160 * PS, abs=0.01 * PS)
-
-
-# =============================================================================
-# Mode skews at the pads
-# =============================================================================
-
-def gate(start, rising=True, duration=40 * PS, vdd=1.8):
-    low, high = (0.0, vdd) if rising else (vdd, 0.0)
-    return ramp(T, start, duration, low, high)
-
-
-@pytest.mark.parametrize("delay", [5 * PS, -3 * PS, 0.0])
-def test_gate_skew_of_a_delayed_odd_gate(delay):
-    skews = gate_skews(T, [gate(300 * PS + delay)], [gate(300 * PS)], [100 * PS], 350 * PS)
-    assert skews == pytest.approx([delay], abs=0.01 * PS)
-
-
-def test_gate_skew_on_falling_gates_keeps_its_sign():
-    skews = gate_skews(T, [gate(307 * PS, rising=False)], [gate(300 * PS, rising=False)],
-                       [100 * PS], 350 * PS)
-    assert skews == pytest.approx([7 * PS], abs=0.01 * PS)
-
-
-def test_gate_skews_of_two_edges_keep_their_order():
-    odd = [gate(202 * PS), gate(609 * PS, rising=False)]
-    even = [gate(200 * PS), gate(600 * PS, rising=False)]
-    skews = gate_skews(T, odd, even, [100 * PS, 500 * PS], 350 * PS)
-    assert skews == pytest.approx([2 * PS, 9 * PS], abs=0.01 * PS)
-
-
-def test_gates_switching_opposite_ways_fail_naming_the_edge():
-    with pytest.raises(RuntimeError, match="edge 0: the odd and even gates switch opposite ways"):
-        gate_skews(T, [gate(300 * PS, rising=False)], [gate(300 * PS)], [100 * PS], 350 * PS)
-
-
-def test_a_gate_that_never_switches_fails_naming_it():
-    with pytest.raises(RuntimeError, match="edge 0, odd gate"):
-        gate_skews(T, [np.full(T.size, 1.8)], [gate(300 * PS)], [100 * PS], 350 * PS)
 
 
 # =============================================================================
@@ -270,10 +239,9 @@ def test_pi_resistances_without_current_fail():
 # Delay per code
 # =============================================================================
 
-def test_delay_per_code_is_the_edge_mean_less_code_zero():
+def test_delay_per_code_is_the_edge_mean_with_code_zero_kept():
     delays = np.array([[-2.0, 7.0, -4.0, 7.0], [-1.0, 8.0, -3.0, 8.0], [0.5, 9.0, -1.5, 9.5]]) * PS
-    assert modal_delay_per_code(delays) == pytest.approx([0.0, 1.0 * PS, 2.375 * PS], abs=1e-16)
-    assert modal_delay_per_code(delays)[0] == 0.0
+    assert modal_delay_per_code(delays) == pytest.approx([2.0 * PS, 3.0 * PS, 4.375 * PS], abs=1e-16)
 
 
 def test_delay_that_falls_with_the_code_fails_naming_it():
@@ -285,3 +253,177 @@ def test_delay_that_falls_with_the_code_fails_naming_it():
 def test_delay_of_one_code_fails():
     with pytest.raises(RuntimeError, match="shape"):
         modal_delay_per_code(np.zeros((1, 4)))
+
+
+# =============================================================================
+# Driver ports and unit probes
+# =============================================================================
+
+def test_driver_instance_follows_the_port_order():
+    nets = {"a": "a", "ab": "ab", "b": "b", "bb": "bb", "pad": "near0",
+            **{f"code{bit}": "code" for bit in range(5)}}
+    line = driver_instance("X0", nets)
+    assert line.split()[1:] == ["a", "ab", "b", "bb"] + ["code"] * 5 + ["near0", "vdrv", "vdd", "0",
+                                                                        "tx_driver_straps"]
+    with pytest.raises(ValueError, match="driver port pad"):
+        driver_instance("X0", {key: net for key, net in nets.items() if key != "pad"})
+
+
+def driver_cell(path):
+    return ammeters.netlist_subcircuits(path)["tx_driver"]
+
+
+@pytest.mark.parametrize("path, expected", [
+    (ROOT / "blocks" / "tx_driver.spice", {"E0": ("XE0D",), "E1": ("XE1D",), "O0": ("XO0D",), "O1": ("XO1D",)}),
+    (EXTRACTED, {"E0": ("X35",), "E1": ("X33",), "O0": ("X36", "X37"), "O1": ("X32",)}),
+])
+def test_units_are_found_by_their_connections(path, expected):
+    text, found = probe_units(driver_cell(path))
+    assert found == expected
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line and line[0] in "XxVv"}
+    for unit, devices in expected.items():
+        net = f"pad_{unit.lower()}"
+        assert lines[f"vunit_{unit.lower()}"][1:4] == [net, "pad", "0"]
+        for device in devices:
+            assert net in lines[device][1:4:2] and "vdrv" in lines[device][1:4:2]
+    assert text.splitlines()[0].split()[:2] == [".subckt", "tx_driver_probed"]
+    assert sum(line.split()[1:4].count("pad") for line in text.splitlines()
+               if line[:1] in "Xx" and "fet" in line) == 0
+
+
+def test_gate_only_fingers_join_their_unit():
+    text, _ = probe_units(driver_cell(ROOT / "blocks" / "tx_driver.spice"))
+    finger = next(line.split() for line in text.splitlines() if line.startswith("XE0X"))
+    assert finger[1:4] == ["pad_e0", "e0_g", "pad_e0"]
+
+
+def test_a_missing_unit_fails_naming_it():
+    cell = driver_cell(EXTRACTED)
+    body = [(number, line) for number, line in cell.body if not line.startswith("X32 ")]
+    with pytest.raises(RuntimeError, match="unit O1"):
+        probe_units(cell._replace(body=body))
+
+
+def test_a_device_on_vdrv_and_the_pad_with_a_foreign_gate_fails():
+    cell = driver_cell(EXTRACTED)
+    body = cell.body + [(99, "X99 vdrv net_7 pad vss sky130_fd_pr__nfet_01v8 w=1 l=0.15")]
+    with pytest.raises(RuntimeError, match="line 99: X99 .* net_7"):
+        probe_units(cell._replace(body=body))
+
+
+def test_straps_copy_names_the_cell_nets():
+    straps = ammeters.netlist_subcircuits(ROOT / "blocks" / "tx_driver_straps.spice")["tx_driver_straps"]
+    text, inner, pad, vdrv = probe_straps(straps)
+    assert (inner, pad, vdrv) == ("xcell", "pad_cell", "vdrv_cell")
+    assert "tx_driver_probed" in text and text.splitlines()[0].split()[2:] == list(DRIVER_PORTS)
+    with pytest.raises(RuntimeError, match="ports"):
+        probe_straps(straps._replace(ports=straps.ports + ("vgl",)))
+
+
+# =============================================================================
+# Unit edges and pad-timed modal delay
+# =============================================================================
+
+def test_the_edges_visit_all_eight_once():
+    states = edge_states()
+    kinds = {(bit, rising, other) for _, bit, rising, other in states}
+    assert len(states) == len(kinds) == 8
+    assert np.allclose(np.diff([start for start, *_ in states]), EDGE_SPACING)
+
+
+def test_slot_bits_follow_the_edges():
+    a, b = slot_bits("a"), slot_bits("b")
+    lead = characterise.LEAD_SLOTS
+    assert a[:lead] == b[:lead] == [0] * lead and a[-1] == b[-1] == 0
+    assert list(zip(a[lead:lead + 8], b[lead:lead + 8])) == [(1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1),
+                                                             (1, 0), (0, 0)]
+
+
+def test_multiplexer_inputs_change_away_from_their_own_slots():
+    lines = mux_sources(0, "a", 1.8)
+    for port, parity in (("d0", characterise.MUX_PARITY), ("d1", 1 - characterise.MUX_PARITY)):
+        line = next(line for line in lines if line.startswith(f"Vw0{port}"))
+        values = [float(v) for v in line[line.index("pwl(") + 4:-1].split()]
+        changes = np.array(values[2::4])
+        slots = (changes + characterise.DATA_EDGE / 2 - characterise.FIRST_SLOT) / characterise.BIT_TIME + 0.5
+        assert np.allclose(slots, np.round(slots)) and np.all(np.round(slots) % 2 == parity)
+
+
+GRID = np.arange(0.0, 3000.25, 0.25) * PS
+
+
+def unit_wave(start, mid, length=40 * PS, on=True, pad_move=0.0):
+    """Drain, pad and current of a unit whose conductance ramps linearly, pad moving with it."""
+    fraction = np.clip((GRID - (start + mid)) / length + 0.5, 0, 1)
+    fraction = fraction if on else 1 - fraction
+    conductance = 1 / 70 * fraction
+    pad = 0.17 + pad_move * np.clip((GRID - (start + mid)) / length + 0.5, 0, 1)
+    drain = np.full(GRID.size, 0.39)
+    return conductance * (drain - pad), drain, pad
+
+
+def test_unit_progress_is_the_conductance_not_the_current():
+    current, drain, pad = unit_wave(100 * PS, 150 * PS, pad_move=0.09)
+    progress, swing = unit_progress(GRID, current, drain, pad, 100 * PS, "unit")
+    assert swing == pytest.approx(1 / 70)
+    assert mid_time(progress, "unit") == pytest.approx(150 * PS, abs=0.05 * PS)
+    assert progress[150 - 10] == pytest.approx(0.25, abs=0.01)
+
+
+def test_a_unit_that_does_not_switch_or_settle_fails():
+    current, drain, pad = unit_wave(100 * PS, 150 * PS)
+    with pytest.raises(RuntimeError, match="does not switch"):
+        unit_progress(GRID, 1e-3 * current, drain, pad, 100 * PS, "unit")
+    slow, drain, pad = unit_wave(100 * PS, 400 * PS, length=300 * PS)
+    with pytest.raises(RuntimeError, match="still moves"):
+        unit_progress(GRID, slow, drain, pad, 100 * PS, "unit")
+    current[800] = np.nan
+    with pytest.raises(RuntimeError, match="unit: .*not finite"):
+        unit_progress(GRID, current, drain, pad, 100 * PS, "unit")
+
+
+def ramp_progress(mid, length=40 * PS):
+    return np.clip((np.arange(351) * PS - mid) / length + 0.5, 0, 1)
+
+
+def edge_progress(odd_late=0.0, early_off=0.0, e0_mid=150 * PS):
+    """Progress of every moved unit: odd units late by odd_late, units turning off early by early_off."""
+    progress = {}
+    for index, (_, bit, rising, _) in enumerate(edge_states()):
+        for driver, unit, polarity in MOVED[bit]:
+            on = rising == (polarity > 0)
+            mid = e0_mid + (odd_late if unit[0] == "O" else 0.0) - (0.0 if on else early_off)
+            progress[(index, driver, unit)] = ramp_progress(mid)
+    return progress
+
+
+@pytest.mark.parametrize("late", [3 * PS, -1.5 * PS])
+def test_mode_delay_is_the_odd_units_against_the_even_units(late):
+    assert mode_delays(edge_progress(odd_late=late), "code") == pytest.approx([late] * 8, abs=0.01 * PS)
+
+
+def test_mode_delay_holds_the_exchange_of_the_partner_wire():
+    # On every edge one odd unit turns on while the other turns off, and both
+    # even units move with the bit. With turn-off 2 ps ahead of turn-on the odd
+    # units cross 1 ps ahead on rising edges and 1 ps behind on falling ones.
+    delays = mode_delays(edge_progress(early_off=2 * PS), "code")
+    expected = [(-1 if rising else 1) * PS for _, _, rising, _ in edge_states()]
+    assert delays == pytest.approx(expected, abs=0.01 * PS)
+
+
+def test_unit_edges_are_centred_on_e0_and_keep_the_turn_off_lead():
+    edges, start = unit_edges(edge_progress(early_off=2 * PS))
+    assert set(edges) == set(UNITS) and set(edges["O1"]) == {"on0", "on1", "off0", "off1"}
+    assert start == pytest.approx(-149 * PS, abs=0.01 * PS)
+    time = start + np.arange(351) * PS
+    on, off = np.array(edges["O1"]["on0"]), np.array(edges["O1"]["off1"])
+    assert off[0] == 1 and off[-1] == 0 and on[0] == 0 and on[-1] == 1
+    assert np.interp(0.5, on, time) == pytest.approx(1 * PS, abs=0.01 * PS)
+    assert np.interp(0.5, off[::-1], time[::-1]) == pytest.approx(-1 * PS, abs=0.01 * PS)
+
+
+def test_unit_edges_without_both_drivers_fail():
+    progress = edge_progress()
+    del progress[(0, "x0", "E0")]
+    with pytest.raises(KeyError):
+        unit_edges(progress)

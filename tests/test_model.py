@@ -122,6 +122,121 @@ def test_neighbouring_pairs_cost_the_inner_wires(link):
 
 
 # =============================================================================
+# Sub-driver units and the quiet wire's exchange
+# =============================================================================
+
+def ramp_edges(off_lead=0.0, on_lead=0.0, step=0.5e-12, span=50e-12, length=75e-12):
+    """unit_edges of mirrored linear ramps, the off or on edges of every unit moved earlier."""
+    time = np.arange(-span, span + step / 2, step)
+    def ramp(lead):
+        return np.clip((time + lead) / length + 0.5, 0.0, 1.0)
+    edges = {"on0": ramp(on_lead), "on1": ramp(on_lead), "off0": 1 - ramp(off_lead), "off1": 1 - ramp(off_lead)}
+    return {unit: {name: tuple(values) for name, values in edges.items()} for unit in parameters.UNITS}
+
+
+def test_synthetic_units_are_mirrored_ramps_of_the_driver_edge(dies):
+    transmit, _ = dies
+    assert transmit.unit_edges is not None
+    ramps = ramp_edges()
+    for unit in parameters.UNITS:
+        for name in parameters.UNIT_EDGES:
+            assert np.allclose(transmit.unit_edges[unit][name], ramps[unit][name], atol=1e-12)
+
+
+def test_mirrored_units_leave_no_same_sign_part(dies):
+    link = Link(*dies, driver="linear")
+    assert np.max(np.abs(link.same_sign([0, 7, 20]))) < 1e-9
+    assert np.max(np.abs(link.same_sign([0, 7], level=1))) < 1e-9
+
+
+def exchange_estimate(link, lead):
+    """Far-end same-sign part of a turn-off that leads by lead: each partner edge
+    loses the charge of the unit turning off for lead, O1 on one edge and E1 on
+    the other, spread over the 75 ps ramp, through the far-end DC transimpedance."""
+    drive, dc = link.driver.source, link.pair_transfer[0].real
+    return -dc[0, 0] * (drive.even + drive.odd) / 2 * lead / 75e-12
+
+
+def test_early_turn_off_leaves_a_same_sign_dip(dies):
+    transmit, receive = dies
+    parts = {}
+    for lead in (2e-12, 4e-12, -2e-12):
+        link = Link(replace(transmit, unit_edges=ramp_edges(off_lead=lead)), receive, driver="linear")
+        parts[lead] = link.same_sign([0, 7])
+    estimate = exchange_estimate(link, 2e-12)
+    assert estimate < 0
+    for victim in (0, 1):
+        assert 0.75 * estimate > parts[2e-12][0, victim] > 1.1 * estimate
+        assert parts[4e-12][0, victim] == pytest.approx(2 * parts[2e-12][0, victim], rel=0.05)
+        assert parts[-2e-12][0, victim] == pytest.approx(-parts[2e-12][0, victim], rel=0.02)
+        assert parts[2e-12][1, victim] == pytest.approx(parts[2e-12][0, victim], rel=0.05)
+
+
+def test_early_turn_on_leaves_a_same_sign_bump(dies):
+    transmit, receive = dies
+    link = Link(replace(transmit, unit_edges=ramp_edges(on_lead=2e-12)), receive, driver="linear")
+    part = link.same_sign([0])[0]
+    assert np.all(part > 0) and part[0] == pytest.approx(-exchange_estimate(link, 2e-12), rel=0.25)
+
+
+def test_the_exchange_is_counted_once_in_the_crosstalk(dies):
+    # The dip adds to the peak crosstalk at the code of least crosstalk, where the
+    # sign-flipping part no longer hides it, and it shows in the bus pulses.
+    transmit, receive = dies
+    mirrored = Link(*dies, driver="linear")
+    early = Link(replace(transmit, unit_edges=ramp_edges(off_lead=4e-12)), receive, driver="linear")
+    dip = -early.same_sign([11])[0, 0]
+    assert early.fext(11).worse - mirrored.fext(11).worse == pytest.approx(dip, rel=0.3)
+    pulse = early.bit_responses(11)[1, 0] - mirrored.bit_responses(11)[1, 0]
+    assert pulse.min() < -0.5 * dip / 2
+
+
+def test_code_zero_offset_is_kept(dies):
+    # A set whose odd units already carry 3 ps at code zero in their edges keeps
+    # those 3 ps: the odd units move by modal_delay less its code-zero value.
+    transmit, receive = dies
+    offset = tuple(value + 3e-12 for value in transmit.modal_delay)
+    shifted = Link(replace(transmit, modal_delay=offset), receive)
+    plain = Link(*dies)
+    assert np.allclose(shifted.fext_table([0, 9]), plain.fext_table([0, 9]), atol=1e-12)
+    assert shifted._odd_shift(9) == pytest.approx(9 * 1.16e-12, abs=1e-18)
+
+
+def test_garbled_or_missing_unit_edges_fail(dies):
+    transmit, receive = dies
+    edges = transmit.unit_edges
+
+    missing = {unit: value for unit, value in edges.items() if unit != "O1"}
+    with pytest.raises(ParameterError, match="unit_edges needs the units"):
+        Link(replace(transmit, unit_edges=missing), receive)
+
+    garbled = dict(edges, E1=dict(edges["E1"], off0=edges["E1"]["off0"][:40] + (float("nan"),)
+                                  + edges["E1"]["off0"][41:]))
+    with pytest.raises(ParameterError, match=r"unit_edges\[E1\]\[off0\]\[40\] is not finite"):
+        Link(replace(transmit, unit_edges=garbled), receive)
+
+    unsettled = dict(edges, O0=dict(edges["O0"], on1=tuple(0.5 * v for v in edges["O0"]["on1"])))
+    with pytest.raises(ParameterError, match=r"unit_edges\[O0\]\[on1\] runs from 0.000 to 0.500"):
+        Link(replace(transmit, unit_edges=unsettled), receive)
+
+    longer = dict(edges, O1=dict(edges["O1"], off1=edges["O1"]["off1"] + (0.0,) * 10))
+    with pytest.raises(ParameterError, match=r"unit_edges\[O1\]\[off1\] holds 211 values, 201 expected"):
+        Link(replace(transmit, unit_edges=longer), receive)
+
+    with pytest.raises(ParameterError, match="unit_edge_step is missing"):
+        Link(replace(transmit, unit_edge_step=None), receive)
+
+    with pytest.raises(ParameterError, match="modal_delay reads 60.0 ps at code zero"):
+        Link(replace(transmit, modal_delay=tuple(v + 60e-12 for v in transmit.modal_delay)), receive)
+
+
+def test_a_set_without_unit_edges_switches_on_ramps(dies):
+    transmit, receive = dies
+    old = Link(replace(transmit, unit_edge_start=None, unit_edge_step=None, unit_edges=None), receive)
+    assert np.allclose(old.fext_table([0, 7]), Link(*dies).fext_table([0, 7]), atol=2e-6)
+
+
+# =============================================================================
 # Picking a worst
 # =============================================================================
 
@@ -306,6 +421,7 @@ def test_corner_figures_come_from_the_block_runs(dies, monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "receive_figures", lambda corner: dict(receive))
     monkeypatch.setattr(timing, "transmit_timing", lambda corner: {})
     monkeypatch.setattr(timing, "receive_timing", lambda corner, length=30: {})
+    monkeypatch.setattr(model, "_LINKS", {})
     link = Link(*dies)
     code, untrained, trained = model.fext_figures(corner)
     assert code == link.trained_code
@@ -314,8 +430,32 @@ def test_corner_figures_come_from_the_block_runs(dies, monkeypatch, tmp_path):
 
     monkeypatch.setattr(characterise, "receive_figures",
                         lambda corner: {k: v for k, v in receive.items() if k != "receive_path"})
+    monkeypatch.setattr(model, "_LINKS", {})
     with pytest.raises(ParameterError, match="receive_path is missing"):
         model.fext_figures(corner)
+
+
+def test_fext_table_of_a_corner(dies, monkeypatch, tmp_path):
+    from lenmodo import characterise, timing
+
+    transmit, receive = (asdict(die) for die in dies)
+    corner = SimpleNamespace(name="tt", folder=tmp_path)
+    monkeypatch.setattr(model, "_LINKS", {})
+    monkeypatch.setattr(characterise, "transmit_figures", lambda corner: dict(transmit))
+    monkeypatch.setattr(characterise, "receive_figures", lambda corner: dict(receive))
+    monkeypatch.setattr(timing, "transmit_timing", lambda corner: {})
+    monkeypatch.setattr(timing, "receive_timing", lambda corner, length=30: {})
+    link = Link(*dies)
+    table = model.fext_table(corner, [0, 7])
+    assert list(table) == [0, 7] and set(table[0]) == {"low", "high", "same_sign"}
+    assert table[7]["low"] == link.fext(7).worse
+    assert table[7]["high"] == link.fext(7, level=1).worse
+    same = link.same_sign([0])[0]
+    assert table[0]["same_sign"] == same[np.argmax(np.abs(same))]
+    assert table[0]["high"] != table[0]["low"]
+    assert len(model.fext_sweep(corner)) == parameters.MODAL_CODES
+    with pytest.raises(ValueError, match="modal code"):
+        model.fext_table(corner, [32])
 
 
 def test_wrong_arguments_fail(dies):

@@ -16,6 +16,9 @@ THRESHOLD = 0.50          # V, NMOS threshold with the source near 0.2 V
 EVEN_ON   = 70.0          # ohm, even unit's channel at a pad of 0.2 V and small drain voltage
 ODD_RATIO = 7 / 6         # odd over even conductance
 PAD_VOLTS = np.round(np.arange(0.0, 0.4001, 0.01), 4)
+EDGE      = 60e-12        # 10-90 % of every unit's linear edge
+EDGE_STEP = 0.5e-12
+EDGE_SPAN = 50e-12        # unit edges sampled from -50 to +50 ps
 
 
 def unit_current(volts, on_resistance):
@@ -36,6 +39,15 @@ def driver_curves(volts=PAD_VOLTS):
     return curves
 
 
+def unit_edges():
+    """Mirrored linear ramps of full length EDGE / 0.8, centred on the launch, for every unit."""
+    time = np.arange(-EDGE_SPAN, EDGE_SPAN + EDGE_STEP / 2, EDGE_STEP)
+    on = np.clip(time / (EDGE / 0.8) + 0.5, 0.0, 1.0)
+    edges = {"on0": on, "on1": on, "off0": 1 - on, "off1": 1 - on}
+    return {unit: {name: [round(float(v), 12) for v in values] for name, values in edges.items()}
+            for unit in ("E0", "E1", "O0", "O1")}
+
+
 def dies():
     transmit = {
         "corner": "tt",
@@ -43,7 +55,7 @@ def dies():
         "vdrv": VDRV,
         "driver_pad_volts": [float(v) for v in PAD_VOLTS],
         "driver_current": {state: [float(i) for i in curve] for state, curve in driver_curves().items()},
-        "driver_edge": 60e-12,
+        "driver_edge": EDGE,
         "modal_delay": [code * 1.16e-12 for code in range(32)],
         "termination_shunt": 76.0,
         "termination_bridge": 320.0,
@@ -51,6 +63,9 @@ def dies():
         "pad_capacitance": 200e-15,
         "data_launch": 700e-12,
         "clock_launch": 400e-12,
+        "unit_edge_start": -EDGE_SPAN,
+        "unit_edge_step": EDGE_STEP,
+        "unit_edges": unit_edges(),
     }
     receive = {
         "corner": "tt",

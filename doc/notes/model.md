@@ -2,9 +2,11 @@
 
 ## 1. Design
 
-The link model is `lenmodo/model.py`, with the eight-wire bus in `lenmodo/bus.py` and the per-unit-length RLGC of `lenmodo/channel.py`, the module that also writes the channel ladders. A `Link(transmit, receive, length_mm=30)` takes the transmitting die's figures (a `TransmitDie` with the driver I-V curves, edge, modal delays, launch times and near-end passives) and the receiving die's figures (a `ReceiveDie` with the far-end passives, reference, slicer, trim steps and clock delays), so the two dies can sit at different corners. Every figure is a method that returns SI units, and `python3 -m lenmodo.model FILE` prints them all as `name = value` for a file that `parameters.write()` made. `corner_link(corner)` builds the link from the block runs of `lenmodo/characterise.py` at one corner, and `fext_figures(corner)` returns the trained code and the crosstalk at code 0 and at that code for the fext bench.
+The link model is `lenmodo/model.py`, with the eight-wire bus in `lenmodo/bus.py` and the per-unit-length RLGC of `lenmodo/channel.py`, the module that also writes the channel ladders. A `Link(transmit, receive, length_mm=30)` takes the transmitting die's figures (a `TransmitDie` with the driver I-V curves, edge, modal delays, launch times and near-end passives) and the receiving die's figures (a `ReceiveDie` with the far-end passives, reference, slicer, trim steps and clock delays), so the two dies can sit at different corners. Every figure is a method that returns SI units, and `python3 -m lenmodo.model FILE` prints them all as `name = value` for a file that `parameters.write()` made. `corner_link(corner)` builds the link from the block runs of `lenmodo/characterise.py` at one corner, once a process. For the fext bench, `fext_figures(corner, length_mm=30)` returns the trained code and the worse victim's crosstalk at code 0 and at that code, `fext_table(corner, codes, length_mm=30)` returns `{code: {"low": V, "high": V, "same_sign": V}}` for the codes asked, and `fext_sweep(corner, length_mm=30)` is that table over all 32 codes (section 2.4).
 
-The model computes the bus's admittance and S-parameters from the RLGC matrices by modal decomposition, solves the drivers, pads and pi terminations around the line at each frequency, and builds waveforms in two ways. Pulse responses by FFT serve the peak-distortion eye of the bus, which needs superposition. Periodic steady states at the harmonics of a repeating pattern serve the PRBS7 pattern eye, the quiet-victim crosstalk, modal training and the forwarded clock, and they carry the driver's switched output conductance. One corner takes about 1.5 s of CPU (section 5).
+The driver enters the model as the sum of its four sub-driver units (E0, E1, O0 and O1), each switched by its own turn-on and turn-off edge as measured on the block at the corner (section 2.6), so the quiet wire's exchange of two of its own units on every partner edge shows in every crosstalk figure. The modal delay per code is timed at the pads from the units' currents and keeps its offset at code zero.
+
+The model computes the bus's admittance and S-parameters from the RLGC matrices by modal decomposition, solves the drivers, pads and pi terminations around the line at each frequency, and builds waveforms in two ways. Pulse responses by FFT serve the peak-distortion eye of the bus, which needs superposition. Periodic steady states at the harmonics of a repeating pattern serve the PRBS7 pattern eye, the quiet-victim crosstalk, modal training and the forwarded clock, and they carry the driver's switched output conductance. One corner takes about 3 to 4 s of CPU (sections 5 and 6).
 
 ## 2. Equations
 
@@ -32,13 +34,19 @@ Each quantity x (source or conductance) is split from wire 0's four states into
 
     x(a, b) = x0 + e (a + b) + o (a_d - b_d) + n a b        (wire 1: o (b_d - a_d))
 
-where the suffix d marks a bit delayed by modal_delay[code]. The parts come from the curves alone, so a driver wired wrongly is followed as it is. A bit waveform has linear edges of full length driver_edge / 0.8 (the 10-90 % time of a linear ramp is 0.8 of its length), with its mid-steps at the launch instants.
+where the suffix d marks a bit delayed by the modal code. The parts come from the curves alone, so a driver wired wrongly is followed as it is. Written unit by unit, with u_E0 = a, u_E1 = b, u_O0 = a_d and u_O1 = 1 - b_d on wire 0 (b, a, b_d and 1 - a_d on wire 1),
+
+    x = (x0 - o) + e (u_E0 + u_E1) + o (u_O0 + u_O1) + n u_E0 u_E1
+
+and in a waveform each u is the fraction of that unit that is on. A unit's fraction holds the bit between edges, and around each edge it follows the unit's measured edge for that direction and for the driver's other data bit (E0 and O0 of wire 0 look at b, E1 and O1 at a). The edges of O0 and O1 move by modal_delay[code] less modal_delay[0], because their measured edges already carry the code-zero offset. A set without measured edges (the recorded dies of the logic bench, written before the units were measured) switches every unit on mirrored linear ramps of full length driver_edge / 0.8, the 10-90 % time of a linear ramp being 0.8 of its length.
+
+The quiet wire's exchange is counted once, inside the crosstalk. On a partner edge one of its units turns on while the other turns off, and where their currents do not sum to a constant the victim moves the same way on rising and falling partner edges. The model prints that same-sign part apart only as a figure (section 2.4), and nothing in the budgets adds it again.
 
 ### 2.3 Network and waveforms
 
 At each frequency the near end of every wire holds the driver conductance, the pad capacitance and the pi termination (shunt and bridge) of the transmitting die, and the far end the pad and pi termination of the receiving die. The clock trace has clock_termination at both ends and is driven by the same curves in states 00 (low) and 11 (high).
 
-Pulse responses use the linear driver fitted without the product term (n a b = -n/4 + n (a + b)/2 within n/4 at every state), with 1 ps steps in a 32 ns window and the transfer computed to 100 GHz. Bit 2k is a of pair k and bit 2k + 1 is its b.
+Pulse responses use the linear driver fitted without the product term (n a b = -n/4 + n (a + b)/2 within n/4 at every state), with 1 ps steps in a 32 ns window and the transfer computed to 100 GHz. Bit 2k is a of pair k and bit 2k + 1 is its b. A bit's pulse drives its own wire with e P_E0 + o P_O0 and its partner with e P_E1 - o Q_O1, where P_u is the spectrum of unit u on for one UI (its on edge at 0 and its off edge at UI, other bit low), Q_O1 that of O1 off for one UI, and the odd terms carry the code's delay. Each unit edge enters as the spectrum of its slope, so the pulses hold the exchange too.
 
 A repeating pattern is solved at its own harmonics. The network H_g holds the mean conductance g, and the switched rest is iterated as a current,
 
@@ -57,9 +65,10 @@ The figures and their definitions are given below.
 | `pattern_eye(phase)` | PRBS7 (seed 0x7F, wire 0 shifted 0 and wire 1 shifted 64 bits) on the pair alone, with the eye height (lowest one minus highest zero) of the worst wire at a phase from the eye centre, and the width and centre from the threshold crossings folded modulo the UI |
 | `bus_eye()` | peak-distortion eye of every wire of the bus, H_i(t) = h_ii(t) - sum over k not 0 of abs(h_ii(t + k UI)) - sum over the seven other bits j and all k of abs(h_ji(t + k UI)), taken as the worst height over the timing window around the centre of the open span, less the voltage budget, with the width the span of instants whose whole window stays above the voltage budget |
 | `bus_eye().ber_log10` | log10 Q(h / sigma) for the worst wire at the worst instant of the deterministic timing window, with h half the height less the deterministic voltage items, and sigma the slicer noise and the random jitter times half the slope of the height there, added in quadrature |
-| `fext(code)` | largest deviation of each quiet victim (own bit low, partner toggling 1010 at 2 Gb/s) over a whole period in steady state from its quiet level, which is the mean of its far-end levels with the partner steady low and steady high, for both victims and the worse |
+| `fext(code, level=0)` | largest deviation of each quiet victim (own bit at level, partner toggling 1010 at 2 Gb/s) over a whole period in steady state from its quiet level, which is the mean of its far-end levels with the partner steady low and steady high, for both victims and the worse |
+| `same_sign(codes, level=0)` | each victim's deviation after the partner's rising and after its falling edges, each aligned at the partner's far-end crossing of its own mean, averaged over one UI around the crossing; the signed value of largest magnitude |
 | `train()` | MODAL, section 2.5 |
-| `fext_ratio()` | peak crosstalk at the trained code over that at code 0, worse victim at each |
+| `fext_ratio()` | peak crosstalk at the trained code over that at code 0, worse victim held low at each |
 | `sampling_offset(code)` | in-phase sampling instant from the eye centre, folded into half a UI either side, positive when late |
 | `clock_code()` | in-phase code nearest the eye centre, the lower on a tie |
 
@@ -73,7 +82,19 @@ where t_clock runs from the clock driver's mid-step to the far pad's crossing of
 
 Training follows the MODAL state. CROSSING is modelled first. Each wire toggles 1010 alone at modal code 0, the crossings of both wires through their thresholds are averaged modulo the UI, and the quadrature code is the rx_clock_delay code whose instant (the in-phase instant plus 250 ps) is nearest. For each victim in turn the partner toggles 1010, and both slicers of the victim decide at the quadrature instants, one at the partner's rising edges and one at its falling edges. Each victim's threshold is its quiet code plus a margin, where the quiet code is the lowest trim code whose threshold (reference + slicer_offset + code times the trim step of its sign) sits at or above the quiet level. At each of the 32 codes each slicer takes 256 decisions with Gaussian noise of 1 mV rms from a generator of fixed seed, and a hit is a victim reading 1.
 
-A quadrature path with a timing error of its own is modelled by `train(sample_offset=...)`, which moves the instants from where CROSSING put them. The hits of both slicers and both victims are summed per code before the code is chosen. The code with fewest hits is kept, and on a tie the centre of the longest run of tied codes (the first of equal runs, the lower of two middle codes). The margin starts at two trim codes, and where no code shows a hit it shrinks by one code at a time. No hit at zero margin ends training with the cause "dead aggressor".
+A quadrature path with a timing error of its own is modelled by `train(sample_offset=...)`, which moves the instants from where CROSSING put them. The hits of both slicers and both victims are summed per code before the code is chosen. The code with fewest hits is kept, and on a tie the centre of the longest run of tied codes (the first of equal runs, the lower of two middle codes). A victim that dips below its quiet level gives no hit, so this rule does not see the same-sign dip of the exchange (section 8.9). The margin starts at two trim codes, and where no code shows a hit it shrinks by one code at a time. No hit at zero margin ends training with the cause "dead aggressor".
+
+### 2.6 Unit edges and modal delay from the block
+
+`characterise.modal_runs` takes both from one ngspice run at the corner (modal.sp in the run folder). The pair's two drivers sit behind their final multiplexers (tx_final_mux on the bench's CKQ, as in the lane and the fext bench), with pads and a pi termination on each end of a missing line, the second termination standing in for the matched line, and VDRV fed directly. The bits step once through each of a pair's eight edges (a and b, rising and falling, with the other bit low and high), one bit apart, at every modal code.
+
+The driver is the one that the corner's netlist holds, schematic or extracted. `probed_driver` copies tx_driver from that netlist into the run folder with a 0 V source between each unit and the pad, and tx_driver_straps with its cell on the copy. A unit's devices are found by their connections alone, because Magic names the extracted devices. A transistor with one diffusion on the VDRV port, the other on the pad and its gate on e0_g, e1_g, o0_g or o1_g belongs to that unit, and so does a gate-only finger with both diffusions on the pad. A transistor between VDRV and the pad with any other gate, or a unit with no device, stops the run. The probe sits on the pad side, because the charge that a unit's gate moves through its gate-source capacitance reaches the pad there and never the drain.
+
+Each unit's edge is its conductance, the probed current over VDRV less the pad voltage, normalised from the start to the end of a one-bit window from the clock edge, so the pad's own movement on a switching wire does not bend the edge. A unit must move by at least 1 mS, the way its bit and polarity say, and settle within 3 % over the last 30 ps of its window. The parameter set holds each unit's four edges (on and off, with the other data bit low and high) at code zero on a 1 ps grid, both drivers' measurements averaged, with time zero at the mean mid-crossing of E0's edges with the other bit low.
+
+The modal delay of an edge is the mid-crossing of the two odd units' mean progress less that of the two even units'. On every edge one odd unit turns on while the other turns off, so the delay holds the exchange's skew, and rising and falling edges read with opposite signs. modal_delay[code] is the mean of the eight edges, code zero's offset kept, and it must rise with the code.
+
+The driver's port order is one constant, `characterise.DRIVER_PORTS`, and its supply nets another, `DRIVER_SUPPLIES`. A driver with a VGL port takes `vgl` in both, and a VGL source or tx_gate_bias in each deck that instantiates it (dc_deck, driver_iv_deck and modal_deck). The straps copy stops the run if tx_driver_straps and the constant disagree.
 
 ## 3. Budgets
 
@@ -97,9 +118,10 @@ The noise and jitter items are taken at the target BER, so the bus eye height is
 
 ## 4. Approximations
 
-The model is linear in the line, pads and terminations, and its driver is a Norton source whose conductance either stays at the mean of the four states (linear) or switches with the bits (switched). The switched driver follows a nonlinear triode driver of the same curves within 0.17 mV of crosstalk and 0.02 mV of eye height (section 6). The points below are what the model leaves out.
+The model is linear in the line, pads and terminations, and its driver is a Norton source whose conductance either stays at the mean of the four states (linear) or switches with the bits (switched). The switched driver follows a nonlinear triode driver of the same curves within 0.17 mV of crosstalk and 0.02 mV of eye height (section 7). The points below are what the model leaves out.
 
-- Each sub-driver's current edge is a linear ramp of one 10-90 % time, equal for rising and falling edges and for turn-on and turn-off, and the odd delay is one value a code for every edge.
+- Each unit's edge is measured at code zero and moved whole by the code's delay, so a code that changes the shape of the odd units' edges is not followed. The edges come from the deck's near-end load (two pi terminations and pads), not the line, and a unit's edge is chosen by the other data bit alone, so two units of a wire that switch in the same slot keep their separate edges.
+- The units' edges are fractions of each state's Norton source and conductance. The gate charge of a unit enters as part of its edge, and the gate charge of the parasitic gate-to-pad capacitances outside the devices is not probed.
 - The peak-distortion eye of the bus uses the linear driver at the trained code, fitted without the product term, so its partner crosstalk is that of the linear driver (1.85 mV at code 6 against 1.42 mV for the switched driver on the synthetic set), and the rest of the nonlinearity is a budget item.
 - The supply is ideal, so VDRV droop and the other pairs' currents on it are not modelled. The receiver load is the pad capacitance alone, because ReceiveDie holds no slicer input capacitance.
 - The slicer decides at an instant, with its aperture in the timing budget, and its noise is a stated constant, as are the jitter, the phase error and the clock path's duty-cycle error.
@@ -107,7 +129,7 @@ The model is linear in the line, pads and terminations, and its driver is a Nort
 
 ## 5. Figures of the synthetic set
 
-The figures below are **synthetic**. They come from the model on `tests/cases/model_tt_synthetic.json`, a hand-made typical-corner set for development and tests, and not from a characterisation. The set has four triode NMOS sub-drivers per wire (gate at 1.8 V, drain at 0.40 V, threshold 0.5 V, the even unit's channel 70 ohm at a pad of 0.2 V and the odd unit 7/6 of its conductance), 60 ps edges, 1.16 ps a modal code, 200 fF pads, 76 and 320 ohm pi terminations and 64 ohm on the clock, references of 0.112 and 0.164 V, trim steps of 1.55 mV, a 30 ps slicer delay and 20 ps aperture, a 500 ps receive path, 9 ps a clock code with 4 ps of duty-cycle change, and launches of 700 ps (data) and 400 ps (clock). It is written by `tests/cases/model_tt_synthetic.py`.
+The figures below are **synthetic**. Every unit of the set switches on mirrored linear ramps, so its figures are those of a driver without an exchange glitch. They come from the model on `tests/cases/model_tt_synthetic.json`, a hand-made typical-corner set for development and tests, and not from a characterisation. The set has four triode NMOS sub-drivers per wire (gate at 1.8 V, drain at 0.40 V, threshold 0.5 V, the even unit's channel 70 ohm at a pad of 0.2 V and the odd unit 7/6 of its conductance), 60 ps edges, 1.16 ps a modal code, 200 fF pads, 76 and 320 ohm pi terminations and 64 ohm on the clock, references of 0.112 and 0.164 V, trim steps of 1.55 mV, a 30 ps slicer delay and 20 ps aperture, a 500 ps receive path, 9 ps a clock code with 4 ps of duty-cycle change, and launches of 700 ps (data) and 400 ps (clock). It is written by `tests/cases/model_tt_synthetic.py`.
 
 | Figure, 30 mm, synthetic tt | Switched driver (default) | Linear driver |
 |---|---|---|
@@ -126,7 +148,10 @@ The figures below are **synthetic**. They come from the model on `tests/cases/mo
 | Bus eye width after both budgets | 0.678 UI | 0.688 UI |
 | BER estimate, worst wire, log10 | -89.5 | -89.4 |
 | In-phase clock code, offset from the eye centre | 31, +4.2 ps | 31, +2.2 ps |
-| CPU time, all figures | 1.5 s | 0.4 s |
+| Same-sign far-end part at code 0, victim low | +0.77 mV | 0.00 mV |
+| CPU time, all figures | 3.8 s | 2.6 s |
+
+The switched driver's same-sign part with mirrored edges comes from its switched conductance, which makes the rising and falling partner edges unequal (compare the triode driver on the ladder, which left 0.99 mV at its best code, section 7). With the linear driver the tests hold it at zero, and a turn-off 2 ps ahead of every turn-on gives -0.59 mV at code 0 (0.93 of an estimate from the far-end DC transimpedance, 9.68 ohm, and the mean unit source weight).
 
 The bus's edge wires keep 0.65 mV more height than the interior wires, which carry a neighbouring pair on each side.
 
@@ -139,7 +164,26 @@ The crosstalk pulse of each edge at code 0 is 63 ps wide at half its height (swi
 
 Training therefore holds within 25 ps of the crossing, and the quadrature code's own step (9 ps here) is well inside that. Over 20 seeds of the slicer noise, training lands on code 6 or 7 nine times each and on 8 twice with the switched driver, and on codes 9 to 13 (11 ten times) with the linear driver.
 
-## 6. Cross-check against the ladder
+## 6. Figures of the characterised typical corner
+
+The model bench (`signoff sim signoff/lenmodo.toml model --corner tt`, model on the parameters of its own block runs, with the extracted tx_driver and its straps) gave the figures below, against the transistors' figures known from the fext bench and the driver notes. The transistor rows name their view.
+
+| Figure, 30 mm, tt | Model, extracted driver | Transistors | Model before the units |
+|---|---|---|---|
+| Peak FEXT at code 0, victim low | 8.67 mV | about 10.7 mV (fext bench, schematic) | 4.95 mV |
+| Code of least FEXT, victim low | 5 (6.64 mV, 0.766 of code 0) | 4 (0.78, 32-code sweep on the drawn driver) | 8 (0.91 mV) |
+| Trained code, fext_ratio | 8, 0.904 | 0.956 at the logic's code 8 (fext bench, extracted) | 9, 0.186 |
+| Same-sign far-end part, code 0, victim low | -6.01 mV | -7.1 and +1.5 mV (fext deck, schematic) | +0.41 mV |
+| Peak FEXT at code 0 and least, victim high | 7.43 mV, 3.46 mV at code 16 | not run | |
+| Modal delay at code 0 and code 31 | 1.23 and 32.88 ps (pads, units) | | 0 and 42.9 ps (gates, schematic) |
+| Model CPU time, all figures | 3.1 s | | |
+| Characterisation CPU time, all block runs | 308 s | | |
+
+The model before the units is the release run's parameter file of the same corner and view, on the model as it stood then. Its same-sign part was computed from that file by `same_sign`. The transistors' figures at code 0 and the same-sign part were taken on the schematic driver and the others on the drawn one, so only the codes and ratios compare directly. The same-sign part is -6.0 to -7.2 mV at every code, since no code cancels it, and it shifts the least FEXT to code 5, one code above the transistors' 4.
+
+At this corner no victim crosses the MODAL threshold at codes 0 to 17, because the exchange pulls the victim below its quiet level and the rule counts only readings above it. Training therefore keeps the centre of that tie, code 8, rather than the least FEXT (section 8.9).
+
+## 7. Cross-check against the ladder
 
 The model was checked against the 30 mm pair ladder (`channel_pair_30mm`) in ngspice, in decks run in a working folder and not kept in the project. The pads, pi terminations and far-end return were those of the model. Two drivers were run, the model's own linear Norton sources as PWL current sources with the mean conductance, and a switched triode driver, each sub-driver a behavioural current beta s(t) [(VDD - V - Vt)(VDRV - V) - (VDRV - V)^2 / 2] whose switch s(t) ramps like the model's edges, with the synthetic set's sizes. The figures below are from those runs (synthetic tt).
 
@@ -159,33 +203,49 @@ The quiet-victim crosstalk of the switched triode driver, against the model's qu
 
 The test `test_switched_driver_follows_the_ladder` holds the model to the crosstalk at codes 0, 7 and 12 within 0.25 mV and to the eye within 0.3 mV.
 
-## 7. Design failures
+## 8. Design failures
 
-### 7.1 One output conductance put the crosstalk minimum four codes off
+### 8.1 One output conductance put the crosstalk minimum four codes off
 
 With one output conductance, the mean of the four states, the model put the least crosstalk at code 11 (0.42 mV), close to the channel's 11.5 ps modal skew. A triode driver of the same curves in ngspice put it at code 7 (0.99 mV), and at the linear model's code 12 it left 3.2 mV, a ratio of 0.74. A wire's conductance changes about threefold between one unit on and three, and the odd sub-drivers switch while the pad is still moving, so the conductance itself carries part of each mode's edge. The switched driver splits the conductance from the curves' slopes like the source current and solves the time-varying part by iteration, and it follows the ngspice driver within 0.17 mV at every code run. It is the default for every pattern figure. The linear driver stays for the peak-distortion pulses, which need superposition, and as `driver="linear"`.
 
-### 7.2 Start margin of MODAL
+### 8.2 Start margin of MODAL
 
 Over-compensated codes leave more crosstalk than code 0 (13.4 mV at code 31 against 4.4 mV), so a start margin above code 0's crosstalk lets only the highest codes hit, and the centre of the zero-hit tie then drifts upward. On the synthetic set over 20 seeds, start margins of 1 to 4 codes gave codes 5 to 8, a start of 5 gave 7 to 9, and a start of 6 gave 9 to 11. The model starts at two codes (3.1 mV), and the logic must use the same start.
 
-### 7.3 Dead aggressor hidden by noise
+### 8.3 Dead aggressor hidden by noise
 
 A dead aggressor ends training only when no code shows a hit at zero margin. With 1 mV of noise, the victim of a dead aggressor at the start margin (two codes, about 3.3 mV above its quiet level) still gives about 20 noise hits spread over the 32 codes, so training keeps a code picked by the noise (15 to 21 over five seeds) and never reaches zero margin. `test_a_dead_aggressor_fails_training` therefore runs the case without noise. A hit table that noise alone has filled needs its own rule in the logic. MODAL in the logic takes one: a pair shows crosstalk only where its most and least hit codes differ by 128 of 1024 decisions (logic notes, section 2).
 
-### 7.4 Band limit rang on the ramp corners
+### 8.4 Band limit rang on the ramp corners
 
 With the transfers cut at 50 GHz, the corners of the linear ramps rang through the cut and the crosstalk of a lossless line came out 3.8 % high. On the synthetic set the cut moved the trained crosstalk by 0.03 mV. The transfers now run to 100 GHz, which moves no synthetic figure by more than 0.003 mV from a cut at the Nyquist frequency, and the lossless tests open the band to the Nyquist frequency.
 
-### 7.5 Peak-distortion axis centred on the pulse peak
+### 8.5 Peak-distortion axis centred on the pulse peak
 
 The first peak-distortion eye spanned one UI centred on the peak of the bus's own pulses. The pulse peaks about 130 ps after the eye centre, because the skin branches keep it rising through the bit, so the span cut the open eye and its width came out 0.46 UI. The heights now span one UI either side of the peak, and the centre is the middle of the open span (470 ps after launch, against 472 ps for the pattern eye).
 
-### 7.6 Receive clock path taken over the wrong trace
+### 8.6 Receive clock path taken over the wrong trace
 
 The receive_path figure was first measured over the 30 mm clock trace for every run. On the 8 mm channel the clock reaches the pad with more amplitude and the receiver switches sooner (373 ps at 50 mV against 344 ps at 80 mV, rxclock_receiver at tt), so the model put the in-phase code at 13 and lane8 sampled 49.5 ps early at tt (schematic). The deck now takes the clock trace of the run's length, and lane8 at tt then took code 17 and sampled 11.1 ps late (a lane8 run at tt outside CI, and the same figure in the signoff run that the datasheet quotes, schematic). lane30 sampled 38 to 40 ps late at tt and ss at the model's code, with the 30 mm trace in both, and the part of the timing chain that misses there was not found. With the code that PHASE finds on the model, lane30 sampled +8.7 ps from the eye centre at tt (code 14, one UI in codes below the model's 58) and still +40.2 ps at ss (code 25, the model's own), in the signoff run before tx_driver was drawn. On the extracted driver it samples -13.7 ps at tt and +47.6 ps at ss, where the model predicts +8.0 ps (the signoff run that the datasheet quotes). PHASE on the model cannot see a miss of the model itself, so signoff/pending holds the row at ss.
 
-## 8. Inputs not in the parameter set
+### 8.7 One symmetric ramp hid the exchange glitch
+
+Every sub-driver edge was one linear ramp of the driver's output-current edge, equal for turn-on and turn-off, so the currents of the two units that a quiet wire exchanges always summed to a constant. At tt, code 0, the model's same-sign far-end part was 0.82 mV against the transistors' 6.97 mV, and its trained ratio 0.17 against 0.72 to 0.96. The driver now enters as four units, each switched by its own measured turn-on and turn-off edge (sections 2.2 and 2.6), and the same-sign part reads -6.0 mV.
+
+### 8.8 Modal delay timed at the gates put the null three codes high
+
+The modal delay per code was the odd sub-driver gate's mid-crossing against the even one's, less its value at code zero, so neither the pads' offset at code zero nor the exchange's skew reached the model, and its least FEXT sat at code 7 against the transistors' 4 at tt. The delay is now timed at the pads from the units' currents, code zero's offset kept, and the least FEXT sits at code 5.
+
+### 8.9 MODAL's hits do not see the exchange's dip
+
+With the exchange in the model, a victim held low dips 6 mV below its quiet level at every code, and the rule that counts readings above a threshold two trim codes over the quiet code sees no hit at codes 0 to 17 (tt). Training keeps the centre of the tie, code 8, where the FEXT is 0.90 of code zero's, against 0.77 at the least code. The model keeps the rule that the logic runs, so its trained code stays the logic's. A search of the victim's level above and below its quiet level, low and high, would see the dip.
+
+### 8.10 Drain probes and ideal inputs halved the glitch
+
+The first unit probes sat in the sub-driver drains, and the units' inputs came from ideal sources through 300 ohm. At tt the same-sign part read -2.8 mV, and -3.6 mV with the probes on the pad side, where the gate charge of each unit's gate-source capacitance enters the pad. The final multiplexers' true and complement outputs do not cross at half (the unit turning off leads on both edges, driver notes), so the units now switch behind tx_final_mux as in the lane, and the part reads -6.0 mV against the transistors' -7.1 mV. The deck costs 308 s of CPU at tt against about 190 s before.
+
+## 9. Inputs not in the parameter set
 
 The model uses stated constants where the parameter set has no field, as listed below.
 
@@ -196,4 +256,5 @@ The model uses stated constants where the parameter set has no field, as listed 
 | Duty-cycle error of the clock path | 15 ps | duty-cycle error of rx_clock_receiver and rx_clock_mux (rxclock_path bench) |
 | Phase error after training | 15 ps beyond one step | |
 | Receiver input load | none beyond pad_capacitance | input capacitance of two slicers and the clock multiplexer load on the wire |
-| Edge and modal delay by direction | one driver_edge and one modal_delay table | rising and falling values, which differ by up to 1.6 ps at code 31 at tt |
+| Modal delay by direction | one modal_delay table, the mean of eight edges, moving code zero's measured edges | rising and falling delays per code; at code zero at tt they read -3.1 to -4.1 ps (rising) and +5.2 to +6.9 ps (falling) |
+| Unit edges away from code zero | code zero's edges, moved whole | each unit's edges at every code |
