@@ -480,6 +480,7 @@ LEAD_SLOTS    = 4                                 # bits of state 00 before the 
 MUX_LATENCY   = 1                                 # bits from a data input to the output
 EDGE_FIRST    = FIRST_SLOT + (LEAD_SLOTS + MUX_LATENCY) * BIT_TIME
 EDGE_SPACING  = BIT_TIME
+EDGE_LEAD     = 150e-12                           # window of an edge from this ahead of its clock
 DATA_EDGE     = 60e-12
 MUX_PARITY    = 1                                 # slots whose bit d0 carries, odd or even
 MODAL_STOP    = EDGE_FIRST + (len(EDGES) + 1) * EDGE_SPACING
@@ -587,7 +588,7 @@ def wave_file(path, names):
 
 
 def unit_progress(t, current, drain, pad, start, name):
-    """Fraction of its edge that a unit has made, on a 1 ps grid over one edge spacing.
+    """Fraction of its edge that a unit has made, on a 1 ps grid over one edge spacing from start.
 
     The unit's conductance, its drain current over drain less pad voltage, is
     taken, so the pad's own movement on a switching wire does not bend the edge.
@@ -635,7 +636,7 @@ def edge_units(data, vectors, name):
             where = f"{name}, edge {index} ({bit} {'rising' if rising else 'falling'}), {driver} {unit}"
             names = vectors(driver)
             progress, swing = unit_progress(data["time"], data[names[unit]], data[names["vdrv"]],
-                                            data[names["pad"]], start, where)
+                                            data[names["pad"]], start - EDGE_LEAD, where)
             turning_on = rising == (polarity > 0)
             if (swing > 0) != turning_on:
                 raise RuntimeError(f"{where}: the unit turns {'off' if turning_on else 'on'}, "
@@ -703,8 +704,9 @@ def modal_runs(corner):
             edges, start = unit_edges(progress)
             steps = [index for index, (_, bit, _, other) in enumerate(edge_states()) if bit == "a" and other == 0]
             driver_edge = float(np.mean([
-                edge_time(data["time"], data["i(vout0)"], edge_states()[index][0],
-                          edge_states()[index][0] + EDGE_SPACING, name=f"wire 0 output current, edge {index}")
+                edge_time(data["time"], data["i(vout0)"], edge_states()[index][0] - EDGE_LEAD,
+                          edge_states()[index][0] - EDGE_LEAD + EDGE_SPACING,
+                          name=f"wire 0 output current, edge {index}")
                 for index in steps]))
     return np.array(delays), {"unit_edges": edges, "unit_edge_start": start, "unit_edge_step": UNIT_STEP,
                               "driver_edge": driver_edge}

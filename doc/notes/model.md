@@ -90,7 +90,7 @@ A quadrature path with a timing error of its own is modelled by `train(sample_of
 
 The driver is the one that the corner's netlist holds, schematic or extracted. `probed_driver` copies tx_driver from that netlist into the run folder with a 0 V source between each unit and the pad, and tx_driver_straps with its cell on the copy. A unit's devices are found by their connections alone, because Magic names the extracted devices. A transistor with one diffusion on the VDRV port, the other on the pad and its gate on e0_g, e1_g, o0_g or o1_g belongs to that unit, and so does a gate-only finger with both diffusions on the pad. A transistor between VDRV and the pad with any other gate, or a unit with no device, stops the run. The probe sits on the pad side, because the charge that a unit's gate moves through its gate-source capacitance reaches the pad there and never the drain.
 
-Each unit's edge is its conductance, the probed current over VDRV less the pad voltage, normalised from the start to the end of a one-bit window from the clock edge, so the pad's own movement on a switching wire does not bend the edge. A unit must move by at least 1 mS, the way its bit and polarity say, and settle within 3 % over the last 30 ps of its window. The parameter set holds each unit's four edges (on and off, with the other data bit low and high) at code zero on a 1 ps grid, both drivers' measurements averaged, with time zero at the mean mid-crossing of E0's edges with the other bit low.
+Each unit's edge is its conductance, the probed current over VDRV less the pad voltage, normalised from the start to the end of a one-bit window that opens 150 ps ahead of the edge's clock, so the pad's own movement on a switching wire does not bend the edge and the kick that a falling gate takes just before its edge lies inside the window. A unit must move by at least 1 mS, the way its bit and polarity say, and settle within 3 % over the last 30 ps of its window. The parameter set holds each unit's four edges (on and off, with the other data bit low and high) at code zero on a 1 ps grid, both drivers' measurements averaged, with time zero at the mean mid-crossing of E0's edges with the other bit low.
 
 The modal delay of an edge is the mid-crossing of the two odd units' mean progress less that of the two even units'. On every edge one odd unit turns on while the other turns off, so the delay holds the exchange's skew, and rising and falling edges read with opposite signs. modal_delay[code] is the mean of the eight edges, code zero's offset kept, and it must rise with the code.
 
@@ -166,20 +166,22 @@ Training therefore holds within 25 ps of the crossing, and the quadrature code's
 
 ## 6. Figures of the characterised typical corner
 
-The model bench (`signoff sim signoff/lenmodo.toml model --corner tt`, model on the parameters of its own block runs, with the extracted tx_driver and its straps) gave the figures below, against the transistors' figures known from the fext bench and the driver notes. The transistor rows name their view.
+The model bench (`signoff sim signoff/lenmodo.toml model --corner tt`, model on the parameters of its own block runs, with the extracted tx_driver and its straps) gave the figures below. The transistors' figures come from the fext bench on the extracted driver in the release run of the slice, and from the driver notes where the row says so. Their same-sign part was split from that run's waveforms by the definition of section 2.4, with a script in a working folder.
 
 | Figure, 30 mm, tt | Model, extracted driver | Transistors | Model before the units |
 |---|---|---|---|
-| Peak FEXT at code 0, victim low | 8.67 mV | about 10.7 mV (fext bench, schematic) | 4.95 mV |
-| Code of least FEXT, victim low | 5 (6.64 mV, 0.766 of code 0) | 4 (0.78, 32-code sweep on the drawn driver) | 8 (0.91 mV) |
-| Trained code, fext_ratio | 8, 0.904 | 0.956 at the logic's code 8 (fext bench, extracted) | 9, 0.186 |
-| Same-sign far-end part, code 0, victim low | -6.01 mV | -7.1 and +1.5 mV (fext deck, schematic) | +0.41 mV |
-| Peak FEXT at code 0 and least, victim high | 7.43 mV, 3.46 mV at code 16 | not run | |
-| Modal delay at code 0 and code 31 | 1.23 and 32.88 ps (pads, units) | | 0 and 42.9 ps (gates, schematic) |
-| Model CPU time, all figures | 3.1 s | | |
-| Characterisation CPU time, all block runs | 308 s | | |
+| Peak FEXT at code 0, victim low | 8.68 mV | 10.28 mV (fext bench, extracted) | 4.95 mV |
+| Peak FEXT at code 8, victim low | 7.86 mV (0.905 of code 0) | 9.83 mV (0.956, fext bench, extracted) | 0.91 mV |
+| Code of least FEXT, victim low | 5 (6.66 mV, 0.767 of code 0) | 4 (0.78 of code 0, 32-code sweep on the drawn driver) | 8 |
+| Trained code, fext_ratio | 8, 0.905 | 8 from the logic (fext bench) | 9, 0.186 |
+| Same-sign far-end part, code 0, victim low | -6.02 mV | -7.25 and +1.42 mV (fext bench waveforms, extracted) | +0.41 mV |
+| Same-sign far-end part, code 8, victim low | -6.37 mV | -7.68 and +1.44 mV (same) | |
+| Peak FEXT at code 0 and least, victim high | 7.43 mV, 3.47 mV at code 16 | not run | |
+| Modal delay at code 0 and code 31 | 1.23 and 32.89 ps (pads, units) | | 0 and 42.9 ps (gates, schematic, driver notes) |
+| Model CPU time, all figures | 3.4 s | | |
+| Characterisation CPU time, all block runs | 342 s | | about 190 s |
 
-The model before the units is the release run's parameter file of the same corner and view, on the model as it stood then. Its same-sign part was computed from that file by `same_sign`. The transistors' figures at code 0 and the same-sign part were taken on the schematic driver and the others on the drawn one, so only the codes and ratios compare directly. The same-sign part is -6.0 to -7.2 mV at every code, since no code cancels it, and it shifts the least FEXT to code 5, one code above the transistors' 4.
+The model before the units is the release run's parameter file of the same corner and view on the model as it stood then, and its same-sign part was computed from that file by `same_sign`. The model now gives 0.84 and 0.80 of the transistors' crosstalk at codes 0 and 8 and 0.83 of their same-sign part, where before it gave 0.48 and 0.09 of the crosstalk and a same-sign part of the wrong sign. The same-sign part is -6.0 to -7.2 mV at every code, since no code cancels it, and with it the least FEXT sits at code 5, one code above the transistors' 4.
 
 At this corner no victim crosses the MODAL threshold at codes 0 to 17, because the exchange pulls the victim below its quiet level and the rule counts only readings above it. Training therefore keeps the centre of that tie, code 8, rather than the least FEXT (section 8.9).
 
@@ -231,11 +233,11 @@ The receive_path figure was first measured over the 30 mm clock trace for every 
 
 ### 8.7 One symmetric ramp hid the exchange glitch
 
-Every sub-driver edge was one linear ramp of the driver's output-current edge, equal for turn-on and turn-off, so the currents of the two units that a quiet wire exchanges always summed to a constant. At tt, code 0, the model's same-sign far-end part was 0.82 mV against the transistors' 6.97 mV, and its trained ratio 0.17 against 0.72 to 0.96. The driver now enters as four units, each switched by its own measured turn-on and turn-off edge (sections 2.2 and 2.6), and the same-sign part reads -6.0 mV.
+Every sub-driver edge was one linear ramp of the driver's output-current edge, equal for turn-on and turn-off, so the currents of the two units that a quiet wire exchanges always summed to a constant. At tt, code 0, the model's same-sign far-end part was +0.41 mV against the transistors' -7.25 mV, and its trained ratio 0.186 against the transistors' 0.956 (section 6). The driver now enters as four units, each switched by its own measured turn-on and turn-off edge (sections 2.2 and 2.6), and the same-sign part reads -6.0 mV.
 
 ### 8.8 Modal delay timed at the gates put the null three codes high
 
-The modal delay per code was the odd sub-driver gate's mid-crossing against the even one's, less its value at code zero, so neither the pads' offset at code zero nor the exchange's skew reached the model, and its least FEXT sat at code 7 against the transistors' 4 at tt. The delay is now timed at the pads from the units' currents, code zero's offset kept, and the least FEXT sits at code 5.
+The modal delay per code was the odd sub-driver gate's mid-crossing against the even one's, less its value at code zero, so neither the pads' offset at code zero nor the exchange's skew reached the model, and its least FEXT sat at code 8 against the transistors' 4 at tt (section 6). The delay is now timed at the pads from the units' currents, code zero's offset kept, and the least FEXT sits at code 5.
 
 ### 8.9 MODAL's hits do not see the exchange's dip
 
@@ -243,7 +245,11 @@ With the exchange in the model, a victim held low dips 6 mV below its quiet leve
 
 ### 8.10 Drain probes and ideal inputs halved the glitch
 
-The first unit probes sat in the sub-driver drains, and the units' inputs came from ideal sources through 300 ohm. At tt the same-sign part read -2.8 mV, and -3.6 mV with the probes on the pad side, where the gate charge of each unit's gate-source capacitance enters the pad. The final multiplexers' true and complement outputs do not cross at half (the unit turning off leads on both edges, driver notes), so the units now switch behind tx_final_mux as in the lane, and the part reads -6.0 mV against the transistors' -7.1 mV. The deck costs 308 s of CPU at tt against about 190 s before.
+The first unit probes sat in the sub-driver drains, and the units' inputs came from ideal sources through 300 ohm. At tt the same-sign part read -2.8 mV, and -3.6 mV with the probes on the pad side, where the gate charge of each unit's gate-source capacitance enters the pad, against the transistors' -7.25 mV (extracted). The final multiplexers' true and complement outputs do not cross at half (the unit turning off leads on both edges, driver notes), so the units now switch behind tx_final_mux as in the lane, and the part reads -6.0 mV. The block runs cost 342 s of CPU at tt against about 190 s before.
+
+### 8.11 Edge window opened at the clock edge
+
+The first window of each edge opened at its clock edge. On the schematic driver the units switch about 50 ps sooner than on the extracted one, and the kick of O1's gate ahead of its next turn-off reached into the end of the window, so the run stopped with O1's edge still moving 3.3 % over its last 30 ps (tt, a design run of modal_deck outside signoff). The window now opens 150 ps ahead of the clock edge. Both views then pass, and the extracted driver's delays per code moved by 0.01 ps at most.
 
 ## 9. Inputs not in the parameter set
 
