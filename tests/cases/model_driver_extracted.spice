@@ -1,7 +1,10 @@
-* model_driver_extracted.spice -- sub-drivers of tx_driver in the form Magic extracts
-* Written for tests/test_characterise.py: devices carry Magic's names, O0 is
+* =============================================================================
+* model_driver_extracted.spice -- tx_driver sub-drivers as Magic extracts them
+* =============================================================================
+* Written by hand for the unit probe tests. Devices carry Magic's names, O0 is
 * split over two lines, E1's diffusions are listed pad first, and a decoupling
 * device sits on VDRV away from the pad.
+
 .subckt tx_driver a ab b bb code4 code3 code2 code1 code0 pad vdrv vdd vss
 X0 codet4 codeb4 vss vss sky130_fd_pr__nfet_01v8 ad=0.0588 pd=0.7 as=0.06615 ps=0.7875 w=0.42 l=0.15 m=16
 X1 e0_g e0_3 vdd vdd sky130_fd_pr__pfet_01v8 ad=0.266 pd=2.18 as=0.399 ps=3.27 w=1.9 l=0.15 m=4
