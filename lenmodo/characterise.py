@@ -31,6 +31,7 @@ def dc_deck(corner, length):
 
 Vdd      vdd     0       {{vdd}}
 Vdrv     vdrv    0       {{vdrv}}
+Xvgl     vgl     vdrv    vdd 0   tx_gate_bias
 Va       a_s     0       dc 0
 Vab      ab_s    0       dc {{vdd}}
 Vb       b_s     0       dc 0
@@ -333,8 +334,8 @@ def printed_trials(found, name, count, *extra):
 # tx_driver_straps in port order, and the deck's nets for its supply ports. A
 # port added to the driver is one entry in each, and one source in the decks.
 DRIVER_PORTS    = ("a", "ab", "b", "bb", "code4", "code3", "code2", "code1", "code0",
-                   "pad", "vdrv", "vdd", "vss")
-DRIVER_SUPPLIES = {"vdrv": "vdrv", "vdd": "vdd", "vss": "0"}
+                   "pad", "vdrv", "vgl", "vdd", "vss")
+DRIVER_SUPPLIES = {"vdrv": "vdrv", "vgl": "vgl", "vdd": "vdd", "vss": "0"}
 CODE_ZERO       = {f"code{bit}": "code" for bit in range(5)}
 DRIVER_CELL     = "tx_driver"
 STRAPS_CELL     = "tx_driver_straps"
@@ -544,7 +545,8 @@ def modal_deck(corner, probed, vectors):
              spice.includes(corner), f".include {probed}", "",
              "Vdd      vdd     0       {vdd}",
              "Vdd_bench vdd_bench 0    {vdd}",
-             "Vdrv     vdrv    0       {vdrv}"]
+             "Vdrv     vdrv    0       {vdrv}",
+             "Xvgl     vgl     vdrv    vdd 0   tx_gate_bias"]
     lines += clock_sources(vdd)
     lines += mux_sources(0, "a", vdd) + mux_sources(1, "b", vdd)
     lines += ["Xmux0    w0d0 w0d1 ckq ckqb a ab vdd 0  tx_final_mux",
@@ -741,6 +743,7 @@ def driver_iv_deck(corner):
              spice.includes(corner), "",
              "Vdd      vdd     0       {vdd}",
              "Vdrv     vdrv    0       {vdrv}",
+             "Xvgl     vgl     vdrv    vdd 0   tx_gate_bias",
              "Vcode    code    0       dc 0"]
     for name in ("a", "ab", "b", "bb"):
         lines += [f"V{name}       {name}_s     0       dc 0", f"R{name}       {name}_s     {name}       300"]
