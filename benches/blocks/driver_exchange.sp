@@ -104,8 +104,12 @@ if (unit[1] < 1e-4) | (unit[3] < 1e-4)
   echo Error: an on-unit carries no current
   quit 1
 end
+let level_low = 1000 * pads[0]
+let level_high = 1000 * pads[2]
 echo off_low_pct = $&off_low
 echo off_high_pct = $&off_high
+echo level_low_mv = $&level_low
+echo level_high_mv = $&level_high
 
 * -----------------------------------------------------------------------------
 * exchange on the edges of b, wire 0 low
@@ -121,7 +125,7 @@ if $same = 0
   echo Error: transient failed
   quit 1
 end
-linearize v(x1.e1_g) v(x1.o1_g) @m.x1.xe1d.msky130_fd_pr__nfet_01v8[id] @m.x1.xo1d.msky130_fd_pr__nfet_01v8[id] i(vgl0) i(vgl1)
+linearize v(x1.e1_g) v(x1.o1_g) i(vdd) @m.x1.xe1d.msky130_fd_pr__nfet_01v8[id] @m.x1.xo1d.msky130_fd_pr__nfet_01v8[id] i(vgl0) i(vgl1)
 set tl = $curplot
 let ion = {$res}.unit_current
 let vglv = {$res}.vglv
@@ -192,6 +196,13 @@ let q2_rise_fc = 1e15 * 0.5e-12 * n * mean(ig2_r)
 let q2_fall_fc = 1e15 * 0.5e-12 * n * mean(ig2_f)
 let ig2_peak_ma = 1000 * vecmax(abs(ig2))
 
+* supply energy of both drivers' predrivers over one period of b, per edge
+let ivdd = -i(vdd)
+let i_p = 400
+let j_p = 2399
+let ivdd_p = ivdd[$&i_p,$&j_p]
+let energy_edge = 1e15 * vddv * 0.5e-12 * 2000 * mean(ivdd_p) / 2
+
 echo gate 10/50/90 E1 rising $&e1r10 $&e1r50 $&e1r90 O1 falling $&o1f90 $&o1f50 $&o1f10
 echo gate 10/50/90 E1 falling $&e1f90 $&e1f50 $&e1f10 O1 rising $&o1r10 $&o1r50 $&o1r90
 echo unit current $&ion A, wire 0 charge into VGL $&q_rise_fc fC (b rising) $&q_fall_fc fC (b falling)
@@ -210,6 +221,8 @@ echo vgl_charge_fc = $&q_fall_fc
 echo vgl_peak_wire0_ma = $&ig_peak_ma
 echo vgl_peak_wire1_ma = $&ig2_peak_ma
 echo vgl_charge_wire1_fc = $&q2_fall_fc
+echo vgl_charge_wire1_rise_fc = $&q2_rise_fc
+echo vdd_energy_edge_fj = $&energy_edge
 quit 0
 .endc
 
