@@ -13,6 +13,9 @@ lenmodo exchange of two sub-drivers of a quiet wire
 * -----------------------------------------------------------------------------
 * gate-low rail at the low level's 2 % point, through a bias source's impedance
 * -----------------------------------------------------------------------------
+* The deck sees no corner name, so the value is picked by the supply (1.71,
+* 1.80 or 1.89 V). It is the gate voltage at which a unit with its source at the
+* low pad level carries 2 % of its current.
 .param vgl_set = {vdd > 1.85 ? 0.981 : (vdd < 1.75 ? 0.892 : 0.959)}
 .param vgl_shift = 0
 

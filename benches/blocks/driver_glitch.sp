@@ -14,6 +14,9 @@ lenmodo quiet wire's glitch from its own exchange on the 30 mm pair
 * -----------------------------------------------------------------------------
 * gate-low rail at the low level's 2 % point, through a bias source's impedance
 * -----------------------------------------------------------------------------
+* The deck sees no corner name, so the value is picked by the supply (1.71,
+* 1.80 or 1.89 V). It is the gate voltage at which a unit with its source at the
+* low pad level carries 2 % of its current.
 .param vgl_set = {vdd > 1.85 ? 0.981 : (vdd < 1.75 ? 0.892 : 0.959)}
 .param vgl_shift = 0
 
@@ -101,6 +104,8 @@ let ncodes = 4
 let worst_far = 0
 let worst_near = 0
 let worst_flip = 0
+let worst_far0 = 0
+let worst_near0 = 0
 
 * The partner's third period is taken, by when the line has settled.
 let t_rise = 3.3e-9
@@ -176,7 +181,7 @@ while level < 2
     meas tran tf_near when v(w1n)=near_mid fall=1 td=$&t_f0 > /dev/null
     meas tran tr_far when v(w1f)=far_mid rise=1 td=$&t_r0 > /dev/null
     meas tran tf_far when v(w1f)=far_mid fall=1 td=$&t_f0 > /dev/null
-    let missing = (tr_far < 0) + (tf_far < 0) + (tr_near < 0) + (tf_near < 0) + (far_hi > 5) + (near_hi > 5)
+    let missing = (tr_far lt 0) + (tf_far lt 0) + (tr_near lt 0) + (tf_near lt 0) + (far_hi gt 5) + (near_hi gt 5)
     if missing > 0
       echo Error: partner crossing not found at code $&code
       quit 1
@@ -242,11 +247,19 @@ while level < 2
     if (code = 0) & (fl > worst_flip)
       let worst_flip = fl
     end
+    if (code = 0) & (sf > worst_far0)
+      let worst_far0 = sf
+    end
+    if (code = 0) & (sn > worst_near0)
+      let worst_near0 = sn
+    end
     let ci = ci + 1
   end
   let level = level + 1
 end
 
+echo same_sign_far_code0_mv = $&worst_far0
+echo same_sign_near_code0_mv = $&worst_near0
 echo same_sign_far_mv = $&worst_far
 echo same_sign_near_mv = $&worst_near
 echo flip_far_code0_mv = $&worst_flip

@@ -4,18 +4,33 @@
 
 The encoded driver of one wire (`tx_driver`) has four NMOS pull-up sub-drivers from the 0.4 V rail to the pad, each switched by its own predriver. E0 follows a, E1 follows b, O0 follows a and O1 follows bb, and the two odd predrivers carry the modal delay. The partner wire uses the same subcircuit with a and b exchanged, so a wire has one unit on for a zero and three for a one.
 
-All four predrivers are the same circuit of four inverters, so code zero is zero modal delay by construction. A bank of 31 transmission-gate units hangs on the second stage, 1, 2, 4, 8 and 16 units for code0 to code4. A unit that is on adds its channel and far diffusion to the node, about 1.3 fF and 1.1 ps at tt. The even banks are the same devices held off. The complement path to O1 starts at the bb input and has no inverter of its own. Copies of the input stage give each of a, ab, b and bb two stage inputs.
+All four predrivers are the same circuit of three inverters and a last stage, so code zero is zero modal delay by construction. A bank of 31 transmission-gate units hangs on the second stage, 1, 2, 4, 8 and 16 units for code0 to code4. A unit that is on adds its channel and far diffusion to the node, about 1.3 fF and 1.1 ps at tt. The even banks are the same devices held off. The complement path to O1 starts at the bb input and has no inverter of its own. Copies of the input stage give each of a, ab, b and bb two stage inputs.
 
 The sub-drivers are built from 1.24 um fingers. The even units have 12 fingers (about 70 ohm on at tt) and the odd units 14, a ratio of 7/6 chosen from a sweep of finger counts so that a wire's level holds when its partner's bit flips. Each even gate also drives two gate-only fingers, so every predriver sees the same load.
 
-The device sizes are given below (width of one finger times the number of fingers, um, all at l = 0.15 um).
+The last stage swings the sub-driver gate between VDD and the gate-low rail VGL, near the gate voltage at which a unit at the low pad level carries 2 % of its current, so the whole gate edge is spent where the current follows the gate nearly linearly (section 5). Its pull-up is a PMOS switch to VDD and its pull-down a low-threshold PMOS switch to VGL with its n-well on the gate node. The pull-down needs the complement of the pull-up's gate signal, so stage 3 drives the pull-up through an always-on pass gate and the pull-down through an inverter of about the same delay. The block's ports are given below.
+
+| Port | Direction | Function |
+|---|---|---|
+| a, ab | in | bit of this wire, true and complement |
+| b, bb | in | partner's bit, true and complement |
+| code4 to code0 | in | modal code, binary |
+| pad | out | wire |
+| vdrv | supply | 0.4 V sub-driver rail |
+| vgl | supply | gate-low rail from tx_gate_bias (section 5.2) |
+| vdd, vss | supply | 1.8 V and ground |
+
+The device sizes are given below (width of one finger times the number of fingers, um, at l = 0.15 um unless stated).
 
 | Stage | NMOS | PMOS | Purpose |
 |---|---|---|---|
 | 1 | 1.0 x 1 | 2.4 x 1 | input stage, 8.5 fF a pin |
 | 2 | 1.0 x 3 | 2.4 x 3 | bank driver |
-| 3 | 2.0 x 1 | 2.4 x 2 | restores the edge after the bank |
-| 4 | 1.0 x 2 | 1.9 x 4 | gate driver, weak pull-down (section 4.5) |
+| 3 | 1.63 x 2 | 3.6 x 2 | restores the edge after the bank; its NMOS width sets turn-on against turn-off (section 5.4) |
+| 4, pass gate to the pull-up | 0.42 x 1 | 0.42 x 1 | always on, delay of the inverter below |
+| 4, inverter to the pull-down | 1.0 x 3 | 2.4 x 3 | drives the pull-down gate, 0 to VDD |
+| 4, pull-up | | 1.9 x 4 | triode switch to VDD |
+| 4, pull-down | | 2.0 x 16, l = 0.35, low threshold | triode switch to VGL, n-well on the gate node |
 | Bank unit | 0.42 x 1 | 0.42 x 1 | transmission gate, own diffusions |
 | Code buffers, bit i | 0.42 x 2^i | 0.84 x 2^i | two inverters, one finger for each unit of a bank |
 | Sub-driver, even | 1.24 x 12, plus 2 gate-only | | 7/6 ratio to the odd unit |
@@ -23,7 +38,7 @@ The device sizes are given below (width of one finger times the number of finger
 
 ## 2. Figures
 
-The figures below come from the driver bench (benches/driver.sp, `signoff sim` at each corner) on the schematic, with the block's wire estimates, before the block was drawn (the drawn driver's figures are in the layout notes and the datasheet, section 6), with the 30 mm pair ladder, pads and pi terminations at both ends, and the 0.4 V rail through 0.5 nH and 0.1 ohm with one decoupling block per wire.
+The figures below belong to the first drawn driver, whose last stage swung the gate from ground to VDD (section 5 gives those of the present block). They come from the driver bench (benches/driver.sp, `signoff sim` at each corner) on the schematic, with the block's wire estimates, before the block was drawn (the drawn driver's figures are in the layout notes and the datasheet, section 6), with the 30 mm pair ladder, pads and pi terminations at both ends, and the 0.4 V rail through 0.5 nH and 0.1 ohm with one decoupling block per wire.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -132,7 +147,7 @@ The first driver bench took the modal delay of each edge as an odd sub-driver ga
 
 In one ngspice run, the operating point that starts a transient after another transient put both pads at 0.211 V instead of 0.174 V at tt, with the far end near 0.011 V instead of 0.118 V. The same happens with the ladder alone between resistors, with either solver, and does not happen with its coupling (K) lines removed. Every code after zero in the first driver bench therefore started from this state, and the pads were still settling when the first edge arrived. The bench now resets the circuit before each code, which restores the true operating point and the default options (0.27 s of CPU a code).
 
-### 4.10 Same-sign glitch of the quiet wire's own exchange (open)
+### 4.10 Same-sign glitch of the quiet wire's own exchange, full-swing last stage
 
 The fext bench (tt, schematic, 30 mm, quiet wire low, partner toggling 1010) measured a peak far-end crosstalk of 10.7 mV at code 0 and a least value of 7.72 mV at code 4, rising after that to 11.4 mV at code 11 and 27.9 mV at code 31. The ratio of 0.72 misses the specification's limit of 0.35 and its stretch of 0.20. The same bench gave 0.735 at ss (8.17 mV at code 0, 6.00 mV at code 3) and 0.678 at ff (9.22 mV, 6.25 mV at code 5). A split of the quiet wire's deviation on the bench's waveforms (a script in a working folder) into the part that flips sign with the partner's edge and the part that keeps it gave, at tt, a same-sign part of -7.0 to -7.5 mV at the far end at every code and a sign-flipping part of -4.6 mV at code 0. The sign-flipping part passes through zero between codes 4 and 5 and grows about 0.8 mV a code after that. At the near end the same-sign part is a dip of about -21 mV at every code. The modal delay therefore works as intended on the sign-flipping part, and the same-sign part, which no code can cancel, sets the ratio.
 
@@ -172,3 +187,125 @@ The driver bench of attempt 1's best form gave a range of 37.5, 49.1 and 30.6 ps
 The fext row is not met, and the committed driver is kept. The best ratio of a design that holds every driver bench row is 0.66 at tt, and the best found at all is 0.41 to 0.49 over the corners (attempt 3), which fails the modal_step row. The sign-flipping part alone leaves about 1 mV at the best code. A switched triode driver with equal linear ramps and no gate charge, run on the ladder for the model notes, left 0.99 mV at its best code against 4.37 mV at code 0 (0.23, synthetic tt set), so the ratio needs the far-end same-sign part below about 0.7 mV at the best code. That asks for turn-on and turn-off matched within about 0.5 ps at every corner and for the multiplexer's real edges, whose crossing offset alone spans 3 ps over the corners, and for the gate-charge residual of about 1 mV at the far end to be removed. Only a decelerating turn-off came near 1 mV, and its conduction tail breaks the modal step. A turn-off whose conduction ends as fast as the turn-on's, with the gate charge compensated at the pad, was not found.
 
 The driver bench drives the pair from ideal edges. With the multiplexer's 1.7 ps crossing offset added to its inputs, the committed driver's largest step at tt rose from 2.01 to 2.90 ps and its code-zero readings reached 9.7 ps (design deck), so the modal_step row has less margin behind the real multiplexer than the bench shows.
+
+The last stage was then rebuilt to swing between VDD and a gate-low rail (section 5), which brought the far-end same-sign part at code zero from about 7 mV to 0.8 to 1.3 mV.
+
+## 5. Exchange with the gate-low rail
+
+### 5.1 Operation
+
+On every edge of its partner a quiet wire turns one of its own sub-drivers on and another off (E1 and O1 when b moves). With the gate swinging from ground, only the top 0.7 V of the edge carried current, and the two units' currents did not add up to a constant (section 4.10). The last stage now swings the gate between VDD and VGL, close to the gate voltage at which a unit at the low pad level carries 2 % of its current. Above that point the current grows almost linearly with the gate voltage, and the gate capacitance of a unit that is already inverted hardly changes, so two gate edges that mirror each other give a constant sum.
+
+Both switches of the last stage work in triode. The pull-up is a PMOS whose gate goes to ground. The pull-down is a low-threshold PMOS whose gate goes to ground and whose n-well sits on its own source, the sub-driver gate, so that it keeps its overdrive down to VGL. A standard PMOS cuts off near 1 V and an NMOS to a 1 V rail has no overdrive at the slow corner. The two switches need opposite gate signals, so stage 3 drives the pull-up through an always-on pass gate and the pull-down through an inverter, whose delays are about equal. The width of stage 3's NMOS sets when the gate starts to rise against when it starts to fall, and it is the trim that centres the glitch.
+
+The odd units' own turn-off skew, which the plan offered to take up the quiet-high victim's dead zone, was tried on the odd predrivers alone (section 5.5) and is not used. All four predrivers stay alike, so code zero still needs no trim.
+
+### 5.2 Gate-low rail
+
+VGL comes from tx_gate_bias. Its value at each corner is the gate voltage at which a 12-finger even unit, drain at VDRV and source at the first driver's low pad level, carries 2 % of its current at full gate drive. These figures come from a DC sweep of the kit's device in a design deck run in a working folder. The table also gives the 1 % and 3 % points and the 2 % point at the high level, whose distance from VGL is the quiet-high victim's dead zone.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| VGL, 2 % point at the low level, V | 0.959 | 0.892 | 0.981 |
+| 1 % and 3 % points at the low level, V | 0.918, 0.985 | 0.848, 0.920 | 0.941, 1.007 |
+| 2 % point at the high level, V | 1.047 | 0.972 | 1.070 |
+| Pad levels used, low and high, mV | 170, 266 | 140, 227 | 197, 293 |
+
+The design decks feed VGL from a source through 5 ohm and 100 pF to ground. The sensitivities to a VGL 20 mV away from the value above are given below. The levels and off-currents come from the exchange deck, whose pads see two pi terminations instead of the line, and the glitch from the glitch deck at code zero (design decks run in a working folder with the shifted source, schematic).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Off-current of a unit at the low level, -20 mV, nominal, +20 mV, % | 1.94, 2.58, 3.37 | 1.90, 2.50, 3.24 | 2.17, 2.86, 3.69 |
+| Off-current at the high level, same order, % | 0.39, 0.59, 0.87 | 0.51, 0.73, 1.04 | 0.39, 0.59, 0.89 |
+| Low level of the exchange deck, same order, mV | 152.4, 153.9, 155.8 | 123.7, 125.0, 126.5 | 171.6, 173.4, 175.5 |
+| High level, same order, mV | 240.9, 241.1, 241.3 | 205.0, 205.2, 205.4 | 265.3, 265.5, 265.7 |
+| Far-end same-sign part at code 0, worse victim, same order, mV | 0.99, 0.93, 0.85 | 1.22, 1.32, 1.25 | 1.14, 1.11, 1.15 |
+
+A 20 mV error on VGL moves the low level by about 1.7 mV and the glitch by 0.1 mV or less. The off-current of the three off units of a zero is what raises the low level against the first driver (section 5.4).
+
+The rail both sinks and sources charge. A rising gate pushes charge into VGL, because the pull-down lets go while the pull-up already conducts and its channel empties into both ends, and a falling gate draws some back while the pull-down's channel forms. The exchange deck gives the charge of each kind of edge and the peak current at the driver's vgl pin (schematic, positive into the rail).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Charge of one rising gate, fC | +38.6 | +36.4 | +44.9 |
+| Charge of one falling gate, fC | -17.7 | -9.4 | -22.6 |
+| Charge of a quiet wire's exchange (one gate each way), fC | +22.1 | +28.1 | +23.4 |
+| Peak current, two gates moving together, mA | 1.82 | 1.43 | 2.24 |
+| Peak current, one gate each way, mA | 0.80 | 0.60 | 0.97 |
+
+On PRBS data each of a wire's four predrivers moves on half of the bits, so the net charge is about 21 fC a bit at tt, about 42 uA a wire at 2 Gb/s and 0.34 mA for the eight data wires. The peaks are about twice the plan's 4 to 8 mA when all eight wires move together.
+
+### 5.3 Design decks
+
+Two design decks measure the exchange, both run by `signoff sim benches/blocks/design.toml NAME --corner X` on the schematic.
+
+- driver_exchange holds a pair of drivers at code zero with pads and both pi terminations, wire 0 low, and steps b up and down. It reads the sub-driver drain currents from the devices and prints the gate edges of E1 and O1 (10 to 90 % of the swing from VGL to VDD, and the skew of their mid-crossings), the currents' skew at half, and the part of E1 plus O1 that keeps its sign on both edges of b (its area in unit-ps, a unit being E1's on-current at the low level, and its peaks in % of a unit). It also prints the off-current of a unit at VGL at both levels, the charge and peak current at each driver's vgl pin, and the VDD energy of an edge of b.
+- driver_glitch holds the pair on the 30 mm ladder with pads and pi terminations at both ends and the 0.4 V rail through the package, wire 0 held low and then high, and wire 1 toggling 1010 through 300 ohm with 40 ps edges. The quiet wire's deviation from its mean is aligned at the partner's mid-crossing, at each end separately, after a rising and after a falling edge, and half their sum is the same-sign part. It runs codes 0, 4, 8 and 16 and prints the largest absolute same-sign part at the far end for each code and level, the worst at code 0 at each end, and the sign-flipping part's peak at code 0.
+
+### 5.4 Figures
+
+The glitch deck's far-end same-sign part is given below, as the largest absolute value in mV (schematic).
+
+| Victim, code | tt | ss | ff |
+|---|---|---|---|
+| Low, code 0 | 0.93 | 1.32 | 0.83 |
+| High, code 0 | 0.92 | 0.84 | 1.11 |
+| Low, codes 4, 8, 16 | 0.81, 0.71, 1.08 | 1.45, 1.61, 1.83 | 0.95, 1.21, 1.59 |
+| High, codes 4, 8, 16 | 0.99, 1.10, 1.29 | 0.84, 0.90, 1.01 | 1.29, 1.34, 1.46 |
+| Near end, code 0, worse victim | 3.13 | 4.63 | 3.41 |
+| Sign-flipping part, far end, code 0 | 4.96 | 4.29 | 5.41 |
+
+The target of 0.7 mV is missed at every corner, by 0.2 to 0.6 mV at code 0. At higher codes the same-sign part grows, because the modal delay itself makes the quiet wire pass through two units after a rising partner edge and through none after a falling one (section 3.3).
+
+Not all of the remainder is the exchange. With the quiet wire's b and bb inputs held still, so that it exchanges nothing, the glitch deck (copy in a working folder) still measured a far-end same-sign part of 0.55 (tt), 0.67 (ss) and 0.47 mV (ff) at code 0 for either victim level, from the partner's rising and falling edges not mirroring each other. Its main lobe is a dip of 0.3 to 0.6 mV just before the partner's far-end crossing. The 0.7 mV target therefore needs the exchange to cancel this part, not only to be balanced.
+
+The driver bench (benches/driver.sp in a copy in a working folder, the schematic without straps, VGL from a source through 5 ohm and 100 pF) is given below against the first drawn driver's schematic run in the same way.
+
+| Figure | tt | ss | ff | First driver, tt, ss, ff | Limit |
+|---|---|---|---|---|---|
+| modal_range_ps | 39.53 | 44.66 | 33.61 | 38.61, 50.10, 31.39 | at least 20 |
+| modal_step_ps | 1.99 | 2.78 | 1.71 | 2.16, 2.76, 1.98 | at most 3 |
+| modal_step_min_ps | 0.99 | 1.24 | 0.73 | 0.91, 1.27, 0.73 | at least 0 |
+| code0_delay_ps | 2.23 | 9.73 | 2.47 | 3.72, 2.50, 3.99 | |
+| level_low_mv | 178.03 | 144.85 | 201.70 | 173.47, 140.66, 196.58 | |
+| level_high_mv | 266.18 | 227.76 | 293.60 | 265.77, 227.32, 293.19 | |
+| static_crosstalk_mv | 2.17 | 2.71 | 2.21 | 2.47, 3.01, 2.47 | at most 5 |
+
+Every limited row holds. The low level rises by 4.2 to 5.1 mV and the high level by about 0.4 mV, so the swing is 3.8 to 4.7 mV smaller than the first driver's. This is the off-current of the three off units of a zero at VGL, the budget's own line, and it is not recovered. The a-falling edge at ss reads -9.7 ps at code zero, which training takes up.
+
+The exchange deck gives the gate edges below (code zero, schematic).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Gate edge, rising and falling, 10 to 90 %, ps | 55.0, 54.7 | 75.7, 88.0 | 45.1, 42.3 |
+| Turn-off gate after turn-on gate at mid-swing, b rising and falling, ps | 2.9, 2.3 | 9.2, 8.8 | -0.6, -1.1 |
+| Turn-off current after turn-on current at half, ps | 2.4, 2.3 | 6.4, 6.6 | 0.9, 0.9 |
+| Same-sign area of E1 plus O1, unit-ps | +0.32 | +2.66 | -0.11 |
+| Its peaks, % of a unit | -2.4, +3.8 | -2.9, +8.9 | -3.6, +3.4 |
+| VDD energy of one edge of b, four predrivers of the pair, fJ | 888 | 846 | 981 |
+
+The pull-down is weakest against the pull-up at ss, where VGL is lowest, so its edge is the slower one there and turn-off lags by 6 to 9 ps. At ff the two cross together. This spread across the corners, not the shape at one corner, is what holds the glitch near 1 mV, because a timing trim that centres one corner moves the others (section 5.5). The same exchange deck on the first driver's schematic (given an unused vgl port) used 607 fJ an edge at tt, so the predrivers now take about 46 % more energy. The pull-down's gate, 32 um at l = 0.35, swings the full supply and its inverter and crowbar current cost more than the smaller swing of the sub-driver gate saves.
+
+The pull-down's overdrive at VGL was checked on the kit's device in a design deck in a working folder (constant-current threshold at 100 nA times W/L, 50 mV across it). It is about 0.49 V at ss and 100 C, and 0.36 V at ss and 0 C with the ss VGL, against the plan's 0.5 V. At tt and ff it is at least 0.56 V.
+
+### 5.5 Attempts
+
+Each attempt below was simulated on the schematic with the decks of section 5.3, and the figures of the same-sign part are the far-end largest absolute values at code 0 for the victim low and high.
+
+| Attempt | Same-sign part, tt | ss | ff | Largest modal step, tt, ss, ff, ps | Result |
+|---|---|---|---|---|---|
+| 1. Pull-down 2.0 x 6, inverter 1.0/2.4 x 2, pass gate 1.0 | 4.66, 1.24 | not run | not run | not run | turn-off 12 ps late |
+| 2. Pull-down 2.0 x 18, inverter x 4, pass gate 0.42 | 0.88, 0.85 | 1.27, 1.37 | 1.10, 0.71 | 2.39, 3.12, 2.12 | modal step fails at ss |
+| 3. Stage 3 at 1.63/3.6 x 2, pull-down 2.0 x 16, inverter x 3 | 0.93, 0.92 | 1.32, 0.84 | 0.83, 1.11 | 1.99, 2.78, 1.71 | committed, misses 0.7 mV |
+
+**Attempt 1, weak pull-down.** The falling gate took 72 ps against 50 ps for the rising one and crossed mid-swing 16 ps late, so the unit turning off kept conducting after the other had turned on, and the sum of E1 and O1 rose by up to 25 % of a unit (+9.9 unit-ps, exchange deck, tt). The fix was a pull-down of 18 fingers with a stronger inverter, and a minimum pass gate to delay the pull-up to match.
+
+**Attempt 2, modal step at ss.** With the pass gate and the pull-down's inverter on its output, stage 3 drove about twice its former load and became more sensitive to the code-dependent edge of the bank node. The falling edges' steps grew to 3.12 ps at codes 6 to 8 at ss (driver bench copy, levels 178.0/266.2, 144.8/227.8 and 201.7/293.6 mV, static crosstalk 2.17, 2.71 and 2.21 mV). A stage 2 of 1.15 times the width brought the step to 2.84 ps but moved the glitch at ff to 1.95 mV. The fix was stage 3 at 1.5 times its width, which gave 2.75 to 2.78 ps at ss, with its NMOS at 1.63 um to centre the glitch again (1.5 gave a dip at every corner, 1.8 a bump of up to 2.2 mV at ss).
+
+**Attempt 3, committed.** It holds every driver bench row and leaves the glitch of section 5.4. Side trials from this point did not improve on it: odd units with a slower pull-down inverter (NMOS 0.85 um), the plan's own skew, gave 1.42/0.73, 2.38/0.90 and 0.75/0.91 mV (tt, ss, ff), because it helps the quiet-high victim and hurts the quiet-low one by about as much. A low-threshold pull-up of the pull-down's kind left the pass gate unable to drive its gate (falling gates of 190 to 260 ps). A copy of the pull-down driven from the pull-up's gate, to cancel the charge that the pull-down's gate couples into the sub-driver gate, gave 2 to 3 mV. Gate-only fingers on ground instead of the pad moved nothing by more than 0.05 mV.
+
+### 5.6 What is left
+
+The far-end same-sign part at code zero is 0.93, 1.32 and 1.11 mV at tt, ss and ff against the 0.7 mV target, about a seventh of the full-swing driver's 7 mV. Two things keep it there. The pull-down's strength against the pull-up changes with the corner, so no one timing trim centres all three, and the partner's own rising and falling edges leave 0.5 to 0.7 mV with no exchange at all. A pull-down whose strength tracks the pull-up's over the corners, and an exchange shaped to cancel the partner's own part, are the next steps. The swing is about 4 mV smaller than the first driver's, the price of the off-current at VGL.
+
+The figures are from the schematic. The drawn driver was not redrawn, so the extracted view, its straps, the droop bench, the fext bench, the lanes and the crossed corners were not run on this block.
