@@ -148,32 +148,30 @@ def other_pair_sources(currents, edge, launch_edges, latency):
     return lines
 
 
-def gate_turn_offs(a, b):
-    """Sub-driver gates of a pair that fall at each bit boundary, from both wires' bits.
+def gate_edges(a, b):
+    """Sub-driver gate edges of a pair at each bit boundary, from both wires' bits.
 
-    Wire 0 holds E0 on a, E1 on b, O0 on a and O1 on not b, and wire 1 the same
-    with a and b exchanged, so a falling bit turns three gates off and a rising
-    one turns one off.
+    Each bit drives two gates of its own wire and two of its partner's, so
+    every change of a bit moves four gates.
     """
     a, b = np.asarray(a, dtype=int), np.asarray(b, dtype=int)
     if a.shape != b.shape or a.ndim != 1 or np.any((a != 0) & (a != 1)) or np.any((b != 0) & (b != 1)):
-        raise ValueError("gate turn-offs need two equal bit sequences of zeros and ones")
-    falls = np.zeros(a.size, dtype=int)
+        raise ValueError("gate edges need two equal bit sequences of zeros and ones")
+    edges = np.zeros(a.size, dtype=int)
     for bits in (a, b):
-        step = np.diff(bits, prepend=bits[0])
-        falls += 3 * (step < 0) + (step > 0)
-    return falls
+        edges += 4 * (np.diff(bits, prepend=bits[0]) != 0)
+    return edges
 
 
 def other_pair_gate_sources(charge, edge, launch_edges, latency):
-    """The three pairs not simulated, as the charge that their turning-off gates return to VGL."""
+    """The three pairs not simulated, as the charge that their gate edges put into VGL."""
     lines = ["* other pairs of the bus, gate charge into VGL"]
     count = len(launch_edges) * WORD_BITS
     times = launch_edges[0] + latency + UI * np.arange(count)
     for index, (shift0, shift1) in enumerate(OTHER_SHIFTS):
-        falls = gate_turn_offs(wire_bits(shift0, count), wire_bits(shift1, count))
+        moves = gate_edges(wire_bits(shift0, count), wire_bits(shift1, count))
         points = [(0.0, 0.0)]
-        for time, number in zip(times, falls):
+        for time, number in zip(times, moves):
             if number:
                 points += [(time - edge, 0.0), (time, number * charge / edge), (time + edge, 0.0)]
         lines.append(f"Igate{index + 1} 0 vgl {pwl(points)}")

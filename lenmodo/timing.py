@@ -11,7 +11,7 @@ CODES          = 64
 PERIODS        = 4            # clock periods averaged in each launch and path figure
 SPREAD_LIMIT   = 5e-12        # largest spread allowed between those periods
 SETTLE         = 24e-9        # the clock receivers' and the replica's bias settles by then
-GATE_FALLS_PER_PERIOD = 8     # sub-driver gates turned off a period, pair toggling in phase
+GATE_EDGES_PER_PERIOD = 16    # sub-driver gate edges a period, pair toggling in phase
 CODE_STEP      = "10p"        # time step of the code sweep
 CODE_CLOCK_START = 0.1e-9     # first clock edge of each code's run
 FIRST_EDGE     = 4            # edge measured at code 0, three ahead of it
@@ -181,24 +181,25 @@ def transmit_deck(corner):
                          ("i(vsense0)", None, "rise")])
     lines += edge_chain("clock_launch", ("cki_s", "rise"),
                         [("v(xclk.q)", "$&half", "cross"), ("i(vsensec)", None, "cross")])
-    # Both wires toggle together, so every period turns off eight sub-driver
-    # gates into VGL: one a wire as the pair rises and three as it falls.
+    # Both wires toggle together, so all four gates of each wire move on every
+    # edge. A rising gate pushes charge into VGL and a falling one draws a
+    # smaller charge out of it, and their mean is what the lane's other pairs take.
     window = (SETTLE, SETTLE + PERIODS * CLOCK_PERIOD)
     lines += [f"meas tran vgl_current avg i(vsgl) from={window[0]:.4e} to={window[1]:.4e}",
-              f"let gate_charge = -vgl_current * {CLOCK_PERIOD:.4e} / {GATE_FALLS_PER_PERIOD}",
+              f"let gate_charge = -vgl_current * {CLOCK_PERIOD:.4e} / {GATE_EDGES_PER_PERIOD}",
               'echo "gate_charge = $&gate_charge"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def gate_charge(corner):
-    """Charge that one sub-driver gate returns to VGL as it turns off, C, from the transmit run."""
+    """Mean charge that one sub-driver gate edge puts into VGL, C, from the transmit run."""
     path = corner.folder / "transmit_timing.log"
     if not path.is_file():
         raise RuntimeError(f"{path}: the transmit timing run is missing")
     charge, = spice.need(spice.figures(path.read_text(errors="replace")), "gate_charge")
     if not 1e-15 < charge < 1e-12:
-        raise RuntimeError(f"gate charge of {charge:.3e} C a turn-off is not a sub-driver's")
+        raise RuntimeError(f"gate charge of {charge:.3e} C an edge into VGL is not a sub-driver's")
     return charge
 
 

@@ -8,22 +8,23 @@ import pytest
 from lenmodo import lane
 
 
-def test_gate_turn_offs_count_three_for_a_fall_and_one_for_a_rise():
+def test_gate_edges_four_for_each_changing_bit():
     a = [0, 1, 1, 0, 0]
-    b = [0, 0, 1, 1, 0]
-    assert list(lane.gate_turn_offs(a, b)) == [0, 1, 1, 3, 3]
-    assert list(lane.gate_turn_offs(b, a)) == [0, 1, 1, 3, 3]
+    b = [0, 0, 1, 1, 1]
+    assert list(lane.gate_edges(a, b)) == [0, 4, 4, 4, 0]
+    assert list(lane.gate_edges(b, a)) == [0, 4, 4, 4, 0]
+    assert list(lane.gate_edges([0, 1, 0], [1, 0, 1])) == [0, 8, 8]
 
 
-def test_gate_turn_offs_steady_bits_turn_nothing_off():
-    assert not lane.gate_turn_offs([1] * 6, [0] * 6).any()
+def test_gate_edges_steady_bits_move_nothing():
+    assert not lane.gate_edges([1] * 6, [0] * 6).any()
 
 
-def test_gate_turn_offs_rejects_garbled_bits():
+def test_gate_edges_rejects_garbled_bits():
     with pytest.raises(ValueError):
-        lane.gate_turn_offs([0, 2, 1], [0, 0, 1])
+        lane.gate_edges([0, 2, 1], [0, 0, 1])
     with pytest.raises(ValueError):
-        lane.gate_turn_offs([0, 1], [0, 1, 1])
+        lane.gate_edges([0, 1], [0, 1, 1])
 
 
 def test_gate_sources_carry_the_charge_of_every_turn_off():
@@ -36,6 +37,6 @@ def test_gate_sources_carry_the_charge_of_every_turn_off():
         assert line.split()[1:3] == ["0", "vgl"]
         values = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
         t, i = np.array(values[0::2]), np.array(values[1::2])
-        expected = charge * lane.gate_turn_offs(lane.wire_bits(shift0, count),
-                                                lane.wire_bits(shift1, count)).sum()
+        expected = charge * lane.gate_edges(lane.wire_bits(shift0, count),
+                                            lane.wire_bits(shift1, count)).sum()
         assert np.trapz(i, t) == pytest.approx(expected, rel=1e-3)
