@@ -9,7 +9,7 @@ export PIP_NO_CACHE_DIR := 1
 
 CONFIG  := signoff/lenmodo.toml
 
-.PHONY: all setup channel replica layout test lane model logic driver flow check signoff-check clean
+.PHONY: all setup channel replica layout test lane model logic driver flow fext-sweep check signoff-check clean
 
 all: check
 
@@ -61,6 +61,17 @@ logic: setup
 # OpenROAD flow of both sequencer halves (outside CI, several CPU hours)
 flow: setup
 	$(PYTHON) -m lenmodo.flowbench --out build/flow
+
+# fext bench over all 32 codes at tt, ss and ff, held against the model's FEXT
+# against code, and the plot of both (outside CI, about an hour of CPU)
+fext-sweep: layout
+	for corner in tt ss ff; do \
+	    LENMODO_FEXT_SWEEP=fext_sweep.csv signoff sim $(CONFIG) fext --corner $$corner \
+	        --out build/fext-sweep/$$corner || exit 1; \
+	done
+	$(PYTHON) -m lenmodo.fext --compare $(foreach c,tt ss ff,build/fext-sweep/$(c)/spec/fext/$(c)/fext_sweep.csv)
+	$(PYTHON) -m lenmodo.fext --plot $(foreach c,tt ss ff,build/fext-sweep/$(c)/spec/fext/$(c)/fext_sweep.csv) \
+	    --output doc/fext_vs_code.png
 
 # everything CI runs, with the CPU minutes of all of it
 check:
