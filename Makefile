@@ -63,11 +63,14 @@ flow: setup
 	$(PYTHON) -m lenmodo.flowbench --out build/flow
 
 # fext bench over all 32 codes at tt, ss and ff, held against the model's FEXT
-# against code, and the plot of both (outside CI, about an hour of CPU)
+# against code, and the plot of both (outside CI, about an hour and a half of CPU).
+# signoff exits non-zero on a sweep, which prints no row's figure, so the results
+# file that the bench writes once every code has run is what each corner must leave.
 fext-sweep: layout
 	for corner in tt ss ff; do \
 	    LENMODO_FEXT_SWEEP=fext_sweep.csv signoff sim $(CONFIG) fext --corner $$corner \
-	        --out build/fext-sweep/$$corner || exit 1; \
+	        --out build/fext-sweep/$$corner; \
+	    test -f build/fext-sweep/$$corner/spec/fext/$$corner/fext_sweep.csv || exit 1; \
 	done
 	$(PYTHON) -m lenmodo.fext --compare $(foreach c,tt ss ff,build/fext-sweep/$(c)/spec/fext/$(c)/fext_sweep.csv)
 	$(PYTHON) -m lenmodo.fext --plot $(foreach c,tt ss ff,build/fext-sweep/$(c)/spec/fext/$(c)/fext_sweep.csv) \

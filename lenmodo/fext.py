@@ -230,9 +230,13 @@ def victim_fext(t, victim, aggressor, schedule=SCHEDULE, name="victim"):
 # The transistors' table comes from worse_wires, the model's from model_table.
 
 def checked_value(key, value, signed=False):
-    if value is None or isinstance(value, bool) or not np.isfinite(value) or (not signed and value < 0):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        number = np.nan
+    if isinstance(value, bool) or not np.isfinite(number) or (not signed and number < 0):
         raise ValueError(f"{key} has no usable value: {value!r}")
-    return float(value)
+    return number
 
 
 def worse_victim(peaks):

@@ -504,6 +504,7 @@ def test_model_that_cannot_import_fails(monkeypatch):
     ({"low": 2e-3, "same_sign": 0.0}, "no high at code 4"),
     ({"low": 2e-3, "high": float("nan"), "same_sign": 0.0}, "high FEXT at code 4"),
     ({"low": -2e-3, "high": 1e-3, "same_sign": 0.0}, "low FEXT at code 4"),
+    ({"low": 2e-3, "high": 1e-3, "same_sign": "n/a"}, "same-sign part at code 4"),
 ])
 def test_model_garbled_row_fails(monkeypatch, row, message):
     table = {0: {"low": 8e-3, "high": 6e-3, "same_sign": -0.5e-3}}

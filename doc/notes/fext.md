@@ -2,14 +2,15 @@
 
 ## 1. Bench
 
-The fext bench (`python3 -m lenmodo.fext`, run by signoff at each corner) measures the far-end crosstalk that a toggling wire leaves on its quiet partner, with the encoded pair on transistors. It takes the trained code and the model's two figures from `model.fext_figures(corner)`, runs the pair at code 0 and at that code with each wire quiet in turn, and prints the transistor figures beside the model's. Each code and victim is its own ngspice run (section 7.1), under KLU with a 5 ps maximum step.
+The fext bench (`python3 -m lenmodo.fext`, run by signoff at each corner) measures the far-end crosstalk that a toggling wire leaves on its quiet partner, with the encoded pair on transistors. It takes the model's FEXT over every code from `model.fext_table(corner, codes)`, trains the logic on the link model of the same run, and runs the pair at code 0, at the logic's code and at one code either side of it (clipped to 0 and 31). At each code every wire is the quiet victim in turn, once held low and once held high, so a code costs four transients. Each transient is its own ngspice run (section 7.1), under KLU with a 5 ps maximum step. The bench prints the transistor figures beside the model's at the same codes (section 3).
 
 The deck holds the blocks below, written by `fext_deck` in `lenmodo/fext.py`.
 
 | Instance | Block | Connection |
 |---|---|---|
-| Xmux0, Xmux1 | tx_final_mux | d0 and d1 from PWL sources through 1 kohm with 60 ps edges, clocked by ckq and ckqb from kit clock buffers (clkbuf_4) fed through 50 ohm |
-| Xdrv0, Xdrv1 | tx_driver | q and qb of both multiplexers, partner inputs exchanged as in tx_slice; code4 to code0 static through 1 kohm |
+| Xmux0, Xmux1 | tx_final_mux | d0 and d1 from PWL or DC sources through 1 kohm with 60 ps edges, clocked by ckq and ckqb from kit clock buffers (clkbuf_4) fed through 50 ohm |
+| Xdrv0, Xdrv1 | tx_driver_straps | q and qb of both multiplexers, partner inputs exchanged as in tx_slice; code4 to code0 static through 1 kohm |
+| Xbias | tx_gate_bias | only for a driver with a vgl port (section 8) |
 | Xpad0, Xpad1 | pad_esd | near-end pads |
 | Xterm0 | pi_termination | near end |
 | Xpair | channel_pair_30mm | far return on its own node (vss_far) |
@@ -17,11 +18,11 @@ The deck holds the blocks below, written by `fext_deck` in `lenmodo/fext.py`.
 | Xterm1 | pi_termination | far end, to vss_far |
 | Xdecap0, Xdecap1 | vdrv_decap | one a wire on the 0.4 V rail, which is fed through 0.1 ohm and 0.5 nH |
 
-The data passes through the final multiplexer rather than PWL sources at the driver inputs, so the drivers see the real q and qb edges and their skew. Each multiplexer holds 60 devices, against 106 device lines in a driver.
+The data passes through the final multiplexer rather than PWL sources at the driver inputs, so the drivers see the real q and qb edges and their skew. tx_driver_straps is the drawn driver's wrapper with its strap resistance (layout notes), and signoff gives it the extracted tx_driver. The deck names the driver's nets from the wrapper's own port list, so a port that the deck has no net for stops the run.
 
 ## 2. Stimulus
 
-The quiet wire's multiplexer inputs are held low. The partner's multiplexer toggles 1010 at 2 Gb/s when its d0 rises and goes high for good when its d1 rises. Each input changes in the middle of the clock phase in which its latch is opaque, so every change reaches q one whole bit later. The schedule is given below.
+The quiet wire's multiplexer inputs are held at the victim's level from time zero, both at 0 V for a quiet-low victim and both at VDD for a quiet-high one. The partner's multiplexer toggles 1010 at 2 Gb/s when its d0 rises and goes high for good when its d1 rises. Each input changes in the middle of the clock phase in which its latch is opaque, so every change reaches q one whole bit later. The schedule is given below.
 
 | Time | Partner | Used for |
 |---|---|---|
@@ -31,30 +32,76 @@ The quiet wire's multiplexer inputs are held low. The partner's multiplexer togg
 | 14.0 ns | d1 rises, high from the next clock edge | |
 | 17.0 to 18.0 ns | high | quiet level with the partner high |
 
-The operating point can leave a multiplexer latch holding a one, which the first clock edges put right by 1.3 to 1.7 ns, so the low stretch is long enough for the rail and the far end to settle after such a start (section 7.2).
+The operating point can leave a multiplexer latch holding a one, which the first clock edges put right by 1.3 to 1.7 ns, so the low stretch is long enough for the rail and the far end to settle after such a start (section 7.2). Each victim level has its own transient, because a wire's own step leaves a slow tail at the far end (section 7.4).
 
-## 3. Peak FEXT
+## 3. Figures
 
-The victim's far-end pad voltage is taken against vss_far. Its settled level over the last nanosecond of each steady stretch must stay within 0.3 mV peak-to-peak, and the quiet level is the mean of the two settled levels, so the driver's static crosstalk counts half each way. The steady-state window is set by the aggressor's far-end crossings of its own mid-level after the low stretch. It runs from a quarter period before the fourth rising crossing to a quarter period before the last one, which is the step into the steady-high stretch. Peak FEXT is the largest deviation of the victim from its quiet level inside that window, and the worse of the two victims counts at each code. The fext ratio is the trained figure over the code-zero figure.
+### 3.1 Peak FEXT and the ratio
 
-A run fails with a message that names the cause when a settle window is not settled or lies outside the data, when the aggressor swings less than 10 mV, when its rising crossings are not 1 ns apart within 10 %, when it does not fall exactly once between two rising crossings, when fewer than three whole periods remain, or when a probe column is missing. The bench stops with an Error line when the model can't be imported or has no `fext_figures`, and when the model's code or figures are not usable.
+The victim's far-end pad voltage is taken against vss_far. Its settled level over the last nanosecond of each steady stretch must stay within 0.3 mV peak-to-peak, and the quiet level is the mean of the two settled levels, so the driver's static crosstalk counts half each way. The steady-state window is set by the aggressor's far-end crossings of its own mid-level between the two settle stretches. It runs from a quarter period before the fourth rising crossing to a quarter period before the last one, which is the step into the steady-high stretch. The peak FEXT of a victim is its largest deviation from its quiet level inside that window. At each code and victim level the worse of the two wires counts.
 
-The bench prints the figures below.
+The fext ratio is taken for each victim level apart, as the worse wire's peak at the logic's code over the worse wire's peak at code 0 with the victim at the same level, and the bench prints the worse of the two ratios as fext_ratio. The specification's row asks that the crosstalk on a quiet victim after training be at most 35 % of its value at code zero, and a quiet-low and a quiet-high victim are different victims with different code-zero values. The quiet-high victim meets the dead zone of VGL (architecture, section 1), so its crosstalk can stay where the low victim's falls. Dividing the worse trained peak by the worse code-zero peak would set one victim's trained value against the other's code-zero value, and a large code-zero value at one level could hide a high level that training does not help. The ratio of each level holds each victim to its own value.
+
+### 3.2 Same-sign part
+
+The victim's deviation from its quiet level is averaged over one bit (500 ps) centred on each rising mid-level crossing of the partner at the far end, and again on each falling one, over the steady-state periods. Half the sum of the two means is the part that keeps its sign on both partner edges, which no modal code cancels, and half their difference is the part that changes sign. The static crosstalk falls in the second. The same-sign figure is the value of largest size of that mean waveform over the bit, with its sign, and the bench prints the worse of both wires and both victim levels at the logic's code. The architecture's target for it is at most 0.7 mV at every corner.
+
+### 3.3 Best code
+
+The code score is the worse of the two level ratios at that code, the figure that fext_ratio would read if the logic had trained there. best_code_offset is the code of least score among the logic's code and the codes either side, less the logic's code, with the lower code winning a tie. A value of 0 says that the logic trained on the transistors' best code of the three.
+
+### 3.4 Model figures
+
+`model.fext_table(corner, codes, length_mm=30)` returns, for each code, the worse wire's peak far-end deviation with the victim quiet low and quiet high and the far-end same-sign part with the victim low, all in volts. The bench calls it once for all 32 codes before it trains the logic, because the model's characterisation writes the parameter file that the logic trains on and one call serves whatever code the logic picks. The model's figures are worked out from its table by the same functions as the transistors' and printed under the same names with the prefix model_. The bench stops with an Error line when the model can't be imported, has no fext_table, or gives a table with a code, a level or a finite value missing. It does not fall back on the model's older fext_figures.
+
+### 3.5 Printed figures
+
+The bench prints the figures below. Every transistor figure comes from the corner's transistor decks (extracted tx_driver, other blocks from their schematics), and every model_ figure from the link model of the same run's block characterisation.
 
 | Figure | Meaning |
 |---|---|
-| trained_code | model's code of least FEXT, by the rule of MODAL |
-| fext_code0_mv | peak FEXT at code 0, worse victim (schematic) |
-| fext_trained_mv | peak FEXT at the trained code, worse victim (schematic) |
-| fext_ratio | fext_trained_mv over fext_code0_mv |
-| model_fext_code0_mv, model_fext_trained_mv, model_fext_ratio | the model's figures at the same corner |
-| cpu_seconds_per_transient | mean CPU of one ngspice run, start-up included |
+| trained_code | pair 0's modal code from the logic's MODAL on the link model of this run |
+| fext_code0_low_mv, fext_code0_high_mv | peak FEXT at code 0, worse wire, victim low and high |
+| fext_trained_low_mv, fext_trained_high_mv | the same at the logic's code |
+| fext_code0_mv, fext_trained_mv | the worse of both levels at code 0 and at the logic's code |
+| fext_ratio_low, fext_ratio_high | ratio of each victim level (section 3.1) |
+| fext_ratio | the worse of fext_ratio_low and fext_ratio_high, which the specification's rows judge |
+| fext_ratio_level, fext_ratio_wire | victim level of fext_ratio (0 low, 1 high) and the worse wire there |
+| fext_ratio_below, fext_ratio_above | code score one code below and above the logic's code, where that code exists |
+| same_sign_mv | same-sign part at the logic's code, signed, worse of wires and levels (section 3.2) |
+| best_code_offset | least-score code of the three less the logic's code (section 3.3) |
+| model_... | the same figures from the model's fext_table (no wire figure; the model's same-sign part is the victim-low one) |
+| model_least_code | the model's least-score code over all 32 codes |
+| transients, cpu_seconds_per_transient | ngspice runs of the bench and the mean CPU of one, start-up included |
+| cpu_seconds_bench | CPU of the whole bench with its characterisation and training |
 
-`python3 -m lenmodo.fext --sweep FILE` measures all 32 codes at the corner and writes a results file in the run folder, and `--plot FILE...` draws results files into doc/fext_vs_code.png.
+A run fails with a message that names the cause when a settle window is not settled or lies outside the data, when the aggressor swings less than 10 mV, when its rising crossings are not 1 ns apart within 10 %, when it does not fall exactly once between two rising crossings, when fewer than three whole periods remain, when a bit centred on an edge runs outside the data, or when a probe column is missing.
+
+### 3.6 Sweep outside CI
+
+`make fext-sweep` runs the bench at tt, ss and ff with every code on transistors, and writes a results file for each corner in its run folder. signoff starts the bench without arguments, so the sweep is asked for through the environment, as given below. `python3 -m lenmodo.fext --sweep FILE` does the same in a run folder that signoff has set up.
+
+| Variable | Value | Effect |
+|---|---|---|
+| LENMODO_FEXT_SWEEP | results file name, relative to the run folder | every code instead of the logic's three, with the model's table over the same codes |
+| LENMODO_FEXT_CODES | codes with commas between them | only these codes and code 0, to try the machinery; the bench stops if this is set without a sweep |
+
+A sweep prints each code's transistor and model figures, the two best codes of each by the score of section 3.3 (least_code, second_code, model_least_code, model_second_code), and the largest difference between model and transistors over the codes, in mV, with the victim low, with it high and for the same-sign part, and the largest of the three (largest_difference_mv). signoff exits non-zero after a sweep because no row's figure is printed, so the target holds each corner to its results file, which the bench writes only after every code has run. It then prints the comparison of the three files again (`--compare`) and redraws doc/fext_vs_code.png from them (`--plot`). The plot gives each corner its own panel, titled with the driver view that the run simulated, which the bench reads from the run's netlist (signoff heads an extracted tx_driver with a comment naming it). The results file holds the columns below, in mV.
+
+| Column | Meaning |
+|---|---|
+| corner, view, code | corner name, driver view (extracted or schematic), modal code |
+| low0_mv, low1_mv, high0_mv, high1_mv | peak FEXT with wire 0 or 1 quiet low or high |
+| same_sign_mv | same-sign part, worse of wires and levels |
+| model_low_mv, model_high_mv, model_same_sign_mv | the model's fext_table at the code |
+
+The full sweep costs 128 transients a corner, about 35 CPU minutes at tt with the characterisation, so about 100 to 110 CPU minutes for the three corners.
 
 ## 4. FEXT against code
 
-The table below is the transistor reference for the model's FEXT against code. Each entry is the peak FEXT in mV with the named wire quiet, from the fext bench's sweep on the schematic at each corner (one `--sweep` run a corner). The two victims agree within 0.15 mV at every code and corner.
+### 4.1 Schematic driver, victim low
+
+The table below was the transistor reference for the model's FEXT against code before the driver was drawn. Each entry is the peak FEXT in mV with the named wire quiet and low, from the bench's sweep of that time on the schematic driver at each corner (one `--sweep` run a corner, victim low only, before the victim-high runs and the same-sign part were added). The two victims agree within 0.15 mV at every code and corner.
 
 | Code | tt, wire 0 | tt, wire 1 | ss, wire 0 | ss, wire 1 | ff, wire 0 | ff, wire 1 |
 |---|---|---|---|---|---|---|
@@ -99,9 +146,15 @@ The code of least FEXT and the ratio it reaches are given below (worse victim, s
 | ss | 8.17 | 3 | 6.00 | 0.735 |
 | ff | 9.22 | 5 | 6.25 | 0.678 |
 
+The plot below, doc/fext_vs_code.png, still shows these schematic sweeps. `make fext-sweep` redraws it from the drawn driver's sweeps at the three corners (section 3.6).
+
 ![FEXT against modal code](../fext_vs_code.png)
 
 The code of least FEXT lies well below the code at which the predriver delay (about 1.1 ps a unit at tt, encoded-driver note) reaches the channel's 11.46 ps modal skew. At tt that is near code 10, where the FEXT is 10.71 mV, no better than at code 0 (section 5).
+
+### 4.2 Drawn driver at tt
+
+SWEEP_TT_PLACEHOLDER
 
 ## 5. Why the trained ratio misses
 
@@ -133,10 +186,36 @@ The loss ratio plays no part. The channel's modes lose 5.018 and 4.971 dB at 1 G
 
 ## 6. Runs and CPU time
 
-The sweeps of section 4 were run once at each corner with `--sweep` under `signoff sim`. The bench's own path (model call, code 0 and trained code, both victims) was first run at tt with the model's call replaced by fixed stand-in figures and a trained code of 4, and it gave the sweep's figures at codes 0 and 4 exactly (fext_ratio = 0.7186). With the model's own characterisation and training in place, the bench runs under `signoff run` at every corner, and its figures are those of the datasheet.
+The bench ran once at tt with `signoff sim signoff/lenmodo.toml fext --corner tt` after `make layout`, so tx_driver is the extracted drawn driver. The model has no fext_table yet, and run as committed the bench stops at once with "Error: the model has no fext_table(corner, codes, length_mm)". The figures below come from a second run in which a stand-in for fext_table was added to the model at run time, outside the project. It computes the three quantities of section 3.4 on the committed link model (switched-conductance driver), so the model_ figures of that run are the committed model's and not those of the model's own fext_table. The transistor figures do not depend on it. The logic trained pair 0 to code 8 on the link model of the run (pairs 8 9 8 7), so the bench ran codes 0, 7, 8 and 9. The two wires gave the same figures to the printed digit at every code and level, since the deck is symmetric between them.
 
+The peak FEXT of the worse wire at each code is given below (fext bench, tt, extracted driver).
 
-One transient (18 ns, one victim, one code) took 26 s of CPU at tt, 44 s at ss and 21 s at ff, as the mean over the 64 runs of each sweep, ngspice start-up included, with two sweeps running side by side on a shared machine. A bench run makes four transients (two at code 0 if the trained code is 0) besides the model's characterisation, and a sweep makes 64.
+| Code | Victim low, mV | Victim high, mV | Same-sign part, victim low, mV | Same-sign part, victim high, mV |
+|---|---|---|---|---|
+| 0 | 10.279 | 7.525 | -7.320 | -2.820 |
+| 7 | 9.410 | 5.925 | -7.623 | -2.879 |
+| 8 (logic) | 9.829 | 5.741 | -7.689 | -2.901 |
+| 9 | 10.492 | 5.446 | -7.746 | -2.913 |
+
+The bench's figures are given below, beside the committed model's through the stand-in.
+
+| Figure | Transistors | Committed model, stand-in |
+|---|---|---|
+| fext_ratio_low | 0.956 | 0.183 |
+| fext_ratio_high | 0.763 | 0.665 |
+| fext_ratio (worse level) | 0.956 (victim low, wire 0) | 0.665 (victim high) |
+| fext_ratio_below, fext_ratio_above (codes 7 and 9) | 0.915, 1.021 | 0.696, 0.623 |
+| same_sign_mv | -7.69 (wire 1 quiet low) | -0.61 (victim low) |
+| best_code_offset | -1 | +1 |
+| model_least_code | | 12 |
+
+The transistors' victim-low figures at codes 0 and 8 equal those of the earlier bench on the same driver (10.279 and 9.829 mV, ratio 0.9562), whose decks differ only in the victim-high runs. The row fails by the victim-low ratio, and training one code lower would give 0.915. The same-sign part is 7.3 to 7.7 mV with the victim low and 2.8 to 2.9 mV with it high, both far above the target of 0.7 mV, and it sets the victim-low ratio as section 5 found on the schematic driver.
+
+The run made 16 transients at 14.9 s of CPU each (238 s), and the whole bench with its characterisation, the model and the logic's training took 421 s of CPU (7.0 minutes, 7 minutes of wall time), against 4.1 minutes for the earlier bench of four transients. A sweep costs 128 transients a corner. The two wires' runs agree exactly on this deck, so running one wire would halve the transient cost, but the bench keeps both so that an asymmetric driver or operating point shows.
+
+TT_SWEEP_RUN_PLACEHOLDER
+
+The schematic sweeps of section 4.1 cost 26 s of CPU a transient at tt, 44 s at ss and 21 s at ff, with two sweeps running side by side on a shared machine.
 
 ## 7. Design failures
 
@@ -151,3 +230,19 @@ Even in its own run, the operating point left a latch of the partner's multiplex
 ### 7.3 Time points lost in wrdata
 
 At seven digits wrdata printed two time points a femtosecond apart, at the corners of the PWL sources, as equal, so the waveform reader refused the file. The bench writes twelve digits.
+
+### 7.4 Both victim levels in one transient
+
+A first form of the deck ran both victim levels in one 35 ns transient, the victim low for the first stretch and then, with the victim's inputs raised and the partner's dropped at 18 ns, the same stretch again with the victim high. It would have saved about 14 % of the transient CPU (24 s against two runs of 13 s, tt). The victim's own step left a slow tail at the far end: from 21.5 to 22.5 ns, 3 to 4 ns after the step, it still moved by 0.35 mV peak-to-peak and its mean by about 0.35 mV a nanosecond, so the settle check failed, and the drift would have run on through the toggling window. Handing the victim role to the wire that had just toggled has the same tail. Each victim level now has its own transient with the victim's data held from time zero.
+
+## 8. Driver with the gate-low rail
+
+The driver being redrawn gets the port list `a ab b bb code4 code3 code2 code1 code0 pad vdrv vgl vdd vss` and a new leaf, tx_gate_bias (`vgl vdrv vdd vss`), that makes VGL for the bus. The fext deck instantiates tx_driver_straps directly, not through tx_slice. It reads the wrapper's port list from blocks/tx_driver_straps.spice, connects vgl to one net, and then instantiates tx_gate_bias on vgl, vdrv, vdd and ground with the port order that the run's netlist gives it. No edit of the deck is needed. The changes below are needed outside it before the bench can run on the new driver.
+
+| File | Change |
+|---|---|
+| layout/tx_driver.tcl (writes blocks/tx_driver_straps.spice) | the wrapper gets the vgl port and passes it to the cell |
+| signoff/lenmodo.toml | tx_gate_bias in [library] cells and in the fext bench's cell list, so that the run's netlist holds it |
+| lenmodo/characterise.py | its three driver decks instantiate tx_driver_straps with the old ports; the model's characterisation runs first in this bench, so it fails there before any fext deck |
+
+The fext deck loads VGL with two drivers, where the bus puts eight on it, so the droop bench, not this one, holds VGL's ripple under a whole bus.
