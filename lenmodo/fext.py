@@ -276,12 +276,15 @@ def worse_wires(measured):
     return table, wires
 
 
-def same_sign_of(measured, code):
-    """((level, wire), signed V) of the largest same-sign part at a code."""
+def same_sign_of(measured, code, levels=LEVELS):
+    """((level, wire), signed V) of the largest same-sign part at a code over the given victim levels."""
     if code not in measured:
         raise ValueError(f"code {code} was not measured")
+    missing = [level for level in levels if level not in measured[code]]
+    if missing:
+        raise ValueError(f"code {code} has no run with the victim {missing[0]}")
     return worse_signed({(level, wire): result.same_sign
-                         for level in LEVELS for wire, result in measured[code][level].items()})
+                         for level in levels for wire, result in measured[code][level].items()})
 
 
 def fext_ratio(trained, untrained):
@@ -614,15 +617,15 @@ VIEW_TITLES = {"extracted": "extracted drawn driver", "schematic": "schematic dr
 # Sweep results and plot
 # =============================================================================
 
-FIELDS = ("corner", "view", "code", "low0_mv", "low1_mv", "high0_mv", "high1_mv", "same_sign_mv",
-          "model_low_mv", "model_high_mv", "model_same_sign_mv")
+FIELDS = ("corner", "view", "code", "low0_mv", "low1_mv", "high0_mv", "high1_mv", "same_sign_low_mv",
+          "same_sign_high_mv", "model_low_mv", "model_high_mv", "model_same_sign_mv")
 
 
 class Sweep(NamedTuple):
     corner:           str
     view:             str
     table:            dict     # transistors, {code: {level: V}}, worse wire
-    same_sign:        dict     # transistors, {code: V}, worse of wires and levels
+    same_sign:        dict     # transistors, {code: {level: V}}, worse wire
     model:            dict     # {code: {level: V}}
     model_same_sign:  dict     # {code: V}, victim low
 
@@ -634,8 +637,8 @@ def write_results(path, corner_name, view, measured, model, model_same_sign):
         for code in sorted(measured):
             row = measured[code]
             peaks = [row[level][wire].peak for level in LEVELS for wire in WIRES]
-            values = peaks + [same_sign_of(measured, code)[1], model[code]["low"], model[code]["high"],
-                              model_same_sign[code]]
+            same = [same_sign_of(measured, code, (level,))[1] for level in LEVELS]
+            values = peaks + same + [model[code]["low"], model[code]["high"], model_same_sign[code]]
             writer.writerow([corner_name, view, code] + [f"{1e3 * value:.4f}" for value in values])
 
 
@@ -657,10 +660,10 @@ def read_results(path, complete=True):
             code = int(row[2])
             values = [float(text) * 1e-3 for text in row[3:]]
         except ValueError:
-            raise ValueError(f"{path}, line {number}: not a code and eight numbers") from None
+            raise ValueError(f"{path}, line {number}: not a code and nine numbers") from None
         if code in table or not 0 <= code < CODES or not all(np.isfinite(values)):
             raise ValueError(f"{path}, line {number}: code {code} repeated, out of range or not finite")
-        if min(values[:4] + values[5:7]) < 0:
+        if min(values[:4] + values[6:8]) < 0:
             raise ValueError(f"{path}, line {number}: a negative peak")
         if row[1] not in VIEW_TITLES:
             raise ValueError(f"{path}, line {number}: driver view {row[1]!r} is not one of "
@@ -668,9 +671,9 @@ def read_results(path, complete=True):
         names.add(row[0])
         views.add(row[1])
         table[code] = {"low": max(values[0:2]), "high": max(values[2:4])}
-        same_sign[code] = values[4]
-        model[code] = {"low": values[5], "high": values[6]}
-        model_same_sign[code] = values[7]
+        same_sign[code] = {"low": values[4], "high": values[5]}
+        model[code] = {"low": values[6], "high": values[7]}
+        model_same_sign[code] = values[8]
     if len(names) != 1 or len(views) != 1:
         raise ValueError(f"{path}: {len(names)} corners and {len(views)} driver views, one of each expected")
     if 0 not in table:
@@ -687,7 +690,8 @@ def sweep_comparison(sweep):
         raise ValueError(f"{len(codes)} codes swept, at least two needed for two best codes")
     differences = {level: max(abs(sweep.model[code][level] - sweep.table[code][level]) for code in codes)
                    for level in LEVELS}
-    differences["same_sign"] = max(abs(sweep.model_same_sign[code] - sweep.same_sign[code]) for code in codes)
+    differences["same_sign"] = max(abs(sweep.model_same_sign[code] - sweep.same_sign[code]["low"])
+                                   for code in codes)
     return {"differences": differences,
             "best": best_codes(sweep.table)[:2],
             "model_best": best_codes(sweep.model)[:2]}
@@ -756,7 +760,8 @@ def sweep(corner, path, codes=range(CODES)):
     print(f"swept codes {' '.join(map(str, codes))} on the {VIEW_TITLES[view]}, results in {path}")
     for code in codes:
         print(f"code {code:2d}: transistors low {1e3 * result.table[code]['low']:.3f}, high "
-              f"{1e3 * result.table[code]['high']:.3f}, same-sign {1e3 * result.same_sign[code]:+.3f} mV; "
+              f"{1e3 * result.table[code]['high']:.3f}, same-sign {1e3 * result.same_sign[code]['low']:+.3f} "
+              f"and {1e3 * result.same_sign[code]['high']:+.3f} mV; "
               f"model low {1e3 * model[code]['low']:.3f}, high {1e3 * model[code]['high']:.3f}, "
               f"same-sign {1e3 * model_same_sign[code]:+.3f} mV")
     differences = comparison["differences"]
@@ -794,6 +799,8 @@ def bench(corner):
     table, wires = worse_wires(measured)
     (same_level, same_wire), same = same_sign_of(measured, code)
     found = summary(table, same, code)
+    for level in LEVELS:
+        found[f"same_sign_{level}_mv"] = 1e3 * same_sign_of(measured, code, (level,))[1]
     level = LEVELS[found["fext_ratio_level"]]
     print(f"fext_ratio is the worse of the victim-low and victim-high ratios, here victim {level}, "
           f"worse wire {wires[code][level]} at code {code}; same-sign part largest on wire {same_wire} "

@@ -522,7 +522,7 @@ def test_model_garbled_row_fails(monkeypatch, row, message):
 def sweep_measured():
     return {code: measured_row(1e-3 * (2 + abs(code - 11)), 1e-3 * (2.5 + abs(code - 11)),
                                1e-3 * (3 + abs(code - 12)), 1e-3 * (2.8 + abs(code - 12)),
-                               (-1e-3, -1.5e-3, 0.4e-3, 0.2e-3))
+                               (-1e-3, -1.5e-3, 3e-3, 0.2e-3))
             for code in range(CODES)}
 
 
@@ -543,7 +543,7 @@ def test_results_round_trip(tmp_path):
     result = read_results(path)
     assert (result.corner, result.view) == ("tt", "extracted")
     assert result.table[11] == {"low": pytest.approx(2.5e-3), "high": pytest.approx(4e-3)}
-    assert result.same_sign[11] == pytest.approx(-1.5e-3)
+    assert result.same_sign[11] == {"low": pytest.approx(-1.5e-3), "high": pytest.approx(3e-3)}
     assert result.model[13] == {"low": pytest.approx(1.5e-3), "high": pytest.approx(2e-3)}
 
 
@@ -552,7 +552,7 @@ def test_sweep_comparison_known_answer(tmp_path):
     write_sweep(path)
     comparison = sweep_comparison(read_results(path))
     # transistors 1 mV above the model from code 13 up (victim low) and 2 mV (high);
-    # same-sign part -1.5 against -0.2 mV
+    # same-sign part with the victim low -1.5 against -0.2 mV (the victim-high +3 mV is not the model's)
     assert comparison["differences"]["low"] == pytest.approx(3.0e-3)
     assert comparison["differences"]["high"] == pytest.approx(2.0e-3)
     assert comparison["differences"]["same_sign"] == pytest.approx(1.3e-3)
@@ -639,6 +639,8 @@ def test_bench_prints_worse_level_ratio_and_neighbours(monkeypatch, capsys):
     assert found["fext_ratio_level"] == 1
     assert found["fext_ratio_wire"] == 0
     assert found["same_sign_mv"] == pytest.approx(-0.9)
+    assert found["same_sign_low_mv"] == pytest.approx(-0.3)
+    assert found["same_sign_high_mv"] == pytest.approx(-0.9)
     assert found["best_code_offset"] == -1
     assert found["fext_ratio_below"] == pytest.approx(2.5 / 6)
     assert found["model_fext_ratio"] == pytest.approx(3.2 / 16.2)

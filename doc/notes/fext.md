@@ -40,7 +40,7 @@ The operating point can leave a multiplexer latch holding a one, which the first
 
 The victim's far-end pad voltage is taken against vss_far. Its settled level over the last nanosecond of each steady stretch must stay within 0.3 mV peak-to-peak, and the quiet level is the mean of the two settled levels, so the driver's static crosstalk counts half each way. The steady-state window is set by the aggressor's far-end crossings of its own mid-level between the two settle stretches. It runs from a quarter period before the fourth rising crossing to a quarter period before the last one, which is the step into the steady-high stretch. The peak FEXT of a victim is its largest deviation from its quiet level inside that window. At each code and victim level the worse of the two wires counts.
 
-The fext ratio is taken for each victim level apart, as the worse wire's peak at the logic's code over the worse wire's peak at code 0 with the victim at the same level, and the bench prints the worse of the two ratios as fext_ratio. The specification's row asks that the crosstalk on a quiet victim after training be at most 35 % of its value at code zero, and a quiet-low and a quiet-high victim are different victims with different code-zero values. The quiet-high victim meets the dead zone of VGL (architecture, section 1), so its crosstalk can stay where the low victim's falls. Dividing the worse trained peak by the worse code-zero peak would set one victim's trained value against the other's code-zero value, and a large code-zero value at one level could hide a high level that training does not help. The ratio of each level holds each victim to its own value.
+The fext ratio is taken for each victim level apart, as the worse wire's peak at the logic's code over the worse wire's peak at code 0 with the victim at the same level, and the bench prints the worse of the two ratios as fext_ratio. The specification's row asks that the crosstalk on a quiet victim after training be at most 35 % of its value at code zero, and a quiet-low and a quiet-high victim are different victims with different code-zero values. The quiet-high victim meets the dead zone of VGL (Lenmodo architecture, section 1), so its crosstalk can stay where the low victim's falls. Dividing the worse trained peak by the worse code-zero peak would set one victim's trained value against the other's code-zero value, and a large code-zero value at one level could hide a high level that training does not help. The ratio of each level holds each victim to its own value.
 
 ### 3.2 Same-sign part
 
@@ -69,6 +69,7 @@ The bench prints the figures below. Every transistor figure comes from the corne
 | fext_ratio_level, fext_ratio_wire | victim level of fext_ratio (0 low, 1 high) and the worse wire there |
 | fext_ratio_below, fext_ratio_above | code score one code below and above the logic's code, where that code exists |
 | same_sign_mv | same-sign part at the logic's code, signed, worse of wires and levels (section 3.2) |
+| same_sign_low_mv, same_sign_high_mv | the same for each victim level, worse wire |
 | best_code_offset | least-score code of the three less the logic's code (section 3.3) |
 | model_... | the same figures from the model's fext_table (no wire figure; the model's same-sign part is the victim-low one) |
 | model_least_code | the model's least-score code over all 32 codes |
@@ -86,13 +87,13 @@ A run fails with a message that names the cause when a settle window is not sett
 | LENMODO_FEXT_SWEEP | results file name, relative to the run folder | every code instead of the logic's three, with the model's table over the same codes |
 | LENMODO_FEXT_CODES | codes with commas between them | only these codes and code 0, to try the machinery; the bench stops if this is set without a sweep |
 
-A sweep prints each code's transistor and model figures, the two best codes of each by the score of section 3.3 (least_code, second_code, model_least_code, model_second_code), and the largest difference between model and transistors over the codes, in mV, with the victim low, with it high and for the same-sign part, and the largest of the three (largest_difference_mv). signoff exits non-zero after a sweep because no row's figure is printed, so the target holds each corner to its results file, which the bench writes only after every code has run. It then prints the comparison of the three files again (`--compare`) and redraws doc/fext_vs_code.png from them (`--plot`). The plot gives each corner its own panel, titled with the driver view that the run simulated, which the bench reads from the run's netlist (signoff heads an extracted tx_driver with a comment naming it). The results file holds the columns below, in mV.
+A sweep prints each code's transistor and model figures, the two best codes of each by the score of section 3.3 (least_code, second_code, model_least_code, model_second_code), and the largest difference between model and transistors over the codes, in mV, for the peak with the victim low and with it high and for the same-sign part with the victim low (the model's only one), and the largest of the three (largest_difference_mv). signoff exits non-zero after a sweep because no row's figure is printed, so the target holds each corner to its results file, which the bench writes only after every code has run. It then prints the comparison of the three files again (`--compare`) and redraws doc/fext_vs_code.png from them (`--plot`). The plot gives each corner its own panel, titled with the driver view that the run simulated, which the bench reads from the run's netlist (signoff heads an extracted tx_driver with a comment naming it). The results file holds the columns below, in mV.
 
 | Column | Meaning |
 |---|---|
 | corner, view, code | corner name, driver view (extracted or schematic), modal code |
 | low0_mv, low1_mv, high0_mv, high1_mv | peak FEXT with wire 0 or 1 quiet low or high |
-| same_sign_mv | same-sign part, worse of wires and levels |
+| same_sign_low_mv, same_sign_high_mv | same-sign part with the victim low and high, worse wire |
 | model_low_mv, model_high_mv, model_same_sign_mv | the model's fext_table at the code |
 
 The full sweep costs 128 transients a corner, about 35 CPU minutes at tt with the characterisation, so about 100 to 110 CPU minutes for the three corners.
@@ -211,7 +212,7 @@ The bench's figures are given below, beside the committed model's through the st
 
 The transistors' victim-low figures at codes 0 and 8 equal those of the earlier bench on the same driver (10.279 and 9.829 mV, ratio 0.9562), whose decks differ only in the victim-high runs. The row fails by the victim-low ratio, and training one code lower would give 0.915. The same-sign part is 7.3 to 7.7 mV with the victim low and 2.8 to 2.9 mV with it high, both far above the target of 0.7 mV, and it sets the victim-low ratio as section 5 found on the schematic driver.
 
-The run made 16 transients at 14.9 s of CPU each (238 s), and the whole bench with its characterisation, the model and the logic's training took 421 s of CPU (7.0 minutes, 7 minutes of wall time), against 4.1 minutes for the earlier bench of four transients. A sweep costs 128 transients a corner. The two wires' runs agree exactly on this deck, so running one wire would halve the transient cost, but the bench keeps both so that an asymmetric driver or operating point shows.
+The run made 16 transients at 14.9 s of CPU each (238 s), and the whole bench with its characterisation, the model and the logic's training took 421 s of CPU in 7.1 minutes of wall time, against 4.1 minutes for the earlier bench of four transients. A sweep costs 128 transients a corner. The two wires' runs agree exactly on this deck, so running one wire would halve the transient cost, but the bench keeps both so that an asymmetric driver or operating point shows.
 
 TT_SWEEP_RUN_PLACEHOLDER
 
