@@ -63,7 +63,7 @@ flow: setup
 	$(PYTHON) -m lenmodo.flowbench --out build/flow
 
 # fext bench over all 32 codes at tt, ss and ff, held against the model's FEXT
-# against code, and the plot of both (outside CI, about an hour and a half of CPU).
+# against code, and the plot of both (outside CI, about two CPU hours).
 # signoff exits non-zero on a sweep, which prints no row's figure, so the results
 # file that the bench writes once every code has run is what each corner must leave.
 fext-sweep: layout

@@ -96,7 +96,7 @@ A sweep prints each code's transistor and model figures, the two best codes of e
 | same_sign_low_mv, same_sign_high_mv | same-sign part with the victim low and high, worse wire |
 | model_low_mv, model_high_mv, model_same_sign_mv | the model's fext_table at the code |
 
-The full sweep costs 128 transients a corner, about 35 CPU minutes at tt with the characterisation, so about 100 to 110 CPU minutes for the three corners.
+The full sweep costs 128 transients a corner, 38 CPU minutes at tt with the characterisation (section 6), so about two CPU hours for the three corners.
 
 ## 4. FEXT against code
 
@@ -155,7 +155,55 @@ The code of least FEXT lies well below the code at which the predriver delay (ab
 
 ### 4.2 Drawn driver at tt
 
-SWEEP_TT_PLACEHOLDER
+The drawn driver was swept once at tt (`LENMODO_FEXT_SWEEP` under `signoff sim`, extracted driver, section 6), with both victim levels. The table below gives the worse wire's peak FEXT and same-sign part for each code and victim level, the code score of section 3.3 with the level that sets it, and, in the last three columns, the committed link model through the run-time stand-in of section 6 (not the model's own fext_table). The two wires agreed to the printed digit at every code.
+
+| Code | Low, mV | High, mV | Score | Same-sign, low, mV | Same-sign, high, mV | Model low, mV | Model high, mV | Model same-sign, mV |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 10.28 | 7.52 | 1.000 (low) | -7.32 | -2.82 | 4.95 | 5.10 | +0.41 |
+| 1 | 9.53 | 7.26 | 0.965 (high) | -7.35 | -2.83 | 4.36 | 4.84 | +0.42 |
+| 2 | 9.07 | 7.09 | 0.943 (high) | -7.39 | -2.84 | 3.97 | 4.66 | +0.43 |
+| 3 | 8.31 | 6.80 | 0.904 (high) | -7.43 | -2.84 | 3.38 | 4.40 | +0.43 |
+| 4 | 8.00 | 6.62 | 0.880 (high) | -7.47 | -2.84 | 2.99 | 4.22 | +0.43 |
+| 5 | 8.51 | 6.33 | 0.842 (high) | -7.51 | -2.85 | 2.39 | 3.95 | -0.47 |
+| 6 | 8.86 | 6.19 | 0.862 (low) | -7.57 | -2.86 | 1.98 | 3.76 | -0.51 |
+| 7 | 9.41 | 5.92 | 0.915 (low) | -7.62 | -2.88 | 1.36 | 3.55 | -0.57 |
+| 8 | 9.83 | 5.74 | 0.956 (low) | -7.69 | -2.90 | 0.91 | 3.39 | -0.61 |
+| 9 | 10.49 | 5.45 | 1.021 (low) | -7.75 | -2.91 | 0.92 | 3.18 | -0.68 |
+| 10 | 10.97 | 5.26 | 1.067 (low) | -7.80 | -2.93 | 1.21 | 3.04 | -0.72 |
+| 11 | 11.71 | 4.95 | 1.139 (low) | -7.87 | -2.95 | 1.71 | 2.82 | -0.78 |
+| 12 | 12.19 | 4.81 | 1.186 (low) | -7.93 | -2.96 | 2.05 | 2.69 | -0.82 |
+| 13 | 12.98 | 4.54 | 1.263 (low) | -8.00 | -2.98 | 2.61 | 2.48 | -0.89 |
+| 14 | 13.50 | 4.37 | 1.313 (low) | -8.07 | -2.99 | 2.98 | 2.35 | -0.93 |
+| 15 | 14.32 | 4.08 | 1.393 (low) | -8.14 | -3.00 | 3.58 | 2.15 | -1.01 |
+| 16 | 15.03 | 3.89 | 1.462 (low) | -8.24 | -3.02 | 4.13 | 1.97 | -1.07 |
+| 17 | 15.87 | 3.64 | 1.544 (low) | -8.31 | -3.03 | 4.78 | 1.77 | -1.15 |
+| 18 | 16.43 | 3.51 | 1.598 (low) | -8.38 | -3.04 | 5.20 | 1.64 | -1.20 |
+| 19 | 17.28 | 3.32 | 1.681 (low) | -8.44 | -3.04 | 5.83 | 1.45 | -1.28 |
+| 20 | 17.82 | 3.24 | 1.734 (low) | -8.51 | -3.04 | 6.26 | 1.32 | -1.34 |
+| 21 | 18.67 | 3.24 | 1.817 (low) | -8.58 | -3.04 | 6.94 | 1.30 | -1.43 |
+| 22 | 19.22 | 3.42 | 1.869 (low) | -8.63 | -3.04 | 7.38 | 1.30 | -1.49 |
+| 23 | 20.07 | 3.69 | 1.952 (low) | -8.68 | -3.03 | 8.05 | 1.30 | -1.58 |
+| 24 | 20.64 | 3.89 | 2.008 (low) | -8.77 | -3.02 | 8.52 | 1.30 | -1.65 |
+| 25 | 21.47 | 4.16 | 2.089 (low) | -8.84 | -3.00 | 9.20 | 1.31 | -1.75 |
+| 26 | 21.99 | 4.33 | 2.139 (low) | -8.90 | -2.99 | 9.65 | 1.52 | -1.82 |
+| 27 | 22.78 | 4.61 | 2.216 (low) | -8.96 | -2.96 | 10.34 | 1.83 | -1.94 |
+| 28 | 23.28 | 4.78 | 2.264 (low) | -9.01 | -2.96 | 10.76 | 2.02 | -2.01 |
+| 29 | 24.02 | 5.05 | 2.337 (low) | -9.09 | -2.92 | 11.43 | 2.32 | -2.12 |
+| 30 | 24.49 | 5.22 | 2.382 (low) | -9.15 | -2.91 | 11.84 | 2.51 | -2.19 |
+| 31 | 25.20 | 5.48 | 2.452 (low) | -9.21 | -2.87 | 12.52 | 2.82 | -2.32 |
+
+The two victim levels reach their least crosstalk at different codes. With the victim low the peak is least at code 4 (0.779 of code 0, as the earlier victim-low sweep found), and with it high it falls to 0.431 at codes 20 and 21. The score, the worse of the two ratios, is therefore least at code 5 (0.842) and next at code 6 (0.862), and the logic's code 8 lies three codes above it. The same-sign part with the victim low grows from -7.3 mV at code 0 to -9.2 mV at code 31, and with the victim high it stays at -2.8 to -3.0 mV, so neither level comes near the 0.7 mV target at any code. The sweep printed the comparison below.
+
+| Figure | Value |
+|---|---|
+| least_code, second_code (transistors) | 5, 6 |
+| model_least_code, model_second_code (committed model, stand-in) | 12, 13 |
+| largest_difference_low_mv | 12.68 (code 31) |
+| largest_difference_high_mv | 2.85 |
+| largest_difference_same_sign_mv | 7.90 (code 4) |
+| largest_difference_mv | 12.68 |
+
+doc/fext_vs_code.png was not redrawn from this sweep, because ss and ff were not swept and its model curves would be the stand-in's.
 
 ## 5. Why the trained ratio misses
 
@@ -214,7 +262,7 @@ The transistors' victim-low figures at codes 0 and 8 equal those of the earlier 
 
 The run made 16 transients at 14.9 s of CPU each (238 s), and the whole bench with its characterisation, the model and the logic's training took 421 s of CPU in 7.1 minutes of wall time, against 4.1 minutes for the earlier bench of four transients. A sweep costs 128 transients a corner. The two wires' runs agree exactly on this deck, so running one wire would halve the transient cost, but the bench keeps both so that an asymmetric driver or operating point shows.
 
-TT_SWEEP_RUN_PLACEHOLDER
+The sweep of section 4.2 ran once at tt under `signoff sim` with LENMODO_FEXT_SWEEP set and the same stand-in. It made 128 transients at 16.7 s of CPU each, 38.2 CPU minutes for the whole run with its characterisation, in 38.7 minutes of wall time beside other jobs. It ran the bench as it stood before the results file held the same-sign part of each victim level apart, so its results file was written again in the present format from the run's own wave files by the present reader (a script in a working folder), with the model columns copied from the run's file. A sweep of codes 0, 4 and 8 alone (LENMODO_FEXT_CODES=4,8) ran before it to try the machinery and gave the same figures at those codes.
 
 The schematic sweeps of section 4.1 cost 26 s of CPU a transient at tt, 44 s at ss and 21 s at ff, with two sweeps running side by side on a shared machine.
 
@@ -234,7 +282,7 @@ At seven digits wrdata printed two time points a femtosecond apart, at the corne
 
 ### 7.4 Both victim levels in one transient
 
-A first form of the deck ran both victim levels in one 35 ns transient, the victim low for the first stretch and then, with the victim's inputs raised and the partner's dropped at 18 ns, the same stretch again with the victim high. It would have saved about 14 % of the transient CPU (24 s against two runs of 13 s, tt). The victim's own step left a slow tail at the far end: from 21.5 to 22.5 ns, 3 to 4 ns after the step, it still moved by 0.35 mV peak-to-peak and its mean by about 0.35 mV a nanosecond, so the settle check failed, and the drift would have run on through the toggling window. Handing the victim role to the wire that had just toggled has the same tail. Each victim level now has its own transient with the victim's data held from time zero.
+A first form of the deck ran both victim levels in one 35 ns transient, the victim low for the first stretch and then, with the victim's inputs raised and the partner's dropped at 18 ns, the same stretch again with the victim high. It would have saved about 14 % of the transient CPU (24 s against two runs of 13 s, tt). The victim's own step left a slow tail at the far end: from 21.5 to 22.5 ns, 3 to 4 ns after the step, it still moved by 0.35 mV peak-to-peak and its mean by about 0.35 mV a nanosecond, so the settle check failed, and the drift would have run on through the toggling window. Handing the victim role to the wire that had just toggled meets the same tail, since the partner still moved by 0.2 mV peak-to-peak and its mean by 0.3 mV a nanosecond 3 ns after its own step into the high stretch. Each victim level now has its own transient with the victim's data held from time zero.
 
 ## 8. Driver with the gate-low rail
 
