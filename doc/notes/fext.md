@@ -260,7 +260,22 @@ The bench's figures are given below, beside the committed model's through the st
 
 The transistors' victim-low figures at codes 0 and 8 equal those of the earlier bench on the same driver (10.279 and 9.829 mV, ratio 0.9562), whose decks differ only in the victim-high runs. The row fails by the victim-low ratio, and training one code lower would give 0.915. The same-sign part is 7.3 to 7.7 mV with the victim low and 2.8 to 2.9 mV with it high, both far above the target of 0.7 mV, and it sets the victim-low ratio as section 5 found on the schematic driver.
 
-The run made 16 transients at 14.9 s of CPU each (238 s), and the whole bench with its characterisation, the model and the logic's training took 421 s of CPU in 7.1 minutes of wall time, against 4.1 minutes for the earlier bench of four transients. A sweep costs 128 transients a corner. The two wires' runs agree exactly on this deck, so running one wire would halve the transient cost, but the bench keeps both so that an asymmetric driver or operating point shows.
+The run made 16 transients at 14.9 s of CPU each (238 s), and the whole bench with its characterisation, the model and the logic's training took 421 s of CPU in 7.1 minutes of wall time, against 4.1 minutes for the earlier bench of four transients. A second run of the final form of the bench, with another bench running beside it, gave the same figures at 17.0 s a transient and 525 s for the bench.
+
+A trial build that merged the model's pending change, which adds fext_table with four sub-driver units and their measured edges, ran the bench once more at tt. The logic again trained pair 0 to code 8 (pairs 8 7 10 8), and the transistor figures were the same to the printed digit. The model's own figures from that build are given below.
+
+| Figure | Model's fext_table, trial build |
+|---|---|
+| model_fext_code0_low_mv, model_fext_code0_high_mv | 8.68, 7.43 |
+| model_fext_trained_low_mv, model_fext_trained_high_mv | 7.86, 5.39 |
+| model_fext_ratio_low, model_fext_ratio_high | 0.905, 0.724 |
+| model_fext_ratio | 0.905 (victim low) |
+| model_fext_ratio_below, model_fext_ratio_above | 0.862, 0.967 |
+| model_same_sign_mv | -6.37 |
+| model_best_code_offset | -1 |
+| model_least_code | 6 |
+
+That model's characterisation is longer, and the bench took 655 s of CPU (251 s of it in the 16 transients) in 11.0 minutes of wall time, which is at the edge of the ten CPU minutes that the bench may take a corner. A sweep costs 128 transients a corner. The two wires' runs agree exactly on this deck, which is symmetric between them, so running one wire would halve the transient cost (about 2 CPU minutes at tt). The bench keeps both, so that a driver or an operating point that is not symmetric shows.
 
 The sweep of section 4.2 ran once at tt under `signoff sim` with LENMODO_FEXT_SWEEP set and the same stand-in. It made 128 transients at 16.7 s of CPU each, 38.2 CPU minutes for the whole run with its characterisation, in 38.7 minutes of wall time beside other jobs. It ran the bench as it stood before the results file held the same-sign part of each victim level apart, so its results file was written again in the present format from the run's own wave files by the present reader (a script in a working folder), with the model columns copied from the run's file. A sweep of codes 0, 4 and 8 alone (LENMODO_FEXT_CODES=4,8) ran before it to try the machinery and gave the same figures at those codes.
 
