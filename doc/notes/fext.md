@@ -301,7 +301,7 @@ A first form of the deck ran both victim levels in one 35 ns transient, the vict
 
 ## 8. Driver with the gate-low rail
 
-The driver being redrawn gets the port list `a ab b bb code4 code3 code2 code1 code0 pad vdrv vgl vdd vss` and a new leaf, tx_gate_bias (`vgl vdrv vdd vss`), that makes VGL for the bus. The fext deck instantiates tx_driver_straps directly, not through tx_slice. It reads the wrapper's port list from blocks/tx_driver_straps.spice, connects vgl to one net, and then instantiates tx_gate_bias on vgl, vdrv, vdd and ground with the port order that the run's netlist gives it. No edit of the deck is needed. The changes below are needed outside it before the bench can run on the new driver.
+The driver being redrawn gets the port list `a ab b bb code4 code3 code2 code1 code0 pad vdrv vgl vdd vss` and a new leaf, tx_gate_bias (`vgl vdrv vdd vss`), that makes VGL for the bus. The fext deck instantiates tx_driver_straps directly, not through tx_slice. It reads the wrapper's port list from blocks/tx_driver_straps.spice, connects vgl to one net, and then instantiates tx_gate_bias on vgl, vdrv, vdd and ground with the port order that the run's netlist gives it. No edit of the deck should be needed, although this path has only been tested on hand-written netlist heads with the new ports (tests/cases/fext) and has not been simulated. The changes below are needed outside it before the bench can run on the new driver.
 
 | File | Change |
 |---|---|
