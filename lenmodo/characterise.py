@@ -534,6 +534,11 @@ def mux_sources(wire, bit, vdd):
     return lines
 
 
+# Codes of the modal run: zero, each bit alone and full code
+MODAL_MEASURED          = (0, 1, 2, 4, 8, 16, 31)
+SUPERPOSITION_TOLERANCE = 1.5e-12
+
+
 def modal_deck(corner, probed, vectors):
     """The pair's probed drivers behind their final multiplexers into pads and two pi terminations.
 
@@ -572,7 +577,7 @@ def modal_deck(corner, probed, vectors):
               "option numdgt=12",
               *spice.pad_diodes_without_series_resistance(["xpad0", "xpad1"]),
               "option klu"]
-    for code in range(32):
+    for code in MODAL_MEASURED:
         lines += [f"alter vc{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(5)]
         lines += [f"tran 5p {MODAL_STOP:.4e}",
                   f"wrdata modal_{code}.txt " + " ".join(probes),
@@ -687,21 +692,44 @@ def unit_edges(progress):
             for unit, edges in shapes.items()}, start
 
 
+def binary_delays(measured):
+    """Per-edge delays of all 32 codes from code zero, each bit's own code and full code.
+
+    Each bit switches its own units of the bank, so a code's delay is code
+    zero's plus the added delay of each bit it sets. Full code, measured too,
+    must land within SUPERPOSITION_TOLERANCE of its sum on every edge.
+    """
+    missing = [code for code in MODAL_MEASURED if code not in measured]
+    if missing:
+        raise RuntimeError(f"modal delay of code {missing[0]} was not measured")
+    zero = np.asarray(measured[0], dtype=float)
+    added = [np.asarray(measured[1 << bit], dtype=float) - zero for bit in range(5)]
+    delays = np.array([zero + sum(added[bit] for bit in range(5) if (code >> bit) & 1) for code in range(32)])
+    error = np.max(np.abs(delays[31] - np.asarray(measured[31], dtype=float)))
+    print(f"modal delay at full code against the sum of its bits: {1e12 * error:.2f} ps at worst")
+    if error > SUPERPOSITION_TOLERANCE:
+        raise RuntimeError(f"full code's modal delay lies {1e12 * error:.2f} ps from the sum of its bits, "
+                           f"more than {1e12 * SUPERPOSITION_TOLERANCE:.1f} ps")
+    return delays
+
+
 def modal_runs(corner):
     """Per-edge modal delays at the pads of every code, (32, edges) in s, the unit edges and the driver's edge.
 
-    The unit edges come from code zero. The driver's edge is the mean 10-90 %
-    time of wire 0's output current on the rising and falling steps of a with b
-    low, where two of its units switch together.
+    Code zero, each bit's own code and full code are simulated, and the others
+    are their sums (binary_delays). The unit edges come from code zero. The
+    driver's edge is the mean 10-90 % time of wire 0's output current on the
+    rising and falling steps of a with b low, where two of its units switch
+    together.
     """
     probed, vectors = probed_driver(corner)
     deck, probes = modal_deck(corner, probed, vectors)
     spice.run(deck, corner.folder, "modal")
-    delays = []
-    for code in range(32):
+    measured = {}
+    for code in MODAL_MEASURED:
         data = wave_file(corner.folder / f"modal_{code}.txt", probes)
         progress = edge_units(data, vectors, f"modal code {code}")
-        delays.append(mode_delays(progress, f"modal code {code}"))
+        measured[code] = mode_delays(progress, f"modal code {code}")
         if code == 0:
             edges, start = unit_edges(progress)
             steps = [index for index, (_, bit, _, other) in enumerate(edge_states()) if bit == "a" and other == 0]
@@ -710,8 +738,8 @@ def modal_runs(corner):
                           edge_states()[index][0] - EDGE_LEAD + EDGE_SPACING,
                           name=f"wire 0 output current, edge {index}")
                 for index in steps]))
-    return np.array(delays), {"unit_edges": edges, "unit_edge_start": start, "unit_edge_step": UNIT_STEP,
-                              "driver_edge": driver_edge}
+    return binary_delays(measured), {"unit_edges": edges, "unit_edge_start": start, "unit_edge_step": UNIT_STEP,
+                                     "driver_edge": driver_edge}
 
 
 def modal_delay_per_code(delays):

@@ -263,7 +263,7 @@ def test_driver_instance_follows_the_port_order():
     nets = {"a": "a", "ab": "ab", "b": "b", "bb": "bb", "pad": "near0",
             **{f"code{bit}": "code" for bit in range(5)}}
     line = driver_instance("X0", nets)
-    assert line.split()[1:] == ["a", "ab", "b", "bb"] + ["code"] * 5 + ["near0", "vdrv", "vdd", "0",
+    assert line.split()[1:] == ["a", "ab", "b", "bb"] + ["code"] * 5 + ["near0", "vdrv", "vgl", "vdd", "0",
                                                                         "tx_driver_straps"]
     with pytest.raises(ValueError, match="driver port pad"):
         driver_instance("X0", {key: net for key, net in nets.items() if key != "pad"})
@@ -427,3 +427,34 @@ def test_unit_edges_without_both_drivers_fail():
     del progress[(0, "x0", "E0")]
     with pytest.raises(KeyError):
         unit_edges(progress)
+
+
+# =============================================================================
+# Modal delay of every code from its bits
+# =============================================================================
+
+def bit_measurements(step=1e-12, offset=0.3e-12):
+    """Four edges whose delay adds step * 2^bit for each bit, edges offset apart."""
+    edges = offset * np.arange(4)
+    return {code: edges + step * code for code in characterise.MODAL_MEASURED}
+
+
+def test_binary_delays_sum_the_bits():
+    delays = characterise.binary_delays(bit_measurements())
+    assert delays.shape == (32, 4)
+    assert delays[21] == pytest.approx(0.3e-12 * np.arange(4) + 21e-12)
+    assert delays[0] == pytest.approx(0.3e-12 * np.arange(4))
+
+
+def test_binary_delays_full_code_off_its_sum_fails():
+    measured = bit_measurements()
+    measured[31] = measured[31] + np.array([0, 0, 2e-12, 0])
+    with pytest.raises(RuntimeError, match="sum of its bits"):
+        characterise.binary_delays(measured)
+
+
+def test_binary_delays_missing_bit_fails():
+    measured = bit_measurements()
+    del measured[8]
+    with pytest.raises(RuntimeError, match="code 8"):
+        characterise.binary_delays(measured)

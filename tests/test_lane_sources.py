@@ -39,4 +39,4 @@ def test_gate_sources_carry_the_charge_of_every_turn_off():
         t, i = np.array(values[0::2]), np.array(values[1::2])
         expected = charge * lane.gate_edges(lane.wire_bits(shift0, count),
                                             lane.wire_bits(shift1, count)).sum()
-        assert np.trapz(i, t) == pytest.approx(expected, rel=1e-3)
+        assert np.trapezoid(i, t) == pytest.approx(expected, rel=1e-3)
