@@ -892,8 +892,12 @@ class Link:
         return Fext(tuple(float(p) for p in peaks), float(peaks[worse_victim(peaks)]))
 
     def fext_ratio(self):
-        """Peak crosstalk at the trained code over that at code zero, worse victim at each."""
-        return self.fext(self.trained_code).worse / self.fext(0).worse
+        """Peak crosstalk at the trained code over that at code zero, worse victim and worse quiet level.
+
+        Each quiet level is held to its own code-zero value, as the fext bench holds the transistors.
+        """
+        code = self.trained_code
+        return max(self.fext(code, level).worse / self.fext(0, level).worse for level in (0, 1))
 
     def same_sign(self, codes, level=0):
         """Far-end part of each quiet victim's crosstalk that keeps its sign, V, (codes, victims).
@@ -1064,7 +1068,9 @@ class Link:
             "quadrature_code": training.quadrature_code,
             "fext_code0_mv": fext_zero.worse * 1e3,
             "fext_trained_mv": fext_trained.worse * 1e3,
-            "fext_ratio": fext_trained.worse / fext_zero.worse,
+            "fext_ratio_low": fext_trained.worse / fext_zero.worse,
+            "fext_ratio_high": high_trained.worse / high_zero.worse,
+            "fext_ratio": max(fext_trained.worse / fext_zero.worse, high_trained.worse / high_zero.worse),
             "fext_high_code0_mv": high_zero.worse * 1e3,
             "fext_high_trained_mv": high_trained.worse * 1e3,
             "fext_same_sign_code0_mv": same_zero * 1e3,
