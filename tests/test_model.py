@@ -272,11 +272,13 @@ def test_modal_training_finds_least_fext(dies, driver):
     assert abs(training.code - int(np.argmin(table))) <= 1
     assert np.array_equal(np.sum(training.victim_hits, axis=0), training.hits)
     assert training.hits[0] > 100 and training.hits[-1] > 100
-    # the synthetic driver cancels the quiet-low victim; the quiet-high victim
-    # keeps about 0.7 of its code-zero peak at that code, which sets the ratio
+    # A linear driver cancels both quiet levels at one code. The switched
+    # driver's conductance follows its bits, so at the quiet-low victim's code
+    # the quiet-high victim keeps about 0.7 of its code-zero peak.
     low = link.fext(training.code, 0).worse / link.fext(0, 0).worse
     high = link.fext(training.code, 1).worse / link.fext(0, 1).worse
-    assert low < 0.35 < high
+    assert low < 0.35
+    assert high < 0.35 if driver == "linear" else high > 0.5
     assert link.fext_ratio() == pytest.approx(max(low, high))
 
 
