@@ -2,7 +2,7 @@
 * tx_driver.spice -- encoded low-swing driver of one wire
 * =============================================================================
 
-.subckt tx_driver a ab b bb code4 code3 code2 code1 code0 pad vdrv vdd vss
+.subckt tx_driver a ab b bb code4 code3 code2 code1 code0 pad vdrv vgl vdd vss
 
 * -----------------------------------------------------------------------------
 * code buffers
@@ -50,8 +50,12 @@ XE02N   e0_2    e0_1    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3
 XE02P   e0_2    e0_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ 2.4 times the pull-down, equal edges
 XE03N   e0_3    e0_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ restores the edge after the bank
 XE03P   e0_3    e0_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ 2.4 times the pull-down
-XE04N   e0_g    e0_3    vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 ad=0.07 as=0.105 pd=0.78 ps=1.17 $ weak pull-down, turn-off current meets turn-on
-XE04P   e0_g    e0_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ 42 ps gate edges into 14 fingers
+XE04T    e0_u    vdd     e0_3    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4N
+XE04S    e0_u    vss     e0_3    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4P
+XE04IN   e0_d    e0_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ INVN
+XE04IP   e0_d    e0_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ INVP
+XE04P    e0_g    e0_u    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ PU
+XE04L    vgl     e0_d    e0_g    e0_g  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=6 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ PD
 XE0S0N  e0_2    vss     e0_k0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch, its channel is the load
 XE0S0P  e0_2    vdd     e0_k0   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same units
 XE0S1N  e0_2    vss     e0_k1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units
@@ -72,8 +76,12 @@ XE12N   e1_2    e1_1    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3
 XE12P   e1_2    e1_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ copy of the E0 stage, equal delay at code zero
 XE13N   e1_3    e1_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ copy of the E0 stage, equal delay at code zero
 XE13P   e1_3    e1_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ copy of the E0 stage, equal delay at code zero
-XE14N   e1_g    e1_3    vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 ad=0.07 as=0.105 pd=0.78 ps=1.17 $ copy of the E0 stage, equal delay at code zero
-XE14P   e1_g    e1_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ copy of the E0 stage, equal delay at code zero
+XE14T    e1_u    vdd     e1_3    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4N
+XE14S    e1_u    vss     e1_3    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4P
+XE14IN   e1_d    e1_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ INVN
+XE14IP   e1_d    e1_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ INVP
+XE14P    e1_g    e1_u    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ PU
+XE14L    vgl     e1_d    e1_g    e1_g  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=6 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ PD
 XE1S0N  e1_2    vss     e1_k0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
 XE1S0P  e1_2    vdd     e1_k0   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same units
 XE1S1N  e1_2    vss     e1_k1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
@@ -94,8 +102,12 @@ XO02N   o0_2    o0_1    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3
 XO02P   o0_2    o0_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ copy of the E0 stage, equal delay at code zero
 XO03N   o0_3    o0_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ copy of the E0 stage, equal delay at code zero
 XO03P   o0_3    o0_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ copy of the E0 stage, equal delay at code zero
-XO04N   o0_g    o0_3    vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 ad=0.07 as=0.105 pd=0.78 ps=1.17 $ copy of the E0 stage, equal delay at code zero
-XO04P   o0_g    o0_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ copy of the E0 stage, equal delay at code zero
+XO04T    o0_u    vdd     o0_3    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4N
+XO04S    o0_u    vss     o0_3    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4P
+XO04IN   o0_d    o0_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ INVN
+XO04IP   o0_d    o0_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ INVP
+XO04P    o0_g    o0_u    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ PU
+XO04L    vgl     o0_d    o0_g    o0_g  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=6 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ PD
 XO0S0N  o0_2    codet0  o0_k0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
 XO0S0P  o0_2    codeb0  o0_k0   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same units
 XO0S1N  o0_2    codet1  o0_k1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
@@ -116,8 +128,12 @@ XO12N   o1_2    o1_1    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3
 XO12P   o1_2    o1_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ copy of the E0 stage, equal delay at code zero
 XO13N   o1_3    o1_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ copy of the E0 stage, equal delay at code zero
 XO13P   o1_3    o1_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ copy of the E0 stage, equal delay at code zero
-XO14N   o1_g    o1_3    vss     vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 m=4 ad=0.07 as=0.105 pd=0.78 ps=1.17 $ copy of the E0 stage, equal delay at code zero
-XO14P   o1_g    o1_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ copy of the E0 stage, equal delay at code zero
+XO14T    o1_u    vdd     o1_3    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4N
+XO14S    o1_u    vss     o1_3    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4P
+XO14IN   o1_d    o1_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ INVN
+XO14IP   o1_d    o1_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ INVP
+XO14P    o1_g    o1_u    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ PU
+XO14L    vgl     o1_d    o1_g    o1_g  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=6 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ PD
 XO1S0N  o1_2    codet0  o1_k0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
 XO1S0P  o1_2    codeb0  o1_k0   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same units
 XO1S1N  o1_2    codet1  o1_k1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
