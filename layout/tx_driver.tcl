@@ -8,9 +8,11 @@
 #
 # Four predriver strips are stacked with every other one mirrored, so that
 # neighbours share their rails. Each strip runs from the inputs at the left,
-# through the input dummy, the first two stages, the 31-unit delay bank and
-# the last two stages, to its sub-driver at the pad edge on the right. The code
-# buffers sit in two rows above the strips and reach the odd banks on metal 3.
+# through the input dummy, the first two stages, the 31-unit delay bank, the
+# third stage and the last stage, to its sub-driver at the pad edge on the
+# right. The last stage swings the sub-driver gate between vdd and the vgl
+# strap. The code buffers sit in two rows above the strips and reach the odd
+# banks on metal 3.
 # Units are um; every coordinate is snapped to the 5 nm grid.
 
 set out [lindex $argv end]
@@ -102,27 +104,30 @@ proc gate_contact {x y} {
 
 # A row of nf gates sharing diffusion. Returns the x of each contact column.
 # The gates are drawn from gy0 to gy1, which the caller extends to its bars.
-proc fingers {type x y w nf gy0 gy1} {
+proc fingers {type x y w nf gy0 gy1 {length ""}} {
     global gate region pitch
+    set glen  [expr {$length eq "" ? $gate : $length}]
+    set gstep [expr {$glen + $region}]
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
-    rect $diff $x $y [expr {$x + $nf * $pitch + $region}] [expr {$y + $w}]
+    rect $diff $x $y [expr {$x + $nf * $gstep + $region}] [expr {$y + $w}]
     set columns {}
     for {set i 0} {$i <= $nf} {incr i} {
-        set cx [expr {$x + $i * $pitch + $region / 2}]
+        set cx [expr {$x + $i * $gstep + $region / 2}]
         lappend columns $cx
         rect $cont [expr {$cx - 0.085}] [expr {$y + 0.06}] [expr {$cx + 0.085}] [expr {$y + $w - 0.06}]
         rect li    [expr {$cx - 0.085}] [expr {$y - 0.02}] [expr {$cx + 0.085}] [expr {$y + $w + 0.02}]
     }
     for {set i 0} {$i < $nf} {incr i} {
-        set gx [expr {$x + $region + $i * $pitch}]
-        rect poly $gx $gy0 [expr {$gx + $gate}] $gy1
+        set gx [expr {$x + $region + $i * $gstep}]
+        rect poly $gx $gy0 [expr {$gx + $glen}] $gy1
     }
     return $columns
 }
 
-proc width_of {nf} {
+proc width_of {nf {length ""}} {
     global pitch region
+    if {$length ne ""} { return [expr {$nf * ($length + $region) + $region}] }
     return [expr {$nf * $pitch + $region}]
 }
 
@@ -198,6 +203,120 @@ proc rail_to_strap {x0 x1 y0} {
     rect via1 [expr {$x0 + 0.05}] [expr {$y0 + 0.1}] [expr {$x1 - 0.05}] [expr {$y1 - 0.1}]
     rect m2   $x0 $y0 $x1 $y1
     rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+}
+
+# -----------------------------------------------------------------------------
+# Last stage
+# -----------------------------------------------------------------------------
+# The third stage drives the pull-up's gate X_u through a transmission gate
+# and the pull-down's gate X_d through an inverter of the same delay. The
+# pull-up pmos sits in the strip's vdd well. The low-threshold pull-down lies
+# below it in an n-well island of its own, whose tap runs along its top and
+# is joined to the sub-driver gate, so the island carries X_g. The island
+# keeps 2.2 um from the vdd well and 3.2 um from the next strip's island
+# across a shared vss rail, against 1.27 um for wells at different potentials.
+
+# poly contact with an li landing and no metal
+proc li_contact {x y} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.165}] [expr {$x + 0.135}] [expr {$y + 0.165}]
+    rect pc   [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect li   [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+}
+
+# One finger of each. The nmos gate climbs to the vdd rail and the pmos gate
+# drops to the vss rail on li, which passes under the metal 1 of both columns.
+# Returns the two columns, X3 first.
+proc transmission_gate {x wn wp} {
+    global nb pb height gate region
+    set ny [expr {$nb + $wn + 0.6}]
+    set py [expr {$pb - 0.5}]
+    set columns [fingers n $x $nb $wn 1 [expr {$nb - 0.13}] [expr {$ny + 0.165}]]
+    fingers p $x $pb $wp 1 [expr {$py - 0.165}] [expr {$pb + $wp + 0.13}]
+    foreach cx $columns {
+        column_m1 $cx [expr {$nb + 0.06}] [expr {$nb + $wn - 0.06}]
+        column_m1 $cx [expr {$pb + 0.06}] [expr {$pb + $wp - 0.06}]
+        rect m1 [expr {$cx - 0.13}] [expr {$nb + 0.06}] [expr {$cx + 0.13}] [expr {$pb + $wp - 0.06}]
+    }
+    lassign $columns c0 c1
+    set gx [expr {$x + $region + $gate / 2}]
+    li_contact $gx $ny
+    li_contact $gx $py
+    set up [expr {$c1 + 0.4}]
+    rect li [expr {$gx - 0.165}] [expr {$ny - 0.085}] [expr {$up + 0.085}] [expr {$ny + 0.085}]
+    rect li [expr {$up - 0.085}] [expr {$ny - 0.085}] [expr {$up + 0.085}] [expr {$height - 0.2}]
+    set down [expr {$c0 - 0.4}]
+    rect li [expr {$down - 0.085}] [expr {$py - 0.085}] [expr {$gx + 0.165}] [expr {$py + 0.085}]
+    rect li [expr {$down - 0.085}] 0.2 [expr {$down + 0.085}] [expr {$py + 0.085}]
+    return $columns
+}
+
+# Pull-up above and pull-down below, both starting 0.3 um right of x, where
+# X_d comes down on metal 1 to the pull-down's gate bar. Returns the x of the
+# pull-up's first X_g column and the right end of the stage.
+proc output_stage {x} {
+    global nb pb height rail region ly mid_track
+    global pu_nf pu_w pu_l pd_nf pd_w pd_l pd_bottom vgl_track vgl_columns_x
+    set xp [expr {$x + 0.3}]
+
+    # pull-down rows, hung from a fixed top so the vgl track stays put
+    set top 3.8
+    set pd_bottom [expr {$top - $pd_w}]
+    set bar [expr {$pd_bottom - 0.3}]
+    if {$bar - 0.2 < $rail + 0.14} { error "a pull-down of $pd_w um reaches the vss rail" }
+    set tap0 [expr {$top + 0.3}]
+    set tap1 [expr {$tap0 + 0.41}]
+    set step [expr {$pd_l + $region}]
+    set pd_end [expr {$xp + [width_of $pd_nf $pd_l]}]
+    set pd_cols [fingers p $xp $pd_bottom $pd_w $pd_nf [expr {$bar - 0.165}] [expr {$top + 0.13}] $pd_l]
+    for {set i 0} {$i < $pd_nf} {incr i} {
+        set gx [expr {$xp + $region + $i * $step}]
+        rect pfetlvt $gx $pd_bottom [expr {$gx + $pd_l}] $top
+    }
+    rect poly [expr {$x - 0.135}] [expr {$bar - 0.165}] [expr {$pd_end - $region}] [expr {$bar + 0.165}]
+    gate_contact $x $bar
+    rect m1 [expr {$x - 0.13}] $bar [expr {$x + 0.13}] [lindex $mid_track 1]
+    via1_at $x [lindex $mid_track 1]
+
+    # island tap on X_g, its metal 1 up to the gate link so that the pull-up's
+    # drains leave no hole below the link
+    rect nsd  $xp $tap0 $pd_end $tap1
+    rect nsc  [expr {$xp + 0.12}] [expr {$tap0 + 0.085}] [expr {$pd_end - 0.12}] [expr {$tap1 - 0.085}]
+    rect li   [expr {$xp + 0.04}] [expr {$tap0 + 0.085}] [expr {$pd_end - 0.04}] [expr {$tap1 - 0.085}]
+    rect mcon [expr {$xp + 0.12}] [expr {$tap0 + 0.085}] [expr {$pd_end - 0.12}] [expr {$tap1 - 0.085}]
+    rect m1   $xp $tap0 $pd_end [expr {$ly + 0.135}]
+    rect nwell [expr {$xp - 0.2}] [expr {$pd_bottom - 0.2}] [expr {$pd_end + 0.2}] [expr {$tap1 + 0.2}]
+
+    # sources on X_g rise into the tap, drains on vgl take two via1 to the
+    # track, which clears the lowest code track by the metal 2 spacing
+    set vgl_track [list [expr {$top - 0.76}] $top]
+    set vgl_columns_x {}
+    foreach cx $pd_cols i [lsearch -all $pd_cols *] {
+        column_m1 $cx [expr {$pd_bottom + 0.06}] [expr {$top - 0.06}]
+        if {$i % 2 == 0} {
+            rect m1 [expr {$cx - 0.13}] $pd_bottom [expr {$cx + 0.13}] $tap1
+        } else {
+            rect via1 [expr {$cx - 0.13}] [expr {$top - 0.7}] [expr {$cx + 0.13}] [expr {$top - 0.06}]
+            lappend vgl_columns_x $cx
+        }
+    }
+
+    # pull-up, gate bar below its row
+    set bar_u [expr {$pb - 0.6}]
+    set pu_cols [fingers p $xp $pb $pu_w $pu_nf [expr {$bar_u - 0.165}] [expr {$pb + $pu_w + 0.13}] $pu_l]
+    set pu_end [expr {$xp + [width_of $pu_nf $pu_l]}]
+    rect poly [expr {[lindex $pu_cols 0] - 0.135}] [expr {$bar_u - 0.165}] [expr {$pu_end - $region}] [expr {$bar_u + 0.165}]
+    gate_contact [lindex $pu_cols 0] $bar_u
+    set drains {}
+    foreach cx $pu_cols i [lsearch -all $pu_cols *] {
+        column_m1 $cx [expr {$pb + 0.06}] [expr {$pb + $pu_w - 0.06}]
+        if {$i % 2 == 0} {
+            rect m1 [expr {$cx - 0.13}] $pb [expr {$cx + 0.13}] [expr {$height - $rail + 0.1}]
+        } else {
+            rect m1 [expr {$cx - 0.13}] $tap0 [expr {$cx + 0.13}] [expr {$pb + $pu_w - 0.06}]
+            lappend drains $cx
+        }
+    }
+    return [list [lindex $drains 0] [expr {max($pd_end, $pu_end)}] [lindex $pu_cols 0] $bar_u]
 }
 
 # -----------------------------------------------------------------------------
@@ -300,7 +419,22 @@ proc bank {x even} {
 # one strip; returns the x where the gate link leaves the last stage
 proc strip {kind input dummy_input} {
     global nb pb ly height mid_track input_lines tie_x rail_x0 x_left pitch region
-    global strap_vdd strap_vss x_s4 x_sub
+    global strap_vgl strap_vdd strap_vss x_s4 x_sub vgl_track
+    global inv_nf inv_wn inv_wp tg_wn tg_wp pu_nf pu_w pu_l pd_nf pd_w pd_l
+
+    # last stage sizes, as in the schematic
+    set inv_nf 2       ;# third stage output to the pull-down's gate
+    set inv_wn 1.0
+    set inv_wp 2.4
+    set tg_wn  1.0     ;# third stage output to the pull-up's gate, one finger
+    set tg_wp  1.0
+    set pu_nf  4       ;# pull-up pmos to vdd
+    set pu_w   1.9
+    set pu_l   0.15
+    set pd_nf  6       ;# low-threshold pull-down pmos to vgl
+    set pd_w   2.0
+    set pd_l   0.35
+
     set even [expr {$kind eq "even"}]
     set gap 0.5
 
@@ -325,17 +459,30 @@ proc strip {kind input dummy_input} {
     set bank_drains [bank $x $even]
     set x [expr {$x + [width_of 31] + $gap}]
 
-    # third and fourth stages
+    # third stage
     set s3_gate [expr {$x + $region / 2}]
     m2_track [expr {[lindex $s2_drains 0] - 0.2}] [expr {$s3_gate + 0.2}] [lindex $mid_track 0]
     via1_at $s3_gate [lindex $mid_track 0]
     rect m1 [expr {$s3_gate - 0.13}] $ly [expr {$s3_gate + 0.13}] [lindex $mid_track 0]
     set s3_drains [inverter $x 2 1.0 2.4 $ly]
     set x [expr {$x + [width_of 2] + $gap}]
-    set s4_gate [expr {$x + $region / 2}]
-    link [lindex $s3_drains 0] $s4_gate $ly
-    set s4_drains [inverter $x 4 0.5 1.9 $ly]
-    set x_s4 [expr {$x + [width_of 4]}]
+
+    # inverter to X_d on track B, transmission gate to X_u, X3 on track C
+    set inv_gate [expr {$x + $region / 2}]
+    link [lindex $s3_drains 0] $inv_gate $ly
+    set inv_drains [inverter $x $inv_nf $inv_wn $inv_wp $ly]
+    set x [expr {$x + [width_of $inv_nf] + $gap}]
+    lassign [transmission_gate $x $tg_wn $tg_wp] tg_x3 tg_xu
+    set x [expr {$x + [width_of 1] + 0.74}]
+    set x3_track [lindex $mid_track 2]
+    foreach d [concat $s3_drains $tg_x3] { via1_at $d $x3_track }
+    m2_track [expr {[lindex $s3_drains 0] - 0.2}] [expr {$tg_x3 + 0.2}] $x3_track
+    foreach d $inv_drains { via1_at $d [lindex $mid_track 1] }
+    m2_track [expr {[lindex $inv_drains 0] - 0.2}] [expr {$x + 0.2}] [lindex $mid_track 1]
+
+    # pull-up and pull-down, X_u on metal 1 from the transmission gate
+    lassign [output_stage $x] first_xg x_s4 pu_gate bar_u
+    link $tg_xu $pu_gate $bar_u
 
     # inputs on the metal 2 tracks at A and B, from the metal 3 lines
     foreach {gx net level} [list $dummy_gate $dummy_input 0 $s1_gate $input 1] {
@@ -363,14 +510,21 @@ proc strip {kind input dummy_input} {
 
     # wells and rails
     rect nwell [expr {$rail_x0 - 0.3}] [expr {$pb - 0.18}] [expr {$x_s4 + 0.3}] $height
-    set strap_vdd [list [expr {$x_s4 + 0.6}] [expr {$x_s4 + 1.6}]]
-    set strap_vss [list [expr {$x_s4 + 2.0}] [expr {$x_s4 + 4.0}]]
-    vss_rail $rail_x0 [expr {$x_s4 + 4.2}]
+    set strap_vgl [list [expr {$x_s4 + 0.6}] [expr {$x_s4 + 1.6}]]
+    set strap_vdd [list [expr {$x_s4 + 2.0}] [expr {$x_s4 + 3.0}]]
+    set strap_vss [list [expr {$x_s4 + 3.4}] [expr {$x_s4 + 5.4}]]
+    vss_rail $rail_x0 [expr {[lindex $strap_vss 1] + 0.2}]
     vdd_rail $rail_x0 [expr {[lindex $strap_vdd 1] + 0.1}]
     rail_to_strap {*}$strap_vdd [expr {$height - 0.48}]
     rail_to_strap {*}$strap_vss 0
 
-    return [lindex $s4_drains 0]
+    # vgl track from the pull-down's drains to a via2 field under the strap
+    lassign $strap_vgl x0 x1
+    rect m2 [expr {[lindex $::vgl_columns_x 0] - 0.2}] [lindex $vgl_track 0] $x1 [lindex $vgl_track 1]
+    rect m2 $x0 0.8 $x1 [lindex $vgl_track 1]
+    rect via2 [expr {$x0 + 0.1}] 0.9 [expr {$x1 - 0.1}] [expr {[lindex $vgl_track 1] - 0.1}]
+
+    return $first_xg
 }
 
 # -----------------------------------------------------------------------------
@@ -507,7 +661,7 @@ foreach entry $strips {
     lassign $entry name kind input dummy_input bases flip
     set base [expr {$bases * $H}]
     set last [strip $kind $input $dummy_input]
-    set sub_x [expr {$x_s4 + 4.8}]
+    set sub_x [expr {[lindex $strap_vss 1] + 0.8}]
     sub_driver $kind $sub_x $last
     body_column
 }
@@ -520,7 +674,7 @@ set height $hc
 set base $top
 set flip 0
 lassign [code_row {0 1 2 3} $x_left] row1 row1_end
-vss_rail $rail_x0 [expr {$x_s4 + 4.2}]
+vss_rail $rail_x0 [expr {[lindex $strap_vss 1] + 0.2}]
 vdd_rail $rail_x0 [expr {[lindex $strap_vdd 1] + 0.1}]
 rail_to_strap {*}$strap_vdd [expr {$hc - 0.48}]
 rail_to_strap {*}$strap_vss 0
@@ -529,7 +683,7 @@ set base [expr {$top + 2 * $hc}]
 set flip 1
 set row2_x [expr {[lindex $strap_vss 0] - 0.5 - 2 * ([width_of 16] + 0.5)}]
 lassign [code_row {4} $row2_x] row2 row2_end
-vss_rail $rail_x0 [expr {$x_s4 + 4.2}]
+vss_rail $rail_x0 [expr {[lindex $strap_vss 1] + 0.2}]
 vdd_rail $rail_x0 [expr {[lindex $strap_vdd 1] + 0.1}]
 rail_to_strap {*}$strap_vdd [expr {$hc - 0.48}]
 rail_to_strap {*}$strap_vss 0
@@ -599,6 +753,9 @@ pin vdd m3 $x0 0 $x1 $block_top
 lassign $strap_vss x0 x1
 paint_box m3 $x0 0 $x1 $block_top
 pin vss m3 $x0 0 $x1 $block_top
+lassign $strap_vgl x0 x1
+paint_box m3 $x0 0 $x1 $top
+pin vgl m3 $x0 0 $x1 $top
 
 foreach {net run} [list vdrv $vdrv_run pad $pad_run] {
     set x0 [expr {$sub_x + [lindex $run 0]}]
@@ -632,12 +789,13 @@ gds write $out/tx_driver.gds
 # Strap and contact resistance
 # -----------------------------------------------------------------------------
 # Extraction here is capacitance only, so the series resistance of the VDRV,
-# pad and ground nets is counted from the drawing: metal as squares at the
-# kit's sheet resistance, and mcon, via1 and via2 by count. It runs from the
-# li over the sub-drivers' diffusion contacts (or the body taps) to the metal 3
-# straps, which are the pins. The licons of the sub-drivers' columns are
-# counted apart, as the contact resistance of the devices themselves. A metal
-# 1 run into a via row counts to the row's start plus a third of its length.
+# pad, ground and VGL nets is counted from the drawing: metal as squares at
+# the kit's sheet resistance, and mcon, via1 and via2 by count. It runs from
+# the li over the devices' diffusion contacts (or the body taps) to the metal
+# 3 straps, which are the pins. The licons of the sub-drivers' and the
+# pull-downs' columns are counted apart, as the contact resistance of the
+# devices themselves. A metal run into a via row counts to the row's start
+# plus a third of its length.
 
 set tech [open $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]
 set text [read $tech]
@@ -652,6 +810,8 @@ set r_licon [kit_value {^\s*contact\s+ndc,nsc\s+(\d+)}]
 set r_mcon  [kit_value {^\s*contact\s+mcon\s+(\d+)}]
 set r_via1  [kit_value {^\s*contact\s+m2c\s+(\d+)}]
 set r_via2  [kit_value {^\s*contact\s+m3c\s+(\d+)}]
+set r_m2    [kit_value {^\s*resist\s+\(allm2\)/metal2\s+(\d+)}]
+set r_pdc   [kit_value {^\s*contact\s+pdc,psc\s+(\d+)}]
 
 # cuts in a row, as Magic's squares-grid places them
 proc cuts {length border size space} {
@@ -695,11 +855,31 @@ foreach {ya yb} [list 0.7 [expr {$ly - 0.45}] [expr {$ly + 0.45}] [expr {$height
 }
 set vss_ohm [expr {($r_mcon / $tie_mcons + $r_via1 / $tie_via1 + $r_via2 / $tie_via2) / 4}]
 
+# VGL: one strip's pull-down, from the li over its drain contacts through the
+# columns and the vgl track to the via2 field under the strap. The pull-downs
+# conduct one or two at a time, on an edge, so one strip's path is the figure
+# and the resistor in the decks, which is pessimistic when two conduct.
+set vgl_columns [llength $vgl_columns_x]
+set vgl_long    [expr {$pd_w - 0.12}]
+set vgl_mcons   [cuts $vgl_long 0 0.17 0.19]
+set vgl_licons  [cuts $vgl_long 0 0.17 0.17]
+lassign $vgl_track y0 y1
+set vgl_via1    [expr {[cuts 0.26 0.055 0.15 0.17] * [cuts [expr {$y1 - $y0 - 0.12}] 0.055 0.15 0.17]}]
+set vgl_rise    [expr {(($y0 + $y1) / 2 - $pd_bottom) / 3}]
+set vgl_column_ohm [expr {$r_mcon / $vgl_mcons + $r_m1 * $vgl_rise / 0.26 + $r_via1 / $vgl_via1}]
+lassign $strap_vgl x0 x1
+set vgl_run     [expr {$x0 - [lindex $vgl_columns_x end] + ([lindex $vgl_columns_x end] - [lindex $vgl_columns_x 0]) / 3}]
+set vgl_via2    [expr {[cuts [expr {$x1 - $x0 - 0.2}] 0.04 0.2 0.2] * [cuts [expr {$y1 - 0.1 - 0.9}] 0.04 0.2 0.2]}]
+set vgl_ohm [expr {$vgl_column_ohm / $vgl_columns + $r_m2 * $vgl_run / ($y1 - $y0) + $r_via2 / $vgl_via2}]
+set vgl_contact_ohm [expr {$r_pdc / ($vgl_licons * $vgl_columns)}]
+
 set figures [open $out/straps.txt w]
 foreach {name value} [list \
         vdrv_strap_ohm $vdrv_ohm vss_strap_ohm $vss_ohm pad_strap_ohm $pad_ohm \
-        vdrv_contact_ohm $vdrv_contact_ohm pad_contact_ohm $pad_contact_ohm \
-        vdrv_columns $vdrv_columns pad_columns $pad_columns drc_errors $drc_errors] {
+        vgl_strap_ohm $vgl_ohm vdrv_contact_ohm $vdrv_contact_ohm \
+        pad_contact_ohm $pad_contact_ohm vgl_contact_ohm $vgl_contact_ohm \
+        vdrv_columns $vdrv_columns pad_columns $pad_columns vgl_columns $vgl_columns \
+        drc_errors $drc_errors] {
     puts $figures [format "%-18s = %.4g" $name $value]
     puts [format "layout %-18s = %.4g" $name $value]
 }
@@ -714,13 +894,15 @@ puts $deck "* ==================================================================
 puts $deck "* tx_driver_straps.spice -- drawn driver with its strap resistance"
 puts $deck "* ============================================================================="
 puts $deck "* Written by layout/tx_driver.tcl from the drawing; do not edit. The VDRV and"
-puts $deck "* pad resistors hold the straps and the sub-drivers' diffusion contacts."
+puts $deck "* pad resistors hold the straps and the sub-drivers' diffusion contacts, and"
+puts $deck "* the VGL resistor one pull-down's path and drain contacts."
 puts $deck ""
-puts $deck ".subckt tx_driver_straps a ab b bb code4 code3 code2 code1 code0 pad vdrv vdd vss"
+puts $deck ".subckt tx_driver_straps a ab b bb code4 code3 code2 code1 code0 pad vdrv vgl vdd vss"
 puts $deck [format "Rvdrv   vdrv      vdrv_cell  %.4f" [expr {$vdrv_ohm + $vdrv_contact_ohm}]]
+puts $deck [format "Rvgl    vgl       vgl_cell   %.4f" [expr {$vgl_ohm + $vgl_contact_ohm}]]
 puts $deck [format "Rvss    vss       vss_cell   %.4f" $vss_ohm]
 puts $deck [format "Rpad    pad_cell  pad        %.4f" [expr {$pad_ohm + $pad_contact_ohm}]]
-puts $deck "Xcell   a ab b bb code4 code3 code2 code1 code0 pad_cell vdrv_cell vdd vss_cell  tx_driver"
+puts $deck "Xcell   a ab b bb code4 code3 code2 code1 code0 pad_cell vdrv_cell vgl_cell vdd vss_cell  tx_driver"
 puts $deck ".ends tx_driver_straps"
 close $deck
 

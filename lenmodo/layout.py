@@ -13,8 +13,9 @@ ROOT    = Path(__file__).resolve().parent.parent
 SCRIPT  = ROOT / "layout" / "tx_driver.tcl"
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 OUTPUTS = ("tx_driver.gds", "tx_driver_straps.spice", "straps.txt")
-FIGURES = ("vdrv_strap_ohm", "vss_strap_ohm", "pad_strap_ohm", "vdrv_contact_ohm",
-           "pad_contact_ohm", "vdrv_columns", "pad_columns", "drc_errors")
+FIGURES = ("vdrv_strap_ohm", "vss_strap_ohm", "pad_strap_ohm", "vgl_strap_ohm",
+           "vdrv_contact_ohm", "pad_contact_ohm", "vgl_contact_ohm", "vdrv_columns",
+           "pad_columns", "vgl_columns", "drc_errors")
 LINE    = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 

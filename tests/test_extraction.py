@@ -64,3 +64,15 @@ def test_missing_size_fails():
 def test_netlist_without_subcircuit_fails():
     with pytest.raises(RuntimeError, match="no complete subcircuit"):
         merge("* empty\n")
+
+
+def test_fingers_drawn_either_way_round_merge_with_their_well():
+    text = NETLIST.replace(".ends", "X4 vgl d g g sky130_fd_pr__pfet_01v8_lvt ad=0.28 pd=2.28 as=0.56 ps=4.56 w=2 l=0.35\n"
+                           "X5 g d vgl g sky130_fd_pr__pfet_01v8_lvt ad=0.56 pd=4.56 as=0.28 ps=2.28 w=2 l=0.35\n.ends")
+    low = [d for d in devices(merge(text)) if d[5].endswith("_lvt")]
+    assert len(low) == 1
+    assert low[0][1:5] == ["vgl", "d", "g", "g"]
+    sizes = dict(item.split("=") for item in low[0][6:])
+    assert sizes["m"] == "2"
+    assert float(sizes["ad"]) == pytest.approx(0.28)
+    assert float(sizes["as"]) == pytest.approx(0.56)

@@ -10,10 +10,13 @@ GOOD = """\
 vdrv_strap_ohm     = 0.1852
 vss_strap_ohm      = 0.04409
 pad_strap_ohm      = 0.1503
+vgl_strap_ohm      = 2.064
 vdrv_contact_ohm   = 2.202
 pad_contact_ohm    = 1.927
+vgl_contact_ohm    = 32.5
 vdrv_columns       = 28
 pad_columns        = 32
+vgl_columns        = 3
 drc_errors         = 0
 """
 
@@ -23,11 +26,18 @@ def test_figures_are_read():
     assert set(figures) == set(FIGURES)
     assert figures["vdrv_strap_ohm"] == pytest.approx(0.1852)
     assert figures["pad_columns"] == 32
+    assert figures["vgl_strap_ohm"] == pytest.approx(2.064)
 
 
 def test_missing_figure_is_named():
     text = "\n".join(line for line in GOOD.splitlines() if not line.startswith("pad_strap"))
     with pytest.raises(RuntimeError, match="pad_strap_ohm"):
+        parse_figures(text)
+
+
+def test_missing_vgl_strap_is_named():
+    text = "\n".join(line for line in GOOD.splitlines() if not line.startswith("vgl_strap"))
+    with pytest.raises(RuntimeError, match="vgl_strap_ohm"):
         parse_figures(text)
 
 
