@@ -167,6 +167,26 @@ proc inverter {x nf wn wp ly} {
     return $drains
 }
 
+# A strip inverter too wide for the usual rows grows toward the middle: its
+# nmos row down under the code tracks, its pmos row down over the middle
+# tracks, with the well following.
+proc stage {x nf wn wp} {
+    global nb pb ly height
+    set saved [list $nb $pb]
+    set nb [expr {min($nb, $ly - 0.34 - $wn)}]
+    set pb [expr {min($pb, $height - 0.68 - $wp)}]
+    if {$nb < 0.9 || $pb < $ly + 0.7} {
+        lassign $saved nb pb
+        error "an inverter of $wn and $wp um does not fit the strip"
+    }
+    if {$pb < [lindex $saved 1]} {
+        rect nwell [expr {$x - 0.3}] [expr {$pb - 0.18}] [expr {$x + [width_of $nf] + 0.3}] [lindex $saved 1]
+    }
+    set drains [inverter $x $nf $wn $wp $ly]
+    lassign $saved nb pb
+    return $drains
+}
+
 # metal 1 link at the contact level from a drain column to the next gate contact
 proc link {x0 x1 ly} {
     rect m1 [expr {$x0 - 0.13}] [expr {$ly - 0.135}] [expr {$x1 + 0.13}] [expr {$ly + 0.135}]
@@ -420,9 +440,12 @@ proc bank {x even} {
 proc strip {kind input dummy_input} {
     global nb pb ly height mid_track input_lines tie_x rail_x0 x_left pitch region
     global strap_vgl strap_vdd strap_vss x_s4 x_sub vgl_track
-    global inv_nf inv_wn inv_wp tg_wn tg_wp pu_nf pu_w pu_l pd_nf pd_w pd_l
+    global s3_nf s3_wn s3_wp inv_nf inv_wn inv_wp tg_wn tg_wp pu_nf pu_w pu_l pd_nf pd_w pd_l
 
-    # last stage sizes, as in the schematic
+    # third and last stage sizes, as in the schematic
+    set s3_nf  2       ;# third stage
+    set s3_wn  1.0
+    set s3_wp  2.4
     set inv_nf 2       ;# third stage output to the pull-down's gate
     set inv_wn 1.0
     set inv_wp 2.4
@@ -464,13 +487,13 @@ proc strip {kind input dummy_input} {
     m2_track [expr {[lindex $s2_drains 0] - 0.2}] [expr {$s3_gate + 0.2}] [lindex $mid_track 0]
     via1_at $s3_gate [lindex $mid_track 0]
     rect m1 [expr {$s3_gate - 0.13}] $ly [expr {$s3_gate + 0.13}] [lindex $mid_track 0]
-    set s3_drains [inverter $x 2 1.0 2.4 $ly]
-    set x [expr {$x + [width_of 2] + $gap}]
+    set s3_drains [stage $x $s3_nf $s3_wn $s3_wp]
+    set x [expr {$x + [width_of $s3_nf] + $gap}]
 
     # inverter to X_d on track B, transmission gate to X_u, X3 on track C
     set inv_gate [expr {$x + $region / 2}]
     link [lindex $s3_drains 0] $inv_gate $ly
-    set inv_drains [inverter $x $inv_nf $inv_wn $inv_wp $ly]
+    set inv_drains [stage $x $inv_nf $inv_wn $inv_wp]
     set x [expr {$x + [width_of $inv_nf] + $gap}]
     lassign [transmission_gate $x $tg_wn $tg_wp] tg_x3 tg_xu
     set x [expr {$x + [width_of 1] + 0.74}]
