@@ -40,22 +40,27 @@ XC4D    codet4  codeb4  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 
 * unit has its own diffusions so that the bits stay in binary ratio. The even
 * banks are held off.
 *
-* The last stage is skewed on purpose. A sub-driver gate at vdd/2 still
-* carries little current, so with equal edges a unit turning off would lead a
-* unit turning on by 20 ps or more and the odd mode of every edge would shift.
-* The weak pull-down delays turn-off until the two currents cross at half.
+* The last stage swings the sub-driver gate between vdd and vgl, the gate
+* voltage at which a unit at the low pad level carries about 2 % of its
+* current, so the whole edge is spent where current follows the gate nearly
+* linearly. Its pull-up and pull-down are both triode switches, so a unit
+* turning off mirrors the unit turning on in the exchange of a partner edge.
+* The pull-down to vgl is a low-threshold PMOS with its well on the gate node,
+* the only kit device that keeps overdrive at vgl. Its gate needs the
+* complement of the pull-up's, so the pull-up is reached through a pass gate
+* and the pull-down through an inverter of equal delay.
 XE01N   e0_1    a       vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage, fan-out 3
 XE01P   e0_1    a       vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 2.4 times the pull-down, equal edges
 XE02N   e0_2    e0_1    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 ad=0.1933 as=0.1933 pd=1.72 ps=1.72 $ bank driver, 1.1 ps a unit at tt
 XE02P   e0_2    e0_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ 2.4 times the pull-down, equal edges
-XE03N   e0_3    e0_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ restores the edge after the bank
-XE03P   e0_3    e0_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ 2.4 times the pull-down
-XE04T    e0_u    vdd     e0_3    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4N
-XE04S    e0_u    vss     e0_3    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4P
-XE04IN   e0_d    e0_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ INVN
-XE04IP   e0_d    e0_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ INVP
-XE04P    e0_g    e0_u    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ PU
-XE04L    vgl     e0_d    e0_g    e0_g  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=6 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ PD
+XE03N   e0_3    e0_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 nf=1 m=2 ad=0.2282 as=0.4564 pd=1.91 ps=3.82 $ sets turn-on timing against turn-off
+XE03P   e0_3    e0_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 m=2 ad=0.522 as=1.044 pd=3.89 ps=7.78 $ 1.5 times the first form, keeps the code steps at ss
+XE04T   e0_u    vdd     e0_3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pass gate, matches the inverter delay
+XE04S   e0_u    vss     e0_3    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the pass gate
+XE04IN  e0_d    e0_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 ad=0.1933 as=0.1933 pd=1.72 ps=1.72 $ turns the pull-down on, sets turn-off timing
+XE04IP  e0_d    e0_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ releases the pull-down ahead of the pull-up
+XE04P   e0_g    e0_u    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ triode switch to vdd, 50 ps gate edge at tt
+XE04L   vgl     e0_d    e0_g    e0_g  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=16 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ triode switch to vgl, well on the gate node
 XE0S0N  e0_2    vss     e0_k0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ unit switch, its channel is the load
 XE0S0P  e0_2    vdd     e0_k0   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same units
 XE0S1N  e0_2    vss     e0_k1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units
@@ -74,14 +79,14 @@ XE11N   e1_1    b       vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 XE11P   e1_1    b       vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy of the E0 stage, equal delay at code zero
 XE12N   e1_2    e1_1    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 ad=0.1933 as=0.1933 pd=1.72 ps=1.72 $ copy of the E0 stage, equal delay at code zero
 XE12P   e1_2    e1_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ copy of the E0 stage, equal delay at code zero
-XE13N   e1_3    e1_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ copy of the E0 stage, equal delay at code zero
-XE13P   e1_3    e1_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ copy of the E0 stage, equal delay at code zero
-XE14T    e1_u    vdd     e1_3    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4N
-XE14S    e1_u    vss     e1_3    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4P
-XE14IN   e1_d    e1_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ INVN
-XE14IP   e1_d    e1_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ INVP
-XE14P    e1_g    e1_u    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ PU
-XE14L    vgl     e1_d    e1_g    e1_g  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=6 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ PD
+XE13N   e1_3    e1_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 nf=1 m=2 ad=0.2282 as=0.4564 pd=1.91 ps=3.82 $ copy of the E0 stage, equal delay at code zero
+XE13P   e1_3    e1_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 m=2 ad=0.522 as=1.044 pd=3.89 ps=7.78 $ copy of the E0 stage, equal delay at code zero
+XE14T   e1_u    vdd     e1_3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 stage, equal delay at code zero
+XE14S   e1_u    vss     e1_3    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 stage, equal delay at code zero
+XE14IN  e1_d    e1_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 ad=0.1933 as=0.1933 pd=1.72 ps=1.72 $ copy of the E0 stage, equal delay at code zero
+XE14IP  e1_d    e1_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ copy of the E0 stage, equal delay at code zero
+XE14P   e1_g    e1_u    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ copy of the E0 stage, equal delay at code zero
+XE14L   vgl     e1_d    e1_g    e1_g  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=16 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ copy of the E0 stage, equal delay at code zero
 XE1S0N  e1_2    vss     e1_k0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
 XE1S0P  e1_2    vdd     e1_k0   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same units
 XE1S1N  e1_2    vss     e1_k1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
@@ -100,14 +105,14 @@ XO01N   o0_1    a       vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 XO01P   o0_1    a       vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy of the E0 stage, equal delay at code zero
 XO02N   o0_2    o0_1    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 ad=0.1933 as=0.1933 pd=1.72 ps=1.72 $ copy of the E0 stage, equal delay at code zero
 XO02P   o0_2    o0_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ copy of the E0 stage, equal delay at code zero
-XO03N   o0_3    o0_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ copy of the E0 stage, equal delay at code zero
-XO03P   o0_3    o0_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ copy of the E0 stage, equal delay at code zero
-XO04T    o0_u    vdd     o0_3    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4N
-XO04S    o0_u    vss     o0_3    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4P
-XO04IN   o0_d    o0_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ INVN
-XO04IP   o0_d    o0_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ INVP
-XO04P    o0_g    o0_u    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ PU
-XO04L    vgl     o0_d    o0_g    o0_g  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=6 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ PD
+XO03N   o0_3    o0_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 nf=1 m=2 ad=0.2282 as=0.4564 pd=1.91 ps=3.82 $ copy of the E0 stage, equal delay at code zero
+XO03P   o0_3    o0_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 m=2 ad=0.522 as=1.044 pd=3.89 ps=7.78 $ copy of the E0 stage, equal delay at code zero
+XO04T   o0_u    vdd     o0_3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 stage, equal delay at code zero
+XO04S   o0_u    vss     o0_3    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 stage, equal delay at code zero
+XO04IN  o0_d    o0_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 ad=0.1933 as=0.1933 pd=1.72 ps=1.72 $ copy of the E0 stage, equal delay at code zero
+XO04IP  o0_d    o0_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ copy of the E0 stage, equal delay at code zero
+XO04P   o0_g    o0_u    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ copy of the E0 stage, equal delay at code zero
+XO04L   vgl     o0_d    o0_g    o0_g  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=16 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ copy of the E0 stage, equal delay at code zero
 XO0S0N  o0_2    codet0  o0_k0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
 XO0S0P  o0_2    codeb0  o0_k0   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same units
 XO0S1N  o0_2    codet1  o0_k1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
@@ -126,14 +131,14 @@ XO11N   o1_1    bb      vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 XO11P   o1_1    bb      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy of the E0 stage, equal delay at code zero
 XO12N   o1_2    o1_1    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 ad=0.1933 as=0.1933 pd=1.72 ps=1.72 $ copy of the E0 stage, equal delay at code zero
 XO12P   o1_2    o1_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ copy of the E0 stage, equal delay at code zero
-XO13N   o1_3    o1_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ copy of the E0 stage, equal delay at code zero
-XO13P   o1_3    o1_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ copy of the E0 stage, equal delay at code zero
-XO14T    o1_u    vdd     o1_3    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4N
-XO14S    o1_u    vss     o1_3    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ TG4P
-XO14IN   o1_d    o1_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=2 ad=0.14 as=0.28 pd=1.28 ps=2.56 $ INVN
-XO14IP   o1_d    o1_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=2 ad=0.348 as=0.696 pd=2.69 ps=5.38 $ INVP
-XO14P    o1_g    o1_u    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ PU
-XO14L    vgl     o1_d    o1_g    o1_g  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=6 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ PD
+XO13N   o1_3    o1_2    vss     vss  sky130_fd_pr__nfet_01v8 w=1.63 l=0.15 nf=1 m=2 ad=0.2282 as=0.4564 pd=1.91 ps=3.82 $ copy of the E0 stage, equal delay at code zero
+XO13P   o1_3    o1_2    vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 m=2 ad=0.522 as=1.044 pd=3.89 ps=7.78 $ copy of the E0 stage, equal delay at code zero
+XO14T   o1_u    vdd     o1_3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 stage, equal delay at code zero
+XO14S   o1_u    vss     o1_3    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 stage, equal delay at code zero
+XO14IN  o1_d    o1_3    vss     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 m=3 ad=0.1933 as=0.1933 pd=1.72 ps=1.72 $ copy of the E0 stage, equal delay at code zero
+XO14IP  o1_d    o1_3    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 m=3 ad=0.464 as=0.464 pd=3.587 ps=3.587 $ copy of the E0 stage, equal delay at code zero
+XO14P   o1_g    o1_u    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 nf=1 m=4 ad=0.2755 as=0.4132 pd=2.19 ps=3.285 $ copy of the E0 stage, equal delay at code zero
+XO14L   vgl     o1_d    o1_g    o1_g  sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 m=16 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ copy of the E0 stage, equal delay at code zero
 XO1S0N  o1_2    codet0  o1_k0   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load
 XO1S0P  o1_2    codeb0  o1_k0   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PMOS half of the same units
 XO1S1N  o1_2    codet1  o1_k1   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of the E0 bank bit, same load

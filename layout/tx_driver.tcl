@@ -275,7 +275,7 @@ proc transmission_gate {x wn wp} {
 # pull-up's first X_g column and the right end of the stage.
 proc output_stage {x} {
     global nb pb height rail region ly mid_track
-    global pu_nf pu_w pu_l pd_nf pd_w pd_l pd_bottom vgl_track vgl_columns_x
+    global pu_nf pu_w pu_l pd_nf pd_w pd_l pd_bottom vgl_bus vgl_columns_x
     set xp [expr {$x + 0.3}]
 
     # pull-down rows, hung from a fixed top so the vgl track stays put
@@ -306,16 +306,18 @@ proc output_stage {x} {
     rect m1   $xp $tap0 $pd_end [expr {$ly + 0.135}]
     rect nwell [expr {$xp - 0.2}] [expr {$pd_bottom - 0.2}] [expr {$pd_end + 0.2}] [expr {$tap1 + 0.2}]
 
-    # sources on X_g rise into the tap, drains on vgl take two via1 to the
-    # track, which clears the lowest code track by the metal 2 spacing
-    set vgl_track [list [expr {$top - 0.76}] $top]
+    # Sources on X_g rise into the tap. Drains on vgl drop across the gate
+    # bar to a metal 1 bus under the island, so that no vgl metal runs over
+    # the sub-driver gate's columns.
+    set vgl_bus [list [expr {$rail + 0.14}] [expr {$pd_bottom - 0.14}]]
+    if {$pd_bottom - 0.14 - ($rail + 0.14) < 0.3} { error "no room for the vgl bus under a pull-down of $pd_w um" }
     set vgl_columns_x {}
     foreach cx $pd_cols i [lsearch -all $pd_cols *] {
         column_m1 $cx [expr {$pd_bottom + 0.06}] [expr {$top - 0.06}]
         if {$i % 2 == 0} {
             rect m1 [expr {$cx - 0.13}] $pd_bottom [expr {$cx + 0.13}] $tap1
         } else {
-            rect via1 [expr {$cx - 0.13}] [expr {$top - 0.7}] [expr {$cx + 0.13}] [expr {$top - 0.06}]
+            rect m1 [expr {$cx - 0.13}] [lindex $vgl_bus 0] [expr {$cx + 0.13}] $pd_bottom
             lappend vgl_columns_x $cx
         }
     }
@@ -439,22 +441,22 @@ proc bank {x even} {
 # one strip; returns the x where the gate link leaves the last stage
 proc strip {kind input dummy_input} {
     global nb pb ly height mid_track input_lines tie_x rail_x0 x_left pitch region
-    global strap_vgl strap_vdd strap_vss x_s4 x_sub vgl_track
+    global strap_vgl strap_vdd strap_vss x_s4 x_sub vgl_bus vgl_pad
     global s3_nf s3_wn s3_wp inv_nf inv_wn inv_wp tg_wn tg_wp pu_nf pu_w pu_l pd_nf pd_w pd_l
 
     # third and last stage sizes, as in the schematic
     set s3_nf  2       ;# third stage
-    set s3_wn  1.0
-    set s3_wp  2.4
-    set inv_nf 2       ;# third stage output to the pull-down's gate
+    set s3_wn  1.63
+    set s3_wp  3.6
+    set inv_nf 3       ;# third stage output to the pull-down's gate
     set inv_wn 1.0
     set inv_wp 2.4
-    set tg_wn  1.0     ;# third stage output to the pull-up's gate, one finger
-    set tg_wp  1.0
+    set tg_wn  0.42    ;# third stage output to the pull-up's gate, one finger
+    set tg_wp  0.42
     set pu_nf  4       ;# pull-up pmos to vdd
     set pu_w   1.9
     set pu_l   0.15
-    set pd_nf  6       ;# low-threshold pull-down pmos to vgl
+    set pd_nf  16      ;# low-threshold pull-down pmos to vgl
     set pd_w   2.0
     set pd_l   0.35
 
@@ -541,11 +543,15 @@ proc strip {kind input dummy_input} {
     rail_to_strap {*}$strap_vdd [expr {$height - 0.48}]
     rail_to_strap {*}$strap_vss 0
 
-    # vgl track from the pull-down's drains to a via2 field under the strap
+    # vgl bus to a via field under the strap, clear of the gate link above
     lassign $strap_vgl x0 x1
-    rect m2 [expr {[lindex $::vgl_columns_x 0] - 0.2}] [lindex $vgl_track 0] $x1 [lindex $vgl_track 1]
-    rect m2 $x0 0.8 $x1 [lindex $vgl_track 1]
-    rect via2 [expr {$x0 + 0.1}] 0.9 [expr {$x1 - 0.1}] [expr {[lindex $vgl_track 1] - 0.1}]
+    lassign $vgl_bus y0 y1
+    set vgl_pad [list $y0 [expr {$ly - 0.14 - 0.275}]]
+    rect m1 [expr {[lindex $::vgl_columns_x 0] - 0.13}] $y0 $x1 $y1
+    rect m1   $x0 $y0 $x1 [lindex $vgl_pad 1]
+    rect via1 [expr {$x0 + 0.05}] [expr {$y0 + 0.1}] [expr {$x1 - 0.05}] [expr {[lindex $vgl_pad 1] - 0.1}]
+    rect m2   $x0 $y0 $x1 [lindex $vgl_pad 1]
+    rect via2 [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {[lindex $vgl_pad 1] - 0.1}]
 
     return $first_xg
 }
@@ -879,21 +885,22 @@ foreach {ya yb} [list 0.7 [expr {$ly - 0.45}] [expr {$ly + 0.45}] [expr {$height
 set vss_ohm [expr {($r_mcon / $tie_mcons + $r_via1 / $tie_via1 + $r_via2 / $tie_via2) / 4}]
 
 # VGL: one strip's pull-down, from the li over its drain contacts through the
-# columns and the vgl track to the via2 field under the strap. The pull-downs
-# conduct one or two at a time, on an edge, so one strip's path is the figure
-# and the resistor in the decks, which is pessimistic when two conduct.
+# columns and the bus under them to the via field under the strap. The
+# pull-downs conduct one or two at a time, on an edge, so one strip's path is
+# the figure and the resistor in the decks, pessimistic when two conduct.
 set vgl_columns [llength $vgl_columns_x]
 set vgl_long    [expr {$pd_w - 0.12}]
 set vgl_mcons   [cuts $vgl_long 0 0.17 0.19]
 set vgl_licons  [cuts $vgl_long 0 0.17 0.17]
-lassign $vgl_track y0 y1
-set vgl_via1    [expr {[cuts 0.26 0.055 0.15 0.17] * [cuts [expr {$y1 - $y0 - 0.12}] 0.055 0.15 0.17]}]
-set vgl_rise    [expr {(($y0 + $y1) / 2 - $pd_bottom) / 3}]
-set vgl_column_ohm [expr {$r_mcon / $vgl_mcons + $r_m1 * $vgl_rise / 0.26 + $r_via1 / $vgl_via1}]
+lassign $vgl_bus y0 y1
+set vgl_drop    [expr {$pd_bottom - ($y0 + $y1) / 2 + $pd_w / 3}]
+set vgl_column_ohm [expr {$r_mcon / $vgl_mcons + $r_m1 * $vgl_drop / 0.26}]
 lassign $strap_vgl x0 x1
 set vgl_run     [expr {$x0 - [lindex $vgl_columns_x end] + ([lindex $vgl_columns_x end] - [lindex $vgl_columns_x 0]) / 3}]
-set vgl_via2    [expr {[cuts [expr {$x1 - $x0 - 0.2}] 0.04 0.2 0.2] * [cuts [expr {$y1 - 0.1 - 0.9}] 0.04 0.2 0.2]}]
-set vgl_ohm [expr {$vgl_column_ohm / $vgl_columns + $r_m2 * $vgl_run / ($y1 - $y0) + $r_via2 / $vgl_via2}]
+set pad_tall    [expr {[lindex $vgl_pad 1] - [lindex $vgl_pad 0] - 0.2}]
+set vgl_via1    [expr {[cuts [expr {$x1 - $x0 - 0.1}] 0.055 0.15 0.17] * [cuts $pad_tall 0.055 0.15 0.17]}]
+set vgl_via2    [expr {[cuts [expr {$x1 - $x0 - 0.2}] 0.04 0.2 0.2] * [cuts $pad_tall 0.04 0.2 0.2]}]
+set vgl_ohm [expr {$vgl_column_ohm / $vgl_columns + $r_m1 * $vgl_run / ($y1 - $y0) + $r_via1 / $vgl_via1 + $r_via2 / $vgl_via2}]
 set vgl_contact_ohm [expr {$r_pdc / ($vgl_licons * $vgl_columns)}]
 
 set figures [open $out/straps.txt w]
