@@ -6,11 +6,11 @@ tx_driver is drawn by layout/tx_driver.tcl, a Magic script that paints the kit's
 
 ![tx_driver layout](../tx_driver_layout.png)
 
-The block is 39.4 um wide and 53.3 um tall (tx_driver.area_um2 = 2100, signoff run of the tx_driver configuration). Four predriver strips are stacked, E0, O0, O1 and E1 from the bottom, every other one mirrored so that neighbours share a rail. Each strip runs from left to right through the input dummy, the first two stages, the 31-unit delay bank, the third stage, the last stage, the vgl, vdd and vss straps and the sub-driver at the pad edge. The strips are drawn by one procedure, and only the net on the bank's gate tracks differs: codes in O0 and O1, the rails in E0 and E1. Two rows of code buffers lie above the strips. Their ten outputs run down on metal 3 over all four strips and drop onto the code tracks of the odd strips.
+The block is 46.2 um wide and 53.3 um tall (tx_driver.area_um2 = 2459, signoff run of the tx_driver configuration). Four predriver strips are stacked, E0, O0, O1 and E1 from the bottom, every other one mirrored so that neighbours share a rail. Each strip runs from left to right through the input dummy, the first two stages, the 31-unit delay bank, the third stage, the last stage, the vgl, vdd and vss straps and the sub-driver at the pad edge. The strips are drawn by one procedure, and only the net on the bank's gate tracks differs: codes in O0 and O1, the rails in E0 and E1. Two rows of code buffers lie above the strips. Their ten outputs run down on metal 3 over all four strips and drop onto the code tracks of the odd strips.
 
 Each sub-driver is one 14-finger row of 1.24 um gates turned on its side next to its strip. The VDRV columns rise straight into a metal 2 and 3 sheet laid over the sub-drivers, which is the VDRV pin. The pad columns run on metal 1 under that sheet to a 2 um pad strap beside it, which is the pad pin. The sub-drivers' body ties lie under the 2 um vss strap to their left. The even units carry a gate-only finger at each end, between two pad columns, so every sub-driver has the same footprint and the same gate load.
 
-The nmos of the third stage and of the inverter after it are drawn as 2 fingers of 1 um, the width of the schematic's single devices split so that each inverter has as many nmos as pmos fingers on a shared poly. The schematic has the same fingers.
+Every device is drawn with the schematic's fingers and widths, and each inverter has as many nmos as pmos fingers on a shared poly. The third stage's fingers of 1.63 and 3.6 um are too wide for the strip's usual rows, so its nmos row grows down under the code tracks and its pmos row down over the middle tracks, with the vdd well following.
 
 ### 1.1 Last stage
 
@@ -18,16 +18,16 @@ The last stage swings the sub-driver gate X_g between vdd and the gate-low rail 
 
 | Device | Between | Gate | Drawn as |
 |---|---|---|---|
-| Inverter | X3 to X_d | X3 | 2 nmos fingers of 1 um, 2 pmos fingers of 2.4 um |
-| Transmission gate | X3 to X_u | nmos on vdd, pmos on vss | one finger of 1 um each |
+| Inverter | X3 to X_d | X3 | 3 nmos fingers of 1 um, 3 pmos fingers of 2.4 um |
+| Transmission gate | X3 to X_u | nmos on vdd, pmos on vss | one finger of 0.42 um each |
 | Pull-up pmos | vdd to X_g | X_u | 4 fingers of 1.9 um |
-| Pull-down low-threshold pmos | X_g to vgl | X_d | 6 fingers of 2 um, 0.35 um long, body on X_g |
+| Pull-down low-threshold pmos | X_g to vgl | X_d | 16 fingers of 2 um, 0.35 um long, body on X_g |
 
 The transmission gate's nmos gate climbs to the vdd rail and its pmos gate drops to the vss rail on li, which passes under the metal 1 of its two columns. X3 runs on a metal 2 track over the inverter, X_d on the track below it to a metal 1 drop at the pull-down's gate bar, and X_u on metal 1 to the pull-up's gate bar below its row.
 
-The pull-up sits in the strip's vdd n-well. The pull-down lies under it in an n-well island of its own, which carries X_g. An n+ tap runs along the island's top, and the pull-down's X_g columns, the pull-up's drains and the link to the sub-driver all join on its metal 1. The kit's Magic type for the low-threshold pmos is pfetlvt, painted over each channel, and Magic grows the LVTN implant around it. N-wells at different potentials must be 1.27 um apart (nwell.2a). The island keeps 2.2 um from the vdd well of its strip and 3.2 um from the island of the strip that shares its vss rail. The island itself is 4.5 by 3.1 um.
+The pull-up sits in the strip's vdd n-well. The pull-down lies under it in an n-well island of its own, which carries X_g. An n+ tap runs along the island's top, and the pull-down's X_g columns, the pull-up's drains and the link to the sub-driver all join on its metal 1. The kit's Magic type for the low-threshold pmos is pfetlvt, painted over each channel, and Magic grows the LVTN implant around it. N-wells at different potentials must be 1.27 um apart (nwell.2a). The island keeps 2.2 um from the vdd well of its strip and 3.2 um from the island of the strip that shares its vss rail. The island itself is 10.8 by 3.1 um, and its width sets most of the block's growth over the drawing before the gate-low stage.
 
-The vgl strap is a 1 um metal 3 strap over all four strips, between the last stages and the vdd strap, and is the vgl pin. Each pull-down's three vgl columns take two via1 each onto a 0.76 um metal 2 track, which clears the lowest code track by the metal 2 spacing and ends in a field of fourteen via2 under the strap.
+The vgl strap is a 1 um metal 3 strap over all four strips, between the last stages and the vdd strap, and is the vgl pin. Each pull-down's eight vgl columns drop across its gate bar to a metal 1 bus 1.04 um tall under the island, so that no vgl metal runs over the X_g columns, and the bus ends in a field of 33 via1 and 18 via2 under the strap.
 
 ## 2. Strap and contact resistance
 
@@ -40,9 +40,9 @@ The pull-downs conduct one or two at a time, on an edge, so the vgl figure is on
 | VDRV (28 columns) | 0.185 | 0.2 | 2.202 | 2.388 |
 | ground | 0.044 | 0.2 | not counted | 0.044 |
 | pad (32 columns) | 0.150 | 0.5 | 1.927 | 2.077 |
-| vgl (3 columns, one strip) | 2.064 | none | 32.5 | 34.56 |
+| vgl (8 columns, one strip) | 1.156 | none | 12.19 | 13.34 |
 
-blocks/tx_driver_straps.spice, written by the script, wraps tx_driver with these four resistors, and the lane, driver, fext, droop and characterisation decks instantiate the wrapper. The licons of the body ties and of the island tap carry no current and are left out. The kit's device models may already hold part of the diffusion contacts' resistance, so the series figures can be pessimistic by that part. Of the vgl path, the 18 p+ licons of the drain columns make 32.5 ohm. A first vgl track of 0.48 um gave each column one via1, which made 1.5 of 3.1 ohm of strap, so the track was widened to take two.
+blocks/tx_driver_straps.spice, written by the script, wraps tx_driver with these four resistors, and the lane, driver, fext, droop and characterisation decks instantiate the wrapper. The licons of the body ties and of the island tap carry no current and are left out. The kit's device models may already hold part of the diffusion contacts' resistance, so the series figures can be pessimistic by that part. Of the vgl path, the 48 p+ licons of the drain columns make 12.19 ohm.
 
 The contacts, not the straps, set the drawn driver's loss. On the drawing before the gate-low stage, in the driver bench at tt, the near-end levels fell from 173.5 and 265.8 mV on the schematic to 167.7 and 251.0 mV on the extracted driver with these resistors (swing 92.3 to 83.3 mV), and lane30 gave 36.33, 38.56 and 33.81 mV of eye at tt, ss and ff against 40.27, 41.76 and 38.65 mV with the schematic driver (lane30, extracted driver, in the clean-clone CI run that the datasheet quotes, and the run before it). The present drawing has not yet been run in the driver bench or the lanes.
 
@@ -53,18 +53,18 @@ The schematic carries no estimated wire loads since the block was first drawn, s
 | Net | Previous drawing, fF | Extracted, fF |
 |---|---|---|
 | first stage out (e0_1) | 3.19 | 3.19 |
-| bank node (e0_2) | 11.19 | 11.13 |
-| third stage out (e0_3) | 3.84 | 4.88 |
-| pull-up gate (e0_u) | none | 2.39 |
-| pull-down gate (e0_d) | none | 5.35, of which 1.26 to e0_g |
-| sub-driver gates (e0_g) | 7.46 | 12.93, of which 2.32 to vgl |
-| vgl | none | 24.8 |
+| bank node (e0_2) | 11.19 | 11.18 |
+| third stage out (e0_3) | 3.84 | 5.77 |
+| pull-up gate (e0_u) | none | 2.08 |
+| pull-down gate (e0_d) | none | 9.93, of which 2.62 to e0_g |
+| sub-driver gates (e0_g) | 7.46 | 20.27, of which 5.20 to vgl |
+| vgl | none | 56.0, of which 15.7 to vss |
 | input a | 7.03 | 7.14 |
 | pad | 34.2, of which 23.0 to VDRV | 34.2, of which 23.0 to VDRV |
 
-The four predrivers agree within 0.01 fF on every net, so code zero stays at zero modal delay as far as the wiring goes. The sub-driver gate gains the pull-down's source columns, the island tap and the vgl track that crosses the source columns. The island's well junction to the substrate is not in the extraction, since the kit's Magic technology file gives the n-well no area capacitance, nor in the schematic. By the kit's n-well junction figure (0.092 fF/um2 at zero bias) its 13.9 um2 add about 1.3 fF at zero bias and less at the gate's levels, the same on all four gates.
+The four predrivers agree within 0.03 fF on every net, E0's pull-down gate being the lightest, so code zero stays at zero modal delay as far as the wiring goes. The sub-driver gate gains the pull-down's source columns and the island tap. Most of its coupling to vgl lies between the interleaved source and drain columns of the pull-down, since a first drawing with a metal 2 vgl track over the source columns gave 5.73 fF and the bus under the island 5.20 fF. The island's well junction to the substrate is not in the extraction, since the kit's Magic technology file gives the n-well no area capacitance, nor in the schematic. By the kit's n-well junction figure (0.092 fF/um2 at zero bias) its 33.5 um2 add about 3.1 fF at zero bias and less at the gate's levels, the same on all four gates.
 
-On the alone bench at tt the extracted driver gives a modal range of 35.5 ps (`signoff sim signoff/tx_driver.toml alone --corner tt`, with the gate-low rail's schematic as drafted when this drawing was made).
+On the alone bench at tt the extracted driver gives a modal range of 36.1 ps (`signoff sim signoff/tx_driver.toml alone --corner tt`, with the gate-low rail's schematic as drafted when this drawing was made).
 
 ## 4. Design failures
 
