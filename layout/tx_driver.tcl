@@ -271,14 +271,15 @@ proc transmission_gate {x wn wp} {
 }
 
 # Pull-up above and pull-down below, both starting 0.3 um right of x, where
-# X_d comes down on metal 1 to the pull-down's gate bar. Returns the x of the
-# pull-up's first X_g column and the right end of the stage.
+# X_d comes down on metal 1 to the pull-down's gate bar. Returns the pull-up's
+# first X_g column, the right end of the stage, and the place of the pull-up's
+# gate contact.
 proc output_stage {x} {
     global nb pb height rail region ly mid_track
     global pu_nf pu_w pu_l pd_nf pd_w pd_l pd_bottom vgl_bus vgl_columns_x
     set xp [expr {$x + 0.3}]
 
-    # pull-down rows, hung from a fixed top so the vgl track stays put
+    # pull-down row, hung from a fixed top under the tap and the gate link
     set top 3.8
     set pd_bottom [expr {$top - $pd_w}]
     set bar [expr {$pd_bottom - 0.3}]
@@ -323,6 +324,7 @@ proc output_stage {x} {
     }
 
     # pull-up, gate bar below its row
+    if {$pb + $pu_w > $height - 0.68} { error "a pull-up of $pu_w um reaches the vdd rail" }
     set bar_u [expr {$pb - 0.6}]
     set pu_cols [fingers p $xp $pb $pu_w $pu_nf [expr {$bar_u - 0.165}] [expr {$pb + $pu_w + 0.13}] $pu_l]
     set pu_end [expr {$xp + [width_of $pu_nf $pu_l]}]
