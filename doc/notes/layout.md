@@ -64,7 +64,7 @@ The schematic carries no estimated wire loads since the block was first drawn, s
 
 The four predrivers agree within 0.03 fF on every net, E0's pull-down gate being the lightest, so code zero stays at zero modal delay as far as the wiring goes. The sub-driver gate gains the pull-down's source columns and the island tap. Most of its coupling to vgl lies between the interleaved source and drain columns of the pull-down, since a first drawing with a metal 2 vgl track over the source columns gave 5.73 fF and the bus under the island 5.20 fF. The island's well junction to the substrate is not in the extraction, since the kit's Magic technology file gives the n-well no area capacitance, nor in the schematic. By the kit's n-well junction figure (0.092 fF/um2 at zero bias) its 33.5 um2 add about 3.1 fF at zero bias and less at the gate's levels, the same on all four gates.
 
-On the alone bench at tt the extracted driver gives a modal range of 36.1 ps (`signoff sim signoff/tx_driver.toml alone --corner tt`, with the gate-low rail's schematic as drafted when this drawing was made).
+In the signoff run of the tx_driver configuration, the alone bench gives a modal range of 36.1, 45.3 and 30.5 ps at tt, ss and ff on the extracted driver (row modal_range_alone, at least 20 ps), with the gate-low rail's schematic included in the deck.
 
 ## 4. Design failures
 
