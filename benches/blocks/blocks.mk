@@ -8,7 +8,8 @@ BLOCK_CORNERS := tt ss ff
 BLOCK_BENCHES := serializer_prbs serializer_dcd serializer_divider serializer_latch \
                  deserializer \
                  slicer_timing slicer_trim slicer_reference slicer_flipcode \
-                 rxclock_receiver rxclock_mux rxclock_settle rxclock_delay rxclock_path
+                 rxclock_receiver rxclock_mux rxclock_settle rxclock_delay rxclock_path \
+                 gate_bias
 
 BLOCK_GOAL    := $(.DEFAULT_GOAL)
 BLOCK_TARGETS := $(addprefix block-bench-,$(BLOCK_BENCHES))
