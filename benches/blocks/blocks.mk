@@ -9,7 +9,7 @@ BLOCK_BENCHES := serializer_prbs serializer_dcd serializer_divider serializer_la
                  deserializer \
                  slicer_timing slicer_trim slicer_reference slicer_flipcode \
                  rxclock_receiver rxclock_mux rxclock_settle rxclock_delay rxclock_path \
-                 driver_exchange driver_glitch
+                 driver_exchange driver_glitch gate_bias
 
 BLOCK_GOAL    := $(.DEFAULT_GOAL)
 BLOCK_TARGETS := $(addprefix block-bench-,$(BLOCK_BENCHES))
