@@ -426,11 +426,11 @@ def test_victim_held_at_its_level(level, value):
 
 def test_driver_lines_of_the_present_driver():
     ports = subcircuit_ports((spice.ROOT / "blocks" / "tx_driver_straps.spice").read_text(), "tx_driver_straps")
-    lines = driver_lines(ports)
-    if "vgl" in ports:
-        pytest.skip("the committed driver has a VGL port; the next test covers it")
-    assert lines == ["Xdrv0   q0 q0b q1 q1b code4 code3 code2 code1 code0 pad0 vdrv vdd 0  tx_driver_straps",
-                     "Xdrv1   q1 q1b q0 q0b code4 code3 code2 code1 code0 pad1 vdrv vdd 0  tx_driver_straps"]
+    bias = subcircuit_ports((spice.ROOT / "blocks" / "tx_gate_bias.spice").read_text(), "tx_gate_bias")
+    assert driver_lines(ports, bias) == [
+        "Xdrv0   q0 q0b q1 q1b code4 code3 code2 code1 code0 pad0 vdrv vgl vdd 0  tx_driver_straps",
+        "Xdrv1   q1 q1b q0 q0b code4 code3 code2 code1 code0 pad1 vdrv vgl vdd 0  tx_driver_straps",
+        "Xbias   vgl vdrv vdd 0  tx_gate_bias"]
 
 
 def test_driver_lines_with_gate_low_rail():
