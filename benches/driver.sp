@@ -6,7 +6,8 @@ driver bench -- modal delay, levels and static crosstalk of the encoded driver
 * Modal delay of an edge is the mid-crossing of the odd-mode pad voltage
 * (w0n - w1n) minus that of the even-mode pad voltage ((w0n + w1n) / 2). Each
 * mode's mid-level lies halfway between its own values at the edge's source
-* step and 350 ps later. Four edges are taken at every code: a rising and
+* step and 650 ps later, since the driver's own delay reaches 300 ps at ss.
+* Four edges are taken at every code, 700 ps apart: a rising and
 * falling with b low, then b rising and falling with a low. The range is the
 * smallest of the four (code 31 minus code 0), the step figures the worst
 * adjacent-code step over all four. The levels are DC operating points at the
@@ -29,10 +30,10 @@ Xvgl    vgl   vdrv  vdd   0  tx_gate_bias
 * -----------------------------------------------------------------------------
 * data, 40 ps edges through an estimate of the final multiplexer's output
 * -----------------------------------------------------------------------------
-Va      a_s   0     dc 0      pwl(0 0 50p 0 90p {vdd} 400p {vdd} 440p 0)
-Vab     ab_s  0     dc {vdd}  pwl(0 {vdd} 50p {vdd} 90p 0 400p 0 440p {vdd})
-Vb      b_s   0     dc 0      pwl(0 0 750p 0 790p {vdd} 1100p {vdd} 1140p 0)
-Vbb     bb_s  0     dc {vdd}  pwl(0 {vdd} 750p {vdd} 790p 0 1100p 0 1140p {vdd})
+Va      a_s   0     dc 0      pwl(0 0 50p 0 90p {vdd} 750p {vdd} 790p 0)
+Vab     ab_s  0     dc {vdd}  pwl(0 {vdd} 50p {vdd} 90p 0 750p 0 790p {vdd})
+Vb      b_s   0     dc 0      pwl(0 0 1450p 0 1490p {vdd} 2150p {vdd} 2190p 0)
+Vbb     bb_s  0     dc {vdd}  pwl(0 {vdd} 1450p {vdd} 1490p 0 2150p 0 2190p {vdd})
 Ra      a_s   a     300
 Rab     ab_s  ab    300
 Rb      b_s   b     300
@@ -152,10 +153,10 @@ let i_wire = 1000 * mean(idrv) / 2
 * -----------------------------------------------------------------------------
 let starts = vector(4)
 let starts[0] = 50e-12
-let starts[1] = 400e-12
-let starts[2] = 750e-12
-let starts[3] = 1100e-12
-let settled = 350e-12
+let starts[1] = 750e-12
+let starts[2] = 1450e-12
+let starts[3] = 2150e-12
+let settled = 650e-12
 let dly = vector(128)
 let edge = vector(4)
 let code = 0
@@ -191,7 +192,7 @@ while code < 32
   alter vc1 dc = $&c1
   alter vc0 dc = $&c0
 
-  tran 5p 1.46n
+  tran 5p 2.86n
   set tp = $curplot
   strcmp same $tp $res
   if $same = 0
