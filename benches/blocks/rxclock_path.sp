@@ -6,7 +6,6 @@ lenmodo forwarded clock path against its transmit replica
 * signoff sim.
 
 .include $ROOT/channel/channel_clock_30mm.spice
-.include $ROOT/blocks/tx_driver_straps.spice
 
 * -----------------------------------------------------------------------------
 * supplies, one per measured block
