@@ -334,3 +334,102 @@ table. Each was fixed in the RTL, and the logic notes give the rules as built.
      - OFFSET fails with the dead-wire cause where a slicer's two searches
        lie fewer than 8 codes apart.
      - logic bench case 7 (FAIL in OFFSET, dead wire, wire 2)
+
+5. Review of the built slice: the quiet wire's exchange
+=======================================================
+
+A review of the built slice found that the quiet wire's own exchange of
+sub-drivers held the trained crosstalk near its code-zero value and that the
+model could not see it. The plan was changed (a gate-low rail for the last
+predriver stage, the driver in the model unit by unit) and reviewed once
+more. The rows below are those of the driver and the model. The rows of the
+logic and the receive clock (BR3 to BR14) are not built yet and stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - BR1
+     - The model gave every sub-driver edge one symmetric ramp, so the quiet
+       wire's exchange glitch could not appear (0.4 mV of same-sign part
+       against the transistors' 7 mV at tt, code 0).
+     - high
+     - The driver enters the model as four units, each with its own turn-on
+       and turn-off edge measured at the pads of the simulated view behind
+       the final multiplexer, at the same corner.
+     - model bench prints fext_same_sign_code0_mv; the fext bench prints the
+       model's figures at the transistors' codes; ``make fext-sweep`` holds
+       the model's FEXT of every code against the 32-code transistor sweep
+       (run at tt only, figures in the model notes)
+   * - BR2
+     - The modal delay per code was timed at the predriver gates with the
+       code-zero offset taken out, so the model's null sat about three codes
+       above the transistors'.
+     - high
+     - Modal delay timed at the pads from the units' output currents, with
+       the code-zero offset kept. Code zero, each bit's own code and full
+       code are simulated and the others summed from their bits.
+     - fext bench prints best_code_offset, the transistors' least of the
+       logic's code and one code either side, less the logic's code
+   * - BR15
+     - The forwarded clock's driver was a copy of the schematic driver with
+       estimated wire loads, so it no longer replicated the drawn data
+       driver.
+     - medium
+     - Not fixed. A replica of the drawn driver with its straps was built and
+       run: it moved the forwarded clock 60 ps later against the data at tt,
+       and the logic's PHASE then ended in FAIL at 8 mm, because the 0.98 UI
+       eye left no error code in the in-phase scan. The copy of the
+       schematic, now on VGL, stays until PHASE handles an eye with no
+       error region.
+     - stands in signoff/pending (clock_replica_drawn)
+   * - PR1
+     - A standard PMOS pull-down to VGL cuts off near 1 V, and an NMOS to a
+       1 V rail has no overdrive at ss, so the turn-off would slow where the
+       last current flows.
+     - high
+     - Pull-down by a low-threshold PMOS with its n-well on the sub-driver
+       gate: 0.49 V of overdrive at VGL at ss and 100 C, 0.36 V at ss and
+       0 C.
+     - driver_exchange design deck (gate edges and the exchange's current
+       sum at tt, ss and ff); driver bench modal_step at every corner
+   * - PR2
+     - The sub-driver's turn-off point moves about 126 mV between a wire's
+       levels, so VGL cannot suit both, and the off-current had no budget
+       line.
+     - high
+     - VGL at the low level's 2 % point. The odd units' own turn-off skew was
+       tried and not used, since it helped the quiet-high victim and hurt
+       the quiet-low one as much. The off-current has its own line in the
+       datasheet's voltage budget.
+     - fext bench with the victim quiet low and quiet high at every corner;
+       lane30 eye at every corner
+   * - PR3
+     - No bench loaded the gate-low rail with its bus, and 1 mV on VGL moves
+       the far-end zero by about 0.18 mV.
+     - high
+     - tx_gate_bias with about 1.15 nF of decoupling and a local sink loop;
+       the droop bench holds it with eight drivers, and the lane's bench
+       sources for the other three pairs put their gate charge into VGL.
+     - gate_bias design bench (VGL, output impedance, pulse load); droop
+       bench prints vgl_pp_mv and vgl_shift_mv at every corner
+   * - PR4
+     - A 32-code transistor sweep at three corners costs about two CPU hours.
+     - medium
+     - In CI the fext bench runs code zero and the logic's code with one
+       code either side; the sweep is a make target outside CI.
+     - ``make fext-sweep``; fext bench in CI
+   * - PR5
+     - The glitch would be counted twice, inside the crosstalk and again as a
+       budget item.
+     - medium
+     - Counted once, inside the crosstalk of the unit-by-unit driver, and
+       printed apart only as a figure.
+     - model bench figures fext_same_sign_code0_mv and
+       fext_same_sign_trained_mv
