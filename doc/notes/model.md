@@ -68,7 +68,7 @@ The figures and their definitions are given below.
 | `fext(code, level=0)` | largest deviation of each quiet victim (own bit at level, partner toggling 1010 at 2 Gb/s) over a whole period in steady state from its quiet level, which is the mean of its far-end levels with the partner steady low and steady high, for both victims and the worse |
 | `same_sign(codes, level=0)` | each victim's deviation after the partner's rising and after its falling edges, each aligned at the partner's far-end crossing of its own mean, averaged over one UI around the crossing; the signed value of largest magnitude |
 | `train()` | MODAL, section 2.5 |
-| `fext_ratio()` | peak crosstalk at the trained code over that at code 0, worse victim held low at each |
+| `fext_ratio()` | peak crosstalk at the trained code over that at code 0, worse victim, taken with the victims held low and again held high, each level against its own code-zero peak, and the worse of the two levels |
 | `sampling_offset(code)` | in-phase sampling instant from the eye centre, folded into half a UI either side, positive when late |
 | `clock_code()` | in-phase code nearest the eye centre, the lower on a tie |
 
@@ -93,6 +93,8 @@ The driver is the one that the corner's netlist holds, schematic or extracted. `
 Each unit's edge is its conductance, the probed current over VDRV less the pad voltage, normalised from the start to the end of a one-bit window that opens 150 ps ahead of the edge's clock, so the pad's own movement on a switching wire does not bend the edge and the kick that a falling gate takes just before its edge lies inside the window. A unit must move by at least 1 mS, the way its bit and polarity say, and settle within 3 % over the last 30 ps of its window. The parameter set holds each unit's four edges (on and off, with the other data bit low and high) at code zero on a 1 ps grid, both drivers' measurements averaged, with time zero at the mean mid-crossing of E0's edges with the other bit low.
 
 The modal delay of an edge is the mid-crossing of the two odd units' mean progress less that of the two even units'. On every edge one odd unit turns on while the other turns off, so the delay holds the exchange's skew, and rising and falling edges read with opposite signs. modal_delay[code] is the mean of the eight edges, code zero's offset kept, and it must rise with the code.
+
+Only code zero, each bit's own code (1, 2, 4, 8 and 16) and full code are simulated, and every other code's eight delays are code zero's plus the added delay of each bit that it sets, since each bit switches its own units of the bank. Full code must land within 1.5 ps of the sum of its bits on every edge, or the run stops. On the gate-low driver's schematic at tt, where all 32 codes were also simulated, the sum was within 0.66 ps of every code's own run on every edge and within 0.43 ps in the mean of the eight (design run in a working folder on the model bench's wave files). Seven codes instead of 32 took the characterisation at tt from 432 to 303 s of CPU.
 
 The driver's port order is one constant, `characterise.DRIVER_PORTS`, and its supply nets another, `DRIVER_SUPPLIES`. A driver with a VGL port takes `vgl` in both, and a VGL source or tx_gate_bias in each deck that instantiates it (dc_deck, driver_iv_deck and modal_deck). The straps copy stops the run if tx_driver_straps and the constant disagree.
 
