@@ -479,8 +479,9 @@ BIT_TIME      = CLOCK_PERIOD / 2
 FIRST_SLOT    = CLOCK_START + QUADRATURE          # CKQ's first rising source edge
 LEAD_SLOTS    = 4                                 # bits of state 00 before the first edge
 MUX_LATENCY   = 1                                 # bits from a data input to the output
+SLOTS_PER_EDGE = 2                                # the driver's own delay reaches 300 ps at ss
 EDGE_FIRST    = FIRST_SLOT + (LEAD_SLOTS + MUX_LATENCY) * BIT_TIME
-EDGE_SPACING  = BIT_TIME
+EDGE_SPACING  = SLOTS_PER_EDGE * BIT_TIME
 EDGE_LEAD     = 150e-12                           # window of an edge from this ahead of its clock
 DATA_EDGE     = 60e-12
 MUX_PARITY    = 1                                 # slots whose bit d0 carries, odd or even
@@ -515,7 +516,7 @@ def slot_bits(bit):
     for moving, level in EDGES:
         if moving == bit:
             value = level
-        values.append(value)
+        values += [value] * SLOTS_PER_EDGE
     return values + [0, 0]
 
 

@@ -335,8 +335,11 @@ def test_slot_bits_follow_the_edges():
     a, b = slot_bits("a"), slot_bits("b")
     lead = characterise.LEAD_SLOTS
     assert a[:lead] == b[:lead] == [0] * lead and a[-1] == b[-1] == 0
-    assert list(zip(a[lead:lead + 8], b[lead:lead + 8])) == [(1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1),
-                                                             (1, 0), (0, 0)]
+    slots = characterise.SLOTS_PER_EDGE
+    held = lead + 8 * slots
+    assert a[lead:held] == [bit for bit in a[lead:held:slots] for _ in range(slots)]
+    assert list(zip(a[lead:held:slots], b[lead:held:slots])) == [(1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1),
+                                                                 (1, 0), (0, 0)]
 
 
 def test_multiplexer_inputs_change_away_from_their_own_slots():
@@ -374,7 +377,7 @@ def test_a_unit_that_does_not_switch_or_settle_fails():
     current, drain, pad = unit_wave(100 * PS, 150 * PS)
     with pytest.raises(RuntimeError, match="does not switch"):
         unit_progress(GRID, 1e-3 * current, drain, pad, 100 * PS, "unit")
-    slow, drain, pad = unit_wave(100 * PS, 400 * PS, length=300 * PS)
+    slow, drain, pad = unit_wave(100 * PS, characterise.EDGE_SPACING - 100 * PS, length=300 * PS)
     with pytest.raises(RuntimeError, match="still moves"):
         unit_progress(GRID, slow, drain, pad, 100 * PS, "unit")
     current[800] = np.nan
