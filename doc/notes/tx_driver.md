@@ -308,4 +308,25 @@ Each attempt below was simulated on the schematic with the decks of section 5.3,
 
 The far-end same-sign part at code zero is 0.93, 1.32 and 1.11 mV at tt, ss and ff against the 0.7 mV target, about a seventh of the full-swing driver's 7 mV. Two things keep it there. The pull-down's strength against the pull-up changes with the corner, so no one timing trim centres all three, and the partner's own rising and falling edges leave 0.5 to 0.7 mV with no exchange at all. A pull-down whose strength tracks the pull-up's over the corners, and an exchange shaped to cancel the partner's own part, are the next steps. The swing is about 4 mV smaller than the first driver's, the price of the off-current at VGL.
 
-The figures are from the schematic. The drawn driver was not redrawn, so the extracted view, its straps, the droop bench, the fext bench, the lanes and the crossed corners were not run on this block.
+The figures of sections 5.2 to 5.5 are from the schematic. Section 5.7 gives the drawn block's. The crossed corners were not run on this block, so the crossed-corner rows of signoff/pending still hold the first driver's figures.
+
+### 5.7 On the drawn driver
+
+The block was drawn again with its new last stages (layout notes), and every bench that instantiates it now simulates the extraction with its strap and contact resistance, 13.3 ohm of it in the VGL path. The driver bench on the extracted driver gave the figures below (`signoff sim signoff/lenmodo.toml driver` at each corner, VGL from tx_gate_bias), beside the first drawn driver's from the release run.
+
+| Figure | tt | ss | ff | First drawn driver, tt, ss, ff | Limit |
+|---|---|---|---|---|---|
+| modal_range_ps | 35.68 | 42.60 | 30.23 | 38.96, 44.51, 31.79 | at least 20 |
+| modal_step_ps | 1.953 | 2.558 | 1.688 | 2.311, 2.595, 2.103 | at most 3 |
+| modal_step_min_ps | 0.776 | 0.850 | 0.638 | 0.662, 0.478, 0.536 | above 0 |
+| level_low_mv | 171.9 | 140.7 | 193.2 | 167.7, 136.9, 188.6 | |
+| level_high_mv | 251.5 | 217.7 | 274.3 | 251.1, 217.3, 273.9 | |
+| static_crosstalk_mv | 2.71 | 3.06 | 2.62 | 3.02, 3.35, 2.95 | at most 5 |
+
+Every driver row holds on the drawing, with a smaller largest step than the first drawn driver at every corner. The low level sits 4.2 to 4.6 mV higher, the off-current at VGL, and the swing is that much smaller. The fext bench, the lanes, the droop bench and the model on this drawing are given in the datasheet and the fext notes.
+
+### 5.8 Design failures on the drawn driver
+
+**Bench windows shorter than the driver's delay.** The pass gate and inverter ahead of the last stage, and the 20 fF that the drawing puts on each sub-driver gate with the pull-down's well, made the driver's delay from its input to the sub-driver gates about 300 ps at ss. The driver bench took each mode's levels at its edge's source step and 350 ps later, so at ss the falling edges had not settled and the deck stopped with "a mode step below 10 mV at code 16". The bench's edges are now 700 ps apart and its levels are taken 650 ps after each step. The characterisation's unit deck had the same fault with its one-bit windows ("the edge still moves 57.3 % over its last 30 ps" at ss), and its edges are now two bits apart.
+
+**Forwarded clock from the drawn driver.** A clock driver generated from the drawn driver with its straps, in place of the copy of the schematic, put the forwarded clock 60 ps later against the data at tt (clock launch 610 against 550 ps, transmit timing deck), which is the design review's BR15 fix. lane8 at tt then stopped before its transient, because the logic's PHASE ended in FAIL with no eye. The 8 mm eye is 0.98 UI wide in the model, and with that clock timing every one of the 64 in-phase codes sampled without error, so the in-phase scan held no error edge for PHASE to take the UI from (pass maps read from the logic bench outside CI). Moving the clock launch by -56, -30 or +30 ps in the parameter file let PHASE train, so the fault lies in PHASE and not in the eye. The clock driver stays the generated copy of the schematic, now with its VGL port, until PHASE handles a scan with no error region, and the item stands in signoff/pending.
