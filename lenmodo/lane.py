@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from lenmodo import ammeters, characterise, dies, logicbench, measure, plots, prbs, spice, waveform
+from lenmodo.fext import VIEW_TITLES, driver_view
 from lenmodo.timing import gate_charge
 from lenmodo.model import Link
 from lenmodo.stimulus import (CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START, QUADRATURE, clock_sources,
@@ -572,7 +573,7 @@ def main(argv=None):
                    [results["pad"][wire] for wire in (0, 1)],
                    [results["edges"][wire] for wire in (0, 1)],
                    [results["threshold"][wire] for wire in (0, 1)], UI, window,
-                   f"lane{args.length}, corner {corner.name}, extracted driver, "
+                   f"lane{args.length}, corner {corner.name}, {VIEW_TITLES[driver_view(corner.netlist)]}, "
                    f"{min(results['bits'].values())} bits a wire")
     energy, parts = lane_energy(data, corner, supplies, window)
 
