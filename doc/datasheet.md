@@ -269,6 +269,24 @@ The droop bench (benches/droop.sp) runs eight extracted drivers on PRBS7, each w
 
 The ripple behind the straps includes the drop of each driver's own current across its 2.4 ohm of VDRV strap and diffusion contact, which the lane decks hold as well.
 
+### 6.4 Gate-low rail
+
+tx_gate_bias makes VGL, the low rail of the sub-drivers' last predriver stages, once for the bus (tx_gate_bias notes). A replica of a sub-driver finger, held by a two-stage amplifier at a replica of the low pad level, sets VGL at the gate voltage where a unit carries 2 % of its current, and a low-threshold sense device and sink hold the rail with about 1.15 nF of decoupling. The lane decks place it in tx_slice beside the forwarded clock, on the clock path's supplies, and the bench sources for the other three pairs put their gate charge into it. The figures below come from its design bench (gate_bias, schematic) and from the droop bench with eight extracted drivers on PRBS7.
+
+| Figure | Bench | tt | ss | ff | Target |
+|---|---|---|---|---|---|
+| VGL, mV | gate_bias | 958.2 | 887.3 | 979.0 | |
+| VGL against a real unit's 2 % point, mV | gate_bias | +2.0 | +0.04 | +4.7 | |
+| Output impedance at 1 MHz and 16 MHz, ohm | gate_bias | 8.4, 10.2 | 18.5, 9.5 | 6.0, 8.0 | about 10 up to 16 MHz |
+| Quiescent current, VDD and VDRV, uA | gate_bias | 296, 132 | 245, 92 | 383, 174 | |
+| VGL with eight drivers at their steady seed states, mV | droop | 956.6 | 886.2 | 976.9 | |
+| VGL peak-to-peak on PRBS7, mV | droop | 2.06 | 4.82 | 2.02 | |
+| VGL's mean on PRBS7 less its steady value, mV | droop | +2.48 | +8.50 | +1.80 | a few mV |
+
+The rail holds its value within 5 mV of the 2 % point at every corner. At ss its sink loop alone reaches 18.5 ohm at 1 MHz, and the rail's mean moves by 8.5 mV from the steady patterns of OFFSET to PRBS7 in the droop bench's window, which moves a wire's far-end low level by about 1.5 mV (0.18 mV a millivolt of VGL). Both stand in signoff/pending. The decoupling's gate area is 0.16 mm2, far above the plan's 80 pF, because a few hundred microamperes hold the sink loop at about 10 ohm only up to a few megahertz.
+
+The off units of a zero carry 2.5 to 2.9 % of a unit's current each at VGL (driver notes, section 5.2), which raises a wire's low level by 4.2 to 4.6 mV at the near end and about 2 mV at the far end (driver bench and lane30's DC solve at tt, extracted driver). It stands as its own line in the voltage budget (section 5.1).
+
 ## 7. Logic and training
 
 The logic (rtl/, synthesisable SystemVerilog) is split between the dies. tx_half, on the transmitting die, holds the TX gearbox with its FIFO from the reference clock, a PRBS7 generator on every wire, the patterns and the modal codes. rx_half, on the receiving die, holds the sequencer, the register block, the RX gearbox with its bit slip, and the PRBS7 checkers and counters in the RX word-clock domain. Each half runs on its own die's free-running 125 MHz reference clock, and the two are joined by a sideband of five wires with no shared clock. Only codes, counts and status cross between a word-clock domain and a reference clock, through four-phase handshakes and two-flop synchronisers, and user words never leave the RX word-clock domain. The logic notes give the design and its failures in full.
