@@ -26,6 +26,9 @@ DATA_EDGE      = 60e-12
 MAX_STEP       = 5e-12
 LEVELS         = ("low", "high")        # the quiet victim's own bit, 0 then 1
 WIRES          = (0, 1)
+# The pair's drivers are one cell with the partner inputs exchanged, and both
+# victims gave the same figures to the printed digit, so CI runs wire 0 alone.
+CI_VICTIMS     = (0,)
 
 # -----------------------------------------------------------------------------
 # Stimulus schedule
@@ -520,23 +523,23 @@ def read_run(path, victim, level, schedule=SCHEDULE):
                        schedule, name=f"wire {victim} far end, victim {level}")
 
 
-def measure_codes(corner, codes):
+def measure_codes(corner, codes, victims=WIRES):
     """{code: {level: {wire: VictimFext}}} on transistors, with the CPU seconds of one transient."""
     measured = {code: {level: {} for level in LEVELS} for code in codes}
     before = child_cpu_seconds()
     for code in codes:
         for level in LEVELS:
-            for victim in WIRES:
+            for victim in victims:
                 spice.run(fext_deck(corner, victim, level, code), corner.folder,
                           f"fext_w{victim}_{level}_c{code:02d}")
                 measured[code][level][victim] = read_run(corner.folder / wave_file(victim, level, code),
                                                          victim, level)
-    cpu = (child_cpu_seconds() - before) / transients(codes)
+    cpu = (child_cpu_seconds() - before) / transients(codes, victims)
     return measured, cpu
 
 
-def transients(codes):
-    return len(LEVELS) * len(WIRES) * len(codes)
+def transients(codes, victims=WIRES):
+    return len(LEVELS) * len(victims) * len(codes)
 
 
 def report(measured):
@@ -794,7 +797,7 @@ def bench(corner):
           f"(pairs {' '.join(map(str, trained['modal']))}); codes run {' '.join(map(str, codes))} "
           f"on the {VIEW_TITLES[driver_view(corner.netlist)]}")
 
-    measured, cpu = measure_codes(corner, codes)
+    measured, cpu = measure_codes(corner, codes, CI_VICTIMS)
     report(measured)
     table, wires = worse_wires(measured)
     (same_level, same_wire), same = same_sign_of(measured, code)
@@ -809,7 +812,7 @@ def bench(corner):
     print_figures({"trained_code": code, **found, "fext_ratio_wire": wires[code][level]})
     print_figures(summary(model, model_same_sign[code], code), prefix="model_")
     print_figures({"model_least_code": best_codes(model)[0],
-                   "transients": transients(codes),
+                   "transients": transients(codes, CI_VICTIMS),
                    "cpu_seconds_per_transient": cpu,
                    "cpu_seconds_bench": time.process_time() + child_cpu_seconds() - start})
     return 0

@@ -8,7 +8,7 @@ Far-end crosstalk is cancelled at the transmitter. For a pair carrying bits a an
 
 A pi termination at each end of a pair matches the lossy line's even and odd impedances at 1 GHz. At the receiver each wire feeds two PMOS-input double-tail slicers, one on each edge of the forwarded clock, each with a 7-bit offset-trim DAC. The reference is a poly divider from the driver rail with one tap for each channel length. The forwarded clock passes a self-biased receiver and a 6-bit coded delay (rx_clock_delay) that sets the sampling phase; a second coded delay sets the quadrature clock that the crossing search uses.
 
-tx_driver is drawn (section 6.2). Every bench that instantiates it simulates its extraction (capacitance only, parallel fingers merged) with the resistance of its straps and diffusion contacts in series, and every other block is simulated from its schematic. The channel figures of section 9 come from the channel model. Each table names the bench that made its figures and says where a figure comes from the schematic driver. Unless a table says otherwise, the lane, model, fext, offset, driver and droop figures are those of the release run (section 12), `signoff run --release` of signoff/tx_driver.toml and signoff/lenmodo.toml on a clean clone, which runs the same benches, corners and seeds as CI, and the schematic driver's figures beside them are those of an earlier CI run, before the driver was drawn. The corners are given below.
+tx_driver is drawn (section 6.2). Every bench that instantiates it simulates its extraction (capacitance only, parallel fingers merged) with the resistance of its straps and diffusion contacts in series, and every other block is simulated from its schematic. The channel figures of section 9 come from the channel model. Each table names the bench that made its figures and says where a figure comes from the schematic driver. Unless a table says otherwise, the lane, model, fext, offset, driver and droop figures are those of the clean-clone CI run of this version (section 12), `bash .ci/run` on a clean clone, which runs `signoff run` of signoff/tx_driver.toml and signoff/lenmodo.toml whole. The driver is the one with the gate-low last stage (section 6.4). Figures of the first drawn driver, whose last stage swung the sub-driver gates from ground, come from the release run of that version and are marked so. The corners are given below.
 
 | Corner | Process | VDD | VDRV | Temperature |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ The specification's rows are locked in signoff/lenmodo.limits.toml. The targets 
 
 ### 4.1 Specification rows
 
-The table below gives every row of the specification at each corner, the worst over the samples where a row has them, with the bench and the netlist behind it. Rows of benches that no transistor corner bears on (logic, reset, synth, layout, and the flow, which times its own Liberty corners) are given under tt. The table is printed by `python3 -m lenmodo.results` from the values table that the release run wrote (build/signoff/lenmodo/spec/values.csv), with the flow rows from the flow bench's printed figures of its run outside CI (section 7.7).
+The table below gives every row of the specification at each corner, the worst over the samples where a row has them, with the bench and the netlist behind it. Rows of benches that no transistor corner bears on (logic, reset, synth, layout, and the flow, which times its own Liberty corners) are given under tt. The table is printed by `python3 -m lenmodo.results` from the values table that the clean-clone CI run wrote (build/signoff/lenmodo/spec/values.csv), with the flow rows from the flow bench's printed figures of its run outside CI (section 7.7).
 
 | Row | Bench | Source | tt | ss | ff | Limit | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,20 +70,20 @@ The table below gives every row of the specification at each corner, the worst o
 | PRBS7 bits compared on the wire with fewer, 30 mm | lane30 | transistors, extracted driver | 136 | 136 | 137 | at least 127 | met |
 | PRBS7 bit errors, both wires, 8 mm, typical | lane8 | transistors, extracted driver | 0 |  |  | at most 0 | met |
 | PRBS7 bits compared on the wire with fewer, 8 mm, typical | lane8 | transistors, extracted driver | 136 |  |  | at least 127 | met |
-| eye height at the slicer input, 30 mm, extracted driver | lane30 | transistors, extracted driver | 36.33 | 38.57 | 33.77 | at least 30 mV | met |
-| eye width at the slicer input, 30 mm, extracted driver | lane30 | transistors, extracted driver | 0.9112 | 0.9022 | 0.9195 | at least 0.55 UI | met |
-| eye height of the model against the transistors, 30 mm | lane30 | model against transistors, extracted driver | 9.24 | 5.75 | 12.25 | at most 20 % | met |
-| energy per bit, TX and RX of both wires and a quarter of the clock path over the pair's 4 Gb/s, 30 mm | lane30 | transistors, extracted driver | 2.684 | 2.311 | 3.26 | at most 2 pJ/bit | missed (stretch) |
-| peak FEXT on a quiet victim, trained over code zero, 30 mm (transistors) | fext | transistors, extracted driver | 0.9562 | 1.047 | 1.009 | at most 0.35 | missed |
-| trained FEXT over code zero, stretch | fext | transistors, extracted driver | 0.9562 | 1.047 | 1.009 | at most 0.2 | missed (stretch) |
-| peak FEXT on a quiet victim, trained over code zero, 30 mm (model) | model | model of block runs | 0.1861 | 0.1991 | 0.2604 | at most 0.35 | met |
-| peak-distortion eye height, worst wire of the eight-wire bus, 30 mm (model) | model | model of block runs | 22.12 | 21.09 | 21.11 | at least 30 mV | missed (stretch) |
-| BER estimate, worst wire of the eight-wire bus, 30 mm (model) | model | model of block runs | -73.78 | -70.37 | -69.19 | at most -12 | met (stretch) |
-| modal delay from code zero to full code | driver | transistors, extracted driver | 38.96 | 44.51 | 31.79 | at least 20 ps | met |
-| largest modal delay step between adjacent codes | driver | transistors, extracted driver | 2.311 | 2.595 | 2.103 | at most 3 ps | met |
-| smallest modal delay step between adjacent codes | driver | transistors, extracted driver | 0.6618 | 0.478 | 0.5357 | at least 0 ps | met |
-| 0.4 V rail, eight drivers on PRBS7, 0.5 nH and 0.1 ohm | droop | transistors, extracted driver | 6.821 | 7.4 | 7.169 | at most 60 mV | met |
-| slicer input offset after trim, magnitude, mismatch | offset | transistors, schematic, mismatch | 1.875 (16 samples) | 1.875 (16 samples) | 2.125 (16 samples) | at most 10 mV | met |
+| eye height at the slicer input, 30 mm, extracted driver | lane30 | transistors, extracted driver | 34.69 | 36.12 | 31.57 | at least 30 mV | met |
+| eye width at the slicer input, 30 mm, extracted driver | lane30 | transistors, extracted driver | 0.9366 | 0.8621 | 0.9368 | at least 0.55 UI | met |
+| eye height of the model against the transistors, 30 mm | lane30 | model against transistors, extracted driver | 7.93 | 6.18 | 12.67 | at most 20 % | met |
+| energy per bit, TX and RX of both wires and a quarter of the clock path over the pair's 4 Gb/s, 30 mm | lane30 | transistors, extracted driver | 2.95 | 2.552 | 3.564 | at most 2 pJ/bit | missed (stretch) |
+| peak FEXT on a quiet victim, trained over code zero, 30 mm (transistors) | fext | transistors, extracted driver | 0.7693 | 0.8649 | 0.7999 | at most 0.35 | missed |
+| trained FEXT over code zero, stretch | fext | transistors, extracted driver | 0.7693 | 0.8649 | 0.7999 | at most 0.2 | missed (stretch) |
+| peak FEXT on a quiet victim, trained over code zero, 30 mm (model) | model | model of block runs | 0.6566 | 0.7605 | 0.6044 | at most 0.35 | missed |
+| peak-distortion eye height, worst wire of the eight-wire bus, 30 mm (model) | model | model of block runs | 19.86 | 18.41 | 18.77 | at least 30 mV | missed (stretch) |
+| BER estimate, worst wire of the eight-wire bus, 30 mm (model) | model | model of block runs | -65.18 | -60.79 | -60.43 | at most -12 | met (stretch) |
+| modal delay from code zero to full code | driver | transistors, extracted driver | 35.67 | 42.6 | 30.23 | at least 20 ps | met |
+| largest modal delay step between adjacent codes | driver | transistors, extracted driver | 1.953 | 2.558 | 1.688 | at most 3 ps | met |
+| smallest modal delay step between adjacent codes | driver | transistors, extracted driver | 0.776 | 0.85 | 0.638 | at least 0 ps | met |
+| 0.4 V rail, eight drivers on PRBS7, 0.5 nH and 0.1 ohm | droop | transistors, extracted driver | 6.257 | 6.419 | 6.315 | at most 60 mV | met |
+| slicer input offset after trim, magnitude, mismatch | offset | transistors, schematic, mismatch | 1.875 (16 samples) | 2.375 (16 samples) | 2.375 (16 samples) | at most 10 mV | met |
 | failed checks of the closed-loop logic bench | logic | RTL, link model | 0 |  |  | at most 0 | met |
 | cases run by the closed-loop logic bench | logic | RTL, link model | 10 |  |  | at least 6 | met |
 | outputs unknown after reset | reset | RTL | 0 |  |  | at most 0 | met |
@@ -97,74 +97,74 @@ The table below gives every row of the specification at each corner, the worst o
 | pad straps and vias of tx_driver | layout | layout | 0.1503 |  |  | at most 0.5 ohm | met |
 | latches in both sequencer halves after synthesis | synth | synthesis | 0 |  |  | at most 0 | met |
 | cells of both halves not mapped to sky130_fd_sc_hd | synth | synthesis | 0 |  |  | at most 0 | met |
-| trim codes left for slicer offset after the search, 30 mm (about 45 mV) | lane30 | transistors, extracted driver | 49 | 45 | 49 | at least 30 | met |
-| trim codes left for slicer offset after the search, 8 mm (about 45 mV) | lane8 | transistors, extracted driver | 38 |  |  | at least 30 | met |
+| trim codes left for slicer offset after the search, 30 mm (about 45 mV) | lane30 | transistors, extracted driver | 50 | 48 | 51 | at least 30 | met |
+| trim codes left for slicer offset after the search, 8 mm (about 45 mV) | lane8 | transistors, extracted driver | 47 |  |  | at least 30 | met |
 
-The release run ends in SIGNOFF FAIL, because the release bars allow no open row. The rows that stand open are listed in section 12.
+The CI run ends in SIGNOFF OPEN, because every row that fails stands in signoff/pending (section 12).
 
 ### 4.2 Lane figures
 
-Each lane run carries PRBS7 on both wires through the transistor blocks, pads and channel ladder and compares the deserialized bits with those sent. Every code comes from one bring-up of both logic halves on the link model of the run's own block runs, as section 7.6 describes. The figures are given below.
+Each lane run carries PRBS7 on both wires through the transistor blocks, pads and channel ladder and compares the deserialized bits with those sent. Every code comes from one bring-up of both logic halves on the link model of the run's own block runs, as section 7.6 describes. The figures are given below, with the first drawn driver's from its release run beside the eye rows.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, both wires, 30 mm | lane30 | 0 | 0 | 0 | 0 |
 | Bits compared on each wire, 30 mm | lane30 | 136 | 136 | 137 | at least 127 |
-| Eye height, worst wire, 30 mm, mV | lane30 | 36.33 | 38.57 | 33.77 | at least 30 |
-| Eye height, schematic driver, mV | lane30, previous run | 40.27 | 41.76 | 38.65 | |
-| Eye width, worst wire, 30 mm, UI | lane30 | 0.911 | 0.902 | 0.920 | at least 0.55 |
-| Eye width, schematic driver, UI | lane30, previous run | 0.914 | 0.902 | 0.933 | |
-| Model's eye against the transistors', 30 mm, % | lane30 | 9.24 | 5.75 | 12.25 | at most 20 |
-| Sampling instant from the eye centre, worst wire, 30 mm, ps | lane30 | -13.7 | +47.6 | +17.1 | one step plus 15 ps after training (section 3) |
-| Sampling instant, schematic driver, ps | lane30, previous run | +8.7 | +40.2 | +15.7 | |
-| Energy, pJ/bit | lane30 | 2.684 | 2.311 | 3.260 | 2.0 (stretch) |
-| Energy, schematic driver, pJ/bit | lane30, previous run | 2.644 | 2.256 | 3.218 | |
-| Trim reach left, 30 mm, codes | lane30 | 49 | 45 | 49 | at least 30 (own row) |
-| Modal code, in-phase and quadrature clock codes from the logic, 30 mm | lane30 | 8, 18, 18 | 8, 30, 30 | 10, 43, 42 | |
-| Modal code, in-phase and quadrature clock codes from the logic, 8 mm | lane8 | 4, 21, 22 | | | |
+| Eye height, worst wire, 30 mm, mV | lane30 | 34.69 | 36.12 | 31.57 | at least 30 |
+| Eye height, first drawn driver, mV | lane30, release run | 36.33 | 38.57 | 33.77 | |
+| Eye width, worst wire, 30 mm, UI | lane30 | 0.937 | 0.862 | 0.937 | at least 0.55 |
+| Eye width, first drawn driver, UI | lane30, release run | 0.911 | 0.902 | 0.920 | |
+| Model's eye against the transistors', 30 mm, % | lane30 | 7.93 | 6.18 | 12.67 | at most 20 |
+| Sampling instant from the eye centre, worst wire, 30 mm, ps | lane30 | -15.0 | +28.2 | +8.7 | one step plus 15 ps after training (section 3) |
+| Energy, pJ/bit | lane30 | 2.950 | 2.552 | 3.564 | 2.0 (stretch) |
+| Energy, first drawn driver, pJ/bit | lane30, release run | 2.684 | 2.311 | 3.260 | |
+| Trim reach left, 30 mm, codes | lane30 | 50 | 48 | 51 | at least 30 (own row) |
+| Modal code, in-phase and quadrature clock codes from the logic, 30 mm | lane30 | 7, 18, 18 | 3, 29, 29 | 7, 42, 41 | |
+| Modal code, in-phase and quadrature clock codes from the logic, 8 mm | lane8 | 4, 21, 21 | | | |
 | PRBS7 bit errors, both wires, 8 mm | lane8 | 0 | | | 0 |
 | Bits compared on each wire, 8 mm | lane8 | 136 | | | at least 127 |
-| Eye height, worst wire, 8 mm, mV | lane8 | 61.84 | | | |
-| Eye height, 8 mm, schematic driver, mV | lane8, previous run | 68.84 | | | |
-| Model's eye against the transistors', 8 mm, % | lane8 | 4.14 | | | |
-| Sampling instant from the eye centre, 8 mm, ps | lane8 | -11.2 | | | as 30 mm |
-| Energy, 8 mm, pJ/bit | lane8 | 2.767 | | | |
-| Trim reach left, 8 mm, codes | lane8 | 38 | | | at least 30 (own row) |
+| Eye height, worst wire, 8 mm, mV | lane8 | 58.81 | | | |
+| Eye height, 8 mm, first drawn driver, mV | lane8, release run | 61.84 | | | |
+| Model's eye against the transistors', 8 mm, % | lane8 | 2.38 | | | |
+| Sampling instant from the eye centre, 8 mm, ps | lane8 | +9.1 | | | as 30 mm |
+| Energy, 8 mm, pJ/bit | lane8 | 3.038 | | | |
+| Trim reach left, 8 mm, codes | lane8 | 47 | | | at least 30 (own row) |
 
-The eye height is taken at the slicer input at the slicers' decision instants (each in-phase clock edge plus the slicer's sampling delay from its characterisation run at the corner), worst wire, and the width at the decision threshold. The sampling instant is measured from the centre of the eye at the slicer input. The energy counts the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate comes from the model (section 5). The eye rows are judged on the extracted driver as the specification states them. The drawn driver's diffusion contacts (about 2.2 ohm on VDRV and 1.9 ohm to the pad) cost about 10 % of the swing, which is most of the 3.2 to 4.8 mV that the eye lost against the schematic driver.
+The eye height is taken at the slicer input at the slicers' decision instants (each in-phase clock edge plus the slicer's sampling delay from its characterisation run at the corner), worst wire, and the width at the decision threshold. The sampling instant is measured from the centre of the eye at the slicer input. The energy counts the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate comes from the model (section 5). The eye rows are judged on the extracted driver as the specification states them. The gate-low driver's eye is 1.6 to 2.5 mV lower than the first drawn driver's, about the off-current at VGL, which raises each wire's far-end low level by about 2 mV (89.9 against 87.7 mV at tt, lane30's DC solve), and its width is larger at tt and ff, where its quiet wires carry less crosstalk.
 
-The in-phase code is the centre of the error-free codes that PHASE found on the model. lane30 samples -13.7 ps from the eye centre at tt and +17.1 ps at ff, and lane8 -11.2 ps at tt, inside one step plus 15 ps (27.4, 24.9 and 27.4 ps). At ss lane30 samples 47.6 ps late against 30.2 ps, where the model predicts +8.0 ps at the same code. The model's timing chain (launch, clock path and slicer delay from the block runs) misses the 30 mm transistors there, a part not yet found, and PHASE on the model cannot see it; signoff/pending lists the row. The schematic driver sampled 40.2 ps late there.
+The in-phase code is the centre of the error-free codes that PHASE found on the model. lane30 samples -15.0 ps from the eye centre at tt, +28.2 ps at ss and +8.7 ps at ff, and lane8 +9.1 ps at tt, inside one step plus 15 ps (27.4, 30.2, 24.9 and 27.4 ps). The first drawn driver sampled 47.6 ps late at ss, where the model predicted +8.0 ps, and the gate-low driver lands within the budget there by 2 ps. The cause of the earlier miss was not found, and the model's timing chain is still not checked against the lane's own segment delays.
 
 ### 4.3 Energy by block
 
-The lane bench charges every leaf block's supply pins through its own sense resistor (lane notes, section 3), with the clock path at a quarter as the energy row counts it. The table below gives each group at each corner from the release run's lane30 runs. At every corner the groups add up to the bench's energy_pj_bit within the rounding of its printed figure (0.02 %).
+The lane bench charges every leaf block's supply pins through its own sense resistor (lane notes, section 3), with the clock path and tx_gate_bias, one of each for the bus, at a quarter as the energy row counts them. The table below gives each group at each corner from the CI run's lane30 runs. At every corner the groups add up to the bench's energy_pj_bit within the rounding of its printed figure.
 
 | Group | Blocks | tt | ss | ff |
 |---|---|---|---|---|
-| sub_drivers | tx_driver VDRV, both wires | 0.820 | 0.585 | 1.076 |
-| tx_driver_vdd | tx_driver VDD (predrivers, delay banks, code buffers, input dummies), both wires | 0.390 | 0.356 | 0.430 |
-| rx_slicer | four rx_slicer | 0.286 | 0.277 | 0.319 |
-| rx_clock_mux | three rx_clock_mux | 0.228 | 0.212 | 0.255 |
-| tx_final_mux | two tx_final_mux | 0.200 | 0.182 | 0.224 |
-| tx_clock_driver_vdrv | tx_clock_driver VDRV, at a quarter | 0.120 | 0.084 | 0.160 |
-| tx_clock_driver_vdd | tx_clock_driver VDD, at a quarter | 0.118 | 0.109 | 0.131 |
-| tx_clock_delay | tx_clock_delay, at a quarter | 0.111 | 0.101 | 0.135 |
-| rx_clock_delay_in_phase | in-phase rx_clock_delay, at a quarter | 0.107 | 0.112 | 0.147 |
-| rx_clock_delay_quadrature | quadrature rx_clock_delay, at a quarter | 0.093 | 0.099 | 0.130 |
+| sub_drivers | tx_driver VDRV, both wires | 0.832 | 0.595 | 1.092 |
+| tx_driver_vdd | tx_driver VDD (predrivers, delay banks, code buffers, input dummies), both wires | 0.569 | 0.526 | 0.630 |
+| rx_slicer | four rx_slicer | 0.286 | 0.276 | 0.320 |
+| rx_clock_mux | three rx_clock_mux | 0.229 | 0.212 | 0.255 |
+| tx_final_mux | two tx_final_mux | 0.200 | 0.182 | 0.225 |
+| tx_clock_driver_vdd | tx_clock_driver VDD, at a quarter | 0.150 | 0.142 | 0.168 |
+| tx_clock_driver_vdrv | tx_clock_driver VDRV, at a quarter | 0.122 | 0.086 | 0.163 |
+| tx_clock_delay | tx_clock_delay, at a quarter | 0.110 | 0.101 | 0.135 |
+| rx_clock_delay_in_phase | in-phase rx_clock_delay, at a quarter | 0.107 | 0.111 | 0.145 |
+| rx_clock_delay_quadrature | quadrature rx_clock_delay, at a quarter | 0.092 | 0.098 | 0.129 |
 | tx_clock_divider | tx_clock_divider | 0.054 | 0.049 | 0.060 |
 | rx_clock_divider | two rx_clock_divider | 0.049 | 0.044 | 0.054 |
-| rx_clock_receiver | rx_clock_receiver, at a quarter | 0.041 | 0.036 | 0.057 |
+| rx_clock_receiver | rx_clock_receiver, at a quarter | 0.041 | 0.036 | 0.058 |
+| tx_gate_bias | tx_gate_bias, at a quarter | 0.036 | 0.028 | 0.050 |
 | rx_deserializer | four rx_deserializer | 0.036 | 0.033 | 0.039 |
 | tx_latch_mux | twelve tx_latch_mux | 0.024 | 0.023 | 0.026 |
-| rx_trim_dac | four rx_trim_dac | 0.008 | 0.008 | 0.015 |
+| rx_trim_dac | four rx_trim_dac | 0.010 | 0.008 | 0.013 |
 | rx_reference | rx_reference | 0.002 | 0.002 | 0.003 |
-| Sum, pJ/bit | | 2.684 | 2.311 | 3.260 |
+| Sum, pJ/bit | | 2.950 | 2.552 | 3.564 |
 
-Each driver costs 1.21 pJ/bit a wire at tt, 0.82 from VDRV and 0.39 from VDD, against the 0.9 pJ/bit of the design targets. The sub-drivers draw static current, since a wire has one unit on for a zero and three for a one, and the drawn units sit above the width at which the swing into the about 49 ohm load peaks. The clock path costs 0.59 pJ/bit at tt and the receiving die's blocks on the data supply 0.61 pJ/bit. The lane notes (sections 3.4 and 3.5) estimate about 0.37 pJ/bit of savings at tt from narrower sub-drivers, the last predriver stage on a gate-low rail, fewer input dummies, the dividers' multiplexer at half width, the slicer latch's reset and a stopped quadrature rx_clock_delay after training. None is built, so the stretch row stands in signoff/pending. Even with all of them lane30 would stay near 2.3 pJ/bit at tt, and the rest would need a termination without the near-end shunts, which the specification does not allow.
+Each driver costs 1.40 pJ/bit a wire at tt, 0.83 from VDRV and 0.57 from VDD, against the 0.9 pJ/bit of the design targets and 1.21 pJ/bit for the first drawn driver. The gate-low stage's pull-down is a 32 um low-threshold PMOS whose gate swings the full supply, so the predrivers take 0.18 pJ/bit more than before, where the plan expected the smaller gate swing to save energy. The sub-drivers draw static current, since a wire has one unit on for a zero and three for a one. The lane notes (sections 3.4 and 3.5) estimate savings from narrower sub-drivers, fewer input dummies, the dividers' multiplexer at half width, the slicer latch's reset and a stopped quadrature rx_clock_delay after training. None is built, so the stretch row stands in signoff/pending.
 
 ### 4.4 Eyes
 
-The eyes below are those that the release run's lane30 runs wrote into their run folders (eye_lane30.png), at tt, ss and ff, on the extracted driver, with lane8 at tt beside them. Each trace is a two-bit window of one wire at the slicer input, the dashed line is the sampling instant and the red line the slicer's threshold.
+The eyes below are those that the CI run's lane30 runs wrote into their run folders (eye_lane30.png), at tt, ss and ff, on the extracted gate-low driver, with lane8 at tt beside them. Each plot's title names the driver view that its run simulated. Each trace is a two-bit window of one wire at the slicer input, the dashed line is the sampling instant and the red line the slicer's threshold.
 
 ![lane30 eye at tt](lane30_eye_tt.png)
 
@@ -182,38 +182,49 @@ The model (lenmodo/model.py, equations in the model notes) takes every parameter
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Trained modal code | model | 9 | 9 | 11 | |
-| Peak FEXT at code 0 and at the trained code, mV | model | 4.95, 0.92 | 4.28, 0.85 | 5.30, 1.38 | |
-| FEXT ratio, trained over code 0 | model | 0.186 | 0.199 | 0.260 | at most 0.35 |
-| PRBS7 pattern eye of the pair at its centre, mV | model | 39.81 | 39.88 | 37.84 | |
-| Peak-distortion eye of the worst bus wire after the budget, mV | model | 22.13 | 21.09 | 21.11 | at least 30 (stretch) |
-| Peak-distortion eye of the worst bus wire, schematic driver, mV | model, previous run | 26.79 | 24.50 | 26.25 | |
-| Peak-distortion eye width, UI | model | 0.694 | 0.666 | 0.710 | |
-| BER of the worst bus wire, log10 | model | -73.8 | -70.4 | -69.2 | at most -12 |
+| Trained modal code (model's own rule) | model | 9 | 7 | 11 | |
+| Peak FEXT at code 0 and at the trained code, victim low, mV | model | 3.71, 2.43 | 2.53, 1.92 | 3.80, 2.01 | |
+| Peak FEXT at code 0 and at the trained code, victim high, mV | model | 4.65, 2.99 | 3.28, 2.24 | 4.75, 2.87 | |
+| FEXT ratio, victim low and victim high | model | 0.657, 0.642 | 0.761, 0.682 | 0.529, 0.604 | |
+| FEXT ratio, worse quiet level | model | 0.657 | 0.761 | 0.604 | at most 0.35 |
+| Same-sign far-end part at code 0, victim low, mV | model | -1.78 | -1.39 | -1.24 | |
+| PRBS7 pattern eye of the pair at its centre, mV | model | 37.57 | 37.67 | 35.54 | |
+| Peak-distortion eye of the worst bus wire after the budget, mV | model | 19.86 | 18.41 | 18.77 | at least 30 (stretch) |
+| Peak-distortion eye of the worst bus wire, first drawn driver, mV | model, release run | 22.13 | 21.09 | 21.11 | |
+| Peak-distortion eye width, UI | model | 0.662 | 0.620 | 0.690 | |
+| BER of the worst bus wire, log10 | model | -65.2 | -60.8 | -60.4 | at most -12 |
 
-The budget and the BER estimate assume 1 mV rms of Gaussian noise at the slicer input and 2 ps rms of random jitter on the sampling clock, taken at a BER of 1e-12 (Q = 7.03) in the eye height, and as deterministic items the residual offset of half a trim step, the driver's nonlinearity, one rx_clock_delay step plus 15 ps of phase error after training, half of 15 ps plus rx_clock_delay's duty change of duty-cycle error, and half the slicer aperture. The BER is the Gaussian tail of half the worst wire's peak-distortion eye, less the deterministic voltage items, at the worst instant that the deterministic timing items reach from the eye centre, with the noise and the jitter (through the eye's slope) added in quadrature.
+The driver enters the model as its four units, each with its own turn-on and turn-off edge measured at the pads of the simulated driver behind the final multiplexer at the same corner, so the quiet wire's exchange glitch is inside the model's crosstalk and is counted once (model notes, sections 2.2 and 2.6). The modal delay of each code is timed at the pads from the units' output currents, with the code-zero offset kept. The model's FEXT against code lies within 1.17 mV of the transistors' over codes 0 to 19 at tt with the victim low and within 0.66 mV with it high, and both put the least of the worse level at codes 9 and 8 (partial 32-code sweep at tt, section 5.2).
 
-The model puts the two dies at different corners when the receiving die is read from another parameter file (`python3 -m lenmodo.model FILE --receive FILE`). On the parameter files that the model bench wrote at ss and ff in the same signoff run, a slow transmitting die with a fast receiving die trains to modal code 9 and clock code 25 with a bus eye of 16.4 mV and a BER of 1e-52.7, and a fast transmitting die with a slow receiving die to modal code 11 and clock code 40 with 27.1 mV and 1e-95.0; the crossed-die case that moves the bus eye most is the slow transmitter, whose swing is the smallest.
+The off units of a zero carry 2.5 to 2.9 % of a unit's current at VGL. Since three units are off in a zero, this costs about 2.2 times that fraction of the swing, 5 to 6 %, or about 2 mV of the far-end swing at tt. It is the budget's own line, counted once: the model's DC levels come from the driver's measured I-V curves, which hold the off-current, so the line sits inside the levels and is not subtracted from the eyes again.
 
-The margin scan below gives the model's eye height against the sampling instant at each corner, for the worst bus wire (peak distortion) and the simulated pair (PRBS7 pattern eye), with the voltage budget at a BER of 1e-12 and the timing window of the budget around the model's in-phase code. It is drawn by `python3 -m lenmodo.plots margin` from the parameter files that the release run's model bench wrote at tt, ss and ff.
+The budget and the BER estimate assume 1 mV rms of Gaussian noise at the slicer input and 2 ps rms of random jitter on the sampling clock, taken at a BER of 1e-12 (Q = 7.03) in the eye height, and as deterministic items the residual offset of half a trim step, the driver's nonlinearity, one rx_clock_delay step plus 15 ps of phase error after training, half of 15 ps plus rx_clock_delay's duty change of duty-cycle error, and half the slicer aperture, with the off-current at VGL inside the DC levels (above). The BER is the Gaussian tail of half the worst wire's peak-distortion eye, less the deterministic voltage items, at the worst instant that the deterministic timing items reach from the eye centre, with the noise and the jitter (through the eye's slope) added in quadrature.
+
+The model puts the two dies at different corners when the receiving die is read from another parameter file (`python3 -m lenmodo.model FILE --receive FILE`). On the parameter files that the model bench wrote at ss and ff in the release run of the first drawn driver, a slow transmitting die with a fast receiving die trains to modal code 9 and clock code 25 with a bus eye of 16.4 mV and a BER of 1e-52.7, and a fast transmitting die with a slow receiving die to modal code 11 and clock code 40 with 27.1 mV and 1e-95.0; the crossed-die case that moves the bus eye most is the slow transmitter, whose swing is the smallest.
+
+The margin scan below gives the model's eye height against the sampling instant at each corner, for the worst bus wire (peak distortion) and the simulated pair (PRBS7 pattern eye), with the voltage budget at a BER of 1e-12 and the timing window of the budget around the model's in-phase code. It is drawn by `python3 -m lenmodo.plots margin` from the parameter files that the release run's model bench wrote at tt, ss and ff, on the first drawn driver, and was not redrawn for the gate-low driver.
 
 ![Model margin scan](model_margin.png)
 
 ### 5.2 Far-end crosstalk on transistors
 
-The fext bench drives two tx_driver from tx_final_mux into pads, both pi terminations, decoupling and the 30 mm ladder, holds one wire quiet while its partner toggles, and takes the peak far-end crosstalk on the quiet wire at code zero and at the trained code, the worse of the two victims. The trained code is pair 0's code from one bring-up of the logic on the link model of the same run's block runs (section 7.6), and the bench prints the model's figures at the model's own trained code beside its own.
+The fext bench drives two tx_driver from tx_final_mux into pads, both pi terminations, decoupling and the 30 mm ladder, with VGL from tx_gate_bias, and holds one wire quiet, low and then high, while its partner toggles 1010. It runs code zero, the logic's code and one code either side, and takes the peak far-end crosstalk on the quiet wire. Each quiet level is held to its own code-zero peak, and the ratio is that of the worse level and wire. The trained code is pair 0's code from one bring-up of the logic on the link model of the same run's block runs (section 7.6), and the bench prints the model's figures at the same codes.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Trained code (logic, pair 0) | fext | 8 | 8 | 10 | |
-| Peak FEXT at code 0, mV | fext | 10.28 | 6.83 | 9.23 | |
-| Peak FEXT at the trained code, mV | fext | 9.83 | 7.15 | 9.31 | |
-| FEXT ratio, trained over code 0 | fext | 0.956 | 1.047 | 1.009 | at most 0.35 |
-| FEXT ratio, schematic driver at its logic codes 7, 6 and 8 | fext, previous run | 0.822 | 0.863 | 0.795 | |
-| Best ratio over all 32 codes, and its code | fext, `--sweep` | 0.779 at 4 | not run | not run | |
-| Best ratio over all 32 codes, schematic driver | fext, `--sweep` | 0.719 at 4 | 0.735 at 3 | 0.678 at 5 | |
+| Trained code (logic, pair 0) | fext | 7 | 3 | 7 | |
+| Peak FEXT at code 0, victim low and high, mV | fext | 4.32, 5.05 | 2.39, 3.67 | 4.32, 5.12 | |
+| Peak FEXT at the trained code, victim low and high, mV | fext | 2.59, 3.88 | 1.68, 3.17 | 1.74, 4.10 | |
+| FEXT ratio, victim low and high | fext | 0.599, 0.769 | 0.703, 0.865 | 0.402, 0.800 | |
+| FEXT ratio, worse level | fext | 0.769 | 0.865 | 0.800 | at most 0.35 |
+| FEXT ratio one code below and above the trained code | fext | 0.808, 0.743 | 0.916, 0.835 | 0.835, 0.776 | |
+| best_code_offset (least of the three less the trained code) | fext | +1 | +1 | +1 | |
+| Same-sign far-end part at the trained code, worse victim, mV | fext | -2.19 | -1.64 | -1.55 | 0.7 (design target) |
+| Model's FEXT ratio at the same codes, worse level | fext, model | 0.721 | 0.854 | 0.747 | |
+| Model's same-sign part, mV | fext, model | -1.73 | -1.36 | -1.19 | |
+| FEXT ratio, first drawn driver (victim low only) | fext, release run | 0.956 | 1.047 | 1.009 | |
 
-The fext row is missed at every corner. About 7 mV of the 10.8 mV code-zero glitch at tt keeps its sign on both partner edges (fext bench at tt, schematic, fext notes, section 5): it comes from the exchange of two of the quiet wire's own sub-drivers on every partner edge, which the modal delay does not touch. Three predriver redesigns, recorded in the driver notes (section 4.10), reached 0.66 with every driver row held, and 0.41 to 0.49 only by breaking modal_step. The model's switched-conductance driver leaves that sag out, so it predicts 0.19 to 0.26 where the transistors give 0.96 to 1.05, and the model and the logic train four codes above the extracted driver's own best code at tt (code 4, 0.78, one sweep at tt on the extracted driver, outside CI with the fext bench's `--sweep`). The extracted driver's best ratio at tt (0.78) lies near the schematic driver's (0.72). Its trained ratio is higher because the logic trains one code further above the best code (four codes against three) and the extracted driver's FEXT climbs faster above it (0.92 three codes above, against 0.82). Both rows stand in signoff/pending. The FEXT against code, from the sweeps of the schematic driver and the model, is shown below.
+The fext row is missed at every corner, and the quiet-high victim sets it. The gate-low stage cut the same-sign part of the quiet wire's glitch from about 7 mV to 1.5 to 2.2 mV at the far end behind the final multiplexer (0.9 to 1.3 mV at code 0 with ideal inputs, driver notes, section 5.4), and the quiet-low victim's ratio fell from 0.96 to 1.05 to 0.40 to 0.70. The quiet-high victim keeps 0.77 to 0.86. A partial 32-code sweep at tt (codes 0 to 19, `make fext-sweep` outside CI, stopped at the bench's time-out of that run) puts the quiet-low victim's least at codes 5 and 6 (0.54) and the quiet-high victim's at code 19 (0.39), so no single code serves both, and the best code for the worse level is code 9 at 0.706. The model shows the same split with mirrored ramps and no glitch at all, while a linear driver of one conductance cancels both levels at one code (model notes): the sub-drivers' conductance follows their bits, so a wire at its high level loads the line differently from one at its low level. The logic's MODAL counts hits with the victim low only and trains the quiet-low victim's code region, two codes below the worse level's best at tt. Both rows stand in signoff/pending. The figure below holds the first driver's sweeps on its schematic with the model as it stood then, and was not redrawn, since the sweep on the gate-low driver did not finish.
 
 ![FEXT against modal code](fext_vs_code.png)
 
@@ -221,57 +232,61 @@ The fext row is missed at every corner. About 7 mV of the 10.8 mV code-zero glit
 
 ### 6.1 Modal delay and levels
 
-The figures below come from the driver bench (benches/driver.sp), with the 30 mm ladder, pads and pi terminations at both ends, and VDRV through 0.5 nH and 0.1 ohm, on the extracted driver with its strap and contact resistance in series. The modal delay of an edge is the mid-crossing of the odd-mode pad voltage (the difference of the two near-end pads) less that of the even-mode pad voltage (their mean), for rising and falling edges of both bits, so that code zero reads a few picoseconds on every edge; the rows take the delay from code zero. The schematic driver's figures are given beside them.
+The figures below come from the driver bench (benches/driver.sp), with the 30 mm ladder, pads and pi terminations at both ends, VDRV through 0.5 nH and 0.1 ohm and VGL from tx_gate_bias, on the extracted driver with its strap and contact resistance in series. The modal delay of an edge is the mid-crossing of the odd-mode pad voltage (the difference of the two near-end pads) less that of the even-mode pad voltage (their mean), for rising and falling edges of both bits, each taken over 650 ps from its source step. The first drawn driver's figures from its release run are given beside them.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Modal delay range, ps | driver | 38.96 | 44.51 | 31.79 | at least 20 |
-| Modal delay range, schematic driver, ps | driver, previous run | 41.63 | 50.08 | 34.81 | |
-| Largest modal step, ps | driver | 2.311 | 2.595 | 2.103 | at most 3 |
-| Largest modal step, schematic driver, ps | driver, previous run | 2.011 | 2.448 | 1.876 | |
-| Smallest modal step, ps | driver | 0.662 | 0.478 | 0.536 | above 0 |
-| Smallest modal step, schematic driver, ps | driver, previous run | 0.983 | 1.240 | 0.790 | |
-| Code-zero delay on the four edges (a and b rising, a and b falling), ps | driver | -0.6, -3.1, +7.2, +7.6 | -2.2, -5.1, +4.6, +7.7 | +1.2, -0.6, +5.7, +5.8 | |
-| Near-end low and high level, mV | driver | 167.7, 251.1 | 136.9, 217.3 | 188.6, 273.9 | |
-| Near-end low and high level, schematic driver, mV | driver, previous run | 173.5, 265.8 | 140.7, 227.3 | 196.6, 293.2 | |
-| Static mode crosstalk, mV | driver | 3.02 | 3.35 | 2.95 | at most 5 (section 3) |
-| Modal delay range into the kit's termination resistors, ps | alone (tx_driver configuration) | 35.20 | 45.30 | 29.61 | at least 20 (own row) |
+| Modal delay range, ps | driver | 35.67 | 42.60 | 30.23 | at least 20 |
+| Modal delay range, first drawn driver, ps | driver, release run | 38.96 | 44.51 | 31.79 | |
+| Largest modal step, ps | driver | 1.953 | 2.558 | 1.688 | at most 3 |
+| Largest modal step, first drawn driver, ps | driver, release run | 2.311 | 2.595 | 2.103 | |
+| Smallest modal step, ps | driver | 0.776 | 0.850 | 0.638 | above 0 |
+| Code-zero delay on the four edges (a and b rising, a and b falling), ps | driver | +7.7, +6.7, -0.5, -0.6 | +10.2, +5.2, -1.1, -1.0 | +6.3, +6.0, +0.1, +0.1 | |
+| Near-end low and high level, mV | driver | 171.9, 251.5 | 140.7, 217.7 | 193.2, 274.3 | |
+| Near-end low and high level, first drawn driver, mV | driver, release run | 167.7, 251.1 | 136.9, 217.3 | 188.6, 273.9 | |
+| Static mode crosstalk, mV | driver | 2.71 | 3.06 | 2.62 | at most 5 (section 3) |
+| Modal delay range into the kit's termination resistors, ps | alone (tx_driver configuration) | 36.1 | 45.3 | 30.5 | at least 20 (own row) |
 
-The code-zero delay is not zero because the quiet and toggling sub-drivers exchange their currents with a sag (section 5.2), which shifts the odd-mode crossing by a few picoseconds differently on rising and falling edges. The driver bench feeds the driver ideal complementary inputs; with the multiplexer's 1.7 ps crossing offset added to its inputs, the largest step of the schematic driver at tt grew from 2.01 to 2.90 ps (driver notes, section 4.10, design deck, schematic), which was not rerun on the extracted driver. tx_driver costs 1.26 pJ/bit a wire at tt, 0.36 in its predrivers and 0.90 from the rail (driver design deck in a working folder, PRBS7 at code 12, before the predriver wire estimates, driver notes, section 2, schematic), against the 0.9 pJ/bit target. In the lane, with the energy of every leaf block metered, it costs 1.21 pJ/bit a wire at tt, 0.82 from VDRV and 0.39 from VDD (section 4.3).
+The code-zero delay is not zero because the quiet and toggling sub-drivers exchange their currents on every edge, which shifts the odd-mode crossing by a few picoseconds, differently on rising and falling edges. The low level sits 4.2 to 4.6 mV higher than the first drawn driver's, the off-current of the three off units of a zero at VGL. The driver's delay from its input to the sub-driver gates reaches about 300 ps at ss, so the bench's edges are 700 ps apart (driver notes, section 5.8). The driver bench feeds the driver ideal complementary inputs, and the fext and lane benches drive it from tx_final_mux. In the lane, with the energy of every leaf block metered, tx_driver costs 1.40 pJ/bit a wire at tt, 0.83 from VDRV and 0.57 from VDD (section 4.3).
 
-The alone bench (benches/driver_alone.sp) drives two pairs, one at code zero and one at full code, into the near-end termination's shunts and bridge drawn from the kit's resistors, and takes the shift of the odd-mode crossing. It is the one row of signoff/tx_driver.toml, which runs the drawn block's design rules, layout against schematic and extraction.
+The alone bench (benches/driver_alone.sp) drives two pairs, one at code zero and one at full code, into the near-end termination's shunts and bridge drawn from the kit's resistors, each pair with its own tx_gate_bias, and takes the shift of the odd-mode crossing. It is the one row of signoff/tx_driver.toml, which runs the drawn block's design rules, layout against schematic and extraction.
 
 ### 6.2 Layout
 
-tx_driver is drawn by layout/tx_driver.tcl in Magic (layout notes) and measures 32.6 by 53.3 um (1735 um2). Four predriver strips, each with its sub-driver at the pad edge, are stacked with the code buffers above them, and the four predrivers are drawn alike, so that their nets agree within 0.003 fF in the extraction. signoff/tx_driver.toml passes the kit's KLayout and Magic design rules and Netgen's comparison of the layout against blocks/tx_driver.spice, and its planted fault (one sub-driver's VDRV columns without their via) fails the comparison. The drawing is shown below (layout/plot.py).
+tx_driver is drawn by layout/tx_driver.tcl in Magic (layout notes) and measures 46.2 by 53.3 um (2459 um2). Four predriver strips, each with its sub-driver at the pad edge, are stacked with the code buffers above them. Each last stage's low-threshold pull-down sits in its own n-well island tied to its sub-driver gate, and a metal 3 VGL strap runs over the four strips. The four predrivers are drawn alike, so that their nets agree within 0.03 fF in the extraction. signoff/tx_driver.toml passes the kit's KLayout and Magic design rules and Netgen's comparison of the layout against blocks/tx_driver.spice, and its planted fault (one sub-driver's VDRV columns without their via) fails the comparison. The drawing is shown below (layout/plot.py).
 
 ![tx_driver layout](tx_driver_layout.png)
 
-Extraction is capacitance only, so the layout script counts the series resistance of the VDRV, pad and ground nets from the drawing, at the sheet and contact resistance of the kit's Magic technology file. The strap runs from the li over the sub-drivers' diffusion contacts (for ground, their body ties) to the metal 3 straps, which are the pins. The licons of the sub-drivers' diffusions are counted apart. The decks place both in series with the extracted driver (blocks/tx_driver_straps.spice, written by the script). The figures come from the layout bench.
+Extraction is capacitance only, so the layout script counts the series resistance of the VDRV, pad, ground and VGL nets from the drawing, at the sheet and contact resistance of the kit's Magic technology file. The strap runs from the li over the sub-drivers' diffusion contacts (for ground, their body ties) to the metal 3 straps, which are the pins. The licons of the sub-drivers' diffusions are counted apart. The decks place both in series with the extracted driver (blocks/tx_driver_straps.spice, written by the script). The figures come from the layout bench.
 
 | Net | Strap, ohm | Limit, ohm | Diffusion contacts, ohm | In series in the decks, ohm |
 |---|---|---|---|---|
 | VDRV | 0.185 | 0.2 | 2.202 | 2.388 |
 | ground | 0.044 | 0.2 | not counted | 0.044 |
 | pad | 0.150 | 0.5 | 1.927 | 2.077 |
+| VGL, one pull-down's path | 1.156 | none (printed) | 12.19 | 13.34 |
 
-The extracted predriver nets carry 3.2 to 11.2 fF of wiring against the schematic's 1 to 6 fF estimates, the bank node the most, and the pad 34 fF (layout notes, section 3). The kit's device models may already hold part of the diffusion contacts' resistance, so the series figures can be pessimistic by that part.
+The extracted sub-driver gate nets carry 20.3 fF each, 5.2 fF of it to VGL, and the VGL net 56 fF (layout notes, section 3). The kit's device models may already hold part of the diffusion contacts' resistance, so the series figures can be pessimistic by that part.
 
 ### 6.3 Supply droop
 
-The droop bench (benches/droop.sp) runs eight extracted drivers on PRBS7, each wire a different shift of the lane's sequence, into four loaded 30 mm pairs, with VDRV through 0.5 nH and 0.1 ohm and eight vdrv_decap on the rail (droop notes). The figures are taken over one PRBS7 period after 12 ns.
+The droop bench (benches/droop.sp) runs eight extracted drivers on PRBS7, each wire a different shift of the lane's sequence, into four loaded 30 mm pairs, with VDRV through 0.5 nH and 0.1 ohm, eight vdrv_decap on the rail and one tx_gate_bias for the bus (droop notes). The figures are taken over one PRBS7 period after 12 ns.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Rail peak-to-peak at the drivers' VDRV pins, mV | droop | 6.82 | 7.40 | 7.17 | at most 60 (target 10) |
-| Rail mean, mV | droop | 396.6 | 377.5 | 415.8 | |
-| Peak-to-peak behind the straps and contacts, worst driver, mV | droop | 14.92 | 14.05 | 16.65 | |
+| Rail peak-to-peak at the drivers' VDRV pins, mV | droop | 6.26 | 6.42 | 6.32 | at most 60 (target 10) |
+| Rail peak-to-peak, first drawn driver, mV | droop, release run | 6.82 | 7.40 | 7.17 | |
+| Rail mean, mV | droop | 396.6 | 377.4 | 415.7 | |
+| Peak-to-peak behind the straps and contacts, worst driver, mV | droop | 12.25 | 11.14 | 13.69 | |
+| VGL at the steady seed states, mV | droop | 956.6 | 886.2 | 976.9 | |
+| VGL peak-to-peak on PRBS7, mV | droop | 2.06 | 4.82 | 2.02 | |
+| VGL's mean on PRBS7 less its steady value, mV | droop | +2.48 | +8.50 | +1.80 | a few mV (section 6.4) |
 
 The ripple behind the straps includes the drop of each driver's own current across its 2.4 ohm of VDRV strap and diffusion contact, which the lane decks hold as well.
 
 ### 6.4 Gate-low rail
 
-tx_gate_bias makes VGL, the low rail of the sub-drivers' last predriver stages, once for the bus (tx_gate_bias notes). A replica of a sub-driver finger, held by a two-stage amplifier at a replica of the low pad level, sets VGL at the gate voltage where a unit carries 2 % of its current, and a low-threshold sense device and sink hold the rail with about 1.15 nF of decoupling. The lane decks place it in tx_slice beside the forwarded clock, on the clock path's supplies, and the bench sources for the other three pairs put their gate charge into it. The figures below come from its design bench (gate_bias, schematic) and from the droop bench with eight extracted drivers on PRBS7.
+tx_gate_bias makes VGL, the low rail of the sub-drivers' last predriver stages, once for the bus (tx_gate_bias notes). A replica of a sub-driver finger, held by a two-stage amplifier at a replica of the low pad level, sets VGL at the gate voltage where a unit carries 2 % of its current, and a low-threshold sense device and sink hold the rail with about 1.15 nF of decoupling. The lane decks place it in tx_slice beside the forwarded clock, on the clock path's supplies, and the bench sources for the other three pairs put their gate charge into it. The figures below come from its design bench (gate_bias, schematic), and section 6.3 gives VGL with eight extracted drivers on PRBS7.
 
 | Figure | Bench | tt | ss | ff | Target |
 |---|---|---|---|---|---|
@@ -279,9 +294,6 @@ tx_gate_bias makes VGL, the low rail of the sub-drivers' last predriver stages, 
 | VGL against a real unit's 2 % point, mV | gate_bias | +2.0 | +0.04 | +4.7 | |
 | Output impedance at 1 MHz and 16 MHz, ohm | gate_bias | 8.4, 10.2 | 18.5, 9.5 | 6.0, 8.0 | about 10 up to 16 MHz |
 | Quiescent current, VDD and VDRV, uA | gate_bias | 296, 132 | 245, 92 | 383, 174 | |
-| VGL with eight drivers at their steady seed states, mV | droop | 956.6 | 886.2 | 976.9 | |
-| VGL peak-to-peak on PRBS7, mV | droop | 2.06 | 4.82 | 2.02 | |
-| VGL's mean on PRBS7 less its steady value, mV | droop | +2.48 | +8.50 | +1.80 | a few mV |
 
 The rail holds its value within 5 mV of the 2 % point at every corner. At ss its sink loop alone reaches 18.5 ohm at 1 MHz, and the rail's mean moves by 8.5 mV from the steady patterns of OFFSET to PRBS7 in the droop bench's window, which moves a wire's far-end low level by about 1.5 mV (0.18 mV a millivolt of VGL). Both stand in signoff/pending. The decoupling's gate area is 0.16 mm2, far above the plan's 80 pF, because a few hundred microamperes hold the sink loop at about 10 ohm only up to a few megahertz.
 
