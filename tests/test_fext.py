@@ -615,7 +615,7 @@ def bench_fakes(monkeypatch, measured, model, reached="READY", modal=13):
     monkeypatch.setattr(fext, "model_table", lambda corner, codes: model)
     monkeypatch.setattr(fext.logicbench, "train", lambda parameters, length, folder: {
         "reached": reached, "status": {"cause": "dead wire"}, "modal": [modal, 11, 11, 11]})
-    monkeypatch.setattr(fext, "measure_codes", lambda corner, codes: (
+    monkeypatch.setattr(fext, "measure_codes", lambda corner, codes, victims=fext.WIRES: (
         {code: measured[code] for code in codes}, 30.0))
     monkeypatch.delenv(fext.SWEEP_VARIABLE, raising=False)
     monkeypatch.delenv(fext.CODES_VARIABLE, raising=False)
@@ -647,7 +647,7 @@ def test_bench_prints_worse_level_ratio_and_neighbours(monkeypatch, capsys):
     assert found["model_same_sign_mv"] == pytest.approx(-1.3)
     assert found["model_best_code_offset"] == 1
     assert found["model_least_code"] == 15
-    assert found["transients"] == 16
+    assert found["transients"] == 8
 
 
 def test_bench_fails_where_the_logic_does_not_train(monkeypatch):
@@ -669,7 +669,7 @@ def test_sweep_prints_best_codes_and_differences(monkeypatch, capsys, tmp_path):
     corner.folder = tmp_path
     measured = sweep_measured()
     monkeypatch.setattr(fext, "model_table", lambda corner, codes: sweep_model())
-    monkeypatch.setattr(fext, "measure_codes", lambda corner, codes: (
+    monkeypatch.setattr(fext, "measure_codes", lambda corner, codes, victims=fext.WIRES: (
         {code: measured[code] for code in codes}, 30.0))
     assert fext.sweep(corner, "sweep.csv") == 0
     found = spice.figures(capsys.readouterr().out)
