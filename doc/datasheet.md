@@ -505,53 +505,43 @@ The channel is the project's own coupled RLGC model, written as ladders by lenmo
 
 ## 10. Simulation cost
 
-Every lane transient runs under KLU, with its operating point from the default solver as nodesets and the pad diodes' series resistance zeroed (lane notes). The figures below are CPU seconds of one core from the release run, with the benches sharing eight cores and the flow bench running beside them at a lower priority.
+Every lane transient runs under KLU, with its operating point from the default solver as nodesets and the pad diodes' series resistance zeroed (lane notes). The figures below are CPU seconds of one core from the clean-clone CI run, with the benches sharing eight cores and, for the first 25 minutes of its 34, four other bench runs of this version beside them on the same machine, so they are high by an unknown part.
 
 | Figure | Bench | tt | ss | ff | Target |
 |---|---|---|---|---|---|
-| Lane transient, s | lane30 | 463.9 | 447.9 | 606.7 | |
-| Whole bench with its characterisation, s | lane30 | 688.2 | 672.1 | 843.8 | |
-| CPU seconds a bit, 288 bits | lane30 | 2.39 | 2.33 | 2.93 | 1 |
-| Lane transient and whole bench, 8 mm, s | lane8 | 471.2, 702.2 | | | |
-| CPU seconds a bit, 288 bits, 8 mm | lane8 | 2.44 | | | 1 |
-| One fext transient, s | fext | 14.7 | 13.9 | 14.6 | |
-| One offset sample, mean, s | offset | 5.2 | 5.5 | 5.2 | |
-| Ten cases of the logic bench, wall time of each summed, s | logic | 314 | | | |
+| Lane transient, s | lane30 | 620.7 | 586.7 | 752.1 | |
+| Whole bench with its characterisation, s | lane30 | 1054.0 | 1016.5 | 1206.0 | |
+| CPU seconds a bit, 288 bits | lane30 | 3.66 | 3.53 | 4.19 | 1 |
+| Lane transient and whole bench, 8 mm, s | lane8 | 585.1, 1025.9 | | | |
+| CPU seconds a bit, 288 bits, 8 mm | lane8 | 3.56 | | | 1 |
+| One fext transient, s | fext | 23.6 | 23.8 | 23.0 | |
+| Characterisation of both dies, s | model | 405 | 396 | 391 | |
 
-Both rx_clock_delay are in every lane deck. The lane30 deck at tt before them ran its transient in 559 s under KLU against 969 s on the default solver (runs outside signoff on that deck, schematic, lane notes). The whole-bench CPU seconds count the ngspice runs only; the logic training that each lane and fext run adds takes 12 to 17 s of its own. lane30 cost 3.29, 3.26 and 3.72 CPU seconds a bit in an earlier CI run, on the same deck without the energy sense resistors. CPU seconds move with the machine's load, so these figures are a range rather than a bound. The goal of one CPU second a bit is missed by a factor of two to three, and signoff/pending lists it.
+The same decks run alone on the machine took less: one fext transient about 15 s, the characterisation's modal run 66 s and its transmit timing run 57 s at tt (runs outside signoff on the CI run's decks). The characterisation runs in each model, fext and lane bench, and it grew from about 190 s with the first driver, because the unit deck drives the pair through its final multiplexers and gives each of a pair's eight edges two bits. The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
 
-Both signoff runs of the release run took 109.9 CPU minutes and 21.6 minutes of wall time (lenmodo.cputime around both), of which the spec group took 888 s of wall time and the three planted faults 377 s. The set-up and unit tests that `make check` runs before them (channel ladders, clock replica, the drawn driver and its extraction, 363 tests) took 0.4 CPU minutes. `make check` prints its own total as its last line, against a budget of 150 CPU minutes. On a clean clone with eight cores, run by `.ci/run` after the documents were brought up to date, it printed 104.2 CPU minutes in 20.6 minutes of wall time, and every value of its specification rows equalled the release run's.
+`make check` printed 194.0 CPU minutes in 33.9 minutes of wall time in that run, above the budget of 150, with the four other bench runs beside it. The last run with the machine to itself, on the first drawn driver, printed 104.2. Since then the characterisation, the fext bench's two quiet levels and four codes, and the driver bench's longer edges add to each corner, and after that run the fext bench was cut to one victim wire (eight transients a corner instead of sixteen). `make check` prints its total as its last line, and a run on an unloaded machine is the figure to hold against the budget; it was not made for this version.
 
 Magic extracts every finger of the drawn driver as its own device, which gives ngspice about four times the equations of the schematic. The alone bench's transient took 130 s on that netlist against 7 s on the schematic, and the droop bench's tt run 1077 s against 271 s (runs outside signoff on the decks that signoff wrote, and droop notes). `make layout` therefore writes a second netlist with the parallel fingers of each device merged into one device with m (lenmodo/extraction.py), which keeps every capacitor of Magic's extraction, and signoff/lenmodo.toml names it as tx_driver's extraction. On it the alone transient took 14 s with the same modal range within 0.01 ps, and the droop bench 488 s with the same ripple within 0.04 mV.
 
 ## 11. Not run and limitations
 
-- tx_driver is the only drawn block. Every other block, and the forwarded clock's copy of the driver (tx_clock_driver, with its estimated wire loads), is simulated from its schematic.
+- tx_driver is the only drawn block. Every other block, and the forwarded clock's copy of the driver (tx_clock_driver, with the first drawing's estimated wire loads), is simulated from its schematic. A replica of the drawn driver was built and run, and it made the logic's PHASE fail at 8 mm (driver notes, section 5.8).
+- tx_gate_bias is simulated from its schematic and is not drawn. Its loop stability was judged from its output impedance and its step and start-up responses, not from a loop probe.
 - The logic's OpenROAD flow runs outside CI (section 7.7), so the specification's five flow rows are not judged by the signoff run and stand in signoff/pending with the figures of the run outside CI.
 - The offset bench runs the 30 mm levels only. The 8 mm search with mismatch is not run, and the lane benches search without mismatch.
-- The energy reductions of the lane notes (section 3.5) are estimates from design decks and DC solves. None is built, and none was run in a lane.
-- Extraction is capacitance only. The strap and diffusion-contact resistance of the drawn driver's VDRV, ground and pad nets is counted by the layout script and placed in series; the resistance of its inner nets (poly gates, li straps) is not counted anywhere.
-- The fext sweep over all codes and the driver bench with the multiplexer's crossing offset were not rerun on the extracted driver at ss and ff.
-- The logic bench closes its loops around the link model of recorded tt, ss and ff block runs, not around transistors, and at zero delay. Its slicer noise is Gaussian at 1 mV rms, and it models no clock jitter and no glitch of the word clock when a clock code changes.
-- The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes ran each block's shortest design bench outside CI, and the misses there (the modal step at ss_cold, the clock receiver's gain and duty at ss_cold, the final-mux skew and the divider complement) stand in signoff/pending.
-- lane30's sampling instant misses the after-training target by 10 ps at ss, where the model's timing chain misses the transistors (section 4).
+- The 32-code fext sweep ran at tt only and stopped after code 19 at the bench's time-out of that run, which is now 90 minutes. It was not run at ss and ff, and doc/fext_vs_code.png still shows the first driver's schematic sweeps.
+- Extraction is capacitance only. The strap and diffusion-contact resistance of the drawn driver's VDRV, ground, pad and VGL nets is counted by the layout script and placed in series; the resistance of its inner nets (poly gates, li straps) is not counted anywhere, and neither is the junction of each pull-down's n-well island, about 3 fF a gate.
+- The logic bench closes its loops around the link model of recorded tt, ss and ff block runs of the first drawn driver, not around transistors, and at zero delay. Its recorded parameter sets hold no unit edges, so its front sees the driver with mirrored ramps.
+- The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes were run on the first driver and not again on the gate-low driver, and their misses stand in signoff/pending.
 - Every figure not met and every part not built are listed in signoff/pending.
 
-## 12. Release check
+## 12. CI check
 
-Both configurations were run once with the release bars (`signoff run CONFIG --release`) on a clean clone, outside CI, after the set-up steps of `make check`. The clone held the blocks, benches, logic and configurations of this datasheet; the documents and signoff/pending were brought up to date from the run afterwards. The verdicts are given below.
+No release run was made for this version. The figures of this datasheet come from one run of `bash .ci/run` on a clean clone with an empty HOME, which runs `make check`, and its verdicts are given below.
 
 | Configuration | Verdict | Checks |
 |---|---|---|
-| signoff/tx_driver.toml | SIGNOFF PASS | design rules, layout against schematic, extraction, the alone row (29.6 ps at ff, at least 20) and the layout fault, each passed |
-| signoff/lenmodo.toml | SIGNOFF FAIL | lock, rebuilt views (6 of 6) and planted faults (3 of 3) passed; spec 24 of 30 items passed |
+| signoff/tx_driver.toml | SIGNOFF PASS | design rules, layout against schematic, extraction, the alone row (30.5 ps at ff, at least 20) and the layout fault, each passed |
+| signoff/lenmodo.toml | SIGNOFF OPEN | lock and rebuilt views (6 of 6) passed; spec 23 of 30 items passed; planted faults 2 of 3 |
 
-The release bars allow no open row, so every row of signoff/pending that fails makes the verdict FAIL. The rows that stand open are listed below, with the reason for each.
-
-| Row | Figure | Reason |
-|---|---|---|
-| fext | 0.956, 1.047 and 1.009 at tt, ss and ff | the exchange of the quiet wire's own sub-drivers launches a glitch that no modal code cancels (section 5.2); three predriver redesigns reached 0.66 at best with every driver row held (driver notes, section 4.10), and the balanced exchange is the next design step |
-| setup_slack_ss | -0.623 ns tx_half, -5.510 ns rx_half (flow bench outside CI) | single-cycle paths of the RTL (section 7.7); the flow bench is not in the signoff run for its cost |
-| hold_slack_ss, setup_slack_ff, hold_slack_ff, route_violations | met in the flow bench outside CI (section 7.7) | the flow bench is not in the signoff run for its cost, so the rows are not measured there |
-
-None of these rows is marked out of reach: the fext row has a design change ahead of it, and the flow rows need a smaller sequencer. The stretch rows energy (2.31 to 3.26 pJ/bit against 2.0), fext_stretch and bus_eye (21.1 to 22.1 mV against 30) are missed and printed, and gate nothing. The project's own targets that the blocks miss stand in signoff/pending with their figures (section 3).
+Every item that failed stands in signoff/pending. The rows open are fext (0.769, 0.865 and 0.800 at tt, ss and ff), model_fext (0.657, 0.761 and 0.604), the five flow rows, which the signoff run does not measure, and the planted fault odd_true_data, whose target row model_fext fails without the fault, so that signoff can catch nothing with it. The stretch rows energy (2.55 to 3.56 pJ/bit against 2.0), fext_stretch and bus_eye (18.4 to 19.9 mV against 30) are missed and printed, and gate nothing. None of the open rows is marked out of reach. The project's own targets that the blocks miss stand in signoff/pending with their figures (section 3).

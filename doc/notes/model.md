@@ -155,6 +155,8 @@ The figures below are **synthetic**. Every unit of the set switches on mirrored 
 
 The switched driver's same-sign part with mirrored edges comes from its switched conductance, which makes the rising and falling partner edges unequal (compare the triode driver on the ladder, which left 0.99 mV at its best code, section 7). With the linear driver the tests hold it at zero, and a turn-off 2 ps ahead of every turn-on gives -0.59 mV at code 0 (0.93 of an estimate from the far-end DC transimpedance, 9.68 ohm, and the mean unit source weight).
 
+With the victim held quiet high, the switched driver's crosstalk is least at code 20 (0.255 of its code-zero peak) and keeps 0.722 at the trained code 6, while the linear driver's is least at code 11 for both quiet levels (0.114 low, 0.236 high). A wire at its high level has three units on and loads the line with about three times the conductance of a wire at its low level, so its own response to the partner's odd and even modes differs, and the code that cancels one quiet level leaves the other. The ratio of the worse quiet level, which `fext_ratio()` now takes, is therefore 0.722 for the switched synthetic driver, with no exchange glitch at all (model on the synthetic set, runs outside the tests; the tests hold the quiet-low ratio under 0.35 and the quiet-high one above 0.5).
+
 The bus's edge wires keep 0.65 mV more height than the interior wires, which carry a neighbouring pair on each side.
 
 The crosstalk pulse of each edge at code 0 is 63 ps wide at half its height (switched driver). Training was repeated over 10 seeds with the quadrature instants moved from the crossing, and the result is given below (switched driver, synthetic tt).
@@ -186,6 +188,22 @@ The model bench (`signoff sim signoff/lenmodo.toml model --corner tt`, model on 
 The model before the units is the release run's parameter file of the same corner and view on the model as it stood then, and its same-sign part was computed from that file by `same_sign`. The model now gives 0.84 and 0.80 of the transistors' crosstalk at codes 0 and 8 and 0.83 of their same-sign part, where before it gave 0.48 and 0.09 of the crosstalk and a same-sign part of the wrong sign. The same-sign part is -6.0 to -7.2 mV at every code, since no code cancels it, and with it the least FEXT sits at code 5, one code above the transistors' 4.
 
 At this corner no victim crosses the MODAL threshold at codes 0 to 17, because the exchange pulls the victim below its quiet level and the rule counts only readings above it. Training therefore keeps the centre of that tie, code 8, rather than the least FEXT (section 8.9).
+
+### 6.1 Gate-low driver
+
+The model bench on the drawn driver with the gate-low stage gave the figures below (clean-clone CI run, extracted driver, model on its own block runs). The fext bench's columns hold the transistors at the codes that the logic trained, with the model's figures at the same codes, and the sweep column is `make fext-sweep` at tt, which stopped after code 19.
+
+| Figure, 30 mm | tt | ss | ff |
+|---|---|---|---|
+| Model's trained code, worse-level ratio | 9, 0.657 | 7, 0.761 | 11, 0.604 |
+| Model's ratio at its code, victim low and high | 0.657, 0.642 | 0.761, 0.682 | 0.529, 0.604 |
+| Same-sign far-end part at code 0, victim low, mV | -1.78 | -1.39 | -1.24 |
+| fext bench: logic's code, transistors' and model's worse-level ratio | 7, 0.769, 0.721 | 3, 0.865, 0.854 | 7, 0.800, 0.747 |
+| fext bench: same-sign part at the logic's code, transistors and model, mV | -2.19, -1.73 | -1.64, -1.36 | -1.55, -1.19 |
+| Sweep: largest difference of peak FEXT, victim low and high, mV | 1.17, 0.66 (codes 0 to 19) | not run | not run |
+| Sweep: two best codes of the worse level, transistors and model | 9, 8 and 9, 8 | not run | not run |
+
+At tt the model's peak FEXT lies 0.4 to 0.7 mV below the transistors' at every code of the sweep with the victim low, and within 0.66 mV with it high, so the 1 mV agreement is missed with the victim low by 0.17 mV. Both sides put the least of the worse quiet level at code 9.
 
 ## 7. Cross-check against the ladder
 
