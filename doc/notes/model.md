@@ -203,7 +203,7 @@ The model bench on the drawn driver with the gate-low stage gave the figures bel
 | Sweep: largest difference of peak FEXT, victim low and high, mV | 1.17, 0.66 (codes 0 to 19) | not run | not run |
 | Sweep: two best codes of the worse level, transistors and model | 9, 8 and 9, 8 | not run | not run |
 
-At tt the model's peak FEXT lies 0.4 to 1.2 mV below the transistors' over the sweep's codes with the victim low, growing with the code, and within 0.66 mV with it high, so the 1 mV agreement is missed with the victim low above code 16. Both sides put the least of the worse quiet level at code 9.
+At tt the model's peak FEXT lies 0.4 to 1.2 mV below the transistors' over the sweep's codes with the victim low, growing with the code, and within 0.66 mV with it high, so the 1 mV agreement is missed with the victim low from code 15 up. Both sides put the least of the worse quiet level at code 9.
 
 ## 7. Cross-check against the ladder
 
