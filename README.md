@@ -32,7 +32,7 @@ The logic (rtl/) sits on either side of the analog slices: tx_half feeds the ser
 
 ## 2. Results
 
-The figures below come from the release run, `signoff run --release` of both configurations on a clean clone, which runs the same benches, corners and seeds as `make check` (datasheet, section 12). tx_driver is drawn in Magic, and every bench that instantiates it simulates its extraction with the resistance of its straps and diffusion contacts in series ("extracted driver" below); every other block is simulated from its schematic. The schematic driver's figures, from the run before the driver was drawn, stand beside the eye rows. The datasheet gives every figure with its bench and corner, and the project's design targets in its section 3. The model figures come from the link model on block simulations at the same corner. The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
+The figures below come from the clean-clone CI run of this version, `bash .ci/run`, which runs `make check` and with it `signoff run` of both configurations (datasheet, section 12). tx_driver is drawn in Magic with its gate-low last stage, and every bench that instantiates it simulates its extraction with the resistance of its straps and diffusion contacts in series ("extracted driver" below); every other block is simulated from its schematic. The first drawn driver's figures, from its release run, stand beside the rows that moved. The datasheet gives every figure with its bench and corner, and the project's design targets in its section 3. The model figures come from the link model on block simulations at the same corner. The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
 
 ![lane30 eye at tt](doc/lane30_eye_tt.png)
 
@@ -40,29 +40,33 @@ The figures below come from the release run, `signoff run --release` of both con
 |---|---|---|---|---|---|
 | PRBS7 bit errors, both wires, 30 mm | lane30, extracted driver | 0 | 0 | 0 | 0 (max) |
 | Bits compared on each wire, 30 mm | lane30, extracted driver | 136 | 136 | 137 | at least 127 |
-| Eye height at the slicer input, worst wire, 30 mm, mV | lane30, extracted driver | 36.33 | 38.57 | 33.77 | at least 30 |
-| Eye height, 30 mm, schematic driver, mV | lane30, previous run | 40.27 | 41.76 | 38.65 | |
-| Eye width at the threshold, worst wire, 30 mm, UI | lane30, extracted driver | 0.911 | 0.902 | 0.920 | at least 0.55 |
-| Model's eye against the transistors', 30 mm, % | lane30, model and extracted driver | 9.24 | 5.75 | 12.25 | at most 20 |
-| Sampling instant from the eye centre, 30 mm, ps | lane30, extracted driver | -13.7 | +47.6 | +17.1 | one rx_clock_delay step plus 15 ps after training (design target) |
-| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30, extracted driver | 2.68 | 2.31 | 3.26 | 2.0 (stretch) |
-| Trim reach left after the search, 30 mm, codes | lane30, extracted driver | 49 | 45 | 49 | at least 30 (own row) |
+| Eye height at the slicer input, worst wire, 30 mm, mV | lane30, extracted driver | 34.69 | 36.12 | 31.57 | at least 30 |
+| Eye height, 30 mm, first drawn driver, mV | lane30, release run | 36.33 | 38.57 | 33.77 | |
+| Eye width at the threshold, worst wire, 30 mm, UI | lane30, extracted driver | 0.937 | 0.862 | 0.937 | at least 0.55 |
+| Model's eye against the transistors', 30 mm, % | lane30, model and extracted driver | 7.93 | 6.18 | 12.67 | at most 20 |
+| Sampling instant from the eye centre, 30 mm, ps | lane30, extracted driver | -15.0 | +28.2 | +8.7 | one rx_clock_delay step plus 15 ps after training (design target) |
+| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30, extracted driver | 2.95 | 2.55 | 3.56 | 2.0 (stretch) |
+| Trim reach left after the search, 30 mm, codes | lane30, extracted driver | 50 | 48 | 51 | at least 30 (own row) |
 | PRBS7 bit errors, both wires, 8 mm | lane8, extracted driver | 0 | | | 0 (max) |
 | Bits compared on each wire, 8 mm | lane8, extracted driver | 136 | | | at least 127 |
-| Eye height at the slicer input, 8 mm, mV | lane8, extracted driver | 61.84 | | | |
-| Sampling instant from the eye centre, 8 mm, ps | lane8, extracted driver | -11.2 | | | as 30 mm |
-| Trim reach left after the search, 8 mm, codes | lane8, extracted driver | 38 | | | at least 30 (own row) |
-| Trained FEXT over code zero | fext, extracted driver | 0.956 | 1.047 | 1.009 | at most 0.35 |
-| Trained FEXT over code zero | model | 0.186 | 0.199 | 0.260 | at most 0.35 |
-| Eye of the worst bus wire after the budget, mV | model | 22.13 | 21.09 | 21.11 | at least 30 (stretch) |
-| BER of the worst bus wire, log10 | model | -73.8 | -70.4 | -69.2 | at most -12 |
-| Modal delay range, ps | driver, extracted driver | 38.96 | 44.51 | 31.79 | at least 20 |
-| Largest modal step, ps | driver, extracted driver | 2.311 | 2.595 | 2.103 | at most 3 |
-| Smallest modal step, ps | driver, extracted driver | 0.662 | 0.478 | 0.536 | above 0 |
-| Static mode crosstalk, mV | driver, extracted driver | 3.02 | 3.35 | 2.95 | at most 5 (design target) |
-| VDRV droop at the drivers' pins, eight drivers on PRBS7, mV | droop, extracted driver | 6.82 | 7.40 | 7.17 |
-| Slicer offset after the trim search, worst of 16 mismatch samples, mV | offset, schematic with mismatch | 1.88 | 1.88 | 2.13 | at most 10 | at most 60 (target 10) |
-| Strap resistance of VDRV, ground and pad, ohm (no corner) | layout, drawing | 0.185, 0.044, 0.150 | | | 0.2, 0.2, 0.5 (own rows) |
+| Eye height at the slicer input, 8 mm, mV | lane8, extracted driver | 58.81 | | | |
+| Sampling instant from the eye centre, 8 mm, ps | lane8, extracted driver | +9.1 | | | as 30 mm |
+| Trim reach left after the search, 8 mm, codes | lane8, extracted driver | 47 | | | at least 30 (own row) |
+| Trained FEXT over code zero, worse quiet level | fext, extracted driver | 0.769 | 0.865 | 0.800 | at most 0.35 |
+| Trained FEXT over code zero, victim quiet low | fext, extracted driver | 0.599 | 0.703 | 0.402 | |
+| Trained FEXT over code zero, first drawn driver, victim low | fext, release run | 0.956 | 1.047 | 1.009 | |
+| Same-sign far-end part of the quiet wire's glitch at the trained code, mV | fext, extracted driver | -2.19 | -1.64 | -1.55 | 0.7 (design target) |
+| Trained FEXT over code zero, worse quiet level | model | 0.657 | 0.761 | 0.604 | at most 0.35 |
+| Eye of the worst bus wire after the budget, mV | model | 19.86 | 18.41 | 18.77 | at least 30 (stretch) |
+| BER of the worst bus wire, log10 | model | -65.2 | -60.8 | -60.4 | at most -12 |
+| Modal delay range, ps | driver, extracted driver | 35.68 | 42.60 | 30.23 | at least 20 |
+| Largest modal step, ps | driver, extracted driver | 1.953 | 2.558 | 1.688 | at most 3 |
+| Smallest modal step, ps | driver, extracted driver | 0.776 | 0.850 | 0.638 | above 0 |
+| Static mode crosstalk, mV | driver, extracted driver | 2.71 | 3.06 | 2.62 | at most 5 (design target) |
+| VDRV droop at the drivers' pins, eight drivers on PRBS7, mV | droop, extracted driver | 6.26 | 6.42 | 6.32 | at most 60 (target 10) |
+| VGL peak-to-peak and its shift from steady patterns to PRBS7, mV | droop, extracted driver | 2.06, +2.48 | 4.82, +8.50 | 2.02, +1.80 | |
+| Slicer offset after the trim search, worst of 16 mismatch samples, mV | offset, schematic with mismatch | 1.88 | 1.88 | 2.13 | at most 10 |
+| Strap resistance of VDRV, ground and pad, ohm (no corner); VGL path, printed | layout, drawing | 0.185, 0.044, 0.150; 1.156 | | | 0.2, 0.2, 0.5 (own rows) |
 | Design rules, layout against schematic, layout fault | tx_driver configuration | clean, match, caught | | | |
 | Failed checks of the closed-loop logic bench (no corner) | logic, RTL on the model | 0 | | | 0 (max) |
 | Cases run by the logic bench (no corner) | logic, RTL on the model | 10 | | | at least 6 |
@@ -71,10 +75,10 @@ The figures below come from the release run, `signoff run --release` of both con
 | Setup and hold slack, slow Liberty corner, worse die, ns (no transistor corner) | flow, outside CI | -5.51, +0.28 | | | at least 0 |
 | Setup and hold slack, fast Liberty corner, worse die, ns | flow, outside CI | +0.81, +0.14 | | | at least 0 |
 | Detailed-route violations, both dies | flow, outside CI | 0 | | | 0 (max) |
-| Energy by block at tt, largest terms, pJ/bit | lane30, extracted driver | sub-drivers 0.82, driver VDD 0.39, slicers 0.29 | | | |
-| CPU seconds a bit, 30 mm | lane30, extracted driver | 2.39 | 2.33 | 2.93 | 1 (design target) |
+| Energy by block at tt, largest terms, pJ/bit | lane30, extracted driver | sub-drivers 0.83, driver VDD 0.57, slicers 0.29 | | | |
+| CPU seconds a bit, 30 mm | lane30, extracted driver, loaded machine | 3.66 | 3.53 | 4.19 | 1 (design target) |
 
-The eye rows of the specification hold the extracted driver and are met on it. The drawn driver's diffusion contacts (about 2.2 ohm on VDRV and 1.9 ohm to the pad, counted by the layout script) cost about 10 % of the swing against the schematic driver. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate is the model's, with 1 mV rms of slicer noise and 2 ps rms of clock jitter. Every code of the lane and fext benches (modal, in-phase and quadrature clock, and trim codes) comes from one bring-up of both logic halves on the link model of the bench's own block runs at its corner. The trained FEXT on transistors misses its limit at every corner (datasheet, section 5.2). The flow rows come from one run of the flow bench outside CI (flow notes), since it costs more CPU time than CI can carry beside the transistor benches; the release run's verdicts and open rows are given in the datasheet, section 12.
+The eye rows of the specification hold the extracted driver and are met on it. The driver's last predriver stage swings each sub-driver gate between VDD and a gate-low rail VGL from tx_gate_bias, near the gate voltage where a unit at the low pad level carries 2 % of its current, so that the quiet wire's own exchange of two sub-drivers on every partner edge keeps its current sum. This cut the same-sign part of the quiet wire's glitch from about 7 mV to 1.5 to 2.2 mV at the far end and the quiet-low victim's trained ratio from about 1 to 0.40 to 0.70, but not to the 0.35 of the specification, and the quiet-high victim keeps 0.77 to 0.86 of its code-zero peak: a wire at its high level has three units on, and the code that cancels one quiet level leaves the other (datasheet, section 5.2). The off-current of the off units at VGL costs about 2 mV of the far-end swing. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate is the model's, with 1 mV rms of slicer noise and 2 ps rms of clock jitter. Every code of the lane and fext benches (modal, in-phase and quadrature clock, and trim codes) comes from one bring-up of both logic halves on the link model of the bench's own block runs at its corner. The flow rows come from one run of the flow bench outside CI (flow notes), since it costs more CPU time than CI can carry beside the transistor benches.
 
 Figures not met yet, and every row, part and fault of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 
@@ -87,7 +91,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | Does |
 |---|---|
 | `make lane` | builds the Python environment, draws tx_driver and runs lane30 at the typical corner (about 15 to 20 minutes on one core) |
-| `make check` | rebuilds the channel ladders, the clock replica and the drawn driver, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/tx_driver.toml and signoff/lenmodo.toml whole; this is the test command of CI; it prints its total CPU minutes as its last line, and on a clean clone with eight cores it took 104.2 CPU minutes in 20.6 minutes of wall time |
+| `make check` | rebuilds the channel ladders, the clock replica and the drawn driver, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/tx_driver.toml and signoff/lenmodo.toml whole; this is the test command of CI; it prints its total CPU minutes as its last line; on a clean clone with eight cores it printed 194.0 CPU minutes in 33.9 minutes of wall time with four other bench runs on the machine beside it, above the budget of 150 CPU minutes, and 104.2 on the first drawn driver with the machine to itself (datasheet, section 10) |
 
 `make layout` draws tx_driver in Magic (layout/tx_driver.tcl) into build/layout with its strap figures, extracts it and merges its parallel fingers, and `make driver` runs the drawn driver's own sign-off (design rules, layout against schematic, extraction, its alone row and its layout fault). `make model` runs the model bench at the typical corner (block characterisation and the model, about ten minutes on one core). `make flow` takes both sequencer halves through the kit's stock OpenROAD flow (sky130hd) to detailed route and times them at the slow and fast Liberty corners; it costs about 80 CPU minutes and runs outside CI (flow notes). `make logic` runs the closed-loop logic bench (about 2 minutes on four cores), the reset test and the synthesis of both halves. `python3 -m lenmodo.model FILE [--receive FILE]` prints the model's figures for a parameter file that a model, lane or fext run wrote into its run folder, and with `--receive` takes the receiving die from another corner's file. `make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt, and `make crossed-corners` runs each block's shortest design bench at the crossed corners of the corner notes (outside CI).
 
