@@ -301,12 +301,29 @@ A first form of the deck ran both victim levels in one 35 ns transient, the vict
 
 ## 8. Driver with the gate-low rail
 
-The driver being redrawn gets the port list `a ab b bb code4 code3 code2 code1 code0 pad vdrv vgl vdd vss` and a new leaf, tx_gate_bias (`vgl vdrv vdd vss`), that makes VGL for the bus. The fext deck instantiates tx_driver_straps directly, not through tx_slice. It reads the wrapper's port list from blocks/tx_driver_straps.spice, connects vgl to one net, and then instantiates tx_gate_bias on vgl, vdrv, vdd and ground with the port order that the run's netlist gives it. No edit of the deck should be needed, although this path has only been tested on hand-written netlist heads with the new ports (tests/cases/fext) and has not been simulated. The changes below are needed outside it before the bench can run on the new driver.
+The driver now has the port list `a ab b bb code4 code3 code2 code1 code0 pad vdrv vgl vdd vss`, and the deck instantiates tx_gate_bias on vgl, vdrv, vdd and ground from the run's netlist, as built for it. The deck loads VGL with two drivers, where the bus puts eight on it, so the droop bench, not this one, holds VGL's ripple under a whole bus.
 
-| File | Change |
-|---|---|
-| layout/tx_driver.tcl (writes blocks/tx_driver_straps.spice) | the wrapper gets the vgl port and passes it to the cell |
-| signoff/lenmodo.toml | tx_gate_bias in [library] cells and in the fext bench's cell list, so that the run's netlist holds it |
-| lenmodo/characterise.py | its three driver decks instantiate tx_driver_straps with the old ports; the model's characterisation runs first in this bench, so it fails there before any fext deck |
+The pair is one cell twice with the partner inputs exchanged, and in every run with both wires as victims (section 6 and the CI run of the gate-low driver) the two wires gave the same figures to the printed digit. The bench in CI therefore runs wire 0 alone as the victim, eight transients a corner, and the sweep keeps both wires.
 
-The fext deck loads VGL with two drivers, where the bus puts eight on it, so the droop bench, not this one, holds VGL's ripple under a whole bus.
+The clean-clone CI run, the last with both wires, gave the figures below on the extracted gate-low driver.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Logic's code | 7 | 3 | 7 |
+| Peak FEXT at code 0, victim low and high, mV | 4.32, 5.05 | 2.39, 3.67 | 4.32, 5.12 |
+| Peak FEXT at the logic's code, victim low and high, mV | 2.59, 3.88 | 1.68, 3.17 | 1.74, 4.10 |
+| fext_ratio_low, fext_ratio_high | 0.599, 0.769 | 0.703, 0.865 | 0.402, 0.800 |
+| Ratio one code below and above | 0.808, 0.743 | 0.916, 0.835 | 0.835, 0.776 |
+| best_code_offset | +1 | +1 | +1 |
+| same_sign_mv at the logic's code, victim low and high | -2.19, -1.57 | -1.64, -1.33 | -1.55, -1.32 |
+| Model at the same codes: ratio, same-sign part, mV | 0.721, -1.73 | 0.854, -1.36 | 0.747, -1.19 |
+| CPU seconds a transient, loaded machine | 23.6 | 23.8 | 23.0 |
+
+The quiet-high victim sets the ratio at every corner. The partial sweep at tt (`make fext-sweep`, codes 0 to 19 of 32, stopped at the bench's time-out of that run, now 90 minutes) gave the ratios below for the worse wire.
+
+| Code | 0 | 3 | 5 | 6 | 7 | 8 | 9 | 10 | 12 | 15 | 19 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Victim low | 1.00 | 0.71 | 0.54 | 0.54 | 0.60 | 0.64 | 0.71 | 0.75 | 0.91 | 1.21 | 1.60 |
+| Victim high | 1.00 | 0.89 | 0.83 | 0.81 | 0.77 | 0.74 | 0.70 | 0.68 | 0.62 | 0.52 | 0.39 |
+
+The two levels want codes far apart, so the worse of the two is least at code 9 (0.706). The model puts the same least at code 9 (0.663). The logic's MODAL counts hits with the victim low and trains near the quiet-low victim's least, two codes below.
