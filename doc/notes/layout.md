@@ -44,7 +44,7 @@ The pull-downs conduct one or two at a time, on an edge, so the vgl figure is on
 
 blocks/tx_driver_straps.spice, written by the script, wraps tx_driver with these four resistors, and the lane, driver, fext, droop and characterisation decks instantiate the wrapper. The licons of the body ties and of the island tap carry no current and are left out. The kit's device models may already hold part of the diffusion contacts' resistance, so the series figures can be pessimistic by that part. Of the vgl path, the 48 p+ licons of the drain columns make 12.19 ohm.
 
-The contacts, not the straps, set the drawn driver's loss. On the drawing before the gate-low stage, in the driver bench at tt, the near-end levels fell from 173.5 and 265.8 mV on the schematic to 167.7 and 251.0 mV on the extracted driver with these resistors (swing 92.3 to 83.3 mV), and lane30 gave 36.33, 38.56 and 33.81 mV of eye at tt, ss and ff against 40.27, 41.76 and 38.65 mV with the schematic driver (lane30, extracted driver, in the clean-clone CI run that the datasheet quotes, and the run before it). The present drawing has not yet been run in the driver bench or the lanes.
+The contacts, not the straps, set the drawn driver's loss. On the drawing before the gate-low stage, in the driver bench at tt, the near-end levels fell from 173.5 and 265.8 mV on the schematic to 167.7 and 251.0 mV on the extracted driver with these resistors (swing 92.3 to 83.3 mV), and lane30 gave 36.33, 38.56 and 33.81 mV of eye at tt, ss and ff against 40.27, 41.76 and 38.65 mV with the schematic driver (lane30, extracted driver, in the clean-clone CI run that the datasheet quotes, and the run before it). On the present drawing the driver bench at tt gave near-end levels of 171.9 and 251.5 mV (swing 79.6 mV, the off-current at VGL raising the low level), and lane30 gave 34.69, 36.12 and 31.57 mV of eye at tt, ss and ff (clean-clone CI run).
 
 ## 3. Wiring
 
