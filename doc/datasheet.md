@@ -519,7 +519,7 @@ Every lane transient runs under KLU, with its operating point from the default s
 
 The same decks run alone on the machine took less: one fext transient about 15 s, the characterisation's modal run 66 s and its transmit timing run 57 s at tt (runs outside signoff on the CI run's decks). The characterisation runs in each model, fext and lane bench, and it grew from about 190 s with the first driver, because the unit deck drives the pair through its final multiplexers and gives each of a pair's eight edges two bits. The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
 
-`make check` printed 194.0 CPU minutes in 33.9 minutes of wall time in that run, above the budget of 150, with the four other bench runs beside it. The last run with the machine to itself, on the first drawn driver, printed 104.2. Since then the characterisation, the fext bench's two quiet levels and four codes, and the driver bench's longer edges add to each corner, and after that run the fext bench was cut to one victim wire (eight transients a corner instead of sixteen). `make check` prints its total as its last line, and a run on an unloaded machine is the figure to hold against the budget; it was not made for this version.
+`make check` printed 194.0 CPU minutes in 33.9 minutes of wall time in that run, above the budget of 150, with the four other bench runs beside it. The last run with the machine to itself, on the first drawn driver, printed 104.2. Since then the characterisation, the fext bench's two quiet levels and four codes, and the driver bench's longer edges add to each corner, and after that run the fext bench was cut to one victim wire (eight transients a corner instead of sixteen), which took 498 CPU seconds at tt with the machine nearly to itself against 815 s in the CI run, with the same figures. From the benches' own CPU figures, the run is estimated at about 135 CPU minutes on an unloaded machine, close to the budget. `make check` prints its total as its last line, and a run on an unloaded machine is the figure to hold against the budget; it was not made for this version.
 
 Magic extracts every finger of the drawn driver as its own device, which gives ngspice about four times the equations of the schematic. The alone bench's transient took 130 s on that netlist against 7 s on the schematic, and the droop bench's tt run 1077 s against 271 s (runs outside signoff on the decks that signoff wrote, and droop notes). `make layout` therefore writes a second netlist with the parallel fingers of each device merged into one device with m (lenmodo/extraction.py), which keeps every capacitor of Magic's extraction, and signoff/lenmodo.toml names it as tx_driver's extraction. On it the alone transient took 14 s with the same modal range within 0.01 ps, and the droop bench 488 s with the same ripple within 0.04 mV.
 

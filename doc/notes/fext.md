@@ -305,7 +305,7 @@ The driver now has the port list `a ab b bb code4 code3 code2 code1 code0 pad vd
 
 The pair is one cell twice with the partner inputs exchanged, and in every run with both wires as victims (section 6 and the CI run of the gate-low driver) the two wires gave the same figures to the printed digit. The bench in CI therefore runs wire 0 alone as the victim, eight transients a corner, and the sweep keeps both wires.
 
-The clean-clone CI run, the last with both wires, gave the figures below on the extracted gate-low driver.
+The clean-clone CI run, the last with both wires, gave the figures below on the extracted gate-low driver. The bench with wire 0 alone, run at tt afterwards (`signoff sim` with the machine nearly to itself), printed the same figures from 8 transients in 498 CPU seconds.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
