@@ -65,7 +65,7 @@ The figures below come from the clean-clone CI run of this version, `bash .ci/ru
 | Static mode crosstalk, mV | driver, extracted driver | 2.71 | 3.06 | 2.62 | at most 5 (design target) |
 | VDRV droop at the drivers' pins, eight drivers on PRBS7, mV | droop, extracted driver | 6.26 | 6.42 | 6.32 | at most 60 (target 10) |
 | VGL peak-to-peak and its shift from steady patterns to PRBS7, mV | droop, extracted driver | 2.06, +2.48 | 4.82, +8.50 | 2.02, +1.80 | |
-| Slicer offset after the trim search, worst of 16 mismatch samples, mV | offset, schematic with mismatch | 1.88 | 1.88 | 2.13 | at most 10 |
+| Slicer offset after the trim search, worst of 16 mismatch samples, mV | offset, schematic with mismatch | 1.88 | 2.38 | 2.38 | at most 10 |
 | Strap resistance of VDRV, ground and pad, ohm (no corner); VGL path, printed | layout, drawing | 0.185, 0.044, 0.150; 1.156 | | | 0.2, 0.2, 0.5 (own rows) |
 | Design rules, layout against schematic, layout fault | tx_driver configuration | clean, match, caught | | | |
 | Failed checks of the closed-loop logic bench (no corner) | logic, RTL on the model | 0 | | | 0 (max) |

@@ -489,11 +489,12 @@ The offset bench (lenmodo/offsetbench.py, slicer notes, section 5) runs one slic
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Residual offset after trim, worst, mV | offset | 1.875 | 1.875 | 2.125 | at most 10 |
-| Residual offset, mean magnitude, mV | offset | 0.69 | 0.89 | 0.62 | |
-| Raw offset, largest magnitude, mV | offset | 45.1 | 48.9 | 44.6 | |
-| Raw offset, standard deviation, mV | offset | 20.8 | 22.1 | 20.5 | |
-| Trim reach left after the search, least, codes | offset | 25 | 18 | 25 | |
+| Residual offset after trim, worst, mV | offset | 1.875 | 2.375 | 2.375 | at most 10 |
+| Residual offset after trim, worst, first drawn driver, mV | offset, release run | 1.875 | 1.875 | 2.125 | |
+| Residual offset, mean magnitude, first drawn driver, mV | offset, release run | 0.69 | 0.89 | 0.62 | |
+| Raw offset, largest magnitude, first drawn driver, mV | offset, release run | 45.1 | 48.9 | 44.6 | |
+| Raw offset, standard deviation, first drawn driver, mV | offset, release run | 20.8 | 22.1 | 20.5 | |
+| Trim reach left after the search, least, first drawn driver, codes | offset, release run | 25 | 18 | 25 | |
 
 The least reach, 18 codes at ss, belongs to the sample with the largest raw offset. The trim reach rows of the lane benches (at least 30 codes) are judged without mismatch.
 
