@@ -194,7 +194,7 @@ The model (lenmodo/model.py, equations in the model notes) takes every parameter
 | Peak-distortion eye width, UI | model | 0.662 | 0.620 | 0.690 | |
 | BER of the worst bus wire, log10 | model | -65.2 | -60.8 | -60.4 | at most -12 |
 
-The driver enters the model as its four units, each with its own turn-on and turn-off edge measured at the pads of the simulated driver behind the final multiplexer at the same corner, so the quiet wire's exchange glitch is inside the model's crosstalk and is counted once (model notes, sections 2.2 and 2.6). The modal delay of each code is timed at the pads from the units' output currents, with the code-zero offset kept. The model's FEXT against code lies within 1.17 mV of the transistors' over codes 0 to 19 at tt with the victim low and within 0.66 mV with it high, and both put the least of the worse level at codes 9 and 8 (partial 32-code sweep at tt, section 5.2).
+The driver enters the model as its four units, each with its own turn-on and turn-off edge measured at the pads of the simulated driver behind the final multiplexer at the same corner, so the quiet wire's exchange glitch is inside the model's crosstalk and is counted once (model notes, sections 2.2 and 2.6). The modal delay of each code is timed at the pads from the units' output currents, with the code-zero offset kept. Against the 32-code sweep on transistors (section 5.2) the model's peak FEXT differs by at most 1.30, 1.15 and 1.98 mV at tt, ss and ff, over both quiet levels, against 1 mV, and its best codes for the worse level are 9 and 8, 6 and 7, and 12 and 11, where the transistors' are 9 and 8, 5 and 6, and 11 and 10.
 
 The off units of a zero carry 2.5 to 2.9 % of a unit's current at VGL. Since three units are off in a zero, this costs about 2.2 times that fraction of the swing, 5 to 6 %, or about 2 mV of the far-end swing at tt. It is the budget's own line, counted once: the model's DC levels come from the driver's measured I-V curves, which hold the off-current, so the line sits inside the levels and is not subtracted from the eyes again.
 
@@ -224,7 +224,7 @@ The fext bench drives two tx_driver from tx_final_mux into pads, both pi termina
 | Model's same-sign part, mV | fext, model | -1.73 | -1.36 | -1.19 | |
 | FEXT ratio, first drawn driver (victim low only) | fext, release run | 0.956 | 1.047 | 1.009 | |
 
-The fext row is missed at every corner, and the quiet-high victim sets it. The gate-low stage cut the same-sign part of the quiet wire's glitch from about 7 mV to 1.5 to 2.2 mV at the far end behind the final multiplexer (0.9 to 1.3 mV at code 0 with ideal inputs, driver notes, section 5.4), and the quiet-low victim's ratio fell from 0.96 to 1.05 to 0.40 to 0.70. The quiet-high victim keeps 0.77 to 0.86. A partial 32-code sweep at tt (codes 0 to 19, `make fext-sweep` outside CI, stopped at the bench's time-out of that run) puts the quiet-low victim's least at codes 5 and 6 (0.54) and the quiet-high victim's at code 19 (0.39), so no single code serves both, and the best code for the worse level is code 9 at 0.706. The model shows the same split with mirrored ramps and no glitch at all, while a linear driver of one conductance cancels both levels at one code (model notes): the sub-drivers' conductance follows their bits, so a wire at its high level loads the line differently from one at its low level. The logic's MODAL counts hits with the victim low only and trains the quiet-low victim's code region, two codes below the worse level's best at tt. Both rows stand in signoff/pending. The figure below holds the first driver's sweeps on its schematic with the model as it stood then, and was not redrawn, since the sweep on the gate-low driver did not finish.
+The fext row is missed at every corner, and the quiet-high victim sets it. The gate-low stage cut the same-sign part of the quiet wire's glitch from about 7 mV to 1.5 to 2.2 mV at the far end behind the final multiplexer (0.9 to 1.3 mV at code 0 with ideal inputs, driver notes, section 5.4), and the quiet-low victim's ratio fell from 0.96 to 1.05 to 0.40 to 0.70. The quiet-high victim keeps 0.77 to 0.86. The 32-code sweep (below) puts the quiet-low victim's least at codes 5, 3 and 7 (0.54, 0.70 and 0.40 at tt, ss and ff) and the quiet-high victim's at codes 21, 18 and 25 (0.36, 0.34 and 0.33), so no single code serves both, and the best code for the worse level gives 0.706 (code 9), 0.784 (code 5) and 0.709 (code 11). The model shows the same split with mirrored ramps and no glitch at all, while a linear driver of one conductance cancels both levels at one code (model notes): the sub-drivers' conductance follows their bits, so a wire at its high level loads the line differently from one at its low level. The logic's MODAL counts hits with the victim low only and trains the quiet-low victim's code region, two codes below the worse level's best at tt. Both rows stand in signoff/pending. The figure below gives the peak far-end crosstalk of the worse wire against the modal code for both quiet levels, on transistors and in the model, at tt, ss and ff on the extracted gate-low driver. It was drawn by `python3 -m lenmodo.fext --plot` from the sweep's results files. The sweep ran outside CI in parts, with its codes split over parallel `signoff sim` runs of the fext bench at ss and ff, and at tt codes 0 to 19 from a first run that stopped at the bench's time-out of that run, with the model's columns taken from the later run's parameter file. The parts were merged into one results file a corner by a script in a working folder.
 
 ![FEXT against modal code](fext_vs_code.png)
 
@@ -530,7 +530,7 @@ Magic extracts every finger of the drawn driver as its own device, which gives n
 - tx_gate_bias is simulated from its schematic and is not drawn. Its loop stability was judged from its output impedance and its step and start-up responses, not from a loop probe.
 - The logic's OpenROAD flow runs outside CI (section 7.7), so the specification's five flow rows are not judged by the signoff run and stand in signoff/pending with the figures of the run outside CI.
 - The offset bench runs the 30 mm levels only. The 8 mm search with mismatch is not run, and the lane benches search without mismatch.
-- The 32-code fext sweep ran at tt only and stopped after code 19 at the bench's time-out of that run, which is now 90 minutes. It was not run at ss and ff, and doc/fext_vs_code.png still shows the first driver's schematic sweeps.
+- The 32-code fext sweep ran outside CI in parts, merged by a script in a working folder (section 5.2). `make fext-sweep` itself, which runs each corner whole, was not run to its end; its first run at tt stopped at the bench's time-out of that run, which is now 90 minutes.
 - Extraction is capacitance only. The strap and diffusion-contact resistance of the drawn driver's VDRV, ground, pad and VGL nets is counted by the layout script and placed in series; the resistance of its inner nets (poly gates, li straps) is not counted anywhere, and neither is the junction of each pull-down's n-well island, about 3 fF a gate.
 - The logic bench closes its loops around the link model of recorded tt, ss and ff block runs of the first drawn driver, not around transistors, and at zero delay. Its recorded parameter sets hold no unit edges, so its front sees the driver with mirrored ramps.
 - The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes were run on the first driver and not again on the gate-low driver, and their misses stand in signoff/pending.
