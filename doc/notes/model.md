@@ -191,7 +191,7 @@ At this corner no victim crosses the MODAL threshold at codes 0 to 17, because t
 
 ### 6.1 Gate-low driver
 
-The model bench on the drawn driver with the gate-low stage gave the figures below (clean-clone CI run, extracted driver, model on its own block runs). The fext bench's columns hold the transistors at the codes that the logic trained, with the model's figures at the same codes, and the sweep column is `make fext-sweep` at tt, which stopped after code 19.
+The model bench on the drawn driver with the gate-low stage gave the figures below (clean-clone CI run, extracted driver, model on its own block runs). The fext bench's rows hold the transistors at the codes that the logic trained, with the model's figures at the same codes, and the sweep rows come from the 32-code sweep outside CI, run in parts and merged (datasheet, section 5.2).
 
 | Figure, 30 mm | tt | ss | ff |
 |---|---|---|---|
@@ -200,10 +200,12 @@ The model bench on the drawn driver with the gate-low stage gave the figures bel
 | Same-sign far-end part at code 0, victim low, mV | -1.78 | -1.39 | -1.24 |
 | fext bench: logic's code, transistors' and model's worse-level ratio | 7, 0.769, 0.721 | 3, 0.865, 0.854 | 7, 0.800, 0.747 |
 | fext bench: same-sign part at the logic's code, transistors and model, mV | -2.19, -1.73 | -1.64, -1.36 | -1.55, -1.19 |
-| Sweep: largest difference of peak FEXT, victim low and high, mV | 1.17, 0.66 (codes 0 to 19) | not run | not run |
-| Sweep: two best codes of the worse level, transistors and model | 9, 8 and 9, 8 | not run | not run |
+| Sweep: largest difference of peak FEXT, victim low and high, mV | 1.30, 0.94 | 0.47, 1.15 | 1.98, 0.78 |
+| Sweep: largest difference of the same-sign part, mV | 0.67 | 0.33 | 0.95 |
+| Sweep: two best codes of the worse level, transistors and model | 9, 8 and 9, 8 | 5, 6 and 6, 7 | 11, 10 and 12, 11 |
+| Sweep: worse level's least ratio, transistors and model | 0.706, 0.657 | 0.784, 0.734 | 0.709, 0.591 |
 
-At tt the model's peak FEXT lies 0.4 to 1.2 mV below the transistors' over the sweep's codes with the victim low, growing with the code, and within 0.66 mV with it high, so the 1 mV agreement is missed with the victim low from code 15 up. Both sides put the least of the worse quiet level at code 9.
+The model reads low with the victim low at the high codes, where the difference passes 1 mV at tt and ff, and at ss with the victim high. The 1 mV agreement is missed at every corner, by 0.15 to 0.98 mV, while the model's best code for the worse level lies within one code of the transistors' at every corner, which is what training on the model needs.
 
 ## 7. Cross-check against the ladder
 
