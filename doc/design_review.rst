@@ -366,7 +366,7 @@ signoff/pending.
      - model bench prints fext_same_sign_code0_mv; the fext bench prints the
        model's figures at the transistors' codes; ``make fext-sweep`` holds
        the model's FEXT of every code against the 32-code transistor sweep
-       (run at tt only, figures in the model notes)
+       (run outside CI in parts at tt, ss and ff, figures in the model notes)
    * - BR2
      - The modal delay per code was timed at the predriver gates with the
        code-zero offset taken out, so the model's null sat about three codes
