@@ -29,31 +29,31 @@ XRL1  low   vss   vss   sky130_fd_pr__res_high_po w=0.69 l=1.71 $ 1.23 kohm unit
 * series then carry 1/50 of the on finger's current through two units in
 * parallel. Its gate is VGL itself, so the follower's offset drops out.
 XREP  vdrv  vgl   sense vss  sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=1 ad=0.1798 as=0.2098 pd=1.53 ps=1.785 $ sub-driver finger
-XRB1   sense  rb1    vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB2   rb1    rb2    vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB3   rb2    rb3    vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB4   rb3    rb4    vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB5   rb4    rb5    vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB6   rb5    rb6    vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB7   rb6    rb7    vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB8   rb7    rb8    vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB9   rb8    rb9    vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB10  rb9    rb10   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB11  rb10   rb11   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB12  rb11   rb12   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB13  rb12   rb13   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB14  rb13   rb14   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB15  rb14   rb15   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB16  rb15   rb16   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB17  rb16   rb17   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB18  rb17   rb18   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB19  rb18   rb19   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB20  rb19   rb20   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB21  rb20   rb21   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB22  rb21   rb22   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB23  rb22   rb23   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB24  rb23   rb24   vss sky130_fd_pr__res_high_po w=0.69 l=1.71
-XRB25  rb24   vss    vss sky130_fd_pr__res_high_po w=0.69 l=1.71
+XRB1   sense  rb1    vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB2   rb1    rb2    vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB3   rb2    rb3    vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB4   rb3    rb4    vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB5   rb4    rb5    vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB6   rb5    rb6    vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB7   rb6    rb7    vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB8   rb7    rb8    vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB9   rb8    rb9    vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB10  rb9    rb10   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB11  rb10   rb11   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB12  rb11   rb12   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB13  rb12   rb13   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB14  rb13   rb14   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB15  rb14   rb15   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB16  rb15   rb16   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB17  rb16   rb17   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB18  rb17   rb18   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB19  rb18   rb19   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB20  rb19   rb20   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB21  rb20   rb21   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB22  rb21   rb22   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB23  rb22   rb23   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB24  rb23   rb24   vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
+XRB25  rb24   vss    vss sky130_fd_pr__res_high_po w=0.69 l=1.71 $ one of 25 units of the load's poly, 2 % of a finger's current
 
 * -----------------------------------------------------------------------------
 * amplifier, PMOS pair at the low pad level
