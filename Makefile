@@ -9,7 +9,7 @@ export PIP_NO_CACHE_DIR := 1
 
 CONFIG  := signoff/lenmodo.toml
 
-.PHONY: all setup channel replica layout test lane model logic driver flow fext-sweep check signoff-check clean
+.PHONY: all setup channel replica layout test lane lane-quadrature model logic driver flow fext-sweep check signoff-check clean
 
 all: check
 
@@ -43,6 +43,15 @@ test: setup
 # lane30 at the typical corner
 lane: layout
 	signoff sim $(CONFIG) lane30 --corner tt
+
+# lane30 at tt with one wire on its quadrature clock at CROSSING's code and its
+# partner toggling, timing the quadrature instant against the partner's crossing
+# (outside CI, about 15 CPU minutes). signoff exits non-zero on this run, which
+# prints no row's figure, so the results file is what it must leave.
+lane-quadrature: layout
+	rm -f build/lane-quadrature/spec/lane30/tt/quadrature_offset.txt
+	-LENMODO_LANE_QUADRATURE=1 signoff sim $(CONFIG) lane30 --corner tt --out build/lane-quadrature
+	cat build/lane-quadrature/spec/lane30/tt/quadrature_offset.txt
 
 # model bench at the typical corner (block characterisation and model, no lane)
 model: layout

@@ -164,7 +164,7 @@ class Front:
         """
         link = self.link
         instants = link._instants()
-        self.instants = np.stack([instants, instants + QUADRATURE]) + self.clock_shift
+        self.instants = np.stack([instants, instants]) + self.clock_shift
         time = link.time
         earliest = math.floor((time[0] - self.instants.max()) / UI)
         latest = math.ceil((time[-1] - self.instants.min()) / UI)

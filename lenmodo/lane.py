@@ -3,6 +3,7 @@
 # =============================================================================
 
 import argparse
+import os
 import resource
 import sys
 from pathlib import Path
@@ -12,9 +13,9 @@ import numpy as np
 from lenmodo import ammeters, characterise, dies, logicbench, measure, plots, prbs, spice, waveform
 from lenmodo.fext import VIEW_TITLES, driver_view
 from lenmodo.timing import gate_charge
-from lenmodo.model import Link
-from lenmodo.stimulus import (CLOCK_EDGE, CLOCK_PERIOD, CLOCK_START, QUADRATURE, clock_sources,
-                              pwl, reset_source, static_source, step_points)
+from lenmodo.model import Link, fold
+from lenmodo.stimulus import (CLOCK_PERIOD, clock_sources, pwl, reset_source, static_source,
+                              step_points)
 
 UI            = 500e-12
 WORD_PERIOD   = 4e-9
@@ -40,6 +41,13 @@ DRAIN          = 12e-9         # time after the last launch for the pipeline to 
 SETTLE         = 20e-9         # start of the measured window
 MAX_STEP       = 20e-12
 LABEL_OVERLAP  = 64            # least overlap of the slicer-input samples with the sent bits
+
+# quadrature run: the victim on its quadrature clock, its partner toggling 1010
+QUADRATURE_VARIABLE = "LENMODO_LANE_QUADRATURE"
+QUADRATURE_RESULTS  = "quadrature_offset.txt"
+QUADRATURE_WORDS    = 10
+VICTIM, PARTNER     = 0, 1
+MIN_INSTANTS        = 16
 
 DECAPS_ON_BUS  = 8             # one vdrv_decap a wire of the bus
 PARENTS        = ("tx_serializer", "tx_slice", "rx_wire", "rx_slice")
@@ -124,16 +132,6 @@ def word_sources(bits, launch_edges, wire, vdd):
     return lines
 
 
-def quadrature_source(vdd):
-    """1 GHz on the multiplexers' quadrature input, which the lane never selects."""
-    half = CLOCK_PERIOD / 2 - CLOCK_EDGE
-    delay = CLOCK_START + QUADRATURE
-    return [f"Vckq_rx ckq_rx_s vss_rx pulse(0 {vdd} {delay:.4e} {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
-            f"{half:.4e} {CLOCK_PERIOD:.4e})",
-            "Rckq_rx ckq_rx_s ckq_rx_r 50",
-            "Xckq_rx_buf ckq_rx_r vss_rx vss_rx vdd_rxb vdd_rxb ckq_rx sky130_fd_sc_hd__clkbuf_4"]
-
-
 def other_pair_sources(currents, edge, launch_edges, latency):
     """The three pairs not simulated, as their VDRV current under shifted PRBS7."""
     lines = ["* other pairs of the bus, drawn from VDRV"]
@@ -202,7 +200,7 @@ def metered_parents(corner):
     return parents, paths, meters
 
 
-def lane_deck(corner, length, codes, timing, currents, nodesets=()):
+def lane_deck(corner, length, codes, timing, currents, nodesets=(), bits=None, select=(False, False)):
     vdd, vdrv = corner.vdd, corner.vdrv
     pair = f"channel_pair_{length}mm"
     trace = f"channel_clock_{length}mm"
@@ -230,8 +228,10 @@ def lane_deck(corner, length, codes, timing, currents, nodesets=()):
     modal = codes["modal"]
     for bit in range(5):
         lines += static_source(f"code{bit}", f"code{bit}", vdd * ((modal >> bit) & 1))
-    for wire, shift in enumerate(WIRE_SHIFTS):
-        lines += word_sources(wire_bits(shift, len(edges) * WORD_BITS), edges, wire, vdd)
+    if bits is None:
+        bits = [wire_bits(shift, len(edges) * WORD_BITS) for shift in WIRE_SHIFTS]
+    for wire in (0, 1):
+        lines += word_sources(bits[wire], edges, wire, vdd)
 
     data = " ".join(f"w{wire}d{k}" for wire in (0, 1) for k in range(WORD_BITS))
     transmit = (f"Xtx {data} cki ckib ckq ckqb rst_tx code4 code3 code2 code1 code0 "
@@ -249,11 +249,10 @@ def lane_deck(corner, length, codes, timing, currents, nodesets=()):
               "Rdrv_rx  vdrv_rx_s vdrv_rx 0.1",
               "Vdd_rxb  vdd_rxb  vss_rx   {vdd}"]
     lines += reset_source("rst_rx", "rst_rx", RX_RESET_END, vdd, "vss_rx", "vdd_rxb")
-    lines += quadrature_source(vdd)
     short = vdd if characterise.short_tap(length) else 0.0
     lines += static_source("short", "short", short, "vss_rx")
     for wire in (0, 1):
-        lines += static_source(f"sel{wire}", f"sel{wire}", 0.0, "vss_rx")
+        lines += static_source(f"sel{wire}", f"sel{wire}", vdd if select[wire] else 0.0, "vss_rx")
         for slicer in ("e", "o"):
             code = codes["trim"][(wire, slicer)]
             for bit in range(7):
@@ -269,7 +268,7 @@ def lane_deck(corner, length, codes, timing, currents, nodesets=()):
             lines += static_source(f"{name}{bit}", f"{name}{bit}", vdd * ((code >> bit) & 1), "vss_rxc")
 
     delays = " ".join(f"{name}{bit}" for name in ("ci", "cq") for bit in range(5, -1, -1))
-    receive = (f"Xrx far0 far1 farc ckq_rx sel0 sel1 rst_rx short {delays} {trims} {outputs} "
+    receive = (f"Xrx far0 far1 farc sel0 sel1 rst_rx short {delays} {trims} {outputs} "
                "cki_rx ck250e ck250o vdrv_rx vdd_rx vdd_rxc vss_rx vss_rxc rx_slice")
     lines += [receive]
     supplies = ammeters.probes([ammeters.instance(transmit, "lane deck"),
@@ -296,6 +295,133 @@ def lane_deck(corner, length, codes, timing, currents, nodesets=()):
               "wrdata lane.txt " + " ".join(probes),
               ".endc", ".end"]
     return "\n".join(lines) + "\n", probes, stop, supplies
+
+
+# =============================================================================
+# Receive clock tree
+# =============================================================================
+
+# clock cells of the receiving die: clock inputs and the clock outputs they drive
+RECEIVE_CLOCK_CELLS = {
+    "rx_clock_receiver": (("pad",), ("cki",)),
+    "rx_clock_delay":    (("ck",), ("q",)),
+    "rx_clock_mux":      (("cki", "ckq"), ("ck", "ckb")),
+    "rx_clock_divider":  (("ck", "ckb"), ("ck500", "ck250")),
+    "rx_slicer":         (("ck",), ()),
+    "rx_deserializer":   (("ck500", "ck250"), ()),
+}
+RECEIVE_SLICE   = "rx_slice"
+SOURCES         = "vibefgh"         # first letters of the elements that force a net
+ELEMENTS        = SOURCES + "rlcdmq"
+
+
+def flatten(lines, subcircuits, where, path=(), ports=None):
+    """Leaf instances and elements of a netlist, with hierarchical net names.
+
+    Instances of a cell in subcircuits are expanded. Returns leaves as
+    (path, cell, nets) and elements as (path, name, first two nets).
+    """
+    ports = ports or {}
+    leaves, elements = [], []
+
+    def net(name):
+        name = name.lower()
+        if name in ports:
+            return ports[name]
+        return name if name == "0" or not path else ".".join(path) + "." + name
+
+    for number, line in lines:
+        place = f"{where}, line {number}"
+        kind = line[0].lower()
+        if kind == "x":
+            found = ammeters.instance(line, place)
+            nets = tuple(net(node) for node in found.nodes)
+            inner = subcircuits.get(found.cell)
+            if inner is None:
+                leaves.append((path + (found.name,), found.cell, nets))
+                continue
+            if len(inner.ports) != len(nets):
+                raise ValueError(f"{place}: {found.name} gives {len(nets)} nodes to {found.cell}, "
+                                 f"which has {len(inner.ports)} ports")
+            more = flatten(inner.body, subcircuits, found.cell, path + (found.name,), dict(zip(inner.ports, nets)))
+            leaves += more[0]
+            elements += more[1]
+        elif kind in ELEMENTS:
+            fields = line.split()
+            if len(fields) < 3:
+                raise ValueError(f"{place}: element without two nodes: '{line[:60]}'")
+            elements.append((path, fields[0].lower(), (net(fields[1]), net(fields[2]))))
+        else:
+            raise ValueError(f"{place}: unparsed line '{line[:60]}'")
+    return leaves, elements
+
+
+def deck_subcircuits(deck, netlist):
+    """The parents that a lane deck includes, and the port names of every leaf cell."""
+    parents = {}
+    for line in deck.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and Path(fields[1]).stem.removesuffix("_metered") in PARENTS:
+            parents.update(ammeters.subcircuits(Path(fields[1]).read_text(), fields[1]))
+    missing = set(PARENTS) - set(parents)
+    if missing:
+        raise RuntimeError(f"lane deck: no parent subcircuit {', '.join(sorted(missing))} included")
+    leaves = ammeters.netlist_subcircuits(netlist)
+    return parents, {name: cell.ports for name, cell in leaves.items()}
+
+
+def receive_clock_faults(deck, parents, leaf_ports):
+    """Every clock of the receiving die that does not come from its clock pad.
+
+    The tree grows from the clock receiver's pad through the receiving die's
+    clock cells. A clock input of one of those cells that the tree never
+    reaches, and a source on any net of the tree, are faults. Returns the
+    tree's nets and the faults as sentences.
+    """
+    netlist = deck.split("\n.control")[0]
+    top = [(number, line) for number, line in ammeters.logical_lines(netlist, "lane deck")[1:]
+           if not line.startswith(".")]
+    slices = [found.name for found in (ammeters.instance(line, "lane deck") for _, line in top if line[0] in "xX")
+              if found.cell == RECEIVE_SLICE]
+    if len(slices) != 1:
+        raise RuntimeError(f"lane deck: {len(slices)} instances of {RECEIVE_SLICE}, one expected")
+    leaves, elements = flatten(top, parents, "lane deck")
+
+    cells = []
+    for path, cell, nets in leaves:
+        if path[0] != slices[0] or cell not in RECEIVE_CLOCK_CELLS:
+            continue
+        if cell not in leaf_ports:
+            raise RuntimeError(f"lane deck: no ports known for {cell}")
+        pins = dict(zip(leaf_ports[cell], nets))
+        inputs, outputs = RECEIVE_CLOCK_CELLS[cell]
+        cells.append((".".join(path), cell, [(pin, pins[pin]) for pin in inputs], [pins[pin] for pin in outputs]))
+    missing = set(RECEIVE_CLOCK_CELLS) - {cell for _, cell, _, _ in cells}
+    if missing:
+        raise RuntimeError(f"lane deck: the receiving die has no {', '.join(sorted(missing))}")
+
+    tree = {net for _, cell, inputs, _ in cells if cell == "rx_clock_receiver" for _, net in inputs}
+    grown = True
+    while grown:
+        grown = False
+        for _, _, inputs, outputs in cells:
+            if any(net in tree for _, net in inputs) and not set(outputs) <= tree:
+                tree.update(outputs)
+                grown = True
+
+    faults = [f"{name} ({cell}) takes {pin} from {net}, which the clock pad does not drive"
+              for name, cell, inputs, _ in cells for pin, net in inputs if net not in tree]
+    faults += [f"source {'.'.join(path + (element,))} is on {net} of the receive clock tree"
+               for path, element, nets in elements if element[0] in SOURCES for net in nets if net in tree]
+    return tree, faults
+
+
+def check_receive_clocks(deck, netlist):
+    parents, leaf_ports = deck_subcircuits(deck, netlist)
+    tree, faults = receive_clock_faults(deck, parents, leaf_ports)
+    if faults:
+        raise RuntimeError("a clock of the receiving die does not come from its clock pad: " + "; ".join(faults))
+    print(f"receive clock tree: {len(tree)} nets from the clock pad, no source on any of them")
 
 
 def operating_point(deck, folder, name):
@@ -441,6 +567,30 @@ def lane_figures(data, corner, levels, window, sent, decision_delay):
     return results
 
 
+def quadrature_offset(t, pad, threshold, instants, ui=UI, min_instants=MIN_INSTANTS):
+    """Sampling instants against the nearest threshold crossing of a toggling wire.
+
+    Returns the mean offset and the spread (largest less smallest), s, positive
+    when the instants are late. The wire must cross its threshold once a UI
+    around every instant.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.ndim != 1 or instants.size < min_instants or not np.isfinite(instants).all():
+        raise ValueError(f"{instants.size} sampling instants, at least {min_instants} finite ones needed")
+    rising, falling = measure.crossings(t, pad, threshold)
+    crossings = np.sort(np.concatenate([rising, falling]))
+    crossings = crossings[(crossings > instants.min() - ui) & (crossings < instants.max() + ui)]
+    if crossings.size < 2:
+        raise ValueError("the toggling wire does not cross its threshold around the sampling instants")
+    if np.any(np.abs(np.diff(crossings) - ui) > ui / 4):
+        raise ValueError("the toggling wire does not cross its threshold once a UI")
+    nearest = np.abs(instants[:, None] - crossings[None, :]).argmin(axis=1)
+    offsets = instants - crossings[nearest]
+    if np.any(np.abs(offsets) > ui / 2):
+        raise ValueError("a sampling instant lies more than half a UI from every crossing")
+    return float(offsets.mean()), float(offsets.max() - offsets.min())
+
+
 # =============================================================================
 # Set-up from block runs at this corner
 # =============================================================================
@@ -542,9 +692,65 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def quadrature_run(corner, length, codes, levels, currents, timing, link):
+    """The victim's slicers on the quadrature clock at CROSSING's code, against its toggling partner.
+
+    The victim stays quiet low as in MODAL, and the quadrature instant, each
+    edge of its slicers' clock plus the slicer's decision delay, is timed
+    against the partner's far-end crossings of its mid-level in the same run.
+    """
+    timing = {**timing, "launch_edges": timing["launch_edges"][:QUADRATURE_WORDS]}
+    count = QUADRATURE_WORDS * WORD_BITS
+    bits = [None, None]
+    bits[VICTIM] = np.zeros(count, dtype=int)
+    bits[PARTNER] = np.arange(count) % 2
+    select = tuple(wire == VICTIM for wire in (0, 1))
+
+    deck, probes, stop, _ = lane_deck(corner, length, codes, timing, currents, bits=bits, select=select)
+    check_receive_clocks(deck, corner.netlist)
+    before = child_cpu_seconds()
+    nodesets = operating_point(deck, corner.folder, f"lane{length}_quadrature_op")
+    deck, probes, stop, _ = lane_deck(corner, length, codes, timing, currents, nodesets, bits=bits, select=select)
+    spice.run(deck, corner.folder, f"lane{length}_quadrature")
+    transient_cpu = child_cpu_seconds() - before
+    data = waveform.read_wrdata(corner.folder / "lane.txt", probes)
+
+    t = data["time"]
+    vss = data["v(vss_rx)"]
+    window = (max(SETTLE, RX_RESET_END + 4e-9), stop - 1e-9)
+    decision_delay = link.receive.slicer_sample_delay
+    edges = np.sort(np.concatenate([rising_edges(t, data[f"v(xrx.xw{VICTIM}.{pin})"] - vss, corner.vdd / 2)
+                                    for pin in ("ck", "ckb")]))
+    instants = edges[(edges > window[0]) & (edges < window[1])] + decision_delay
+    partner = data[f"v(far{PARTNER})"] - vss
+    offset, spread = quadrature_offset(t, partner, levels["mid"][PARTNER], instants)
+
+    _, crossing = link.quadrature_code()
+    predicted = float(fold(link._instants()[codes["quadrature"]] - crossing))
+    print(f"wire {VICTIM} on its quadrature clock (code {codes['quadrature']}, in-phase code {codes['in_phase']}), "
+          f"quiet low; wire {PARTNER} toggling 1010 on the in-phase clock")
+    print(f"{instants.size} quadrature instants (slicer clock edges plus {1e12 * decision_delay:.1f} ps) against "
+          f"the partner's far-end crossings of {1e3 * levels['mid'][PARTNER]:.1f} mV: {1e12 * offset:+.1f} ps, "
+          f"spread {1e12 * spread:.1f} ps; the model puts code {codes['quadrature']} {1e12 * predicted:+.1f} ps "
+          f"from its crossing")
+    figures = [f"cpu_seconds_transient = {transient_cpu:.1f}",
+               f"in_phase_code = {codes['in_phase']}",
+               f"quadrature_code = {codes['quadrature']}",
+               f"quadrature_model_offset_ps = {1e12 * predicted:.1f}",
+               f"quadrature_spread_ps = {1e12 * spread:.1f}",
+               f"quadrature_offset_ps = {1e12 * offset:.1f}"]
+    print("\n".join(figures))
+
+    # signoff judges no row on this run, so its figures also go to a file that make looks for
+    (corner.folder / QUADRATURE_RESULTS).write_text("\n".join(figures) + "\n")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="transistor lane bench")
     parser.add_argument("--length", type=int, choices=(8, 30), required=True)
+    parser.add_argument("--quadrature", action="store_true",
+                        help="victim on its quadrature clock, partner toggling (also from $" + QUADRATURE_VARIABLE + ")")
     args = parser.parse_args(argv)
 
     corner = spice.corner_from_environment()
@@ -552,8 +758,11 @@ def main(argv=None):
           f"{corner.temp} C, vdrv {corner.vdrv} V")
 
     codes, levels, currents, timing, link = lane_setup(corner, args.length)
+    if args.quadrature or os.environ.get(QUADRATURE_VARIABLE):
+        return quadrature_run(corner, args.length, codes, levels, currents, timing, link)
 
     deck, probes, stop, supplies = lane_deck(corner, args.length, codes, timing, currents)
+    check_receive_clocks(deck, corner.netlist)
     before = child_cpu_seconds()
     nodesets = operating_point(deck, corner.folder, f"lane{args.length}_op")
     deck, probes, stop, supplies = lane_deck(corner, args.length, codes, timing, currents, nodesets)

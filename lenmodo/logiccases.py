@@ -269,7 +269,7 @@ class Bench:
     def crossing_check(self, name, front, codes):
         link = front.link
         _, crossing = link.quadrature_code()
-        instant = link._instants()[codes["quadrature"]] + QUADRATURE + front.clock_shift
+        instant = link._instants()[codes["quadrature"]] + front.clock_shift
         error = float(fold(instant - crossing))
         limit = front.step() + PHASE_LIMIT
         self.check(f"{name}: crossing", abs(error) <= limit,

@@ -960,7 +960,7 @@ class Link:
         for wire in (0, 1):
             phases.extend(np.mod(self._crossings(waves[wire, 0, wire], thresholds[wire]), UI))
         crossing = circular_mean(phases)
-        offsets = np.abs(fold(self._instants() + QUADRATURE - crossing))
+        offsets = np.abs(fold(self._instants() - crossing))
         return int(np.argmin(offsets)), crossing
 
     def train(self, seed=TRAINING_SEED, margin_start=MODAL_MARGIN, sample_offset=0.0):
@@ -971,7 +971,7 @@ class Link:
         """
         rng = np.random.default_rng(seed)
         quadrature, _ = self.quadrature_code()
-        phase = float(np.mod(self._instants()[quadrature] + QUADRATURE + sample_offset, UI))
+        phase = float(np.mod(self._instants()[quadrature] + sample_offset, UI))
 
         # both slicers of each victim at every code: (codes, victims, slicers)
         waves = self.quiet_victim_waveforms(range(parameters.MODAL_CODES))

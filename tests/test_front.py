@@ -165,10 +165,10 @@ def test_prbs_reads_back_at_the_eye_centre(link):
     assert_stream(run(Front(link, clock_shift=UI), bits, trims), bits, shift + 1)
 
     # quadrature clock on every wire, in-phase code at the crossing
-    quadrature = int(np.argmin(np.abs(model.fold(link._instants() + model.QUADRATURE - link.eye_centre))))
+    quadrature = int(np.argmin(np.abs(model.fold(link._instants() - link.eye_centre))))
     crossing = int(np.argmin(np.abs(model.fold(link._instants() - link.eye_centre - UI / 2))))
     swapped = replace(trims, in_phase=crossing, quadrature=quadrature, select=(True,) * WIRES)
-    shift = bit_shift(link, link._instants()[quadrature] + model.QUADRATURE)
+    shift = bit_shift(link, link._instants()[quadrature])
     assert_stream(run(Front(link), bits, swapped), bits, shift)
 
 

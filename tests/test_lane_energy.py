@@ -26,7 +26,7 @@ def slice_probes(tmp_path):
     data = " ".join(f"w{wire}d{k}" for wire in (0, 1) for k in range(8))
     transmit = (f"Xtx {data} cki ckib ckq ckqb rst_tx code4 code3 code2 code1 code0 "
                 "pad0 pad1 padc ck250 vdrv0 vdrv1 vdrvc vgl vdd_tx vdd_txc 0 tx_slice")
-    receive = ("Xrx far0 far1 farc ckq_rx sel0 sel1 rst_rx short " + " ".join(f"n{k}" for k in range(56))
+    receive = ("Xrx far0 far1 farc sel0 sel1 rst_rx short " + " ".join(f"n{k}" for k in range(56))
                + " cki_rx ck250e ck250o vdrv_rx vdd_rx vdd_rxc vss_rx vss_rxc rx_slice")
     top = [ammeters.instance(transmit, "deck"), ammeters.instance(receive, "deck")]
     return ammeters.probes(top, parents, meters)

@@ -490,5 +490,7 @@ def test_receiving_die_from_another_file(dies, tmp_path, capsys):
     crossed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     model.main([str(SYNTHETIC)])
     same = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert crossed["modal_code"] == same["modal_code"]
+    # Each quadrature code lands within half a step of the crossing, and
+    # 5 ps of sampling phase moves the least-FEXT code by one here.
+    assert abs(int(crossed["modal_code"]) - int(same["modal_code"])) <= 1
     assert crossed["clock_code"] != same["clock_code"]
