@@ -31,6 +31,11 @@ Xdlyi   ckr ci5 ci4 ci3 ci2 ci1 ci0 cki vddc vssc  rx_clock_delay
 Xdlyq   ckr cq5 cq4 cq3 cq2 cq1 cq0 ckq vddc vssc  rx_clock_delay
 Xdmux   cki cki vss ckdiv ckdivb vdd vss   rx_clock_mux
 
+* A selected multiplexer input adds about 11 ps to a coded delay and an idle
+* one about 2 ps (tt). This twin of the dividers' multiplexer gives the
+* quadrature delay the in-phase delay's load whenever both wires select it.
+Xqmux   ckq ckq vssc ckqx ckqxb vddc vssc  rx_clock_mux
+
 * word clocks, each from the edge opposite its slicer
 Xdive   ckdivb ckdiv rst ck500e ck250e vdd vss   rx_clock_divider
 Xdivo   ckdiv ckdivb rst ck500o ck250o vdd vss   rx_clock_divider

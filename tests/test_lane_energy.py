@@ -57,7 +57,7 @@ def test_groups_of_the_slice(tmp_path):
     assert parts["tx_pads"] == pytest.approx(2 * 0.45 + 0.25 * 0.45)
     assert parts["rx_reference"] == pytest.approx(0.1 + 0.45)
     assert parts["rx_clock_delay_in_phase"] == pytest.approx(0.25 * 0.45)
-    assert parts["rx_clock_mux"] == pytest.approx(3 * 0.45)
+    assert parts["rx_clock_mux"] == pytest.approx(3 * 0.45 + 0.25 * 0.45)   # the quadrature load on the clock supply
     assert parts["rx_slicer"] == pytest.approx(4 * 0.45)
     assert total == pytest.approx(sum(parts.values()))
 

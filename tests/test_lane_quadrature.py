@@ -78,11 +78,12 @@ def test_bench_quadrature_clock_fails(corner):
         "\nRckq_rx ckq_rx_s ckq_rx_r 50"
         "\nXckq_rx_buf ckq_rx_r vss_rx vss_rx vdd_rxb vdd_rxb ckq_rx sky130_fd_sc_hd__clkbuf_4"
         "\n.control"), 1)
-    # the delay on the bench clock, and both wires' multiplexers behind it
+    # the delay on the bench clock, and the three multiplexers behind it
     _, faults = faults_of(deck, corner)
-    assert len(faults) == 3
+    assert len(faults) == 5
     assert "xrx.xdlyq" in faults[0] and "ckq_rx" in faults[0]
-    assert all("takes ckq from xrx.ckq" in fault for fault in faults[1:])
+    assert sum("takes ckq from xrx.ckq" in fault for fault in faults) == 3
+    assert sum("xrx.xqmux (rx_clock_mux) takes cki from xrx.ckq" in fault for fault in faults) == 1
 
 
 def test_deck_without_the_receiving_die_fails(corner):
