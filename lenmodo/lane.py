@@ -343,7 +343,8 @@ def flatten(lines, subcircuits, where, path=(), ports=None):
             if len(inner.ports) != len(nets):
                 raise ValueError(f"{place}: {found.name} gives {len(nets)} nodes to {found.cell}, "
                                  f"which has {len(inner.ports)} ports")
-            more = flatten(inner.body, subcircuits, found.cell, path + (found.name,), dict(zip(inner.ports, nets)))
+            more = flatten(inner.body, subcircuits, found.cell, path + (found.name,),
+                           dict(zip(inner.ports, nets)))
             leaves += more[0]
             elements += more[1]
         elif kind in ELEMENTS:
@@ -361,8 +362,11 @@ def deck_subcircuits(deck, netlist):
     parents = {}
     for line in deck.splitlines():
         fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".include" and Path(fields[1]).stem.removesuffix("_metered") in PARENTS:
-            parents.update(ammeters.subcircuits(Path(fields[1]).read_text(), fields[1]))
+        if len(fields) != 2 or fields[0].lower() != ".include":
+            continue
+        path = Path(fields[1])
+        if path.stem.removesuffix("_metered") in PARENTS:
+            parents.update(ammeters.subcircuits(path.read_text(), path))
     missing = set(PARENTS) - set(parents)
     if missing:
         raise RuntimeError(f"lane deck: no parent subcircuit {', '.join(sorted(missing))} included")
@@ -381,8 +385,8 @@ def receive_clock_faults(deck, parents, leaf_ports):
     netlist = deck.split("\n.control")[0]
     top = [(number, line) for number, line in ammeters.logical_lines(netlist, "lane deck")[1:]
            if not line.startswith(".")]
-    slices = [found.name for found in (ammeters.instance(line, "lane deck") for _, line in top if line[0] in "xX")
-              if found.cell == RECEIVE_SLICE]
+    instances = [ammeters.instance(line, "lane deck") for _, line in top if line[0] in "xX"]
+    slices = [found.name for found in instances if found.cell == RECEIVE_SLICE]
     if len(slices) != 1:
         raise RuntimeError(f"lane deck: {len(slices)} instances of {RECEIVE_SLICE}, one expected")
     leaves, elements = flatten(top, parents, "lane deck")
@@ -749,8 +753,9 @@ def quadrature_run(corner, length, codes, levels, currents, timing, link):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="transistor lane bench")
     parser.add_argument("--length", type=int, choices=(8, 30), required=True)
+    # signoff starts the bench without arguments, so it asks for this run through the environment
     parser.add_argument("--quadrature", action="store_true",
-                        help="victim on its quadrature clock, partner toggling (also from $" + QUADRATURE_VARIABLE + ")")
+                        help=f"victim on its quadrature clock, partner toggling (or set {QUADRATURE_VARIABLE})")
     args = parser.parse_args(argv)
 
     corner = spice.corner_from_environment()

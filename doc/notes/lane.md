@@ -4,7 +4,7 @@
 
 The lane bench (`python3 -m lenmodo.lane --length 30` or `--length 8`, run by signoff as lane30 and lane8) first characterises the blocks it needs at the run's corner. A DC solve of both drivers, pads, terminations and the ladder gives the far-end levels and the pair currents. Both logic halves, trained in Icarus on the link model of block runs at the same corner (lenmodo/dies.py), give the modal code, the in-phase and quadrature rx_clock_delay codes and the trim codes, and the log prints each with the model's own prediction beside it. A run of the shared divider and serializers gives the word-clock edges at which the bench launches its words. The transistor deck then carries PRBS7 on both wires through tx_slice, the ladders and rx_slice, and the deserialized bits are compared with those sent. The eye height and the sampling offset are taken at the slicers' decision instants, each clock edge plus the slicer's sampling delay from its own characterisation run, and model_error_pct compares the model's pattern eye at the lane's own sampling phase with the transistors' eye height.
 
-The words enter the serializers through 1 kohm from PWL sources that change 300 ps after each ck250 edge, like launch flip-flops. The clocks come from pulse sources through kit clock buffers. VDRV is fed through 0.5 nH and 0.1 ohm with the decoupling of all eight wires, and the three other pairs draw their PRBS7 pair currents from it as current sources with the measured unit current and edge.
+The words enter the serializers through 1 kohm from PWL sources that change 300 ps after each ck250 edge, like launch flip-flops. The transmitting die's clocks come from pulse sources through kit clock buffers. Every clock of the receiving die comes from its clock pad: before it simulates, the bench follows its own deck from the clock receiver's pad through the receiving die's clock cells, and stops with an Error line if a clock input of one of them lies off that tree or any source touches a net of it. VDRV is fed through 0.5 nH and 0.1 ohm with the decoupling of all eight wires, and the three other pairs draw their PRBS7 pair currents from it as current sources with the measured unit current and edge.
 
 ## 2. Design failures
 

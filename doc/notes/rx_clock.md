@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The forwarded clock arrives at the receiver pad at about 55 mV peak-to-peak around 104 to 122 mV (rxclock_path, schematic, section 2). `rx_clock_receiver` couples it through a 0.2 pF MIM capacitor onto the input of a CMOS inverter that a 170 kohm poly resistor biases at its own trip point, so the clock is sliced at its own average and never at the data reference. Two such linear stages and three limiting inverters bring it to full swing. `rx_clock_mux` selects the in-phase or the quadrature clock with transmission gates and splits it into ck and ckb through an inverter and a matched pass gate, with a weak cross-coupled pair at the outputs. In rx_slice the in-phase clock passes `rx_clock_delay` (section 5) between the receiver and the multiplexers.
+The forwarded clock arrives at the receiver pad at about 55 mV peak-to-peak around 104 to 122 mV (rxclock_path, schematic, section 2). `rx_clock_receiver` couples it through a 0.2 pF MIM capacitor onto the input of a CMOS inverter that a 170 kohm poly resistor biases at its own trip point, so the clock is sliced at its own average and never at the data reference. Two such linear stages and three limiting inverters bring it to full swing. `rx_clock_mux` selects the in-phase or the quadrature clock with transmission gates and splits it into ck and ckb through an inverter and a matched pass gate, with a weak cross-coupled pair at the outputs. In rx_slice the restored clock passes two `rx_clock_delay` blocks (section 5), one for the in-phase clock and one for the quadrature clock, between the receiver and the multiplexers, so no clock of the receiving die comes from anywhere but its clock pad.
 
 `tx_clock_delay` is the copy of that path on the transmitting die, ahead of the data's last serializer stage. A compensated divider (poly resistors with MIM capacitors of the same ratio) brings the 1.8 V quadrature clock down to the amplitude of the received clock. The divided clock then passes a copy of the receiver and a copy of the multiplexer with its select held to the in-phase input. The multiplexer copy is three devices wide in every position, because it drives the shared divider and two final multiplexers of the pair where the receive multiplexer drives two slicers. At the receiver, the clock pad, its termination and the clock receiver sit on the clock trace's own far-end return (vssc), so no return current of the pair flows through the clock's.
 
@@ -58,7 +58,7 @@ The table below gives the ports.
 
 | Port | Direction | Function |
 |---|---|---|
-| ck | in | full-swing clock from rx_clock_receiver (in-phase) or the quadrature input |
+| ck | in | full-swing clock from rx_clock_receiver |
 | code5 .. code0 | in | static CMOS code, code5 the MSB |
 | q | out | delayed clock, same polarity as ck, drives three rx_clock_mux inputs |
 | vdd, vss | supply | the clock supply of the receiver |
@@ -112,6 +112,21 @@ The insertion delay is 0.82 ns at tt. Sixteen loaded nodes are needed, because a
 **Minimum code-line drivers let the clock modulate the load.** With the lines driven by the minimum decode gates, the high time changed by 5.13 ps at tt and 4.82 ps at ff (rxclock_delay design bench, schematic), against 3.7 and 3.3 ps with the lines driven from sources through 1 kohm and 5.7 ps at tt through 5 kohm. Each line and its complement now has its own 1/3 um inverter, and the bench gives 3.89 and 3.45 ps.
 
 **A longer unit capacitor traded duty margin for range.** With the fixes above and P/N 3.4, a capacitor length of 0.27 um gave 552.8 ps of range at ff, 14.8 ps of largest step at ss and 4.1 ps of high-time change at ss, and 0.30 um gave 577.2 ps, 15.5 ps and 5.3 ps (lines from sources, schematic). The 0.28 um of section 5.3 lies between them.
+
+### 5.5 Load of the two delays
+
+Both delays of a receiver take the restored clock, and each drives multiplexer inputs whose load depends on the selects. A selected input passes the clock into the multiplexer's edge restore, so it loads the delay's output driver far more than an idle one. The in-phase delay drives the dividers' multiplexer (one selected and one idle input) and one input of each wire's multiplexer, and the quadrature delay the other input of each wire's. Without a further load, the quadrature delay ran about 22 ps ahead of the in-phase table with one wire on the quadrature clock, so one table could not serve both. A twin of the dividers' multiplexer (Xqmux in rx_slice, outputs unloaded, on the clock supply) now loads the quadrature delay, which then carries the in-phase delay's load whenever both wires of the pair select it, as in MODAL.
+
+The table below gives the mean of the rising and falling delay from the delay's input to its output at four codes, from copies of the clock_delay deck (section 6) with the load changed, run outside signoff at tt on the kit's models (schematic). The first column is the in-phase delay's load with both wires on the in-phase clock, which is the load of the table that the model uses for both delays.
+
+| Code | In-phase load, ps | Quadrature load with Xqmux, one wire selected, ps | Quadrature load without Xqmux, one wire selected, ps |
+|---|---|---|---|
+| 0  | 827.0  | 818.2  | 805.3  |
+| 18 | 1014.6 | 1005.8 | 992.8  |
+| 39 | 1255.0 | 1246.2 | 1233.3 |
+| 63 | 1529.2 | 1520.4 | 1507.4 |
+
+A selected input thus costs about 11 ps and an idle one about 2 ps, and every code moves alike. With Xqmux the quadrature delay in CROSSING, where one wire of each pair selects it, sits 8.8 ps ahead of the table. In MODAL, where both wires select it, it drives the same pins of the same cells as the in-phase delay does for the table, so it needs no run of its own to sit on the table. CROSSING trains its code on the path as it is, so on silicon the quadrature instant in MODAL lands 8.8 ps after the crossing that CROSSING found, well inside the 25 ps over which MODAL holds its code (model notes). The second delay also loads the receiver's output. In the receive_path deck (section 6), run outside signoff at tt (schematic), it moved the in-phase slicer clock from 1336.5 to 1338.8 ps, which PHASE takes up with the rest of the path. Both delays draw from the clock supply, which the bench holds ideal, so their shared supply moves no edge in the lane.
 
 ## 6. Timing figures for the model
 
