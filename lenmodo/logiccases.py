@@ -363,13 +363,7 @@ async def bring_up_at_each_corner(dut):
     bench = await start(dut)
     for corner in ("tt", "ss", "ff"):
         front = switched_front(link(corner), seed=11)
-        if corner == TRACE_CORNER:
-            trace = TrainingTrace(dut)
-            watching = cocotb.start_soon(trace.watch())
         reached, codes = await bench.bring_up(corner, front)
-        if corner == TRACE_CORNER:
-            watching.cancel()
-            trace.write("bring_up_at_each_corner", corner, front.seed, reached, codes)
         bench.notes.append({"corner": corner, **codes})
         bench.phase_check(corner, front, codes)
     bench.finish("bring_up_at_each_corner")
@@ -508,9 +502,9 @@ async def wire_stuck_low(dut):
     status = bench.status()
     bench.check("dead aggressor: FAIL in MODAL",
                 reached == "FAIL" and status["cause"] == "dead wire" and status["fail_state"] == "MODAL"
-                and status["fail_index"] == SILENT_PAIR,
+                and status["fail_index"] == 2 * SILENT_PAIR,
                 f"ended in {reached}, cause {status['cause']} in {status['fail_state']}, "
-                f"index {status['fail_index']} (pair {SILENT_PAIR} silent)")
+                f"index {status['fail_index']} (pair {SILENT_PAIR} silent, its first wire {2 * SILENT_PAIR})")
     bench.finish("wire_stuck_low")
 
 

@@ -8,6 +8,7 @@ module bus_crossing #(
     input  logic             source_clock,
     input  logic             source_reset,
     input  logic             send,
+    input  logic             cancel,
     input  logic [WIDTH-1:0] source_data,
     output logic             busy,
     output logic             done,
@@ -37,7 +38,11 @@ module bus_crossing #(
             held    <= '0;
         end else begin
             done <= 1'b0;
-            case (phase)
+            // a cancelled request waits for the destination to let go before the next
+            if (cancel && phase == RAISED) begin
+                request <= 1'b0;
+                phase   <= LOWERED;
+            end else case (phase)
                 IDLE: if (send) begin
                     held    <= source_data;
                     request <= 1'b1;

@@ -44,6 +44,11 @@ package lenmodo_pkg;
     localparam logic [2:0] COMMAND_MODAL_PAIR   = 3'd6;
     localparam logic [2:0] COMMAND_DIVIDERS     = 3'd7;
 
+    // argument bits [4:3] of the even and odd pattern commands: the pairs they reach
+    localparam logic [1:0] PAIRS_ALL    = 2'd0;
+    localparam logic [1:0] PAIRS_0_2    = 2'd1;
+    localparam logic [1:0] PAIRS_1_3    = 2'd2;
+
     localparam int SYMBOLS       = 4;      // two bits a symbol
     localparam int BREAK_CYCLES  = 16;     // request low, data 11: symbol count restarts
     localparam int BREAK_SEEN    = 8;
@@ -85,16 +90,23 @@ package lenmodo_pkg;
     localparam int OFFSET_WINDOW      = 16;    // word cycles: 64 samples a slicer
     localparam int PHASE_WINDOW       = 128;   // word cycles: 64 user words
     localparam int CROSSING_WINDOW    = 16;
-    localparam int MODAL_WINDOW       = 64;    // word cycles: 256 samples a slicer
+    localparam int MODAL_WINDOW       = 8;     // word cycles: 32 samples a slicer
+    localparam int MODAL_SETTLE       = 4;     // after a trim step alone
     localparam int READY_WINDOW       = 255;
     localparam int MIN_SWING_CODES    = 8;     // trim codes between the two level searches
-    localparam int MODAL_MARGIN       = 2;     // trim codes above the quiet level
-    localparam int HIT_CONTRAST       = 128;   // of 1024 decisions a code, most against fewest
+    localparam int QUIET_BITS         = 4;     // quiet search, 8 codes either side of OFFSET's
+    localparam int FIRST_BITS         = 5;     // code 0, 16 codes either side of the quiet level
+    localparam int TRACK_BITS         = 2;     // later codes, from 2 below to 1 above the last
+    localparam int DEAD_DEVIATION     = 4;     // half trim codes: an aggressor at or below is dead
+    localparam int TIE_DEVIATION      = 2;     // half trim codes: one code of the trim DAC
     localparam int UI_CODES_MIN       = 16;
+    localparam int UI_CODES_TABLE     = 45;    // rx_clock_delay's typical table: 500 ps at 11.1 ps a code
     localparam int LOCK_CYCLES        = 64;
     localparam int ACKNOWLEDGE_TIMEOUT = 1024;
     localparam int MEASURE_TIMEOUT    = 1024;
     localparam int ALIGN_TIMEOUT      = 4096;
+    localparam int TRANSMIT_TIMEOUT   = 512;   // every wait of the transmit half, under ACKNOWLEDGE_TIMEOUT
+    localparam int MOVE_HOLD          = 3;     // divider reset taken before a code jump
     localparam int LOCK_WORDS         = 16;    // error-free word-clock words before a checker locks
     localparam int ALIGN_MATCHES      = 8;     // user words in a row
     localparam int ALIGN_HOLD         = 4;     // user words after a slip

@@ -8,6 +8,7 @@ module prbs7_checker #(
     input  logic       clock,
     input  logic       reset,
     input  logic [7:0] bits,           // bit 0 arrived first
+    input  logic       enable,         // a PRBS pattern commanded
     output logic [3:0] errors,         // this word's errored bits
     output logic       locked
 );
@@ -17,7 +18,7 @@ module prbs7_checker #(
     logic [7:0]  wrong;
     logic [3:0]  count;
     logic [7:0]  clean_words;
-    logic        seen_one, seen_zero;
+    logic        seen_one, seen_zero, enabled;
 
     // each bit against the two it follows from, x[n] ^ x[n - 6] ^ x[n - 7]
     assign stream = {bits, previous};
@@ -34,10 +35,23 @@ module prbs7_checker #(
             seen_one    <= 1'b0;
             seen_zero   <= 1'b0;
             locked      <= 1'b0;
+            enabled     <= 1'b0;
         end else begin
             previous <= bits[7:1];
-            errors   <= count;
-            if (count != 0) begin
+            enabled  <= enable;
+            errors   <= enable ? count : 4'd0;
+
+            // other patterns are not checked and leave the lock as it was; a new PRBS pattern earns it again
+            if (!enable) begin
+                clean_words <= '0;
+                seen_one    <= 1'b0;
+                seen_zero   <= 1'b0;
+            end else if (!enabled) begin
+                clean_words <= '0;
+                seen_one    <= 1'b0;
+                seen_zero   <= 1'b0;
+                locked      <= 1'b0;
+            end else if (count != 0) begin
                 clean_words <= '0;
                 seen_one    <= 1'b0;
                 seen_zero   <= 1'b0;

@@ -49,13 +49,14 @@ module rx_half
     logic [WIRES*16-1:0]     meter_errors;
     logic [WIRES-1:0]        locked_word, aligned_word;
     logic                    align, align_word;
+    logic                    checking, checking_word;
 
     reset_sync word_reset_sync (
         .clock(word_clock), .reset_in(reference_reset | divider_reset), .reset_out(word_reset));
 
     rx_meter meter (
         .clock(word_clock), .reset(word_reset), .lane_words(deserializer_words),
-        .start(meter_start), .clear(meter_clear), .window(meter_window),
+        .start(meter_start), .clear(meter_clear), .checking(checking_word), .window(meter_window),
         .finished(meter_finished), .ones(meter_ones), .errors(meter_errors), .locked(locked_word));
 
     rx_gearbox gearbox (
@@ -63,8 +64,8 @@ module rx_half
         .align(align_word), .aligned(aligned_word),
         .user_words(user_words), .user_valid(user_valid), .user_clock(user_clock));
 
-    sync_bits #(.WIDTH(1)) align_sync (
-        .clock(word_clock), .reset(word_reset), .d(align), .q(align_word));
+    sync_bits #(.WIDTH(2)) align_sync (
+        .clock(word_clock), .reset(word_reset), .d({align, checking}), .q({align_word, checking_word}));
 
     // =========================================================================
     // Crossings to the reference clock
@@ -79,13 +80,14 @@ module rx_half
 
     bus_crossing #(.WIDTH(9)) request_crossing (
         .source_clock(reference_clock), .source_reset(reference_reset),
-        .send(request_send), .source_data(request_data), .busy(request_busy), .done(request_done),
+        .send(request_send), .cancel(1'b0), .source_data(request_data), .busy(request_busy),
+        .done(request_done),
         .destination_clock(word_clock), .destination_reset(word_reset),
         .destination_data({meter_clear, meter_window}), .valid(meter_start));
 
     bus_crossing #(.WIDTH(SLICERS*10+WIRES*16)) result_crossing (
         .source_clock(word_clock), .source_reset(word_reset),
-        .send(meter_finished), .source_data({meter_ones, meter_errors}), .busy(result_busy),
+        .send(meter_finished), .cancel(1'b0), .source_data({meter_ones, meter_errors}), .busy(result_busy),
         .done(result_done),
         .destination_clock(reference_clock), .destination_reset(reference_reset),
         .destination_data(result_data), .valid(result_valid));
@@ -139,23 +141,31 @@ module rx_half
     logic [6:0]  code, position, ui_codes;
     logic [6:0]  last_rise, last_fall;
     logic        rise_seen, fall_seen, quadrature_scan, repeat_phase;
+    wire  [63:0] scan_map = quadrature_scan ? quadrature_map : pass_map;
     logic [6:0]  run_length, best_length, best_end;
     logic [7:0]  sweep;
-    logic [5:0]  phase_code, crossing_code;
-    logic [6:0]  distance;
+    logic [5:0]  phase_code, crossing_code, move_code;
+    logic [6:0]  distance, candidate;
+    logic        fold_quadrature;
+    logic [4:0]  move_return;
 
     logic [6:0]  start_code;
     logic [WIRES-1:0] reading, found;
     logic [6:0]  crossing_at [0:WIRES-1];
     logic        turn;
 
-    logic [11:0] hits [0:PAIRS*32-1];          // {pair, modal code}
-    logic [11:0] fewest_hits, most_hits;
+    // MODAL: deviations in half trim codes
+    logic [6:0]        deviation [0:PAIRS*32-1];   // {pair, modal code}, worst of victims, levels, slicers
+    logic [6:0]        loudest   [0:WIRES-1];      // by aggressor wire, over every code
+    logic signed [8:0] quiet_sum [0:SLICERS-1];    // flip codes with the partner low and high
+    logic signed [7:0] flip_code [0:SLICERS-1];
+    logic signed [7:0] window_low [0:SLICERS-1];
+    logic [4:0]        search_return;
+    logic              search_first, group;
+    logic [6:0]  least_deviation;
     logic [5:0]  tie_run, tie_longest;
     logic [4:0]  tie_start, tie_best;
     logic [MODAL_BITS-1:0] modal_code [0:PAIRS-1];
-    logic [PAIRS-1:0]      pair_done;
-    logic [1:0]  margin;
     logic [2:0]  pair;
     logic [15:0] wire_errors [0:WIRES-1];
 
@@ -176,6 +186,17 @@ module rx_half
         logic [6:0] folded;
         folded = wrapped(value, period);
         return folded[5:0];
+    endfunction
+
+    // slicer s searched in MODAL: a victim wire of the pair group
+    function automatic logic active(input int s, input logic of_group, input logic of_turn);
+        return ((s / 4) % 2 == int'(of_group)) && ((s / 2) % 2 == int'(of_turn));
+    endfunction
+
+    function automatic logic [6:0] magnitude(input logic signed [9:0] value);
+        logic signed [9:0] size;
+        size = value < 0 ? -value : value;
+        return size > 127 ? 7'd127 : 7'(size);
     endfunction
 
     function automatic logic signed [7:0] clamped(input logic signed [8:0] value);
@@ -205,6 +226,17 @@ module rx_half
     task automatic send(input logic [2:0] opcode, input logic [4:0] argument);
         command      <= {opcode, argument};
         command_send <= 1'b1;
+        if (opcode == COMMAND_PATTERN_ALL || opcode == COMMAND_PATTERN_EVEN || opcode == COMMAND_PATTERN_ODD)
+            checking <= 1'b0;
+    endtask
+
+    // window_low and the bit count set; trims and flip codes follow in the search steps
+    task automatic search_from(input logic [2:0] bits, input logic first, input logic [4:0] back);
+        search_first  <= first;
+        search_return <= back;
+        search_bit    <= bits - 3'd1;
+        for (int s = 0; s < SLICERS; s++) search[s] <= '0;
+        step <= 5'd24;
     endtask
 
     task automatic measure(input logic [7:0] window, input logic clear);
@@ -254,29 +286,38 @@ module rx_half
             sweep           <= '0;
             phase_code      <= '0;
             crossing_code   <= '0;
+            move_code       <= '0;
+            move_return     <= '0;
             distance        <= '0;
+            candidate       <= '0;
+            fold_quadrature <= 1'b0;
+            checking        <= 1'b0;
             start_code      <= '0;
             reading         <= '0;
             found           <= '0;
             turn            <= 1'b0;
-            pair_done       <= '0;
-            margin          <= '0;
+            group           <= 1'b0;
             pair            <= '0;
+            search_return   <= '0;
+            search_first    <= 1'b0;
             for (int s = 0; s < SLICERS; s++) begin
                 trim_of[s]     <= '0;
                 low_code[s]    <= '0;
                 high_code[s]   <= '0;
                 centre_code[s] <= '0;
                 search[s]      <= '0;
+                quiet_sum[s]   <= '0;
+                flip_code[s]   <= '0;
+                window_low[s]  <= '0;
             end
             for (int w = 0; w < WIRES; w++) begin
                 crossing_at[w] <= '0;
                 wire_errors[w] <= '0;
+                loudest[w]     <= '0;
             end
             for (int p = 0; p < PAIRS; p++) modal_code[p] <= '0;
-            for (int k = 0; k < PAIRS * 32; k++) hits[k] <= '0;
-            fewest_hits <= '0;
-            most_hits   <= '0;
+            for (int k = 0; k < PAIRS * 32; k++) deviation[k] <= '0;
+            least_deviation <= '0;
             tie_run     <= '0;
             tie_longest <= '0;
             tie_start   <= '0;
@@ -287,6 +328,7 @@ module rx_half
             request_send <= 1'b0;
             count        <= count + 16'd1;
             if (clear_errors) clear_pending <= 1'b1;
+            if (command_done && command == {COMMAND_PATTERN_ALL, 2'b0, PATTERN_PRBS}) checking <= 1'b1;
 
             if (restart || (!ready_seen && state != STATE_RESET && state != STATE_LINK)) begin
                 enter(STATE_RESET);
@@ -303,13 +345,18 @@ module rx_half
                     fail_index      <= '0;
                     divider_reset   <= 1'b1;
                     align           <= 1'b0;
+                    checking        <= 1'b0;
                     link_ready      <= 1'b0;
-                    clock_select    <= '0;
-                    in_phase_code   <= '0;
-                    quadrature_code <= '0;
                     repeat_phase    <= 1'b0;
                     quadrature_scan <= 1'b0;
-                    for (int s = 0; s < SLICERS; s++) trim_of[s] <= '0;
+                    // the word clock has stopped before its code jumps back
+                    if (count >= MOVE_HOLD) begin
+                        clock_select    <= '0;
+                        in_phase_code   <= '0;
+                        quadrature_code <= '0;
+                        for (int s = 0; s < SLICERS; s++) trim_of[s] <= '0;
+                        for (int p = 0; p < PAIRS; p++) modal_code[p] <= '0;
+                    end
                     if (count == RESET_CYCLES - 1) begin
                         trainings <= trainings + 16'd1;
                         enter(STATE_LINK);
@@ -336,9 +383,13 @@ module rx_half
 
                 STATE_CLOCKS: case (step)
                     0: begin
+                        send(COMMAND_MODAL_ALL, '0);
+                        step <= 4;
+                    end
+                    4: if (command_done) begin
                         send(COMMAND_DIVIDERS, '0);
                         step <= 1;
-                    end
+                    end else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
                     1: if (command_done) begin
                         count <= '0;
                         step  <= 2;
@@ -439,12 +490,22 @@ module rx_half
                     0: begin
                         send(COMMAND_PATTERN_ALL, {2'b0, PATTERN_PRBS});
                         quadrature_scan <= 1'b0;
+                        if (!repeat_phase) ui_codes <= '0;
                         step <= 1;
                     end
                     1: if (command_done || quadrature_scan) begin
                         code         <= '0;
                         clock_select <= quadrature_scan ? '1 : '0;
-                        step         <= 2;
+                        if (!quadrature_scan && in_phase_code != 0) begin
+                            // the repeat starts from the trained code: a jump, made with the dividers held
+                            move_code     <= '0;
+                            move_return   <= 5'd2;
+                            divider_reset <= 1'b1;
+                            count         <= '0;
+                            step          <= 5'd19;
+                        end else begin
+                            step <= 2;
+                        end
                     end else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
                     2: begin
                         if (quadrature_scan) quadrature_code <= code[5:0];
@@ -464,51 +525,57 @@ module rx_half
                         else                 pass_map[code]       <= clean;
                         if (code == 63) begin
                             code <= 7'd1;
-                            step <= quadrature_scan ? 5'd8 : 5'd5;
+                            step <= 5;
                         end else begin
                             code <= code + 7'd1;
                             step <= 2;
                         end
                     end else if (count == MEASURE_TIMEOUT) fail(CAUSE_RECEIVE_CLOCK, '0);
 
-                    // UI in codes from two error edges of the same kind
+                    // UI in codes from two error edges of the same kind in the map just scanned
                     5: begin
                         rise_seen <= 1'b0;
                         fall_seen <= 1'b0;
-                        ui_codes  <= '0;
+                        candidate <= '0;
                         step      <= 6;
                     end
                     6: begin
-                        if (edge_at(pass_map, code, 1'b1)) begin
+                        if (edge_at(scan_map, code, 1'b1)) begin
                             if (rise_seen && code - last_rise >= UI_CODES_MIN &&
-                                (ui_codes == 0 || code - last_rise < ui_codes))
-                                ui_codes <= code - last_rise;
+                                (candidate == 0 || code - last_rise < candidate))
+                                candidate <= code - last_rise;
                             rise_seen <= 1'b1;
                             last_rise <= code;
                         end
-                        if (edge_at(pass_map, code, 1'b0)) begin
+                        if (edge_at(scan_map, code, 1'b0)) begin
                             if (fall_seen && code - last_fall >= UI_CODES_MIN &&
-                                (ui_codes == 0 || code - last_fall < ui_codes))
-                                ui_codes <= code - last_fall;
+                                (candidate == 0 || code - last_fall < candidate))
+                                candidate <= code - last_fall;
                             fall_seen <= 1'b1;
                             last_fall <= code;
                         end
                         if (code == 63) step <= 7;
                         else            code <= code + 7'd1;
                     end
-                    7: if (ui_codes != 0) begin
-                        step <= 10;
+                    7: if (quadrature_scan) begin
+                        code     <= 7'd1;
+                        distance <= 7'(UI_CODES_MIN / 2);
+                        step     <= 9;
+                    end else if (candidate != 0) begin
+                        ui_codes        <= candidate;
+                        fold_quadrature <= 1'b0;
+                        step            <= 10;
+                    end else if (repeat_phase) begin
+                        // the UI of the first scan holds: it belongs to the delay line, not the modal codes
+                        fold_quadrature <= 1'b0;
+                        step            <= 10;
                     end else begin
-                        // one error region only: the quadrature clock, half a UI later, gives the UI
+                        // one error region or none: the quadrature clock, half a UI later, gives the UI
                         quadrature_scan <= 1'b1;
                         step            <= 1;
                     end
 
                     // UI from in-phase and quadrature edges of one kind, half a UI apart
-                    8: begin
-                        distance <= 7'(UI_CODES_MIN / 2);
-                        step     <= 9;
-                    end
                     9: begin
                         for (int kind = 0; kind < 2; kind++)
                             if (edge_at(pass_map, code, kind[0]) && ui_codes == 0 &&
@@ -517,17 +584,24 @@ module rx_half
                                 ui_codes <= distance << 1;
                         if (distance == 32) begin
                             distance <= 7'(UI_CODES_MIN / 2);
-                            if (code == 63) begin
-                                clock_select    <= '0;
-                                quadrature_code <= crossing_code;
-                                quadrature_scan <= 1'b0;
-                                step            <= 7;
-                                if (ui_codes == 0) fail(CAUSE_NO_EYE, '0);
-                            end else begin
-                                code <= code + 7'd1;
-                            end
+                            if (code == 63) step <= 8;
+                            else            code <= code + 7'd1;
                         end else begin
                             distance <= distance + 7'd1;
+                        end
+                    end
+
+                    // an in-phase scan without error folds the quadrature map, half a UI away
+                    8: begin
+                        clock_select    <= '0;
+                        quadrature_code <= crossing_code;
+                        quadrature_scan <= 1'b0;
+                        fold_quadrature <= &pass_map;
+                        step            <= 10;
+                        if (ui_codes == 0) begin
+                            if (candidate != 0)  ui_codes <= candidate;
+                            else if (&pass_map)  ui_codes <= 7'(UI_CODES_TABLE);
+                            else                 fail(CAUSE_NO_EYE, '0);
                         end
                     end
 
@@ -539,7 +613,7 @@ module rx_half
                         step     <= 11;
                     end
                     11: begin
-                        if (!pass_map[code]) joined[position] <= 1'b0;
+                        if (!(fold_quadrature ? quadrature_map[code] : pass_map[code])) joined[position] <= 1'b0;
                         position <= (position + 7'd1 == ui_codes) ? 7'd0 : position + 7'd1;
                         if (code == 63) begin
                             sweep       <= '0;
@@ -574,31 +648,40 @@ module rx_half
                         if ({best_length, 2'b00} < {2'b00, ui_codes}) begin
                             fail(CAUSE_NO_EYE, '0);
                         end else begin
-                            logic [7:0] centre;
-                            centre = {1'b0, best_end} + {1'b0, ui_codes} - {1'b0, (best_length - 7'd1) >> 1};
-                            phase_code    <= wrapped_code(centre, ui_codes);
-                            in_phase_code <= wrapped_code(centre, ui_codes);
+                            logic [5:0] centre;
+                            centre = wrapped_code({1'b0, best_end} + {1'b0, ui_codes} - {1'b0, (best_length - 7'd1) >> 1},
+                                                  ui_codes);
+                            if (fold_quadrature)
+                                centre = wrapped_code({2'b0, centre} + {2'b0, ui_codes[6:1]}, ui_codes);
+                            // no error at any in-phase code: the crossing found on the toggle sets the centre
+                            if (repeat_phase && &pass_map)
+                                centre = crossing_code;
+                            phase_code    <= centre;
+                            move_code     <= centre;
+                            move_return   <= 5'd14;
                             divider_reset <= 1'b1;
                             count         <= '0;
-                            step          <= 14;
+                            step          <= 5'd19;
                         end
+                    end
+                    14: if (repeat_phase) begin
+                        state <= STATE_PRBS;
+                        step  <= 5'd6;
+                        count <= '0;
+                    end else begin
+                        enter(STATE_CROSSING);
                     end
 
-                    // the code change may have glitched the word clock
-                    14: if (count == DIVIDER_CYCLES - 1) begin
-                        divider_reset <= 1'b0;
-                        count         <= '0;
-                        step          <= 15;
-                    end
-                    default: if (count == RESTART_CYCLES - 1) begin
-                        if (repeat_phase) begin
-                            state <= STATE_PRBS;
-                            step  <= 5'd6;
-                            count <= '0;
-                        end else begin
-                            enter(STATE_CROSSING);
+                    // in-phase code moved with the dividers held, then the word clock re-phased
+                    19: begin
+                        if (count == MOVE_HOLD) in_phase_code <= move_code;
+                        if (count == DIVIDER_CYCLES - 1) begin
+                            divider_reset <= 1'b0;
+                            count         <= '0;
+                            step          <= 5'd20;
                         end
                     end
+                    default: if (count == RESTART_CYCLES - 1) step <= move_return;
                 endcase
 
                 // -------------------------------------------------------------
@@ -680,101 +763,146 @@ module rx_half
                 endcase
 
                 // -------------------------------------------------------------
-                // MODAL: fewest hits on the quiet victim, margin shrunk to a hit
+                // MODAL: the quiet victim's deviation, the trim DAC as its ADC
                 // -------------------------------------------------------------
 
                 STATE_MODAL: case (step)
                     0: begin
-                        margin    <= 2'(MODAL_MARGIN);
-                        pair_done <= '0;
-                        step      <= 1;
-                    end
-                    1: begin
-                        for (int k = 0; k < PAIRS * 32; k++) hits[k] <= '0;
-                        turn <= 1'b0;
-                        step <= 2;
-                    end
-                    2: if (!command_busy) begin
-                        send(COMMAND_PATTERN_ALL, {2'b0, PATTERN_LOW});
-                        step <= 3;
-                    end
-                    3: if (command_done) begin
-                        send(turn ? COMMAND_PATTERN_EVEN : COMMAND_PATTERN_ODD, {2'b0, PATTERN_TOGGLE});
-                        step <= 4;
-                    end else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
-                    4: if (command_done) begin
+                        group           <= 1'b0;
+                        turn            <= 1'b0;
+                        level           <= 1'b0;
                         clock_select    <= '1;
                         quadrature_code <= crossing_code;
-                        for (int p = 0; p < PAIRS; p++) begin
-                            for (int k = 0; k < 2; k++) begin
-                                // victim wire 2p + turn: both its slicers above its quiet level
-                                trim_of[4*p + 2*int'(turn) + k] <=
-                                    clamped(9'(low_code[4*p + 2*int'(turn) + k]) + 9'sd1 + 9'(margin));
-                            end
+                        for (int k = 0; k < PAIRS * 32; k++) deviation[k] <= '0;
+                        for (int w = 0; w < WIRES; w++) loudest[w] <= '0;
+                        step <= 1;
+                    end
+
+                    // victims of the pair group at their level, every other wire low
+                    1: if (!command_busy) begin
+                        send(COMMAND_PATTERN_ALL, {2'b0, PATTERN_LOW});
+                        step <= 2;
+                    end
+                    2: if (command_done) begin
+                        if (level) begin
+                            send(turn ? COMMAND_PATTERN_ODD : COMMAND_PATTERN_EVEN,
+                                 {group ? PAIRS_1_3 : PAIRS_0_2, PATTERN_HIGH});
+                            step <= 3;
+                        end else begin
+                            step <= 4;
                         end
-                        code <= '0;
-                        step <= 5;
                     end else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
+                    3: if (command_done) step <= 4;
+                       else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
+
+                    // quiet level: flip codes with the partner low, then high
+                    4: begin
+                        for (int s = 0; s < SLICERS; s++)
+                            if (active(s, group, turn))
+                                window_low[s] <= clamped(9'(level ? high_code[s] : low_code[s]) - 9'sd8);
+                        search_from(3'(QUIET_BITS), 1'b1, 5'd5);
+                    end
                     5: begin
-                        send(COMMAND_MODAL_ALL, code[4:0]);
+                        for (int s = 0; s < SLICERS; s++)
+                            quiet_sum[s] <= 9'(window_low[s]) + 9'(search[s]);
+                        send(turn ? COMMAND_PATTERN_EVEN : COMMAND_PATTERN_ODD,
+                             {group ? PAIRS_1_3 : PAIRS_0_2, PATTERN_HIGH});
                         step <= 6;
                     end
-                    6: if (command_done) begin
-                        count <= '0;
-                        step  <= 7;
-                    end else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
-                    7: if (count == SETTLE_CYCLES - 1) begin
-                        measure(MODAL_WINDOW[7:0], 1'b0);
+                    6: if (command_done) search_from(3'(QUIET_BITS), 1'b1, 5'd7);
+                       else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
+                    7: begin
+                        for (int s = 0; s < SLICERS; s++)
+                            quiet_sum[s] <= quiet_sum[s] + 9'(window_low[s]) + 9'(search[s]);
+                        send(turn ? COMMAND_PATTERN_EVEN : COMMAND_PATTERN_ODD,
+                             {group ? PAIRS_1_3 : PAIRS_0_2, PATTERN_TOGGLE});
+                        code <= '0;
                         step <= 8;
                     end
-                    8: if (result_valid) begin
-                        for (int p = 0; p < PAIRS; p++)
-                            hits[{p[1:0], code[4:0]}] <= hits[{p[1:0], code[4:0]}]
-                                + {2'b0, ones_of(4*p + 2*int'(turn))} + {2'b0, ones_of(4*p + 2*int'(turn) + 1)};
-                        if (code == 31) step <= 9;
-                        else begin
-                            code <= code + 7'd1;
-                            step <= 5;
-                        end
-                    end else if (count == MEASURE_TIMEOUT) fail(CAUSE_RECEIVE_CLOCK, '0);
-                    9: if (!turn) begin
-                        turn <= 1'b1;
-                        step <= 2;
-                    end else begin
-                        pair <= '0;
+                    8: if (command_done) step <= 9;
+                       else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
+
+                    // partner toggling: each code's flip codes, code 0 around the quiet level, the rest tracked
+                    9: begin
+                        send(COMMAND_MODAL_ALL, code[4:0]);
                         step <= 10;
                     end
-
-                    // fewest and most hits of the pair
-                    10: begin
-                        code        <= '0;
-                        fewest_hits <= 12'hFFF;
-                        most_hits   <= '0;
-                        step        <= pair_done[pair[1:0]] ? 5'd14 : 5'd11;
-                    end
+                    10: if (command_done) begin
+                        for (int s = 0; s < SLICERS; s++)
+                            if (active(s, group, turn))
+                                window_low[s] <= (code == 0) ? clamped(9'((quiet_sum[s] + 9'sd1) >>> 1) - 9'sd16)
+                                                             : clamped(9'(flip_code[s]) - 9'sd2);
+                        search_from(code == 0 ? 3'(FIRST_BITS) : 3'(TRACK_BITS), 1'b1, 5'd11);
+                    end else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
                     11: begin
-                        if (hits[{pair[1:0], code[4:0]}] < fewest_hits) fewest_hits <= hits[{pair[1:0], code[4:0]}];
-                        if (hits[{pair[1:0], code[4:0]}] > most_hits)   most_hits   <= hits[{pair[1:0], code[4:0]}];
-                        if (code == 31) step <= 12;
-                        else            code <= code + 7'd1;
-                    end
-                    12: if (most_hits - fewest_hits >= 12'(HIT_CONTRAST)) begin
-                        code        <= '0;
-                        tie_run     <= '0;
-                        tie_longest <= '0;
-                        tie_start   <= '0;
-                        tie_best    <= '0;
-                        step        <= 13;
-                    end else if (margin == 0) begin
-                        // a dead aggressor: no code shows crosstalk even at zero margin
-                        fail(CAUSE_DEAD_WIRE, 4'(pair));
-                    end else begin
-                        step <= 14;
+                        for (int p = 0; p < PAIRS; p++) begin
+                            if (p % 2 == int'(group)) begin
+                                logic [6:0] worst;
+                                worst = '0;
+                                for (int k = 0; k < 2; k++) begin
+                                    logic signed [7:0] flip;
+                                    logic [6:0]        size;
+                                    flip = clamped(9'(window_low[4*p + 2*int'(turn) + k]) + 9'(search[4*p + 2*int'(turn) + k]));
+                                    size = magnitude(10'(flip) * 10'sd2 - 10'(quiet_sum[4*p + 2*int'(turn) + k]));
+                                    flip_code[4*p + 2*int'(turn) + k] <= flip;
+                                    if (size > worst) worst = size;
+                                end
+                                if (worst > deviation[{p[1:0], code[4:0]}]) deviation[{p[1:0], code[4:0]}] <= worst;
+                                if (worst > loudest[2*p + 1 - int'(turn)]) loudest[2*p + 1 - int'(turn)] <= worst;
+                            end
+                        end
+                        if (code == 31) begin
+                            step <= 12;
+                        end else begin
+                            code <= code + 7'd1;
+                            step <= 9;
+                        end
                     end
 
-                    // fewest hits kept, the centre of the longest run on a tie
+                    // next level, victim and pair group
+                    12: begin
+                        {group, turn, level} <= {group, turn, level} + 3'd1;
+                        step <= (&{group, turn, level}) ? 5'd13 : 5'd1;
+                    end
+
+                    // an aggressor heard at no code above the noise is dead
                     13: begin
-                        if (hits[{pair[1:0], code[4:0]}] == fewest_hits) begin
+                        logic       dead;
+                        logic [3:0] dead_wire;
+                        dead      = 1'b0;
+                        dead_wire = '0;
+                        for (int w = WIRES - 1; w >= 0; w--)
+                            if (loudest[w] <= 7'(DEAD_DEVIATION)) begin
+                                dead      = 1'b1;
+                                dead_wire = 4'(w);
+                            end
+                        if (dead) begin
+                            fail(CAUSE_DEAD_WIRE, dead_wire);
+                        end else begin
+                            pair            <= '0;
+                            code            <= '0;
+                            least_deviation <= 7'd127;
+                            step            <= 14;
+                        end
+                    end
+
+                    // least deviation of the pair, then the centre of the longest run within one trim code of it
+                    14: begin
+                        if (deviation[{pair[1:0], code[4:0]}] < least_deviation)
+                            least_deviation <= deviation[{pair[1:0], code[4:0]}];
+                        if (code == 31) begin
+                            code        <= '0;
+                            tie_run     <= '0;
+                            tie_longest <= '0;
+                            tie_start   <= '0;
+                            tie_best    <= '0;
+                            step        <= 15;
+                        end else begin
+                            code <= code + 7'd1;
+                        end
+                    end
+                    15: begin
+                        if ({1'b0, deviation[{pair[1:0], code[4:0]}]} <= {1'b0, least_deviation} + 8'(TIE_DEVIATION)) begin
                             if (tie_run == 0) tie_start <= code[4:0];
                             tie_run <= tie_run + 6'd1;
                             if (tie_run + 6'd1 > tie_longest) begin
@@ -784,27 +912,49 @@ module rx_half
                         end else begin
                             tie_run <= '0;
                         end
-                        if (code == 31) step <= 15;
+                        if (code == 31) step <= 16;
                         else            code <= code + 7'd1;
                     end
-                    15: begin
+                    16: begin
                         modal_code[pair[1:0]] <= 5'(tie_best + 5'((tie_longest - 6'd1) >> 1));
-                        pair_done[pair[1:0]]  <= 1'b1;
-                        step                  <= 14;
-                    end
-                    14: if (pair == PAIRS - 1) step <= 16;
-                        else begin
-                            pair <= pair + 3'd1;
-                            step <= 10;
+                        if (pair == PAIRS - 1) begin
+                            for (int s = 0; s < SLICERS; s++) trim_of[s] <= centre_code[s];
+                            clock_select <= '0;
+                            enter(STATE_PRBS);
+                        end else begin
+                            pair            <= pair + 3'd1;
+                            code            <= '0;
+                            least_deviation <= 7'd127;
+                            step            <= 14;
                         end
-                    default: if (&pair_done) begin
-                        for (int s = 0; s < SLICERS; s++) trim_of[s] <= centre_code[s];
-                        clock_select <= '0;
-                        enter(STATE_PRBS);
-                    end else begin
-                        margin <= margin - 2'd1;
-                        step   <= 1;
                     end
+
+                    // successive approximation of the active slicers' flip codes, window_low upwards
+                    24: begin
+                        for (int s = 0; s < SLICERS; s++)
+                            if (active(s, group, turn))
+                                trim_of[s] <= clamped(9'(window_low[s]) + 9'(search[s] | (7'd1 << search_bit)));
+                        count <= '0;
+                        step  <= 25;
+                    end
+                    25: if (count == (search_first ? SETTLE_CYCLES : MODAL_SETTLE) - 1) begin
+                        measure(MODAL_WINDOW[7:0], 1'b0);
+                        search_first <= 1'b0;
+                        step         <= 26;
+                    end
+                    26: if (result_valid) begin
+                        // ones in most samples: the victim sits above this threshold
+                        for (int s = 0; s < SLICERS; s++)
+                            if (active(s, group, turn) && ones_of(s) > 10'(MODAL_WINDOW * 2))
+                                search[s] <= search[s] | (7'd1 << search_bit);
+                        if (search_bit == 0) begin
+                            step <= search_return;
+                        end else begin
+                            search_bit <= search_bit - 3'd1;
+                            step       <= 24;
+                        end
+                    end else if (count == MEASURE_TIMEOUT) fail(CAUSE_RECEIVE_CLOCK, '0);
+                    default: ;
                 endcase
 
                 // -------------------------------------------------------------
@@ -863,7 +1013,8 @@ module rx_half
                             if (!aligned[w]) fail(CAUSE_ALIGN, 4'(w));
                     end
                     default: if (command_done) begin
-                        link_ready <= 1'b1;
+                        link_ready    <= 1'b1;
+                        clear_pending <= 1'b1;
                         enter(STATE_READY);
                     end else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
                 endcase

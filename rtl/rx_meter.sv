@@ -10,6 +10,7 @@ module rx_meter
     input  logic [WIRES*LANE_BITS-1:0]    lane_words,
     input  logic                          start,
     input  logic                          clear,          // error counters, with start
+    input  logic                          checking,       // a PRBS pattern commanded
     input  logic [7:0]                    window,         // word cycles
     output logic                          finished,
     output logic [SLICERS*10-1:0]         ones,           // slicer 2w takes even bits of wire w
@@ -50,9 +51,9 @@ module rx_meter
         assign total = {1'b0, errors[w*16 +: 16]} + {13'b0, word_errors};
 
         prbs7_checker #(.LOCK_WORDS(LOCK_WORDS)) check (
-            .clock(clock), .reset(reset), .bits(bits), .errors(word_errors), .locked(locked[w]));
+            .clock(clock), .reset(reset), .bits(bits), .enable(checking), .errors(word_errors),
+            .locked(locked[w]));
 
-        // error counters run in every state
         always_ff @(posedge clock or posedge reset) begin
             if (reset) begin
                 errors[w*16 +: 16]     <= '0;

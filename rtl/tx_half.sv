@@ -39,7 +39,8 @@ module tx_half
     logic [1:0] symbol_count;
     logic [5:0] received;
     logic [7:0] command;
-    logic       execute, executed;
+    logic       execute, executed, broken;
+    logic [9:0] link_wait;
 
     localparam logic [1:0] WAIT_REQUEST = 2'd0, EXECUTING = 2'd1, ACKNOWLEDGED = 2'd2;
     logic [1:0] link;
@@ -62,21 +63,29 @@ module tx_half
             received             <= '0;
             command              <= '0;
             execute              <= 1'b0;
+            broken               <= 1'b0;
+            link_wait            <= '0;
         end else begin
-            execute <= 1'b0;
+            execute   <= 1'b0;
+            broken    <= 1'b0;
+            link_wait <= (link == WAIT_REQUEST) ? 10'd0 : link_wait + 10'd1;
 
-            // a break restarts the symbol count
+            // a break restarts the symbol count and drops whatever was under way
             if (!request_seen && data_seen == 2'b11) begin
                 if (break_count != 5'd31) break_count <= break_count + 5'd1;
                 if (break_count == BREAK_SEEN[4:0] - 5'd1) begin
                     symbol_count <= '0;
                     received     <= '0;
+                    broken       <= 1'b1;
                 end
             end else begin
                 break_count <= '0;
             end
 
-            case (link)
+            if (broken || (link != WAIT_REQUEST && link_wait == TRANSMIT_TIMEOUT[9:0] - 10'd1)) begin
+                sideband_acknowledge <= 1'b0;
+                link                 <= WAIT_REQUEST;
+            end else case (link)
                 WAIT_REQUEST: if (request_seen) begin
                     if (symbol_count == SYMBOLS[1:0] - 2'd1) begin
                         command      <= {received, data_seen};
@@ -111,6 +120,8 @@ module tx_half
 
     logic [2:0]            action;
     logic [7:0]            count;
+    logic [9:0]            action_wait;
+    logic                  cross_cancel;
     logic [1:0]            selected;
     logic [2:0]            pattern_of [0:WIRES-1];
     logic [MODAL_BITS-1:0] modal_of [0:PAIRS-1];
@@ -119,6 +130,12 @@ module tx_half
     wire [2:0] opcode   = command[7:5];
     wire [4:0] argument = command[4:0];
 
+    function automatic logic reaches(input logic [1:0] pairs, input int pair);
+        if (pairs == PAIRS_0_2) return pair % 2 == 0;
+        if (pairs == PAIRS_1_3) return pair % 2 == 1;
+        return 1'b1;
+    endfunction
+
     always_ff @(posedge reference_clock or posedge reference_reset) begin
         if (reference_reset) begin
             action        <= IDLE;
@@ -126,15 +143,23 @@ module tx_half
             selected      <= '0;
             executed      <= 1'b0;
             cross_send    <= 1'b0;
+            cross_cancel  <= 1'b0;
+            action_wait   <= '0;
             divider_reset <= 1'b1;
             for (int w = 0; w < WIRES; w++) pattern_of[w] <= PATTERN_LOW;
             for (int p = 0; p < PAIRS; p++) modal_of[p] <= '0;
         end else begin
-            executed   <= 1'b0;
-            cross_send <= 1'b0;
+            executed     <= 1'b0;
+            cross_send   <= 1'b0;
+            cross_cancel <= 1'b0;
+            action_wait  <= (action == IDLE) ? 10'd0 : action_wait + 10'd1;
             if (action == IDLE) divider_reset <= 1'b0;
 
-            case (action)
+            // a word clock that never runs leaves the crossing busy: give up, unacknowledged
+            if (broken || (action != IDLE && action_wait == TRANSMIT_TIMEOUT[9:0] - 10'd1)) begin
+                cross_cancel <= 1'b1;
+                action       <= IDLE;
+            end else case (action)
                 IDLE: if (execute) begin
                     action <= DONE;
                     case (opcode)
@@ -142,12 +167,10 @@ module tx_half
                             for (int w = 0; w < WIRES; w++) pattern_of[w] <= argument[2:0];
                             action <= CROSS;
                         end
-                        COMMAND_PATTERN_EVEN: begin
-                            for (int w = 0; w < WIRES; w += 2) pattern_of[w] <= argument[2:0];
-                            action <= CROSS;
-                        end
-                        COMMAND_PATTERN_ODD: begin
-                            for (int w = 1; w < WIRES; w += 2) pattern_of[w] <= argument[2:0];
+                        COMMAND_PATTERN_EVEN, COMMAND_PATTERN_ODD: begin
+                            for (int w = 0; w < WIRES; w++)
+                                if ((w % 2 == 1) == (opcode == COMMAND_PATTERN_ODD) && reaches(argument[4:3], w / 2))
+                                    pattern_of[w] <= argument[2:0];
                             action <= CROSS;
                         end
                         COMMAND_MODAL_ALL:
@@ -214,7 +237,8 @@ module tx_half
 
     bus_crossing #(.WIDTH(WIRES*3)) pattern_crossing (
         .source_clock(reference_clock), .source_reset(reference_reset),
-        .send(cross_send), .source_data(patterns), .busy(cross_busy), .done(cross_done),
+        .send(cross_send), .cancel(cross_cancel), .source_data(patterns), .busy(cross_busy),
+        .done(cross_done),
         .destination_clock(word_clock), .destination_reset(word_reset),
         .destination_data(patterns_crossed), .valid(patterns_valid));
 
