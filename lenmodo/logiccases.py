@@ -12,7 +12,7 @@ import numpy as np
 from cocotb.triggers import RisingEdge, Timer
 
 from lenmodo import parameters
-from lenmodo.front import PAIRS, SLICERS, WIRES, Controls, Front
+from lenmodo.front import PAIRS, SLICERS, WIRES, Controls, Front, Impairments
 from lenmodo.model import QUADRATURE, Link, fold
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,6 +42,7 @@ OFFSET_SLICER   = 5
 OFFSET_BEYOND   = 0.150        # V, past the trim DAC's full scale
 REFERENCE_SHIFT = 0.030        # V
 CENTRE_LIMIT    = 2            # trim steps between the loaded threshold and the levels' mid
+RUNT_SHIFT      = -2           # bits: the RX divider counts a runt as one more 1 GHz edge
 WIDTH = {"trim": 7 * SLICERS, "in_phase": 6, "quadrature": 6, "select": WIRES, "short": 1, "modal": 20}
 
 # steps of rx_half's sequencer at which the trace reads it
@@ -73,6 +74,11 @@ def link(transmit, receive=None, length=30):
 def switched_front(link, **options):
     """Front whose crosstalk pulses follow the switched driver, as the transistors do."""
     return Front(link, pulses="switched", **options)
+
+
+def silicon_front(link, seed, **options):
+    """Switched front with every silicon impairment, drawn from the seed."""
+    return Front(link, pulses="switched", seed=seed, impairments=Impairments.silicon(seed), **options)
 
 
 def decode_controls(value):
@@ -110,6 +116,7 @@ class Bench:
         self._controls = None
         self._receiving = False
         self._boundary = 0
+        self._runts = 0
 
     # -------------------------------------------------------------------------
     # Word-clock loop
@@ -128,6 +135,7 @@ class Bench:
                 serial = int(dut.serial_batch.value)
                 value = int(dut.controls.value)
                 running = int(dut.running_batch.value)
+                runts = int(dut.runt_edges.value)
             except ValueError:
                 self.unknown += 1
                 continue
@@ -147,6 +155,12 @@ class Bench:
                     self._boundary = boundary
                 previous = now
             self._receiving = previous
+
+            # each runt since the last batch moves the word boundary by one 1 GHz cycle
+            for _ in range(runts - self._runts):
+                self.front.restart_receiver(RUNT_SHIFT)
+                self._boundary += RUNT_SHIFT
+            self._runts = runts
             received = self.front.receive_words(self._controls, BATCH)
             dut.deserializer_batch.value = sum(word << (64 * k + 8 * w) for k, words in enumerate(received)
                                                for w, word in enumerate(words))
@@ -164,6 +178,7 @@ class Bench:
         self.front = front
         self._receiving = False
         self._boundary = 0
+        self._runts = int(dut.runt_edges.value)
         if short:
             await self.write_register(0x00, 0b010, hold_reset=True)
         dut.rx_reset_n.value = 1
@@ -282,10 +297,12 @@ class Bench:
         underflow = str(self.dut.underflow.value)
         self.check(f"{case}: TX FIFO never empty", underflow == "0",
                    f"underflow flag {underflow} at the end of the case")
+        runts = int(self.dut.runt_edges.value)
+        cocotb.log.info(f"runt edges on the RX word clock: {runts}")
         path = os.environ.get("LENMODO_RESULT")
         if path:
-            Path(path).write_text(json.dumps({"case": case, "checks": self.checks,
-                                              "notes": self.notes, "ticks": self.ticks}, indent=1))
+            Path(path).write_text(json.dumps({"case": case, "checks": self.checks, "notes": self.notes,
+                                              "ticks": self.ticks, "runt_edges": runts}, indent=1))
 
 
 # =============================================================================

@@ -254,25 +254,38 @@ def test_silent_pair_takes_no_crosstalk(link):
 # Crosstalk and clock figures
 # =============================================================================
 
-def test_least_fext_code_follows_the_link(link, front):
-    linear = Link(*parameters.read(TT), driver="linear")
-    assert front.least_fext_code() == int(np.argmin(linear.fext_table().max(axis=1)))
+def quiet_samples(link, front, codes, level):
+    """The model's quiet victims, partner toggling, at the front's quadrature instant: deviation, (codes, victims, slicers)."""
+    waves = link.quiet_victim_waveforms(codes, level)
+    quiet = np.array(link.quiet_levels(level))
+    t = np.arange(waves.shape[-1]) * model.TIME_STEP
+    instants = np.mod(front.instants[1, front.quadrature_code()] + np.array([0, UI]), 2 * UI)
+    return np.array([[np.interp(instants, t, wave) - quiet[victim] for victim, wave in enumerate(row)]
+                     for row in waves])
 
+
+def test_fext_table_samples_the_quiet_victim_at_the_crossing(link):
     switched = Front(link, pulses="switched")
-    assert abs(switched.least_fext_code() - int(np.argmin(link.fext_table().max(axis=1)))) <= 1
-    peaks = switched.fext_table().max(axis=1)
-    assert peaks[0] == pytest.approx(link.fext(0).worse, rel=0.1)
-    assert peaks[0] > 4 * peaks.min()
+    codes = [0, 4, 8, 12]
+    table = switched.fext_table()
+    assert table.shape == (32, 2, 2)
+    expected = np.abs(quiet_samples(link, switched, codes, 0)).max(axis=-1)
+    assert np.allclose(table[codes, :, 0], expected, atol=0.8e-3)
+    assert abs(switched.least_fext_code() - int(np.argmin(np.abs(quiet_samples(link, switched, range(32), 0))
+                                                           .max(axis=(1, 2))))) <= 1
+    assert table[0].max() > 4 * table.max(axis=(1, 2)).min()
 
 
-def test_least_fext_code_ties_take_the_lowest(front, monkeypatch):
-    table = np.full((32, 2), 2e-3)
+def test_least_fext_code_ties_take_the_lowest(front):
+    table = np.full((32, 2, 2), 2e-3)
     table[[9, 4, 20]] = 1e-3
-    monkeypatch.setattr(front, "_fext", table)
+    front._fext[0] = table
     assert front.least_fext_code() == 4
-    table[3, 0] = 0.5e-3
+    table[3, 0, 0] = 0.5e-3
     assert front.least_fext_code() == 4
-    table[3, 1] = 0.5e-3
+    table[3, 1, :] = 0.5e-3
+    assert front.least_fext_code() == 4
+    table[3, 0, 1] = 0.5e-3
     assert front.least_fext_code() == 3
 
 
@@ -314,8 +327,8 @@ def test_garbled_inputs_fail(link, front):
         ("select", lambda: front.receive(replace(good, select=(False,) * 7))),
         (r"select\[1\]", lambda: front.receive(replace(good, select=(False, "yes") + (False,) * 6))),
         ("short", lambda: front.receive(replace(good, short=2))),
-        ("offset", lambda: front.restart_receiver(8)),
-        ("offset", lambda: front.restart_receiver(-8)),
+        ("offset", lambda: front.restart_receiver(25)),
+        ("offset", lambda: front.restart_receiver(-25)),
         ("clock code", lambda: front.sampling_offset(64)),
         ("pair", lambda: front.fext_table(4)),
         ("link", lambda: Front(None)),

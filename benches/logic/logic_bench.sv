@@ -11,9 +11,15 @@ module logic_bench;
     // Clocks
     // =========================================================================
 
-    // the transmitting die's reference and the forwarded word clock share one PLL
-    logic tick = 1'b0;
+    // transmitting die: one PLL makes its reference and its 1 GHz clock, whose divider
+    // gives the TX word clock; tx_pll_clock runs at the word rate
+    logic tx_pll_clock = 1'b0;
     logic tx_reference_clock = 1'b0;
+
+    always #2.0 tx_pll_clock = !tx_pll_clock;
+    always @(posedge tx_pll_clock) tx_reference_clock <= !tx_reference_clock;
+
+    // receiving die: its own reference, +ppm=N makes it N ppm slow
     logic rx_reference_clock = 1'b0;
     real  rx_reference_half = 4.0;
     real  ppm = 0.0;
@@ -25,21 +31,53 @@ module logic_bench;
         forever #(rx_reference_half) rx_reference_clock = !rx_reference_clock;
     end
 
-    always #2.0 tick = !tick;
-    always @(posedge tick) tx_reference_clock <= !tx_reference_clock;
+    // a TX die whose clock never starts sends no forwarded clock either
+    logic tx_word_clock_enabled = 1'b1;
+    logic word_clocks_enabled = 1'b1;
+    logic tx_clock_on = 1'b0;
+
+    always @(negedge tx_pll_clock) tx_clock_on <= tx_word_clock_enabled && word_clocks_enabled;
+
+    // forwarded clock at the RX dividers: the TX clock after the flight and the in-phase
+    // rx_clock_delay, so the RX word clock's phase follows the code; the flight is taken
+    // modulo the word period and the delay stays under 2 ns, so that the batches below
+    // are played between two writes of the front
+    localparam real FLIGHT_NS = 0.9;
+    localparam real CLOCK_STEP_NS = 0.010;
+
+    wire  [CLOCK_BITS-1:0] in_phase_code;
+    logic forwarded_pll = 1'b0;
+    real  forwarded_delay = FLIGHT_NS;
+
+    always @(in_phase_code)
+        forwarded_delay = FLIGHT_NS + CLOCK_STEP_NS * ($isunknown(in_phase_code) ? 0 : in_phase_code);
+    always @(tx_pll_clock) forwarded_pll <= #(forwarded_delay) tx_pll_clock;
+
+    logic forwarded_on = 1'b0;
+    always @(tx_clock_on) forwarded_on <= #(forwarded_delay) tx_clock_on;
 
     // word clocks stop while their divider is held in reset
     logic tx_divider_reset, rx_divider_reset;
     logic tx_running = 1'b0, rx_running = 1'b0;
-    logic word_clocks_enabled = 1'b1;
 
-    always @(negedge tick) begin
-        tx_running <= !tx_divider_reset && word_clocks_enabled;
-        rx_running <= !rx_divider_reset && word_clocks_enabled;
+    always @(negedge tx_pll_clock) tx_running <= !tx_divider_reset && tx_clock_on;
+    always @(negedge forwarded_pll) rx_running <= !rx_divider_reset && forwarded_on;
+
+    wire tx_word_clock = tx_pll_clock & tx_running;
+    wire rx_word_clock = forwarded_pll & rx_running;
+
+    // runt on the RX word clock: an in-phase step of more than one code while the RX
+    // dividers run; the front moves the receiver's word boundary for each
+    integer runt_edges = 0;
+    int     in_phase_before = 0;
+
+    always @(in_phase_code) begin
+        if (!$isunknown(in_phase_code)) begin
+            if (rx_running && (int'(in_phase_code) - in_phase_before > 1 || in_phase_before - int'(in_phase_code) > 1))
+                runt_edges = runt_edges + 1;
+            in_phase_before = int'(in_phase_code);
+        end
     end
-
-    wire tx_word_clock = tick & tx_running;
-    wire rx_word_clock = tick & rx_running;
 
     // =========================================================================
     // Halves
@@ -60,7 +98,7 @@ module logic_bench;
     wire  [PAIRS*MODAL_BITS-1:0]   modal_codes;
     wire  [WIRES*3-1:0]            patterns;
     wire  [SLICERS*TRIM_BITS-1:0]  trim_codes;
-    wire  [CLOCK_BITS-1:0]         in_phase_code, quadrature_code;
+    wire  [CLOCK_BITS-1:0]         quadrature_code;
     wire  [WIRES-1:0]              clock_select;
     wire                           reference_short, underflow;
     wire  [WIRES*WORD_BITS-1:0]    rx_user_words;
@@ -92,43 +130,65 @@ module logic_bench;
     // =========================================================================
 
     // the front runs once every BATCH cycles: it reads the serial words of the last batch
-    // at the falling edge after it and plays its words to the deserializers in the next
+    // at the falling edge after it and plays its words to the deserializers in the next,
+    // each on the forwarded clock's edge of the same slot
     localparam int BATCH = 8;
 
     logic [2:0]                  slot = '0;
+    logic [2:0]                  rx_slot = '0;
     logic                        batch_clock = 1'b0;
     logic [BATCH*WIRES*8-1:0]    serial_batch = '0;
     logic [BATCH*WIRES*8-1:0]    deserializer_batch = '0;
     logic [BATCH-1:0]            running_batch = '0;
 
-    always @(posedge tick) begin
+    always @(posedge tx_pll_clock) begin
         serial_batch[slot*WIRES*8 +: WIRES*8] <= serial_words;
-        running_batch[slot]                  <= rx_running;
-        deserializer_words                   <= deserializer_batch[slot*WIRES*8 +: WIRES*8];
         slot                                 <= slot + 3'd1;
     end
 
-    always @(negedge tick) batch_clock <= slot == 3'd0;
+    always @(posedge forwarded_pll) begin
+        running_batch[rx_slot]  <= rx_running;
+        deserializer_words      <= deserializer_batch[rx_slot*WIRES*8 +: WIRES*8];
+        rx_slot                 <= rx_slot + 3'd1;
+    end
+
+    always @(negedge tx_pll_clock) batch_clock <= slot == 3'd0;
 
     // every code that the analog front reads, in one word
     wire [SLICERS*TRIM_BITS+2*CLOCK_BITS+WIRES+1+PAIRS*MODAL_BITS-1:0] controls =
         {modal_codes, reference_short, clock_select, quadrature_code, in_phase_code, trim_codes};
 
     // =========================================================================
-    // User words: a 16-bit LFSR on each wire, checked word by word
+    // User words: one 16-bit LFSR for the bus, a different key on each wire
     // =========================================================================
 
+    // the key ties every wire's word to the others, so a wire a word late fails
     function automatic logic [15:0] next_word(input logic [15:0] word);
         return word[0] ? ((word >> 1) ^ 16'hB400) : (word >> 1);
     endfunction
 
+    function automatic logic [15:0] wire_key(input int wire_index);
+        return 16'(wire_index * 16'h0777);
+    endfunction
+
+    // wires whose word differs from the bus word that follows the previous one
+    function automatic int wrong_wires(input logic [WIRES*16-1:0] words, input logic [WIRES*16-1:0] previous);
+        logic [15:0] expected = next_word(previous[15:0] ^ wire_key(0));
+        int wrong = 0;
+        for (int w = 0; w < WIRES; w++)
+            if (words[w*16 +: 16] != (expected ^ wire_key(w))) wrong++;
+        return wrong;
+    endfunction
+
+    logic [15:0] user_state;
+
     always @(posedge tx_reference_clock or negedge tx_reset_n) begin
-        if (!tx_reset_n) begin
-            for (int w = 0; w < WIRES; w++) tx_user_words[w*16 +: 16] <= 16'h1000 + 16'(w * 16'h0777) + 16'd1;
-        end else begin
-            for (int w = 0; w < WIRES; w++) tx_user_words[w*16 +: 16] <= next_word(tx_user_words[w*16 +: 16]);
-        end
+        if (!tx_reset_n) user_state <= 16'h1001;
+        else             user_state <= next_word(user_state);
     end
+
+    always_comb
+        for (int w = 0; w < WIRES; w++) tx_user_words[w*16 +: 16] = user_state ^ wire_key(w);
 
     logic        compare = 1'b0;
     logic [WIRES*16-1:0] previous = '0;
@@ -144,11 +204,32 @@ module logic_bench;
             previous      <= rx_user_words;
             if (have_previous) begin
                 words_compared <= words_compared + WIRES;
-                for (int w = 0; w < WIRES; w++)
-                    if (rx_user_words[w*16 +: 16] != next_word(previous[w*16 +: 16]))
-                        word_errors = word_errors + 1;
+                word_errors     = word_errors + wrong_wires(rx_user_words, previous);
             end
         end
+    end
+
+    // self-check of the comparison: a whole bus a word on passes, one wire a word late fails
+    function automatic logic [WIRES*16-1:0] bus_words(input logic [15:0] state);
+        for (int w = 0; w < WIRES; w++) bus_words[w*16 +: 16] = state ^ wire_key(w);
+    endfunction
+
+    initial begin : comparison_check
+        logic [15:0] zeroth, first, second;
+        logic [WIRES*16-1:0] wire_3_late, wire_0_late_before, wire_0_late;
+        zeroth = 16'h1001;
+        first  = next_word(zeroth);
+        second = next_word(first);
+        wire_3_late = bus_words(second);
+        wire_3_late[3*16 +: 16] = first ^ wire_key(3);
+        wire_0_late_before = bus_words(first);
+        wire_0_late_before[15:0] = zeroth ^ wire_key(0);
+        wire_0_late = bus_words(second);
+        wire_0_late[15:0] = first ^ wire_key(0);
+        if (wrong_wires(bus_words(second), bus_words(first)) != 0
+                || wrong_wires(wire_3_late, bus_words(first)) != 1
+                || wrong_wires(wire_0_late, wire_0_late_before) != WIRES - 1)
+            $fatal(1, "user-word comparison passes a wire one word late");
     end
 
 endmodule
