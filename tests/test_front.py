@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lenmodo import front as front_module
 from lenmodo import model, parameters, prbs
-from lenmodo.front import LATENCY, SLICERS, WIRES, Controls, Front
+from lenmodo.front import LATENCY, SLICERS, WIRES, Controls, Front, Impairments
 from lenmodo.model import UI, Link
 
 TT         = Path(__file__).resolve().parent / "cases" / "dies" / "tt.json"
@@ -366,3 +367,264 @@ def test_batches_equal_single_words(link):
         batch.receive_words(setting, 0)
     with pytest.raises(ValueError, match=r"words\[1\]"):
         batch.transmit_words([[0] * WIRES, [0] * 7])
+
+
+# =============================================================================
+# Impairments
+# =============================================================================
+
+LINKS = [("tt", "tt"), ("ss", "ss"), ("ff", "ff"), ("ss", "ff"), ("ff", "ss")]
+
+
+def corner_link(transmit, receive):
+    tx, _ = parameters.read(TT.with_name(f"{transmit}.json"))
+    _, rx = parameters.read(TT.with_name(f"{receive}.json"))
+    return Link(tx, rx)
+
+
+@pytest.fixture(scope="module")
+def unit_front(link):
+    return Front(link, impairments=Impairments(unit_driver=True), noise=0.0)
+
+
+def test_silicon_draws_are_seeded_different_and_within_their_limits():
+    assert Impairments.silicon(5) == Impairments.silicon(5)
+    assert Impairments.silicon(5).slicer_offsets != Impairments.silicon(6).slicer_offsets
+    draws = [Impairments.silicon(seed) for seed in range(40)]
+    assert all(draw.jitter == front_module.JITTER == 2e-12 for draw in draws)
+    assert all(draw.neighbours and draw.unit_driver for draw in draws)
+
+    offsets = np.array([draw.slicer_offsets for draw in draws])
+    assert all(len(set(row)) == SLICERS for row in offsets)
+    assert np.abs(offsets).max() <= front_module.OFFSET_LIMIT
+    # 10 mV rms drawn again beyond 20 mV: 8.8 mV rms
+    assert 0.0080 < np.sqrt(np.mean(offsets**2)) < 0.0096
+
+    skews = np.array([draw.skew for draw in draws])
+    spans = skews.max(axis=1) - skews.min(axis=1)
+    assert spans.max() <= 5e-12
+    assert np.median(spans) > 3e-12
+
+
+@pytest.mark.parametrize("transmit, receive", LINKS)
+def test_offsets_at_their_limit_stay_within_the_trim_reach(transmit, receive):
+    link = corner_link(transmit, receive)
+    far = link.dc_levels()["far"]
+    rx = link.receive
+    for wire in (0, 1):
+        for level in (far[(0, 0)][wire], far[(1, 1)][wire]):
+            for offset in (-front_module.OFFSET_LIMIT, front_module.OFFSET_LIMIT):
+                error = level - (rx.reference_long + rx.slicer_offset + offset)
+                code = error / (rx.trim_step_positive if error >= 0 else rx.trim_step_negative)
+                assert abs(code) <= model.TRIM_CODES - 8, f"{transmit}/{receive} wire {wire}"
+
+
+def test_slicer_offsets_of_the_impairments_move_the_thresholds(link):
+    offsets = [0.0] * SLICERS
+    offsets[3] = 4e-3
+    plain = Front(link, impairments=Impairments())
+    moved = Front(link, impairments=Impairments(slicer_offsets=tuple(offsets)), slicer_offsets=offsets)
+    change = moved._slicer_thresholds((0,) * SLICERS, False) - plain._slicer_thresholds((0,) * SLICERS, False)
+    assert change[3] == pytest.approx(8e-3) and not np.delete(change, 3).any()
+
+
+def crossing_controls(front, modal=0):
+    return Controls((0,) * SLICERS, (modal,) * 4, 0, front.quadrature_code(), (True,) * WIRES, False)
+
+
+def toggled_volts(front, controls, words=64):
+    for _ in range(WARM_UP):
+        front.transmit([0x55] * WIRES)
+        front.receive_volts(controls, 1)
+    front.transmit_words([[0x55] * WIRES] * words)
+    return np.concatenate([front.receive_volts(controls, 8) for _ in range(words // 8)], axis=1)
+
+
+def test_jitter_has_its_rms_in_time(link):
+    jitter = 3e-12
+    still = Front(link, impairments=Impairments(), noise=0.0)
+    shaken = Front(link, impairments=Impairments(jitter=jitter, seed=4), noise=0.0)
+    controls = crossing_controls(still)
+    base = toggled_volts(still, controls, 256)
+    moved = toggled_volts(shaken, controls, 256)
+
+    # slope at the crossing from clocks 2 ps either side
+    early = toggled_volts(Front(link, impairments=Impairments(), noise=0.0, clock_shift=-2e-12), controls, 256)
+    late = toggled_volts(Front(link, impairments=Impairments(), noise=0.0, clock_shift=2e-12), controls, 256)
+    slope = (late - early) / 4e-12
+    assert np.abs(slope).min() > 0.3e-3 / 1e-12
+    times = (moved - base) / slope
+    assert np.sqrt(np.mean(times**2)) == pytest.approx(jitter, rel=0.06)
+
+    # common to the bus: every wire moves by the same time in a sample
+    assert np.allclose(times, times[0], atol=0.05e-12)
+
+
+def test_skew_delays_its_wire_alone(link):
+    skew = [0.0] * WIRES
+    skew[3] = 2.5e-12
+    plain = Front(link, impairments=Impairments(), noise=0.0)
+    skewed = Front(link, impairments=Impairments(skew=tuple(skew)), noise=0.0)
+    earlier = Front(link, impairments=Impairments(), noise=0.0, clock_shift=-2.5e-12)
+    controls = crossing_controls(plain)
+    base, moved, shifted = (toggled_volts(front, controls) for front in (plain, skewed, earlier))
+    assert np.array_equal(np.delete(moved, 3, axis=0), np.delete(base, 3, axis=0))
+
+    # a wire that arrives late is sampled earlier on its own edge
+    assert np.abs(moved[3] - base[3]).min() > 1e-3
+    assert np.allclose(moved[3], shifted[3], atol=0.1e-3)
+
+
+def test_unit_driver_holds_the_dc_levels_and_the_model_crosstalk_at_both_levels(link, unit_front):
+    far = link.dc_levels()["far"]
+    levels = unit_front.levels()
+    for state in model.PAIR_STATES:
+        assert levels[state] == pytest.approx(far[state], abs=1e-9)
+
+    codes = [0, 8, 16]
+    table = unit_front.fext_table()
+    for level in (0, 1):
+        expected = np.abs(quiet_samples(link, unit_front, codes, level)).max(axis=-1)
+        assert np.allclose(table[codes, :, level], expected, atol=0.1e-3), f"level {level}"
+
+    # the quiet-high victim leaves more at code 8 and less at code 16 than the quiet-low one
+    assert table[8, 0, 1] > 2 * table[8, 0, 0]
+    assert table[16, 0, 0] > 2 * table[16, 0, 1]
+    worse = table.max(axis=(1, 2))
+    assert unit_front.least_fext_code() == int(np.argmin(worse))
+    assert worse[unit_front.least_fext_code()] == pytest.approx(table[unit_front.least_fext_code()].max())
+
+
+def glitch_trace(front, modal, wire_level=0):
+    """Victim wire 0's volts against time over one 32-bit period of its partner, 16 bits high, 16 low."""
+    times, volts = [], []
+    victim = 0xFF * wire_level
+    for code in range(parameters.CLOCK_CODES):
+        controls = Controls((0,) * SLICERS, (modal,) * 4, code, 0, (False,) * WIRES, False)
+        for k in range(12):
+            words = [victim] + [(0, 0, 0xFF, 0xFF)[k % 4]] + [0] * 6
+            front.transmit(words)
+            first = front._sample
+            sampled = front.receive_volts(controls, 1)[0]
+            if k >= 8:
+                times.extend(front.instants[0, code] + (first + np.arange(8)) * UI)
+                volts.extend(sampled)
+    times = np.mod(np.array(times), 32 * UI)
+    order = np.argsort(times)
+    return times[order], np.array(volts)[order]
+
+
+@pytest.mark.parametrize("peak", [-7e-3, 4e-3])
+def test_same_sign_glitch_has_its_peak_on_both_partner_edges(link, peak):
+    plain = glitch_trace(Front(link, impairments=Impairments(), noise=0.0), 0)
+    times, volts = glitch_trace(Front(link, impairments=Impairments(), noise=0.0, same_sign_glitch=peak), 0)
+    glitch = volts - plain[1]
+
+    # partner rises in one half of the period and falls in the other
+    halves = [glitch[(times >= k * 16 * UI) & (times < (k + 1) * 16 * UI)] for k in (0, 1)]
+    for half in halves:
+        extreme = half[np.argmax(np.abs(half))]
+        assert extreme == pytest.approx(peak, rel=0.05)
+        assert np.abs(half).max() == pytest.approx(abs(peak), rel=0.05)
+    assert np.sign(glitch[np.abs(glitch) > 0.1 * abs(peak)]).tolist() == \
+        [np.sign(peak)] * int(np.count_nonzero(np.abs(glitch) > 0.1 * abs(peak)))
+
+
+def test_same_sign_glitch_moves_with_the_modal_code(link):
+    plain = Front(link, impairments=Impairments(), noise=0.0)
+    glitchy = Front(link, impairments=Impairments(), noise=0.0, same_sign_glitch=-7e-3)
+    places = []
+    for modal in (0, 24):
+        times, volts = glitch_trace(glitchy, modal)
+        glitch = volts - glitch_trace(plain, modal)[1]
+        places.append(np.mod(times[np.argmin(glitch)], 16 * UI))
+    assert 5e-12 < places[1] - places[0] < 40e-12
+
+
+def test_same_sign_glitch_enters_the_fext_table(link, unit_front):
+    glitchy = Front(link, impairments=Impairments(unit_driver=True), same_sign_glitch=-7e-3)
+    plain, loud = unit_front.fext_table(), glitchy.fext_table()
+    assert np.all(loud[:, :, 0] > plain[:, :, 0] + 4e-3)
+    assert np.all(loud.max(axis=(1, 2)) > 5e-3)
+
+
+def test_neighbour_pulses_are_the_model_bus(link):
+    front = Front(link, impairments=Impairments(neighbours=True))
+    for code in (0, 17):
+        bus = link.bit_responses(code, on_bus=True, fitted=True)
+        for side, wires in ((0, (0, 1)), (1, (4, 5))):
+            for wire in (0, 1):
+                for bit in (0, 1):
+                    pulse = front.neighbour_pulse(side, wire, bit, code)
+                    assert np.abs(pulse - bus[2 + bit, wires[wire]]).max() < 20e-6
+    link._responses.pop((17, True, True), None)
+
+
+def test_neighbouring_pair_reaches_a_quiet_wire(link):
+    controls = crossing_controls(Front(link), modal=8)
+    aggressor = [0x55, 0x55, 0, 0, 0, 0, 0, 0]
+
+    def deviation(front):
+        for _ in range(WARM_UP):
+            front.transmit(aggressor)
+            front.receive_volts(controls, 1)
+        front.transmit_words([aggressor] * 8)
+        volts = front.receive_volts(controls, 8)
+        return volts - volts.mean(axis=1, keepdims=True)
+
+    coupled = deviation(Front(link, impairments=Impairments(neighbours=True), noise=0.0))
+    alone = deviation(Front(link, impairments=Impairments(), noise=0.0))
+    assert not alone[2:].any()
+    assert not coupled[4:].any()
+
+    # known answer: the bus's pulses of both bits of pair 0 at each wire of pair 1, over the toggle
+    bus = link.bit_responses(8, on_bus=True, fitted=True)
+    front = Front(link)
+    instant = front.instants[1, front.quadrature_code()]
+    cursors = np.arange(-2, 64)
+    for wire in (2, 3):
+        pulse = bus[0, wire] + bus[1, wire]
+        expected = []
+        for parity in (0, 1):
+            ones = (parity - cursors) % 2 == 0
+            expected.append(np.interp(instant + cursors[ones] * UI, link.time, pulse).sum())
+        expected = np.array(expected) - np.mean(expected)
+        assert np.abs(expected).max() > 40e-6
+        found = np.unique(np.round(coupled[wire], 7))
+        assert sorted(found) == pytest.approx(sorted(expected), abs=3e-6), f"wire {wire}"
+    link._responses.pop((8, True, True), None)
+
+
+def test_ideal_front_stays_as_it_was(link):
+    assert not Front(link).detailed
+    words = [[(37 * k + 11 * w) % 256 for w in range(WIRES)] for k in range(16)]
+    setting = controls(link, trim=2)
+    first, second = Front(link, seed=3), Front(link, seed=3, impairments=None, same_sign_glitch=None)
+    first.transmit_words(words)
+    second.transmit_words(words)
+    assert first.receive_words(setting, 16) == second.receive_words(setting, 16)
+
+
+def test_garbled_impairments_fail(link):
+    cases = [
+        ("jitter", lambda: Impairments(jitter=-1e-12)),
+        ("jitter", lambda: Impairments(jitter=float("nan"))),
+        ("jitter", lambda: Impairments(jitter=2e-9)),
+        ("slicer_offsets", lambda: Impairments(slicer_offsets=(0.0,) * 15)),
+        (r"slicer_offsets\[4\]", lambda: Impairments(slicer_offsets=(0.0,) * 4 + (0.5,) + (0.0,) * 11)),
+        ("skew", lambda: Impairments(skew=(0.0,) * 7)),
+        ("skew", lambda: Impairments(skew=(3e-12,) + (-3e-12,) + (0.0,) * 6)),
+        ("neighbours", lambda: Impairments(neighbours="yes")),
+        ("unit_driver", lambda: Impairments(unit_driver=2)),
+        ("seed", lambda: Impairments(seed=-1)),
+        ("seed", lambda: Impairments.silicon(1.5)),
+        ("impairments", lambda: Front(link, impairments="silicon")),
+        ("same_sign_glitch", lambda: Front(link, same_sign_glitch="7 mV")),
+        ("same_sign_glitch", lambda: Front(link, same_sign_glitch=0.2)),
+        ("same_sign_glitch", lambda: Front(link, same_sign_glitch=0.0)),
+        ("same_sign_glitch", lambda: Front(link, same_sign_glitch=float("inf"))),
+        ("coupling between pairs", lambda: Front(link, impairments=Impairments()).neighbour_pulse(0, 0, 0, 0)),
+    ]
+    for name, call in cases:
+        with pytest.raises(ValueError, match=name):
+            call()
