@@ -73,8 +73,11 @@ module logic_bench;
 
     always @(in_phase_code) begin
         if (!$isunknown(in_phase_code)) begin
-            if (rx_running && (int'(in_phase_code) - in_phase_before > 1 || in_phase_before - int'(in_phase_code) > 1))
+            if (rx_running && (int'(in_phase_code) - in_phase_before > 1 || in_phase_before - int'(in_phase_code) > 1)) begin
                 runt_edges = runt_edges + 1;
+                $display("%0.1f ns: runt, in-phase code %0d to %0d with the RX dividers running, rx_half state %0d step %0d",
+                         $realtime, in_phase_before, in_phase_code, receive.state, receive.step);
+            end
             in_phase_before = int'(in_phase_code);
         end
     end
