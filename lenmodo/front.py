@@ -3,7 +3,7 @@
 # =============================================================================
 
 import math
-from dataclasses import asdict, dataclass, replace
+from dataclasses import asdict, dataclass
 
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
@@ -150,6 +150,12 @@ class Front:
     of the link's DC solve. With pulses "switched" the cross pulses come
     instead from one isolated bit of the switched driver, because the linear
     driver's crosstalk is least several codes away from the switched driver's.
+
+    With impairments or a same_sign_glitch the front is detailed. Its own
+    pulses are those above, and with the unit driver its cross pulses and
+    same-sign pulses come from the switched driver unit by unit, for the
+    victim low and high, so every DC level is the link's own. Impairments
+    add jitter, slicer offsets, skew and the neighbouring pairs.
     """
 
     def __init__(self, link, seed=1, slicer_offsets=None, clock_shift=0.0, stuck_low=(),
@@ -186,6 +192,7 @@ class Front:
         responses = self._responses()
         self._cursor_table(responses)
         self._fext = {}
+        self._edges = {}
         self.detailed = impairments is not None or same_sign_glitch is not None
         if self.detailed:
             self._detailed_tables(responses)
@@ -331,10 +338,8 @@ class Front:
         and zero from one UI before the partner's next edge. The pair is
         symmetric, so wire 0's responses serve both wires.
         """
-        key = id(link)
-        cache = self.__dict__.setdefault("_edge_cache", {})
-        if key in cache:
-            return cache[key]
+        if link in self._edges:
+            return self._edges[link]
         hold = EDGE_HOLD
         partner = np.concatenate([np.ones(hold, dtype=int), np.zeros(hold, dtype=int)])
         ui = link.samples_per_ui
@@ -352,8 +357,8 @@ class Front:
             inside = link.time < (hold - 1) * UI
             cross.append((step - earlier) * inside)
             same.append(((rise + fall) / 2 - settled[:, None]) * inside)
-        cache[key] = (np.array(cross), np.array(same))
-        return cache[key]
+        self._edges[link] = (np.array(cross), np.array(same))
+        return self._edges[link]
 
     @staticmethod
     def _glitch_link(link):
