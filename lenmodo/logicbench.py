@@ -34,6 +34,10 @@ CASES = [
     ("levels_off_the_reference", []),
     ("modal_training_finds_least_fext", []),
     ("four_restarts", []),
+    ("modal_training_with_same_sign_glitch", []),
+    ("transmit_word_clock_stopped", []),
+    ("ready_monitor_after_user_words", []),
+    ("wide_eye_without_errors", []),
 ]
 CASE_TIMEOUT = 3600        # s, a hung simulator only; every case ends on its own cycle limits
 WORKERS      = 4

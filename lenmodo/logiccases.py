@@ -379,11 +379,11 @@ async def start(dut, seed=1):
 async def bring_up_at_each_corner(dut):
     bench = await start(dut)
     for corner in ("tt", "ss", "ff"):
-        front = switched_front(link(corner), seed=11)
+        front = silicon_front(link(corner), seed=11)
         reached, codes = await bench.bring_up(corner, front)
         bench.notes.append({"corner": corner, **codes})
         bench.phase_check(corner, front, codes)
-    bench.finish("bring_up_at_each_corner")
+    finish(bench, "bring_up_at_each_corner")
 
 
 @cocotb.test()
@@ -391,45 +391,45 @@ async def dies_at_opposite_corners(dut):
     bench = await start(dut)
     for transmit, receive in (("ss", "ff"), ("ff", "ss")):
         name = f"tx {transmit}, rx {receive}"
-        front = switched_front(link(transmit, receive), seed=12)
+        front = silicon_front(link(transmit, receive), seed=12)
         _, codes = await bench.bring_up(name, front)
         bench.notes.append({"transmit": transmit, "receive": receive, **codes})
         bench.phase_check(name, front, codes)
         bench.crossing_check(name, front, codes)
-    bench.finish("dies_at_opposite_corners")
+    finish(bench, "dies_at_opposite_corners")
 
 
 @cocotb.test()
 async def eye_at_the_ends_of_the_range(dut):
     bench = await start(dut)
-    plain = switched_front(link("tt"), seed=13)
+    plain = silicon_front(link("tt"), seed=13)
     for code in (2, 61):
         # the eye centre moved onto this code, the crossing with it
         shift = -plain.sampling_offset(code)
-        front = switched_front(link("tt"), seed=13, clock_shift=shift)
+        front = silicon_front(link("tt"), seed=13, clock_shift=shift)
         name = f"eye centre at code {code}"
         _, codes = await bench.bring_up(name, front)
         bench.notes.append({"centre_code": code, "shift_ps": 1e12 * shift, **codes})
         bench.phase_check(name, front, codes)
         bench.crossing_check(name, front, codes)
-    bench.finish("eye_at_the_ends_of_the_range")
+    finish(bench, "eye_at_the_ends_of_the_range")
 
 
 @cocotb.test()
 async def reference_clocks_200_ppm_apart(dut):
     bench = await start(dut)
-    front = switched_front(link("tt"), seed=14)
+    front = silicon_front(link("tt"), seed=14)
     _, codes = await bench.bring_up("200 ppm", front, words=LONG_USER_TICKS)
     bench.notes.append({"ppm": float(dut.ppm.value), "user_ticks": LONG_USER_TICKS, **codes})
     bench.check("200 ppm: clocks apart", abs(float(dut.ppm.value) - 200) < 1e-6,
                 f"receive reference {float(dut.ppm.value):.0f} ppm slow")
-    bench.finish("reference_clocks_200_ppm_apart")
+    finish(bench, "reference_clocks_200_ppm_apart")
 
 
 @cocotb.test()
 async def late_partner_reset_and_restart(dut):
     bench = await start(dut)
-    front = switched_front(link("tt"), seed=15)
+    front = silicon_front(link("tt"), seed=15)
 
     # transmit half released 104 us after the receive half
     dut.tx_reset_n.value = 0
@@ -481,7 +481,7 @@ async def late_partner_reset_and_restart(dut):
         compared, wrong = await bench.user_words()
         bench.check("restart from FAIL by register: user words", compared > 0 and wrong == 0,
                     f"{compared} words compared, {wrong} wrong")
-    bench.finish("late_partner_reset_and_restart")
+    finish(bench, "late_partner_reset_and_restart")
 
 
 @cocotb.test()
@@ -489,7 +489,7 @@ async def calibration_out_of_reach(dut):
     bench = await start(dut)
     offsets = np.zeros(SLICERS)
     offsets[OFFSET_SLICER] = OFFSET_BEYOND
-    front = switched_front(link("tt"), seed=16, slicer_offsets=offsets)
+    front = silicon_front(link("tt"), seed=16, slicer_offsets=offsets)
     await bench.reset_both(front)
     reached = await bench.settle()
     status = bench.status()
@@ -497,13 +497,13 @@ async def calibration_out_of_reach(dut):
                 reached == "FAIL" and status["cause"] == "trim range" and status["fail_index"] == OFFSET_SLICER,
                 f"ended in {reached}, cause {status['cause']} in {status['fail_state']}, "
                 f"index {status['fail_index']} (slicer {OFFSET_SLICER} offset {1e3 * OFFSET_BEYOND:.0f} mV)")
-    bench.finish("calibration_out_of_reach")
+    finish(bench, "calibration_out_of_reach")
 
 
 @cocotb.test()
 async def wire_stuck_low(dut):
     bench = await start(dut)
-    front = switched_front(link("tt"), seed=17, stuck_low=(STUCK_WIRE,))
+    front = silicon_front(link("tt"), seed=17, stuck_low=(STUCK_WIRE,))
     await bench.reset_both(front)
     reached = await bench.settle()
     status = bench.status()
@@ -513,7 +513,7 @@ async def wire_stuck_low(dut):
                 f"index {status['fail_index']} (wire {STUCK_WIRE} stuck)")
 
     # an aggressor whose crosstalk never reaches its victim
-    front = switched_front(link("tt"), seed=17, silent_pairs=(SILENT_PAIR,))
+    front = silicon_front(link("tt"), seed=17, silent_pairs=(SILENT_PAIR,))
     await bench.reset_both(front)
     reached = await bench.settle()
     status = bench.status()
@@ -522,14 +522,14 @@ async def wire_stuck_low(dut):
                 and status["fail_index"] == 2 * SILENT_PAIR,
                 f"ended in {reached}, cause {status['cause']} in {status['fail_state']}, "
                 f"index {status['fail_index']} (pair {SILENT_PAIR} silent, its first wire {2 * SILENT_PAIR})")
-    bench.finish("wire_stuck_low")
+    finish(bench, "wire_stuck_low")
 
 
 @cocotb.test()
 async def levels_off_the_reference(dut):
     bench = await start(dut)
     for shift in (REFERENCE_SHIFT, -REFERENCE_SHIFT):
-        front = switched_front(link("tt"), seed=18, reference_shift=shift)
+        front = silicon_front(link("tt"), seed=18, reference_shift=shift)
         name = f"reference {1e3 * shift:+.0f} mV"
         _, codes = await bench.bring_up(name, front)
         levels = front.levels()
@@ -544,32 +544,25 @@ async def levels_off_the_reference(dut):
                     f"worst loaded threshold {1e3 * worst:.2f} mV from the mid of its wire's levels, "
                     f"limit {CENTRE_LIMIT} steps ({1e3 * CENTRE_LIMIT * step:.2f} mV)")
         bench.notes.append({"reference_shift_mv": 1e3 * shift, **codes})
-    bench.finish("levels_off_the_reference")
+    finish(bench, "levels_off_the_reference")
 
 
 @cocotb.test()
 async def modal_training_finds_least_fext(dut):
     bench = await start(dut)
     for corner in ("tt", "ss", "ff"):
-        front = switched_front(link(corner), seed=19)
+        front = silicon_front(link(corner), seed=19)
         await bench.reset_both(front)
         reached = await bench.settle(leave=(STATES.index("PRBS"), FAIL))
         codes = bench.codes()
-        best = front.least_fext_code()
-        table = front.fext_table()
-        trained = codes["modal"]
-        bench.check(f"{corner}: least-FEXT code within one code",
-                    reached == "PRBS" and all(abs(code - best) <= 1 for code in trained),
-                    f"reached {reached}, trained {trained}, least FEXT at code {best} "
-                    f"({1e3 * table[best].max():.2f} mV against {1e3 * table[0].max():.2f} mV at code 0)")
-        bench.notes.append({"corner": corner, "least_fext_code": best, **codes})
-    bench.finish("modal_training_finds_least_fext")
+        least_check(bench, corner, front, reached, codes)
+    finish(bench, "modal_training_finds_least_fext")
 
 
 @cocotb.test()
 async def four_restarts(dut):
     bench = await start(dut)
-    front = switched_front(link("tt"), seed=20)
+    front = silicon_front(link("tt"), seed=20)
     await bench.bring_up("first training", front)
     for restart in range(1, RESTARTS + 1):
         await bench.write_register(0x00, 0b001)
@@ -580,7 +573,82 @@ async def four_restarts(dut):
             bench.check(f"restart {restart}: user words", compared > 0 and wrong == 0,
                         f"{compared} words compared, {wrong} wrong")
         bench.notes.append({"restart": restart, **bench.codes()})
-    bench.finish("four_restarts")
+    finish(bench, "four_restarts")
+
+
+@cocotb.test()
+async def modal_training_with_same_sign_glitch(dut):
+    bench = await start(dut)
+    for corner in ("tt", "ss", "ff"):
+        front = silicon_front(link(corner), seed=21, same_sign_glitch=SAME_SIGN_GLITCH)
+        await bench.reset_both(front)
+        reached = await bench.settle(leave=(STATES.index("PRBS"), FAIL))
+        least_check(bench, f"{corner}, {1e3 * SAME_SIGN_GLITCH:.0f} mV same-sign glitch", front, reached,
+                    bench.codes())
+    finish(bench, "modal_training_with_same_sign_glitch")
+
+
+@cocotb.test()
+async def transmit_word_clock_stopped(dut):
+    bench = await start(dut)
+    front = silicon_front(link("tt"), seed=22)
+    await bench.bring_up("before the stop", front)
+
+    # retrained by register with the TX word clock stopped, as a TX die whose clock never starts
+    dut.tx_word_clock_enabled.value = 0
+    await bench.write_register(0x00, 0b001)
+    reached = await bench.settle()
+    status = bench.status()
+    bench.check("TX word clock stopped: FAIL for the sideband", reached == "FAIL" and status["cause"] == "sideband",
+                bench.ended(reached))
+    action, link_state = int(dut.transmit.action.value), int(dut.transmit.link.value)
+    bench.check("TX word clock stopped: transmit half idle", action == 0 and link_state == 0,
+                f"command step {action}, sideband step {link_state} (0 is idle)")
+
+    dut.tx_word_clock_enabled.value = 1
+    await Timer(TICK * 100, "ns")
+    await bench.write_register(0x00, 0b001)
+    reached = await bench.settle()
+    bench.check("TX word clock started: READY", reached == "READY", bench.ended(reached))
+    if reached == "READY":
+        compared, wrong = await bench.user_words()
+        bench.check("TX word clock started: user words", compared > 0 and wrong == 0,
+                    f"{compared} words compared, {wrong} wrong")
+    finish(bench, "transmit_word_clock_stopped")
+
+
+@cocotb.test()
+async def ready_monitor_after_user_words(dut):
+    bench = await start(dut)
+    front = silicon_front(link("tt"), seed=23)
+    reached, _ = await bench.bring_up("READY", front, words=MONITOR_TICKS)
+    status = decode_status(await read_register(dut, 0x01))
+    errors = [await read_register(dut, 0x20 + w) & 0xFFFF for w in range(WIRES)]
+    bench.check("monitor: READY and linked", status["state"] == "READY" and status["link_ready"],
+                f"status register reads {status['state']}, link ready {status['link_ready']}")
+    bench.check("monitor: every checker still locked", status["locked"] == (1 << WIRES) - 1,
+                f"lock bits {status['locked']:08b} after {MONITOR_TICKS * TICK * 1e-3:.0f} us of user words")
+    bench.check("monitor: no error counted on user words", reached == "READY" and not any(errors),
+                f"error registers {errors}")
+    bench.notes.append({"status": status, "errors": errors})
+    finish(bench, "ready_monitor_after_user_words")
+
+
+@cocotb.test()
+async def wide_eye_without_errors(dut):
+    bench = await start(dut)
+    front = silicon_front(link("tt", length=WIDE_EYE_LENGTH), seed=24)
+    name = f"tt, {WIDE_EYE_LENGTH} mm"
+    scans = []
+    watching = cocotb.start_soon(in_phase_scans(dut, scans))
+    reached, codes = await bench.bring_up(name, front, short=front.link.reference == front.link.receive.reference_short)
+    watching.cancel()
+    errors = [64 - bin(scan).count("1") for scan in scans]
+    bench.check(f"{name}: first in-phase scan clean", len(errors) == 2 and errors[0] == 0,
+                f"{len(errors)} in-phase scans, codes with errors in each {errors}")
+    bench.phase_check(name, front, codes)
+    bench.notes.append({"length_mm": WIDE_EYE_LENGTH, "scan_errors": errors, **codes})
+    finish(bench, "wide_eye_without_errors")
 
 
 # =============================================================================
@@ -601,3 +669,72 @@ async def train(dut):
                         "sampling_offset_ps": 1e12 * front.sampling_offset(codes["in_phase"]),
                         "least_fext_code": front.least_fext_code()})
     bench.finish("train")
+
+
+# =============================================================================
+# Helpers of the cases
+# =============================================================================
+
+SAME_SIGN_GLITCH = 0.007       # V, the first drawn driver's
+MONITOR_TICKS    = 20_000      # 80 us, past the 65 us in which user data saturated the counters
+WIDE_EYE_LENGTH  = 8           # mm
+RUNT_SIGNAL      = "runt_edges"
+PHASE_SCANNED    = 6           # rx_half's PHASE step that follows the one writing the last code
+
+
+def decode_status(value):
+    """Fields of the status register (address 0x01)."""
+    value = int(value)
+    if not 0 <= value < 1 << 26:
+        raise ValueError(f"status register value {value:#x} is beyond its 26 bits")
+    fields = {"state": value & 0xF, "cause": (value >> 4) & 0xF, "fail_state": (value >> 8) & 0xF}
+    for name, names in (("state", STATES), ("cause", CAUSES), ("fail_state", STATES)):
+        if fields[name] >= len(names):
+            raise ValueError(f"status register {name} {fields[name]} is no known value")
+    return {"state": STATES[fields["state"]], "cause": CAUSES[fields["cause"]],
+            "fail_state": STATES[fields["fail_state"]], "fail_index": (value >> 12) & 0xF,
+            "partner_absent": bool((value >> 16) & 1), "link_ready": bool((value >> 17) & 1),
+            "locked": (value >> 18) & 0xFF}
+
+
+async def read_register(dut, address):
+    """One read on the register bus, as a host makes it."""
+    await RisingEdge(dut.rx_reference_clock)
+    dut.register_address.value = address
+    await RisingEdge(dut.rx_reference_clock)
+    value = dut.register_read_data.value
+    if not value.is_resolvable:
+        raise ValueError(f"register {address:#04x} reads {value}")
+    return int(value)
+
+
+async def in_phase_scans(dut, scans):
+    """Each in-phase PHASE map as its scan ends."""
+    receive = dut.receive
+    while True:
+        await receive.step.value_change
+        if int(receive.state.value) == PHASE and int(receive.step.value) == PHASE_SCANNED \
+                and not int(receive.quadrature_scan.value):
+            scans.append(int(receive.pass_map.value))
+
+
+def least_check(bench, name, front, reached, codes):
+    """Every pair trained within one code of the front's least FEXT."""
+    trained = codes["modal"]
+    best = [front.least_fext_code(pair) for pair in range(PAIRS)]
+    table = front.fext_table(0)
+    bench.check(f"{name}: least-FEXT code within one code",
+                reached == "PRBS" and all(abs(code - least) <= 1 for code, least in zip(trained, best)),
+                f"reached {reached}, trained {trained}, least FEXT at codes {best} (pair 0: "
+                f"{1e3 * table[best[0]].max():.2f} mV against {1e3 * table[0].max():.2f} mV at code 0)")
+    bench.notes.append({"case": name, "least_fext_codes": best, **codes})
+
+
+def finish(bench, case):
+    """The case's own end checks, then the bench's."""
+    try:
+        runts = int(getattr(bench.dut, RUNT_SIGNAL).value)
+        bench.check(f"{case}: no RX word-clock runt", runts == 0, f"{runts} runt edges counted by the bench")
+    except (AttributeError, ValueError) as error:
+        bench.check(f"{case}: no RX word-clock runt", False, f"the bench's {RUNT_SIGNAL} can't be read ({error})")
+    bench.finish(case)

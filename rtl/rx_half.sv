@@ -144,7 +144,7 @@ module rx_half
     wire  [63:0] scan_map = quadrature_scan ? quadrature_map : pass_map;
     logic [6:0]  run_length, best_length, best_end;
     logic [7:0]  sweep;
-    logic [5:0]  phase_code, crossing_code, move_code;
+    logic [5:0]  phase_code, crossing_code, move_code, in_phase_next;
     logic [6:0]  distance, candidate;
     logic        fold_quadrature;
     logic [4:0]  move_return;
@@ -263,7 +263,7 @@ module rx_half
             align           <= 1'b0;
             link_ready      <= 1'b0;
             clear_pending   <= 1'b1;
-            in_phase_code   <= '0;
+            in_phase_next   <= '0;
             quadrature_code <= '0;
             clock_select    <= '0;
             search_bit      <= '0;
@@ -352,7 +352,7 @@ module rx_half
                     // the word clock has stopped before its code jumps back
                     if (count >= MOVE_HOLD) begin
                         clock_select    <= '0;
-                        in_phase_code   <= '0;
+                        in_phase_next   <= '0;
                         quadrature_code <= '0;
                         for (int s = 0; s < SLICERS; s++) trim_of[s] <= '0;
                         for (int p = 0; p < PAIRS; p++) modal_code[p] <= '0;
@@ -496,7 +496,7 @@ module rx_half
                     1: if (command_done || quadrature_scan) begin
                         code         <= '0;
                         clock_select <= quadrature_scan ? '1 : '0;
-                        if (!quadrature_scan && in_phase_code != 0) begin
+                        if (!quadrature_scan && in_phase_next != 0) begin
                             // the repeat starts from the trained code: a jump, made with the dividers held
                             move_code     <= '0;
                             move_return   <= 5'd2;
@@ -509,7 +509,7 @@ module rx_half
                     end else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
                     2: begin
                         if (quadrature_scan) quadrature_code <= code[5:0];
-                        else                 in_phase_code   <= code[5:0];
+                        else                 in_phase_next   <= code[5:0];
                         count <= '0;
                         step  <= 3;
                     end
@@ -674,7 +674,7 @@ module rx_half
 
                     // in-phase code moved with the dividers held, then the word clock re-phased
                     19: begin
-                        if (count == MOVE_HOLD) in_phase_code <= move_code;
+                        if (count == MOVE_HOLD) in_phase_next <= move_code;
                         if (count == DIVIDER_CYCLES - 1) begin
                             divider_reset <= 1'b0;
                             count         <= '0;
@@ -1081,6 +1081,9 @@ module rx_half
         else if (register_address[5:3] == 3'b100)
             register_read_data = {16'b0, wire_errors[register_address[2:0]]};
     end
+
+    // a die reset holds the dividers at once and moves the in-phase code a cycle later, so no runt reaches them
+    always_ff @(posedge reference_clock) in_phase_code <= in_phase_next;
 
     // sign and magnitude for the trim DACs
     always @* begin

@@ -41,8 +41,9 @@ module tx_half
     logic [7:0] command;
     logic       execute, executed, broken;
     logic [9:0] link_wait;
+    logic       request_before;
 
-    localparam logic [1:0] WAIT_REQUEST = 2'd0, EXECUTING = 2'd1, ACKNOWLEDGED = 2'd2;
+    localparam logic [1:0] WAIT_REQUEST = 2'd0, EXECUTING = 2'd1, ACKNOWLEDGED = 2'd2, DROPPED = 2'd3;
     logic [1:0] link;
 
     sync_bits #(.WIDTH(3)) sideband_sync (
@@ -65,10 +66,13 @@ module tx_half
             execute              <= 1'b0;
             broken               <= 1'b0;
             link_wait            <= '0;
+            request_before       <= 1'b0;
         end else begin
             execute   <= 1'b0;
             broken    <= 1'b0;
-            link_wait <= (link == WAIT_REQUEST) ? 10'd0 : link_wait + 10'd1;
+            link_wait <= (link == WAIT_REQUEST && symbol_count == 0) || link == DROPPED || request_seen != request_before
+                         ? 10'd0 : link_wait + 10'd1;
+            request_before <= request_seen;
 
             // a break restarts the symbol count and drops whatever was under way
             if (!request_seen && data_seen == 2'b11) begin
@@ -82,9 +86,15 @@ module tx_half
                 break_count <= '0;
             end
 
-            if (broken || (link != WAIT_REQUEST && link_wait == TRANSMIT_TIMEOUT[9:0] - 10'd1)) begin
+            if (broken) begin
                 sideband_acknowledge <= 1'b0;
                 link                 <= WAIT_REQUEST;
+            end else if (link_wait == TRANSMIT_TIMEOUT[9:0] - 10'd1) begin
+                // a request still high after a time-out is not taken as the next symbol
+                sideband_acknowledge <= 1'b0;
+                symbol_count         <= '0;
+                received             <= '0;
+                link                 <= DROPPED;
             end else case (link)
                 WAIT_REQUEST: if (request_seen) begin
                     if (symbol_count == SYMBOLS[1:0] - 2'd1) begin
@@ -104,10 +114,11 @@ module tx_half
                     sideband_acknowledge <= 1'b1;
                     link                 <= ACKNOWLEDGED;
                 end
-                default: if (!request_seen) begin
+                ACKNOWLEDGED: if (!request_seen) begin
                     sideband_acknowledge <= 1'b0;
                     link                 <= WAIT_REQUEST;
                 end
+                default: if (!request_seen) link <= WAIT_REQUEST;
             endcase
         end
     end

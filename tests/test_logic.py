@@ -4,8 +4,8 @@
 
 import pytest
 
-from lenmodo import logicbench, resetbench, synthbench
-from lenmodo.logiccases import decode_controls
+from lenmodo import logicbench, logiccases, resetbench, synthbench
+from lenmodo.logiccases import decode_controls, decode_status
 
 STAT = """
 === rx_half ===
@@ -95,6 +95,33 @@ def test_controls_are_unpacked_in_port_order():
     assert controls.select == (True, False, False, False, False, False, False, True)
     assert controls.short is True
     assert controls.modal == (3, 9, 0, 31)
+
+
+def test_status_register_is_decoded():
+    value = 9 | 4 << 4 | 6 << 8 | 3 << 12 | 1 << 16 | 1 << 17 | 0b10000001 << 18
+    status = decode_status(value)
+    assert (status["state"], status["cause"], status["fail_state"]) == ("READY", "dead wire", "MODAL")
+    assert status["fail_index"] == 3
+    assert status["partner_absent"] and status["link_ready"]
+    assert status["locked"] == 0b10000001
+    assert decode_status(1)["state"] == "LINK" and decode_status(1)["locked"] == 0
+
+
+def test_garbled_status_fails():
+    with pytest.raises(ValueError, match="beyond"):
+        decode_status(1 << 26)
+    with pytest.raises(ValueError, match="state 12"):
+        decode_status(12)
+    with pytest.raises(ValueError, match="cause 9"):
+        decode_status(9 << 4)
+
+
+def test_every_listed_case_is_a_test():
+    names = [name for name, _ in logicbench.CASES]
+    assert len(names) == len(set(names))
+    for name in names:
+        assert type(getattr(logiccases, name, None)).__name__ == "TestGenerator", name
+    assert type(logiccases.decode_status).__name__ != "TestGenerator"
 
 
 # -----------------------------------------------------------------------------
