@@ -579,12 +579,13 @@ async def four_restarts(dut):
 @cocotb.test()
 async def modal_training_with_same_sign_glitch(dut):
     bench = await start(dut)
-    for corner in ("tt", "ss", "ff"):
-        front = silicon_front(link(corner), seed=21, same_sign_glitch=SAME_SIGN_GLITCH)
+    # the drawn driver's dip on both partner edges as well, at tt
+    for corner, glitch in (("tt", SAME_SIGN_GLITCH), ("ss", SAME_SIGN_GLITCH), ("ff", SAME_SIGN_GLITCH),
+                           ("tt", -SAME_SIGN_GLITCH)):
+        front = silicon_front(link(corner), seed=21, same_sign_glitch=glitch)
         await bench.reset_both(front)
         reached = await bench.settle(leave=(STATES.index("PRBS"), FAIL))
-        least_check(bench, f"{corner}, {1e3 * SAME_SIGN_GLITCH:.0f} mV same-sign glitch", front, reached,
-                    bench.codes())
+        least_check(bench, f"{corner}, {1e3 * glitch:+.0f} mV same-sign glitch", front, reached, bench.codes())
     finish(bench, "modal_training_with_same_sign_glitch")
 
 
@@ -637,17 +638,22 @@ async def ready_monitor_after_user_words(dut):
 @cocotb.test()
 async def wide_eye_without_errors(dut):
     bench = await start(dut)
-    front = silicon_front(link("tt", length=WIDE_EYE_LENGTH), seed=24)
-    name = f"tt, {WIDE_EYE_LENGTH} mm"
-    scans = []
-    watching = cocotb.start_soon(in_phase_scans(dut, scans))
-    reached, codes = await bench.bring_up(name, front, short=front.link.reference == front.link.receive.reference_short)
-    watching.cancel()
-    errors = [64 - bin(scan).count("1") for scan in scans]
-    bench.check(f"{name}: first in-phase scan clean", len(errors) == 2 and errors[0] == 0,
-                f"{len(errors)} in-phase scans, codes with errors in each {errors}")
-    bench.phase_check(name, front, codes)
-    bench.notes.append({"length_mm": WIDE_EYE_LENGTH, "scan_errors": errors, **codes})
+    # the ideal front without slicer noise: at 8 mm the nearest codes sit 5 ps from a crossing about 10 ps
+    # wide, where the noise's tail or the silicon front's jitter leaves an error at a code or two
+    for shift in WIDE_EYE_SHIFTS:
+        front = switched_front(link("tt", length=WIDE_EYE_LENGTH), seed=WIDE_EYE_SEED, noise=0.0, clock_shift=shift)
+        name = f"tt, {WIDE_EYE_LENGTH} mm, clock {1e12 * shift:+.1f} ps"
+        scans = []
+        watching = cocotb.start_soon(in_phase_scans(dut, scans))
+        reached, codes = await bench.bring_up(name, front,
+                                              short=front.link.reference == front.link.receive.reference_short)
+        watching.cancel()
+        errors = [64 - bin(scan).count("1") for scan in scans]
+        bench.check(f"{name}: in-phase scans clean", len(errors) == 2 and not any(errors),
+                    f"{len(errors)} in-phase scans, codes with errors in each {errors}")
+        bench.phase_check(name, front, codes)
+        bench.notes.append({"length_mm": WIDE_EYE_LENGTH, "shift_ps": 1e12 * shift, "scan_errors": errors,
+                            "quadrature_map": f"{int(dut.receive.quadrature_map.value):016x}", **codes})
     finish(bench, "wide_eye_without_errors")
 
 
@@ -678,6 +684,8 @@ async def train(dut):
 SAME_SIGN_GLITCH = 0.007       # V, the first drawn driver's
 MONITOR_TICKS    = 20_000      # 80 us, past the 65 us in which user data saturated the counters
 WIDE_EYE_LENGTH  = 8           # mm
+WIDE_EYE_SEED    = 5
+WIDE_EYE_SHIFTS  = (0.5e-12, -12e-12)   # s: UI from the quadrature edges, then from the table
 RUNT_SIGNAL      = "runt_edges"
 PHASE_SCANNED    = 6           # rx_half's PHASE step that follows the one writing the last code
 

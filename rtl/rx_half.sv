@@ -154,15 +154,16 @@ module rx_half
     logic [6:0]  crossing_at [0:WIRES-1];
     logic        turn;
 
-    // MODAL: deviations in half trim codes
-    logic [6:0]        deviation [0:PAIRS*32-1];   // {pair, modal code}, worst of victims, levels, slicers
-    logic [6:0]        loudest   [0:WIRES-1];      // by aggressor wire, over every code
-    logic signed [8:0] quiet_sum [0:SLICERS-1];    // flip codes with the partner low and high
+    // MODAL: flip points in quarter trim codes, deviations in eighths
+    logic [7:0]         deviation [0:PAIRS*32-1];   // {pair, modal code}, worst of victims, levels, slicers
+    logic [7:0]         loudest   [0:WIRES-1];      // by aggressor wire, over every code
+    logic signed [10:0] quiet_sum [0:SLICERS-1];    // flip points with the partner low and high
+    logic signed [9:0]  flip_point [0:SLICERS-1];
     logic signed [7:0] flip_code [0:SLICERS-1];
     logic signed [7:0] window_low [0:SLICERS-1];
     logic [4:0]        search_return;
     logic              search_first, group;
-    logic [6:0]  least_deviation;
+    logic [7:0]  least_deviation;
     logic [5:0]  tie_run, tie_longest;
     logic [4:0]  tie_start, tie_best;
     logic [MODAL_BITS-1:0] modal_code [0:PAIRS-1];
@@ -193,10 +194,18 @@ module rx_half
         return ((s / 4) % 2 == int'(of_group)) && ((s / 2) % 2 == int'(of_turn));
     endfunction
 
-    function automatic logic [6:0] magnitude(input logic signed [9:0] value);
-        logic signed [9:0] size;
+    function automatic logic [7:0] magnitude(input logic signed [11:0] value);
+        logic signed [11:0] size;
         size = value < 0 ? -value : value;
-        return size > 127 ? 7'd127 : 7'(size);
+        return size > 255 ? 8'd255 : 8'(size);
+    endfunction
+
+    // the trim code where half the samples read one, in quarter codes, from the last step's count:
+    // 1 mV rms of noise spreads the count over about 1.6 codes, 20 ones a code near the middle
+    function automatic logic signed [9:0] interpolated(input logic signed [8:0] trim, input logic [9:0] ones);
+        logic signed [10:0] excess;
+        excess = 11'(signed'({1'b0, ones})) - 11'(MODAL_WINDOW * 2);
+        return 10'(trim) * 10'sd4 + 10'((excess * 11'sd13 + 11'sd32) >>> 6);
     endfunction
 
     function automatic logic signed [7:0] clamped(input logic signed [8:0] value);
@@ -307,6 +316,7 @@ module rx_half
                 centre_code[s] <= '0;
                 search[s]      <= '0;
                 quiet_sum[s]   <= '0;
+                flip_point[s]  <= '0;
                 flip_code[s]   <= '0;
                 window_low[s]  <= '0;
             end
@@ -804,7 +814,7 @@ module rx_half
                     end
                     5: begin
                         for (int s = 0; s < SLICERS; s++)
-                            quiet_sum[s] <= 9'(window_low[s]) + 9'(search[s]);
+                            quiet_sum[s] <= 11'(flip_point[s]);
                         send(turn ? COMMAND_PATTERN_EVEN : COMMAND_PATTERN_ODD,
                              {group ? PAIRS_1_3 : PAIRS_0_2, PATTERN_HIGH});
                         step <= 6;
@@ -813,7 +823,7 @@ module rx_half
                        else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
                     7: begin
                         for (int s = 0; s < SLICERS; s++)
-                            quiet_sum[s] <= quiet_sum[s] + 9'(window_low[s]) + 9'(search[s]);
+                            quiet_sum[s] <= quiet_sum[s] + 11'(flip_point[s]);
                         send(turn ? COMMAND_PATTERN_EVEN : COMMAND_PATTERN_ODD,
                              {group ? PAIRS_1_3 : PAIRS_0_2, PATTERN_TOGGLE});
                         code <= '0;
@@ -830,20 +840,21 @@ module rx_half
                     10: if (command_done) begin
                         for (int s = 0; s < SLICERS; s++)
                             if (active(s, group, turn))
-                                window_low[s] <= (code == 0) ? clamped(9'((quiet_sum[s] + 9'sd1) >>> 1) - 9'sd16)
+                                window_low[s] <= (code == 0) ? clamped(9'((quiet_sum[s] + 11'sd4) >>> 3) - 9'sd16)
                                                              : clamped(9'(flip_code[s]) - 9'sd2);
                         search_from(code == 0 ? 3'(FIRST_BITS) : 3'(TRACK_BITS), 1'b1, 5'd11);
                     end else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
                     11: begin
                         for (int p = 0; p < PAIRS; p++) begin
                             if (p % 2 == int'(group)) begin
-                                logic [6:0] worst;
+                                logic [7:0] worst;
                                 worst = '0;
                                 for (int k = 0; k < 2; k++) begin
                                     logic signed [7:0] flip;
-                                    logic [6:0]        size;
+                                    logic [7:0]        size;
                                     flip = clamped(9'(window_low[4*p + 2*int'(turn) + k]) + 9'(search[4*p + 2*int'(turn) + k]));
-                                    size = magnitude(10'(flip) * 10'sd2 - 10'(quiet_sum[4*p + 2*int'(turn) + k]));
+                                    size = magnitude(12'(flip_point[4*p + 2*int'(turn) + k]) * 12'sd2
+                                                     - 12'(quiet_sum[4*p + 2*int'(turn) + k]));
                                     flip_code[4*p + 2*int'(turn) + k] <= flip;
                                     if (size > worst) worst = size;
                                 end
@@ -872,7 +883,7 @@ module rx_half
                         dead      = 1'b0;
                         dead_wire = '0;
                         for (int w = WIRES - 1; w >= 0; w--)
-                            if (loudest[w] <= 7'(DEAD_DEVIATION)) begin
+                            if (loudest[w] <= 8'(DEAD_DEVIATION)) begin
                                 dead      = 1'b1;
                                 dead_wire = 4'(w);
                             end
@@ -881,12 +892,12 @@ module rx_half
                         end else begin
                             pair            <= '0;
                             code            <= '0;
-                            least_deviation <= 7'd127;
+                            least_deviation <= 8'd255;
                             step            <= 14;
                         end
                     end
 
-                    // least deviation of the pair, then the centre of the longest run within one trim code of it
+                    // least deviation of the pair, then the centre of the longest run of its ties
                     14: begin
                         if (deviation[{pair[1:0], code[4:0]}] < least_deviation)
                             least_deviation <= deviation[{pair[1:0], code[4:0]}];
@@ -902,7 +913,7 @@ module rx_half
                         end
                     end
                     15: begin
-                        if ({1'b0, deviation[{pair[1:0], code[4:0]}]} <= {1'b0, least_deviation} + 8'(TIE_DEVIATION)) begin
+                        if ({1'b0, deviation[{pair[1:0], code[4:0]}]} <= {1'b0, least_deviation} + 9'(TIE_DEVIATION)) begin
                             if (tie_run == 0) tie_start <= code[4:0];
                             tie_run <= tie_run + 6'd1;
                             if (tie_run + 6'd1 > tie_longest) begin
@@ -924,7 +935,7 @@ module rx_half
                         end else begin
                             pair            <= pair + 3'd1;
                             code            <= '0;
-                            least_deviation <= 7'd127;
+                            least_deviation <= 8'd255;
                             step            <= 14;
                         end
                     end
@@ -944,9 +955,12 @@ module rx_half
                     end
                     26: if (result_valid) begin
                         // ones in most samples: the victim sits above this threshold
-                        for (int s = 0; s < SLICERS; s++)
+                        for (int s = 0; s < SLICERS; s++) begin
                             if (active(s, group, turn) && ones_of(s) > 10'(MODAL_WINDOW * 2))
                                 search[s] <= search[s] | (7'd1 << search_bit);
+                            if (active(s, group, turn) && search_bit == 0)
+                                flip_point[s] <= interpolated(9'(window_low[s]) + 9'(search[s] | 7'd1), ones_of(s));
+                        end
                         if (search_bit == 0) begin
                             step <= search_return;
                         end else begin
