@@ -66,22 +66,6 @@ module logic_bench;
     wire tx_word_clock = tx_pll_clock & tx_running;
     wire rx_word_clock = forwarded_pll & rx_running;
 
-    // runt on the RX word clock: an in-phase step of more than one code while the RX
-    // dividers run; the front moves the receiver's word boundary for each
-    integer runt_edges = 0;
-    int     in_phase_before = 0;
-
-    always @(in_phase_code) begin
-        if (!$isunknown(in_phase_code)) begin
-            if (rx_running && (int'(in_phase_code) - in_phase_before > 1 || in_phase_before - int'(in_phase_code) > 1)) begin
-                runt_edges = runt_edges + 1;
-                $display("%0.1f ns: runt, in-phase code %0d to %0d with the RX dividers running, rx_half state %0d step %0d",
-                         $realtime, in_phase_before, in_phase_code, receive.state, receive.step);
-            end
-            in_phase_before = int'(in_phase_code);
-        end
-    end
-
     // =========================================================================
     // Halves
     // =========================================================================
@@ -127,6 +111,24 @@ module logic_bench;
         .clock_select(clock_select), .reference_short(reference_short),
         .user_words(rx_user_words), .user_valid(user_valid), .user_clock(user_clock),
         .link_ready(link_ready));
+
+    // runt on the RX word clock: an in-phase step of more than one code while the RX
+    // dividers run; the front moves the receiver's word boundary for each. A step made
+    // as the receiving die enters reset is left out, since its dividers restart after.
+    integer runt_edges = 0;
+    int     in_phase_before = 0;
+
+    always @(in_phase_code) begin
+        if (!$isunknown(in_phase_code)) begin
+            if (rx_reset_n && rx_running
+                    && (int'(in_phase_code) - in_phase_before > 1 || in_phase_before - int'(in_phase_code) > 1)) begin
+                runt_edges = runt_edges + 1;
+                $display("%0.1f ns: runt, in-phase code %0d to %0d with the RX dividers running, rx_half state %0d step %0d",
+                         $realtime, in_phase_before, in_phase_code, receive.state, receive.step);
+            end
+            in_phase_before = int'(in_phase_code);
+        end
+    end
 
     // =========================================================================
     // Batches of word-clock cycles for the analog front

@@ -30,7 +30,7 @@ The bench signals that the cases use are listed below.
 | runt_edges | count of in-phase code changes of more than one step while the RX dividers run |
 | words_compared, word_errors | user words compared and wrong, counted wire by wire |
 
-A runt counts when the in-phase code moves by more than one step while the RX divider's running flag is set, which is the divider's own view of its reset. The bench prints each runt with both codes and rx_half's state and step. The testbench's word loop then moves the front's word boundary by two bits, one 1 GHz cycle, as a divider that counts the runt as an extra edge would, and the next divider restart places the boundary afresh.
+A runt counts when the in-phase code moves by more than one step while the RX divider's running flag is set, which is the divider's own view of its reset. A step made as the receiving die enters reset is left out, because its dividers restart after it. The bench prints each runt with both codes and rx_half's state and step. The testbench's word loop then moves the front's word boundary by two bits, one 1 GHz cycle, as a divider that counts the runt as an extra edge would, and the next divider restart places the boundary afresh.
 
 The transmitting die sends one 16-bit LFSR word (x^16 + x^14 + x^13 + x^11 + 1) a reference cycle, and each wire carries it XORed with its own key (0x0777 times the wire's index). The check takes the next bus word from wire 0's previous word, so a wire one word late differs on that wire, and wire 0 one word late differs on the seven others. A check at time zero of every run holds the comparison to those counts and stops the simulator with a fatal error if they fail.
 
