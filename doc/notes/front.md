@@ -111,7 +111,7 @@ The cases below ran on the logic bench with its new clocks and the RTL of the sa
 | TX die's clock never starts (scratch) | ideal | no TX or RX word-clock edge in 200 us with tx_word_clock_enabled at 0, both references running; READY after the clock starts and a restart by register |
 | MODAL with a -7 mV glitch (scratch) | ideal with glitch | trained within one code of the least at tt (8 against 7) and ff (9 against 8), two codes off at ss (7 and 8 against 6) |
 
-On the silicon front the present MODAL trained codes 7 to 9 at tt, 6 and 7 at ss and 9 and 10 at ff, where the least crosstalk of the worse level lies at 10, 9 and 12, because it counts only the victim held low. The present RTL makes two or three runts a training, 9 in bring_up_at_each_corner and 19 in four_restarts: the PHASE sweep's end (code 63 to the centre), the PHASE repeat's start (the centre to code 0) and the reset of the in-phase code on a restart by register, each with the RX dividers running. Each moved the word boundary, and the divider restart that followed placed it again, so no user word was lost.
+On the silicon front the present MODAL trained codes 7 to 9 at tt, 6 and 7 at ss and 9 and 10 at ff, where the least crosstalk of the worse level lies at 10, 9 and 12, because it counts only the victim held low. The present RTL makes three or four runts a training, 9 in bring_up_at_each_corner and 19 in four_restarts: the PHASE sweep's end (code 63 to the centre), the PHASE repeat's start (the centre to code 0) and the reset of the in-phase code on a restart by register, each with the RX dividers running. Each moved the word boundary, and the divider restart that followed placed it again, so no user word was lost.
 
 The tests in tests/test_front.py hold the jitter's rms in time within 6 % (3 ps over 2048 samples), the skew of one wire against the same wire sampled earlier, the silicon draws against their limits, every recorded link's flip codes 8 codes inside the trim with offsets at 20 mV, the unit-driver front's levels and crosstalk against the model within 0.1 mV, the glitch's peak and sign on both partner edges for -7 and +4 mV, its move with the modal code, the neighbouring pair against the bus's pulses, and the garbled impairments.
 
