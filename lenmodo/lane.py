@@ -523,13 +523,49 @@ def lane_energy(data, corner, supplies, window):
     return total, parts
 
 
-def model_error(link, code, offsets, height):
-    """Model's pattern eye at the lane's own sampling phase against the lane's eye, percent."""
-    phase = float(np.mean(list(offsets.values()))) * 1e-12
-    predicted = link.pattern_eye(phase=phase, code=code).height
-    print(f"model pattern eye at the lane's sampling phase ({1e12 * phase:+.1f} ps from its centre): "
-          f"{1e3 * predicted:.2f} mV against {1e3 * height:.2f} mV on transistors")
-    return 100 * abs(predicted - height) / abs(height)
+def model_error(link, codes, data, results, sent, vdd):
+    """Model's eye against the lane's for each slicer phase, signed percent of the lane's.
+
+    The model's pattern eye is taken at the model's own predicted sampling
+    instant for the lane's in-phase code, and the lane's eye at the instants of
+    each slicer phase alone (the e slicers on ck, the o slicers on ckb), worst
+    wire. Positive when the model reads high. Returns the figures by name:
+    model_error_pct is the magnitude of the worse phase's error, which the
+    agreement row judges against its maximum, and model_error_signed_pct that
+    error with its sign.
+    """
+    offset = link.sampling_offset(codes["in_phase"])
+    predicted = link.pattern_eye(phase=offset, code=codes["modal"]).height
+    delay = link.receive.slicer_sample_delay
+    t = data["time"]
+    vss = data["v(vss_rx)"]
+
+    heights = {"e": [], "o": []}
+    for wire in (0, 1):
+        instants, pad, threshold = results["edges"][wire], results["pad"][wire], results["threshold"][wire]
+        analog = (np.interp(instants, t, pad) > threshold).astype(int)
+        alignment = prbs.compare_bits(sent[wire], analog, lags=range(-20, 107), min_overlap=LABEL_OVERLAP)
+        if alignment.lag is None:
+            raise RuntimeError(f"wire {wire}: the slicer input never changes level")
+        index = np.arange(analog.size) - alignment.lag
+        inside = (index >= 0) & (index < sent[wire].size)
+        distance = [np.min(np.abs(instants[:, None] - (rising_edges(t, data[f"v(xrx.xw{wire}.{pin})"] - vss,
+                                                                     vdd / 2) + delay)[None, :]), axis=1)
+                    for pin in ("ck", "ckb")]
+        on_ck = distance[0] < distance[1]
+        for phase, taken in (("e", inside & on_ck), ("o", inside & ~on_ck)):
+            heights[phase].append(measure.eye_height(t, pad, instants[taken], sent[wire][index[taken]]))
+
+    figures = {}
+    for phase, found in heights.items():
+        height = min(found)
+        error = 100 * (predicted - height) / abs(height)
+        print(f"model pattern eye at the model's own instant ({1e12 * offset:+.1f} ps from its eye centre, "
+              f"in-phase code {codes['in_phase']}): {1e3 * predicted:.2f} mV against {1e3 * height:.2f} mV "
+              f"on transistors, slicers {phase}")
+        figures[f"model_error_{phase}_pct"] = error
+    worse = max(figures.values(), key=abs)
+    return {"model_error_pct": abs(worse), "model_error_signed_pct": worse, **figures}
 
 
 # =============================================================================
@@ -589,7 +625,8 @@ def main(argv=None):
     print(f"wire_bits = {min(results['bits'].values())}")
     height = measure.worst(results['height'], 'min')[1]
     print(f"eye_height_mv = {1e3 * height:.2f}")
-    print(f"model_error_pct = {model_error(link, codes['modal'], results['offset'], height):.2f}")
+    for name, value in model_error(link, codes, data, results, sent, corner.vdd).items():
+        print(f"{name} = {value:.2f}")
     print(f"eye_width_ui = {measure.worst(results['width'], 'min')[1]:.4f}")
     print(f"sample_offset_ps = {measure.worst(results['offset'], 'abs')[1]:.1f}")
     print(f"energy_pj_bit = {energy:.3f}")

@@ -25,10 +25,21 @@ DC_FREQUENCY    = 1.0          # Hz, stands in for DC so that a lossless line so
 RAMP_10_90      = 0.8          # 10-90 % time over the length of a linear ramp
 
 PRBS_SHIFTS     = (0, 64)      # PRBS7 start of wires 0 and 1, as in the lane
-MODAL_SAMPLES   = 256          # decisions of each slicer at each modal code
-MODAL_MARGIN    = 2            # trim codes above the quiet code where MODAL starts
+MODAL_SAMPLES   = 256          # decisions of each slicer at each trim step of the search
 TRAINING_SEED   = 1
 TRIM_CODES      = 63           # magnitude of the sign and 6-bit trim DAC
+
+# package and decoupling of VDRV, as the droop bench holds them
+PACKAGE_RESISTANCE    = 0.1        # ohm
+PACKAGE_INDUCTANCE    = 0.5e-9     # H
+DECOUPLING            = 8 * 250e-12   # F, one vdrv_decap a wire
+DECOUPLING_RESISTANCE = 4.0 / 8       # ohm, each vdrv_decap's series poly in parallel
+DROOP_PAIR_SHIFT      = 16         # PRBS7 bits between pairs, as in the droop bench
+DROOP_WIRE_SHIFT      = 64         # PRBS7 bits between the wires of a pair
+
+BATHTUB_BIN     = 0.05e-3      # V, grid of the deterministic distributions
+BATHTUB_STEP    = 2            # time steps between the bathtub's instants
+LOG_Q_STEP      = 1e-3         # grid of the tabulated log Q
 
 DC_ITERATIONS   = 100
 DC_TOLERANCE    = 1e-12        # V, Newton step at convergence
@@ -83,6 +94,97 @@ def log10_q_tail(x):
     return (-x * x / 2 - math.log(x * math.sqrt(2 * math.pi)) + math.log(series)) / math.log(10)
 
 
+_LOG_Q_GRID = np.arange(-40.0, 80.0 + LOG_Q_STEP / 2, LOG_Q_STEP)
+_LOG_Q_TABLE = np.array([log10_q_tail(x) for x in _LOG_Q_GRID]) * math.log(10)
+
+
+def log_q(x):
+    """Natural log of Q(x) for an array, from a table, linear beyond its top end."""
+    x = np.asarray(x, dtype=float)
+    top = _LOG_Q_GRID[-1]
+    inside = np.interp(np.minimum(x, top), _LOG_Q_GRID, _LOG_Q_TABLE)
+    slope = -top
+    return np.where(x > top, inside + slope * (x - top) - (x - top) ** 2 / 2, inside)
+
+
+def log_sum(values, axis=-1):
+    """log of the sum of exp(values) along an axis, -inf where every term is."""
+    values = np.asarray(values, dtype=float)
+    peak = np.max(values, axis=axis, keepdims=True)
+    finite = np.where(np.isfinite(peak), peak, 0.0)
+    with np.errstate(divide="ignore"):
+        total = np.log(np.sum(np.exp(values - finite), axis=axis, keepdims=True)) + finite
+    return np.squeeze(np.where(np.isfinite(peak), total, -np.inf), axis=axis)
+
+
+def shifted(p, shifts):
+    """Each row of p moved by its own whole number of bins, zero filled."""
+    columns = np.arange(p.shape[-1])
+    source = columns[None, :] - np.asarray(shifts)[:, None]
+    inside = (source >= 0) & (source < p.shape[-1])
+    return np.where(inside, np.take_along_axis(p, np.clip(source, 0, p.shape[-1] - 1), axis=-1), 0.0)
+
+
+def two_point(p, amplitudes, step):
+    """Each row of p convolved with plus and minus half its cursor, equally likely."""
+    half = np.rint(np.asarray(amplitudes) / (2 * step)).astype(int)
+    return 0.5 * (shifted(p, half) + shifted(p, -half))
+
+
+def log_error(p, margin, sigma, step):
+    """log P(margin + v + noise < 0) with v on the grid of p (centred) and Gaussian noise.
+
+    p is (instants, bins) with bin 0 at -(bins // 2) steps; margin is one a row.
+    """
+    bins = p.shape[-1]
+    volts = (np.arange(bins) - bins // 2) * step
+    distance = np.asarray(margin)[:, None] + volts[None, :]
+    with np.errstate(divide="ignore"):
+        weights = np.log(p)
+    if sigma > 0:
+        return log_sum(weights + log_q(distance / sigma))
+    return log_sum(np.where(distance < 0, weights, -np.inf))
+
+
+def side_error(partner, cursors, margin, sigma, step=BATHTUB_BIN):
+    """Natural log of the probability that one side of the eye is read wrong, each instant.
+
+    partner is (instants, patterns), the partner's deviation in each of its
+    equally likely patterns, signed so that a negative value closes the eye;
+    cursors are (instants,) amplitudes, each a bit that adds plus or minus
+    half of it with equal chance; margin is (instants,), the distance of the
+    side's mean from the threshold less its deterministic items. Gaussian
+    noise of sigma is added to the convolution of all of them.
+    """
+    partner = np.atleast_2d(np.asarray(partner, dtype=float))
+    cursors = [np.asarray(values, dtype=float) for values in cursors]
+    reach = np.abs(partner).max() + (np.sum(np.abs(cursors), axis=0).max() / 2 if cursors else 0.0)
+    bins = 2 * int(np.ceil(reach / step)) + 3
+    p = np.zeros((partner.shape[0], bins))
+    index = np.rint(partner / step).astype(int) + bins // 2
+    np.add.at(p, (np.repeat(np.arange(partner.shape[0]), partner.shape[1]), index.ravel()),
+              1.0 / partner.shape[1])
+    for values in cursors:
+        p = two_point(p, values, step)
+    return log_error(p, margin, sigma, step)
+
+
+def rail_impedance(f):
+    """VDRV at the drivers against their current, ohm: the package across the decoupling."""
+    omega = 2j * np.pi * np.asarray(f, dtype=float)
+    package = PACKAGE_RESISTANCE + omega * PACKAGE_INDUCTANCE
+    decoupling = DECOUPLING_RESISTANCE + 1 / (omega * DECOUPLING)
+    return package * decoupling / (package + decoupling)
+
+
+def rail_ripple(current):
+    """Rail less its mean for a periodic current drawn from it, one period on the time step."""
+    current = np.asarray(current, dtype=float)
+    f = np.fft.rfftfreq(current.size, TIME_STEP)
+    f[0] = DC_FREQUENCY
+    return -np.fft.irfft(np.fft.rfft(current - current.mean()) * rail_impedance(f), current.size)
+
+
 def q_inverse(probability):
     """x with Q(x) = probability, by bisection."""
     low, high = -40.0, 40.0
@@ -124,6 +226,18 @@ def worse_victim(peaks):
     if peaks.ndim != 1 or peaks.size == 0 or not np.isfinite(peaks).all():
         raise ValueError("crosstalk peaks must be finite, one a victim")
     return int(np.argmax(peaks))
+
+
+def pick_least(values, tolerance=0):
+    """Code of least value; every code within tolerance of it ties, and the centre of the
+    longest run of tied codes is kept (the first of equal runs, the lower of two middles)."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.isfinite(values).all():
+        raise ValueError("values must be a flat list of finite numbers, one a code")
+    tied = np.flatnonzero(values <= values.min() + tolerance)
+    runs = np.split(tied, np.flatnonzero(np.diff(tied) > 1) + 1)
+    longest = max(runs, key=len)
+    return int(longest[(len(longest) - 1) // 2])
 
 
 def pick_code(hits):
@@ -374,8 +488,36 @@ class BusEye(NamedTuple):
     window:        float   # s, half-width of the timing window
     voltage:       float   # V, voltage budget taken off
     nonlinearity:  float   # V, driver nonlinearity on each side
-    ber_log10:     float
+    ber_log10:     float   # worst wire, worst instant of the deterministic window, from the bathtub
     code:          int
+    crosstalk:     float   # V, crosstalk at the instant where the height is taken, worst wire
+    crosstalk_jitter: float  # s, crosstalk at the threshold over the edge's slope, each side
+    isi_width:     float   # UI, worst wire, before the crosstalk jitter
+    droop:         float   # V, swing that the rail droop takes, both sides together
+    off_current:   float   # V, swing that the off units take, held in the measured levels
+
+
+class RailDroop(NamedTuple):
+    volts:          np.ndarray  # V, rail less its mean over one PRBS7 period
+    peak_to_peak:   float       # V
+    sag:            float       # V, mean less lowest
+    rise:           float       # V, highest less mean
+    current:        float       # A, mean drawn by the eight wires
+
+
+class OffCurrent(NamedTuple):
+    line:      float       # V at the far end, the zero's off units less the one's
+    fraction:  float       # even unit's off-current over its on-current, low level
+    low:       float       # A, off units of a zero (three)
+    high:      float       # A, off unit of a one
+
+
+class Bathtub(NamedTuple):
+    offsets:    np.ndarray  # s from the eye centre
+    log10_ber:  np.ndarray  # (wires, instants), random jitter included
+    window:     float       # s, deterministic half-window of the sampling clock
+    ber_log10:  float       # worst wire, worst instant of the window
+    wire:       int
 
 
 class Fext(NamedTuple):
@@ -385,10 +527,10 @@ class Fext(NamedTuple):
 
 class Training(NamedTuple):
     code:             int
-    hits:             tuple     # both victims summed, one a modal code
-    victim_hits:      tuple     # (wire 0 quiet, wire 1 quiet), each one a code
-    margin:           int       # trim codes above the quiet code
-    thresholds:       tuple     # V, each victim's threshold at that margin
+    deviations:       tuple     # trim codes, worse victim at the worse level, one a modal code
+    levels:           tuple     # (quiet low, quiet high), worse victim, each one a code
+    noise_floor:      int       # trim codes that noise alone gives at the quiet level
+    quiet_codes:      tuple     # ((victim 0, victim 1) low, (victim 0, victim 1) high)
     quadrature_code:  int
     sample_phase:     float     # s after the data launch mid-step, modulo the UI
 
@@ -772,8 +914,20 @@ class Link:
         if self.driver_model == "linear":
             return product
         code = self.trained_code
-        lost = (self.pattern_eye(code=code, model="linear").height - self.pattern_eye(code=code).height) / 2
+        lost = max(self._own_eye(code, "linear", level) - self._own_eye(code, "switched", level)
+                   for level in (0, 1)) / 2
         return max(product, lost)
+
+    def _own_eye(self, code, model, level):
+        """PRBS7 eye height of wire 0 at the eye centre with its partner held at level, V."""
+        bits = np.roll(prbs.prbs7(prbs.PRBS7_PERIOD), -PRBS_SHIFTS[0])
+        _, far = self.pair_steady_state(bits, np.full(bits.size, level), [code], model)
+        own = self.bit_responses(code)[0, 0]
+        slots = np.arange(self.count // self.samples_per_ui)
+        centre = self.eye_centre
+        main = int(slots[np.argmax(np.interp(centre + slots * UI, self.time, own))])
+        samples = self._sample(far[0, 0], centre + (np.arange(bits.size) + main) * UI)
+        return float(samples[bits == 1].min() - samples[bits == 0].max())
 
     def nonlinearity(self):
         """Driver nonlinearity on each side of the eye, V.
@@ -781,44 +935,237 @@ class Link:
         The pulses of the peak-distortion eye come from the linear driver fitted
         without the product term, which leaves each level within a quarter of the
         product term. With the switched driver the item is the larger of that and
-        half the pattern-eye height that the switched conductance costs.
+        half the eye height that the switched conductance costs a wire on PRBS7
+        with its partner held low or high, so that none of the partner's
+        crosstalk, which the switched driver gives in full, is counted here.
         """
         return self._nonlinearity
 
     def voltage_budget(self):
         """Taken off the eye height, V: its deterministic part and the whole.
 
-        Residual offset and driver nonlinearity count on each side of the eye, and
-        the slicer noise at the target BER on each side.
+        Residual offset and driver nonlinearity count on each side of the eye,
+        the rail droop once for both sides, and the slicer noise at the target
+        BER on each side. The crosstalk is not here: it enters the height at
+        each instant (peak_distortion), and the off units' current is held in
+        the measured levels.
         """
-        rx = self.receive
-        offset = max(rx.trim_step_positive, rx.trim_step_negative) / 2
-        deterministic = 2 * offset + 2 * self.nonlinearity()
+        deterministic = sum(self._voltage_sides())
         return deterministic, deterministic + 2 * self.budget.q * self.budget.slicer_noise
+
+    def _voltage_sides(self):
+        """Deterministic voltage items of the one side and of the zero side, V."""
+        rx, tx = self.receive, self.transmit
+        offset = max(rx.trim_step_positive, rx.trim_step_negative) / 2
+        far = self.dc_levels()["far"]
+        droop = self.rail_droop
+        one = offset + self.nonlinearity() + far[(1, 1)][0] / tx.vdrv * droop.sag
+        zero = offset + self.nonlinearity() + far[(0, 0)][0] / tx.vdrv * droop.rise
+        return one, zero
+
+    def droop_line(self):
+        """Swing that the rail droop takes, V: the one's level at the lowest rail and the
+        zero's at the highest, each level taken in proportion to VDRV."""
+        far = self.dc_levels()["far"]
+        droop = self.rail_droop
+        return (far[(1, 1)][0] * droop.sag + far[(0, 0)][0] * droop.rise) / self.transmit.vdrv
+
+    # -------------------------------------------------------------------------
+    # Rail droop and off-current
+    # -------------------------------------------------------------------------
+
+    def pair_currents(self, a_bits, b_bits, code):
+        """Current of both drivers into their pads on repeating bits, (wires, samples), A."""
+        units = self._unit_arguments(self.unit_waves(a_bits, b_bits, [code]))
+        driver = self.driver
+        source = driver.switched_source.units(**units)
+        conductance = driver.switched_conductance.units(**units)
+        near, _ = self.steady_state(self.pair_line, source, conductance, driver.conductance)
+        return (source - conductance * near)[0]
+
+    @cached_property
+    def rail_droop(self):
+        """VDRV at the drivers, eight wires on PRBS7 at code zero as in the droop bench.
+
+        Each wire's pull-up carries its pad current from the rail, and the rail
+        sits behind the package's resistance and inductance with the
+        decoupling's capacitance and series resistance across it. Wire w of
+        pair p starts its PRBS7 16 p + 64 w bits on.
+        """
+        sequence = prbs.prbs7(prbs.PRBS7_PERIOD)
+        total = 0.0
+        for pair in range(self.bus_line.wires // 2):
+            first = DROOP_PAIR_SHIFT * pair
+            a, b = (np.roll(sequence, -(first + DROOP_WIRE_SHIFT * wire)) for wire in (0, 1))
+            total = total + self.pair_currents(a, b, 0).sum(axis=0)
+        volts = rail_ripple(total)
+        return RailDroop(volts, float(np.ptp(volts)), float(-volts.min()), float(volts.max()),
+                         float(total.mean()))
+
+    @cached_property
+    def off_current(self):
+        """Swing that the off units' current takes at the far end, from the driver's curves.
+
+        At a pad voltage the four curves split into the units' parts, all four
+        units off (B), an even unit on (E) and an odd unit on (O): state 00 is
+        B + O, 01 is B + E, 10 is B + E + 2 O and 11 is B + 2 E + O. B is
+        shared between the units in proportion to E and O. A zero has E0, E1
+        and O0 off at the low level, a one O1 at the high level, and their
+        difference goes to the far end through both wires together.
+        """
+        curves = self._curves()
+        near = self.driver.near
+
+        def parts(volts):
+            current = {state: curves[state].current(volts)[0] for state in STATES}
+            odd = (current["10"] - current["01"]) / 2
+            even = (current["11"] - current["00"]) / 2
+            off = current["00"] - odd
+            return off * even / (2 * (even + odd)), off * odd / (2 * (even + odd)), even
+
+        even_off, odd_off, even_on = parts(near[(0, 0)][0])
+        low = 2 * even_off + odd_off
+        high = parts(near[(1, 1)][0])[1]
+        dc = self.pair_transfer[0].real
+        return OffCurrent(float((dc[0, 0] + dc[0, 1]) * (low - high)), float(even_off / (even_on + even_off)),
+                          float(low), float(high))
+
+    # -------------------------------------------------------------------------
+    # Peak-distortion eye of the bus
+    # -------------------------------------------------------------------------
+
+    def _cursor_instants(self, code):
+        """First sample of the two-UI span of instants, one UI before the bus's own pulses peak."""
+        responses = self.bit_responses(code, on_bus=True, fitted=True)
+        wires = responses.shape[0]
+        own = responses[np.arange(wires), np.arange(wires)]
+        return int(np.argmax(own.mean(axis=0))) - self.samples_per_ui
+
+    def _cursors(self, code, start):
+        """Every bit's cursors at the UI of instants from start, (bits, wires, cursors, instants)."""
+        responses = self.bit_responses(code, on_bus=True, fitted=True)
+        wires = responses.shape[0]
+        return np.roll(responses, -start, axis=-1).reshape(wires, wires, -1, self.samples_per_ui)
+
+    def isi_heights(self, code):
+        """Each wire's own-pulse peak-distortion height against the sampling instant, (wires, instants).
+
+        The instants span one UI either side of the peak of the bus's own
+        pulses, in seconds after the data launch mid-step.
+        """
+        first = self._cursor_instants(code)
+        heights = []
+        for start in (first, first + self.samples_per_ui):
+            cursors = self._cursors(code, start)
+            wires = cursors.shape[0]
+            own = cursors[np.arange(wires), np.arange(wires)]
+            heights.append(own[:, 0] - np.abs(own[:, 1:]).sum(axis=1))
+        instants = self.time[first] + np.arange(2 * self.samples_per_ui) * TIME_STEP
+        return np.concatenate(heights, axis=1), instants
+
+    def _neighbour_bits(self, wire, wires):
+        pair = wire // 2
+        return [bit for bit in range(wires) if bit // 2 != pair]
+
+    def neighbour_crosstalk(self, code):
+        """Peak distortion of the other pairs' bits on each wire, (wires, instants), V."""
+        first = self._cursor_instants(code)
+        parts = []
+        for start in (first, first + self.samples_per_ui):
+            cursors = self._cursors(code, start)
+            wires = cursors.shape[0]
+            parts.append(np.array([np.abs(cursors[self._neighbour_bits(wire, wires), wire]).sum(axis=(0, 1))
+                                   for wire in range(wires)]))
+        return np.concatenate(parts, axis=1)
+
+    def partner_deviations(self, code):
+        """Each quiet victim's far-end deviation from its quiet level, partner on PRBS7.
+
+        Shape (victims, levels, bits, instants of one UI). The switched driver
+        holds every unit with its own edges, so the exchange glitch is in it
+        once. Bit n's instant k lies k time steps after its launch mid-step.
+        """
+        key = ("partner", code)
+        if key not in self._responses:
+            sequence = prbs.prbs7(prbs.PRBS7_PERIOD)
+            found = np.zeros((2, 2, sequence.size, self.samples_per_ui))
+            for level in (0, 1):
+                quiet = self.quiet_levels(level)
+                steady = np.full(sequence.size, level)
+                for victim, (a, b) in enumerate(((steady, sequence), (sequence, steady))):
+                    _, far = self.pair_steady_state(a, b, [code])
+                    found[victim, level] = (far[0, victim] - quiet[victim]).reshape(sequence.size, -1)
+            self._responses[key] = found
+        return self._responses[key]
+
+    def _at_instants(self, values, instants):
+        """Values of one UI (..., instants of one UI) at instants after the launch, modulo the UI."""
+        index = np.rint(np.mod(instants, UI) / TIME_STEP).astype(int) % self.samples_per_ui
+        return values[..., index]
+
+    def partner_crosstalk(self, code, instants):
+        """Closure of the eye by the partner at each instant, (victims, instants), V.
+
+        A zero is lifted by the most that the partner pushes a victim held low,
+        and a one pulled down by the most that it pulls a victim held high.
+        """
+        deviation = self.partner_deviations(code)
+        lift = np.maximum(deviation[:, 0].max(axis=1), 0.0)
+        drop = np.maximum(-deviation[:, 1].min(axis=1), 0.0)
+        return self._at_instants(lift + drop, instants)
+
+    def crosstalk(self, code, instants=None):
+        """Closure of each wire's eye by all seven aggressors at each instant, (wires, instants), V."""
+        if instants is None:
+            _, instants = self.isi_heights(code)
+        neighbours = self.neighbour_crosstalk(code)
+        partner = self.partner_crosstalk(code, instants)
+        wires = neighbours.shape[0]
+        return neighbours + partner[np.arange(wires) % 2]
 
     def peak_distortion(self, code):
         """Each wire's worst-case height against the sampling instant, (wires, instants).
 
-        The main cursor is taken at each instant and every other cursor of every
-        bit counts against it. The instants span one UI either side of the peak
-        of the bus's own pulses, in seconds after the data launch mid-step.
+        The main cursor is taken at each instant, every other cursor of the
+        wire's own bit counts against it, and the crosstalk of all seven
+        aggressors at that instant is taken off once.
         """
-        responses = self.bit_responses(code, on_bus=True, fitted=True)
-        wires = responses.shape[0]
-        own = responses[np.arange(wires), np.arange(wires)]
-        first = int(np.argmax(own.mean(axis=0))) - self.samples_per_ui
-        heights = []
-        for start in (first, first + self.samples_per_ui):
-            cursors = np.roll(responses, -start, axis=-1).reshape(wires, wires, -1, self.samples_per_ui)
-            main = cursors[np.arange(wires), np.arange(wires), 0]
-            heights.append(main - (np.abs(cursors).sum(axis=(0, 2)) - np.abs(main)))
+        isi, instants = self.isi_heights(code)
+        return isi - self.crosstalk(code, instants), instants
+
+    def edge_slope(self, code):
+        """Mean slope of the pair's PRBS7 waveforms at their threshold crossings, V/s."""
+        waves, _ = self.pair_waveforms(code)
+        thresholds = self.thresholds()
+        slopes = []
+        for wire in (0, 1):
+            t, closed = self._closed(waves[wire])
+            found = self._crossings(waves[wire], thresholds[wire])
+            gradient = np.gradient(closed, t)
+            slopes.extend(np.abs(np.interp(found, t, gradient)))
+        return float(np.mean(slopes))
+
+    def crosstalk_jitter(self, code, crossing):
+        """Crosstalk at the threshold crossing over the edge's slope, s, worst wire, each side.
+
+        crossing is the instant of the wires' threshold crossing. The victim is
+        taken quiet low and quiet high and the larger deviation kept.
+        """
+        deviation = self.partner_deviations(code)
+        partner = self._at_instants(np.abs(deviation).max(axis=(1, 2)), np.array([crossing]))[:, 0]
+        first = self._cursor_instants(code)
         instants = self.time[first] + np.arange(2 * self.samples_per_ui) * TIME_STEP
-        return np.concatenate(heights, axis=1), instants
+        index = int(np.argmin(np.abs(instants - crossing)))
+        neighbours = self.neighbour_crosstalk(code)[:, index]
+        wires = neighbours.shape[0]
+        return float(np.max(neighbours + partner[np.arange(wires) % 2]) / self.edge_slope(code))
 
     def bus_eye(self, code=None):
         """Peak-distortion eye of the worst wire of the bus, with both budgets."""
         code = self.trained_code if code is None else code
-        heights, instants = self.peak_distortion(code)
+        isi, instants = self.isi_heights(code)
+        crosstalk = self.crosstalk(code, instants)
+        heights = isi - crosstalk
         worst = heights.min(axis=0)
 
         # eye centre: middle of the open span around the best instant
@@ -831,28 +1178,108 @@ class Link:
 
         deterministic, window = self.timing_window()
         reach = int(round(window / TIME_STEP))
-        inside = slice(max(0, centre - reach), min(worst.size, centre + reach + 1))
+        inside = np.arange(max(0, centre - reach), min(worst.size, centre + reach + 1))
         by_wire = heights[:, inside].min(axis=1)
         wire = worst_wire(by_wire)
         raw = float(by_wire[wire])
-        voltage_deterministic, voltage = self.voltage_budget()
+        at = inside[np.argmin(heights[wire, inside])]
+        _, voltage = self.voltage_budget()
 
-        # width: instants whose whole window stays open after the voltage budget
-        shut = np.pad((worst - voltage <= 0).astype(float), reach, constant_values=1)
-        width = np.count_nonzero(np.convolve(shut, np.ones(2 * reach + 1), mode="valid") == 0)
+        # width: instants whose whole clock window keeps the own-pulse eye open
+        # after the voltage budget, less the crosstalk's jitter on both edges
+        shut = np.pad((isi.min(axis=0) - voltage <= 0).astype(float), reach, constant_values=1)
+        open_width = np.count_nonzero(np.convolve(shut, np.ones(2 * reach + 1), mode="valid") == 0) * TIME_STEP
+        jitter = self.crosstalk_jitter(code, instants[centre] + UI / 2)
+        width = max(open_width - 2 * jitter, 0.0)
 
-        # BER at the worst instant of the deterministic window
-        reach = int(round(deterministic / TIME_STEP))
-        span = np.arange(max(0, centre - reach), min(worst.size, centre + reach + 1))
-        at = span[np.argmin(worst[span])]
-        slope = np.gradient(worst, TIME_STEP)[at]
-        half = (worst[at] - voltage_deterministic) / 2
-        sigma = math.hypot(self.budget.slicer_noise, slope / 2 * self.budget.random_jitter)
-        ber = log10_q_tail(half / sigma) if sigma > 0 else (-math.inf if half > 0 else 0.0)
+        tub = self.bathtub(code)
+        return BusEye(raw - voltage, width / UI, wire, raw, tuple(float(h) for h in by_wire),
+                      float(np.mod(instants[centre], UI)), window, voltage, self.nonlinearity(),
+                      tub.ber_log10, code, float(crosstalk[wire, at]), jitter, open_width / UI,
+                      self.droop_line(), self.off_current.line)
 
-        return BusEye(raw - voltage, width * TIME_STEP / UI, wire, raw,
-                      tuple(float(h) for h in by_wire), float(np.mod(instants[centre], UI)),
-                      window, voltage, self.nonlinearity(), ber, code)
+    # -------------------------------------------------------------------------
+    # Bathtub
+    # -------------------------------------------------------------------------
+
+    def bathtub(self, code=None):
+        """log10 BER of every wire against the sampling instant, from convolved distributions.
+
+        At each instant the other cursors of the wire's own bit and every
+        cursor of the other pairs' bits are two-level distributions, and the
+        partner's deviation over its PRBS7 pattern is taken as found, held low
+        for the zeros and high for the ones. Their convolution is taken with
+        the Gaussian slicer noise against each side's margin less its
+        deterministic voltage items, and the result with the Gaussian random
+        jitter of the clock. The BER is the worst wire's at the worst instant
+        of the clock's deterministic window around the eye centre.
+        """
+        code = self.trained_code if code is None else code
+        key = ("bathtub", code)
+        if key in self._responses:
+            return self._responses[key]
+        budget, step = self.budget, BATHTUB_BIN
+        heights, instants = self.peak_distortion(code)
+        worst = heights.min(axis=0)
+        low = high = int(np.argmax(worst))
+        while low > 0 and worst[low - 1] > 0:
+            low -= 1
+        while high < worst.size - 1 and worst[high + 1] > 0:
+            high += 1
+        centre = (low + high) // 2
+        half = self.samples_per_ui // 2
+        chosen = np.arange(centre - half, centre + half + 1, BATHTUB_STEP)
+        chosen = chosen[(chosen >= 0) & (chosen < instants.size)]
+        taken = instants[chosen]
+
+        first = self._cursor_instants(code)
+        responses = self.bit_responses(code, on_bus=True, fitted=True)
+        wires = responses.shape[0]
+        columns = first + chosen
+        count = responses.shape[-1] // self.samples_per_ui
+        deviation = self.partner_deviations(code)
+        one_side, zero_side = self._voltage_sides()
+
+        results = []
+        for wire in range(wires):
+            bits = [wire] + self._neighbour_bits(wire, wires)
+            cursors = []
+            for bit in bits:
+                for k in range(-count // 2, count // 2):
+                    if bit == wire and k == 0:
+                        continue
+                    values = responses[bit, wire, np.mod(columns + k * self.samples_per_ui, responses.shape[-1])]
+                    if np.max(np.abs(values)) >= step / 2:
+                        cursors.append(values)
+            main = responses[wire, wire, columns]
+
+            victim = wire % 2
+            lifts = self._at_instants(deviation[victim, 0], taken).T      # (instants, patterns)
+            drops = self._at_instants(deviation[victim, 1], taken).T
+            sides = [side_error(drops, cursors, main / 2 - one_side, budget.slicer_noise, step),
+                     side_error(-lifts, cursors, main / 2 - zero_side, budget.slicer_noise, step)]
+            results.append(log_sum(np.stack(sides), axis=0) - math.log(2))
+        log_ber = np.array(results)
+
+        # random jitter of the sampling clock
+        sigma = budget.random_jitter
+        if sigma > 0:
+            spacing = BATHTUB_STEP * TIME_STEP
+            taps = np.arange(-int(np.ceil(6 * sigma / spacing)), int(np.ceil(6 * sigma / spacing)) + 1)
+            weights = np.exp(-0.5 * (taps * spacing / sigma) ** 2)
+            log_weights = np.log(weights / weights.sum())
+            padded = np.pad(log_ber, ((0, 0), (taps.size // 2, taps.size // 2)), mode="edge")
+            log_ber = np.array([[log_sum(padded[w, i:i + taps.size] + log_weights)
+                                 for i in range(taken.size)] for w in range(wires)])
+
+        deterministic, _ = self.timing_window()
+        offsets = taken - instants[centre]
+        window = np.abs(offsets) <= deterministic + 1e-15
+        per_wire = log_ber[:, window].max(axis=1)
+        wire = int(np.argmax(per_wire))
+        tub = Bathtub(offsets, log_ber / math.log(10), deterministic, float(per_wire[wire] / math.log(10)), wire)
+        self._responses[key] = tub
+        return tub
 
     # -------------------------------------------------------------------------
     # Quiet-victim crosstalk
@@ -963,34 +1390,79 @@ class Link:
         offsets = np.abs(fold(self._instants() + QUADRATURE - crossing))
         return int(np.argmin(offsets)), crossing
 
-    def train(self, seed=TRAINING_SEED, margin_start=MODAL_MARGIN, sample_offset=0.0):
-        """MODAL on the pair, both victims' hits summed before the fewest is kept.
+    def search_deviation(self, samples, quiet, noise, rng):
+        """Trim codes that a victim's samples reach beyond its quiet code, above and below.
 
-        sample_offset moves the quadrature instants from where CROSSING put them,
-        positive later, for a quadrature path with a timing error of its own.
+        samples are the victim's far-end volts at its decision instants, (...,
+        slicers); quiet is its quiet trim code, one for each entry of the
+        leading axes. The trim steps away from the quiet code one code at a
+        time, each step taking MODAL_SAMPLES decisions of each slicer with
+        Gaussian noise, and the deviation is the number of steps that still
+        read a one above (a zero below) before the first that reads none.
+        Returns the larger of the two, (...).
+        """
+        samples = np.asarray(samples, dtype=float)
+        quiet = np.asarray(quiet)
+        steps = np.arange(1, TRIM_CODES + 1)
+        found = []
+        for sign in (1, -1):
+            codes = np.clip(quiet[..., None] + sign * steps, -TRIM_CODES, TRIM_CODES)
+            thresholds = np.vectorize(self.trim_threshold)(codes)
+            draws = rng.standard_normal(samples.shape + (steps.size, MODAL_SAMPLES)) * noise
+            decided = samples[..., None, None] + draws
+            if sign > 0:
+                reached = np.any(decided > thresholds[..., None, :, None], axis=-1)
+            else:
+                reached = np.any(decided < thresholds[..., None, :, None], axis=-1)
+            reached = reached.any(axis=-2)               # either slicer
+            stopped = np.argmin(reached, axis=-1)
+            found.append(np.where(reached.all(axis=-1), steps.size, stopped))
+        return np.maximum(*found)
+
+    def train(self, seed=TRAINING_SEED, sample_offset=0.0):
+        """MODAL on the pair: each victim's deviation from its quiet level, the trim DAC as an ADC.
+
+        For every code each victim in turn is held quiet low and then quiet
+        high while its partner toggles 1010, and both of its slicers decide at
+        the quadrature instants. Its quiet code is the mean of its flip codes
+        with the partner held low and held high. The deviation of a code is the
+        worse victim's at the worse level, and the code of least deviation is
+        kept, with every code within one trim code of it tied and the centre of
+        the tie taken. sample_offset moves the quadrature instants from where
+        CROSSING put them, positive later, for a quadrature path with a timing
+        error of its own.
         """
         rng = np.random.default_rng(seed)
         quadrature, _ = self.quadrature_code()
         phase = float(np.mod(self._instants()[quadrature] + QUADRATURE + sample_offset, UI))
-
-        # both slicers of each victim at every code: (codes, victims, slicers)
-        waves = self.quiet_victim_waveforms(range(parameters.MODAL_CODES))
         instants = phase + np.array([0, UI])
-        samples = np.array([[self._sample(wave, instants) for wave in victims] for victims in waves])
-
-        quiet_codes = [self.quiet_code(level) for level in self.quiet_levels()]
         noise = self.budget.slicer_noise
-        for margin in range(margin_start, -1, -1):
-            thresholds = np.array([self.trim_threshold(q + margin) for q in quiet_codes])
-            draws = rng.standard_normal(samples.shape + (MODAL_SAMPLES,)) * noise
-            decided = samples[..., None] + draws > thresholds[None, :, None, None]
-            victim_hits = np.count_nonzero(decided, axis=(2, 3)).T
-            combined = victim_hits.sum(axis=0)
-            if combined.any():
-                return Training(pick_code(combined), tuple(int(h) for h in combined),
-                                tuple(tuple(int(h) for h in row) for row in victim_hits), margin,
-                                tuple(float(x) for x in thresholds), quadrature, phase)
-        raise TrainingError("dead aggressor: no modal code shows a hit at zero margin")
+        far = self.dc_levels()["far"]
+
+        by_level, quiet_codes = [], []
+        for level in (0, 1):
+            waves = self.quiet_victim_waveforms(range(parameters.MODAL_CODES), level)
+            samples = np.array([[self._sample(wave, instants) for wave in victims] for victims in waves])
+            flips = [(self.quiet_code(far[(level, partner)][0]), self.quiet_code(far[(partner, level)][1]))
+                     for partner in (0, 1)]
+            quiet = tuple(int(math.floor((flips[0][victim] + flips[1][victim]) / 2)) for victim in (0, 1))
+            quiet_codes.append(quiet)
+            codes = np.broadcast_to(np.array(quiet), samples.shape[:2])
+            by_level.append(self.search_deviation(samples, codes, noise, rng))
+        deviations = np.stack(by_level)                   # (levels, codes, victims)
+        worse_victim = deviations.max(axis=2)             # (levels, codes)
+        worse = worse_victim.max(axis=0)
+
+        # noise alone: a victim sitting on its quiet level
+        levels = [self.quiet_levels(level) for level in (0, 1)]
+        still = np.array([[[levels[level][victim]] * 2 for victim in (0, 1)] for level in (0, 1)])
+        floor = int(self.search_deviation(still, np.array(quiet_codes), noise, rng).max())
+        if worse.max() <= floor:
+            raise TrainingError(f"dead aggressor: no modal code moves a victim beyond the noise's "
+                                f"{floor} trim codes")
+        return Training(pick_least(worse, tolerance=1), tuple(int(d) for d in worse),
+                        tuple(tuple(int(d) for d in row) for row in worse_victim), floor,
+                        tuple(quiet_codes), quadrature, phase)
 
     @cached_property
     def training(self):
@@ -1062,9 +1534,13 @@ class Link:
         eye = self.bus_eye()
         levels = self.dc_levels()
         clock = self.clock_code()
+        droop = self.rail_droop
+        off = self.off_current
+        deterministic, window = self.timing_window()
         return {
             "modal_code": training.code,
-            "modal_margin_codes": training.margin,
+            "modal_deviation_codes": training.deviations[training.code],
+            "modal_noise_floor_codes": training.noise_floor,
             "quadrature_code": training.quadrature_code,
             "fext_code0_mv": fext_zero.worse * 1e3,
             "fext_trained_mv": fext_trained.worse * 1e3,
@@ -1085,6 +1561,21 @@ class Link:
             "bus_eye_width_ui": eye.width,
             "bus_eye_wire": eye.wire,
             "bus_ber_log10": eye.ber_log10,
+            "crosstalk_at_sample_mv": eye.crosstalk * 1e3,
+            "crosstalk_jitter_ps": eye.crosstalk_jitter * 1e12,
+            "crosstalk_width_ui": 2 * eye.crosstalk_jitter / UI,
+            "bus_eye_width_before_crosstalk_ui": eye.isi_width,
+            "budget_offset_mv": max(self.receive.trim_step_positive, self.receive.trim_step_negative) * 1e3,
+            "budget_nonlinearity_mv": 2 * eye.nonlinearity * 1e3,
+            "budget_droop_mv": eye.droop * 1e3,
+            "budget_noise_mv": 2 * self.budget.q * self.budget.slicer_noise * 1e3,
+            "budget_off_current_mv": eye.off_current * 1e3,
+            "budget_voltage_mv": eye.voltage * 1e3,
+            "budget_timing_window_ps": window * 1e12,
+            "budget_timing_deterministic_ps": deterministic * 1e12,
+            "rail_droop_pp_mv": droop.peak_to_peak * 1e3,
+            "rail_current_ma": droop.current * 1e3,
+            "off_current_fraction": off.fraction,
             "clock_code": clock,
             "sample_offset_ps": self.sampling_offset(clock) * 1e12,
         }

@@ -1,5 +1,5 @@
 # =============================================================================
-# plots.py -- eye diagram, training trace and margin scan
+# plots.py -- eye diagram, training trace, margin scan and bathtub
 # =============================================================================
 
 import argparse
@@ -305,6 +305,44 @@ def margin_plot(path, scans, title):
 
 
 # =============================================================================
+# Bathtub of the model
+# =============================================================================
+
+def bathtub_title(link, tub):
+    budget = link.budget
+    return (f"Bathtub of the bus, link model, {link.length_mm:g} mm, corner {link.transmit.corner}, "
+            f"modal code {link.trained_code}\nslicer noise {1e3 * budget.slicer_noise:g} mV rms, "
+            f"jitter {1e12 * budget.random_jitter:g} ps rms, log10 BER {tub.ber_log10:.1f} "
+            f"(lenmodo.plots bathtub)")
+
+
+def bathtub_plot(path, tub, title, target=-12):
+    """log10 BER of every bus wire against the sampling instant, with the clock's window."""
+    offsets = np.asarray(tub.offsets, dtype=float)
+    curves = np.asarray(tub.log10_ber, dtype=float)
+    if curves.ndim != 2 or curves.shape[1] != offsets.size or offsets.size < 2:
+        raise ValueError("the bathtub needs one log10 BER a wire at each of its instants")
+    figure, axis = plt.subplots(figsize=(5.0, 3.0), dpi=100)
+    for wire, curve in enumerate(curves):
+        axis.plot(1e12 * offsets, np.maximum(curve, -200), linewidth=1.4 if wire == tub.wire else 0.6,
+                  color="tab:red" if wire == tub.wire else "tab:blue", alpha=1.0 if wire == tub.wire else 0.5,
+                  label=f"wire {wire}, worst" if wire == tub.wire else None)
+    axis.axvspan(-1e12 * tub.window, 1e12 * tub.window, color="grey", alpha=0.15,
+                 label="deterministic window of the sampling clock")
+    axis.axhline(target, color="black", linewidth=0.8, linestyle=":", label=f"BER 1e{target}")
+    axis.set_ylim(max(-200.0, float(np.floor(np.min(curves) / 10) * 10)), 0.0)
+    axis.set_xlabel("sampling instant from the eye centre (ps)", fontsize=8)
+    axis.set_ylabel("log10 BER", fontsize=8)
+    axis.set_title(title, fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, loc="upper center")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# =============================================================================
 # Command line
 # =============================================================================
 
@@ -319,7 +357,19 @@ def main(argv=None):
     margin.add_argument("--logic", metavar="FILE", help="logic_cases.json whose PHASE codes are marked")
     margin.add_argument("--length", type=float, default=30, help="channel length, mm")
     margin.add_argument("--out", required=True, help="PNG to write")
+    bathtub = commands.add_parser("bathtub", help="model bathtub of the bus at its trained code")
+    bathtub.add_argument("parameters", help="parameter file of one corner")
+    bathtub.add_argument("--length", type=float, default=30, help="channel length, mm")
+    bathtub.add_argument("--out", required=True, help="PNG to write")
     args = parser.parse_args(argv)
+
+    if args.command == "bathtub":
+        transmit, receive = parameters.read(args.parameters)
+        link = Link(transmit, receive, args.length)
+        tub = link.bathtub()
+        bathtub_plot(args.out, tub, bathtub_title(link, tub))
+        print(f"{transmit.corner}: bus_ber_log10 = {tub.ber_log10:.4g} (wire {tub.wire})")
+        return 0
 
     if args.command == "training":
         trace = read_training_trace(args.trace)

@@ -9,11 +9,12 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from lenmodo import channel, model, parameters
+from lenmodo import channel, model, parameters, prbs
 from lenmodo.model import Budget, Link, TrainingError
 from lenmodo.parameters import ParameterError
 
-SYNTHETIC = Path(__file__).resolve().parent / "cases" / "model_tt_synthetic.json"
+CASES     = Path(__file__).resolve().parent / "cases"
+SYNTHETIC = CASES / "model_tt_synthetic.json"
 LOSSLESS  = dict(pair=channel.coupled_pair(r_dc=0.0, tan_delta=0.0),
                  clock=channel.clock_trace(r_dc=0.0, tan_delta=0.0))
 UI        = model.UI
@@ -262,32 +263,89 @@ def test_a_tie_of_codes_picks_its_centre():
 # Training
 # =============================================================================
 
+def quadrature_deviations(link, training):
+    """Worse victim's and worse level's deviation from its quiet level at the quadrature instants, V."""
+    instants = training.sample_phase + np.array([0, UI])
+    found = []
+    for level in (0, 1):
+        waves = link.quiet_victim_waveforms(range(32), level)
+        quiet = link.quiet_levels(level)
+        found.append([max(abs(link._sample(waves[code, victim], instants) - quiet[victim]).max()
+                          for victim in (0, 1)) for code in range(32)])
+    return np.max(found, axis=0)
+
+
 @pytest.mark.parametrize("driver", model.DRIVERS)
-def test_modal_training_finds_least_fext(dies, driver):
+def test_modal_training_finds_least_deviation(dies, driver):
     link = Link(*dies, driver=driver)
-    table = link.fext_table().max(axis=1)
     training = link.training
-    print(f"\n{driver} driver: least FEXT at code {np.argmin(table)}, trained code {training.code}, "
-          f"margin {training.margin} codes")
-    assert abs(training.code - int(np.argmin(table))) <= 1
-    assert np.array_equal(np.sum(training.victim_hits, axis=0), training.hits)
-    assert training.hits[0] > 100 and training.hits[-1] > 100
-    # A linear driver cancels both quiet levels at one code. The switched
-    # driver's conductance follows its bits, so at the quiet-low victim's code
-    # the quiet-high victim keeps about 0.7 of its code-zero peak.
+    deviations = quadrature_deviations(link, training)
+    step = link.receive.trim_step_positive
+    print(f"\n{driver} driver: least deviation at code {np.argmin(deviations)}, trained code {training.code}, "
+          f"deviations {training.deviations}")
+    # every code within one trim code of the least ties, so the code lies within
+    # the span of codes whose deviation is within two trim codes of the least
+    tied = np.flatnonzero(deviations <= deviations.min() + 2 * step)
+    assert tied[0] <= training.code <= tied[-1]
+    assert np.array_equal(np.max(training.levels, axis=0), training.deviations)
+    assert min(training.deviations) > training.noise_floor - 1
+    assert training.deviations[-1] > training.deviations[training.code] + 2
     low = link.fext(training.code, 0).worse / link.fext(0, 0).worse
     high = link.fext(training.code, 1).worse / link.fext(0, 1).worse
-    assert low < 0.35
-    assert high < 0.35 if driver == "linear" else high > 0.5
     assert link.fext_ratio() == pytest.approx(max(low, high))
+
+
+@pytest.mark.parametrize("noise", (0.0, 1e-3))
+def test_a_same_sign_glitch_moves_the_trained_code(dies, noise):
+    # Turning every unit off 8 ps early leaves a dip of about 3.3 mV on both
+    # partner edges, which no code cancels. It takes the deviation's least to a
+    # lower code, and training follows it there.
+    transmit, receive = dies
+    quiet = Budget(slicer_noise=noise)
+    mirrored = Link(*dies, budget=quiet)
+    glitch = Link(replace(transmit, unit_edges=ramp_edges(off_lead=8e-12)), receive, budget=quiet)
+    assert glitch.same_sign([0])[0, 0] < -3e-3
+    plain, dipped = mirrored.training, glitch.training
+    deviations = quadrature_deviations(glitch, dipped)
+    assert int(np.argmin(deviations)) < int(np.argmin(quadrature_deviations(mirrored, plain)))
+    assert dipped.code < plain.code
+    assert abs(dipped.code - int(np.argmin(deviations))) <= 1
+
+
+def test_the_search_takes_the_larger_deviation_either_way(link):
+    # A victim 5 trim codes above its quiet code reads ones for 5 codes upward
+    # and no zero downward, and the mirror case the reverse; without noise.
+    rng = np.random.default_rng(0)
+    step = link.receive.trim_step_positive
+    quiet = 10
+    level = link.trim_threshold(quiet)
+    for above, below in ((5, 0), (0, 5), (2, 7), (7, 2)):
+        samples = np.array([level + (above + 0.5) * step if above else level,
+                            level - (below + 0.5) * step if below else level])
+        found = link.search_deviation(samples[None, :], np.array([quiet]), 0.0, rng)
+        assert int(found[0]) == max(above, below)
+    noisy = link.search_deviation(np.full((200, 2), level), np.full(200, quiet), 1e-3, rng)
+    assert 1 <= noisy.mean() <= 3
+
+
+def test_the_least_code_and_its_tie(dies):
+    assert model.pick_least([5, 3, 1, 4, 6]) == 2
+    assert model.pick_least([6, 4, 1, 3, 5]) == 2
+    assert model.pick_least([9, 2, 3, 3, 9, 9], tolerance=1) == 2
+    assert model.pick_least([9, 9, 3, 3, 2, 9], tolerance=1) == 3
+    assert model.pick_least([4, 2, 9, 3, 3, 3, 9], tolerance=1) == 4
+    with pytest.raises(ValueError):
+        model.pick_least([])
+    with pytest.raises(ValueError):
+        model.pick_least([1.0, float("nan")])
 
 
 def test_quadrature_error_moves_the_training_samples(link):
     late = link.train(sample_offset=20e-12)
     assert late.sample_phase == pytest.approx(np.mod(link.training.sample_phase + 20e-12, UI), abs=1e-15)
-    assert abs(late.code - link.trained_code) <= 2
+    assert abs(late.code - link.trained_code) <= 3
     early = link.train(sample_offset=-UI / 2)
-    assert max(early.hits) - min(early.hits) < max(link.training.hits) - min(link.training.hits)
+    assert max(early.deviations) - min(early.deviations) < max(link.training.deviations) - min(link.training.deviations)
 
 
 def test_switched_driver_follows_the_ladder(link):
@@ -301,7 +359,7 @@ def test_switched_driver_follows_the_ladder(link):
 def test_a_dead_aggressor_fails_training(dies):
     # Each wire's driver carries only its own bit and no code delays it, the wires
     # do not couple and the bridges are 100 kohm, so the victim moves by microvolts
-    # and, without noise, no code shows a hit at zero margin.
+    # and, without noise, no code moves a victim by one trim code.
     uncoupled = channel.Line("pair", {"even": (60.0, 6.5e-9), "odd": (60.0, 6.5e-9)}, return_fraction=0.0)
     transmit, receive = ideal_dies(dies, 2e-3, 0.5e-3, 0.5e-3, bridge=1e5)
     link = Link(replace(transmit, modal_delay=(0.0,) * 32), receive, budget=Budget(slicer_noise=0.0),
@@ -313,7 +371,7 @@ def test_a_dead_aggressor_fails_training(dies):
         link.train()
 
     live = Link(*dies, budget=Budget(slicer_noise=0.0)).train()
-    assert live.margin == model.MODAL_MARGIN and live.hits[0] == 512
+    assert live.noise_floor == 0 and max(live.deviations) > 3
 
 
 # =============================================================================
@@ -377,10 +435,282 @@ def test_budget_items(link):
     assert deterministic == pytest.approx(9e-12 + 15e-12 + (15e-12 + 4e-12) / 2 + 10e-12, rel=1e-9)
     assert window == pytest.approx(deterministic + budget.q * 2e-12, rel=1e-9)
     fixed, whole = link.voltage_budget()
-    assert fixed == pytest.approx(1.55e-3 + 2 * link.nonlinearity(), rel=1e-9)
+    assert fixed == pytest.approx(1.55e-3 + 2 * link.nonlinearity() + link.droop_line(), rel=1e-9)
     assert whole == pytest.approx(fixed + 2 * budget.q * 1e-3, rel=1e-9)
     eye = link.bus_eye()
     assert eye.height == pytest.approx(eye.raw_height - whole, rel=1e-9)
+    assert eye.droop == pytest.approx(link.droop_line())
+    # the synthetic units are ideal switches, which carry nothing when off
+    assert abs(eye.off_current) < 1e-9
+
+
+# =============================================================================
+# Crosstalk in the eye
+# =============================================================================
+
+def test_crosstalk_enters_the_height_once_at_the_instant(link):
+    code = link.trained_code
+    isi, instants = link.isi_heights(code)
+    heights, same = link.peak_distortion(code)
+    crosstalk = link.crosstalk(code, instants)
+    assert np.array_equal(instants, same)
+    assert np.allclose(heights, isi - crosstalk, atol=1e-15)
+    assert np.all(crosstalk >= 0)
+
+    # the partner's part is the largest lift of a victim held low plus the largest
+    # drop of a victim held high, at that instant, over its PRBS7 pattern
+    deviation = link.partner_deviations(code)
+    k = int(np.argmax(isi.min(axis=0)))
+    phase = int(round(np.mod(instants[k], UI) / model.TIME_STEP)) % link.samples_per_ui
+    expected = max(deviation[0, 0, :, phase].max(), 0) + max(-deviation[0, 1, :, phase].min(), 0)
+    assert link.partner_crosstalk(code, instants[k:k + 1])[0, 0] == pytest.approx(expected, rel=1e-12)
+    neighbours = link.neighbour_crosstalk(code)
+    assert crosstalk[0, k] == pytest.approx(expected + neighbours[0, k], rel=1e-12)
+
+    # at the eye centre the partner's crosstalk is a millivolt or two, well under its peak
+    eye = link.bus_eye()
+    assert 0.2e-3 < eye.crosstalk < link.fext(code).worse + neighbours.max()
+    assert eye.height < eye.raw_height
+
+
+def test_crosstalk_jitter_is_the_threshold_deviation_over_the_slope(link):
+    eye = link.bus_eye()
+    code = eye.code
+    crossing = eye.centre + UI / 2
+    deviation = link.partner_deviations(code)
+    phase = int(round(np.mod(crossing, UI) / model.TIME_STEP)) % link.samples_per_ui
+    partner = np.abs(deviation[:, :, :, phase]).max()
+    slope = link.edge_slope(code)
+    assert 2e9 > slope > 1e8           # tens of mV in tens of ps
+    jitter = link.crosstalk_jitter(code, crossing)
+    assert jitter >= partner / slope
+    assert jitter < 1.5 * partner / slope + 5e-12
+    assert eye.width == pytest.approx(eye.isi_width - 2 * jitter / UI, abs=1e-9)
+
+
+def test_a_same_sign_glitch_costs_width_through_the_threshold(dies):
+    # The exchange's dip sits on the partner's edges, where the victim crosses its
+    # threshold, so it moves the edges and leaves the centre alone.
+    transmit, receive = dies
+    plain = Link(*dies)
+    loud = Link(replace(transmit, unit_edges=ramp_edges(off_lead=8e-12)), receive)
+    quiet_eye, loud_eye = plain.bus_eye(code=7), loud.bus_eye(code=7)
+    assert loud_eye.crosstalk_jitter > quiet_eye.crosstalk_jitter + 1e-12
+    assert loud_eye.width < quiet_eye.width - 2e-12 / UI
+    assert abs(loud_eye.crosstalk - quiet_eye.crosstalk) < 0.5e-3
+
+
+# =============================================================================
+# Rail droop and off-current
+# =============================================================================
+
+def test_rail_ripple_of_a_known_current():
+    # 10 mA peak of sine at 10 MHz and at the 159 MHz resonance of 0.5 nH with 2 nF
+    samples = 200000
+    t = np.arange(samples) * model.TIME_STEP
+    for frequency in (10e6, 1 / (2 * np.pi * np.sqrt(0.5e-9 * 2e-9))):
+        cycles = round(frequency * samples * model.TIME_STEP)
+        current = 0.03 + 10e-3 * np.sin(2 * np.pi * cycles * t / (samples * model.TIME_STEP))
+        f = cycles / (samples * model.TIME_STEP)
+        w = 2 * np.pi * f
+        package = 0.1 + 1j * w * 0.5e-9
+        decoupling = 0.5 + 1 / (1j * w * 2e-9)
+        expected = 2 * 10e-3 * abs(package * decoupling / (package + decoupling))
+        assert np.ptp(model.rail_ripple(current)) == pytest.approx(expected, rel=1e-3)
+        assert np.ptp(model.rail_ripple(2 * current)) == pytest.approx(2 * expected, rel=1e-3)
+    # more current, lower rail
+    step = np.where(t < t[-1] / 2, 0.0, 10e-3)
+    ripple = model.rail_ripple(step)
+    assert ripple[samples // 2 + 2000] < ripple[samples // 2 - 1] - 0.5e-3
+
+
+def test_droop_line_of_the_synthetic_link(link):
+    droop = link.rail_droop
+    assert droop.peak_to_peak == pytest.approx(droop.sag + droop.rise, rel=1e-9)
+    assert abs(np.mean(droop.volts)) < 1e-9
+    near = link.dc_levels()["near"]
+    assert 8 * near[(0, 0)][0] / 60 < droop.current < 8 * near[(1, 1)][0] / 40
+    far = link.dc_levels()["far"]
+    line = (far[(1, 1)][0] * droop.sag + far[(0, 0)][0] * droop.rise) / 0.4
+    assert link.droop_line() == pytest.approx(line, rel=1e-12)
+    assert 0.2 * droop.peak_to_peak < line < 0.4 * droop.peak_to_peak
+
+
+# VDRV peak-to-peak of the droop bench (eight extracted drivers on PRBS7, the
+# package network and the decoupling, clean-clone CI run) at each corner, mV
+DROOP_BENCH_MV = {"tt": 6.26, "ss": 6.42, "ff": 6.32}
+CI_SUPPLY_MA   = {"tt": 34.15, "ss": 25.61, "ff": 42.76}
+
+
+@pytest.mark.parametrize("corner", sorted(DROOP_BENCH_MV))
+def test_rail_droop_against_the_droop_bench(corner):
+    # The same run's model bench wrote the parameters (tests/cases/model_ci_*.json).
+    transmit, receive = parameters.read(CASES / f"model_ci_{corner}.json")
+    link = Link(transmit, receive)
+    droop = link.rail_droop
+    print(f"\n{corner}: model {1e3 * droop.peak_to_peak:.2f} mV, bench {DROOP_BENCH_MV[corner]} mV, "
+          f"current {1e3 * droop.current:.2f} mA against {CI_SUPPLY_MA[corner]} mA")
+    assert droop.current * 1e3 == pytest.approx(CI_SUPPLY_MA[corner], rel=0.03)
+    assert droop.peak_to_peak * 1e3 == pytest.approx(DROOP_BENCH_MV[corner], rel=0.35)
+
+
+def test_off_current_of_known_units(dies):
+    # Flat curves built from units: B of all four off, E and O on. The off units
+    # of a zero carry 2 B_E + B_O, the one's B_O, with B split like E and O.
+    transmit, receive = ideal_dies(dies, 0.0, 0.0, 0.0)
+    even, odd, off = 2e-3, 2.5e-3, 0.9e-3
+    state = {"00": off + odd, "01": off + even, "10": off + even + 2 * odd, "11": off + 2 * even + odd}
+    volts = (-0.6, 0.0, 0.6)
+    curves = {name: [value] * 3 for name, value in state.items()}
+    link = Link(replace(transmit, driver_pad_volts=volts, driver_current=curves), receive)
+    found = link.off_current
+    share = off / (2 * (even + odd))
+    assert found.low == pytest.approx(share * (2 * even + odd), rel=1e-6)
+    assert found.high == pytest.approx(share * odd, rel=1e-6)
+    assert found.fraction == pytest.approx(share * even / (even + share * even), rel=1e-6)
+    dc = link.pair_transfer[0].real
+    assert found.line == pytest.approx((dc[0, 0] + dc[0, 1]) * share * 2 * even, rel=1e-6)
+    assert found.line > 0
+
+    none = Link(replace(transmit, driver_pad_volts=volts,
+                        driver_current={name: [value - off] * 3 for name, value in state.items()}), receive)
+    assert abs(none.off_current.line) < 1e-12
+
+
+@pytest.mark.parametrize("corner", ("tt", "ss"))
+def test_off_current_of_the_drawn_driver(corner):
+    link = Link(*parameters.read(CASES / f"model_ci_{corner}.json"))
+    found = link.off_current
+    assert 0.02 < found.fraction < 0.15
+    assert 1e-3 < found.line < 10e-3
+    assert found.low > 2 * found.high
+
+
+# =============================================================================
+# Bathtub
+# =============================================================================
+
+def test_gaussian_noise_alone_gives_the_q_function():
+    margins = np.array([3e-3, 5e-3, 8e-3, 12e-3])
+    found = model.side_error(np.zeros((4, 1)), [], margins, 1e-3)
+    expected = [model.log10_q_tail(m / 1e-3) * np.log(10) for m in margins]
+    assert np.allclose(found, expected, rtol=1e-4)
+    # past the double's floor the log stays finite
+    assert model.side_error(np.zeros((1, 1)), [], np.array([60e-3]), 1e-3)[0] == pytest.approx(
+        model.log10_q_tail(60.0) * np.log(10), rel=1e-3)
+
+
+def test_a_two_level_cursor_splits_the_q_function():
+    margins = np.array([6e-3, 8e-3])
+    cursor = np.array([4e-3, 2e-3])
+    found = model.side_error(np.zeros((2, 1)), [cursor], margins, 1e-3)
+    for index in range(2):
+        low, high = margins[index] - cursor[index] / 2, margins[index] + cursor[index] / 2
+        expected = np.log(0.5 * model.q_tail(low / 1e-3) + 0.5 * model.q_tail(high / 1e-3))
+        assert found[index] == pytest.approx(expected, rel=1e-3)
+    # the partner's constant push moves the margin by itself, both signs
+    for push in (-1.5e-3, 1.5e-3):
+        moved = model.side_error(np.full((1, 1), push), [], np.array([6e-3]), 1e-3)[0]
+        assert moved == pytest.approx(np.log(model.q_tail((6e-3 + push) / 1e-3)), rel=1e-3)
+    # and without noise only the closed patterns count
+    closed = model.side_error(np.array([[-7e-3, 0.0, 0.0, 0.0]]), [], np.array([6e-3]), 0.0)[0]
+    assert closed == pytest.approx(np.log(0.25))
+
+
+def test_bathtub_of_the_synthetic_link(link):
+    tub = link.bathtub()
+    eye = link.bus_eye()
+    assert tub.ber_log10 == eye.ber_log10
+    assert tub.log10_ber.shape == (8, tub.offsets.size)
+    assert -200 < tub.ber_log10 < -12
+    # walls: far from the centre the BER climbs to about one half
+    assert tub.log10_ber[:, [0, -1]].max() > -3
+    inside = np.abs(tub.offsets) <= tub.window + 1e-15
+    assert tub.ber_log10 == pytest.approx(tub.log10_ber[:, inside].max())
+    # more noise, more errors
+    noisy = Link(*parameters.read(SYNTHETIC), budget=Budget(slicer_noise=1.5e-3))
+    assert noisy.bathtub().ber_log10 > tub.ber_log10 + 10
+
+
+# =============================================================================
+# Model error of the lane
+# =============================================================================
+
+def lane_case(heights):
+    """Slicer inputs of two wires whose e and o instants see their own eye heights, V."""
+    step, ui = 1e-12, 500e-12
+    count = 300
+    sent = [np.resize(np.roll(prbs.prbs7(prbs.PRBS7_PERIOD), -64 * wire), count) for wire in (0, 1)]
+    t = np.arange(int((count + 4) * ui / step)) * step
+    data = {"time": t, "v(vss_rx)": np.zeros(t.size)}
+    results = {"edges": {}, "pad": {}, "threshold": {}}
+    delay = 30e-12
+    for wire in (0, 1):
+        slot = np.clip(((t - ui) // ui).astype(int), 0, count - 1)
+        half = np.where(slot % 2 == 0, heights["e"][wire], heights["o"][wire]) / 2
+        pad = 0.1 + np.where(sent[wire][slot] == 1, half, -half)
+        results["pad"][wire] = pad
+        results["threshold"][wire] = 0.1
+        edges = ui + np.arange(count) * ui + ui / 2 - delay
+        for pin, parity in (("ck", 0), ("ckb", 1)):
+            clock = np.zeros(t.size)
+            for edge in edges[parity::2]:
+                clock[(t >= edge) & (t < edge + ui / 2)] = 1.8
+            data[f"v(xrx.xw{wire}.{pin})"] = clock
+        results["edges"][wire] = edges[2:-2] + delay
+    return data, results, sent
+
+
+@pytest.mark.parametrize("order", ("e low", "o low"))
+def test_model_error_is_signed_for_each_phase(order):
+    from lenmodo import lane
+    low, high = (0.030, 0.040) if order == "e low" else (0.040, 0.030)
+    heights = {"e": (low + 0.002, low), "o": (high, high + 0.004)}
+    data, results, sent = lane_case(heights)
+    asked = {}
+
+    class Model:
+        receive = SimpleNamespace(slicer_sample_delay=30e-12)
+
+        def sampling_offset(self, code):
+            asked["in_phase"] = code
+            return 12e-12
+
+        def pattern_eye(self, phase, code):
+            asked["phase"], asked["modal"] = phase, code
+            return SimpleNamespace(height=0.036)
+
+    figures = lane.model_error(Model(), {"in_phase": 17, "modal": 9}, data, results, sent, 1.8)
+    assert asked == {"in_phase": 17, "phase": 12e-12, "modal": 9}
+    expected = {phase: 100 * (0.036 - min(found)) / min(found) for phase, found in heights.items()}
+    assert figures["model_error_e_pct"] == pytest.approx(expected["e"], abs=0.01)
+    assert figures["model_error_o_pct"] == pytest.approx(expected["o"], abs=0.01)
+    worse = expected["e"] if order == "e low" else expected["o"]
+    assert worse > 0
+    assert figures["model_error_signed_pct"] == pytest.approx(worse, abs=0.01)
+    assert figures["model_error_pct"] == pytest.approx(abs(worse), abs=0.01)
+    other = expected["o"] if order == "e low" else expected["e"]
+    assert other < 0
+
+
+def test_model_error_of_a_model_that_reads_low_is_negative():
+    from lenmodo import lane
+    heights = {"e": (0.040, 0.042), "o": (0.041, 0.044)}
+    data, results, sent = lane_case(heights)
+
+    class Model:
+        receive = SimpleNamespace(slicer_sample_delay=30e-12)
+
+        def sampling_offset(self, code):
+            return 0.0
+
+        def pattern_eye(self, phase, code):
+            return SimpleNamespace(height=0.030)
+
+    figures = lane.model_error(Model(), {"in_phase": 3, "modal": 0}, data, results, sent, 1.8)
+    assert figures["model_error_e_pct"] == pytest.approx(-25.0, abs=0.01)
+    assert figures["model_error_signed_pct"] == pytest.approx(100 * (0.030 - 0.041) / 0.041, abs=0.01)
+    assert figures["model_error_pct"] == pytest.approx(-figures["model_error_signed_pct"], abs=1e-12)
 
 
 # =============================================================================

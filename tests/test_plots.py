@@ -1,5 +1,5 @@
 # =============================================================================
-# test_plots.py -- training trace and margin scan readers
+# test_plots.py -- training trace, margin scan and bathtub
 # =============================================================================
 
 import copy
@@ -194,3 +194,24 @@ def test_garbled_logic_records_fail(tmp_path, garbled, message):
 def test_missing_logic_records_fail(tmp_path):
     with pytest.raises(OSError):
         plots.logic_in_phase_codes(tmp_path / "logic_cases.json")
+
+
+# -----------------------------------------------------------------------------
+# Bathtub
+# -----------------------------------------------------------------------------
+
+def test_bathtub_is_plotted_from_a_parameter_file(tmp_path, capsys):
+    path = tmp_path / "bathtub.png"
+    assert plots.main(["bathtub", str(SYNTHETIC), "--out", str(path)]) == 0
+    assert 0 < path.stat().st_size < PNG_LIMIT
+    link = Link(*parameters.read(SYNTHETIC))
+    assert f"bus_ber_log10 = {link.bathtub().ber_log10:.4g}" in capsys.readouterr().out
+
+
+def test_a_garbled_bathtub_fails(tmp_path):
+    link = Link(*parameters.read(SYNTHETIC))
+    tub = link.bathtub()
+    with pytest.raises(ValueError, match="one log10 BER a wire"):
+        plots.bathtub_plot(tmp_path / "bad.png", tub._replace(log10_ber=tub.log10_ber[:, :-1]), "bad")
+    with pytest.raises(parameters.ParameterError, match="can't be read"):
+        plots.main(["bathtub", str(tmp_path / "missing.json"), "--out", str(tmp_path / "x.png")])
