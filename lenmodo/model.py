@@ -240,20 +240,6 @@ def pick_least(values, tolerance=0):
     return int(longest[(len(longest) - 1) // 2])
 
 
-def pick_code(hits):
-    """Code with fewest hits; on a tie the centre of the longest run of tied codes.
-
-    The first of equal runs is taken, and the lower of two middle codes.
-    """
-    hits = np.asarray(hits)
-    if hits.ndim != 1 or hits.size == 0 or np.any(hits < 0):
-        raise ValueError("hit counts must be a flat list of counts, one a code")
-    fewest = np.flatnonzero(hits == hits.min())
-    runs = np.split(fewest, np.flatnonzero(np.diff(fewest) > 1) + 1)
-    longest = max(runs, key=len)
-    return int(longest[(len(longest) - 1) // 2])
-
-
 def pulse_spectrum(f, edge):
     """Unit pulse with mid-steps at 0 and UI and linear ramps of full length edge."""
     return UI * np.sinc(f * UI) * np.sinc(f * edge) * np.exp(-1j * np.pi * f * UI)

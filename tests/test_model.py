@@ -247,16 +247,16 @@ def test_worst_is_picked_in_either_order():
     assert model.worst_wire([0.033, 0.031, 0.029]) == 2
     assert model.worse_victim([1.2e-3, 2.5e-3]) == 1
     assert model.worse_victim([2.5e-3, 1.2e-3]) == 0
-    assert model.pick_code([2, 4, 9]) == 0
-    assert model.pick_code([9, 4, 2]) == 2
+    assert model.pick_least([2, 4, 9]) == 0
+    assert model.pick_least([9, 4, 2]) == 2
 
 
 def test_a_tie_of_codes_picks_its_centre():
-    assert model.pick_code([5, 0, 0, 0, 0, 0, 3]) == 3
-    assert model.pick_code([5, 0, 0, 0, 0, 3]) == 2
-    assert model.pick_code([0, 0, 1, 0, 0, 0, 1]) == 4
-    assert model.pick_code([0, 0, 1, 0, 0]) == 0
-    assert model.pick_code([7] * 32) == 15
+    assert model.pick_least([5, 0, 0, 0, 0, 0, 3]) == 3
+    assert model.pick_least([5, 0, 0, 0, 0, 3]) == 2
+    assert model.pick_least([0, 0, 1, 0, 0, 0, 1]) == 4
+    assert model.pick_least([0, 0, 1, 0, 0]) == 0
+    assert model.pick_least([7] * 32) == 15
 
 
 # =============================================================================

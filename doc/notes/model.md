@@ -6,6 +6,8 @@ The link model is `lenmodo/model.py`, with the eight-wire bus in `lenmodo/bus.py
 
 The driver enters the model as the sum of its four sub-driver units (E0, E1, O0 and O1), each switched by its own turn-on and turn-off edge as measured on the block at the corner (section 2.6), so the quiet wire's exchange of two of its own units on every partner edge shows in every crosstalk figure. The modal delay per code is timed at the pads from the units' currents and keeps its offset at code zero.
 
+The eye of the bus takes each effect once. The crosstalk of all seven aggressors, the exchange glitch included, closes the height at the sampling instant and moves the edges at the threshold, the rail droop and the residual offset come off the height as their own lines, and the BER is read from a bathtub of the convolved noise, jitter and deterministic distributions (sections 2.4 and 3).
+
 The model computes the bus's admittance and S-parameters from the RLGC matrices by modal decomposition, solves the drivers, pads and pi terminations around the line at each frequency, and builds waveforms in two ways. Pulse responses by FFT serve the peak-distortion eye of the bus, which needs superposition. Periodic steady states at the harmonics of a repeating pattern serve the PRBS7 pattern eye, the quiet-victim crosstalk, modal training and the forwarded clock, and they carry the driver's switched output conductance. One corner takes about 3 to 4 s of CPU (sections 5 and 6).
 
 ## 2. Equations
@@ -40,7 +42,7 @@ where the suffix d marks a bit delayed by the modal code. The parts come from th
 
 and in a waveform each u is the fraction of that unit that is on. A unit's fraction holds the bit between edges, and around each edge it follows the unit's measured edge for that direction and for the driver's other data bit (E0 and O0 of wire 0 look at b, E1 and O1 at a). The edges of O0 and O1 move by modal_delay[code] less modal_delay[0], because their measured edges already carry the code-zero offset. A set without measured edges (the recorded dies of the logic bench, written before the units were measured) switches every unit on mirrored linear ramps of full length driver_edge / 0.8, the 10-90 % time of a linear ramp being 0.8 of its length.
 
-The quiet wire's exchange is counted once, inside the crosstalk. On a partner edge one of its units turns on while the other turns off, and where their currents do not sum to a constant the victim moves the same way on rising and falling partner edges. The model prints that same-sign part apart only as a figure (section 2.4), and nothing in the budgets adds it again.
+The quiet wire's exchange is counted once, inside the crosstalk. On a partner edge one of its units turns on while the other turns off, and where their currents do not sum to a constant the victim moves the same way on rising and falling partner edges. The model prints that same-sign part apart only as a figure (section 2.4). It reaches the eye only through the partner's crosstalk, at the sampling instant and at the threshold, and nothing in the budgets adds it again.
 
 ### 2.3 Network and waveforms
 
@@ -63,8 +65,15 @@ The figures and their definitions are given below.
 | `dc_levels()` | near-end and far-end DC volts of both wires in the four pair states |
 | `thresholds()` | mean of a wire's four far-end DC levels |
 | `pattern_eye(phase)` | PRBS7 (seed 0x7F, wire 0 shifted 0 and wire 1 shifted 64 bits) on the pair alone, with the eye height (lowest one minus highest zero) of the worst wire at a phase from the eye centre, and the width and centre from the threshold crossings folded modulo the UI |
-| `bus_eye()` | peak-distortion eye of every wire of the bus, H_i(t) = h_ii(t) - sum over k not 0 of abs(h_ii(t + k UI)) - sum over the seven other bits j and all k of abs(h_ji(t + k UI)), taken as the worst height over the timing window around the centre of the open span, less the voltage budget, with the width the span of instants whose whole window stays above the voltage budget |
-| `bus_eye().ber_log10` | log10 Q(h / sigma) for the worst wire at the worst instant of the deterministic timing window, with h half the height less the deterministic voltage items, and sigma the slicer noise and the random jitter times half the slope of the height there, added in quadrature |
+| `isi_heights(code)` | each wire's own-pulse peak distortion against the instant, h_ii(t) - sum over k not 0 of abs(h_ii(t + k UI)), on the bus's linear pulses |
+| `crosstalk(code)` | closure of each wire's eye by the seven aggressors against the instant: the sum over the other pairs' six bits and all k of abs(h_ji(t + k UI)), plus the partner's part, the largest lift of the victim held quiet low and the largest drop of the victim held quiet high over the partner's PRBS7 pattern at that instant, from the switched driver's units |
+| `peak_distortion(code)` | `isi_heights` less `crosstalk`, each wire against the instant |
+| `crosstalk_jitter(code, crossing)` | at the wires' threshold crossing, the neighbours' sum and the partner's largest deviation of either quiet level, over the mean slope of the pair's PRBS7 waveforms at their threshold crossings; the worst wire, each side |
+| `bus_eye()` | height: the worst wire's least `peak_distortion` over the clock's timing window around the centre of the open span, less the voltage budget, and the crosstalk taken at that instant; width: the span of instants whose whole clock window keeps the own-pulse eye above the voltage budget, less twice the crosstalk jitter |
+| `bathtub()` | log10 BER of every wire against the instant, section 3.1, with `ber_log10` the worst wire's at the worst instant of the clock's deterministic window |
+| `rail_droop` | VDRV at the drivers with the bus on PRBS7 at code 0 (wire w of pair p shifted 16 p + 64 w bits, as in the droop bench): the eight wires' pad currents from the switched driver's steady state, through 0.1 ohm and 0.5 nH across eight vdrv_decap (250 pF with 4 ohm each) |
+| `droop_line()` | the one's far-end level times the rail's fall below its mean plus the zero's level times its rise above, over VDRV |
+| `off_current` | the off units' current of a zero (E0, E1 and O0 at the low level) less a one's (O1 at the high level), through both wires' far-end DC transimpedance; the units are split from the curves at each pad voltage, 00 = B + O, 01 = B + E, 10 = B + E + 2 O and 11 = B + 2 E + O, with B, all four units off, shared in proportion to E and O |
 | `fext(code, level=0)` | largest deviation of each quiet victim (own bit at level, partner toggling 1010 at 2 Gb/s) over a whole period in steady state from its quiet level, which is the mean of its far-end levels with the partner steady low and steady high, for both victims and the worse |
 | `same_sign(codes, level=0)` | each victim's deviation after the partner's rising and after its falling edges, each aligned at the partner's far-end crossing of its own mean, averaged over one UI around the crossing; the signed value of largest magnitude |
 | `train()` | MODAL, section 2.5 |
@@ -80,9 +89,13 @@ where t_clock runs from the clock driver's mid-step to the far pad's crossing of
 
 ### 2.5 Modal training
 
-Training follows the MODAL state. CROSSING is modelled first. Each wire toggles 1010 alone at modal code 0, the crossings of both wires through their thresholds are averaged modulo the UI, and the quadrature code is the rx_clock_delay code whose instant (the in-phase instant plus 250 ps) is nearest. For each victim in turn the partner toggles 1010, and both slicers of the victim decide at the quadrature instants, one at the partner's rising edges and one at its falling edges. Each victim's threshold is its quiet code plus a margin, where the quiet code is the lowest trim code whose threshold (reference + slicer_offset + code times the trim step of its sign) sits at or above the quiet level. At each of the 32 codes each slicer takes 256 decisions with Gaussian noise of 1 mV rms from a generator of fixed seed, and a hit is a victim reading 1.
+Training follows the MODAL state, with the trim DAC used as an ADC of the crosstalk. CROSSING is modelled first. Each wire toggles 1010 alone at modal code 0, the crossings of both wires through their thresholds are averaged modulo the UI, and the quadrature code is the rx_clock_delay code whose instant (the in-phase instant plus 250 ps) is nearest. For each victim in turn and each quiet level, the partner toggles 1010 and both slicers of the victim decide at the quadrature instants, one at the partner's rising edges and one at its falling edges.
 
-A quadrature path with a timing error of its own is modelled by `train(sample_offset=...)`, which moves the instants from where CROSSING put them. The hits of both slicers and both victims are summed per code before the code is chosen. The code with fewest hits is kept, and on a tie the centre of the longest run of tied codes (the first of equal runs, the lower of two middle codes). A victim that dips below its quiet level gives no hit, so this rule does not see the same-sign dip of the exchange (section 8.9). The margin starts at two trim codes, and where no code shows a hit it shrinks by one code at a time. No hit at zero margin ends training with the cause "dead aggressor".
+The victim's quiet code is the mean of its two flip codes (the lowest trim code whose threshold sits at or above its level) with the partner held low and held high, rounded down. From there the trim steps outward one code at a time, above and then below, and each step takes 256 decisions of each slicer with Gaussian noise of 1 mV rms from a generator of fixed seed. The deviation upward is the number of steps that still read a one before the first that reads none, and downward the number that still read a zero, and the victim's deviation is the larger. A code's deviation is the worse victim's at the worse quiet level. The code of least deviation is kept, every code within one trim code of it ties, and the centre of the longest tied run is taken (the first of equal runs, the lower of two middle codes).
+
+A victim that sits on its quiet level reaches about two trim codes by noise alone (1 mV rms against a 1.55 mV step, 256 decisions a step). The same search is made once with each victim's samples at its quiet level, and where no code's deviation passes that floor training ends with the cause "dead aggressor". A quadrature path with a timing error of its own is modelled by `train(sample_offset=...)`, which moves the instants from where CROSSING put them.
+
+The search measures in trim codes, so a code's deviation is known to a 1.55 mV step, and the tie of one code spans every code whose crosstalk at the quadrature instant lies within about two steps of the least. On the characterised corners this tie holds codes 0 to 19 at tt, and training keeps its centre (sections 6.2).
 
 ### 2.6 Unit edges and modal delay from the block
 
@@ -100,7 +113,7 @@ The driver's port order is one constant, `characterise.DRIVER_PORTS`, and its su
 
 ## 3. Budgets
 
-The budget items are given below with their values on the synthetic set of section 5. Items marked as constants are held in `model.Budget`, and the rest come from the two dies' figures.
+The budget items are given below with their values on the synthetic set of section 5. Items marked as constants are held in `model.Budget` or in `model.py`, and the rest come from the two dies' figures. The crosstalk enters the height at the sampling instant and the width at the threshold, and no other item holds it.
 
 | Item | Rule | Synthetic tt | Source |
 |---|---|---|---|
@@ -108,15 +121,29 @@ The budget items are given below with their values on the synthetic set of secti
 | Target BER | sets Q for the noise and jitter items | 1e-12, Q = 7.03 | constant |
 | Noise in the eye height | 2 Q times the slicer noise | 14.07 mV | from the two above |
 | Residual offset after trim | half a trim step on each side | 2 x 0.775 mV | ReceiveDie trim steps, larger sign |
-| Driver nonlinearity | on each side, the larger of n/4 times the even DC transimpedance (source product term) and half the pattern-eye height that the switched conductance costs | 2 x 0.535 mV | TransmitDie curves |
+| Driver nonlinearity | on each side, the larger of n/4 times the even DC transimpedance (source product term) and half the eye height that the switched conductance costs a wire on PRBS7 with its partner held low or high | 2 x 0.535 mV | TransmitDie curves |
+| Rail droop | `droop_line()`: the one's level times the rail's fall plus the zero's level times its rise, over VDRV | 2.52 mV (8.84 mV peak-to-peak) | TransmitDie curves and edges, package and decoupling constants |
+| Off units' current | `off_current`: held in the measured levels, printed and not taken again | 0 (ideal units) | TransmitDie curves |
+| Crosstalk at the sampling instant | `crosstalk()` at the instant where the height is taken, worst wire | 1.82 mV | TransmitDie curves and edges, bus |
 | Random jitter | Q times the rms, each side | 2 ps rms, 14.07 ps | constant |
 | Phase error after training | one rx_clock_delay step (largest step of the table) plus 15 ps, each side | 9 + 15 ps | ReceiveDie clock_delay, constant |
 | Duty-cycle error | half of 15 ps plus clock_duty_change, each side, because training centres both slicers' mean phase | 9.5 ps | constant, ReceiveDie |
 | Slicer aperture | half the aperture, each side | 10 ps | ReceiveDie |
-| Timing window | sum of the timing items, each side | 57.6 ps (43.5 ps without jitter) | |
-| Voltage budget | sum of the voltage items | 16.69 mV (2.62 mV without noise) | |
+| Timing window of the sampling clock | sum of the clock's items, each side | 57.6 ps (43.5 ps without jitter) | |
+| Crosstalk at the threshold | `crosstalk_jitter()`, each side of the width | 7.68 ps (0.031 UI of width) | TransmitDie curves and edges, bus |
+| Voltage budget | offset, nonlinearity, droop and noise | 19.21 mV (5.14 mV without noise) | |
 
-The noise and jitter items are taken at the target BER, so the bus eye height is the opening left at a BER of 1e-12 after every deterministic item.
+The noise and jitter items are taken at the target BER, so the bus eye height is the opening left at a BER of 1e-12 after every deterministic item. The clock's window sets where the height is read, and the crosstalk at the threshold moves the data's edges, not the clock, so it narrows the width and leaves the window alone.
+
+The off units' current is in the curves that the driver bench measures, since the off units' gates sit at VGL in those runs, so the levels and the swing already lose it. The model prints what it costs as its own line and does not take it off again, because the driver's levels come from its simulated DC states.
+
+### 3.1 Bathtub
+
+`bathtub()` reads the BER of every bus wire at instants 2 ps apart over one UI around the eye centre. At each instant a one's margin is half its main cursor, plus the partner's deviation with the victim held quiet high, plus half of every other cursor of its own bit and of the other pairs' six bits, each with either sign, less the one side's offset, nonlinearity and the droop's fall. A zero's margin is the mirror, with the victim held quiet low and the droop's rise. The partner's deviations over its 127 PRBS7 bits are taken as equally likely patterns, and the cursors of 0.025 mV or more are convolved in, each as two equally likely points, on a 0.05 mV grid, which keeps every probability exact down to the smallest that a double holds. The error probability of each side is the sum over the grid of each point's probability times Q(margin / 1 mV), formed in logarithms, the BER is the mean of the two sides, and the curve is then convolved with the Gaussian random jitter of 2 ps rms. The worst wire's BER at the worst instant of the clock's deterministic window (phase error, step, duty cycle and aperture) is `ber_log10`, which the model bench prints as bus_ber_log10.
+
+The bathtub of the characterised tt corner is shown below (`python3 -m lenmodo.plots bathtub tests/cases/model_ci_tt.json --out doc/model_bathtub.png`, the generator `plots.bathtub_plot`, on the parameter file that the model bench wrote in the clean-clone CI run, which a model bench run at tt of this change reproduced byte for byte).
+
+![Bathtub of the bus at tt, link model](../model_bathtub.png)
 
 ## 4. Approximations
 
@@ -124,8 +151,9 @@ The model is linear in the line, pads and terminations, and its driver is a Nort
 
 - Each unit's edge is measured at code zero and moved whole by the code's delay, so a code that changes the shape of the odd units' edges is not followed. The edges come from the deck's near-end load (two pi terminations and pads), not the line, and a unit's edge is chosen by the other data bit alone, so two units of a wire that switch in the same slot keep their separate edges.
 - The units' edges are fractions of each state's Norton source and conductance. The gate charge of a unit enters as part of its edge, and the gate charge of the parasitic gate-to-pad capacitances outside the devices is not probed.
-- The peak-distortion eye of the bus uses the linear driver at the trained code, fitted without the product term, so its partner crosstalk is that of the linear driver (1.85 mV at code 6 against 1.42 mV for the switched driver on the synthetic set), and the rest of the nonlinearity is a budget item.
-- The supply is ideal, so VDRV droop and the other pairs' currents on it are not modelled. The receiver load is the pad capacitance alone, because ReceiveDie holds no slicer input capacitance.
+- The own-pulse and neighbour cursors of the peak-distortion eye and the bathtub use the linear driver at the trained code, fitted without the product term, and the rest of the driver's nonlinearity is a budget item. The partner's crosstalk comes from the switched driver with every unit's edges, over the partner's PRBS7 pattern with the victim held quiet low and quiet high, so the victim's own switching and the partner's are not taken together.
+- The rail droop comes from the pad currents alone through the package's 0.1 ohm and 0.5 nH and eight vdrv_decap at their nominal 250 pF and 4 ohm. The predrivers' gate charge, tx_gate_bias, the straps inside the drivers and the accumulation capacitance's change with the corner are left out, and each level moves in proportion to VDRV. The rail droop reads 7.16, 6.20 and 8.16 mV at tt, ss and ff against the droop bench's 6.26, 6.42 and 6.32 mV in the same CI run, and its test holds it within 35 %. The receiving die's reference and slicers sit on an ideal rail. The receiver load is the pad capacitance alone, because ReceiveDie holds no slicer input capacitance.
+- The units' split of the off units' current assumes that the units add at a forced pad voltage (the product term of the curves is about 0.1 mA at tt) and that an off unit's current scales with its on current.
 - The slicer decides at an instant, with its aperture in the timing budget, and its noise is a stated constant, as are the jitter, the phase error and the clock path's duty-cycle error.
 - The DC point of every transfer is evaluated at 1 Hz, so that a lossless line can be solved. On the lossy line this moves no level by more than 1e-12 of itself.
 
@@ -139,34 +167,37 @@ The figures below are **synthetic**. Every unit of the set switches on mirrored 
 | Far-end levels, zero and one | 90.7, 139.0 mV | 90.7, 139.0 mV |
 | Peak FEXT at code 0, worse victim (both equal) | 4.37 mV | 3.69 mV |
 | Code of least FEXT | 7 (0.92 mV) | 11 (0.42 mV) |
-| Trained code, margin | 6, 2 codes | 11, 2 codes |
-| Peak FEXT at the trained code | 1.42 mV | 0.42 mV |
-| fext_ratio | 0.325 | 0.114 |
+| Trained code, its deviation and the noise floor | 8, 3 and 2 trim codes | 13, 2 and 2 trim codes |
+| Peak FEXT at the trained code, victim low | 1.25 mV | 0.56 mV |
+| fext_ratio, worse quiet level | 0.647 | 0.248 |
 | Quadrature code | 30 | 30 |
-| Pattern eye height at the centre, worst wire | 42.97 mV | 43.53 mV |
-| Pattern eye width, worst wire | 0.950 UI | 0.992 UI |
-| Bus eye before the voltage budget, worst wire (interior) | 42.61 mV | 42.57 mV |
-| Bus eye height, at BER 1e-12 after both budgets | 25.92 mV | 25.88 mV |
-| Bus eye width after both budgets | 0.678 UI | 0.688 UI |
-| BER estimate, worst wire, log10 | -89.5 | -89.4 |
-| In-phase clock code, offset from the eye centre | 31, +4.2 ps | 31, +2.2 ps |
+| Pattern eye height at the centre, worst wire | 42.97 mV | 43.52 mV |
+| Pattern eye width, worst wire | 0.954 UI | 0.988 UI |
+| Bus eye before the voltage budget, worst wire (interior) | 42.03 mV | 41.80 mV |
+| Crosstalk at the sampling instant, worst wire | 1.82 mV | 2.04 mV |
+| Bus eye height, at BER 1e-12 after both budgets | 22.82 mV | 22.59 mV |
+| Crosstalk at the threshold, each side | 7.7 ps | 5.0 ps |
+| Bus eye width after both budgets (before the crosstalk) | 0.653 UI (0.684 UI) | 0.666 UI (0.686 UI) |
+| Rail droop, peak-to-peak, and its line | 8.84 mV, 2.52 mV | 8.84 mV, 2.52 mV |
+| Bathtub BER, worst wire, log10 | -78.2 | -76.7 |
+| In-phase clock code, offset from the eye centre | 31, +3.0 ps | 31, +1.8 ps |
 | Same-sign far-end part at code 0, victim low | +0.77 mV | 0.00 mV |
-| CPU time, all figures | 3.8 s | 2.6 s |
+| CPU time, all figures | 7.8 s | |
 
 The switched driver's same-sign part with mirrored edges comes from its switched conductance, which makes the rising and falling partner edges unequal (compare the triode driver on the ladder, which left 0.99 mV at its best code, section 7). With the linear driver the tests hold it at zero, and a turn-off 2 ps ahead of every turn-on gives -0.59 mV at code 0 (0.93 of an estimate from the far-end DC transimpedance, 9.68 ohm, and the mean unit source weight).
 
-With the victim held quiet high, the switched driver's crosstalk is least at code 20 (0.255 of its code-zero peak) and keeps 0.722 at the trained code 6, while the linear driver's is least at code 11 for both quiet levels (0.114 low, 0.236 high). A wire at its high level has three units on and loads the line with about three times the conductance of a wire at its low level, so its own response to the partner's odd and even modes differs, and the code that cancels one quiet level leaves the other. The ratio of the worse quiet level, which `fext_ratio()` now takes, is therefore 0.722 for the switched synthetic driver, with no exchange glitch at all (model on the synthetic set, runs outside the tests; the tests hold the quiet-low ratio under 0.35 and the quiet-high one above 0.5).
+With the victim held quiet high, the switched driver's crosstalk is least at code 20 (0.255 of its code-zero peak) and keeps 0.722 at code 6 and 0.647 at the trained code 8, while the linear driver's is least at code 11 for both quiet levels (0.114 low, 0.236 high). A wire at its high level has three units on and loads the line with about three times the conductance of a wire at its low level, so its own response to the partner's odd and even modes differs, and the code that cancels one quiet level leaves the other. The ratio of the worse quiet level, which `fext_ratio()` takes, is therefore 0.647 for the switched synthetic driver at its trained code, with no exchange glitch at all (model on the synthetic set, runs outside the tests; the tests hold the quiet-low ratio under 0.35 and the quiet-high one above 0.5).
 
 The bus's edge wires keep 0.65 mV more height than the interior wires, which carry a neighbouring pair on each side.
 
-The crosstalk pulse of each edge at code 0 is 63 ps wide at half its height (switched driver). Training was repeated over 10 seeds with the quadrature instants moved from the crossing, and the result is given below (switched driver, synthetic tt).
+The crosstalk pulse of each edge at code 0 is 63 ps wide at half its height (switched driver). Training was repeated over 10 seeds with the quadrature instants moved from the crossing, and the result is given below (switched driver, synthetic tt, the rule of section 2.5).
 
 | Quadrature instant from the crossing | -75 ps | -50 ps | -25 ps | 0 | +25 ps | +50 ps | +75 ps |
 |---|---|---|---|---|---|---|---|
-| Trained codes | 6 to 26 | 2 to 10 | 6 to 8 | 6, 7 | 6 to 8 | 4 to 6 | 0 to 9 |
-| Worst fext_ratio | 2.39 | 0.78 | 0.33 | 0.33 | 0.33 | 0.55 | 1.00 |
+| Trained codes | 15, and two dead-aggressor FAILs | 15 to 18 | 7 to 9 | 7 to 9 | 7, 8 | 9, 10 | 12 to 15 |
+| Worst fext_ratio, worse quiet level | 1.00 | 1.33 | 0.68 | 0.68 | 0.68 | 0.61 | 1.00 |
 
-Training therefore holds within 25 ps of the crossing, and the quadrature code's own step (9 ps here) is well inside that. Over 20 seeds of the slicer noise, training lands on code 6 or 7 nine times each and on 8 twice with the switched driver, and on codes 9 to 13 (11 ten times) with the linear driver.
+Training therefore holds within 25 ps of the crossing, and the quadrature code's own step (9 ps here) is well inside that. At 75 ps before the crossing the crosstalk at the instant stays within the noise's two trim codes at every code in two seeds of ten, and training ends in the dead-aggressor FAIL. Over 20 seeds of the slicer noise, training lands on code 7 thirteen times, 8 five times and 9 twice with the switched driver, and on codes 10 to 13 (12 eleven times) with the linear driver.
 
 ## 6. Figures of the characterised typical corner
 
@@ -235,11 +266,13 @@ With one output conductance, the mean of the four states, the model put the leas
 
 ### 8.2 Start margin of MODAL
 
-Over-compensated codes leave more crosstalk than code 0 (13.4 mV at code 31 against 4.4 mV), so a start margin above code 0's crosstalk lets only the highest codes hit, and the centre of the zero-hit tie then drifts upward. On the synthetic set over 20 seeds, start margins of 1 to 4 codes gave codes 5 to 8, a start of 5 gave 7 to 9, and a start of 6 gave 9 to 11. The model starts at two codes (3.1 mV), and the logic must use the same start.
+Over-compensated codes leave more crosstalk than code 0 (13.4 mV at code 31 against 4.4 mV), so a start margin above code 0's crosstalk lets only the highest codes hit, and the centre of the zero-hit tie then drifts upward. On the synthetic set over 20 seeds, start margins of 1 to 4 codes gave codes 5 to 8, a start of 5 gave 7 to 9, and a start of 6 gave 9 to 11. The model started at two codes (3.1 mV), and the logic used the same start. The search of section 2.5 has no start margin.
 
 ### 8.3 Dead aggressor hidden by noise
 
 A dead aggressor ends training only when no code shows a hit at zero margin. With 1 mV of noise, the victim of a dead aggressor at the start margin (two codes, about 3.3 mV above its quiet level) still gives about 20 noise hits spread over the 32 codes, so training keeps a code picked by the noise (15 to 21 over five seeds) and never reaches zero margin. `test_a_dead_aggressor_fails_training` therefore runs the case without noise. A hit table that noise alone has filled needs its own rule in the logic. MODAL in the logic takes one: a pair shows crosstalk only where its most and least hit codes differ by 128 of 1024 decisions (logic notes, section 2).
+
+The search of section 2.5 measures the noise's own reach at the quiet level (about two trim codes) and calls the aggressor dead where no code passes it, so the case runs without noise and with it.
 
 ### 8.4 Band limit rang on the ramp corners
 
@@ -265,6 +298,8 @@ The modal delay per code was the odd sub-driver gate's mid-crossing against the 
 
 With the exchange in the model, a victim held low dips 6 mV below its quiet level at every code, and the rule that counts readings above a threshold two trim codes over the quiet code sees no hit at codes 0 to 17 (tt). Training keeps the centre of the tie, code 8, where the FEXT is 0.90 of code zero's, against 0.77 at the least code. The model keeps the rule that the logic runs, so its trained code stays the logic's. A search of the victim's level above and below its quiet level, low and high, would see the dip.
 
+MODAL now searches the victim's level above and below its quiet level, low and high (section 2.5), and the model follows it. The dip then counts as deviation below the quiet level, and an 8 ps early turn-off of every unit on the synthetic set moves the trained code from 7 or 8 to 6 or 7, with the code of least deviation (`test_a_same_sign_glitch_moves_the_trained_code`).
+
 ### 8.10 Drain probes and ideal inputs halved the glitch
 
 The first unit probes sat in the sub-driver drains, and the units' inputs came from ideal sources through 300 ohm. At tt the same-sign part read -2.8 mV, and -3.6 mV with the probes on the pad side, where the gate charge of each unit's gate-source capacitance enters the pad, against the transistors' -7.25 mV (extracted). The final multiplexers' true and complement outputs do not cross at half (the unit turning off leads on both edges, driver notes), so the units now switch behind tx_final_mux as in the lane, and the part reads -6.0 mV. The block runs cost 342 s of CPU at tt against about 190 s before.
@@ -286,3 +321,7 @@ The model uses stated constants where the parameter set has no field, as listed 
 | Receiver input load | none beyond pad_capacitance | input capacitance of two slicers and the clock multiplexer load on the wire |
 | Modal delay by direction | one modal_delay table, the mean of eight edges, moving code zero's measured edges | rising and falling delays per code; at code zero at tt they read -3.1 to -4.1 ps (rising) and +5.2 to +6.9 ps (falling) |
 | Unit edges away from code zero | code zero's edges, moved whole | each unit's edges at every code |
+| Package and decoupling of VDRV | 0.1 ohm and 0.5 nH, eight vdrv_decap of 250 pF with 4 ohm in series | the decoupling's impedance at the corner from a run of vdrv_decap |
+| Rail droop's pattern | bus at modal code 0, PRBS7 shifted 16 bits a pair and 64 a wire, as in the droop bench | |
+| Levels against VDRV | in proportion to VDRV | driver curves at a second VDRV |
+| Off units' share of B | in proportion to each unit's on current | each unit's current probed with its gate at VGL |
