@@ -529,10 +529,10 @@ def model_error(link, codes, data, results, sent, vdd):
     The model's pattern eye is taken at the model's own predicted sampling
     instant for the lane's in-phase code, and the lane's eye at the instants of
     each slicer phase alone (the e slicers on ck, the o slicers on ckb), worst
-    wire. Positive when the model reads high. Returns the figures by name:
-    model_error_pct is the magnitude of the worse phase's error, which the
-    agreement row judges against its maximum, and model_error_signed_pct that
-    error with its sign.
+    wire. Positive when the model reads high. Returns the figures by name,
+    model_error_pct being the worse phase's error with its sign. The agreement
+    row's lone maximum holds a negative figure to its magnitude, so a model
+    that reads low by more than the limit still fails it.
     """
     offset = link.sampling_offset(codes["in_phase"])
     predicted = link.pattern_eye(phase=offset, code=codes["modal"]).height
@@ -565,7 +565,7 @@ def model_error(link, codes, data, results, sent, vdd):
               f"on transistors, slicers {phase}")
         figures[f"model_error_{phase}_pct"] = error
     worse = max(figures.values(), key=abs)
-    return {"model_error_pct": abs(worse), "model_error_signed_pct": worse, **figures}
+    return {"model_error_pct": worse, **figures}
 
 
 # =============================================================================

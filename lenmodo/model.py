@@ -580,7 +580,25 @@ class Link:
 
     def _curves(self):
         tx = self.transmit
-        return {state: Curve(state, tx.driver_pad_volts, tx.driver_current[state]) for state in STATES}
+        return {state: Curve(state, tx.driver_pad_volts, np.asarray(tx.driver_current[state]) - self.rail_draw)
+                for state in STATES}
+
+    @cached_property
+    def rail_draw(self):
+        """Current of the driver curves with the pad at VDRV, A, which is not the pad's.
+
+        No unit has any voltage across it there, so what the run draws from
+        VDRV is tx_gate_bias's own current, the same in every state, and it is
+        taken off every curve. A sweep that stops short of VDRV draws none.
+        """
+        tx = self.transmit
+        if abs(tx.driver_pad_volts[-1] - tx.vdrv) > 1e-6:
+            return 0.0
+        values = np.array([tx.driver_current[state][-1] for state in STATES])
+        if np.ptp(values) > 1e-6 + 0.01 * np.max(np.abs(values)):
+            raise ParameterError("driver_current differs between the states with the pad at VDRV "
+                                 f"({', '.join(f'{1e6 * v:.1f}' for v in values)} uA), where no unit conducts")
+        return float(values.mean())
 
     @cached_property
     def _pair_dc(self):

@@ -550,7 +550,7 @@ def test_rail_droop_against_the_droop_bench(corner):
     droop = link.rail_droop
     print(f"\n{corner}: model {1e3 * droop.peak_to_peak:.2f} mV, bench {DROOP_BENCH_MV[corner]} mV, "
           f"current {1e3 * droop.current:.2f} mA against {CI_SUPPLY_MA[corner]} mA")
-    assert droop.current * 1e3 == pytest.approx(CI_SUPPLY_MA[corner], rel=0.03)
+    assert droop.current * 1e3 == pytest.approx(CI_SUPPLY_MA[corner], rel=0.01)
     assert droop.peak_to_peak * 1e3 == pytest.approx(DROOP_BENCH_MV[corner], rel=0.35)
 
 
@@ -575,6 +575,22 @@ def test_off_current_of_known_units(dies):
     none = Link(replace(transmit, driver_pad_volts=volts,
                         driver_current={name: [value - off] * 3 for name, value in state.items()}), receive)
     assert abs(none.off_current.line) < 1e-12
+
+
+def test_the_gate_bias_current_is_not_the_pads(dies):
+    # With the pad at VDRV no unit conducts, so a current common to the four
+    # curves there is tx_gate_bias's draw from the rail and leaves the levels alone.
+    transmit, receive = dies
+    plain = Link(*dies)
+    drawn = {state: [value + 0.13e-3 for value in values] for state, values in transmit.driver_current.items()}
+    biased = Link(replace(transmit, driver_current=drawn), receive)
+    assert biased.rail_draw == pytest.approx(0.13e-3, rel=1e-9)
+    assert plain.rail_draw == 0.0
+    for state, volts in plain.dc_levels()["near"].items():
+        assert biased.dc_levels()["near"][state] == pytest.approx(volts, abs=1e-9)
+    drawn["11"][-1] += 0.05e-3
+    with pytest.raises(ParameterError, match="pad at VDRV"):
+        Link(replace(transmit, driver_current=drawn), receive).dc_levels()
 
 
 @pytest.mark.parametrize("corner", ("tt", "ss"))
@@ -687,8 +703,8 @@ def test_model_error_is_signed_for_each_phase(order):
     assert figures["model_error_o_pct"] == pytest.approx(expected["o"], abs=0.01)
     worse = expected["e"] if order == "e low" else expected["o"]
     assert worse > 0
-    assert figures["model_error_signed_pct"] == pytest.approx(worse, abs=0.01)
-    assert figures["model_error_pct"] == pytest.approx(abs(worse), abs=0.01)
+    assert figures["model_error_pct"] == pytest.approx(worse, abs=0.01)
+    assert set(figures) == {"model_error_pct", "model_error_e_pct", "model_error_o_pct"}
     other = expected["o"] if order == "e low" else expected["e"]
     assert other < 0
 
@@ -709,8 +725,7 @@ def test_model_error_of_a_model_that_reads_low_is_negative():
 
     figures = lane.model_error(Model(), {"in_phase": 3, "modal": 0}, data, results, sent, 1.8)
     assert figures["model_error_e_pct"] == pytest.approx(-25.0, abs=0.01)
-    assert figures["model_error_signed_pct"] == pytest.approx(100 * (0.030 - 0.041) / 0.041, abs=0.01)
-    assert figures["model_error_pct"] == pytest.approx(-figures["model_error_signed_pct"], abs=1e-12)
+    assert figures["model_error_pct"] == pytest.approx(100 * (0.030 - 0.041) / 0.041, abs=0.01)
 
 
 # =============================================================================
@@ -744,10 +759,14 @@ def test_curves_that_miss_the_levels_fail(dies):
     with pytest.raises(ParameterError, match=r"driver_current\[00\]: the DC solution .* outside driver_pad_volts"):
         link.driver
 
-    rising = {state: curve[::-1] for state, curve in transmit.driver_current.items()}
+    rising = {state: list(curve[::-1][:-1]) + [0.0] for state, curve in transmit.driver_current.items()}
     link = Link(replace(transmit, driver_current=rising), receive)
     with pytest.raises(ParameterError, match="rises with the pad voltage"):
         link.driver
+
+    reversed_curves = {state: curve[::-1] for state, curve in transmit.driver_current.items()}
+    with pytest.raises(ParameterError, match="pad at VDRV"):
+        Link(replace(transmit, driver_current=reversed_curves), receive).driver
 
 
 def test_corner_figures_come_from_the_block_runs(dies, monkeypatch, tmp_path):
