@@ -17,7 +17,7 @@ The checkers count and lock only while a PRBS pattern is commanded. rx_half clea
 The training follows the plan's table of states. These rules were added or made exact while it was built:
 
 - PHASE takes the UI in codes from two error edges of one kind in the in-phase scan. Where the scan holds only one error region (the range at ff is about 1.1 UI), it scans the quadrature code too. The quadrature clock samples half a UI later, so an in-phase edge and a quadrature edge of the same kind lie half a UI apart in codes.
-- An in-phase scan with no error at any code (the 8 mm eye at tt is 0.98 UI wide, narrower than a code step at its crossing) takes the UI from two quadrature edges of one kind. If the quadrature scan has none either, the UI is the typical table's 45 codes (rx_clock_delay at tt, 500 ps at 11.1 ps a code). The quadrature map is then folded instead of the in-phase one and its centre moved by half a UI, since the quadrature clock at the centre of its error region puts the in-phase clock at the eye centre.
+- An in-phase scan with no error at any code (the 8 mm eye at tt is 0.98 UI wide, narrower than a code step at its crossing) takes the UI from two quadrature edges of one kind. If the quadrature scan has none either, the UI is the typical table's 45 codes (rx_clock_delay at tt, 500 ps at 11.1 ps a code). At ss and ff the UI is about 35 and 56 codes, so there the table's value would misplace CROSSING's wrap; it serves only an eye that leaves no pair of edges in either scan. The quadrature map is then folded instead of the in-phase one and its centre moved by half a UI, since the quadrature clock at the centre of its error region puts the in-phase clock at the eye centre.
 - PHASE's repeat keeps the UI of the first scan when its own scan gives none, since the UI belongs to the delay line and not to the modal codes, so it never scans the quadrature code. When the repeat's scan holds no error, the in-phase code is the crossing code, which puts the in-phase clock half a UI before the crossing.
 - The error-free codes are folded onto one UI (a code passes only if every code equal to it modulo the UI passes), and the centre of the longest circular run is kept, as a code below the UI in codes.
 - CROSSING runs the four pairs at once, each wire of a pair in turn. The search starts half a UI from the PHASE code and steps the quadrature code upwards modulo the UI in codes. Past the wrap the clock sits one UI earlier, so the toggling wire's slicer reads the opposite bit there, and its reading is inverted before it is compared.
@@ -35,7 +35,7 @@ Each search is a successive approximation, and its last step, which lies within 
 
 A search step waits 16 reference cycles after a sideband command and 4 after a trim step alone (MODAL_SETTLE), and counts 32 samples a slicer (MODAL_WINDOW, 8 word cycles). The deviations take 1,024 flops against the 1,536 of the former hit counters.
 
-The `train` case (ideal front, tests/cases/dies/tt.json, 30 mm) took the word cycles below to READY, before the new rule and after it, on the logic bench's Icarus run of the RTL at zero delay on the link model.
+The `train` case (ideal front, tests/cases/dies/tt.json, 30 mm) reached each state at the word cycle below, before the new rule and after it, on the logic bench (Icarus, RTL at zero delay on the link model). The wall times are of the case alone, back to back on the present bench with the machine shared with other work.
 
 | State | Before | After |
 |---|---|---|
@@ -43,11 +43,11 @@ The `train` case (ideal front, tests/cases/dies/tt.json, 30 mm) took the word cy
 | PHASE | 26,416 | 26,536 |
 | CROSSING | 3,456 | 3,456 |
 | MODAL | 15,016 | 58,024 |
-| PRBS, PHASE's repeat, ALIGN | 27,624 | 13,360 |
-| To READY | 74,304 | 103,296 |
-| Wall time of the case | 15.4 s | 17.5 s |
+| PRBS, PHASE's repeat, ALIGN | 27,576 | 13,360 |
+| To READY | 74,256 | 103,280 |
+| Wall time of the case | 25.8 s | 27.2 s |
 
-MODAL takes 3.9 times its former length, because every setting and code costs a sideband command, 256 in all, and each a search. The training as a whole takes 1.39 times its former length, because PHASE's repeat no longer scans the quadrature code.
+MODAL takes 3.9 times its former length, because every setting and code costs a sideband command, 256 in all, and each a search. The training as a whole takes 1.39 times its former length, because PHASE's repeat no longer scans the quadrature code. The wall time grows less, since building the link and the front costs the same in both.
 
 ## 4. Failures met and their fixes
 
@@ -68,3 +68,23 @@ The failures below were met in runs of the logic bench, its train case and the s
 | MODAL trained codes 5 and 6 at tt with a 7 mV same-sign glitch, two codes from the front's least | the flip codes were whole trim codes, so deviations came in steps of 1.6 mV, and a tie of one whole code took in eleven codes | the tie was narrowed to less than a code, then replaced by the rule below |
 | On the silicon front MODAL trained codes 7 and 10 at tt and ff, where the least lay at 10 and 12 | towards its least the worse level's crosstalk falls by 0.25 to 0.35 mV a code, a fifth of a trim code, so whole flip codes read alike over eight codes | the last search step's count interpolates the flip point to a quarter code, and a tie lies within a quarter code |
 | The wide-eye case on the silicon front (8 mm, tt, seed 24) met errors at two codes of each in-phase scan, so it did not test a clean scan | the front's 2 ps rms of clock jitter widens the crossing beyond a code step | the case runs on the ideal front, whose scans held no error |
+
+## 5. Runs
+
+The figures below come from `signoff sim signoff/lenmodo.toml logic` in this clone, on the RTL and cases of the same commit, with the bench's four workers. The logic bench ran 14 cases with no failed check. The table gives the checks that bear on the rules above.
+
+| Case | Front | Result |
+|---|---|---|
+| modal_training_finds_least_fext | silicon, seed 19 | trained 11, 10, 10, 10 at tt, 8 at ss and 12, 12, 11, 11 at ff, against the least at 10, 9 and 12 |
+| modal_training_with_same_sign_glitch | silicon, seed 21, +7 mV | trained 7, 6 and 8 on every pair at tt, ss and ff, the least at each corner |
+| modal_training_with_same_sign_glitch | silicon, seed 21, -7 mV | trained 7, 6, 6, 7 at tt against the least at 7 |
+| transmit_word_clock_stopped | silicon, seed 22 | FAIL with the sideband cause in CLOCKS, both of tx_half's state machines idle; READY after the clock started, 15,992 user words, none wrong |
+| ready_monitor_after_user_words | silicon, seed 23 | after 80 us of user words the status register reads READY, all eight lock bits set, and every error register 0 |
+| reference_clocks_200_ppm_apart | silicon, seed 14 | 219,992 user words compared over the whole bus, none wrong |
+| wide_eye_without_errors | ideal, no slicer noise, 8 mm, tt | both in-phase scans clean at clock shifts of +0.5 and -12 ps; the UI came from the quadrature edges (44 codes) and from the table (45), in-phase codes 14 and 15 at +7.8 and +6.4 ps from the eye centre |
+| wire_stuck_low | silicon, seed 17 | a silent pair 1 failed in MODAL with the dead-wire cause and index 2 |
+| every case | | no runt counted on the RX word clock |
+
+With the planted fault tests/faults/training_most_hits.patch applied in a copy of the clone, the same bench counted 11 failed checks: every least-FEXT check (trained codes 29 to 31), two sampling-phase checks and both wide-eye scans. The reset bench (`signoff sim signoff/lenmodo.toml reset`) found none of the 20 outputs unknown after reset. The synth bench mapped tx_half to 3,646 cells and rx_half to 31,722, with no latch and no unmapped cell, against 3,381 and 24,521 before the change. tests/test_logic.py passed.
+
+Not run: the flow bench on the new RTL (rx_half grew by 29 %), the lane and fext benches, which train on their own parameter files, and the doubly blind wide eye at ss or ff, where the table's 45 codes is not the UI.
