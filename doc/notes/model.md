@@ -8,7 +8,7 @@ The driver enters the model as the sum of its four sub-driver units (E0, E1, O0 
 
 The eye of the bus takes each effect once. The crosstalk of all seven aggressors, the exchange glitch included, closes the height at the sampling instant and moves the edges at the threshold, the rail droop and the residual offset come off the height as their own lines, and the BER is read from a bathtub of the convolved noise, jitter and deterministic distributions (sections 2.4 and 3).
 
-The model computes the bus's admittance and S-parameters from the RLGC matrices by modal decomposition, solves the drivers, pads and pi terminations around the line at each frequency, and builds waveforms in two ways. Pulse responses by FFT serve the peak-distortion eye of the bus, which needs superposition. Periodic steady states at the harmonics of a repeating pattern serve the PRBS7 pattern eye, the quiet-victim crosstalk, modal training and the forwarded clock, and they carry the driver's switched output conductance. One corner takes about 3 to 4 s of CPU (sections 5 and 6).
+The model computes the bus's admittance and S-parameters from the RLGC matrices by modal decomposition, solves the drivers, pads and pi terminations around the line at each frequency, and builds waveforms in two ways. Pulse responses by FFT serve the peak-distortion eye of the bus, which needs superposition. Periodic steady states at the harmonics of a repeating pattern serve the PRBS7 pattern eye, the quiet-victim crosstalk, modal training and the forwarded clock, and they carry the driver's switched output conductance. One corner takes about 8 to 10 s of CPU, most of it in the bathtub and the training search (sections 5 and 6).
 
 ## 2. Equations
 
@@ -24,6 +24,8 @@ Per metre, Z(f) = z_int(f) R_shape + j w L and Y(f) = j w d(f) C, with the causa
 which equals Yc T coth(Gamma l) T^-1 and -Yc T csch(Gamma l) T^-1. Both diagonals are even functions of gamma l, so no branch of the square root is chosen, and at DC they reduce to the inverse resistance matrix. S = (1 - y)(1 + y)^-1 with y = sqrt(Zref) Y sqrt(Zref). For the two-wire pair these agree with `channel.admittance_parameters` and `channel.s_parameters` within 1e-12.
 
 ### 2.2 Driver
+
+The driver run measures each curve as the current that the run draws from VDRV, and tx_gate_bias in that run draws from VDRV too. With the pad at VDRV no unit has any voltage across it, so the current common to the four curves there (0.132, 0.092 and 0.174 mA at tt, ss and ff on the gate-low driver) is tx_gate_bias's own, and the model takes it off every curve before any solve (`rail_draw`). Curves that differ between the states at that point stop the model.
 
 The near-end pads of a pair see a load admittance Y_L at DC (both pi terminations and the line's resistance, pads open). For each pair state (a, b) the curves I_ab (wire 0) and I_ba (wire 1) are solved against Y_L by Newton, which gives the near-end levels V_ab. At each solution the slope gives the state's output conductance g_ab = -dI/dV, and the Norton source is J_ab = I_ab(V_ab) + g V_ab. Two driver models share these solutions and reproduce the DC levels exactly.
 
@@ -95,7 +97,7 @@ The victim's quiet code is the mean of its two flip codes (the lowest trim code 
 
 A victim that sits on its quiet level reaches about two trim codes by noise alone (1 mV rms against a 1.55 mV step, 256 decisions a step). The same search is made once with each victim's samples at its quiet level, and where no code's deviation passes that floor training ends with the cause "dead aggressor". A quadrature path with a timing error of its own is modelled by `train(sample_offset=...)`, which moves the instants from where CROSSING put them.
 
-The search measures in trim codes, so a code's deviation is known to a 1.55 mV step, and the tie of one code spans every code whose crosstalk at the quadrature instant lies within about two steps of the least. On the characterised corners this tie holds codes 0 to 19 at tt, and training keeps its centre (sections 6.2).
+The search measures in trim codes, so a code's deviation is known to a 1.55 mV step, and the tie of one code spans every code whose crosstalk at the quadrature instant lies within about two steps of the least. On the characterised corners this tie holds codes 5 to 18 at tt, and training keeps its centre (section 6.2).
 
 ### 2.6 Unit edges and modal delay from the block
 
@@ -152,7 +154,7 @@ The model is linear in the line, pads and terminations, and its driver is a Nort
 - Each unit's edge is measured at code zero and moved whole by the code's delay, so a code that changes the shape of the odd units' edges is not followed. The edges come from the deck's near-end load (two pi terminations and pads), not the line, and a unit's edge is chosen by the other data bit alone, so two units of a wire that switch in the same slot keep their separate edges.
 - The units' edges are fractions of each state's Norton source and conductance. The gate charge of a unit enters as part of its edge, and the gate charge of the parasitic gate-to-pad capacitances outside the devices is not probed.
 - The own-pulse and neighbour cursors of the peak-distortion eye and the bathtub use the linear driver at the trained code, fitted without the product term, and the rest of the driver's nonlinearity is a budget item. The partner's crosstalk comes from the switched driver with every unit's edges, over the partner's PRBS7 pattern with the victim held quiet low and quiet high, so the victim's own switching and the partner's are not taken together.
-- The rail droop comes from the pad currents alone through the package's 0.1 ohm and 0.5 nH and eight vdrv_decap at their nominal 250 pF and 4 ohm. The predrivers' gate charge, tx_gate_bias, the straps inside the drivers and the accumulation capacitance's change with the corner are left out, and each level moves in proportion to VDRV. The rail droop reads 7.16, 6.20 and 8.16 mV at tt, ss and ff against the droop bench's 6.26, 6.42 and 6.32 mV in the same CI run, and its test holds it within 35 %. The receiving die's reference and slicers sit on an ideal rail. The receiver load is the pad capacitance alone, because ReceiveDie holds no slicer input capacitance.
+- The rail droop comes from the pad currents alone through the package's 0.1 ohm and 0.5 nH and eight vdrv_decap at their nominal 250 pF and 4 ohm. The predrivers' gate charge, tx_gate_bias, the straps inside the drivers and the accumulation capacitance's change with the corner are left out, and each level moves in proportion to VDRV. The rail droop reads 7.26, 6.28 and 8.30 mV at tt, ss and ff against the droop bench's 6.26, 6.42 and 6.32 mV in the same CI run, and its test holds it within 35 %. The receiving die's reference and slicers sit on an ideal rail. The receiver load is the pad capacitance alone, because ReceiveDie holds no slicer input capacitance.
 - The units' split of the off units' current assumes that the units add at a forced pad voltage (the product term of the curves is about 0.1 mA at tt) and that an off unit's current scales with its on current.
 - The slicer decides at an instant, with its aperture in the timing budget, and its noise is a stated constant, as are the jitter, the phase error and the clock path's duty-cycle error.
 - The DC point of every transfer is evaluated at 1 Hz, so that a lossless line can be solved. On the lossy line this moves no level by more than 1e-12 of itself.
@@ -238,6 +240,37 @@ The model bench on the drawn driver with the gate-low stage gave the figures bel
 
 The model reads low with the victim low at the high codes, where the difference passes 1 mV at tt and ff, and at ss with the victim high. The 1 mV agreement is missed at every corner, by 0.15 to 0.98 mV, while the model's best code for the worse level lies within one code of the transistors' at every corner, which is what training on the model needs.
 
+### 6.2 Budgets, bathtub and training on the gate-low driver
+
+The model bench was run at each corner on this change (`signoff sim signoff/lenmodo.toml model --corner CORNER`, one corner at a time, extracted driver, model on its own block runs). Its block runs wrote parameter files identical byte for byte to those of the clean-clone CI run (tests/cases/model_ci_*.json), so the figures below are the new model on the same dies as section 6.1. The droop bench's rows are from the clean-clone CI run.
+
+| Figure, 30 mm | tt | ss | ff |
+|---|---|---|---|
+| Trained code, its deviation (noise floor 2), trim codes | 11, 4 | 8, 3 | 10, 3 |
+| fext_ratio, worse quiet level (section 6.1 before) | 0.790 (0.657) | 0.790 (0.761) | 0.645 (0.604) |
+| Crosstalk at the sampling instant, worst wire, mV | 1.89 | 1.84 | 1.90 |
+| Crosstalk at the threshold, each side, ps | 10.1 | 7.7 | 8.4 |
+| Width that the crosstalk costs, UI | 0.040 | 0.031 | 0.034 |
+| Rail droop, model, peak-to-peak, mV | 7.26 | 6.28 | 8.30 |
+| Rail droop, droop bench, peak-to-peak, mV | 6.26 | 6.42 | 6.32 |
+| Rail current of the bus, model and droop bench, mA | 34.13, 34.15 | 25.58, 25.61 | 42.85, 42.76 |
+| Droop line, mV | 2.01 | 1.66 | 2.24 |
+| Off units' line, held in the levels, mV (fraction of an even unit at the low level) | 4.56 (6.3 %) | 3.62 (4.9 %) | 5.26 (7.7 %) |
+| Residual offset and nonlinearity lines, mV | 1.68, 1.07 | 1.59, 0.85 | 1.73, 1.16 |
+| Voltage budget, mV | 18.82 | 18.17 | 19.20 |
+| bus_eye_height_mv (section 6.1 before) | 17.77 (19.86) | 17.07 (18.41) | 16.20 (18.77) |
+| Bus eye width, UI (before the crosstalk) | 0.634 (0.674) | 0.597 (0.628) | 0.662 (0.696) |
+| bus_ber_log10, bathtub (section 6.1 before, one Q-function) | -59.4 (-65.2) | -55.8 (-60.8) | -53.6 (-60.4) |
+| Model CPU time, all figures, s | 9.3 | 9.1 | 9.7 |
+
+The eye lost 1.3 to 2.6 mV against section 6.1, mostly to the droop line, and the partner's crosstalk at the instant, now from the switched units with the victim quiet low and quiet high, is close to what the linear pulses gave. The crosstalk costs more width than height, because its peak and the exchange's dip sit on the partner's edges. The off units take 3.6 to 5.3 mV of the far-end swing, 8 to 13 % of it, about twice what the plan's estimate of 2 % at the low level gives, since they carry 4.9 to 7.7 % of an even unit's current there. The model's rail droop reads 16 % and 31 % high at tt and ff and 2 % low at ss, while its mean current lies within 0.3 % of the droop bench's, so the difference is in the rail's network (section 4).
+
+With the trim DAC's 1.55 to 1.7 mV step, the worse level's deviation lies within one trim code of its least at codes 5 to 18 at tt, 0 to 16 at ss and 2 to 19 at ff, so training keeps the centre of that tie. The model's quiet-low and quiet-high victims have their least crosstalk about ten codes apart (6 and 16 at tt), and the search sees each to one step, so the rule cannot place the code more finely than the tie, and a change that moves the tie's edge by one code moves the trained code by two (section 8.12).
+
+### 6.3 Agreement with the lane
+
+The lane compares the model's PRBS7 pattern eye at the model's own predicted sampling instant (`sampling_offset` of the lane's in-phase code, from the model's eye centre) with the lane's eye at the instants of each slicer phase alone, e slicers on ck and o slicers on ckb, worst wire, signed and positive when the model reads high (`lane.model_error`). The lane prints model_error_e_pct and model_error_o_pct and, as model_error_pct, the phase of larger magnitude with its sign. The agreement row has a lone maximum of 20 %, and signoff holds a negative figure against a lone maximum by its magnitude (a scratch configuration outside the project failed -21 and passed -19 and -5), so the signed figure is judged as the absolute one was. lane30 and lane8 were not run on this change.
+
 ## 7. Cross-check against the ladder
 
 The model was checked against the 30 mm pair ladder (`channel_pair_30mm`) in ngspice, in decks run in a working folder and not kept in the project. The pads, pi terminations and far-end return were those of the model. Two drivers were run, the model's own linear Norton sources as PWL current sources with the mean conductance, and a switched triode driver, each sub-driver a behavioural current beta s(t) [(VDD - V - Vt)(VDRV - V) - (VDRV - V)^2 / 2] whose switch s(t) ramps like the model's edges, with the synthetic set's sizes. The figures below are from those runs (synthetic tt).
@@ -307,6 +340,10 @@ The first unit probes sat in the sub-driver drains, and the units' inputs came f
 ### 8.11 Edge window opened at the clock edge
 
 The first window of each edge opened at its clock edge. On the schematic driver the units switch about 50 ps sooner than on the extracted one, and the kick of O1's gate ahead of its next turn-off reached into the end of the window, so the run stopped with O1's edge still moving 3.3 % over its last 30 ps (tt, a design run of modal_deck outside signoff). The window now opens 150 ps ahead of the clock edge. Both views then pass, and the extracted driver's delays per code moved by 0.01 ps at most.
+
+### 8.12 The driver curves carried tx_gate_bias's current
+
+The driver run draws every curve from VDRV, and tx_gate_bias sits on the same source there, so each curve held about 0.13 mA (tt) that flows in tx_gate_bias and not into the pad. The model put it into every pad, which raised the near-end levels by about 3.5 mV, took the bus's mean rail current to 34.60 mA against the droop bench's 34.15 mA, and lent the off units' line about 0.5 mV. The current common to the four curves with the pad at VDRV, where no unit conducts, is now taken off every curve (section 2.2), and the rail current reads 34.13, 25.58 and 42.85 mA at tt, ss and ff against the droop bench's 34.15, 25.61 and 42.76 mA. The fix moved the trained codes by two (section 6.2), because the edge of the tie of section 2.5 moved by one code.
 
 ## 9. Inputs not in the parameter set
 
