@@ -240,6 +240,16 @@ def pick_least(values, tolerance=0):
     return int(longest[(len(longest) - 1) // 2])
 
 
+def open_centre(heights):
+    """Index of the middle of the open span (heights above zero) around the highest."""
+    low = high = int(np.argmax(heights))
+    while low > 0 and heights[low - 1] > 0:
+        low -= 1
+    while high < heights.size - 1 and heights[high + 1] > 0:
+        high += 1
+    return (low + high) // 2
+
+
 def pulse_spectrum(f, edge):
     """Unit pulse with mid-steps at 0 and UI and linear ramps of full length edge."""
     return UI * np.sinc(f * UI) * np.sinc(f * edge) * np.exp(-1j * np.pi * f * UI)
@@ -1171,14 +1181,7 @@ class Link:
         crosstalk = self.crosstalk(code, instants)
         heights = isi - crosstalk
         worst = heights.min(axis=0)
-
-        # eye centre: middle of the open span around the best instant
-        low = high = int(np.argmax(worst))
-        while low > 0 and worst[low - 1] > 0:
-            low -= 1
-        while high < worst.size - 1 and worst[high + 1] > 0:
-            high += 1
-        centre = (low + high) // 2
+        centre = open_centre(worst)
 
         deterministic, window = self.timing_window()
         reach = int(round(window / TIME_STEP))
@@ -1224,13 +1227,7 @@ class Link:
             return self._responses[key]
         budget, step = self.budget, BATHTUB_BIN
         heights, instants = self.peak_distortion(code)
-        worst = heights.min(axis=0)
-        low = high = int(np.argmax(worst))
-        while low > 0 and worst[low - 1] > 0:
-            low -= 1
-        while high < worst.size - 1 and worst[high + 1] > 0:
-            high += 1
-        centre = (low + high) // 2
+        centre = open_centre(heights.min(axis=0))
         half = self.samples_per_ui // 2
         chosen = np.arange(centre - half, centre + half + 1, BATHTUB_STEP)
         chosen = chosen[(chosen >= 0) & (chosen < instants.size)]
