@@ -109,3 +109,43 @@ The table below collects the reductions of section 3.4 with their estimated savi
 | Slicer latch pull-ups held until the integration nodes fall | rx_slicer | 0.03 | crowbar in the slicer deck | slicer_timing and hysteresis |
 
 Together they save about 0.37 pJ/bit, which would bring lane30 at tt to about 2.3 pJ/bit, with 0.5 mV less DC swing from the narrower units. Units at 60 % of their width would save about 0.09 more for 0.8 mV more swing. The stretch figure of 2.0 then needs the termination change of the sub-drivers' paragraph, which the specification does not allow as it stands.
+
+## 4. Quadrature clock
+
+### 4.1 Design
+
+Both coded delays of rx_slice take the restored forwarded clock, so the quadrature clock carries the forwarded path's own timing as the in-phase clock does, and the bench's check of section 1 finds no source on any of the 16 nets of the receiving die's clock tree. The link model and the logic's front take the quadrature instant of a code from the same delay table as the in-phase instant, with no offset of their own. The quadrature delay carries a twin of the dividers' multiplexer as load, so that both delays drive the same load whenever both wires of a pair select the quadrature clock (receive clock notes, section 5.5).
+
+`make lane-quadrature` runs lane30 at tt with LENMODO_LANE_QUADRATURE set. The bench trains every code on the logic as for a PRBS run, then sends 10 words a wire with wire 0 steady low on its quadrature clock (sel0 high) and wire 1 toggling 1010 on its in-phase clock, as one victim and its aggressor in MODAL. Each rising edge of wire 0's ck and ckb, plus the slicer's decision delay, is a quadrature instant. quadrature_offset_ps is the mean of each instant less the nearest crossing of wire 1's far-end voltage through its mid-level, positive when the instant is late, and quadrature_spread_ps the largest less the smallest. The bench prints the model's offset for the same code beside it and writes its figures to quadrature_offset.txt in the run folder, because signoff judges no row on this run.
+
+### 4.2 Figures at tt
+
+The table below gives the quadrature run (lane30 deck with the victim on the quadrature clock, tt, extracted driver and every other block from its schematic, `make lane-quadrature`) before and after the quadrature delay got its load. Both runs trained the in-phase code 18, the quadrature code 39 and the modal code 7, a UI being 44 codes. The last three rows come from the same waveforms.
+
+| Figure | Without the load | With the load |
+|---|---|---|
+| quadrature_offset_ps | -48.0 | -25.2 |
+| quadrature_spread_ps | 24.1 | 24.7 |
+| The model's offset for code 39, ps | +0.9 | +0.9 |
+| Partner's in-phase instants less its crossings, less half a UI, ps | -14.4 | -14.6 |
+| Victim's quadrature clock less partner's in-phase clock at the slicers, ps | 217.7 | 240.2 |
+| The same from the delay table, codes 39 and 18, ps | 240.4 | 240.4 |
+
+With its load the quadrature delay follows the table within 0.3 ps of the in-phase delay in this run, where each delay drives one selected and one idle input of a wire's multiplexer besides its own twin of the dividers' multiplexer. Without it the quadrature clock ran 22.7 ps early. The 25.2 ps that remain are the forwarded path's own error against the model, which the in-phase clock carries too: the model puts code 18 at 260.6 ps after the crossing, and the partner's slicers sampled 235.4 ps after it, 25.2 ps early, as the PRBS run's sampling offset of -15.1 ps against the model's +5.6 ps shows for the eye. The victim's instants at the partner's rising edges sat at -18.7 ps and those at its falling edges at -31.9 ps, which makes the spread. On silicon CROSSING trains the quadrature code on this path, so the error is trained out there, while in the lane, whose codes come from the model, it stays, about as far from the crossing as the 25 ps within which MODAL holds its code (model notes).
+
+The codes of both runs came from the logic with two changes that the project's logic does not hold yet. As the logic stands, PHASE takes the UI in codes from the quadrature scan when the in-phase scan shows one error region, which it does at tt, and that scan relied on a quadrature clock half a UI after the in-phase clock of the same code. With both clocks through one table the two maps are equal, and the logic ended in FAIL with the cause "no eye" in PHASE on this corner's model. CROSSING likewise starts its search half a UI from the PHASE code, which is now the crossing itself. For these runs CROSSING started at the PHASE code, and the link model gave PHASE's quadrature scan alone the clock half a UI late, which sets the UI in codes and leaves every code that the lane uses as a logic of the new clocking would find it.
+
+A lane30 PRBS run at tt with the same codes (`signoff sim signoff/lenmodo.toml lane30 --corner tt`, same driver view) received both wires with no bit error. The table below sets it against the project's lane30 run at tt before this change.
+
+| Figure | Before | With the restored quadrature clock |
+|---|---|---|
+| bit_errors | 0 | 0 |
+| eye_height_mv | 34.69 | 34.14 |
+| eye_width_ui | 0.937 | 0.941 |
+| sample_offset_ps | -15.0 | -15.1 |
+| energy_pj_bit | 2.95 | 2.997 |
+| energy_rx_clock_delay_quadrature_pj_bit | 0.0925 | 0.1215 |
+| energy_rx_clock_mux_pj_bit | 0.2289 | 0.2452 |
+| energy_rx_clock_receiver_pj_bit | 0.0411 | 0.0426 |
+
+The energy rises by 0.047 pJ/bit, and these three groups hold all of it. The quadrature delay now runs at code 39 where it ran at 18, and its new load adds one multiplexer on the clock supply, which is charged at a quarter. The receiver drives the second delay's input. The eye lost 0.55 mV. This run's modal code, 7, was trained at the new quadrature instant, and the earlier run's codes are not recorded beside its figures, so the cause was not traced.
