@@ -114,7 +114,7 @@ Together they save about 0.37 pJ/bit, which would bring lane30 at tt to about 2.
 
 ### 4.1 Design
 
-Both coded delays of rx_slice take the restored forwarded clock, so the quadrature clock carries the forwarded path's own timing as the in-phase clock does, and the bench's check of section 1 finds no source on any of the 16 nets of the receiving die's clock tree. The link model and the logic's front take the quadrature instant of a code from the same delay table as the in-phase instant, with no offset of their own. The quadrature delay carries a twin of the dividers' multiplexer as load, so that both delays drive the same load whenever both wires of a pair select the quadrature clock (receive clock notes, section 5.5).
+Both coded delays of rx_slice take the restored forwarded clock, so the quadrature clock carries the forwarded path's own timing as the in-phase clock does, and the bench's check of section 1 finds no source on any of the 16 nets of the receiving die's clock tree. The link model and the logic's front take the quadrature instant of a code from the same delay table as the in-phase instant, with no offset of their own. The quadrature delay carries a twin of the dividers' multiplexer as load, so that both delays drive the same load whenever both wires of a pair select the quadrature clock (Forwarded clock path: design notes, section 5.5).
 
 `make lane-quadrature` runs lane30 at tt with LENMODO_LANE_QUADRATURE set. The bench trains every code on the logic as for a PRBS run, then sends 10 words a wire with wire 0 steady low on its quadrature clock (sel0 high) and wire 1 toggling 1010 on its in-phase clock, as one victim and its aggressor in MODAL. Each rising edge of wire 0's ck and ckb, plus the slicer's decision delay, is a quadrature instant. quadrature_offset_ps is the mean of each instant less the nearest crossing of wire 1's far-end voltage through its mid-level, positive when the instant is late, and quadrature_spread_ps the largest less the smallest. The bench prints the model's offset for the same code beside it and writes its figures to quadrature_offset.txt in the run folder, because signoff judges no row on this run.
 
@@ -131,7 +131,7 @@ The table below gives the quadrature run (lane30 deck with the victim on the qua
 | Victim's quadrature clock less partner's in-phase clock at the slicers, ps | 217.7 | 240.2 |
 | The same from the delay table, codes 39 and 18, ps | 240.4 | 240.4 |
 
-With its load the quadrature delay follows the table within 0.3 ps of the in-phase delay in this run, where each delay drives one selected and one idle input of a wire's multiplexer besides its own twin of the dividers' multiplexer. Without it the quadrature clock ran 22.7 ps early. The 25.2 ps that remain are the forwarded path's own error against the model, which the in-phase clock carries too: the model puts code 18 at 260.6 ps after the crossing, and the partner's slicers sampled 235.4 ps after it, 25.2 ps early, as the PRBS run's sampling offset of -15.1 ps against the model's +5.6 ps shows for the eye. The victim's instants at the partner's rising edges sat at -18.7 ps and those at its falling edges at -31.9 ps, which makes the spread. On silicon CROSSING trains the quadrature code on this path, so the error is trained out there, while in the lane, whose codes come from the model, it stays, about as far from the crossing as the 25 ps within which MODAL holds its code (model notes).
+With its load the quadrature delay follows the table within 0.3 ps of the in-phase delay in this run, where each delay drives one selected and one idle input of a wire's multiplexer besides the dividers' multiplexer or its twin. Without it the quadrature clock ran 22.7 ps early. The 25.2 ps that remain are the forwarded path's own error against the model, which the in-phase clock carries too: the model puts code 18 at 260.6 ps after the crossing, and the partner's slicers sampled 235.4 ps after it, 25.2 ps early, as the PRBS run's sampling offset of -15.1 ps against the model's +5.6 ps shows for the eye. The victim's instants at the partner's rising edges sat at -18.7 ps and those at its falling edges at -31.9 ps, which makes the spread. On silicon CROSSING trains the quadrature code on this path, so the error is trained out there, while in the lane, whose codes come from the model, it stays, about as far from the crossing as the 25 ps within which MODAL holds its code (Link model, section 5).
 
 The codes of both runs came from the logic with two changes that the project's logic does not hold yet. As the logic stands, PHASE takes the UI in codes from the quadrature scan when the in-phase scan shows one error region, which it does at tt, and that scan relied on a quadrature clock half a UI after the in-phase clock of the same code. With both clocks through one table the two maps are equal, and the logic ended in FAIL with the cause "no eye" in PHASE on this corner's model. CROSSING likewise starts its search half a UI from the PHASE code, which is now the crossing itself. For these runs CROSSING started at the PHASE code, and the link model gave PHASE's quadrature scan alone the clock half a UI late, which sets the UI in codes and leaves every code that the lane uses as a logic of the new clocking would find it.
 

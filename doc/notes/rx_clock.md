@@ -126,7 +126,7 @@ The table below gives the mean of the rising and falling delay from the delay's 
 | 39 | 1255.0 | 1246.2 | 1233.3 |
 | 63 | 1529.2 | 1520.4 | 1507.4 |
 
-A selected input thus costs about 11 ps and an idle one about 2 ps, and every code moves alike. With Xqmux the quadrature delay in CROSSING, where one wire of each pair selects it, sits 8.8 ps ahead of the table. In MODAL, where both wires select it, it drives the same pins of the same cells as the in-phase delay does for the table, so it needs no run of its own to sit on the table. CROSSING trains its code on the path as it is, so on silicon the quadrature instant in MODAL lands 8.8 ps after the crossing that CROSSING found, well inside the 25 ps over which MODAL holds its code (model notes). The second delay also loads the receiver's output. In the receive_path deck (section 6), run outside signoff at tt (schematic), it moved the in-phase slicer clock from 1336.5 to 1338.8 ps, which PHASE takes up with the rest of the path. Both delays draw from the clock supply, which the bench holds ideal, so their shared supply moves no edge in the lane.
+A selected input thus costs about 11 ps and an idle one about 2 ps, and every code moves alike. With Xqmux the quadrature delay in CROSSING, where one wire of each pair selects it, sits 8.8 ps ahead of the table. In MODAL, where both wires select it, it drives the same pins of the same cells as the in-phase delay does for the table, so it needs no run of its own to sit on the table. CROSSING trains its code on the path as it is, so on silicon the quadrature instant in MODAL lands 8.8 ps after the crossing that CROSSING found, well inside the 25 ps over which MODAL holds its code (Link model, section 5). The second delay also loads the receiver's output. In the receive_path deck (section 6), run outside signoff at tt (schematic), it moved the in-phase slicer clock from 1336.5 to 1338.8 ps, which PHASE takes up with the rest of the path. Both delays draw from the clock supply, which the bench holds ideal, so their shared supply moves no edge in the lane.
 
 ## 6. Timing figures for the model
 
