@@ -290,6 +290,15 @@ def test_quadrature_error_moves_the_training_samples(link):
     assert max(early.hits) - min(early.hits) < max(link.training.hits) - min(link.training.hits)
 
 
+def test_quadrature_code_takes_the_in_phase_table(link):
+    # both delays take the restored clock, so a code's quadrature instant is its in-phase instant
+    code, crossing = link.quadrature_code()
+    instants = link._instants()
+    assert abs(model.fold(instants[code] - crossing)) <= np.max(np.diff(instants)) / 2
+    assert abs(model.fold(crossing - link.eye_centre)) > 0.4 * UI
+    assert link.training.sample_phase == pytest.approx(np.mod(instants[code], UI), abs=1e-15)
+
+
 def test_switched_driver_follows_the_ladder(link):
     table = link.fext_table(list(LADDER_FEXT_MV))[:, 0]
     for (code, expected), found in zip(LADDER_FEXT_MV.items(), table):
