@@ -24,7 +24,9 @@ CAUSES = ("none", "sideband", "receive clock", "trim range", "dead wire", "no ey
           "PRBS lock", "align")
 READY = STATES.index("READY")
 FAIL = STATES.index("FAIL")
+OFFSET = STATES.index("OFFSET")
 PHASE = STATES.index("PHASE")
+CROSSING = STATES.index("CROSSING")
 MODAL = STATES.index("MODAL")
 
 TRAINING_TICKS  = 400_000      # word-clock cycles allowed for one bring-up
@@ -46,11 +48,17 @@ RUNT_SHIFT      = -2           # bits: the RX divider counts a runt as one more 
 WIDTH = {"trim": 7 * SLICERS, "in_phase": 6, "quadrature": 6, "select": WIRES, "short": 1, "modal": 20}
 
 # steps of rx_half's sequencer at which the trace reads it
-PHASE_QUADRATURE_SCANNED = 8    # UI taken from the quadrature map
-PHASE_CODE_KEPT          = 15   # phase_code written one cycle before
-MODAL_HITS_COUNTED       = 10   # entered from 9 once both victims are counted
-TRACE_CORNER             = "tt"
-TRACE_FILE               = f"training_trace_{TRACE_CORNER}.json"
+OFFSET_MEASURED          = 4    # left with the ones counted
+PHASE_SETTLING           = 3    # entered with the scan's code set
+PHASE_MEASURED           = 4    # left with the errors counted
+PHASE_CODE_KEPT          = 14   # entered once the kept code is in place
+CROSSING_SETTLING        = 5
+CROSSING_MEASURED        = 6
+MODAL_SEARCH_ENDED       = 26
+MODAL_CODE_SEARCHED      = 11   # left with the flip points of one code in place
+MODAL_SETTINGS_DONE      = 13   # entered once every setting has written its deviations
+DEVIATION_LIMIT          = 255  # eighth trim codes, rx_half's saturation
+TRACE_FILE               = "training_trace_{corner}.json"
 
 
 # =============================================================================
@@ -310,59 +318,151 @@ class Bench:
 # =============================================================================
 
 class TrainingTrace:
-    """PHASE's pass maps and MODAL's hit counts, read from rx_half as it trains.
+    """OFFSET's searches, PHASE's scans, CROSSING's steps and MODAL's deviations, read from rx_half.
 
-    Each is read at a step that follows the one which wrote it, so that no
-    value is read in the cycle of its own update.
+    Each value is read at a step change that follows the one which wrote it,
+    so that no value is read in the cycle of its own update.
     """
 
     def __init__(self, dut):
         self.dut = dut
+        self.offset = [{"level": level, "steps": []} for level in (0, 1)]
         self.phase = []
-        self.modal = []
+        self.crossing = {"start_code": None, "steps": []}
+        codes = parameters.MODAL_CODES
+        self.deviation = None
+        self.levels = {"low": [[0] * codes for _ in range(PAIRS)], "high": [[0] * codes for _ in range(PAIRS)]}
+        self.settings = 0
+        self._scan = None
+        self._pending = None
 
     async def watch(self):
         receive = self.dut.receive
         previous = None
-        quadrature_scanned = False
         while True:
             await receive.step.value_change
             state, step = int(receive.state.value), int(receive.step.value)
-            if state == PHASE and step == PHASE_QUADRATURE_SCANNED:
-                quadrature_scanned = True
-            elif state == PHASE and step == PHASE_CODE_KEPT and previous == PHASE_CODE_KEPT - 1:
-                self.phase.append(self._phase_scan(quadrature_scanned))
-                quadrature_scanned = False
-            elif state == MODAL and step == MODAL_HITS_COUNTED and previous == MODAL_HITS_COUNTED - 1:
-                self.modal.append(self._modal_pass())
+            if state == OFFSET:
+                self._offset(previous, step)
+            elif state == PHASE:
+                self._phase(previous, step)
+            elif state == CROSSING:
+                self._crossing(previous, step)
+            elif state == MODAL:
+                self._modal(previous, step)
             previous = step
 
-    def _phase_scan(self, quadrature_scanned):
+    # -------------------------------------------------------------------------
+    # Reads of rx_half
+    # -------------------------------------------------------------------------
+
+    def _signed(self, name, index):
+        return getattr(self.dut.receive, name)[index].value.to_signed()
+
+    def _results(self):
+        return int(self.dut.receive.result_data.value)
+
+    @staticmethod
+    def _ones(results, slicer):
+        return (results >> (16 * WIRES + 10 * slicer)) & 0x3FF
+
+    @staticmethod
+    def _errors(results, wire):
+        return (results >> (16 * wire)) & 0xFFFF
+
+    # -------------------------------------------------------------------------
+    # States
+    # -------------------------------------------------------------------------
+
+    def _offset(self, previous, step):
+        if previous == OFFSET_MEASURED and step in (2, 5):
+            results = self._results()
+            level = int(self.dut.receive.level.value)
+            self.offset[level]["steps"].append({
+                "trim": [self._signed("trim_of", s) for s in range(SLICERS)],
+                "ones": [self._ones(results, s) for s in range(SLICERS)]})
+
+    def _phase(self, previous, step):
         receive = self.dut.receive
-        passed = int(receive.pass_map.value)
-        quadrature = int(receive.quadrature_map.value)
-        codes = range(parameters.CLOCK_CODES)
-        return {"repeat": bool(int(receive.repeat_phase.value)),
+        if previous == 0 and step == 1:
+            self._scan = {"in_phase": [None] * parameters.CLOCK_CODES, "quadrature": None}
+        elif self._scan is None:
+            return
+        elif previous == 2 and step == PHASE_SETTLING:
+            self._pending = int(receive.code.value)
+        elif previous == PHASE_MEASURED and step in (2, 5):
+            results = self._results()
+            errors = sum(self._errors(results, w) for w in range(WIRES))
+            if int(receive.quadrature_scan.value):
+                if self._scan["quadrature"] is None:
+                    self._scan["quadrature"] = [None] * parameters.CLOCK_CODES
+                self._scan["quadrature"][self._pending] = errors
+            else:
+                self._scan["in_phase"][self._pending] = errors
+        elif step == PHASE_CODE_KEPT:
+            passed, quadrature = int(receive.pass_map.value), int(receive.quadrature_map.value)
+            codes = range(parameters.CLOCK_CODES)
+            self.phase.append({
+                "repeat": bool(int(receive.repeat_phase.value)),
+                "errors": self._scan["in_phase"], "quadrature_errors": self._scan["quadrature"],
                 "pass_map": [(passed >> code) & 1 for code in codes],
                 "quadrature_map": ([(quadrature >> code) & 1 for code in codes]
-                                   if quadrature_scanned else None),
-                "ui_codes": int(receive.ui_codes.value),
-                "phase_code": int(receive.phase_code.value)}
+                                   if self._scan["quadrature"] is not None else None),
+                "ui_codes": int(receive.ui_codes.value), "phase_code": int(receive.phase_code.value)})
+            self._scan = None
 
-    def _modal_pass(self):
+    def _crossing(self, previous, step):
         receive = self.dut.receive
-        hits = [int(receive.hits[k].value) for k in range(PAIRS * parameters.MODAL_CODES)]
-        done = int(receive.pair_done.value)
-        return {"margin": int(receive.margin.value),
-                "done": [bool((done >> p) & 1) for p in range(PAIRS)],
-                "hits": [hits[p * parameters.MODAL_CODES:(p + 1) * parameters.MODAL_CODES]
-                         for p in range(PAIRS)]}
+        if previous == CROSSING_SETTLING and step == CROSSING_MEASURED:
+            self.crossing["start_code"] = int(receive.start_code.value)
+            self._pending = {"turn": int(receive.turn.value), "code": int(receive.code.value),
+                             "quadrature_code": int(receive.quadrature_code.value)}
+        elif previous == CROSSING_MEASURED and step in (4, 7) and self._pending is not None:
+            results = self._results()
+            self.crossing["steps"].append({**self._pending,
+                                           "ones": [self._ones(results, 2 * w) for w in range(WIRES)]})
+            self._pending = None
 
-    def write(self, case, corner, seed, reached, codes):
-        path = Path(os.environ.get("LENMODO_RESULT", "result.json")).with_name(TRACE_FILE)
-        path.write_text(json.dumps({"case": case, "corner": corner, "dies": f"tests/cases/dies/{corner}.json",
-                                    "seed": seed, "reached": reached, "codes": codes,
-                                    "phase": self.phase, "modal": self.modal}, indent=1))
+    def _modal(self, previous, step):
+        receive = self.dut.receive
+        if previous == MODAL_SEARCH_ENDED and step == MODAL_CODE_SEARCHED:
+            self._pending = {name: int(getattr(receive, name).value) for name in ("code", "group", "turn", "level")}
+        elif previous == MODAL_CODE_SEARCHED and step in (9, 12) and self._pending is not None:
+            setting = self._pending
+            levels = self.levels["high" if setting["level"] else "low"]
+            for pair in range(setting["group"], PAIRS, 2):
+                for k in range(2):
+                    slicer = 4 * pair + 2 * setting["turn"] + k
+                    size = min(abs(2 * self._signed("flip_point", slicer) - self._signed("quiet_sum", slicer)),
+                               DEVIATION_LIMIT)
+                    levels[pair][setting["code"]] = max(levels[pair][setting["code"]], size)
+            if setting["code"] == parameters.MODAL_CODES - 1:
+                self.settings += 1
+            self._pending = None
+        elif previous == 12 and step == MODAL_SETTINGS_DONE:
+            codes = parameters.MODAL_CODES
+            values = [int(receive.deviation[k].value) for k in range(PAIRS * codes)]
+            self.deviation = [values[p * codes:(p + 1) * codes] for p in range(PAIRS)]
+
+    # -------------------------------------------------------------------------
+    # Trace file
+    # -------------------------------------------------------------------------
+
+    def write(self, case, front, corner, reached, codes):
+        receive = front.link.receive
+        if self._scan is not None:
+            # a scan that PHASE left for FAIL, kept for the reader of the trace
+            self.phase.append({"repeat": None, "errors": self._scan["in_phase"],
+                               "quadrature_errors": self._scan["quadrature"], "unfinished": True})
+            self._scan = None
+        path = Path(os.environ.get("LENMODO_RESULT", "result.json")).with_name(TRACE_FILE.format(corner=corner))
+        path.write_text(json.dumps({
+            "case": case, "corner": corner, "dies": f"tests/cases/dies/{corner}.json", "seed": front.seed,
+            "reached": reached, "codes": codes,
+            "trim_step_mv": [1e3 * receive.trim_step_positive, 1e3 * receive.trim_step_negative],
+            "offset": self.offset, "phase": self.phase, "crossing": self.crossing,
+            "modal": {"settings": self.settings, "deviation": self.deviation, **self.levels}}, indent=1))
+        return path
 
 
 async def start(dut, seed=1):
@@ -380,7 +480,11 @@ async def bring_up_at_each_corner(dut):
     bench = await start(dut)
     for corner in ("tt", "ss", "ff"):
         front = silicon_front(link(corner), seed=11)
+        trace = TrainingTrace(dut)
+        watching = cocotb.start_soon(trace.watch())
         reached, codes = await bench.bring_up(corner, front)
+        watching.cancel()
+        trace_check(bench, corner, trace.write("bring_up_at_each_corner", front, corner, reached, codes))
         bench.notes.append({"corner": corner, **codes})
         bench.phase_check(corner, front, codes)
     finish(bench, "bring_up_at_each_corner")
@@ -736,6 +840,17 @@ def least_check(bench, name, front, reached, codes):
                 f"reached {reached}, trained {trained}, least FEXT at codes {best} (pair 0: "
                 f"{1e3 * table[best[0]].max():.2f} mV against {1e3 * table[0].max():.2f} mV at code 0)")
     bench.notes.append({"case": name, "least_fext_codes": best, **codes})
+
+
+def trace_check(bench, corner, path):
+    """The training trace read back as the datasheet's plot reads it."""
+    from lenmodo import plots
+
+    try:
+        plots.read_training_trace(path)
+        bench.check(f"{corner}: training trace", True, f"{path.name} read back whole")
+    except (OSError, ValueError) as error:
+        bench.check(f"{corner}: training trace", False, str(error))
 
 
 def finish(bench, case):

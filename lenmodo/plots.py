@@ -15,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from lenmodo import parameters  # noqa: E402
-from lenmodo.front import PAIRS  # noqa: E402
+from lenmodo.front import PAIRS, SLICERS, WIRES  # noqa: E402
 from lenmodo.model import UI, Link, fold  # noqa: E402
 
 SCAN_STEP      = 12.5e-12     # s between the pattern eye's sampling phases
@@ -60,6 +60,15 @@ def eye_plot(path, t, pads, clock_edges, thresholds, ui, window, title):
 # Training trace of the logic bench
 # =============================================================================
 
+OFFSET_STEPS     = 7           # bits of OFFSET's search
+OFFSET_SAMPLES   = 64          # a slicer in one OFFSET step
+CROSSING_SAMPLES = 64          # a slicer in one CROSSING step
+PHASE_ERRORS     = WIRES * 0xFFFF    # eight saturating counters
+DEVIATION_LIMIT  = 255         # eighth trim codes
+TIE_DEVIATION    = 2           # eighth trim codes: MODAL's tie
+MODAL_SETTINGS   = 8           # pair groups, victims and levels
+
+
 def _counts(name, values, count, high):
     if not isinstance(values, list) or len(values) != count:
         raise ValueError(f"{name} must be a list of {count} counts")
@@ -69,123 +78,247 @@ def _counts(name, values, count, high):
     return values
 
 
-def _code(name, value, codes):
-    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < codes:
-        raise ValueError(f"{name} must be a code from 0 to {codes - 1}, got {value!r}")
+def _code(name, value, codes, low=0):
+    if isinstance(value, bool) or not isinstance(value, int) or not low <= value < codes:
+        raise ValueError(f"{name} must be a code from {low} to {codes - 1}, got {value!r}")
     return value
 
 
+def _rows(name, rows, count, width, high):
+    if not isinstance(rows, list) or len(rows) != count:
+        raise ValueError(f"{name} must hold {count} rows")
+    for k, row in enumerate(rows):
+        _counts(f"{name} row {k}", row, width, high)
+    return rows
+
+
+def kept_modal_code(deviation):
+    """MODAL's rule: the centre of the longest run of codes within a tie of the least deviation."""
+    least = min(deviation)
+    run = longest = start = best = 0
+    for code, value in enumerate(deviation):
+        if value <= least + TIE_DEVIATION:
+            if run == 0:
+                start = code
+            run += 1
+            if run > longest:
+                longest, best = run, start
+        else:
+            run = 0
+    return best + (longest - 1) // 2
+
+
+def _offset_checked(path, trace):
+    """OFFSET's searches replayed bit by bit against the codes they loaded."""
+    offset, codes = trace["offset"], trace["codes"]
+    if not isinstance(offset, list) or len(offset) != 2:
+        raise ValueError(f"{path}: OFFSET must hold the searches at both levels")
+    for level, name in enumerate(("low", "high")):
+        entry = offset[level]
+        steps = entry.get("steps") if isinstance(entry, dict) else None
+        if entry.get("level") != level or not isinstance(steps, list) or len(steps) != OFFSET_STEPS:
+            raise ValueError(f"{path}: OFFSET's {name} search must hold {OFFSET_STEPS} steps")
+        found = codes.get(name)
+        if not isinstance(found, list) or len(found) != SLICERS:
+            raise ValueError(f"{path}: codes must hold the {SLICERS} {name} codes")
+        search = [0] * SLICERS
+        for bit, step in zip(range(OFFSET_STEPS - 1, -1, -1), steps):
+            _counts(f"{path}: OFFSET {name} ones", step.get("ones"), SLICERS, OFFSET_SAMPLES)
+            trims = step.get("trim")
+            for s in range(SLICERS):
+                trial = search[s] | (1 << bit)
+                if not isinstance(trims, list) or len(trims) != SLICERS or trims[s] != max(-63, min(63, trial - 64)):
+                    raise ValueError(f"{path}: OFFSET's {name} search of slicer {s} left its bits at bit {bit}")
+                if step["ones"][s] > OFFSET_SAMPLES // 2:
+                    search[s] = trial
+        if [code + 64 for code in found] != search:
+            raise ValueError(f"{path}: OFFSET's {name} search does not give the {name} codes {found}")
+
+
+def _phase_checked(path, trace):
+    """Each PHASE scan's errors against its pass map, and the in-phase code kept last."""
+    scans = trace["phase"]
+    if not isinstance(scans, list) or not scans or not all(isinstance(scan, dict) for scan in scans):
+        raise ValueError(f"{path}: the trace holds no PHASE scan")
+    if [scan.get("repeat") for scan in scans] != [False, True]:
+        raise ValueError(f"{path}: PHASE must hold the first scan and its repeat")
+    for k, scan in enumerate(scans):
+        name = f"{path}: PHASE scan {k}"
+        for errors, passed in (("errors", "pass_map"), ("quadrature_errors", "quadrature_map")):
+            if errors == "quadrature_errors" and scan.get(errors) is None and scan.get(passed) is None:
+                continue
+            _counts(f"{name} {errors}", scan.get(errors), parameters.CLOCK_CODES, PHASE_ERRORS)
+            _counts(f"{name} {passed}", scan.get(passed), parameters.CLOCK_CODES, 1)
+            wrong = [code for code, (count, clean) in enumerate(zip(scan[errors], scan[passed]))
+                     if clean != (count == 0)]
+            if wrong:
+                raise ValueError(f"{name}: {passed} disagrees with the errors at codes {wrong}")
+        ui = _code(f"{name} ui_codes", scan.get("ui_codes"), parameters.CLOCK_CODES + 1, low=16)
+        _code(f"{name} phase_code", scan.get("phase_code"), ui)
+    if trace["codes"].get("in_phase") != scans[-1]["phase_code"]:
+        raise ValueError(f"{path}: in-phase code {trace['codes'].get('in_phase')} is not the repeat's "
+                         f"{scans[-1]['phase_code']}")
+
+
+def crossings(crossing, ui):
+    """CROSSING replayed: each wire's first step whose reading differs from its first."""
+    found = [None] * WIRES
+    first = {}
+    for step in crossing["steps"]:
+        turn, code = step["turn"], step["code"]
+        wrapped = crossing["start_code"] + code >= ui
+        for wire in range(turn, WIRES, 2):
+            reading = (step["ones"][wire] > CROSSING_SAMPLES // 2) ^ wrapped
+            if code == 0:
+                first[wire] = reading
+            elif found[wire] is None and wire in first and reading != first[wire]:
+                found[wire] = code
+    return found
+
+
+def _crossing_checked(path, trace):
+    crossing, codes = trace["crossing"], trace["codes"]
+    ui = trace["phase"][0]["ui_codes"]
+    if not isinstance(crossing, dict) or not isinstance(crossing.get("steps"), list) or not crossing["steps"]:
+        raise ValueError(f"{path}: the trace holds no CROSSING step")
+    start = _code(f"{path}: CROSSING start_code", crossing.get("start_code"), ui)
+    for k, step in enumerate(crossing["steps"]):
+        name = f"{path}: CROSSING step {k}"
+        if not isinstance(step, dict) or step.get("turn") not in (0, 1):
+            raise ValueError(f"{name} names no turn")
+        code = _code(f"{name} code", step.get("code"), ui)
+        _counts(f"{name} ones", step.get("ones"), WIRES, CROSSING_SAMPLES)
+        if step.get("quadrature_code") != (start + code) % ui:
+            raise ValueError(f"{name}: quadrature code {step.get('quadrature_code')} is not "
+                             f"{(start + code) % ui}, {code} from the start")
+    found = crossings(crossing, ui)
+    if found != codes.get("crossing_at"):
+        raise ValueError(f"{path}: CROSSING's steps find the wires at {found}, not {codes.get('crossing_at')}")
+    mean = (start + (sum(found) + WIRES // 2) // WIRES) % ui
+    if codes.get("crossing_code") != mean:
+        raise ValueError(f"{path}: crossing code {codes.get('crossing_code')} is not the wires' mean {mean}")
+
+
+def _modal_checked(path, trace):
+    """MODAL's deviations: the worse level at every code, and the code its rule keeps."""
+    modal, kept = trace["modal"], trace["codes"].get("modal")
+    if not isinstance(modal, dict) or modal.get("settings") != MODAL_SETTINGS:
+        raise ValueError(f"{path}: MODAL must hold all {MODAL_SETTINGS} settings of group, victim and level")
+    if not isinstance(kept, list) or len(kept) != PAIRS:
+        raise ValueError(f"{path}: codes must hold the {PAIRS} modal codes")
+    for name in ("deviation", "low", "high"):
+        _rows(f"{path}: MODAL {name}", modal.get(name), PAIRS, parameters.MODAL_CODES, DEVIATION_LIMIT)
+    for pair in range(PAIRS):
+        _code(f"{path}: modal code of pair {pair}", kept[pair], parameters.MODAL_CODES)
+        worse = [max(low, high) for low, high in zip(modal["low"][pair], modal["high"][pair])]
+        wrong = [code for code, (value, level) in enumerate(zip(modal["deviation"][pair], worse)) if value != level]
+        if wrong:
+            raise ValueError(f"{path}: MODAL's deviation of pair {pair} is not the worse level at codes {wrong}")
+        rule = kept_modal_code(modal["deviation"][pair])
+        if kept[pair] != rule:
+            raise ValueError(f"{path}: modal code of pair {pair} is {kept[pair]}, its deviations keep {rule}")
+
+
 def read_training_trace(path):
-    """Training trace that the logic bench wrote, checked entry by entry."""
+    """Training trace that the logic bench wrote, checked against the codes it ended with."""
     try:
         trace = json.loads(Path(path).read_text())
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: not a JSON trace ({error})") from None
     if not isinstance(trace, dict):
         raise ValueError(f"{path}: a trace is one JSON object")
-    missing = {"case", "corner", "dies", "reached", "codes", "phase", "modal"} - set(trace)
+    missing = {"case", "corner", "dies", "reached", "codes", "trim_step_mv", "offset", "phase", "crossing",
+               "modal"} - set(trace)
     if missing:
         raise ValueError(f"{path}: no {', '.join(sorted(missing))} in the trace")
     if trace["reached"] != "READY":
         raise ValueError(f"{path}: the bring-up ended in {trace['reached']}, not READY")
-    if not trace["phase"] or not trace["modal"]:
-        raise ValueError(f"{path}: the trace holds no PHASE scan or no MODAL pass")
-
-    for k, scan in enumerate(trace["phase"]):
-        name = f"{path}: PHASE scan {k}"
-        _counts(f"{name} pass_map", scan.get("pass_map"), parameters.CLOCK_CODES, 1)
-        if scan.get("quadrature_map") is not None:
-            _counts(f"{name} quadrature_map", scan["quadrature_map"], parameters.CLOCK_CODES, 1)
-        ui = _code(f"{name} ui_codes", scan.get("ui_codes"), parameters.CLOCK_CODES + 1)
-        if ui == 0:
-            raise ValueError(f"{name} found no UI in codes")
-        _code(f"{name} phase_code", scan.get("phase_code"), ui)
-    for k, modal in enumerate(trace["modal"]):
-        name = f"{path}: MODAL pass {k}"
-        _code(f"{name} margin", modal.get("margin"), 4)
-        done = modal.get("done")
-        if not isinstance(done, list) or len(done) != PAIRS or not all(isinstance(d, bool) for d in done):
-            raise ValueError(f"{name}: done must be {PAIRS} flags")
-        hits = modal.get("hits")
-        if not isinstance(hits, list) or len(hits) != PAIRS:
-            raise ValueError(f"{name}: hits must hold {PAIRS} pairs")
-        for pair, row in enumerate(hits):
-            _counts(f"{name} pair {pair} hits", row, parameters.MODAL_CODES, 2**12 - 1)
-    codes = trace["codes"]
-    if not isinstance(codes, dict) or not isinstance(codes.get("modal"), list) \
-            or len(codes["modal"]) != PAIRS:
-        raise ValueError(f"{path}: codes must hold the {PAIRS} modal codes")
-    for pair, code in enumerate(codes["modal"]):
-        _code(f"{path}: modal code of pair {pair}", code, parameters.MODAL_CODES)
-    _code(f"{path}: in-phase code", codes.get("in_phase"), parameters.CLOCK_CODES)
+    if not isinstance(trace["codes"], dict):
+        raise ValueError(f"{path}: codes must be one object")
+    steps = trace["trim_step_mv"]
+    if not (isinstance(steps, list) and len(steps) == 2
+            and all(isinstance(step, (int, float)) and 0.1 < step < 10 for step in steps)):
+        raise ValueError(f"{path}: trim_step_mv must hold the trim DAC's two steps in mV")
+    _offset_checked(path, trace)
+    _phase_checked(path, trace)
+    _crossing_checked(path, trace)
+    _modal_checked(path, trace)
     return trace
 
 
-def deciding_passes(modal):
-    """For each pair, the MODAL pass that set its code: the last one before it was done."""
-    passes = []
-    for pair in range(PAIRS):
-        open_passes = [entry for entry in modal if not entry["done"][pair]]
-        if not open_passes:
-            raise ValueError(f"pair {pair} is done before any MODAL pass was recorded")
-        passes.append(open_passes[-1])
-    return passes
-
-
 def training_trace_plot(path, trace, title):
-    """MODAL's hits of each pair against modal code, and PHASE's pass maps against clock code."""
-    figure, (modal_axis, phase_axis) = plt.subplots(
-        2, 1, figsize=(6.4, 4.6), dpi=100, gridspec_kw={"height_ratios": [3, 2]})
+    """MODAL's deviation of each pair against modal code, PHASE's errors against clock code.
+
+    Returns the codes marked as kept, read back from the drawn markers.
+    """
+    figure = plt.figure(figsize=(7.0, 6.2), dpi=100)
+    grid = figure.add_gridspec(3, 2, height_ratios=[1, 1, 1.15])
+    marks = {"modal": [], "in_phase": None}
 
     # MODAL
     codes = np.arange(parameters.MODAL_CODES)
-    for pair, entry in enumerate(deciding_passes(trace["modal"])):
-        hits = np.array(entry["hits"][pair])
+    modal = trace["modal"]
+    step = sum(trace["trim_step_mv"]) / 2
+    for pair in range(PAIRS):
+        axis = figure.add_subplot(grid[pair // 2, pair % 2])
         kept = trace["codes"]["modal"][pair]
-        line, = modal_axis.plot(codes, hits, marker=".", markersize=3, linewidth=0.9,
-                                label=f"pair {pair}, margin {entry['margin']}, code {kept}")
-        modal_axis.plot(kept, hits[kept], marker="v", markersize=7, color=line.get_color(),
-                        markeredgecolor="black", markeredgewidth=0.5)
-    modal_axis.set_xlabel("modal code", fontsize=8)
-    modal_axis.set_ylabel("MODAL hits (of 1024)", fontsize=8)
-    modal_axis.set_xlim(-0.5, parameters.MODAL_CODES - 0.5)
-    modal_axis.legend(fontsize=7, loc="upper left", title="triangle: code kept", title_fontsize=7)
+        deviation = np.array(modal["deviation"][pair]) / 8
+        axis.plot(codes, np.array(modal["low"][pair]) / 8, linewidth=0.9, color="tab:blue", label="victim low")
+        axis.plot(codes, np.array(modal["high"][pair]) / 8, linewidth=0.9, color="tab:orange",
+                  label="victim high")
+        axis.plot(codes, deviation, linewidth=0.6, color="black", linestyle="--", label="worse level")
+        axis.axhspan(deviation.min(), deviation.min() + TIE_DEVIATION / 8, color="grey", alpha=0.25, linewidth=0,
+                     label="tie of the least")
+        mark, = axis.plot([kept], [deviation[kept]], marker="v", markersize=7, color="black", linestyle="none",
+                          label="code kept")
+        marks["modal"].append(int(mark.get_xdata()[0]))
+        axis.set_title(f"pair {pair}: code {kept} kept at {deviation[kept]:.2f} trim codes "
+                       f"({deviation[kept] * step:.1f} mV)", fontsize=7)
+        axis.set_xlim(-0.5, parameters.MODAL_CODES - 0.5)
+        axis.set_ylim(bottom=0)
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=7)
+        if pair % 2 == 0:
+            axis.set_ylabel("deviation (trim codes)", fontsize=7)
+        if pair // 2 == 1:
+            axis.set_xlabel("modal code", fontsize=7)
+        if pair == 0:
+            axis.legend(fontsize=6, loc="upper center", ncol=2, framealpha=0.9)
 
     # PHASE
-    rows, labels = [], []
+    axis = figure.add_subplot(grid[2, :])
+    clock = np.arange(parameters.CLOCK_CODES)
+    styles = {(False, "errors"): ("first scan, in-phase", "tab:blue", "-"),
+              (False, "quadrature_errors"): ("first scan, quadrature", "tab:green", ":"),
+              (True, "errors"): ("repeat, in-phase", "tab:red", "--")}
     for scan in trace["phase"]:
-        run = "repeat" if scan["repeat"] else "first"
-        rows.append((np.array(scan["pass_map"]), scan))
-        labels.append(f"{run}, in-phase")
-        if scan["quadrature_map"] is not None:
-            rows.append((np.array(scan["quadrature_map"]), None))
-            labels.append(f"{run}, quadrature")
-    cells = np.array([row for row, _ in rows])
-    phase_axis.imshow(cells, aspect="auto", cmap=matplotlib.colors.ListedColormap(["tab:red", "#cfe8cf"]),
-                      vmin=0, vmax=1, extent=(-0.5, parameters.CLOCK_CODES - 0.5, len(rows) - 0.5, -0.5),
-                      interpolation="nearest")
-    for y, (_, scan) in enumerate(rows):
-        if scan is None:
-            continue
-        kept, ui = scan["phase_code"], scan["ui_codes"]
-        phase_axis.plot(kept, y, marker="v", markersize=7, color="black")
-        for later in range(kept + ui, parameters.CLOCK_CODES, ui):
-            phase_axis.plot(later, y, marker="v", markersize=7, color="black", fillstyle="none")
-    phase_axis.set_yticks(range(len(rows)))
-    phase_axis.set_yticklabels(labels, fontsize=7)
-    phase_axis.set_xlabel("rx_clock_delay code (red: PRBS7 errors, green: error-free)", fontsize=8)
-    widths = sorted({scan["ui_codes"] for scan in trace["phase"]})
-    phase_axis.set_title(f"PHASE kept in-phase code {trace['codes']['in_phase']} (filled triangle), "
-                         f"UI = {' and '.join(map(str, widths))} codes (open triangle one UI later)",
-                         fontsize=8)
+        for key in ("errors", "quadrature_errors"):
+            if scan.get(key) is not None:
+                label, colour, style = styles[(scan["repeat"], key)]
+                axis.step(clock, scan[key], where="mid", color=colour, linestyle=style, linewidth=1.0, label=label)
+    kept = trace["codes"]["in_phase"]
+    line = axis.axvline(kept, color="black", linewidth=1.2, label=f"in-phase code kept ({kept})")
+    marks["in_phase"] = int(line.get_xdata()[0])
+    crossing = trace["codes"].get("crossing_code")
+    if crossing is not None:
+        axis.axvline(crossing, color="grey", linewidth=0.9, linestyle="-.",
+                     label=f"quadrature code at the crossing ({crossing})")
+    axis.set_yscale("symlog", linthresh=1)
+    axis.set_ylim(-0.2, 3e4)
+    axis.set_xlim(-0.5, parameters.CLOCK_CODES - 0.5)
+    axis.set_xlabel("rx_clock_delay code", fontsize=7)
+    axis.set_ylabel("PRBS7 errors in 64 words", fontsize=7)
+    ui = trace["phase"][0]["ui_codes"]
+    axis.set_title(f"PHASE: errors of the eight wires at each code, UI = {ui} codes", fontsize=7)
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=6, loc="upper center", ncol=3)
 
-    for axis in (modal_axis, phase_axis):
-        axis.tick_params(labelsize=7)
-    modal_axis.grid(alpha=0.3)
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+    return marks
 
 
 # =============================================================================
@@ -350,7 +483,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lenmodo.plots", description="datasheet plots")
     commands = parser.add_subparsers(dest="command", required=True)
     training = commands.add_parser("training", help="training trace of a logic bench run")
-    training.add_argument("trace", help="training_trace_tt.json of the bench's bring-up case")
+    training.add_argument("trace", help="training_trace_<corner>.json of the bench's bring-up case")
     training.add_argument("--out", required=True, help="PNG to write")
     margin = commands.add_parser("margin", help="model eye height against sampling instant")
     margin.add_argument("parameters", nargs="+", help="parameter files, one a corner")
