@@ -1,11 +1,14 @@
 # =============================================================================
-# test_logic.py -- logic bench, reset test and synthesis report readers
+# test_logic.py -- logic bench, training trace, reset test and synthesis readers
 # =============================================================================
+
+import json
+from types import SimpleNamespace
 
 import pytest
 
 from lenmodo import logicbench, logiccases, resetbench, synthbench
-from lenmodo.logiccases import decode_controls, decode_status
+from lenmodo.logiccases import TrainingTrace, decode_controls, decode_status
 
 STAT = """
 === rx_half ===
@@ -154,3 +157,159 @@ def test_missing_source_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logicbench, "SOURCES", logicbench.SOURCES + ["rtl/absent.sv"])
     with pytest.raises(RuntimeError, match="absent.sv"):
         logicbench.build(tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Training trace
+# -----------------------------------------------------------------------------
+
+class Reading:
+    """A value as cocotb gives it: unsigned through int(), two's complement through to_signed()."""
+
+    def __init__(self, value, width):
+        self.width = width
+        self.unsigned = value & ((1 << width) - 1)
+
+    def __int__(self):
+        return self.unsigned
+
+    def to_signed(self):
+        return self.unsigned - (1 << self.width) if self.unsigned >> (self.width - 1) else self.unsigned
+
+
+class Signal:
+    def __init__(self, value=0, width=16):
+        self.value = Reading(value, width)
+
+
+def recorder(**signals):
+    receive = SimpleNamespace(**{name: Signal() for name in ("code", "group", "turn", "level", "quadrature_scan")})
+    receive.flip_point = [Signal(0, 10) for _ in range(16)]
+    receive.quiet_sum = [Signal(0, 11) for _ in range(16)]
+    receive.trim_of = [Signal(0, 8) for _ in range(16)]
+    for name, value in signals.items():
+        setattr(receive, name, value)
+    return TrainingTrace(SimpleNamespace(receive=receive)), receive
+
+
+def results(ones=(), errors=()):
+    value = 0
+    for slicer, count in enumerate(ones):
+        value |= count << (16 * 8 + 10 * slicer)
+    for wire, count in enumerate(errors):
+        value |= count << (16 * wire)
+    return Signal(value, 16 * 10 + 8 * 16)
+
+
+def test_modal_deviation_is_the_worse_slicer_of_each_pair_at_its_level():
+    trace, receive = recorder()
+    receive.code, receive.group, receive.turn, receive.level = Signal(5), Signal(1), Signal(1), Signal(1)
+
+    # pair 1's victim slicers 6 and 7, pair 3's 14 and 15; quiet sums of two flip points in quarter codes
+    for slicer, quiet, flip in ((6, -20, -4), (7, -20, -17), (14, 40, 150), (15, 40, 30)):
+        receive.quiet_sum[slicer] = Signal(quiet, 11)
+        receive.flip_point[slicer] = Signal(flip, 10)
+    trace._modal(26, 11)
+    receive.code = Signal(6)
+    trace._modal(11, 9)
+    assert trace.levels["high"][1][5] == 14     # 2 * -17 + 20, below the quiet level
+    assert trace.levels["high"][3][5] == 255    # 2 * 150 - 40, at rx_half's saturation
+    assert not any(trace.levels["high"][0]) and not any(trace.levels["high"][2])
+    assert not any(map(any, trace.levels["low"]))
+
+    # a later victim of the same level only raises it
+    receive.code, receive.turn = Signal(5), Signal(0)
+    for slicer in (4, 5):
+        receive.quiet_sum[slicer] = Signal(-20, 11)
+    receive.flip_point[4] = Signal(-10, 10)
+    receive.flip_point[5] = Signal(-5, 10)
+    trace._modal(26, 11)
+    trace._modal(11, 9)
+    assert trace.levels["high"][1][5] == 14
+    receive.flip_point[4] = Signal(-20, 10)
+    trace._modal(26, 11)
+    trace._modal(11, 12)
+    assert trace.levels["high"][1][5] == 20
+    assert trace.settings == 0
+
+    # the last code of a setting counts it
+    receive.code = Signal(31)
+    trace._modal(26, 11)
+    trace._modal(11, 12)
+    assert trace.settings == 1
+
+
+def test_modal_deviation_array_is_read_by_pair_and_code():
+    trace, receive = recorder(deviation=[Signal(k % 256, 8) for k in range(128)])
+    trace._modal(12, 13)
+    assert trace.deviation[0][:3] == [0, 1, 2]
+    assert trace.deviation[2][31] == 95
+    assert [len(row) for row in trace.deviation] == [32] * 4
+
+
+def test_phase_errors_are_summed_over_the_wires_at_the_scanned_code():
+    trace, receive = recorder(pass_map=Signal(~(1 << 7), 64), quadrature_map=Signal(~(1 << 9), 64),
+                              repeat_phase=Signal(0), ui_codes=Signal(44), phase_code=Signal(14))
+    trace._phase(0, 1)
+    receive.code = Signal(7)
+    trace._phase(2, 3)
+    receive.result_data = results(errors=range(1, 9))
+    receive.code = Signal(8)
+    trace._phase(4, 2)
+    receive.quadrature_scan, receive.code = Signal(1), Signal(9)
+    trace._phase(2, 3)
+    receive.result_data = results(errors=[0, 0, 0, 500])
+    trace._phase(4, 5)
+    trace._phase(20, 14)
+    scan, = trace.phase
+    assert scan["errors"][7] == 36 and scan["errors"][8] is None
+    assert scan["quadrature_errors"][9] == 500
+    assert scan["pass_map"][6:9] == [1, 0, 1] and scan["quadrature_map"][9] == 0
+    assert (scan["repeat"], scan["ui_codes"], scan["phase_code"]) == (False, 44, 14)
+
+
+def test_offset_and_crossing_read_the_counted_slicers():
+    trace, receive = recorder(result_data=results(ones=[3 * s + 1 for s in range(16)]))
+    receive.level = Signal(1)
+    for slicer in range(16):
+        receive.trim_of[slicer] = Signal(slicer - 8, 8)
+    trace._offset(4, 2)
+    step, = trace.offset[1]["steps"]
+    assert step["ones"] == [3 * s + 1 for s in range(16)]
+    assert step["trim"][:2] == [-8, -7]
+    assert not trace.offset[0]["steps"]
+
+    receive.start_code, receive.turn, receive.code, receive.quadrature_code = Signal(36), Signal(1), Signal(3), Signal(39)
+    trace._crossing(5, 6)
+    trace._crossing(6, 4)
+    step, = trace.crossing["steps"]
+    assert step == {"turn": 1, "code": 3, "quadrature_code": 39, "ones": [6 * w + 1 for w in range(8)]}
+    assert trace.crossing["start_code"] == 36
+
+
+def test_trace_of_a_failed_or_unwatched_training_fails_its_check(monkeypatch, tmp_path):
+    monkeypatch.setenv("LENMODO_RESULT", str(tmp_path / "result.json"))
+    receive = SimpleNamespace(trim_step_positive=1.58e-3, trim_step_negative=1.68e-3)
+    front = SimpleNamespace(seed=11, link=SimpleNamespace(receive=receive))
+    bench = SimpleNamespace(checks=[])
+    bench.check = lambda name, passed, detail: bench.checks.append((name, passed, detail))
+
+    # a PHASE scan cut short by FAIL is written, and the reader refuses it
+    trace, _ = recorder()
+    trace._phase(0, 1)
+    path = trace.write("bring_up_at_each_corner", front, "tt", "FAIL", {"in_phase": 63})
+    assert path.name == "training_trace_tt.json"
+    assert json.loads(path.read_text())["phase"][0]["unfinished"] is True
+    logiccases.trace_check(bench, "tt", path)
+
+    # a watcher that read nothing leaves a trace without OFFSET's searches
+    trace, _ = recorder()
+    path = trace.write("bring_up_at_each_corner", front, "ss", "READY", {"in_phase": 25})
+    logiccases.trace_check(bench, "ss", path)
+    logiccases.trace_check(bench, "ff", tmp_path / "training_trace_ff.json")
+
+    assert [(name, passed) for name, passed, _ in bench.checks] == [
+        ("tt: training trace", False), ("ss: training trace", False), ("ff: training trace", False)]
+    assert "not READY" in bench.checks[0][2]
+    assert "OFFSET" in bench.checks[1][2]
+    assert "No such file" in bench.checks[2][2]
