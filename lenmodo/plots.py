@@ -506,8 +506,8 @@ def main(argv=None):
 
     if args.command == "training":
         trace = read_training_trace(args.trace)
-        training_trace_plot(args.out, trace, f"Training at {trace['corner']}, logic bench "
-                                             "(RTL on the link model)")
+        training_trace_plot(args.out, trace, f"Training at {trace['corner']}, logic bench, RTL on the link model, "
+                                             f"front seed {trace.get('seed')} (lenmodo.plots training)")
         return 0
 
     codes = logic_in_phase_codes(args.logic) if args.logic else {}
