@@ -270,8 +270,16 @@ def test_fext_table_samples_the_quiet_victim_at_the_crossing(link):
     codes = [0, 4, 8, 12]
     table = switched.fext_table()
     assert table.shape == (32, 2, 2)
-    expected = np.abs(quiet_samples(link, switched, codes, 0)).max(axis=-1)
-    assert np.allclose(table[codes, :, 0], expected, atol=0.8e-3)
+    # One switched bit's pulse superposes to the sign-flipping part of the quiet
+    # victim's deviation, half the difference of its two slicers' samples, and
+    # carries no same-sign part, the unit-driver front's own term. At code 12 that
+    # part is -0.87 mV at the crossing, so the whole deviation differs by it. The
+    # sign-flipping parts agree within 0.013 mV at these codes (tt dies).
+    samples = quiet_samples(link, switched, codes, 0)
+    flipping = np.abs(samples[..., 0] - samples[..., 1]) / 2
+    same = (samples[..., 0] + samples[..., 1]) / 2
+    assert np.allclose(table[codes, :, 0], flipping, atol=0.05e-3)
+    assert np.abs(same).max() > 0.5e-3
     assert abs(switched.least_fext_code() - int(np.argmin(np.abs(quiet_samples(link, switched, range(32), 0))
                                                            .max(axis=(1, 2))))) <= 1
     assert table[0].max() > 4 * table.max(axis=(1, 2)).min()
@@ -564,18 +572,20 @@ def test_neighbouring_pair_reaches_a_quiet_wire(link):
     controls = crossing_controls(Front(link), modal=8)
     aggressor = [0x55, 0x55, 0, 0, 0, 0, 0, 0]
 
-    def deviation(front):
+    def volts(front):
         for _ in range(WARM_UP):
             front.transmit(aggressor)
             front.receive_volts(controls, 1)
         front.transmit_words([aggressor] * 8)
-        volts = front.receive_volts(controls, 8)
-        return volts - volts.mean(axis=1, keepdims=True)
+        return front.receive_volts(controls, 8)
 
-    coupled = deviation(Front(link, impairments=Impairments(neighbours=True), noise=0.0))
-    alone = deviation(Front(link, impairments=Impairments(), noise=0.0))
-    assert not alone[2:].any()
-    assert not coupled[4:].any()
+    # a quiet wire out of reach holds one value exactly; its mean can differ from
+    # that value by a rounding step, so it is compared with its own first sample
+    coupled_volts = volts(Front(link, impairments=Impairments(neighbours=True), noise=0.0))
+    alone = volts(Front(link, impairments=Impairments(), noise=0.0))
+    assert np.array_equal(alone[2:], np.repeat(alone[2:, :1], alone.shape[1], axis=1))
+    assert np.array_equal(coupled_volts[4:], np.repeat(coupled_volts[4:, :1], alone.shape[1], axis=1))
+    coupled = coupled_volts - coupled_volts.mean(axis=1, keepdims=True)
 
     # known answer: the bus's pulses of both bits of pair 0 at each wire of pair 1, over the toggle
     bus = link.bit_responses(8, on_bus=True, fitted=True)
