@@ -25,9 +25,18 @@ DC_FREQUENCY    = 1.0          # Hz, stands in for DC so that a lossless line so
 RAMP_10_90      = 0.8          # 10-90 % time over the length of a linear ramp
 
 PRBS_SHIFTS     = (0, 64)      # PRBS7 start of wires 0 and 1, as in the lane
-MODAL_SAMPLES   = 256          # decisions of each slicer at each trim step of the search
 TRAINING_SEED   = 1
 TRIM_CODES      = 63           # magnitude of the sign and 6-bit trim DAC
+
+# MODAL as the logic runs it; flip points in quarter trim codes, deviations in eighths
+MODAL_SAMPLES   = 32           # decisions of each slicer a search step (8 word cycles)
+QUIET_SEARCH    = (8, 4)       # codes below OFFSET's code, bits: 16 codes
+FIRST_SEARCH    = (16, 5)      # modal code 0, codes below the quiet level: 32 codes
+TRACK_SEARCH    = (2, 2)       # later codes, below the last flip code: 4 codes
+QUARTER_WEIGHT  = 13           # of 64 quarter codes a one: 1 mV rms spreads the count 20 ones a code
+TIE_DEVIATION   = 2            # eighths: a quarter code, the count's resolution
+DEAD_DEVIATION  = 16           # eighths: an aggressor at or below at every code is dead
+DEVIATION_LIMIT = 255          # eighths, the register's saturation
 
 # package and decoupling of VDRV, as the droop bench holds them
 PACKAGE_RESISTANCE    = 0.1        # ohm
@@ -238,6 +247,16 @@ def pick_least(values, tolerance=0):
     runs = np.split(tied, np.flatnonzero(np.diff(tied) > 1) + 1)
     longest = max(runs, key=len)
     return int(longest[(len(longest) - 1) // 2])
+
+
+def flip_point(trim, ones):
+    """Trim code where half the samples read one, in quarter codes, from one search step's count.
+
+    The count's excess over half moves the point from the step's code by 13/64
+    of a quarter code a one, rounded to the nearest, up to three quarters either way.
+    """
+    excess = np.asarray(ones) - MODAL_SAMPLES // 2
+    return 4 * np.asarray(trim) + (excess * QUARTER_WEIGHT + 32) // 64
 
 
 def open_centre(heights):
@@ -523,10 +542,10 @@ class Fext(NamedTuple):
 
 class Training(NamedTuple):
     code:             int
-    deviations:       tuple     # trim codes, worse victim at the worse level, one a modal code
-    levels:           tuple     # (quiet low, quiet high), worse victim, each one a code
-    noise_floor:      int       # trim codes that noise alone gives at the quiet level
-    quiet_codes:      tuple     # ((victim 0, victim 1) low, (victim 0, victim 1) high)
+    deviations:       tuple     # trim codes, worse victim, level and slicer, one a modal code
+    levels:           tuple     # (quiet low, quiet high), worse victim and slicer, each one a code
+    noise_floor:      float     # trim codes at or below which an aggressor is dead
+    quiet_codes:      tuple     # trim codes, ((victim 0, victim 1) low, (victim 0, victim 1) high), both slicers' mean
     quadrature_code:  int
     sample_phase:     float     # s after the data launch mid-step, modulo the UI
 
@@ -1368,6 +1387,13 @@ class Link:
         step = rx.trim_step_positive if code >= 0 else rx.trim_step_negative
         return self.reference + rx.slicer_offset + code * step
 
+    def trim_thresholds(self, codes):
+        """Slicer thresholds at an array of trim codes, V."""
+        rx = self.receive
+        codes = np.asarray(codes)
+        steps = np.where(codes >= 0, rx.trim_step_positive, rx.trim_step_negative)
+        return self.reference + rx.slicer_offset + codes * steps
+
     def quiet_code(self, level):
         """Lowest trim code whose threshold sits at or above a level (the flip code)."""
         for code in range(-TRIM_CODES, TRIM_CODES + 1):
@@ -1391,79 +1417,94 @@ class Link:
         offsets = np.abs(fold(self._instants() - crossing))
         return int(np.argmin(offsets)), crossing
 
-    def search_deviation(self, samples, quiet, noise, rng):
-        """Trim codes that a victim's samples reach beyond its quiet code, above and below.
+    def search_flip(self, volts, low, bits, noise, rng):
+        """One slicer search of MODAL: successive approximation over 2**bits codes from low upwards.
 
-        samples are the victim's far-end volts at its decision instants, (...,
-        slicers); quiet is its quiet trim code, one for each entry of the
-        leading axes. The trim steps away from the quiet code one code at a
-        time, each step taking MODAL_SAMPLES decisions of each slicer with
-        Gaussian noise, and the deviation is the number of steps that still
-        read a one above (a zero below) before the first that reads none.
-        Returns the larger of the two, (...).
+        Each step sets its bit where more than half of MODAL_SAMPLES noisy
+        decisions read one, so the search ends on the highest code below the
+        flip. Returns that code and the flip point in quarter codes from the
+        last step's count, each shaped like volts and low broadcast together.
         """
-        samples = np.asarray(samples, dtype=float)
-        quiet = np.asarray(quiet)
-        steps = np.arange(1, TRIM_CODES + 1)
-        found = []
-        for sign in (1, -1):
-            codes = np.clip(quiet[..., None] + sign * steps, -TRIM_CODES, TRIM_CODES)
-            thresholds = np.vectorize(self.trim_threshold)(codes)
-            draws = rng.standard_normal(samples.shape + (steps.size, MODAL_SAMPLES)) * noise
-            decided = samples[..., None, None] + draws
-            if sign > 0:
-                reached = np.any(decided > thresholds[..., None, :, None], axis=-1)
-            else:
-                reached = np.any(decided < thresholds[..., None, :, None], axis=-1)
-            reached = reached.any(axis=-2)               # either slicer
-            stopped = np.argmin(reached, axis=-1)
-            found.append(np.where(reached.all(axis=-1), steps.size, stopped))
-        return np.maximum(*found)
+        volts, low = np.broadcast_arrays(np.asarray(volts, dtype=float), np.asarray(low, dtype=int))
+        found = np.zeros(low.shape, dtype=int)
+        for bit in range(bits - 1, -1, -1):
+            trial = found | (1 << bit)
+            thresholds = self.trim_thresholds(np.clip(low + trial, -TRIM_CODES, TRIM_CODES))
+            decided = volts[..., None] + noise * rng.standard_normal(low.shape + (MODAL_SAMPLES,))
+            ones = np.count_nonzero(decided > thresholds[..., None], axis=-1)
+            if bit == 0:
+                point = flip_point(low + trial, ones)
+            found = np.where(ones > MODAL_SAMPLES // 2, trial, found)
+        return np.clip(low + found, -TRIM_CODES, TRIM_CODES), point
+
+    def search_deviation(self, samples, held, offset, noise, rng):
+        """Deviation of a slicer's flip point from its quiet level at every modal code, eighths of a trim code.
+
+        samples are the victim's volts at the slicer's instant with the partner
+        toggling, (codes, ...); held are its volts with the partner held low
+        and held high, (2, ...); offset is OFFSET's code at the victim's level,
+        (...). The quiet level is the sum of the two held flip points in
+        quarter codes, their mean in eighths. Code 0 searches 32 codes from 16
+        below it, and every later code 4 codes from 2 below the last flip code.
+        Returns the deviations (codes, ...) and the quiet levels (...), eighths.
+        """
+        below, bits = QUIET_SEARCH
+        quiet = sum(self.search_flip(volts, np.clip(offset - below, -TRIM_CODES, TRIM_CODES), bits, noise, rng)[1]
+                    for volts in held)
+
+        below, bits = FIRST_SEARCH
+        low = np.clip(((quiet + 4) >> 3) - below, -TRIM_CODES, TRIM_CODES)
+        deviations = []
+        for volts in samples:
+            code, point = self.search_flip(volts, low, bits, noise, rng)
+            deviations.append(np.minimum(np.abs(2 * point - quiet), DEVIATION_LIMIT))
+            below, bits = TRACK_SEARCH
+            low = np.clip(code - below, -TRIM_CODES, TRIM_CODES)
+        return np.array(deviations), quiet
 
     def train(self, seed=TRAINING_SEED, sample_offset=0.0):
-        """MODAL on the pair: each victim's deviation from its quiet level, the trim DAC as an ADC.
+        """MODAL on the pair: each slicer's flip point against its quiet level, the trim DAC as an ADC.
 
-        For every code each victim in turn is held quiet low and then quiet
-        high while its partner toggles 1010, and both of its slicers decide at
-        the quadrature instants. Its quiet code is the mean of its flip codes
-        with the partner held low and held high. The deviation of a code is the
-        worse victim's at the worse level, and the code of least deviation is
-        kept, with every code within one trim code of it tied and the centre of
-        the tie taken. sample_offset moves the quadrature instants from where
-        CROSSING put them, positive later, for a quadrature path with a timing
-        error of its own.
+        Each victim in turn is held quiet low and then quiet high, and both of
+        its slicers decide at the quadrature instants. A code's deviation is the
+        largest of both victims, levels and slicers, and the code kept is the
+        centre of the longest run of codes within TIE_DEVIATION of the least.
+        An aggressor whose victim stays at or below DEAD_DEVIATION at every
+        code and level ends training. sample_offset moves the quadrature
+        instants from where CROSSING put them, positive later, for a quadrature
+        path with a timing error of its own.
         """
         rng = np.random.default_rng(seed)
         quadrature, _ = self.quadrature_code()
         phase = float(np.mod(self._instants()[quadrature] + sample_offset, UI))
         instants = phase + np.array([0, UI])
-        noise = self.budget.slicer_noise
         far = self.dc_levels()["far"]
 
-        by_level, quiet_codes = [], []
-        for level in (0, 1):
-            waves = self.quiet_victim_waveforms(range(parameters.MODAL_CODES), level)
-            samples = np.array([[self._sample(wave, instants) for wave in victims] for victims in waves])
-            flips = [(self.quiet_code(far[(level, partner)][0]), self.quiet_code(far[(partner, level)][1]))
-                     for partner in (0, 1)]
-            quiet = tuple(int(math.floor((flips[0][victim] + flips[1][victim]) / 2)) for victim in (0, 1))
-            quiet_codes.append(quiet)
-            codes = np.broadcast_to(np.array(quiet), samples.shape[:2])
-            by_level.append(self.search_deviation(samples, codes, noise, rng))
-        deviations = np.stack(by_level)                   # (levels, codes, victims)
-        worse_victim = deviations.max(axis=2)             # (levels, codes)
-        worse = worse_victim.max(axis=0)
+        # victims' volts by (level, victim), each slicer on the last axis
+        toggled = np.array([[[self._sample(wave, instants) for wave in victims]
+                             for victims in self.quiet_victim_waveforms(range(parameters.MODAL_CODES), level)]
+                            for level in (0, 1)]).transpose(1, 0, 2, 3)
+        held = np.array([[[far[(level, partner)][0], far[(partner, level)][1]] for level in (0, 1)]
+                         for partner in (0, 1)])
+        offset = np.array([[self.quiet_code(far[(level, level)][victim]) - 1 for victim in (0, 1)]
+                           for level in (0, 1)])
+        deviations, quiet = self.search_deviation(toggled, np.repeat(held[..., None], 2, axis=-1),
+                                                  np.repeat(offset[..., None], 2, axis=-1),
+                                                  self.budget.slicer_noise, rng)
 
-        # noise alone: a victim sitting on its quiet level
-        levels = [self.quiet_levels(level) for level in (0, 1)]
-        still = np.array([[[levels[level][victim]] * 2 for victim in (0, 1)] for level in (0, 1)])
-        floor = int(self.search_deviation(still, np.array(quiet_codes), noise, rng).max())
-        if worse.max() <= floor:
-            raise TrainingError(f"dead aggressor: no modal code moves a victim beyond the noise's "
-                                f"{floor} trim codes")
-        return Training(pick_least(worse, tolerance=1), tuple(int(d) for d in worse),
-                        tuple(tuple(int(d) for d in row) for row in worse_victim), floor,
-                        tuple(quiet_codes), quadrature, phase)
+        # dead aggressor: its victim is the other wire
+        for aggressor in (0, 1):
+            if deviations[:, :, 1 - aggressor].max() <= DEAD_DEVIATION:
+                raise TrainingError(f"dead aggressor: wire {aggressor} moves its victim by at most "
+                                    f"{DEAD_DEVIATION / 8:g} trim codes at every modal code")
+
+        by_level = deviations.max(axis=(2, 3))            # (codes, levels)
+        worse = by_level.max(axis=1)
+        return Training(pick_least(worse, tolerance=TIE_DEVIATION), tuple(float(d) / 8 for d in worse),
+                        tuple(tuple(float(d) / 8 for d in by_level[:, level]) for level in (0, 1)),
+                        DEAD_DEVIATION / 8,
+                        tuple(tuple(float(quiet[level, victim].mean()) / 8 for victim in (0, 1)) for level in (0, 1)),
+                        quadrature, phase)
 
     @cached_property
     def training(self):
