@@ -283,12 +283,13 @@ def test_modal_training_finds_least_deviation(dies, driver):
     step = link.receive.trim_step_positive
     print(f"\n{driver} driver: least deviation at code {np.argmin(deviations)}, trained code {training.code}, "
           f"deviations {training.deviations}")
-    # every code within one trim code of the least ties, so the code lies within
-    # the span of codes whose deviation is within two trim codes of the least
-    tied = np.flatnonzero(deviations <= deviations.min() + 2 * step)
+    # the flip points are read to a quarter code and tie within a quarter code, so
+    # the code lies among those whose deviation is within one trim code of the least
+    tied = np.flatnonzero(deviations <= deviations.min() + step)
     assert tied[0] <= training.code <= tied[-1]
+    assert training.code == model.pick_least(np.array(training.deviations) * 8, tolerance=model.TIE_DEVIATION)
     assert np.array_equal(np.max(training.levels, axis=0), training.deviations)
-    assert min(training.deviations) > training.noise_floor - 1
+    assert training.noise_floor == 2
     assert training.deviations[-1] > training.deviations[training.code] + 2
     low = link.fext(training.code, 0).worse / link.fext(0, 0).worse
     high = link.fext(training.code, 1).worse / link.fext(0, 1).worse
@@ -312,25 +313,64 @@ def test_a_same_sign_glitch_moves_the_trained_code(dies, noise):
     assert abs(dipped.code - int(np.argmin(deviations))) <= 1
 
 
-def test_the_search_takes_the_larger_deviation_either_way(link):
-    # A victim 5 trim codes above its quiet code reads ones for 5 codes upward
-    # and no zero downward, and the mirror case the reverse; without noise.
+def test_the_flip_point_is_read_from_the_count():
+    # 13/64 of a quarter code a one past half of 32 samples, to the nearest
+    assert model.flip_point(10, 16) == 40
+    assert model.flip_point(10, 21) == 41
+    assert model.flip_point(10, 11) == 39
+    assert model.flip_point(10, 32) == 43
+    assert model.flip_point(10, 0) == 37
+    assert model.flip_point(-3, 26) == -10
+    assert model.flip_point(-3, 6) == -14
+
+
+def test_the_search_reads_a_known_flip_point(link):
+    # no noise: the search ends on the highest code below the level, and the
+    # last step's count, all or none, reads three quarters either way from it
     rng = np.random.default_rng(0)
     step = link.receive.trim_step_positive
-    quiet = 10
-    level = link.trim_threshold(quiet)
-    for above, below in ((5, 0), (0, 5), (2, 7), (7, 2)):
-        samples = np.array([level + (above + 0.5) * step if above else level,
-                            level - (below + 0.5) * step if below else level])
-        found = link.search_deviation(samples[None, :], np.array([quiet]), 0.0, rng)
-        assert int(found[0]) == max(above, below)
-    noisy = link.search_deviation(np.full((200, 2), level), np.full(200, quiet), 1e-3, rng)
-    assert 1 <= noisy.mean() <= 3
+    for code in (-20, 3, 11):
+        level = link.trim_threshold(code) + 0.4 * step
+        found, point = link.search_flip(level, code - 8, 4, 0.0, rng)
+        assert int(found) == code
+        assert int(point) in (4 * code + 1, 4 * code + 3)
+
+    # 1 mV rms: the count reads the level to about a quarter code; a count taken
+    # most of a code from the flip has left its linear part and reads 0.11 code high
+    # at a quarter code (5.36, 5.55 and 5.76 over 400 searches)
+    levels = link.trim_threshold(5) + np.array([0.25, 0.5, 0.75]) * step
+    _, points = link.search_flip(np.repeat(levels, 400).reshape(3, 400), -3, 4, 1e-3, rng)
+    assert points.mean(axis=1) / 4 == pytest.approx([5.25, 5.5, 5.75], abs=0.15)
+    assert np.all(np.diff(points.mean(axis=1)) > 0.5)
+
+
+def test_the_search_takes_the_larger_deviation_either_way(link):
+    # The victim's two slicers deviate 3 and 1 trim codes from its quiet level,
+    # in both orders and with both signs; the deviation is read in eighths.
+    rng = np.random.default_rng(0)
+    step = link.receive.trim_step_positive
+    quiet = link.trim_threshold(10) + 0.5 * step
+    held = np.array([quiet - 0.5 * step, quiet + 0.5 * step])[:, None, None] * np.ones((2, 300, 2))
+    offset = np.full((300, 2), link.quiet_code(quiet) - 1)
+    for first, second in ((3, -1), (-1, 3), (-3, 1), (1, -3)):
+        samples = quiet + np.array([first, second]) * step * np.ones((1, 300, 2))
+        deviations, sums = link.search_deviation(samples, held, offset, 1e-3, rng)
+        assert sums.mean() / 8 == pytest.approx(10.5, abs=0.1)
+        assert deviations.max(axis=-1).mean() / 8 == pytest.approx(3, abs=0.2)
+        assert deviations[..., np.argmin(np.abs([first, second]))].mean() / 8 == pytest.approx(1, abs=0.2)
 
 
 def test_the_least_code_and_its_tie(dies):
     assert model.pick_least([5, 3, 1, 4, 6]) == 2
     assert model.pick_least([6, 4, 1, 3, 5]) == 2
+    tie = model.TIE_DEVIATION
+    assert tie == 2 and model.DEAD_DEVIATION == 16
+    # a quarter code of eighths ties, three eighths do not
+    assert model.pick_least([20, 13, 15, 14, 20], tolerance=tie) == 2
+    assert model.pick_least([20, 13, 16, 14, 15, 20], tolerance=tie) == 3
+    assert model.pick_least([20, 15, 14, 16, 13, 20], tolerance=tie) == 1
+    assert model.pick_least([10, 12, 13, 10], tolerance=tie) == 0
+    assert model.pick_least([10, 12, 12, 10], tolerance=tie) == 1
     assert model.pick_least([9, 2, 3, 3, 9, 9], tolerance=1) == 2
     assert model.pick_least([9, 9, 3, 3, 2, 9], tolerance=1) == 3
     assert model.pick_least([4, 2, 9, 3, 3, 3, 9], tolerance=1) == 4
@@ -344,8 +384,10 @@ def test_quadrature_error_moves_the_training_samples(link):
     late = link.train(sample_offset=20e-12)
     assert late.sample_phase == pytest.approx(np.mod(link.training.sample_phase + 20e-12, UI), abs=1e-15)
     assert abs(late.code - link.trained_code) <= 3
-    early = link.train(sample_offset=-UI / 2)
-    assert max(early.deviations) - min(early.deviations) < max(link.training.deviations) - min(link.training.deviations)
+    # half a UI from the crossing the partner moves the victim by half a trim code
+    # at most, within the two codes that call an aggressor dead
+    with pytest.raises(TrainingError, match="dead aggressor"):
+        link.train(sample_offset=-UI / 2)
 
 
 def test_switched_driver_follows_the_ladder(link):
@@ -367,11 +409,32 @@ def test_a_dead_aggressor_fails_training(dies):
     quiet = link.quiet_levels()[0]
     assert link.fext_table().max() < 0.05e-3
     assert link.trim_threshold(link.quiet_code(quiet)) - quiet > 2 * link.fext(0).worse
-    with pytest.raises(TrainingError, match="dead aggressor"):
+    with pytest.raises(TrainingError, match="dead aggressor: wire 0"):
         link.train()
+    noisy = Link(replace(transmit, modal_delay=(0.0,) * 32), receive, pair=uncoupled)
+    with pytest.raises(TrainingError, match="dead aggressor"):
+        noisy.train()
 
     live = Link(*dies, budget=Budget(slicer_noise=0.0)).train()
-    assert live.noise_floor == 0 and max(live.deviations) > 3
+    assert max(live.deviations) > 3
+
+
+def test_the_dead_aggressor_floor_is_two_trim_codes(link, monkeypatch):
+    # deviations (codes, levels, victims, slicers) in eighths, victim 1 heard by wire 0
+    def searched(loudest, victim):
+        def search(samples, held, offset, noise, rng):
+            deviations = np.full(samples.shape, 40)
+            deviations[:, :, victim] = 0
+            deviations[7, 1, victim, 0] = loudest
+            return deviations, np.zeros(samples.shape[1:], dtype=int)
+        return search
+
+    for victim in (0, 1):
+        monkeypatch.setattr(link, "search_deviation", searched(model.DEAD_DEVIATION, victim))
+        with pytest.raises(TrainingError, match=f"dead aggressor: wire {1 - victim}"):
+            link.train()
+        monkeypatch.setattr(link, "search_deviation", searched(model.DEAD_DEVIATION + 1, victim))
+        assert link.train().deviations[7] == 5
 
 
 # =============================================================================
@@ -418,7 +481,12 @@ def test_synthetic_figures(link, dies):
     assert figures["level_low_near_mv"] == pytest.approx(173.5, abs=1.0)
     assert figures["level_high_near_mv"] == pytest.approx(266.0, abs=1.0)
     assert 40 < figures["pattern_eye_height_mv"] < 46
-    assert figures["fext_ratio_low"] < 0.35
+    # MODAL holds the worse level's deviation least, so the trained code keeps the
+    # worse level's ratio near its least over the codes (0.612 at code 9 against
+    # 0.578 at code 10), while the quiet-low ratio alone is 0.383 there
+    low, high = link.fext_table(level=0).max(axis=1), link.fext_table(level=1).max(axis=1)
+    assert figures["fext_ratio"] < np.maximum(low / low[0], high / high[0]).min() + 0.05
+    assert figures["fext_ratio_low"] < 0.45
     assert figures["fext_ratio"] == pytest.approx(max(figures["fext_ratio_low"], figures["fext_ratio_high"]))
     assert figures["bus_ber_log10"] < -12
     assert abs(figures["sample_offset_ps"]) <= 4.5
