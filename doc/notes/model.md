@@ -8,7 +8,7 @@ The driver enters the model as the sum of its four sub-driver units (E0, E1, O0 
 
 The eye of the bus takes each effect once. The crosstalk of all seven aggressors, the exchange glitch included, closes the height at the sampling instant and moves the edges at the threshold, the rail droop and the residual offset come off the height as their own lines, and the BER is read from a bathtub of the convolved noise, jitter and deterministic distributions (sections 2.4 and 3).
 
-The model computes the bus's admittance and S-parameters from the RLGC matrices by modal decomposition, solves the drivers, pads and pi terminations around the line at each frequency, and builds waveforms in two ways. Pulse responses by FFT serve the peak-distortion eye of the bus, which needs superposition. Periodic steady states at the harmonics of a repeating pattern serve the PRBS7 pattern eye, the quiet-victim crosstalk, modal training and the forwarded clock, and they carry the driver's switched output conductance. One corner takes about 8 to 10 s of CPU, most of it in the bathtub and the training search (sections 5 and 6).
+The model computes the bus's admittance and S-parameters from the RLGC matrices by modal decomposition, solves the drivers, pads and pi terminations around the line at each frequency, and builds waveforms in two ways. Pulse responses by FFT serve the peak-distortion eye of the bus, which needs superposition. Periodic steady states at the harmonics of a repeating pattern serve the PRBS7 pattern eye, the quiet-victim crosstalk, modal training and the forwarded clock, and they carry the driver's switched output conductance. One corner takes about 8 to 10 s of CPU, most of it in the bathtub (sections 5 and 6).
 
 ## 2. Equations
 
@@ -91,13 +91,23 @@ where t_clock runs from the clock driver's mid-step to the far pad's crossing of
 
 ### 2.5 Modal training
 
-Training follows the MODAL state, with the trim DAC used as an ADC of the crosstalk. CROSSING is modelled first. Each wire toggles 1010 alone at modal code 0, the crossings of both wires through their thresholds are averaged modulo the UI, and the quadrature code is the rx_clock_delay code whose instant (the in-phase instant plus 250 ps) is nearest. For each victim in turn and each quiet level, the partner toggles 1010 and both slicers of the victim decide at the quadrature instants, one at the partner's rising edges and one at its falling edges.
+Training follows MODAL as rx_half runs it, with the trim DAC used as an ADC of the crosstalk. CROSSING is modelled first. Each wire toggles 1010 alone at modal code 0, the crossings of both wires through their thresholds are averaged modulo the UI, and the quadrature code is the rx_clock_delay code whose instant is nearest, since the quadrature delay has the in-phase delay's table. Each victim in turn is held quiet low and then quiet high, and its two slicers decide at the quadrature instants one UI apart, so that one samples the partner's rising crossings and the other its falling ones.
 
-The victim's quiet code is the mean of its two flip codes (the lowest trim code whose threshold sits at or above its level) with the partner held low and held high, rounded down. From there the trim steps outward one code at a time, above and then below, and each step takes 256 decisions of each slicer with Gaussian noise of 1 mV rms from a generator of fixed seed. The deviation upward is the number of steps that still read a one before the first that reads none, and downward the number that still read a zero, and the victim's deviation is the larger. A code's deviation is the worse victim's at the worse quiet level. The code of least deviation is kept, every code within one trim code of it ties, and the centre of the longest tied run is taken (the first of equal runs, the lower of two middle codes).
+Every search finds one slicer's flip code by successive approximation over a window of codes, from its lowest code upwards. A step sets its bit where more than 16 of 32 decisions read one, each decision the victim's volts plus Gaussian noise of 1 mV rms from a generator of fixed seed, so the search ends on the highest code whose threshold lies below the victim. The last step lies within a code of the flip, and its count gives the flip point in quarter codes,
 
-A victim that sits on its quiet level reaches about two trim codes by noise alone (1 mV rms against a 1.55 mV step, 256 decisions a step). The same search is made once with each victim's samples at its quiet level, and where no code's deviation passes that floor training ends with the cause "dead aggressor". A quadrature path with a timing error of its own is modelled by `train(sample_offset=...)`, which moves the instants from where CROSSING put them.
+    p = 4 k + floor(((n - 16) 13 + 32) / 64)
 
-The search measures in trim codes, so a code's deviation is known to a 1.55 mV step, and the tie of one code spans every code whose crosstalk at the quadrature instant lies within about two steps of the least. On the characterised corners this tie holds codes 5 to 18 at tt, and training keeps its centre (section 6.2).
+where k is the last step's code and n its count of ones. With 1 mV of noise against a 1.55 mV step the count moves by about 20 ones a code near the flip, so the excess reaches three quarters either way. The searches are those of the logic, given below.
+
+| Search | Partner | Window | Steps |
+|---|---|---|---|
+| Quiet level | held low, then held high | 16 codes from 8 below OFFSET's code | 4 |
+| Modal code 0 | toggling 1010 | 32 codes from 16 below the quiet level | 5 |
+| Modal codes 1 to 31 | toggling 1010 | 4 codes from 2 below the last flip code | 2 |
+
+OFFSET is not modelled, and its code is the highest trim code whose threshold lies below the victim with its pair held at the victim's level, without noise. The quiet level q is the sum of the two held flip points in quarter codes, which is their mean in eighths of a code. A slicer's deviation at a modal code is |2p - q| in eighths, held to 255, and a code's deviation is the largest over both victims, both levels and both slicers. The code kept is the centre of the longest run of codes whose deviation lies within two eighths of the least (a quarter code, TIE_DEVIATION), the first of equal runs and the lower of two middle codes. An aggressor whose victim stays at or below 16 eighths (two trim codes, DEAD_DEVIATION) at every code and level ends training with the cause "dead aggressor". A quadrature path with a timing error of its own is modelled by `train(sample_offset=...)`, which moves the instants from where CROSSING put them.
+
+The count reads a level to about a quarter code near the flip. A count taken most of a code away has left its linear part, so a level a quarter code above a trim code reads 0.11 code high on average over 400 searches, and one half and three quarters above read 0.05 and 0.01 code high. Without noise the count is all or none and the point lands three quarters of a code from the search's last code. The search and the pick take about 0.2 s of CPU, against about 1 s for the former search of 256 decisions a step.
 
 ### 2.6 Unit edges and modal delay from the block
 
@@ -169,37 +179,37 @@ The figures below are **synthetic**. Every unit of the set switches on mirrored 
 | Far-end levels, zero and one | 90.7, 139.0 mV | 90.7, 139.0 mV |
 | Peak FEXT at code 0, worse victim (both equal) | 4.37 mV | 3.69 mV |
 | Code of least FEXT | 7 (0.92 mV) | 11 (0.42 mV) |
-| Trained code, its deviation and the noise floor | 8, 3 and 2 trim codes | 13, 2 and 2 trim codes |
-| Peak FEXT at the trained code, victim low | 1.25 mV | 0.56 mV |
-| fext_ratio, worse quiet level | 0.647 | 0.248 |
-| Quadrature code | 30 | 30 |
+| Trained code, its deviation and the dead-aggressor floor | 9, 1.75 and 2 trim codes | 12, 0.5 and 2 trim codes |
+| Peak FEXT at the trained code, victim low | 1.68 mV | 0.45 mV |
+| fext_ratio, worse quiet level | 0.612 | 0.241 |
+| Quadrature code | 2 | 2 |
 | Pattern eye height at the centre, worst wire | 42.97 mV | 43.52 mV |
 | Pattern eye width, worst wire | 0.954 UI | 0.988 UI |
 | Bus eye before the voltage budget, worst wire (interior) | 42.03 mV | 41.80 mV |
 | Crosstalk at the sampling instant, worst wire | 1.82 mV | 2.04 mV |
 | Bus eye height, at BER 1e-12 after both budgets | 22.82 mV | 22.59 mV |
-| Crosstalk at the threshold, each side | 7.7 ps | 5.0 ps |
-| Bus eye width after both budgets (before the crosstalk) | 0.653 UI (0.684 UI) | 0.666 UI (0.686 UI) |
+| Crosstalk at the threshold, each side | 7.3 ps | 4.6 ps |
+| Bus eye width after both budgets (before the crosstalk) | 0.657 UI (0.686 UI) | 0.668 UI (0.686 UI) |
 | Rail droop, peak-to-peak, and its line | 8.84 mV, 2.52 mV | 8.84 mV, 2.52 mV |
 | Bathtub BER, worst wire, log10 | -78.2 | -76.7 |
-| In-phase clock code, offset from the eye centre | 31, +3.0 ps | 31, +1.8 ps |
+| In-phase clock code, offset from the eye centre | 31, +3.0 ps | 31, +2.4 ps |
 | Same-sign far-end part at code 0, victim low | +0.77 mV | 0.00 mV |
-| CPU time, all figures | 7.8 s | |
+| CPU time, all figures | 9.0 s | 6.2 s |
 
 The switched driver's same-sign part with mirrored edges comes from its switched conductance, which makes the rising and falling partner edges unequal (compare the triode driver on the ladder, which left 0.99 mV at its best code, section 7). With the linear driver the tests hold it at zero, and a turn-off 2 ps ahead of every turn-on gives -0.59 mV at code 0 (0.93 of an estimate from the far-end DC transimpedance, 9.68 ohm, and the mean unit source weight).
 
-With the victim held quiet high, the switched driver's crosstalk is least at code 20 (0.255 of its code-zero peak) and keeps 0.722 at code 6 and 0.647 at the trained code 8, while the linear driver's is least at code 11 for both quiet levels (0.114 low, 0.236 high). A wire at its high level has three units on and loads the line with about three times the conductance of a wire at its low level, so its own response to the partner's odd and even modes differs, and the code that cancels one quiet level leaves the other. The ratio of the worse quiet level, which `fext_ratio()` takes, is therefore 0.647 for the switched synthetic driver at its trained code, with no exchange glitch at all (model on the synthetic set, runs outside the tests; the tests hold the quiet-low ratio under 0.35 and the quiet-high one above 0.5).
+With the victim held quiet high, the switched driver's crosstalk is least at code 20 (0.255 of its code-zero peak) and keeps 0.722 at code 6 and 0.612 at the trained code 9, while the linear driver's is least at code 11 for both quiet levels (0.114 low, 0.236 high). A wire at its high level has three units on and loads the line with about three times the conductance of a wire at its low level, so its own response to the partner's odd and even modes differs, and the code that cancels one quiet level leaves the other. The ratio of the worse quiet level, which `fext_ratio()` takes, is therefore 0.612 for the switched synthetic driver at its trained code, with no exchange glitch at all, against a least of 0.578 at code 10 (model on the synthetic set, runs outside the tests). The tests hold the worse level's ratio within 0.05 of its least over the codes and the quiet-low ratio, 0.383 at code 9, under 0.45.
 
 The bus's edge wires keep 0.65 mV more height than the interior wires, which carry a neighbouring pair on each side.
 
-The crosstalk pulse of each edge at code 0 is 63 ps wide at half its height (switched driver). Training was repeated over 10 seeds with the quadrature instants moved from the crossing, and the result is given below (switched driver, synthetic tt, the rule of section 2.5).
+The crosstalk pulse of each edge at code 0 is 63 ps wide at half its height (switched driver). Training was repeated over 10 seeds with the quadrature instants moved from the crossing, and the result is given below (switched driver, synthetic tt, the rule of section 2.5, run in a working folder).
 
 | Quadrature instant from the crossing | -75 ps | -50 ps | -25 ps | 0 | +25 ps | +50 ps | +75 ps |
 |---|---|---|---|---|---|---|---|
-| Trained codes | 15, and two dead-aggressor FAILs | 15 to 18 | 7 to 9 | 7 to 9 | 7, 8 | 9, 10 | 12 to 15 |
-| Worst fext_ratio, worse quiet level | 1.00 | 1.33 | 0.68 | 0.68 | 0.68 | 0.61 | 1.00 |
+| Trained codes | ten dead-aggressor FAILs | ten dead-aggressor FAILs | 8 to 10 | 8 to 10 | 7 to 9 | 4 to 7 | 1 to 10 |
+| Worst fext_ratio, worse quiet level | | | 0.65 | 0.65 | 0.68 | 0.82 | 0.96 |
 
-Training therefore holds within 25 ps of the crossing, and the quadrature code's own step (9 ps here) is well inside that. At 75 ps before the crossing the crosstalk at the instant stays within the noise's two trim codes at every code in two seeds of ten, and training ends in the dead-aggressor FAIL. Over 20 seeds of the slicer noise, training lands on code 7 thirteen times, 8 five times and 9 twice with the switched driver, and on codes 10 to 13 (12 eleven times) with the linear driver.
+Training therefore holds within 25 ps of the crossing, and the quadrature code's own step (9 ps here) is well inside that. From 50 ps before the crossing the partner moves the victim by less than the two trim codes of the dead-aggressor rule at every code (1.6 codes at most at -50 ps and 0.5 at -75 ps, without noise), and every seed ends in the dead-aggressor FAIL. Over 20 seeds of the slicer noise, training lands on code 8 six times, 9 eleven times and 10 three times with the switched driver, and on codes 10 to 12 (12 eleven times) with the linear driver.
 
 ## 6. Figures of the characterised typical corner
 
@@ -305,7 +315,7 @@ Over-compensated codes leave more crosstalk than code 0 (13.4 mV at code 31 agai
 
 A dead aggressor ends training only when no code shows a hit at zero margin. With 1 mV of noise, the victim of a dead aggressor at the start margin (two codes, about 3.3 mV above its quiet level) still gives about 20 noise hits spread over the 32 codes, so training keeps a code picked by the noise (15 to 21 over five seeds) and never reaches zero margin. `test_a_dead_aggressor_fails_training` therefore runs the case without noise. A hit table that noise alone has filled needs its own rule in the logic. MODAL in the logic takes one: a pair shows crosstalk only where its most and least hit codes differ by 128 of 1024 decisions (logic notes, section 2).
 
-The search of section 2.5 measures the noise's own reach at the quiet level (about two trim codes) and calls the aggressor dead where no code passes it, so the case runs without noise and with it.
+The search of section 2.5 reads each flip point from a count of 32 decisions, and an aggressor is dead where its victim stays within two trim codes at every code, the logic's DEAD_DEVIATION. Noise alone moves a flip point by 0.13 to 0.29 code rms, depending on where the level lies between codes (2,000 searches), so the case fails training without noise and with it.
 
 ### 8.4 Band limit rang on the ramp corners
 
@@ -331,7 +341,7 @@ The modal delay per code was the odd sub-driver gate's mid-crossing against the 
 
 With the exchange in the model, a victim held low dips 6 mV below its quiet level at every code, and the rule that counts readings above a threshold two trim codes over the quiet code sees no hit at codes 0 to 17 (tt). Training keeps the centre of the tie, code 8, where the FEXT is 0.90 of code zero's, against 0.77 at the least code. The model keeps the rule that the logic runs, so its trained code stays the logic's. A search of the victim's level above and below its quiet level, low and high, would see the dip.
 
-MODAL now searches the victim's level above and below its quiet level, low and high (section 2.5), and the model follows it. The dip then counts as deviation below the quiet level, and an 8 ps early turn-off of every unit on the synthetic set moves the trained code from 7 or 8 to 6 or 7, with the code of least deviation (`test_a_same_sign_glitch_moves_the_trained_code`).
+MODAL now searches the victim's level above and below its quiet level, low and high (section 2.5), and the model follows it. The dip then counts as deviation below the quiet level, and an 8 ps early turn-off of every unit on the synthetic set moves the trained code from 8 to 6 without noise and from 9 to 6 with it, and the code of least deviation at the quadrature instant from 10 to 7 (`test_a_same_sign_glitch_moves_the_trained_code`, rule of section 2.5).
 
 ### 8.10 Drain probes and ideal inputs halved the glitch
 
