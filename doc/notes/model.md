@@ -355,6 +355,10 @@ The first window of each edge opened at its clock edge. On the schematic driver 
 
 The driver run draws every curve from VDRV, and tx_gate_bias sits on the same source there, so each curve held about 0.13 mA (tt) that flows in tx_gate_bias and not into the pad. The model put it into every pad, which raised the near-end levels by about 3.5 mV, took the bus's mean rail current to 34.60 mA against the droop bench's 34.15 mA, and lent the off units' line about 0.5 mV. The current common to the four curves with the pad at VDRV, where no unit conducts, is now taken off every curve (section 2.2), and the rail current reads 34.13, 25.58 and 42.85 mA at tt, ss and ff against the droop bench's 34.15, 25.61 and 42.76 mA. The fix moved the trained codes by two (section 6.2), because the edge of the tie of section 2.5 moved by one code.
 
+### 8.13 The model trained on whole codes while the logic read quarter codes
+
+The model's search stepped the trim outward one whole code at a time from the quiet code, 256 decisions a step, and tied every code within one trim code of the least. MODAL in the logic reads each flip point to a quarter code from the count of its last search step and ties within a quarter code. On the characterised corners the model's tie took in codes 5 to 18 at tt, and its centre, code 11, left a worse-level ratio of 0.790, where the logic's rule on the same waveforms keeps code 10 and 0.704 (model bench, tt). The model now runs the logic's searches, windows, interpolation, tie and dead-aggressor floor (section 2.5), and its tests hold each of them.
+
 ## 9. Inputs not in the parameter set
 
 The model uses stated constants where the parameter set has no field, as listed below.
