@@ -252,12 +252,12 @@ The model reads low with the victim low at the high codes, where the difference 
 
 ### 6.2 Budgets, bathtub and training on the gate-low driver
 
-The model bench was run at each corner on this change (`signoff sim signoff/lenmodo.toml model --corner CORNER`, one corner at a time, extracted driver, model on its own block runs). Its block runs wrote parameter files identical byte for byte to those of the clean-clone CI run (tests/cases/model_ci_*.json), so the figures below are the new model on the same dies as section 6.1. The droop bench's rows are from the clean-clone CI run.
+The model bench was run at each corner on this change (`signoff sim signoff/lenmodo.toml model --corner CORNER`, one corner at a time, extracted driver, model on its own block runs). Its block runs wrote parameter files identical byte for byte to those of the clean-clone CI run (tests/cases/model_ci_*.json), so the figures below are the new model on the same dies as section 6.1. The droop bench's rows are from the clean-clone CI run. The training rows were taken again once the model followed MODAL's quarter-code rule (section 2.5), from a model bench run at each corner whose parameter files differ from the CI run's in receive_path alone (by 1.8 to 2.7 ps). The former rule on those files gives the figures in parentheses, which are those of the CI run's files.
 
 | Figure, 30 mm | tt | ss | ff |
 |---|---|---|---|
-| Trained code, its deviation (noise floor 2), trim codes | 11, 4 | 8, 3 | 10, 3 |
-| fext_ratio, worse quiet level (section 6.1 before) | 0.790 (0.657) | 0.790 (0.761) | 0.645 (0.604) |
+| Trained code and its deviation, trim codes (former rule) | 10, 1.625 (11, 4) | 7, 1.125 (8, 3) | 14, 1.75 (10, 3) |
+| fext_ratio, worse quiet level (former rule, section 6.1) | 0.704 (0.790, 0.657) | 0.759 (0.790, 0.761) | 0.748 (0.645, 0.604) |
 | Crosstalk at the sampling instant, worst wire, mV | 1.89 | 1.84 | 1.90 |
 | Crosstalk at the threshold, each side, ps | 10.1 | 7.7 | 8.4 |
 | Width that the crosstalk costs, UI | 0.040 | 0.031 | 0.034 |
@@ -275,7 +275,7 @@ The model bench was run at each corner on this change (`signoff sim signoff/lenm
 
 The eye lost 1.3 to 2.6 mV against section 6.1, mostly to the droop line, and the partner's crosstalk at the instant, now from the switched units with the victim quiet low and quiet high, is close to what the linear pulses gave. The crosstalk costs more width than height, because its peak and the exchange's dip sit on the partner's edges. The off units take 3.6 to 5.3 mV of the far-end swing, 8 to 13 % of it, about twice what the plan's estimate of 2 % at the low level gives, since they carry 4.9 to 7.7 % of an even unit's current there. The model's rail droop reads 16 % and 31 % high at tt and ff and 2 % low at ss, while its mean current lies within 0.3 % of the droop bench's, so the difference is in the rail's network (section 4).
 
-With the trim DAC's 1.55 to 1.7 mV step, the worse level's deviation lies within one trim code of its least at codes 5 to 18 at tt, 0 to 16 at ss and 2 to 19 at ff, so training keeps the centre of that tie. The model's quiet-low and quiet-high victims have their least crosstalk about ten codes apart (6 and 16 at tt), and the search sees each to one step, so the rule cannot place the code more finely than the tie, and a change that moves the tie's edge by one code moves the trained code by two (section 8.12).
+With the logic's rule the worse level's deviation at the quadrature instant reads least at codes 10 and 11 at tt (1.625 trim codes), 9 at ss (0.875) and 14 at ff (1.75), and the quarter-code tie holds codes 8 to 12, 6 to 9 and 13 to 15. Without noise the deviation at the instant is least at codes 11, 8 and 13. The rule reads the crosstalk at the quadrature instant, while fext_ratio takes each level's peak over the whole period, whose least lies one or two codes lower (0.653 at code 9 at tt, 0.733 at 6 at ss and 0.585 at 12 at ff), so the trained ratio sits 0.03 to 0.16 above it. Over 20 seeds of the slicer noise the rule trains codes 8 to 11 at tt, 6 to 9 at ss and 11 to 14 at ff, with worse-level ratios of 0.653 to 0.790, 0.733 to 0.840 and 0.585 to 0.748 (model on this run's parameter files, in a working folder).
 
 ### 6.3 Agreement with the lane
 
