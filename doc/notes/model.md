@@ -252,15 +252,15 @@ The model reads low with the victim low at the high codes, where the difference 
 
 ### 6.2 Budgets, bathtub and training on the gate-low driver
 
-The model bench was run at each corner on this change (`signoff sim signoff/lenmodo.toml model --corner CORNER`, one corner at a time, extracted driver, model on its own block runs). Its block runs wrote parameter files identical byte for byte to those of the clean-clone CI run (tests/cases/model_ci_*.json), so the figures below are the new model on the same dies as section 6.1. The droop bench's rows are from the clean-clone CI run. The training rows were taken again once the model followed MODAL's quarter-code rule (section 2.5), from a model bench run at each corner whose parameter files differ from the CI run's in receive_path alone (by 1.8 to 2.7 ps). The former rule on those files gives the figures in parentheses, which are those of the CI run's files.
+The model bench was run at each corner on this change (`signoff sim signoff/lenmodo.toml model --corner CORNER`, one corner at a time, extracted driver, model on its own block runs). Its block runs wrote parameter files identical byte for byte to those of the clean-clone CI run (tests/cases/model_ci_*.json), so the figures below are the new model on the same dies as section 6.1. The droop bench's rows are from the clean-clone CI run. The training rows were taken again once the model followed MODAL's quarter-code rule (section 2.5), from a model bench run at each corner whose parameter files differ from the CI run's in receive_path alone (by 1.8 to 2.7 ps). The former rule on those files gives the figures in parentheses, which are those of the CI run's files. The crosstalk, eye and CPU rows come from the same runs, since the eye is taken at the trained code, and the CPU times were taken with the machine shared with other work (the model alone on the tt file took 8.5 s, and 10.3 s with the former rule).
 
 | Figure, 30 mm | tt | ss | ff |
 |---|---|---|---|
 | Trained code and its deviation, trim codes (former rule) | 10, 1.625 (11, 4) | 7, 1.125 (8, 3) | 14, 1.75 (10, 3) |
 | fext_ratio, worse quiet level (former rule, section 6.1) | 0.704 (0.790, 0.657) | 0.759 (0.790, 0.761) | 0.748 (0.645, 0.604) |
 | Crosstalk at the sampling instant, worst wire, mV | 1.89 | 1.84 | 1.90 |
-| Crosstalk at the threshold, each side, ps | 10.1 | 7.7 | 8.4 |
-| Width that the crosstalk costs, UI | 0.040 | 0.031 | 0.034 |
+| Crosstalk at the threshold, each side, ps | 9.2 | 7.3 | 9.4 |
+| Width that the crosstalk costs, UI | 0.037 | 0.029 | 0.038 |
 | Rail droop, model, peak-to-peak, mV | 7.26 | 6.28 | 8.30 |
 | Rail droop, droop bench, peak-to-peak, mV | 6.26 | 6.42 | 6.32 |
 | Rail current of the bus, model and droop bench, mA | 34.13, 34.15 | 25.58, 25.61 | 42.85, 42.76 |
@@ -268,10 +268,10 @@ The model bench was run at each corner on this change (`signoff sim signoff/lenm
 | Off units' line, held in the levels, mV (fraction of an even unit at the low level) | 4.56 (6.3 %) | 3.62 (4.9 %) | 5.26 (7.7 %) |
 | Residual offset and nonlinearity lines, mV | 1.68, 1.07 | 1.59, 0.85 | 1.73, 1.16 |
 | Voltage budget, mV | 18.82 | 18.17 | 19.20 |
-| bus_eye_height_mv (section 6.1 before) | 17.77 (19.86) | 17.07 (18.41) | 16.20 (18.77) |
-| Bus eye width, UI (before the crosstalk) | 0.634 (0.674) | 0.597 (0.628) | 0.662 (0.696) |
+| bus_eye_height_mv (section 6.1 before) | 17.76 (19.86) | 17.06 (18.41) | 16.20 (18.77) |
+| Bus eye width, UI (before the crosstalk) | 0.637 (0.674) | 0.599 (0.628) | 0.658 (0.696) |
 | bus_ber_log10, bathtub (section 6.1 before, one Q-function) | -59.4 (-65.2) | -55.8 (-60.8) | -53.6 (-60.4) |
-| Model CPU time, all figures, s | 9.3 | 9.1 | 9.7 |
+| Model CPU time, all figures, s | 8.9 | 11.2 | 11.4 |
 
 The eye lost 1.3 to 2.6 mV against section 6.1, mostly to the droop line, and the partner's crosstalk at the instant, now from the switched units with the victim quiet low and quiet high, is close to what the linear pulses gave. The crosstalk costs more width than height, because its peak and the exchange's dip sit on the partner's edges. The off units take 3.6 to 5.3 mV of the far-end swing, 8 to 13 % of it, about twice what the plan's estimate of 2 % at the low level gives, since they carry 4.9 to 7.7 % of an even unit's current there. The model's rail droop reads 16 % and 31 % high at tt and ff and 2 % low at ss, while its mean current lies within 0.3 % of the droop bench's, so the difference is in the rail's network (section 4).
 
