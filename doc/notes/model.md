@@ -107,7 +107,7 @@ where k is the last step's code and n its count of ones. With 1 mV of noise agai
 
 OFFSET is not modelled, and its code is the highest trim code whose threshold lies below the victim with its pair held at the victim's level, without noise. The quiet level q is the sum of the two held flip points in quarter codes, which is their mean in eighths of a code. A slicer's deviation at a modal code is |2p - q| in eighths, held to 255, and a code's deviation is the largest over both victims, both levels and both slicers. The code kept is the centre of the longest run of codes whose deviation lies within two eighths of the least (a quarter code, TIE_DEVIATION), the first of equal runs and the lower of two middle codes. An aggressor whose victim stays at or below 16 eighths (two trim codes, DEAD_DEVIATION) at every code and level ends training with the cause "dead aggressor". A quadrature path with a timing error of its own is modelled by `train(sample_offset=...)`, which moves the instants from where CROSSING put them.
 
-The count reads a level to about a quarter code near the flip. A count taken most of a code away has left its linear part, so a level a quarter code above a trim code reads 0.11 code high on average over 400 searches, and one half and three quarters above read 0.05 and 0.01 code high. Without noise the count is all or none and the point lands three quarters of a code from the search's last code. The search and the pick take about 0.2 s of CPU, against about 1 s for the former search of 256 decisions a step.
+The count reads a level to about a quarter code near the flip. A count taken most of a code away has left its linear part, so a level a quarter code above a trim code reads 0.11 code high on average over 400 searches, and one half and three quarters above read 0.05 and 0.01 code high. Without noise the count is all or none and the point lands three quarters of a code from the search's last code. Training takes 0.16 to 0.20 s of CPU with its waveforms, against 0.40 s for the former search of 256 decisions a step.
 
 ### 2.6 Unit edges and modal delay from the block
 
