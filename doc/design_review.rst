@@ -342,8 +342,9 @@ A review of the built slice found that the quiet wire's own exchange of
 sub-drivers held the trained crosstalk near its code-zero value and that the
 model could not see it. The plan was changed (a gate-low rail for the last
 predriver stage, the driver in the model unit by unit) and reviewed once
-more. The rows below are those of the driver and the model. The rows of the
-logic and the receive clock (BR3 to BR14) are not built yet and stand in
+more. The rows below are those of the driver, the model, the logic and the
+receiver's quadrature clock. The rows of the receive clock's supply and of the
+lane's own sampling instants (BR12 to BR14) are not built yet and stand in
 signoff/pending.
 
 .. list-table::
@@ -377,6 +378,85 @@ signoff/pending.
        code are simulated and the others summed from their bits.
      - fext bench prints best_code_offset, the transistors' least of the
        logic's code and one code either side, less the logic's code
+   * - BR3
+     - The FEXT figure never entered the eye or the BER, so training bought
+       width the budget could not see.
+     - medium
+     - The crosstalk of all seven aggressors, the unit driver's glitch
+       included, closes the height at the sampling instant and, over the
+       edge slope, the width at the threshold, counted once.
+     - model bench prints the crosstalk at the sampling instant and the
+       width it costs at every corner
+   * - BR4
+     - model_error_pct sampled the model at the transistors' own offset, on
+       the pair-alone eye, as an absolute value.
+     - medium
+     - The model's pattern eye at its own predicted instant against the
+       lane's eye, signed, for each slicer phase.
+     - lane30 and lane8 print model_error_e_pct, model_error_o_pct and the
+       worse phase's signed model_error_pct
+   * - BR5
+     - The voltage budget left out the droop, and the BER was one
+       Q-function at a stated 1 mV.
+     - medium
+     - Droop (from the eight wires' pad currents through the package and the
+       decoupling) and off-current lines in the budget; the BER is a bathtub
+       from the convolved cursors, crosstalk, noise and jitter.
+     - model bench prints both lines and bus_ber_log10 from the bathtub; the
+       bathtub plot is committed
+   * - BR6
+     - MODAL counted hits above one threshold on a victim held low, so it
+       could not measure the crosstalk's size or see a dip.
+     - high
+     - The victim's trim is searched as an ADC of the crosstalk at the
+       quadrature instant, victim quiet low and quiet high, against its
+       quiet level; the least deviation at the worse level is kept. The
+       model trains by the same rule.
+     - logic bench cases modal_training_finds_least_fext and
+       modal_training_with_same_sign_glitch (7 mV glitch of either sign)
+   * - BR7
+     - The transmit half waited on its clock crossing with no time-out.
+     - high
+     - Every transmit-half wait ends after 512 reference cycles, and a
+       sideband break returns it to idle.
+     - logic bench case transmit_word_clock_stopped (TX word clock stopped,
+       FAIL, then started and retrained by register)
+   * - BR8
+     - In READY the checkers ran on user data, so the error counters
+       saturated and lock dropped on a healthy link.
+     - high
+     - The checkers count and lock only while a PRBS pattern is commanded.
+     - logic bench case ready_monitor_after_user_words (error and lock
+       registers read after user words)
+   * - BR9
+     - PHASE's repeat moved the in-phase code in one write on a running RX
+       word clock.
+     - medium
+     - Every in-phase code change of more than one step is made with the RX
+       dividers held.
+     - the logic bench's RX word clock follows the in-phase code and counts
+       runts; every case checks that none occurred
+   * - BR10
+     - One tick drove both dies and every word clock, and the front had none
+       of silicon's impairments.
+     - high
+     - Two reference clocks 200 ppm apart, the TX word clock from the TX
+       die and the RX word clock from the forwarded clock; jitter, slicer
+       offsets, skew between wires, coupling between neighbouring pairs and
+       the unit-by-unit driver in the front; whole user words checked
+       across the bus.
+     - logic bench cases on the silicon front, reference_clocks_200_ppm_apart;
+       ``make lane-quadrature`` runs lane30 with the quadrature clock
+       selected
+   * - BR11
+     - The receiver's quadrature clock was an ideal bench pulse timed from
+       the transmitter.
+     - high
+     - rx_slice takes the quadrature clock from the restored forwarded clock
+       through the second rx_clock_delay, loaded as the in-phase delay is;
+       PHASE and CROSSING work on one delay table for both clocks.
+     - the lane decks fail on any bench source in the receiving die's clock
+       tree; ``make lane-quadrature`` prints lane30.quadrature_offset_ps
    * - BR15
      - The forwarded clock's driver was a copy of the schematic driver with
        estimated wire loads, so it no longer replicated the drawn data
