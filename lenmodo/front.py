@@ -9,7 +9,7 @@ import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
 from lenmodo import parameters
-from lenmodo.model import LEAD, PAIR_STATES, QUADRATURE, TIME_STEP, TRIM_CODES, UI, Link, fold
+from lenmodo.model import LEAD, PAIR_STATES, TIME_STEP, TRIM_CODES, UI, Link, fold
 
 WIRES, PAIRS, SLICERS = 8, 4, 16
 WORD_BITS = 8

@@ -13,7 +13,7 @@ from cocotb.triggers import RisingEdge, Timer
 
 from lenmodo import parameters
 from lenmodo.front import PAIRS, SLICERS, WIRES, Controls, Front, Impairments
-from lenmodo.model import QUADRATURE, Link, fold
+from lenmodo.model import Link, fold
 
 ROOT = Path(__file__).resolve().parent.parent
 DIES = ROOT / "tests" / "cases" / "dies"
@@ -652,8 +652,7 @@ async def wide_eye_without_errors(dut):
         bench.check(f"{name}: in-phase scans clean", len(errors) == 2 and not any(errors),
                     f"{len(errors)} in-phase scans, codes with errors in each {errors}")
         bench.phase_check(name, front, codes)
-        bench.notes.append({"length_mm": WIDE_EYE_LENGTH, "shift_ps": 1e12 * shift, "scan_errors": errors,
-                            "quadrature_map": f"{int(dut.receive.quadrature_map.value):016x}", **codes})
+        bench.notes.append({"length_mm": WIDE_EYE_LENGTH, "shift_ps": 1e12 * shift, "scan_errors": errors, **codes})
     finish(bench, "wide_eye_without_errors")
 
 
@@ -685,7 +684,7 @@ SAME_SIGN_GLITCH = 0.007       # V, the first drawn driver's
 MONITOR_TICKS    = 20_000      # 80 us, past the 65 us in which user data saturated the counters
 WIDE_EYE_LENGTH  = 8           # mm
 WIDE_EYE_SEED    = 5
-WIDE_EYE_SHIFTS  = (0.5e-12, -12e-12)   # s: UI from the quadrature edges, then from the table
+WIDE_EYE_SHIFTS  = (0.5e-12, -12e-12)   # s, the crossing between codes at two places
 RUNT_SIGNAL      = "runt_edges"
 PHASE_SCANNED    = 6           # rx_half's PHASE step that follows the one writing the last code
 
@@ -721,8 +720,7 @@ async def in_phase_scans(dut, scans):
     receive = dut.receive
     while True:
         await receive.step.value_change
-        if int(receive.state.value) == PHASE and int(receive.step.value) == PHASE_SCANNED \
-                and not int(receive.quadrature_scan.value):
+        if int(receive.state.value) == PHASE and int(receive.step.value) == PHASE_SCANNED:
             scans.append(int(receive.pass_map.value))
 
 

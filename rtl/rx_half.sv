@@ -137,20 +137,22 @@ module rx_half
     logic [2:0]        search_bit;
     logic              level;
 
-    logic [63:0] pass_map, quadrature_map, joined;
+    logic [63:0] pass_map, joined;
     logic [6:0]  code, position, ui_codes;
     logic [6:0]  last_rise, last_fall;
-    logic        rise_seen, fall_seen, quadrature_scan, repeat_phase;
-    wire  [63:0] scan_map = quadrature_scan ? quadrature_map : pass_map;
+    logic        rise_seen, fall_seen, repeat_phase;
+    logic [5:0]  first_error, last_error, first_clean, last_clean;
+    logic [6:0]  bounded_length;
+    logic [5:0]  bounded_centre;
     logic [6:0]  run_length, best_length, best_end;
     logic [7:0]  sweep;
     logic [5:0]  phase_code, crossing_code, move_code, in_phase_next;
-    logic [6:0]  distance, candidate;
-    logic        fold_quadrature;
+    logic [6:0]  candidate;
     logic [4:0]  move_return;
 
     logic [6:0]  start_code;
-    logic [WIRES-1:0] reading, found;
+    logic [WIRES-1:0] reading, found, below;
+    logic        downward;
     logic [6:0]  crossing_at [0:WIRES-1];
     logic        turn;
 
@@ -278,7 +280,6 @@ module rx_half
             search_bit      <= '0;
             level           <= 1'b0;
             pass_map        <= '0;
-            quadrature_map  <= '0;
             joined          <= '0;
             code            <= '0;
             position        <= '0;
@@ -287,8 +288,13 @@ module rx_half
             last_fall       <= '0;
             rise_seen       <= 1'b0;
             fall_seen       <= 1'b0;
-            quadrature_scan <= 1'b0;
             repeat_phase    <= 1'b0;
+            first_error     <= '0;
+            last_error      <= '0;
+            first_clean     <= '0;
+            last_clean      <= '0;
+            bounded_length  <= '0;
+            bounded_centre  <= '0;
             run_length      <= '0;
             best_length     <= '0;
             best_end        <= '0;
@@ -297,13 +303,13 @@ module rx_half
             crossing_code   <= '0;
             move_code       <= '0;
             move_return     <= '0;
-            distance        <= '0;
             candidate       <= '0;
-            fold_quadrature <= 1'b0;
             checking        <= 1'b0;
             start_code      <= '0;
             reading         <= '0;
             found           <= '0;
+            below           <= '0;
+            downward        <= 1'b0;
             turn            <= 1'b0;
             group           <= 1'b0;
             pair            <= '0;
@@ -358,7 +364,6 @@ module rx_half
                     checking        <= 1'b0;
                     link_ready      <= 1'b0;
                     repeat_phase    <= 1'b0;
-                    quadrature_scan <= 1'b0;
                     // the word clock has stopped before its code jumps back
                     if (count >= MOVE_HOLD) begin
                         clock_select    <= '0;
@@ -499,14 +504,13 @@ module rx_half
                 STATE_PHASE: case (step)
                     0: begin
                         send(COMMAND_PATTERN_ALL, {2'b0, PATTERN_PRBS});
-                        quadrature_scan <= 1'b0;
                         if (!repeat_phase) ui_codes <= '0;
                         step <= 1;
                     end
-                    1: if (command_done || quadrature_scan) begin
+                    1: if (command_done) begin
                         code         <= '0;
-                        clock_select <= quadrature_scan ? '1 : '0;
-                        if (!quadrature_scan && in_phase_next != 0) begin
+                        clock_select <= '0;
+                        if (in_phase_next != 0) begin
                             // the repeat starts from the trained code: a jump, made with the dividers held
                             move_code     <= '0;
                             move_return   <= 5'd2;
@@ -518,8 +522,7 @@ module rx_half
                         end
                     end else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
                     2: begin
-                        if (quadrature_scan) quadrature_code <= code[5:0];
-                        else                 in_phase_next   <= code[5:0];
+                        in_phase_next <= code[5:0];
                         count <= '0;
                         step  <= 3;
                     end
@@ -531,10 +534,9 @@ module rx_half
                         logic clean;
                         clean = 1'b1;
                         for (int w = 0; w < WIRES; w++) clean = clean & (errors_of(w) == 0);
-                        if (quadrature_scan) quadrature_map[code] <= clean;
-                        else                 pass_map[code]       <= clean;
+                        pass_map[code] <= clean;
                         if (code == 63) begin
-                            code <= 7'd1;
+                            code <= '0;
                             step <= 5;
                         end else begin
                             code <= code + 7'd1;
@@ -542,77 +544,70 @@ module rx_half
                         end
                     end else if (count == MEASURE_TIMEOUT) fail(CAUSE_RECEIVE_CLOCK, '0);
 
-                    // UI in codes from two error edges of the same kind in the map just scanned
+                    // error edges of one kind, and the ends of the errors and of the clean codes
                     5: begin
-                        rise_seen <= 1'b0;
-                        fall_seen <= 1'b0;
-                        candidate <= '0;
-                        step      <= 6;
+                        rise_seen      <= 1'b0;
+                        fall_seen      <= 1'b0;
+                        candidate      <= '0;
+                        first_error    <= 6'd63;
+                        last_error     <= '0;
+                        first_clean    <= 6'd63;
+                        last_clean     <= '0;
+                        bounded_length <= '0;
+                        step           <= 6;
                     end
                     6: begin
-                        if (edge_at(scan_map, code, 1'b1)) begin
+                        if (edge_at(pass_map, code, 1'b1)) begin
                             if (rise_seen && code - last_rise >= UI_CODES_MIN &&
                                 (candidate == 0 || code - last_rise < candidate))
                                 candidate <= code - last_rise;
                             rise_seen <= 1'b1;
                             last_rise <= code;
                         end
-                        if (edge_at(scan_map, code, 1'b0)) begin
+                        if (edge_at(pass_map, code, 1'b0)) begin
                             if (fall_seen && code - last_fall >= UI_CODES_MIN &&
                                 (candidate == 0 || code - last_fall < candidate))
                                 candidate <= code - last_fall;
                             fall_seen <= 1'b1;
                             last_fall <= code;
+                            // a clean run with errors at both ends
+                            if (rise_seen && code - last_rise > bounded_length) begin
+                                bounded_length <= code - last_rise;
+                                bounded_centre <= 6'(code - 7'd1 - ((code - last_rise - 7'd1) >> 1));
+                            end
+                        end
+                        if (pass_map[code]) begin
+                            if (code[5:0] < first_clean) first_clean <= code[5:0];
+                            last_clean <= code[5:0];
+                        end else begin
+                            if (code[5:0] < first_error) first_error <= code[5:0];
+                            last_error <= code[5:0];
                         end
                         if (code == 63) step <= 7;
                         else            code <= code + 7'd1;
                     end
-                    7: if (quadrature_scan) begin
-                        code     <= 7'd1;
-                        distance <= 7'(UI_CODES_MIN / 2);
-                        step     <= 9;
-                    end else if (candidate != 0) begin
-                        ui_codes        <= candidate;
-                        fold_quadrature <= 1'b0;
-                        step            <= 10;
-                    end else if (repeat_phase) begin
-                        // the UI of the first scan holds: it belongs to the delay line, not the modal codes
-                        fold_quadrature <= 1'b0;
-                        step            <= 10;
-                    end else begin
-                        // one error region or none: the quadrature clock, half a UI later, gives the UI
-                        quadrature_scan <= 1'b1;
-                        step            <= 1;
-                    end
 
-                    // UI from in-phase and quadrature edges of one kind, half a UI apart
-                    9: begin
-                        for (int kind = 0; kind < 2; kind++)
-                            if (edge_at(pass_map, code, kind[0]) && ui_codes == 0 &&
-                                (edge_at(quadrature_map, int'(code) - int'(distance), kind[0]) ||
-                                 edge_at(quadrature_map, int'(code) + int'(distance), kind[0])))
-                                ui_codes <= distance << 1;
-                        if (distance == 32) begin
-                            distance <= 7'(UI_CODES_MIN / 2);
-                            if (code == 63) step <= 8;
-                            else            code <= code + 7'd1;
+                    // UI in codes: two edges of one kind, else the kept UI, the table, or the bound if above it
+                    7: begin
+                        logic [6:0] low_end, high_end, bound;
+                        // one crossing in the scan: its copies a UI away lie beyond both ends
+                        if (!pass_map[0] && !pass_map[63]) begin
+                            low_end  = 7'd64 - {1'b0, first_clean};
+                            high_end = {1'b0, last_clean} + 7'd1;
                         end else begin
-                            distance <= distance + 7'd1;
+                            low_end  = {1'b0, last_error} + 7'd1;
+                            high_end = 7'd64 - {1'b0, first_error};
                         end
-                    end
-
-                    // an in-phase scan without error folds the quadrature map, half a UI away
-                    8: begin
-                        clock_select    <= '0;
-                        quadrature_code <= crossing_code;
-                        quadrature_scan <= 1'b0;
-                        fold_quadrature <= &pass_map;
-                        step            <= 10;
-                        if (ui_codes == 0) begin
-                            if (candidate != 0)  ui_codes <= candidate;
-                            else if (&pass_map)  ui_codes <= 7'(UI_CODES_TABLE);
-                            else                 fail(CAUSE_NO_EYE, '0);
-                        end
+                        bound = (low_end > high_end) ? low_end : high_end;
+                        if (candidate != 0)
+                            ui_codes <= candidate;
+                        else if (repeat_phase)
+                            ;   // the UI belongs to the delay line, not the modal codes
+                        else if (&pass_map || bound <= 7'(UI_CODES_TABLE))
+                            ui_codes <= 7'(UI_CODES_TABLE);
+                        else
+                            ui_codes <= bound;
+                        step <= 10;
                     end
 
                     // error-free codes folded onto one UI
@@ -623,7 +618,7 @@ module rx_half
                         step     <= 11;
                     end
                     11: begin
-                        if (!(fold_quadrature ? quadrature_map[code] : pass_map[code])) joined[position] <= 1'b0;
+                        if (!pass_map[code]) joined[position] <= 1'b0;
                         position <= (position + 7'd1 == ui_codes) ? 7'd0 : position + 7'd1;
                         if (code == 63) begin
                             sweep       <= '0;
@@ -659,13 +654,16 @@ module rx_half
                             fail(CAUSE_NO_EYE, '0);
                         end else begin
                             logic [5:0] centre;
-                            centre = wrapped_code({1'b0, best_end} + {1'b0, ui_codes} - {1'b0, (best_length - 7'd1) >> 1},
-                                                  ui_codes);
-                            if (fold_quadrature)
-                                centre = wrapped_code({2'b0, centre} + {2'b0, ui_codes[6:1]}, ui_codes);
-                            // no error at any in-phase code: the crossing found on the toggle sets the centre
+                            // a run between two error regions is the eye as it stands, free of the UI's error
+                            if ({bounded_length, 2'b00} >= {2'b00, ui_codes})
+                                centre = bounded_centre;
+                            else
+                                centre = wrapped_code({1'b0, best_end} + {1'b0, ui_codes}
+                                                      - {1'b0, (best_length - 7'd1) >> 1}, ui_codes);
+                            // no error at any in-phase code: half a UI from the crossing found on the toggle
                             if (repeat_phase && &pass_map)
-                                centre = crossing_code;
+                                centre = ({1'b0, crossing_code} + {1'b0, ui_codes[6:1]} <= 7'd63)
+                                         ? crossing_code + ui_codes[6:1] : crossing_code - ui_codes[6:1];
                             phase_code    <= centre;
                             move_code     <= centre;
                             move_return   <= 5'd14;
@@ -713,14 +711,18 @@ module rx_half
                     end else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
                     3: if (command_done) begin
                         for (int w = 0; w < WIRES; w++) clock_select[w] <= (w % 2) == int'(turn);
-                        start_code <= wrapped({2'b0, phase_code} + {1'b0, ui_codes} - {2'b0, ui_codes[6:1]}, ui_codes);
-                        code       <= '0;
+                        start_code <= {1'b0, phase_code};
+                        code       <= {1'b0, phase_code};
+                        downward   <= 1'b0;
                         for (int w = 0; w < WIRES; w++)
-                            if ((w % 2) == int'(turn)) found[w] <= 1'b0;
+                            if ((w % 2) == int'(turn)) begin
+                                found[w] <= 1'b0;
+                                below[w] <= 1'b0;
+                            end
                         step <= 4;
                     end else if (command_timeout) fail(CAUSE_SIDEBAND, '0);
                     4: begin
-                        quadrature_code <= wrapped_code({1'b0, start_code} + {1'b0, code}, ui_codes);
+                        quadrature_code <= code[5:0];
                         count <= '0;
                         step  <= 5;
                     end
@@ -728,20 +730,21 @@ module rx_half
                         measure(CROSSING_WINDOW[7:0], 1'b0);
                         step <= 6;
                     end
+
+                    // the reading at the eye centre, then the first code that reads otherwise
                     6: if (result_valid) begin
                         logic all_found;
                         all_found = 1'b1;
                         for (int w = 0; w < WIRES; w++) begin
                             if ((w % 2) == int'(turn)) begin
                                 logic now;
-                                // past the wrap the clock sits one UI earlier, so a toggle reads inverted
-                                now = (ones_of(2 * w) > 10'(CROSSING_WINDOW * 2))
-                                      ^ ({1'b0, start_code} + {1'b0, code} >= {1'b0, ui_codes});
-                                if (code == 0) begin
+                                now = ones_of(2 * w) > 10'(CROSSING_WINDOW * 2);
+                                if (code == start_code && !downward) begin
                                     reading[w] <= now;
                                     all_found = 1'b0;
                                 end else if (!found[w] && now != reading[w]) begin
                                     found[w]       <= 1'b1;
+                                    below[w]       <= downward;
                                     crossing_at[w] <= code;
                                 end else if (!found[w]) begin
                                     all_found = 1'b0;
@@ -750,24 +753,38 @@ module rx_half
                         end
                         if (all_found) begin
                             step <= 7;
-                        end else if (code == ui_codes - 7'd1) begin
-                            for (int w = WIRES - 1; w >= 0; w--)
-                                if ((w % 2) == int'(turn) && !found[w]) fail(CAUSE_NO_CROSSING, 4'(w));
-                        end else begin
+                        end else if (!downward && code != 63) begin
                             code <= code + 7'd1;
                             step <= 4;
+                        end else if (!downward && start_code != 0) begin
+                            // the crossing half a UI later lies beyond the range: the one half a UI earlier
+                            downward <= 1'b1;
+                            code     <= start_code - 7'd1;
+                            step     <= 4;
+                        end else if (downward && code != 0) begin
+                            code <= code - 7'd1;
+                            step <= 4;
+                        end else begin
+                            for (int w = WIRES - 1; w >= 0; w--)
+                                if ((w % 2) == int'(turn) && !found[w]) fail(CAUSE_NO_CROSSING, 4'(w));
                         end
                     end else if (count == MEASURE_TIMEOUT) fail(CAUSE_RECEIVE_CLOCK, '0);
                     default: if (!turn) begin
                         turn <= 1'b1;
                         step <= 1;
                     end else begin
-                        // every wire counted from one start, half a UI before the crossings
+                        // crossings found on both sides of the start lie a UI apart: the earlier ones move up by it
                         logic [9:0] total;
+                        logic [6:0] mean;
+                        logic       mixed;
+                        mixed = (|below) && !(&below);
                         total = '0;
-                        for (int w = 0; w < WIRES; w++) total = total + {3'b0, crossing_at[w]};
-                        crossing_code   <= wrapped_code({1'b0, start_code} + 8'((total + 10'd4) >> 3), ui_codes);
-                        quadrature_code <= wrapped_code({1'b0, start_code} + 8'((total + 10'd4) >> 3), ui_codes);
+                        for (int w = 0; w < WIRES; w++)
+                            total = total + {3'b0, crossing_at[w]} + ((mixed && below[w]) ? {3'b0, ui_codes} : 10'd0);
+                        mean = 7'((total + 10'd4) >> 3);
+                        if (mean > 7'd63) mean = mean - ui_codes;
+                        crossing_code   <= mean[5:0];
+                        quadrature_code <= mean[5:0];
                         enter(STATE_MODAL);
                     end
                 endcase
