@@ -154,6 +154,7 @@ module rx_half
     logic [WIRES-1:0] reading, found, below;
     logic        downward;
     logic [6:0]  crossing_at [0:WIRES-1];
+    logic [9:0]  last_margin [0:WIRES-1];     // ones from half the window at the code before
     logic        turn;
 
     // MODAL: flip points in quarter trim codes, deviations in eighths
@@ -328,6 +329,7 @@ module rx_half
             end
             for (int w = 0; w < WIRES; w++) begin
                 crossing_at[w] <= '0;
+                last_margin[w] <= '0;
                 wire_errors[w] <= '0;
                 loudest[w]     <= '0;
             end
@@ -731,21 +733,27 @@ module rx_half
                         step <= 6;
                     end
 
-                    // the reading at the eye centre, then the first code that reads otherwise
+                    // the reading at the eye centre, then the change of reading nearest it
                     6: if (result_valid) begin
                         logic all_found;
                         all_found = 1'b1;
                         for (int w = 0; w < WIRES; w++) begin
                             if ((w % 2) == int'(turn)) begin
-                                logic now;
-                                now = ones_of(2 * w) > 10'(CROSSING_WINDOW * 2);
+                                logic       now;
+                                logic [9:0] margin;
+                                now    = ones_of(2 * w) > 10'(CROSSING_WINDOW * 2);
+                                margin = now ? ones_of(2 * w) - 10'(CROSSING_WINDOW * 2)
+                                             : 10'(CROSSING_WINDOW * 2) - ones_of(2 * w);
+                                last_margin[w] <= margin;
                                 if (code == start_code && !downward) begin
                                     reading[w] <= now;
                                     all_found = 1'b0;
                                 end else if (!found[w] && now != reading[w]) begin
+                                    // of the codes either side of the change, the one whose count lies nearer half
                                     found[w]       <= 1'b1;
                                     below[w]       <= downward;
-                                    crossing_at[w] <= code;
+                                    crossing_at[w] <= (last_margin[w] >= margin) ? code
+                                                      : downward ? code + 7'd1 : code - 7'd1;
                                 end else if (!found[w]) begin
                                     all_found = 1'b0;
                                 end
@@ -761,6 +769,7 @@ module rx_half
                             downward <= 1'b1;
                             code     <= start_code - 7'd1;
                             step     <= 4;
+                            for (int w = 0; w < WIRES; w++) last_margin[w] <= 10'(CROSSING_WINDOW * 2);
                         end else if (downward && code != 0) begin
                             code <= code - 7'd1;
                             step <= 4;
