@@ -684,7 +684,7 @@ SAME_SIGN_GLITCH = 0.007       # V, the first drawn driver's
 MONITOR_TICKS    = 20_000      # 80 us, past the 65 us in which user data saturated the counters
 WIDE_EYE_LENGTH  = 8           # mm
 WIDE_EYE_SEED    = 5
-WIDE_EYE_SHIFTS  = (0.5e-12, -12e-12)   # s, the crossing between codes at two places
+WIDE_EYE_SHIFTS  = (0.5e-12, -12e-12)   # s, two places of the crossing between codes
 RUNT_SIGNAL      = "runt_edges"
 PHASE_SCANNED    = 6           # rx_half's PHASE step that follows the one writing the last code
 

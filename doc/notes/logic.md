@@ -16,14 +16,26 @@ The checkers count and lock only while a PRBS pattern is commanded. rx_half clea
 
 The training follows the plan's table of states. These rules were added or made exact while it was built:
 
-- PHASE takes the UI in codes from two error edges of one kind in the in-phase scan. Where the scan holds only one error region (the range at ff is about 1.1 UI), it scans the quadrature code too. The quadrature clock samples half a UI later, so an in-phase edge and a quadrature edge of the same kind lie half a UI apart in codes.
-- An in-phase scan with no error at any code (the 8 mm eye at tt is 0.98 UI wide, narrower than a code step at its crossing) takes the UI from two quadrature edges of one kind. If the quadrature scan has none either, the UI is the typical table's 45 codes (rx_clock_delay at tt, 500 ps at 11.1 ps a code). At ss and ff the UI is about 35 and 56 codes, so there the table's value would misplace CROSSING's wrap; it serves only an eye that leaves no pair of edges in either scan. The quadrature map is then folded instead of the in-phase one and its centre moved by half a UI, since the quadrature clock at the centre of its error region puts the in-phase clock at the eye centre.
-- PHASE's repeat keeps the UI of the first scan when its own scan gives none, since the UI belongs to the delay line and not to the modal codes, so it never scans the quadrature code. When the repeat's scan holds no error, the in-phase code is the crossing code, which puts the in-phase clock half a UI before the crossing.
-- The error-free codes are folded onto one UI (a code passes only if every code equal to it modulo the UI passes), and the centre of the longest circular run is kept, as a code below the UI in codes.
-- CROSSING runs the four pairs at once, each wire of a pair in turn. The search starts half a UI from the PHASE code and steps the quadrature code upwards modulo the UI in codes. Past the wrap the clock sits one UI earlier, so the toggling wire's slicer reads the opposite bit there, and its reading is inverted before it is compared.
+- Both receive clocks come from the restored forwarded clock through rx_clock_delay blocks with one table, so a code puts the in-phase and the quadrature clock at the same instant. Observing data through one table, the receiving die sees only the data crossings that fall inside the scan, which spans about 1.4 UI of codes at tt, 1.8 at ss and 1.1 at ff, and knows the UI in codes only where two crossings of one kind fall inside it.
+- PHASE takes the UI in codes from the shortest distance, at least 16 codes (UI_CODES_MIN), between two error edges of one kind in the in-phase scan. Where the scan holds one error region, no other crossing lies in the scan, so the region's copies a UI earlier and later fall beyond both ends. The UI in codes then exceeds the distance from the region to either end: it is at least 64 less the first error code and at least the last error code plus one, or, where the errors touch both ends, 64 less the first clean code and the last clean code plus one. PHASE takes the larger of this bound and the typical table's 45 codes (UI_CODES_TABLE, rx_clock_delay at tt, 500 ps at 11.1 ps a code). A scan without error takes the table's 45 codes.
+- Where the scan holds a clean run between two error regions at least a quarter of a UI long, the in-phase code is the centre of the longest such run, as it stands, since it carries no error of the UI in codes. Otherwise the error-free codes are folded onto one UI (a code passes only if every code equal to it modulo the UI passes), and the centre of the longest circular run is kept, as a code below the UI in codes. An even run's centre is the later of its two middle codes in both cases.
+- A scan without error (the 8 mm eye at tt is about 0.98 UI wide, so its crossing can fall between two codes) shows no eye centre, and PHASE keeps the middle of the folded UI for CROSSING to start from. PHASE's repeat keeps the UI of the first scan when its own scan gives none, since the UI belongs to the delay line and not to the modal codes. When the repeat's scan holds no error, the in-phase code is the crossing code moved by half the UI in codes, upwards where that stays within the range and downwards otherwise.
+- CROSSING runs the four pairs at once, each wire of a pair in turn. Its search starts at the PHASE code, the eye centre, where the toggling wire's reading is steady, and steps the quadrature code upwards until the reading changes, at the crossing about half a UI later. The plan's table of states starts the search half a UI from the PHASE code, which held only while the quadrature clock sampled half a UI after the in-phase clock of the same code. A wire whose reading has not changed by code 63 is searched downwards from the PHASE code, for the crossing half a UI earlier, so the search never wraps and its codes do not depend on the UI in codes. Of the two codes either side of the change, the wire's code is the one whose count of ones lies nearer half the window, since the first changed code alone sits up to a code beyond the crossing in the direction of the search. The wires' codes are averaged modulo the UI in codes: where some wires were found upwards and others downwards, the latter are moved up by the UI first, and a mean above 63 is moved down by it.
+
 - OFFSET fails with the dead-wire cause where a slicer's two searches lie fewer than 8 codes apart (a wire without swing), and with the trim-range cause where a search ends at code -63 or below, or 63 or above.
 - An in-phase code change of more than one step is made with the RX dividers held: the divider reset rises, the code moves three reference cycles later (MOVE_HOLD) and the dividers restart after 16. This covers the end of each PHASE scan, the start of PHASE's repeat (from the trained code to code 0) and RESET. The in-phase code reaches its port through one more flop without a reset, so a die reset holds the dividers a cycle before the code returns to zero. Every scan step moves the code by one. The quadrature code does not clock a divider, and a modal code delays data only, so neither needs the dividers held.
 - CLOCKS sets every modal code to zero over the sideband before the dividers restart, so a restart trains from the state of power-up.
+
+With one error region the UI in codes is a bound or the table's value, not a measurement, and the in-phase code lands half the UI's error from the eye centre, towards the region's crossing where the UI taken is short and away from it where it is long. At ff the recorded die's delay table (tests/cases/dies, link model) steps 9.0 ps a code, so a UI is 55.5 codes, and a lone region lies between codes 8 and 55. The table below gives, for errors from code a to code b, where the in-phase instant lands before the centre is rounded to a code, which adds up to 9 ps. The figures follow from the table's step and the rule above.
+
+| Errors of the lone region | Bound, codes | UI taken, codes | In-phase instant from the eye centre, ps |
+|---|---|---|---|
+| a = 8, or b = 55                  | 56         | 56 | 2 |
+| a = 12, or b = 51                 | 52         | 52 | 16 |
+| a = 16, or b = 47                 | 48         | 48 | 34 |
+| a of 19 or more and b of 44 or less | 45 or less | 45 | 47 |
+
+At ss the table steps 14.2 ps a code, a UI is 35.3 codes, and the scan holds one region only where the crossing lies between codes 27.7 and 35.3, less the region's width, which is at most a fifth of the clock phases. The table's 45 codes then exceed the UI, and the in-phase instant lands about 69 ps from the eye centre, away from the crossing. At tt the table's 45 codes lie within a code of the UI. Two regions give the UI within the rounding of their edges and the eye centre as it stands, at every corner.
 
 ## 3. MODAL
 
@@ -55,8 +67,8 @@ The failures below were met in runs of the logic bench, its train case and the s
 
 | Failure | Cause | Fix |
 |---|---|---|
-| At tt every wire's crossing was found at the wrap (k = 8 of 44), and MODAL then failed for a dead aggressor | a 1010 toggle is two UI long, so the one-UI jump at the wrap inverts the reading of one slicer | the reading is inverted past the wrap |
-| After a PHASE repeat that needed the quadrature scan, the trained quadrature code was left at 63 | the scan writes the quadrature code | the crossing code is put back when the scan ends |
+| At tt every wire's crossing was found at the wrap (k = 8 of 44), and MODAL then failed for a dead aggressor | a 1010 toggle is two UI long, so the one-UI jump at the wrap inverts the reading of one slicer | the reading was inverted past the wrap, and the search has since stopped wrapping (section 2) |
+| After a PHASE repeat that needed the quadrature scan, the trained quadrature code was left at 63 | the scan wrote the quadrature code | the crossing code was put back when the scan ended, and PHASE has since stopped scanning the quadrature code |
 | A slicer offset beyond the trim's reach ended with the dead-wire cause | both checks of OFFSET called FAIL in one cycle and the later one won | both are decided first, the trim range ahead of the swing |
 | Yosys took 7 minutes on rx_half, with 32,000 cells before mapping | the code of fewest hits was picked in one cycle for a pair chosen at run time | the hits of one pair are scanned over 32 cycles for their extremes and then for the longest tie; rx_half now maps in about 25 s |
 | The testbench lost user words after the second restart | the front's word boundary moved forward at every divider restart and never back, so after a few restarts the receiver sampled bits not yet sent | the testbench places each new boundary at 0, 2, 4 or 6 bits from the first, and the front takes offsets in both directions |
@@ -68,23 +80,39 @@ The failures below were met in runs of the logic bench, its train case and the s
 | MODAL trained codes 5 and 6 at tt with a 7 mV same-sign glitch, two codes from the front's least | the flip codes were whole trim codes, so deviations came in steps of 1.6 mV, and a tie of one whole code took in eleven codes | the tie was narrowed to less than a code, then replaced by the rule below |
 | On the silicon front MODAL trained codes 7 and 10 at tt and ff, where the least lay at 10 and 12 | towards its least the worse level's crosstalk falls by 0.25 to 0.35 mV a code, a fifth of a trim code, so whole flip codes read alike over eight codes | the last search step's count interpolates the flip point to a quarter code, and a tie lies within a quarter code |
 | The wide-eye case on the silicon front (8 mm, tt, seed 24) met errors at two codes of each in-phase scan, so it did not test a clean scan | the front's 2 ps rms of clock jitter widens the crossing beyond a code step | the case runs on the ideal front, whose scans held no error |
+| With both receive clocks through one delay table, PHASE ended in FAIL with the no-eye cause at tt on the recorded dies | where the in-phase scan held one error region, PHASE scanned the quadrature code and took an in-phase and a quadrature edge of one kind to lie half a UI apart, the wide-eye rule moved the quadrature map's centre by half a UI, and CROSSING started half a UI from the PHASE code, all of which held only while the quadrature clock sampled half a UI later | PHASE scans the in-phase code alone and takes the UI of a lone region from the bound and the table, and CROSSING starts at the PHASE code (section 2) |
+| CROSSING trained code 8 at ff, where the crossing lies 1.6 ps before code 9 | the search ran downwards there, and the first code whose reading changed lies beyond the crossing in the direction of the search | the code either side of the change whose count lies nearer half the window is kept |
+| The bring-up with the transmitting die at ss and the receiving die at ff sampled 30.2 ps from the eye centre, beyond the check's 24.9 ps | the receiving die's scan held one error region, ending at code 47, so the UI taken was the bound of 48 codes where the table gives 55.5 | none: with one crossing in the scan the UI in codes is not observable (section 2), and the check's miss stands |
 
 ## 5. Runs
 
-The figures below come from `signoff sim signoff/lenmodo.toml logic` in this clone, on the RTL and cases of the same commit, with the bench's four workers. The logic bench ran 14 cases with no failed check. The table gives the checks that bear on the rules above.
+The figures below come from the logic bench's own command, `python3 -m lenmodo.logicbench --workers 2`, in this clone, on the RTL and cases of the same commit (Icarus, RTL at zero delay on the link model of tests/cases/dies). The bench ran 14 cases, and 2 of their 123 checks failed, as listed below. The table gives the checks that bear on the rules above.
 
 | Case | Front | Result |
 |---|---|---|
-| modal_training_finds_least_fext | silicon, seed 19 | trained 11, 10, 10, 10 at tt, 8 at ss and 12, 12, 11, 11 at ff, against the least at 10, 9 and 12 |
-| modal_training_with_same_sign_glitch | silicon, seed 21, +7 mV | trained 7, 6 and 8 on every pair at tt, ss and ff, the least at each corner |
-| modal_training_with_same_sign_glitch | silicon, seed 21, -7 mV | trained 7, 6, 6, 7 at tt against the least at 7 |
+| bring_up_at_each_corner | silicon, seed 11 | in-phase codes 13, 25 and 37 at tt, ss and ff, sampling -7.5, -4.7 and -3.2 ps from the eye centre; quadrature codes 36, 42 and 9, at +6.4, -2.0 and +1.6 ps from the crossing; UI 45 codes (one region, the table), 35 (two regions) and 55 (one region, the bound) |
+| dies_at_opposite_corners | silicon, seed 12 | transmitting die ss, receiving die ff: one region, UI 48 codes (the bound), in-phase code 22 at +30.2 ps, beyond the check's 24.9 ps (failed check); quadrature code 45 at -3.8 ps from the crossing. The other way round: in-phase code 37 at -0.1 ps, quadrature code 54 at +3.5 ps |
+| eye_at_the_ends_of_the_range | silicon, seed 13 | eye centre moved to code 2: in-phase code 3 at +10.3 ps, quadrature code 25 at +3.7 ps; moved to code 61: in-phase code 17 at -1.4 ps, quadrature code 39 at +4.7 ps |
+| modal_training_finds_least_fext | silicon, seed 19 | trained 11, 10, 10, 10 at tt and 11, 11, 12, 12 at ff against the least at 10 and 12; trained 9, 8, 7, 9 at ss against the least at 9 (failed check on pair 2) |
+| modal_training_with_same_sign_glitch | silicon, seed 21, +7 mV | trained 7 on every pair at tt, 6 at ss and 9, 8, 8, 9 at ff, against the least at 7, 6 and 8 |
+| modal_training_with_same_sign_glitch | silicon, seed 21, -7 mV | trained 7, 7, 6, 6 at tt against the least at 7 |
 | transmit_word_clock_stopped | silicon, seed 22 | FAIL with the sideband cause in CLOCKS, both of tx_half's state machines idle; READY after the clock started, 15,992 user words, none wrong |
 | ready_monitor_after_user_words | silicon, seed 23 | after 80 us of user words the status register reads READY, all eight lock bits set, and every error register 0 |
 | reference_clocks_200_ppm_apart | silicon, seed 14 | 219,992 user words compared over the whole bus, none wrong |
-| wide_eye_without_errors | ideal, no slicer noise, 8 mm, tt | both in-phase scans clean at clock shifts of +0.5 and -12 ps; the UI came from the quadrature edges (44 codes) and from the table (45), in-phase codes 14 and 15 at +7.8 and +6.4 ps from the eye centre |
+| wide_eye_without_errors | ideal, no slicer noise, 8 mm, tt | both in-phase scans clean at clock shifts of +0.5 and -12 ps; UI 45 codes from the table, crossing codes 36 and 37, in-phase codes 58 and 59 at +7.0 and +5.9 ps from the eye centre |
 | wire_stuck_low | silicon, seed 17 | a silent pair 1 failed in MODAL with the dead-wire cause and index 2 |
 | every case | | no runt counted on the RX word clock |
 
-With the planted fault tests/faults/training_most_hits.patch applied in a copy of the clone, the same bench counted 11 failed checks: every least-FEXT check (trained codes 29 to 31), two sampling-phase checks and both wide-eye scans. The reset bench (`signoff sim signoff/lenmodo.toml reset`) found none of the 20 outputs unknown after reset. The synth bench mapped tx_half to 3,646 cells and rx_half to 31,722, with no latch and no unmapped cell, against 3,381 and 24,521 before the change. tests/test_logic.py passed.
+The miss at ss in modal_training_finds_least_fext is MODAL's. Its run trained the in-phase code 24 and the quadrature code 42, which is the front's own code of the crossing, 2.0 ps before it, and the front's table gives 2.56, 2.25 and 2.03 mV of crosstalk on pair 2 at modal codes 7, 8 and 9. The cause was not traced further.
 
-Not run: the flow bench on the new RTL (rx_half grew by 29 %), the lane and fext benches, which train on their own parameter files, and the doubly blind wide eye at ss or ff, where the table's 45 codes is not the UI.
+The `train` case (ideal front, seed 1, 30 mm), run through the bench's training entry on each recorded die, reached READY at every corner with the codes below. The quadrature code less the in-phase code is taken in UI from the die's delay table.
+
+| Corner | In-phase code | Sampling from the eye centre, ps | Quadrature code | Quadrature from the crossing, ps | Quadrature less in-phase, UI | UI, codes | Modal codes | Least FEXT |
+|---|---|---|---|---|---|---|---|---|
+| tt | 14 | +3.4 | 36 | +6.4 | 0.496  | 45 | 7 on every pair | 7 |
+| ss | 25 | -4.7 | 42 | -2.0 | 0.492  | 35 | 6 on every pair | 6 |
+| ff | 37 | -3.2 | 9  | +1.6 | -0.503 | 55 | 8 on every pair | 8 |
+
+With the planted fault tests/faults/training_most_hits.patch applied in a copy of the clone, the same bench counted 10 failed checks: every least-FEXT check (trained codes 29 to 31), both wide-eye scans (errors at 3 codes of each repeat scan) and the sampling phase with the dies at opposite corners, which fails without the fault too (+49.4 ps with it). The reset bench (`signoff sim signoff/lenmodo.toml reset`) found none of the 20 outputs unknown after reset. The synth bench (`signoff sim signoff/lenmodo.toml synth`) mapped tx_half to 3,646 cells and rx_half to 32,480, with no latch and no unmapped cell, against 31,722 for rx_half before the change. tests/test_logic.py passed.
+
+Not run on this commit: the flow bench, the lane and fext benches, which train on their own parameter files, and the bench's run through signoff with four workers.
