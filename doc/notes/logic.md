@@ -17,10 +17,10 @@ The checkers count and lock only while a PRBS pattern is commanded. rx_half clea
 The training follows the plan's table of states. These rules were added or made exact while it was built:
 
 - Both receive clocks come from the restored forwarded clock through rx_clock_delay blocks with one table, so a code puts the in-phase and the quadrature clock at the same instant. Observing data through one table, the receiving die sees only the data crossings that fall inside the scan, which spans about 1.4 UI of codes at tt, 1.8 at ss and 1.1 at ff, and knows the UI in codes only where two crossings of one kind fall inside it.
-- PHASE takes the UI in codes from the shortest distance, at least 16 codes (UI_CODES_MIN), between two error edges of one kind in the in-phase scan. Where the scan holds one error region, no other crossing lies in the scan, so the region's copies a UI earlier and later fall beyond both ends. The UI in codes then exceeds the distance from the region to either end: it is at least 64 less the first error code and at least the last error code plus one, or, where the errors touch both ends, 64 less the first clean code and the last clean code plus one. PHASE takes the larger of this bound and the typical table's 45 codes (UI_CODES_TABLE, rx_clock_delay at tt, 500 ps at 11.1 ps a code). A scan without error takes the table's 45 codes.
+- PHASE takes the UI in codes from the shortest distance, at least 16 codes (UI_CODES_MIN), between two error edges of one kind in the in-phase scan. Where the scan holds one error region, no other crossing lies in the scan, so the region's copies a UI earlier and later fall beyond both ends. The UI in codes then exceeds the distance from the region to either end, so it is at least 64 less the first error code and at least the last error code plus one. Where the errors touch both ends, the same holds for 64 less the first clean code and the last clean code plus one. PHASE takes the larger of this bound and the typical table's 45 codes (UI_CODES_TABLE, rx_clock_delay at tt, 500 ps at 11.1 ps a code). A scan without error takes the table's 45 codes.
 - Where the scan holds a clean run between two error regions at least a quarter of a UI long, the in-phase code is the centre of the longest such run, as it stands, since it carries no error of the UI in codes. Otherwise the error-free codes are folded onto one UI (a code passes only if every code equal to it modulo the UI passes), and the centre of the longest circular run is kept, as a code below the UI in codes. An even run's centre is the later of its two middle codes in both cases.
 - A scan without error (the 8 mm eye at tt is about 0.98 UI wide, so its crossing can fall between two codes) shows no eye centre, and PHASE keeps the middle of the folded UI for CROSSING to start from. PHASE's repeat keeps the UI of the first scan when its own scan gives none, since the UI belongs to the delay line and not to the modal codes. When the repeat's scan holds no error, the in-phase code is the crossing code moved by half the UI in codes, upwards where that stays within the range and downwards otherwise.
-- CROSSING runs the four pairs at once, each wire of a pair in turn. Its search starts at the PHASE code, the eye centre, where the toggling wire's reading is steady, and steps the quadrature code upwards until the reading changes, at the crossing about half a UI later. The plan's table of states starts the search half a UI from the PHASE code, which held only while the quadrature clock sampled half a UI after the in-phase clock of the same code. A wire whose reading has not changed by code 63 is searched downwards from the PHASE code, for the crossing half a UI earlier, so the search never wraps and its codes do not depend on the UI in codes. Of the two codes either side of the change, the wire's code is the one whose count of ones lies nearer half the window, since the first changed code alone sits up to a code beyond the crossing in the direction of the search. The wires' codes are averaged modulo the UI in codes: where some wires were found upwards and others downwards, the latter are moved up by the UI first, and a mean above 63 is moved down by it.
+- CROSSING runs the four pairs at once, each wire of a pair in turn. Its search starts at the PHASE code, the eye centre, where the toggling wire's reading is steady, and steps the quadrature code upwards until the reading changes, at the crossing about half a UI later. The plan's table of states starts the search half a UI from the PHASE code, which held only while the quadrature clock sampled half a UI after the in-phase clock of the same code. A wire whose reading has not changed by code 63 is searched downwards from the PHASE code, for the crossing half a UI earlier, so the search never wraps and its codes do not depend on the UI in codes. Of the two codes either side of the change, the wire's code is the one whose count of ones lies nearer half the window, since the first changed code alone sits up to a code beyond the crossing in the direction of the search. The wires' codes are averaged modulo the UI in codes. Where some wires were found upwards and others downwards, the latter are moved up by the UI first, and a mean above 63 is moved down by it.
 
 - OFFSET fails with the dead-wire cause where a slicer's two searches lie fewer than 8 codes apart (a wire without swing), and with the trim-range cause where a search ends at code -63 or below, or 63 or above.
 - An in-phase code change of more than one step is made with the RX dividers held: the divider reset rises, the code moves three reference cycles later (MOVE_HOLD) and the dividers restart after 16. This covers the end of each PHASE scan, the start of PHASE's repeat (from the trained code to code 0) and RESET. The in-phase code reaches its port through one more flop without a reset, so a die reset holds the dividers a cycle before the code returns to zero. Every scan step moves the code by one. The quadrature code does not clock a divider, and a modal code delays data only, so neither needs the dividers held.
@@ -82,7 +82,7 @@ The failures below were met in runs of the logic bench, its train case and the s
 | The wide-eye case on the silicon front (8 mm, tt, seed 24) met errors at two codes of each in-phase scan, so it did not test a clean scan | the front's 2 ps rms of clock jitter widens the crossing beyond a code step | the case runs on the ideal front, whose scans held no error |
 | With both receive clocks through one delay table, PHASE ended in FAIL with the no-eye cause at tt on the recorded dies | where the in-phase scan held one error region, PHASE scanned the quadrature code and took an in-phase and a quadrature edge of one kind to lie half a UI apart, the wide-eye rule moved the quadrature map's centre by half a UI, and CROSSING started half a UI from the PHASE code, all of which held only while the quadrature clock sampled half a UI later | PHASE scans the in-phase code alone and takes the UI of a lone region from the bound and the table, and CROSSING starts at the PHASE code (section 2) |
 | CROSSING trained code 8 at ff, where the crossing lies 1.6 ps before code 9 | the search ran downwards there, and the first code whose reading changed lies beyond the crossing in the direction of the search | the code either side of the change whose count lies nearer half the window is kept |
-| The bring-up with the transmitting die at ss and the receiving die at ff sampled 30.2 ps from the eye centre, beyond the check's 24.9 ps | the receiving die's scan held one error region, ending at code 47, so the UI taken was the bound of 48 codes where the table gives 55.5 | none: with one crossing in the scan the UI in codes is not observable (section 2), and the check's miss stands |
+| The bring-up with the transmitting die at ss and the receiving die at ff sampled 30.2 ps from the eye centre, beyond the check's 24.9 ps | the receiving die's scan held one error region, ending at code 47, so the UI taken was the bound of 48 codes where the table gives 55.5 | none, since with one crossing in the scan the UI in codes cannot be observed (section 2), so the check's miss stands |
 
 ## 5. Runs
 
