@@ -311,14 +311,14 @@ rx_half steps through the states below. Every wait has a time-out that ends in F
 |---|---|---|---|
 | RESET | 0 | RX dividers held; codes cleared | 16 cycles |
 | LINK | 1 | waits for the partner's ready level (status bit partner absent), then a break and a PING command | acknowledged |
-| CLOCKS | 2 | TX dividers re-phased by command, then the RX dividers | 64 cycles after the release |
+| CLOCKS | 2 | every modal code set to zero, TX dividers re-phased by command, then the RX dividers | 64 cycles after the release |
 | OFFSET | 3 | all 16 slicers searched bit by bit (7 bits, 64 samples a step) with the pairs steady low, then steady high; the mean code is loaded | every search inside the trim range, with at least 8 codes between its two levels |
-| PHASE | 4 | PRBS7 on every wire; the in-phase code scanned over 64 codes, 64 user words a code; UI in codes from two error edges of one kind, or from the quadrature scan where the in-phase scan holds one error region; error-free codes folded onto one UI; centre of the longest run kept; RX dividers re-phased | a run of at least a quarter UI |
-| CROSSING | 5 | in each pair each wire in turn toggles 1010, the other low; one slicer on the quadrature clock, from half a UI before the PHASE code upwards modulo the UI; the codes where the reading changes are averaged | every wire found within one UI |
-| MODAL | 6 | in each pair each wire in turn is the quiet victim while its partner toggles; quadrature clock at the crossing code; victim trims at their quiet level plus 2 codes; 32 codes, 256 decisions a slicer; fewest hits kept, the centre of a tie | crosstalk shows above the noise spread (128 of 1024 hits between the most and the least hit code), else the margin shrinks one code at a time |
+| PHASE | 4 | PRBS7 on every wire; the in-phase code scanned over 64 codes, 64 user words a code; UI in codes from two error edges of one kind, else the larger of the bound that a lone error region gives and the typical table's 45 codes; a clean run between two error regions kept as it stands, else the error-free codes folded onto one UI and the centre of the longest run kept; RX dividers held for the move and re-phased | a run of at least a quarter UI, or a scan without error |
+| CROSSING | 5 | in each pair each wire in turn toggles 1010, the other low; one slicer on the quadrature clock, from the PHASE code upwards until the reading changes (downwards where code 63 comes first); the code nearer half the count kept; the wires' codes averaged modulo the UI | every wire found |
+| MODAL | 6 | pairs 0 and 2, then 1 and 3; each wire in turn is the quiet victim, held low and then high, while its partner toggles; quadrature clock at the crossing code; each slicer's flip point searched with the trim DAC, to a quarter code, against the victim's quiet level (the mean of its flip points with the partner held low and high); for each of the 32 codes the largest deviation of both victims, levels and slicers; the centre of the longest run within a quarter code of the least kept | every pair trained; an aggressor at or below 2 trim codes at every code fails (dead aggressor) |
 | PRBS | 7 | trims restored, in-phase clock, each pair's modal code sent, PRBS7 on every wire, PHASE once more | every checker locked within 64 cycles, after words holding both ones and zeros |
 | ALIGN | 8 | marker word 0F35 (all 16 rotations differ); each wire's RX gearbox slips one bit at a time until 8 words in a row match | aligned within 4096 cycles |
-| READY | 9 | user words; error counters read without a stop | restart by register, or the partner's ready level drops |
+| READY | 9 | user words; the checkers count and lock only while PRBS7 is commanded, so user words read no error | restart by register, or the partner's ready level drops |
 | FAIL | 10 | cause held | restart by register |
 
 A bring-up from reset to READY takes 74,304 word-clock cycles (297 us) at tt, 44,800 at ss and 60,608 at ff (logic bench, case 1).
@@ -328,10 +328,10 @@ The causes of FAIL are given below. The status register also holds the state in 
 | Cause | Code | Meaning |
 |---|---|---|
 | none | 0 | |
-| sideband | 1 | no acknowledge within 1024 cycles |
+| sideband | 1 | no acknowledge within 1024 cycles; tx_half gives up any wait after 512 cycles, unacknowledged, and a break returns it to idle |
 | receive clock | 2 | no measurement from the RX word-clock domain within 1024 cycles |
 | trim range | 3 | a trim search ended at full scale (index: slicer) |
-| dead wire | 4 | a wire without swing in OFFSET (index: wire), or an aggressor without crosstalk at zero margin in MODAL (dead aggressor, index: pair) |
+| dead wire | 4 | a wire without swing in OFFSET (index: wire), or an aggressor whose victim deviates by at most 2 trim codes at every modal code in MODAL (dead aggressor, index: the aggressor's wire) |
 | no eye | 5 | no UI found in codes, or no error-free run of a quarter UI |
 | no crossing | 6 | a toggling wire's reading did not change within one UI (index: wire) |
 | PRBS lock | 7 | a checker not locked in PRBS (index: wire) |
@@ -373,7 +373,7 @@ The register block of rx_half sits on a synchronous bus on the receiving die's r
 | 0x03 | MODAL | read | modal code of pair p in bits 8p+4 to 8p |
 | 0x04 | TRAININGS | read | trainings started since reset |
 | 0x10 to 0x1F | TRIM | read | for slicer s at 0x10+s: bits 6:0 trim code as driven (sign in bit 6), 14:8 low-level search code, 22:16 high-level search code (two's complement) |
-| 0x20 to 0x27 | ERRORS | read | PRBS7 errors of wire w at 0x20+w, saturating at 65535, refreshed every 255 word-clock cycles in READY |
+| 0x20 to 0x27 | ERRORS | read | PRBS7 errors of wire w at 0x20+w, saturating at 65535, refreshed every 255 word-clock cycles in READY; counted only while PRBS7 is commanded, and cleared on entry to READY |
 
 ### 7.4 Ports
 
@@ -398,7 +398,11 @@ The ports of both halves are listed below; each side of a slice in section 2 tak
 
 ### 7.5 Logic bench
 
-The logic bench (lenmodo/logicbench.py, cases in lenmodo/logiccases.py) simulates both halves in Icarus with cocotb, around an analog front built from the link model (lenmodo/front.py). The front turns each word-clock cycle's serial words into deserializer words with the pair's pulse responses at the selected clock instant and the modal code of each pair, the thresholds of each slicer's trim code, and 1 mV rms of Gaussian slicer noise. Each divider restart moves the received word boundary by 0, 2, 4 or 6 bits, drawn with a fixed seed. The model's parameters are those of the recorded tt, ss and ff block runs in tests/cases/dies, since the bench has no corner of its own. A user word on each wire follows a 16-bit LFSR, and every received word is compared with the successor of the one before it. The cases and their results are given below (logic bench, RTL at zero delay, link model).
+The logic bench (lenmodo/logicbench.py, cases in lenmodo/logiccases.py) simulates both halves in Icarus with cocotb, around an analog front built from the link model (lenmodo/front.py). The front turns each word-clock cycle's serial words into deserializer words with the pair's pulse responses at the selected clock instant and the modal code of each pair, the thresholds of each slicer's trim code, and 1 mV rms of Gaussian slicer noise. The model's parameters are those of the recorded tt, ss and ff block runs in tests/cases/dies, since the bench has no corner of its own.
+
+Each die has its own 125 MHz reference clock, and `+ppm=200` puts the receiving die's 200 ppm slow. The TX word clock comes from the transmitting die's PLL, and the RX word clock from the forwarded clock, so its phase follows the in-phase code. An in-phase code change of more than one step while the RX dividers run counts as a runt and moves the received word boundary by two bits, and every case checks that none occurred. Stopping the transmitting die's clock stops the TX word clock and the forwarded clock. The transmitting die sends one 16-bit LFSR word a reference cycle, each wire's XORed with its own key, and the check compares whole bus words, so a wire one word late counts as wrong.
+
+Most cases use the detailed front, whose impairments are drawn from a seed: 2.0 ps rms of clock jitter, an offset of 10 mV rms for every slicer (within 20 mV), skew between wires within the package's 5 ps, the coupling of neighbouring pairs from the model's bus (0.03 between adjacent wires), and the driver unit by unit, so the quiet wire's exchange enters the crosstalk that MODAL measures. A glitch of a stated far-end peak on both partner edges can be added, shaped like the model's. The train case, which gives the lane benches their codes, keeps the ideal front. The front notes give the front in full.
 
 | Case | Result |
 |---|---|
