@@ -57,6 +57,7 @@ CROSSING_MEASURED        = 6
 MODAL_SEARCH_ENDED       = 26
 MODAL_CODE_SEARCHED      = 11   # left with the flip points of one code in place
 MODAL_SETTINGS_DONE      = 13   # entered once every setting has written its deviations
+UI_CODES_TABLE           = 45   # rx_half's UI without two edges of one kind
 DEVIATION_LIMIT          = 255  # eighth trim codes, rx_half's saturation
 TRACE_FILE               = "training_trace_{corner}.json"
 
@@ -318,7 +319,7 @@ class Bench:
 # =============================================================================
 
 class TrainingTrace:
-    """OFFSET's searches, PHASE's scans, CROSSING's steps and MODAL's deviations, read from rx_half.
+    """OFFSET's searches, PHASE's in-phase scans, CROSSING's steps and MODAL's deviations, read from rx_half.
 
     Each value is read at a step change that follows the one which wrote it,
     so that no value is read in the cycle of its own update.
@@ -328,7 +329,8 @@ class TrainingTrace:
         self.dut = dut
         self.offset = [{"level": level, "steps": []} for level in (0, 1)]
         self.phase = []
-        self.crossing = {"start_code": None, "steps": []}
+        self.crossing = {"start_code": None, "steps": [], "crossing_at": None, "below": None,
+                         "crossing_code": None}
         codes = parameters.MODAL_CODES
         self.deviation = None
         self.levels = {"low": [[0] * codes for _ in range(PAIRS)], "high": [[0] * codes for _ in range(PAIRS)]}
@@ -385,37 +387,44 @@ class TrainingTrace:
     def _phase(self, previous, step):
         receive = self.dut.receive
         if previous == 0 and step == 1:
-            self._scan = {"in_phase": [None] * parameters.CLOCK_CODES, "quadrature": None}
+            self._scan = [None] * parameters.CLOCK_CODES
         elif self._scan is None:
             return
         elif previous == 2 and step == PHASE_SETTLING:
             self._pending = int(receive.code.value)
         elif previous == PHASE_MEASURED and step in (2, 5):
             results = self._results()
-            errors = sum(self._errors(results, w) for w in range(WIRES))
-            if int(receive.quadrature_scan.value):
-                if self._scan["quadrature"] is None:
-                    self._scan["quadrature"] = [None] * parameters.CLOCK_CODES
-                self._scan["quadrature"][self._pending] = errors
-            else:
-                self._scan["in_phase"][self._pending] = errors
+            self._scan[self._pending] = sum(self._errors(results, w) for w in range(WIRES))
         elif step == PHASE_CODE_KEPT:
-            passed, quadrature = int(receive.pass_map.value), int(receive.quadrature_map.value)
-            codes = range(parameters.CLOCK_CODES)
+            passed = int(receive.pass_map.value)
             self.phase.append({
-                "repeat": bool(int(receive.repeat_phase.value)),
-                "errors": self._scan["in_phase"], "quadrature_errors": self._scan["quadrature"],
-                "pass_map": [(passed >> code) & 1 for code in codes],
-                "quadrature_map": ([(quadrature >> code) & 1 for code in codes]
-                                   if self._scan["quadrature"] is not None else None),
-                "ui_codes": int(receive.ui_codes.value), "phase_code": int(receive.phase_code.value)})
+                "repeat": bool(int(receive.repeat_phase.value)), "errors": self._scan,
+                "pass_map": [(passed >> code) & 1 for code in range(parameters.CLOCK_CODES)],
+                "ui_codes": int(receive.ui_codes.value), "ui_found": self._ui_found(receive),
+                "phase_code": int(receive.phase_code.value)})
             self._scan = None
+
+    @staticmethod
+    def _ui_found(receive):
+        """How PHASE's step 7 took the UI, from the registers it decided on."""
+        if int(receive.candidate.value):
+            return "edges"
+        if int(receive.repeat_phase.value):
+            return "kept"
+        passed = int(receive.pass_map.value)
+        if passed & 1 or passed >> (parameters.CLOCK_CODES - 1):
+            low_end, high_end = int(receive.last_error.value) + 1, 64 - int(receive.first_error.value)
+        else:
+            low_end, high_end = 64 - int(receive.first_clean.value), int(receive.last_clean.value) + 1
+        full = passed == (1 << parameters.CLOCK_CODES) - 1
+        return "table" if full or max(low_end, high_end) <= UI_CODES_TABLE else "bound"
 
     def _crossing(self, previous, step):
         receive = self.dut.receive
         if previous == CROSSING_SETTLING and step == CROSSING_MEASURED:
             self.crossing["start_code"] = int(receive.start_code.value)
             self._pending = {"turn": int(receive.turn.value), "code": int(receive.code.value),
+                             "downward": bool(int(receive.downward.value)),
                              "quadrature_code": int(receive.quadrature_code.value)}
         elif previous == CROSSING_MEASURED and step in (4, 7) and self._pending is not None:
             results = self._results()
@@ -423,9 +432,19 @@ class TrainingTrace:
                                            "ones": [self._ones(results, 2 * w) for w in range(WIRES)]})
             self._pending = None
 
+    def _crossing_kept(self):
+        """CROSSING's wires and mean, read once MODAL has started."""
+        receive = self.dut.receive
+        self.crossing["crossing_at"] = [int(receive.crossing_at[w].value) for w in range(WIRES)]
+        below = int(receive.below.value)
+        self.crossing["below"] = [(below >> w) & 1 for w in range(WIRES)]
+        self.crossing["crossing_code"] = int(receive.crossing_code.value)
+
     def _modal(self, previous, step):
         receive = self.dut.receive
-        if previous == MODAL_SEARCH_ENDED and step == MODAL_CODE_SEARCHED:
+        if previous == 0 and step == 1:
+            self._crossing_kept()
+        elif previous == MODAL_SEARCH_ENDED and step == MODAL_CODE_SEARCHED:
             self._pending = {name: int(getattr(receive, name).value) for name in ("code", "group", "turn", "level")}
         elif previous == MODAL_CODE_SEARCHED and step in (9, 12) and self._pending is not None:
             setting = self._pending
@@ -452,8 +471,7 @@ class TrainingTrace:
         receive = front.link.receive
         if self._scan is not None:
             # a scan that PHASE left for FAIL, kept for the reader of the trace
-            self.phase.append({"repeat": None, "errors": self._scan["in_phase"],
-                               "quadrature_errors": self._scan["quadrature"], "unfinished": True})
+            self.phase.append({"repeat": None, "errors": self._scan, "unfinished": True})
             self._scan = None
         path = Path(os.environ.get("LENMODO_RESULT", "result.json")).with_name(TRACE_FILE.format(corner=corner))
         path.write_text(json.dumps({

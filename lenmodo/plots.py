@@ -67,6 +67,9 @@ PHASE_ERRORS     = WIRES * 0xFFFF    # eight saturating counters
 DEVIATION_LIMIT  = 255         # eighth trim codes
 TIE_DEVIATION    = 2           # eighth trim codes: MODAL's tie
 MODAL_SETTINGS   = 8           # pair groups, victims and levels
+UI_CODES_MIN     = 16          # PHASE's shortest UI from two edges
+UI_CODES_TABLE   = 45          # PHASE's UI without two edges, the typical table
+UI_FOUND         = ("edges", "kept", "table", "bound")
 
 
 def _counts(name, values, count, high):
@@ -135,67 +138,188 @@ def _offset_checked(path, trace):
             raise ValueError(f"{path}: OFFSET's {name} search does not give the {name} codes {found}")
 
 
+def phase_replayed(passed, kept_ui=None, crossing_code=None):
+    """PHASE's rules replayed on a pass map: (UI in codes, how it was found, in-phase code).
+
+    kept_ui is the first scan's UI, given for the repeat; crossing_code places the
+    repeat's code where its scan holds no error. The code is None where PHASE fails
+    for want of an eye.
+    """
+    codes = len(passed)
+    candidate = 0
+    last = {True: None, False: None}
+    bounded_length = bounded_centre = 0
+    for code in range(1, codes):
+        if passed[code] == passed[code - 1]:
+            continue
+        rising = bool(passed[code])
+        if last[rising] is not None and code - last[rising] >= UI_CODES_MIN:
+            candidate = min(candidate or codes, code - last[rising])
+        if not rising and last[True] is not None and code - last[True] > bounded_length:
+            bounded_length = code - last[True]
+            bounded_centre = code - 1 - (bounded_length - 1) // 2
+        last[rising] = code
+
+    # UI in codes
+    clean = [code for code in range(codes) if passed[code]]
+    errors = [code for code in range(codes) if not passed[code]]
+    if not passed[0] and not passed[-1]:
+        bound = max(codes - min(clean, default=codes - 1), max(clean, default=0) + 1)
+    else:
+        bound = max(max(errors, default=0) + 1, codes - min(errors, default=codes - 1))
+    if candidate:
+        ui, found = candidate, "edges"
+    elif kept_ui is not None:
+        ui, found = kept_ui, "kept"
+    elif not errors or bound <= UI_CODES_TABLE:
+        ui, found = UI_CODES_TABLE, "table"
+    else:
+        ui, found = bound, "bound"
+
+    # longest run of the folded UI, twice round the circle
+    joined = [all(passed[code] for code in range(position, codes, ui)) for position in range(ui)]
+    run = best_length = best_end = 0
+    for sweep in range(2 * ui):
+        if joined[sweep % ui]:
+            if run < ui:
+                run += 1
+                if run > best_length:
+                    best_length, best_end = run, sweep % ui
+        else:
+            run = 0
+    if 4 * best_length < ui:
+        return ui, found, None
+    if 4 * bounded_length >= ui:
+        centre = bounded_centre
+    else:
+        centre = (best_end + ui - (best_length - 1) // 2) % ui
+    if kept_ui is not None and not errors:
+        half = ui // 2
+        centre = crossing_code + half if crossing_code + half < codes else crossing_code - half
+    return ui, found, centre
+
+
 def _phase_checked(path, trace):
-    """Each PHASE scan's errors against its pass map, and the in-phase code kept last."""
+    """Each in-phase scan's errors against its pass map, and the UI and code that PHASE's rules give."""
     scans = trace["phase"]
     if not isinstance(scans, list) or not scans or not all(isinstance(scan, dict) for scan in scans):
         raise ValueError(f"{path}: the trace holds no PHASE scan")
     if [scan.get("repeat") for scan in scans] != [False, True]:
         raise ValueError(f"{path}: PHASE must hold the first scan and its repeat")
+    kept_ui = crossing_code = None
     for k, scan in enumerate(scans):
         name = f"{path}: PHASE scan {k}"
-        for errors, passed in (("errors", "pass_map"), ("quadrature_errors", "quadrature_map")):
-            if errors == "quadrature_errors" and scan.get(errors) is None and scan.get(passed) is None:
-                continue
-            _counts(f"{name} {errors}", scan.get(errors), parameters.CLOCK_CODES, PHASE_ERRORS)
-            _counts(f"{name} {passed}", scan.get(passed), parameters.CLOCK_CODES, 1)
-            wrong = [code for code, (count, clean) in enumerate(zip(scan[errors], scan[passed]))
-                     if clean != (count == 0)]
-            if wrong:
-                raise ValueError(f"{name}: {passed} disagrees with the errors at codes {wrong}")
-        ui = _code(f"{name} ui_codes", scan.get("ui_codes"), parameters.CLOCK_CODES + 1, low=16)
-        _code(f"{name} phase_code", scan.get("phase_code"), ui)
+        errors = _counts(f"{name} errors", scan.get("errors"), parameters.CLOCK_CODES, PHASE_ERRORS)
+        passed = _counts(f"{name} pass_map", scan.get("pass_map"), parameters.CLOCK_CODES, 1)
+        wrong = [code for code, (count, clean) in enumerate(zip(errors, passed)) if clean != (count == 0)]
+        if wrong:
+            raise ValueError(f"{name}: pass_map disagrees with the errors at codes {wrong}")
+        if scan.get("ui_found") not in UI_FOUND:
+            raise ValueError(f"{name}: ui_found must be one of {', '.join(UI_FOUND)}, got {scan.get('ui_found')!r}")
+        ui = _code(f"{name} ui_codes", scan.get("ui_codes"), parameters.CLOCK_CODES + 1, low=UI_CODES_MIN)
+        code = _code(f"{name} phase_code", scan.get("phase_code"), parameters.CLOCK_CODES)
+        rule = phase_replayed(passed, kept_ui, crossing_code)
+        if (ui, scan["ui_found"], code) != rule:
+            raise ValueError(f"{name}: UI {ui} codes ({scan['ui_found']}) and in-phase code {code} are not "
+                             f"PHASE's {rule[0]} ({rule[1]}) and {rule[2]}")
+        if k == 0:
+            kept_ui = ui
+            crossing_code = trace["codes"].get("crossing_code")
+            if isinstance(trace["crossing"], dict) and trace["crossing"].get("start_code") != code:
+                raise ValueError(f"{path}: CROSSING starts at {trace['crossing'].get('start_code')}, not at "
+                                 f"PHASE's code {code}")
     if trace["codes"].get("in_phase") != scans[-1]["phase_code"]:
         raise ValueError(f"{path}: in-phase code {trace['codes'].get('in_phase')} is not the repeat's "
                          f"{scans[-1]['phase_code']}")
+    if trace["codes"].get("ui_codes") != scans[-1]["ui_codes"]:
+        raise ValueError(f"{path}: UI of {trace['codes'].get('ui_codes')} codes is not the repeat's "
+                         f"{scans[-1]['ui_codes']}")
 
 
-def crossings(crossing, ui):
-    """CROSSING replayed: each wire's first step whose reading differs from its first."""
-    found = [None] * WIRES
-    first = {}
-    for step in crossing["steps"]:
-        turn, code = step["turn"], step["code"]
-        wrapped = crossing["start_code"] + code >= ui
-        for wire in range(turn, WIRES, 2):
-            reading = (step["ones"][wire] > CROSSING_SAMPLES // 2) ^ wrapped
-            if code == 0:
-                first[wire] = reading
-            elif found[wire] is None and wire in first and reading != first[wire]:
-                found[wire] = code
-    return found
+def crossings(steps, start):
+    """CROSSING replayed on one turn's steps: the code each wire keeps, whether it was found below the start,
+    and the code CROSSING measures next (None once every wire is found or the search has ended)."""
+    half = CROSSING_SAMPLES // 2
+    wires = {step["turn"] for step in steps}
+    if len(wires) != 1:
+        raise ValueError("a turn's steps must name one turn")
+    wires = range(wires.pop(), WIRES, 2)
+    reading, kept, below, margin = {}, {}, {}, {}
+    code, downward = start, False
+    for step in steps:
+        if code is None or (step["code"], step["downward"]) != (code, downward):
+            raise ValueError(f"CROSSING measured code {step['code']}{' downwards' if step['downward'] else ''} "
+                             f"where its rule measures {code}{' downwards' if downward else ''}")
+        for wire in wires:
+            ones = step["ones"][wire]
+            now = ones > half
+            distance = abs(ones - half)
+            if code == start and not downward:
+                reading[wire] = now
+            elif wire not in kept and now != reading[wire]:
+                nearer = margin[wire] >= distance
+                kept[wire] = code if nearer else code + 1 if downward else code - 1
+                below[wire] = downward
+            margin[wire] = distance
+        if all(wire in kept for wire in wires):
+            code = None
+        elif not downward and code != parameters.CLOCK_CODES - 1:
+            code += 1
+        elif not downward and start != 0:
+            code, downward = start - 1, True
+            margin = {wire: half for wire in wires}
+        elif downward and code != 0:
+            code -= 1
+        else:
+            code = None
+    return kept, below, code
+
+
+def crossing_mean(kept, below, ui):
+    """The wires' codes averaged modulo the UI, those found below the start moved up by it where mixed."""
+    mixed = any(below) and not all(below)
+    mean = (sum(code + (ui if mixed and low else 0) for code, low in zip(kept, below)) + WIRES // 2) // WIRES
+    return mean - ui if mean > parameters.CLOCK_CODES - 1 else mean
 
 
 def _crossing_checked(path, trace):
+    """CROSSING's steps replayed turn by turn against the wires' codes and their mean."""
     crossing, codes = trace["crossing"], trace["codes"]
     ui = trace["phase"][0]["ui_codes"]
     if not isinstance(crossing, dict) or not isinstance(crossing.get("steps"), list) or not crossing["steps"]:
         raise ValueError(f"{path}: the trace holds no CROSSING step")
-    start = _code(f"{path}: CROSSING start_code", crossing.get("start_code"), ui)
+    start = _code(f"{path}: CROSSING start_code", crossing.get("start_code"), parameters.CLOCK_CODES)
+    turns = ([], [])
     for k, step in enumerate(crossing["steps"]):
         name = f"{path}: CROSSING step {k}"
-        if not isinstance(step, dict) or step.get("turn") not in (0, 1):
-            raise ValueError(f"{name} names no turn")
-        code = _code(f"{name} code", step.get("code"), ui)
+        if not isinstance(step, dict) or step.get("turn") not in (0, 1) or step.get("downward") not in (False, True):
+            raise ValueError(f"{name} names no turn or direction")
+        code = _code(f"{name} code", step.get("code"), parameters.CLOCK_CODES)
         _counts(f"{name} ones", step.get("ones"), WIRES, CROSSING_SAMPLES)
-        if step.get("quadrature_code") != (start + code) % ui:
-            raise ValueError(f"{name}: quadrature code {step.get('quadrature_code')} is not "
-                             f"{(start + code) % ui}, {code} from the start")
-    found = crossings(crossing, ui)
-    if found != codes.get("crossing_at"):
-        raise ValueError(f"{path}: CROSSING's steps find the wires at {found}, not {codes.get('crossing_at')}")
-    mean = (start + (sum(found) + WIRES // 2) // WIRES) % ui
-    if codes.get("crossing_code") != mean:
+        if step.get("quadrature_code") != code:
+            raise ValueError(f"{name}: quadrature code {step.get('quadrature_code')} is not the step's code {code}")
+        if turns[1] and step["turn"] == 0:
+            raise ValueError(f"{name}: the even wires' turn follows the odd wires'")
+        turns[step["turn"]].append(step)
+    kept, below = [None] * WIRES, [None] * WIRES
+    for turn, steps in enumerate(turns):
+        if not steps:
+            raise ValueError(f"{path}: CROSSING holds no step of turn {turn}")
+        try:
+            found, low, following = crossings(steps, start)
+        except ValueError as error:
+            raise ValueError(f"{path}: turn {turn}: {error}") from None
+        if following is not None or len(found) != WIRES // 2:
+            raise ValueError(f"{path}: CROSSING's turn {turn} ends before every wire is found")
+        for wire in found:
+            kept[wire], below[wire] = found[wire], int(low[wire])
+    for name, value in (("crossing_at", kept), ("below", below)):
+        if crossing.get(name) != value:
+            raise ValueError(f"{path}: CROSSING's steps give {name} {value}, rx_half held {crossing.get(name)}")
+    if codes.get("crossing_at") != kept:
+        raise ValueError(f"{path}: CROSSING's steps find the wires at {kept}, not {codes.get('crossing_at')}")
+    mean = crossing_mean(kept, below, ui)
+    if not (crossing.get("crossing_code") == codes.get("crossing_code") == mean):
         raise ValueError(f"{path}: crossing code {codes.get('crossing_code')} is not the wires' mean {mean}")
 
 
@@ -246,14 +370,18 @@ def read_training_trace(path):
     return trace
 
 
+UI_FOUND_TEXT = {"edges": "two error edges of one kind", "kept": "kept from the first scan",
+                 "table": "the typical table", "bound": "the bound of a lone error region"}
+
+
 def training_trace_plot(path, trace, title):
-    """MODAL's deviation of each pair against modal code, PHASE's errors against clock code.
+    """MODAL's deviation of each pair, PHASE's in-phase scans and CROSSING's steps.
 
     Returns the codes marked as kept, read back from the drawn markers.
     """
-    figure = plt.figure(figsize=(7.0, 6.2), dpi=100)
-    grid = figure.add_gridspec(3, 2, height_ratios=[1, 1, 1.15])
-    marks = {"modal": [], "in_phase": None}
+    figure = plt.figure(figsize=(7.0, 8.0), dpi=100)
+    grid = figure.add_gridspec(4, 2, height_ratios=[1, 1, 1.1, 1.1])
+    marks = {"modal": [], "in_phase": None, "crossing_at": [], "crossing_code": None}
 
     # MODAL
     codes = np.arange(parameters.MODAL_CODES)
@@ -272,7 +400,7 @@ def training_trace_plot(path, trace, title):
         mark, = axis.plot([kept], [deviation[kept]], marker="v", markersize=7, color="black", linestyle="none",
                           label="code kept")
         marks["modal"].append(int(mark.get_xdata()[0]))
-        axis.set_title(f"pair {pair}: code {kept} kept at {deviation[kept]:.2f} trim codes "
+        axis.set_title(f"MODAL, pair {pair}: code {kept} kept at {deviation[kept]:.2f} trim codes "
                        f"({deviation[kept] * step:.1f} mV)", fontsize=7)
         axis.set_xlim(-0.5, parameters.MODAL_CODES - 0.5)
         axis.set_ylim(bottom=0)
@@ -288,31 +416,50 @@ def training_trace_plot(path, trace, title):
     # PHASE
     axis = figure.add_subplot(grid[2, :])
     clock = np.arange(parameters.CLOCK_CODES)
-    styles = {(False, "errors"): ("first scan, in-phase", "tab:blue", "-"),
-              (False, "quadrature_errors"): ("first scan, quadrature", "tab:green", ":"),
-              (True, "errors"): ("repeat, in-phase", "tab:red", "--")}
+    styles = {False: ("first scan", "tab:blue", "-"), True: ("repeat", "tab:red", "--")}
     for scan in trace["phase"]:
-        for key in ("errors", "quadrature_errors"):
-            if scan.get(key) is not None:
-                label, colour, style = styles[(scan["repeat"], key)]
-                axis.step(clock, scan[key], where="mid", color=colour, linestyle=style, linewidth=1.0, label=label)
+        label, colour, style = styles[scan["repeat"]]
+        axis.step(clock, scan["errors"], where="mid", color=colour, linestyle=style, linewidth=1.0,
+                  label=f"{label}: UI {scan['ui_codes']} codes, {UI_FOUND_TEXT[scan['ui_found']]}")
     kept = trace["codes"]["in_phase"]
     line = axis.axvline(kept, color="black", linewidth=1.2, label=f"in-phase code kept ({kept})")
     marks["in_phase"] = int(line.get_xdata()[0])
-    crossing = trace["codes"].get("crossing_code")
-    if crossing is not None:
-        axis.axvline(crossing, color="grey", linewidth=0.9, linestyle="-.",
-                     label=f"quadrature code at the crossing ({crossing})")
     axis.set_yscale("symlog", linthresh=1)
-    axis.set_ylim(-0.2, 3e4)
+    axis.set_ylim(-0.2, 3e5)
     axis.set_xlim(-0.5, parameters.CLOCK_CODES - 0.5)
-    axis.set_xlabel("rx_clock_delay code", fontsize=7)
     axis.set_ylabel("PRBS7 errors in 64 words", fontsize=7)
-    ui = trace["phase"][0]["ui_codes"]
-    axis.set_title(f"PHASE: errors of the eight wires at each code, UI = {ui} codes", fontsize=7)
+    axis.set_title("PHASE: errors of the eight wires at each in-phase code", fontsize=7)
     axis.grid(alpha=0.3)
     axis.tick_params(labelsize=7)
-    axis.legend(fontsize=6, loc="upper center", ncol=3)
+    axis.legend(fontsize=6, loc="upper left", ncol=1, framealpha=0.9)
+
+    # CROSSING
+    axis = figure.add_subplot(grid[3, :])
+    crossing = trace["crossing"]
+    colours = plt.get_cmap("tab10")
+    for wire in range(WIRES):
+        steps = sorted((step["code"], step["ones"][wire]) for step in crossing["steps"] if step["turn"] == wire % 2)
+        axis.plot([code for code, _ in steps], [ones for _, ones in steps], marker=".", markersize=3,
+                  linewidth=0.8, color=colours(wire), label=f"wire {wire}")
+        at = crossing["crossing_at"][wire]
+        mark, = axis.plot([at], [CROSSING_SAMPLES + 4], marker="v", markersize=5, color=colours(wire),
+                          linestyle="none")
+        marks["crossing_at"].append(int(mark.get_xdata()[0]))
+    kept = trace["codes"]["crossing_code"]
+    line = axis.axvline(kept, color="black", linewidth=1.2, label=f"quadrature code kept ({kept})")
+    marks["crossing_code"] = int(line.get_xdata()[0])
+    axis.axvline(crossing["start_code"], color="grey", linewidth=0.9, linestyle="-.",
+                 label=f"start, the in-phase code ({crossing['start_code']})")
+    axis.axhline(CROSSING_SAMPLES / 2, color="grey", linewidth=0.6, linestyle=":")
+    axis.set_xlim(-0.5, parameters.CLOCK_CODES - 0.5)
+    axis.set_ylim(-4, CROSSING_SAMPLES + 10)
+    axis.set_xlabel("rx_clock_delay code", fontsize=7)
+    axis.set_ylabel(f"ones in {CROSSING_SAMPLES} samples", fontsize=7)
+    axis.set_title("CROSSING: each toggling wire's quadrature slicer, the code kept per wire marked above",
+                   fontsize=7)
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=6, loc="center left", ncol=2, framealpha=0.9)
 
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()

@@ -183,7 +183,8 @@ class Signal:
 
 
 def recorder(**signals):
-    receive = SimpleNamespace(**{name: Signal() for name in ("code", "group", "turn", "level", "quadrature_scan")})
+    receive = SimpleNamespace(**{name: Signal() for name in ("code", "group", "turn", "level", "downward", "candidate",
+                                                             "repeat_phase")})
     receive.flip_point = [Signal(0, 10) for _ in range(16)]
     receive.quiet_sum = [Signal(0, 11) for _ in range(16)]
     receive.trim_of = [Signal(0, 8) for _ in range(16)]
@@ -247,25 +248,57 @@ def test_modal_deviation_array_is_read_by_pair_and_code():
     assert [len(row) for row in trace.deviation] == [32] * 4
 
 
+def one_region(first, last):
+    """PHASE's registers after the edge step, for errors from code first to code last alone."""
+    passed = sum(1 << code for code in range(64) if not first <= code <= last)
+    clean = [code for code in range(64) if not first <= code <= last]
+    return {"pass_map": Signal(passed, 64), "first_error": Signal(first, 6), "last_error": Signal(last, 6),
+            "first_clean": Signal(min(clean), 6), "last_clean": Signal(max(clean), 6)}
+
+
+def clean_between(first, last):
+    """PHASE's registers for clean codes from first to last alone, errors at both ends."""
+    return {"pass_map": Signal(sum(1 << code for code in range(first, last + 1)), 64),
+            "first_error": Signal(0, 6), "last_error": Signal(63, 6),
+            "first_clean": Signal(first, 6), "last_clean": Signal(last, 6)}
+
+
 def test_phase_errors_are_summed_over_the_wires_at_the_scanned_code():
-    trace, receive = recorder(pass_map=Signal(~(1 << 7), 64), quadrature_map=Signal(~(1 << 9), 64),
-                              repeat_phase=Signal(0), ui_codes=Signal(44), phase_code=Signal(14))
+    trace, receive = recorder(**one_region(7, 8), ui_codes=Signal(57), phase_code=Signal(40))
     trace._phase(0, 1)
     receive.code = Signal(7)
     trace._phase(2, 3)
     receive.result_data = results(errors=range(1, 9))
     receive.code = Signal(8)
     trace._phase(4, 2)
-    receive.quadrature_scan, receive.code = Signal(1), Signal(9)
     trace._phase(2, 3)
     receive.result_data = results(errors=[0, 0, 0, 500])
     trace._phase(4, 5)
     trace._phase(20, 14)
     scan, = trace.phase
-    assert scan["errors"][7] == 36 and scan["errors"][8] is None
-    assert scan["quadrature_errors"][9] == 500
-    assert scan["pass_map"][6:9] == [1, 0, 1] and scan["quadrature_map"][9] == 0
-    assert (scan["repeat"], scan["ui_codes"], scan["phase_code"]) == (False, 44, 14)
+    assert scan["errors"][7] == 36 and scan["errors"][8] == 500 and scan["errors"][9] is None
+    assert scan["pass_map"][6:10] == [1, 0, 0, 1]
+    assert (scan["repeat"], scan["ui_codes"], scan["ui_found"], scan["phase_code"]) == (False, 57, "bound", 40)
+    assert "quadrature_errors" not in scan and "quadrature_map" not in scan
+
+
+@pytest.mark.parametrize("registers, found", [
+    ({**one_region(12, 13)}, "bound"),                          # 64 less the first error: 52 codes
+    ({**one_region(19, 44)}, "table"),                          # bound of 45
+    ({**one_region(20, 44)}, "table"),                          # bound of 44, below the table
+    ({**one_region(0, 2)}, "bound"),                            # at the low end: 64 codes
+    ({**one_region(61, 63)}, "bound"),                          # at the high end: 64 codes
+    (clean_between(20, 40), "table"),                          # errors at both ends: 64 less 20
+    (clean_between(11, 55), "bound"),                          # 56 codes
+    ({"pass_map": Signal((1 << 64) - 1, 64)}, "table"),         # no error
+    ({**one_region(35, 36), "candidate": Signal(35)}, "edges"),
+    ({**one_region(35, 36), "repeat_phase": Signal(1)}, "kept"),
+    ({**one_region(35, 36), "repeat_phase": Signal(1), "candidate": Signal(44)}, "edges"),
+])
+def test_phase_ui_is_labelled_by_the_rule_that_took_it(registers, found):
+    _, receive = recorder(**{"first_error": Signal(63, 6), "last_error": Signal(0, 6), "first_clean": Signal(0, 6),
+                             "last_clean": Signal(63, 6), **registers})
+    assert logiccases.TrainingTrace._ui_found(receive) == found
 
 
 def test_offset_and_crossing_read_the_counted_slicers():
@@ -279,12 +312,22 @@ def test_offset_and_crossing_read_the_counted_slicers():
     assert step["trim"][:2] == [-8, -7]
     assert not trace.offset[0]["steps"]
 
-    receive.start_code, receive.turn, receive.code, receive.quadrature_code = Signal(36), Signal(1), Signal(3), Signal(39)
+    receive.start_code, receive.turn, receive.code, receive.quadrature_code = Signal(13), Signal(1), Signal(39), Signal(39)
+    receive.downward = Signal(1, 1)
     trace._crossing(5, 6)
     trace._crossing(6, 4)
     step, = trace.crossing["steps"]
-    assert step == {"turn": 1, "code": 3, "quadrature_code": 39, "ones": [6 * w + 1 for w in range(8)]}
-    assert trace.crossing["start_code"] == 36
+    assert step == {"turn": 1, "code": 39, "downward": True, "quadrature_code": 39,
+                    "ones": [6 * w + 1 for w in range(8)]}
+    assert trace.crossing["start_code"] == 13
+
+    # the wires' codes and their mean, read once MODAL has started
+    receive.crossing_at = [Signal(35 + w % 3, 7) for w in range(8)]
+    receive.below, receive.crossing_code = Signal(0b10100000, 8), Signal(36, 6)
+    trace._modal(0, 1)
+    assert trace.crossing["crossing_at"] == [35, 36, 37, 35, 36, 37, 35, 36]
+    assert trace.crossing["below"] == [0, 0, 0, 0, 0, 1, 0, 1]
+    assert trace.crossing["crossing_code"] == 36
 
 
 def test_trace_of_a_failed_or_unwatched_training_fails_its_check(monkeypatch, tmp_path):

@@ -18,7 +18,9 @@ TRACE_PNG_LIMIT = 150_000
 
 
 KEPT      = (6, 9, 12, 20)
-CROSSING  = [8, 8, 9, 8, 8, 9, 8, 8]    # codes from the start, across the wrap at 8
+START     = 13                                  # the first scan's in-phase code
+CROSSING  = [36, 36, 36, 35, 36, 35, 35, 35]    # each wire's code, all found above the start
+UI_CODES  = 45                                  # the table's, from one error region
 
 
 def offset_search(codes):
@@ -32,15 +34,20 @@ def offset_search(codes):
     return steps
 
 
-def crossing_steps(start, ui):
-    """Each turn's steps until its wires have crossed; past the wrap a toggle reads inverted."""
-    steps = []
-    for turn in (0, 1):
-        for code in range(max(CROSSING[turn::2]) + 1):
-            wrapped = start + code >= ui
-            ones = [64 if (code >= at) != wrapped else 0 for at in CROSSING]
-            steps.append({"turn": turn, "code": code, "quadrature_code": (start + code) % ui, "ones": ones})
-    return steps
+def toggle_ones(wire, code):
+    """Ones of a wire whose reading changes at code 36: wires kept at 35 count 20 there, the rest 40 at 36."""
+    if code < 35:
+        return 0
+    if code == 35:
+        return 20 if CROSSING[wire] == 35 else 0
+    return 64 if CROSSING[wire] == 35 else 40 if code == 36 else 64
+
+
+def crossing_steps(start):
+    """Each turn's steps upwards from the start until every wire of the turn has changed its reading."""
+    return [{"turn": turn, "code": code, "downward": False, "quadrature_code": code,
+             "ones": [toggle_ones(wire, code) for wire in range(8)]}
+            for turn in (0, 1) for code in range(start, 37)]
 
 
 def trace_known():
@@ -48,26 +55,23 @@ def trace_known():
     low_codes, high_codes = [-13 - s % 3 for s in range(16)], [18 + s % 4 for s in range(16)]
     errors = [0] * parameters.CLOCK_CODES
     errors[35], errors[36] = 1800, 300
-    quadrature = [0] * parameters.CLOCK_CODES
-    quadrature[13] = quadrature[57] = 2000
     repeat = [0] * parameters.CLOCK_CODES
     repeat[36] = 40
-    ui, start = 44, 36
     low = [[min(255, 6 * abs(code - kept) + 10) for code in range(parameters.MODAL_CODES)] for kept in KEPT]
     high = [[min(255, 3 * abs(code - kept) + 14) for code in range(parameters.MODAL_CODES)] for kept in KEPT]
     return {
         "case": "bring_up_at_each_corner", "corner": "tt", "dies": "tests/cases/dies/tt.json", "seed": 11,
         "reached": "READY", "trim_step_mv": [1.58, 1.68],
-        "codes": {"in_phase": 14, "modal": list(KEPT), "low": low_codes, "high": high_codes,
-                  "crossing_at": list(CROSSING), "crossing_code": (start + 8) % ui},
+        "codes": {"in_phase": 14, "modal": list(KEPT), "low": low_codes, "high": high_codes, "ui_codes": UI_CODES,
+                  "crossing_at": list(CROSSING), "crossing_code": 36},
         "offset": [{"level": 0, "steps": offset_search(low_codes)},
                    {"level": 1, "steps": offset_search(high_codes)}],
         "phase": [{"repeat": False, "errors": errors, "pass_map": [int(e == 0) for e in errors],
-                   "quadrature_errors": quadrature, "quadrature_map": [int(e == 0) for e in quadrature],
-                   "ui_codes": ui, "phase_code": 14},
+                   "ui_codes": UI_CODES, "ui_found": "table", "phase_code": START},
                   {"repeat": True, "errors": repeat, "pass_map": [int(e == 0) for e in repeat],
-                   "quadrature_errors": None, "quadrature_map": None, "ui_codes": ui, "phase_code": 14}],
-        "crossing": {"start_code": start, "steps": crossing_steps(start, ui)},
+                   "ui_codes": UI_CODES, "ui_found": "kept", "phase_code": 14}],
+        "crossing": {"start_code": START, "steps": crossing_steps(START), "crossing_at": list(CROSSING),
+                     "below": [0] * 8, "crossing_code": 36},
         "modal": {"settings": 8, "low": low, "high": high,
                   "deviation": [[max(a, b) for a, b in zip(rows[0], rows[1])] for rows in zip(low, high)]},
     }
@@ -93,13 +97,64 @@ def test_modal_code_is_the_centre_of_the_longest_tie():
     assert plots.kept_modal_code([20, 10, 10, 20, 20, 10, 10] + [40] * 25) == 1
 
 
-def test_crossing_is_replayed_across_the_wrap():
-    trace = trace_known()
-    assert plots.crossings(trace["crossing"], 44) == CROSSING
-    # read without the inversion past the wrap, the wires crossing at the wrap are lost
-    plain = copy.deepcopy(trace["crossing"])
-    plain["start_code"] = 0
-    assert plots.crossings(plain, 44) == [None, None, 8, None, None, 8, None, None]
+def clean_except(*codes):
+    return [int(code not in codes) for code in range(parameters.CLOCK_CODES)]
+
+
+def test_phase_takes_the_ui_and_code_by_its_rules():
+    # one region away from the ends: the table's 45, the centre of the folded run
+    assert plots.phase_replayed(clean_except(35, 36)) == (45, "table", 13)
+    # one region nearer the top: the bound of 64 less its first error
+    assert plots.phase_replayed(clean_except(12, 13)) == (52, "bound", 39)
+    # a region at the bottom end: its copy a UI later lies beyond code 63
+    assert plots.phase_replayed(clean_except(0, 1, 2)) == (64, "bound", 33)
+    # errors at both ends: the bound from the clean codes
+    assert plots.phase_replayed(clean_except(0, 1, 2, 50, 51, 52, 53, 54, 55, 56, 57, 58, 59, 60, 61, 62, 63)) == (
+        64 - 3, "bound", 26)
+    # two regions: the UI between their falling edges, the clean run between them as it stands
+    assert plots.phase_replayed(clean_except(5, 6, 40, 41)) == (35, "edges", 23)
+    # an even run's later middle code
+    assert plots.phase_replayed(clean_except(5, 6, 39, 40)) == (34, "edges", 23)
+    # the repeat keeps the first UI, and without errors sits half a UI from the crossing
+    assert plots.phase_replayed(clean_except(36), kept_ui=44, crossing_code=36) == (44, "kept", 14)
+    assert plots.phase_replayed(clean_except(), kept_ui=45, crossing_code=36) == (45, "kept", 58)
+    assert plots.phase_replayed(clean_except(), kept_ui=45, crossing_code=50) == (45, "kept", 28)
+    # the first scan without errors takes the table and the middle of the folded UI
+    assert plots.phase_replayed(clean_except()) == (45, "table", 22)
+    # no quarter of a UI clean: no eye
+    assert plots.phase_replayed([int(code % 45 in (0, 1, 2, 3, 4, 5, 6, 7, 8)) for code in range(64)])[2] is None
+
+
+def test_crossing_is_replayed_with_the_nearer_code_of_the_change():
+    steps = [step for step in trace_known()["crossing"]["steps"] if step["turn"] == 1]
+    kept, below, following = plots.crossings(steps, START)
+    assert kept == {1: 36, 3: 35, 5: 35, 7: 35} and not any(below.values()) and following is None
+    assert plots.crossings(steps[:-1], START)[2] == 36
+
+
+def test_crossing_is_searched_downwards_past_the_top():
+    # wire 0 changes at 62, nearer half at 61; the even wires read alike up to 63 and change at 40 going down
+    def ones(wire, code):
+        if wire == 0:
+            return 64 if code >= 62 else 10
+        return 0 if code > 40 else 50 if code == 40 else 64
+
+    codes = [(code, False) for code in range(60, 64)] + [(code, True) for code in range(59, 39, -1)]
+    steps = [{"turn": 0, "code": code, "downward": down, "ones": [ones(w, code) for w in range(8)]}
+             for code, down in codes]
+    kept, below, following = plots.crossings(steps, 60)
+    assert (kept[0], below[0], kept[2], below[2]) == (61, False, 40, True)
+    assert kept[4] == kept[6] == 40 and following is None
+    # a step out of the rule's order fails
+    with pytest.raises(ValueError, match="where its rule measures 59 downwards"):
+        plots.crossings(steps[:4] + steps[5:], 60)
+
+
+def test_crossing_mean_moves_the_lower_crossings_up_by_the_ui():
+    assert plots.crossing_mean(CROSSING, [0] * 8, 45) == 36
+    assert plots.crossing_mean([20] * 8, [1] * 8, 45) == 20
+    assert plots.crossing_mean([62, 62, 20, 20, 62, 62, 20, 20], [0, 0, 1, 1, 0, 0, 1, 1], 45) == 19
+    assert plots.crossing_mean([40, 40, 10, 10, 40, 40, 10, 10], [0, 0, 1, 1, 0, 0, 1, 1], 45) == 48
 
 
 def test_known_trace_is_read_and_drawn_where_its_codes_are(tmp_path):
@@ -107,7 +162,7 @@ def test_known_trace_is_read_and_drawn_where_its_codes_are(tmp_path):
     assert trace["codes"]["modal"] == list(KEPT)
     image = tmp_path / "trace.png"
     marks = plots.training_trace_plot(image, trace, "Training at tt")
-    assert marks == {"modal": list(KEPT), "in_phase": 14}
+    assert marks == {"modal": list(KEPT), "in_phase": 14, "crossing_at": CROSSING, "crossing_code": 36}
     assert 0 < image.stat().st_size < TRACE_PNG_LIMIT
 
 
@@ -122,7 +177,16 @@ def lower_high(trace):
 
 
 def unfinished(trace):
-    trace["phase"].append({"repeat": None, "errors": [0] * 64, "quadrature_errors": None, "unfinished": True})
+    trace["phase"].append({"repeat": None, "errors": [0] * 64, "unfinished": True})
+
+
+def error_at_five(trace):
+    trace["phase"][0]["errors"][5] = 7
+    trace["phase"][0]["pass_map"][5] = 0
+
+
+def drop_a_step(trace):
+    del trace["crossing"]["steps"][4]
 
 
 @pytest.mark.parametrize("garble, message", [
@@ -141,17 +205,32 @@ def unfinished(trace):
     (lambda t: t["offset"][1]["steps"].pop(), "7 steps"),
     (lambda t: t["codes"]["low"].__setitem__(4, -12), "low codes"),
     (lambda t: t["phase"][0]["errors"].__setitem__(20, 3), "pass_map disagrees with the errors at codes \\[20\\]"),
-    (lambda t: t["phase"][0]["quadrature_map"].__setitem__(13, 1), "quadrature_map disagrees"),
+    (lambda t: t["phase"][1]["pass_map"].pop(), "64 counts"),
     (lambda t: t["phase"][1]["errors"].__setitem__(3, True), "not a count"),
-    (lambda t: t["phase"][0].__setitem__("phase_code", 44), "phase_code"),
+    (error_at_five, "UI 45 codes \\(table\\) and in-phase code 13 are not PHASE's 30 \\(edges\\) and 20"),
+    (lambda t: t["phase"][0].__setitem__("ui_found", "bound"), "are not PHASE's 45 \\(table\\) and 13"),
+    (lambda t: t["phase"][1].__setitem__("ui_found", "measured"), "ui_found must be one of"),
+    (lambda t: t["phase"][0].__setitem__("phase_code", 14), "in-phase code 14 are not PHASE's 45 \\(table\\) and 13"),
+    (lambda t: t["phase"][0].__setitem__("phase_code", 64), "phase_code"),
     (lambda t: t["phase"][0].__setitem__("ui_codes", 0), "ui_codes"),
+    (lambda t: t["phase"][1].__setitem__("ui_codes", 44), "UI 44 codes \\(kept\\)"),
     (lambda t: t["codes"].__setitem__("in_phase", 15), "not the repeat's 14"),
+    (lambda t: t["codes"].__setitem__("ui_codes", 44), "UI of 44 codes is not the repeat's 45"),
     (lambda t: t["phase"].pop(), "first scan and its repeat"),
     (unfinished, "first scan and its repeat"),
-    (lambda t: t["crossing"]["steps"][9]["ones"].__setitem__(2, 64 - t["crossing"]["steps"][9]["ones"][2]),
-     "find the wires at"),
-    (lambda t: t["crossing"]["steps"][4].__setitem__("quadrature_code", 41), "quadrature code 41 is not 40"),
-    (lambda t: t["codes"].__setitem__("crossing_code", 43), "not the wires' mean 0"),
+    (lambda t: t["crossing"].__setitem__("start_code", 14), "CROSSING starts at 14, not at PHASE's code 13"),
+    (lambda t: t["crossing"]["steps"][3]["ones"].__setitem__(2, 64), "give crossing_at \\[36, 36, 16"),
+    (lambda t: t["crossing"]["steps"][46]["ones"].__setitem__(3, 0), "give crossing_at \\[36, 36, 36, 36,"),
+    (lambda t: t["crossing"]["steps"][4].__setitem__("quadrature_code", 41), "quadrature code 41 is not the step's code 17"),
+    (lambda t: t["crossing"]["steps"][4].__setitem__("downward", True), "rule measures 17\\b"),
+    (lambda t: t["crossing"]["steps"][4].pop("downward"), "names no turn or direction"),
+    (drop_a_step, "measured code 18 where its rule measures 17"),
+    (lambda t: t["crossing"]["steps"].pop(), "turn 1 ends before every wire is found"),
+    (lambda t: t["crossing"]["steps"].reverse(), "even wires' turn follows"),
+    (lambda t: t["crossing"]["below"].__setitem__(5, 1), "give below"),
+    (lambda t: t["codes"]["crossing_at"].__setitem__(7, 36), "find the wires at"),
+    (lambda t: t["codes"].__setitem__("crossing_code", 43), "crossing code 43 is not the wires' mean 36"),
+    (lambda t: t["crossing"].__setitem__("crossing_code", 35), "not the wires' mean 36"),
     (lambda t: t["crossing"].__setitem__("steps", []), "no CROSSING step"),
     (lambda t: t.__setitem__("trim_step_mv", [1.58]), "two steps"),
     (lambda t: t.__setitem__("reached", "FAIL"), "not READY"),
