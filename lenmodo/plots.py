@@ -237,8 +237,12 @@ def _phase_checked(path, trace):
 
 
 def crossings(steps, start):
-    """CROSSING replayed on one turn's steps: the code each wire keeps, whether it was found below the start,
-    and the code CROSSING measures next (None once every wire is found or the search has ended)."""
+    """CROSSING replayed on one turn's steps.
+
+    Returns the code each wire keeps, whether it was found below the start, and
+    the code that CROSSING measures next, None once every wire is found or the
+    search has ended.
+    """
     half = CROSSING_SAMPLES // 2
     wires = {step["turn"] for step in steps}
     if len(wires) != 1:

@@ -2,7 +2,6 @@
 # test_plots.py -- training trace, margin scan and bathtub
 # =============================================================================
 
-import copy
 import json
 from pathlib import Path
 
