@@ -419,7 +419,7 @@ Most cases use the detailed front, whose impairments are drawn from a seed: 2.0 
 
 The bench counts 10 cases and 0 failed checks; the ten cases took 314 s of wall time, summed, in four Icarus processes during the release run. A reset test in Icarus (benches/logic/reset_test.sv) holds both halves in reset with their word clocks stopped, releases them, starts the word clocks 2 us later, and checks all 20 outputs on every reference cycle for 22 us: none is unknown. Yosys maps tx_half to 3,381 cells of sky130_fd_sc_hd (1,453 flip-flops) and rx_half to 24,521 cells (4,338 flip-flops) with the typical Liberty, with no latch and no unmapped cell (synth bench).
 
-The training trace below comes from the logic bench's bring-up case at tt in the release run (RTL on the link model of the recorded tt dies). The upper plot gives MODAL's hits against the modal code for each pair, with the code kept, and the lower one the PHASE scans of the in-phase and quadrature clocks, first and repeated, with the code kept. It is drawn by `python3 -m lenmodo.plots training` from the trace that the case writes (training_trace_tt.json).
+The training trace below comes from the logic bench's bring-up case at tt, run alone outside CI on the RTL at zero delay, on the link model of the recorded tt dies, with the detailed front drawn from seed 11. The four upper plots give MODAL's deviation of each pair against the modal code, with the victim held low and held high, the worse of the two, and the tie of a quarter trim code above the least; the codes kept are 9, 10, 10 and 11. The middle plot gives the PRBS7 errors of the eight wires at each in-phase code, for PHASE's first scan and its repeat. Both scans held errors at codes 35 and 36 only, so the UI was taken as the typical table's 45 codes, and the in-phase code kept is 13, 8.6 ps before the eye centre. The lower plot gives the count of ones on each toggling wire's quadrature slicer as CROSSING steps the quadrature code up from the in-phase code; the quadrature code kept is 36, 6.4 ps after the crossing. It is drawn by `python3 -m lenmodo.plots training` from the trace that the case writes (training_trace_tt.json), whose reader first replays OFFSET, PHASE, CROSSING and MODAL against the codes that the RTL kept.
 
 ![Training trace at tt](training_trace.png)
 
