@@ -37,6 +37,20 @@ With one error region the UI in codes is a bound or the table's value, not a mea
 
 At ss the table steps 14.2 ps a code, a UI is 35.3 codes, and the scan holds one region only where the crossing lies between codes 27.7 and 35.3, less the region's width, which is at most a fifth of the clock phases. The table's 45 codes then exceed the UI, and the in-phase instant lands about 69 ps from the eye centre, away from the crossing. At tt the table's 45 codes lie within a code of the UI. Two regions give the UI within the rounding of their edges and the eye centre as it stands, at every corner.
 
+A quadrature delay in series after the in-phase one was worked out and not built. The quadrature instant is then the in-phase instant plus the second delay's insertion and its code part. A scan of the in-phase code followed by a scan of the quadrature code at in-phase code 63 therefore sweeps the quadrature instant over twice the range, 2.81 UI at tt, 3.57 at ss and 2.27 at ff, and two crossings of each kind lie in it at every crossing phase. Half the wires can sample on the quadrature clock during the in-phase scan, so only the second scan adds time, and it is needed only where the in-phase scan lacks two edges of one kind. The UI is then counted in codes of one line, on the assumption that both lines share one table.
+
+The figures below follow from the recorded dies' delay tables (tests/cases/dies, link model) for error regions 20 to 100 ps wide and every crossing phase in steps of 1 ps, with PHASE's fold and run rules as they stand. The in-phase instant is that of the code kept, and the limit is the largest step plus 15 ps. Taken as the shortest distance between two edges of one kind, as PHASE takes it now, the swept UI came to 43 to 46 codes at tt, and a lone region then landed up to 29.0 ps from the eye centre, beyond the limit. The rule in the table takes, for each kind, the distance from its first edge to its last divided by the UIs between them, and averages both kinds.
+
+| Corner | Sweep, UI | UI from the sweep, codes | Scans needing the sweep | Worst in-phase instant, present rule, ps | Worst in-phase instant, sweep, ps | Limit, ps |
+|---|---|---|---|---|---|---|
+| tt | 2.81 | 45 to 46 | 40 to 56 % | 19.0 | 19.0 | 27.4 |
+| ss | 3.57 | 35 to 36 | 2 to 18 %  | 73.4 | 16.7 | 30.2 |
+| ff | 2.27 | 55 to 56 | 73 to 83 % | 62.0 | 17.0 | 24.9 |
+
+On the link model with the transmitting die at ss and the receiving die at ff, the present rule gave a UI of 49 codes and code 22, 29.2 ps from the eye centre, for a 40 ps region (the logic bench's run gave 48 codes and 30.2 ps). The sweep gave 55 codes and code 19, 0.8 ps from it, for every region width. The other way round both gave code 37, 0.4 ps early. One table's nonlinearity alone spreads the codes of a UI over 43.7 to 45.4 at tt, 34.3 to 36.2 at ss and 55.2 to 55.7 at ff, which bounds the error of any single UI in codes, and a step mismatch between the two lines adds its share over the second line's codes, about 0.9 codes at tt for 2 %. The second scan costs 64 codes at PHASE's rate, about 26,000 word cycles (the `train` case's PHASE took 26,536), a quarter of the training to READY.
+
+With the delays in series the crossing code no longer depends on the in-phase code. It is the quadrature code whose delay plus the second delay's insertion lies half a UI from a multiple of the UI, code 38 at tt, 10 or 45 at ss and 12 at ff, from the insertions of Forwarded clock path: design notes, section 5.6. The change was not built, because the link model needs that insertion for each receiving die, and the recorded dies hold no such figure. It needs a receiving-die figure of its own, the receive_path deck's measurement of it and recorded dies written again by a whole run.
+
 ## 3. MODAL
 
 MODAL measures the quiet victim's crosstalk with the trim DAC as an ADC. It runs pairs 0 and 2 together, then pairs 1 and 3, with every other wire low, so that no victim hears a neighbouring pair's aggressor. Within a group each wire of a pair is the victim in turn, first held low and then held high, and the eight settings of group, victim and level run in that order. The even and odd pattern commands carry the group in argument bits 4 and 3, so tx_half sets the pattern of the group's pairs alone. Every sample is taken on the quadrature clock at the crossing code.
@@ -82,7 +96,7 @@ The failures below were met in runs of the logic bench, its train case and the s
 | The wide-eye case on the silicon front (8 mm, tt, seed 24) met errors at two codes of each in-phase scan, so it did not test a clean scan | the front's 2 ps rms of clock jitter widens the crossing beyond a code step | the case runs on the ideal front, whose scans held no error |
 | With both receive clocks through one delay table, PHASE ended in FAIL with the no-eye cause at tt on the recorded dies | where the in-phase scan held one error region, PHASE scanned the quadrature code and took an in-phase and a quadrature edge of one kind to lie half a UI apart, the wide-eye rule moved the quadrature map's centre by half a UI, and CROSSING started half a UI from the PHASE code, all of which held only while the quadrature clock sampled half a UI later | PHASE scans the in-phase code alone and takes the UI of a lone region from the bound and the table, and CROSSING starts at the PHASE code (section 2) |
 | CROSSING trained code 8 at ff, where the crossing lies 1.6 ps before code 9 | the search ran downwards there, and the first code whose reading changed lies beyond the crossing in the direction of the search | the code either side of the change whose count lies nearer half the window is kept |
-| The bring-up with the transmitting die at ss and the receiving die at ff sampled 30.2 ps from the eye centre, beyond the check's 24.9 ps | the receiving die's scan held one error region, ending at code 47, so the UI taken was the bound of 48 codes where the table gives 55.5 | none, since with one crossing in the scan the UI in codes cannot be observed (section 2), so the check's miss stands |
+| The bring-up with the transmitting die at ss and the receiving die at ff sampled 30.2 ps from the eye centre, beyond the check's 24.9 ps | the receiving die's scan held one error region, ending at code 47, so the UI taken was the bound of 48 codes where the table gives 55.5 | none, since with one crossing in the scan the UI in codes cannot be observed, so the check's miss stands. A quadrature delay in series would observe it and put this case 0.8 ps from the eye centre on the link model (section 2) |
 
 ## 5. Runs
 

@@ -128,6 +128,18 @@ The table below gives the mean of the rising and falling delay from the delay's 
 
 A selected input thus costs about 11 ps and an idle one about 2 ps, and every code moves alike. With Xqmux the quadrature delay in CROSSING, where one wire of each pair selects it, sits 8.8 ps ahead of the table. In MODAL, where both wires select it, it drives the same pins of the same cells as the in-phase delay does for the table, so it needs no run of its own to sit on the table. CROSSING trains its code on the path as it is, so on silicon the quadrature instant in MODAL lands 8.8 ps after the crossing that CROSSING found, well inside the 25 ps over which MODAL holds its code (Link model, section 5). The second delay also loads the receiver's output. In the receive_path deck (section 6), run outside signoff at tt (schematic), it moved the in-phase slicer clock from 1336.5 to 1338.8 ps, which PHASE takes up with the rest of the path. Both delays draw from the clock supply, which the bench holds ideal, so their shared supply moves no edge in the lane.
 
+### 5.6 A quadrature delay in series
+
+A quadrature delay that takes the in-phase delay's output, so that its code adds to the in-phase code, was measured and not built (Logic notes, section 2). The table below gives the mean of the rising and falling delay from the clock pad's crossing of its own average to the in-phase slicer clock (wire 0) and to the quadrature slicer clock (wire 1, select high), both delays at code 0. It comes from copies of the receive_path deck (section 6) with Xqmux's twin on the quadrature delay, run outside signoff on headers built from the kit's combined models, with the transmit cells of lane30's netlist and the receive blocks of this commit (schematic). The in-phase path therefore reads about 5 ps below section 6's at tt.
+
+| Corner | In-phase path, delays in parallel, ps | In-phase path, in series, ps | Quadrature less in-phase, in series, ps |
+|---|---|---|---|
+| tt | 1321.90 | 1326.02 | 839.12  |
+| ss | 1761.28 | 1766.30 | 1121.94 |
+| ff | 988.17  | 991.62  | 648.83  |
+
+In series the second delay's input loads the in-phase delay's output and moves the in-phase path by 3.4 to 5.0 ps, which PHASE takes up. In parallel the quadrature path lay within 0.02 ps of the in-phase path at every corner. The quadrature clock in series passes two delays, so its high time may change by up to twice one delay's clock_duty_change (4.05 ps at tt), which was not measured.
+
 ## 6. Timing figures for the model
 
 `lenmodo/timing.py` builds the decks below from a corner's header and netlist and returns the model's clock timing figures. Every launch and path figure is a mean over four clock periods that must agree within 5 ps, and a missing or garbled measurement raises an error that names it.
