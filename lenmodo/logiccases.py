@@ -788,7 +788,9 @@ async def train(dut):
     bench = await start(dut)
     transmit, receive = parameters.read(os.environ["LENMODO_PARAMETERS"])
     length = float(os.environ["LENMODO_LENGTH"])
-    front = switched_front(Link(transmit, receive, length), seed=int(os.environ.get("LENMODO_SEED", "1")))
+    # the driver unit by unit, so that MODAL hears the drawn driver's own exchange
+    front = switched_front(Link(transmit, receive, length), seed=int(os.environ.get("LENMODO_SEED", "1")),
+                           impairments=Impairments(unit_driver=True))
     reached, codes = await bench.bring_up("training", front, short=front.link.reference
                                           == front.link.receive.reference_short)
     codes = bench.codes()
