@@ -17,8 +17,8 @@ The diagram below shows one pair and the clock path as the lane benches simulate
                   ^                  |                                                rx_clock_mux ---------+
  CKQ -------> tx_clock_delay --------+                                                    ^      rx_clock_divider x2
                                                                                           |
- CKI -------> tx_clock_driver -> pad_esd, clock_termination  ==  30 mm trace  ==  pad_esd -> rx_clock_receiver -> rx_clock_delay (ci[5:0])
-                                                                             quadrature clock -> rx_clock_delay (cq[5:0]) -> rx_clock_mux
+ CKI -------> tx_clock_driver -> pad_esd, clock_termination  ==  30 mm trace  ==  pad_esd -> rx_clock_receiver -+-> rx_clock_delay (ci[5:0])
+                                                                                                               +-> rx_clock_delay (cq[5:0]) -> rx_clock_mux
 ```
 
 The logic (rtl/) sits on either side of the analog slices: tx_half feeds the serializers 8-bit words at 250 MHz and sets the modal codes, and rx_half takes the deserializer words and sets the trim codes, both rx_clock_delay codes, the clock selects and the reference tap. The two halves talk over the sideband only.
