@@ -34,7 +34,7 @@ QUIET_SEARCH    = (8, 4)       # codes below OFFSET's code, bits: 16 codes
 FIRST_SEARCH    = (16, 5)      # modal code 0, codes below the quiet level: 32 codes
 TRACK_SEARCH    = (2, 2)       # later codes, below the last flip code: 4 codes
 QUARTER_WEIGHT  = 13           # 64ths of a quarter code a one; 1 mV rms gives 20 ones a code
-TIE_DEVIATION   = 2            # eighths: a quarter code, the count's resolution
+TIE_DEVIATION   = 0            # smoothed sums: equal sums alone tie
 DEAD_DEVIATION  = 16           # eighths: an aggressor at or below at every code is dead
 DEVIATION_LIMIT = 255          # eighths, the register's saturation
 
@@ -247,6 +247,15 @@ def pick_least(values, tolerance=0):
     runs = np.split(tied, np.flatnonzero(np.diff(tied) > 1) + 1)
     longest = max(runs, key=len)
     return int(longest[(len(longest) - 1) // 2])
+
+
+def smoothed(values):
+    """Each code's value summed 1, 2, 1 with its neighbours, the end codes repeated past the ends."""
+    values = np.asarray(values)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("values must be a flat list of numbers, one a code")
+    padded = np.concatenate([values[:1], values, values[-1:]])
+    return padded[:-2] + 2 * padded[1:-1] + padded[2:]
 
 
 def flip_point(trim, ones):
@@ -1467,8 +1476,9 @@ class Link:
 
         Each victim in turn is held quiet low and then quiet high, and both of
         its slicers decide at the quadrature instants. A code's deviation is the
-        largest of both victims, levels and slicers, and the code kept is the
-        centre of the longest run of codes within TIE_DEVIATION of the least.
+        largest of both victims, levels and slicers. The deviations are summed
+        1, 2, 1 over neighbouring codes, and the code kept is the centre of the
+        longest run of codes within TIE_DEVIATION of the least sum.
         An aggressor whose victim stays at or below DEAD_DEVIATION at every
         code and level ends training. sample_offset moves the quadrature
         instants from where CROSSING put them, positive later, for a quadrature
@@ -1500,7 +1510,7 @@ class Link:
 
         by_level = deviations.max(axis=(2, 3))            # (codes, levels)
         worse = by_level.max(axis=1)
-        return Training(pick_least(worse, tolerance=TIE_DEVIATION), tuple(float(d) / 8 for d in worse),
+        return Training(pick_least(smoothed(worse), tolerance=TIE_DEVIATION), tuple(float(d) / 8 for d in worse),
                         tuple(tuple(float(d) / 8 for d in by_level[:, level]) for level in (0, 1)),
                         DEAD_DEVIATION / 8,
                         tuple(tuple(float(quiet[level, victim].mean()) / 8 for victim in (0, 1)) for level in (0, 1)),

@@ -98,7 +98,7 @@ package lenmodo_pkg;
     localparam int FIRST_BITS         = 5;     // code 0, 16 codes either side of the quiet level
     localparam int TRACK_BITS         = 2;     // later codes, from 2 below to 1 above the last
     localparam int DEAD_DEVIATION     = 16;    // eighth trim codes: an aggressor at or below is dead
-    localparam int TIE_DEVIATION      = 2;     // eighth trim codes: a tie, the count's resolution
+    localparam int TIE_DEVIATION      = 0;     // smoothed sums: equal sums alone tie
     localparam int UI_CODES_MIN       = 16;
     localparam int UI_CODES_TABLE     = 45;    // rx_clock_delay's typical table: 500 ps at 11.1 ps a code
     localparam int LOCK_CYCLES        = 64;

@@ -166,7 +166,8 @@ module rx_half
     logic signed [7:0] window_low [0:SLICERS-1];
     logic [4:0]        search_return;
     logic              search_first, group;
-    logic [7:0]  least_deviation;
+    logic [9:0]  least_deviation;                   // deviations summed 1, 2, 1 over neighbouring codes
+    logic [7:0]  smooth_before, smooth_at;          // the two codes ahead of the one read
     logic [5:0]  tie_run, tie_longest;
     logic [4:0]  tie_start, tie_best;
     logic [MODAL_BITS-1:0] modal_code [0:PAIRS-1];
@@ -209,6 +210,10 @@ module rx_half
         logic signed [10:0] excess;
         excess = 11'(signed'({1'b0, ones})) - 11'(MODAL_WINDOW * 2);
         return 10'(trim) * 10'sd4 + 10'((excess * 11'sd13 + 11'sd32) >>> 6);
+    endfunction
+
+    function automatic logic [9:0] smoothed(input logic [7:0] earlier, input logic [7:0] middle, input logic [7:0] later);
+        return 10'(earlier) + 10'(middle) * 10'd2 + 10'(later);
     endfunction
 
     function automatic logic signed [7:0] clamped(input logic signed [8:0] value);
@@ -336,6 +341,8 @@ module rx_half
             for (int p = 0; p < PAIRS; p++) modal_code[p] <= '0;
             for (int k = 0; k < PAIRS * 32; k++) deviation[k] <= '0;
             least_deviation <= '0;
+            smooth_before   <= '0;
+            smooth_at       <= '0;
             tie_run     <= '0;
             tie_longest <= '0;
             tie_start   <= '0;
@@ -918,16 +925,22 @@ module rx_half
                         end else begin
                             pair            <= '0;
                             code            <= '0;
-                            least_deviation <= 8'd255;
+                            least_deviation <= '1;
                             step            <= 14;
                         end
                     end
 
-                    // least deviation of the pair, then the centre of the longest run of its ties
+                    // least smoothed deviation of the pair, then the centre of the longest run of its ties;
+                    // code reads the deviation one ahead of the code smoothed, the end codes repeated
                     14: begin
-                        if (deviation[{pair[1:0], code[4:0]}] < least_deviation)
-                            least_deviation <= deviation[{pair[1:0], code[4:0]}];
-                        if (code == 31) begin
+                        logic [7:0] read;
+                        logic [9:0] sum;
+                        read = deviation[{pair[1:0], code == 32 ? 5'd31 : code[4:0]}];
+                        sum  = smoothed(smooth_before, smooth_at, read);
+                        smooth_before <= (code == 0) ? read : smooth_at;
+                        smooth_at     <= read;
+                        if (code != 0 && sum < least_deviation) least_deviation <= sum;
+                        if (code == 32) begin
                             code        <= '0;
                             tie_run     <= '0;
                             tie_longest <= '0;
@@ -939,17 +952,25 @@ module rx_half
                         end
                     end
                     15: begin
-                        if ({1'b0, deviation[{pair[1:0], code[4:0]}]} <= {1'b0, least_deviation} + 9'(TIE_DEVIATION)) begin
-                            if (tie_run == 0) tie_start <= code[4:0];
-                            tie_run <= tie_run + 6'd1;
-                            if (tie_run + 6'd1 > tie_longest) begin
-                                tie_longest <= tie_run + 6'd1;
-                                tie_best    <= (tie_run == 0) ? code[4:0] : tie_start;
+                        logic [7:0] read;
+                        logic [9:0] sum;
+                        read = deviation[{pair[1:0], code == 32 ? 5'd31 : code[4:0]}];
+                        sum  = smoothed(smooth_before, smooth_at, read);
+                        smooth_before <= (code == 0) ? read : smooth_at;
+                        smooth_at     <= read;
+                        if (code != 0) begin
+                            if ({1'b0, sum} <= {1'b0, least_deviation} + 11'(TIE_DEVIATION)) begin
+                                if (tie_run == 0) tie_start <= 5'(code - 7'd1);
+                                tie_run <= tie_run + 6'd1;
+                                if (tie_run + 6'd1 > tie_longest) begin
+                                    tie_longest <= tie_run + 6'd1;
+                                    tie_best    <= (tie_run == 0) ? 5'(code - 7'd1) : tie_start;
+                                end
+                            end else begin
+                                tie_run <= '0;
                             end
-                        end else begin
-                            tie_run <= '0;
                         end
-                        if (code == 31) step <= 16;
+                        if (code == 32) step <= 16;
                         else            code <= code + 7'd1;
                     end
                     16: begin
@@ -961,7 +982,7 @@ module rx_half
                         end else begin
                             pair            <= pair + 3'd1;
                             code            <= '0;
-                            least_deviation <= 8'd255;
+                            least_deviation <= '1;
                             step            <= 14;
                         end
                     end

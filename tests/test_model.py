@@ -287,7 +287,8 @@ def test_modal_training_finds_least_deviation(dies, driver):
     # the code lies among those whose deviation is within one trim code of the least
     tied = np.flatnonzero(deviations <= deviations.min() + step)
     assert tied[0] <= training.code <= tied[-1]
-    assert training.code == model.pick_least(np.array(training.deviations) * 8, tolerance=model.TIE_DEVIATION)
+    assert training.code == model.pick_least(model.smoothed(np.array(training.deviations) * 8),
+                                             tolerance=model.TIE_DEVIATION)
     assert np.array_equal(np.max(training.levels, axis=0), training.deviations)
     assert training.noise_floor == 2
     assert training.deviations[-1] > training.deviations[training.code] + 2
@@ -363,14 +364,13 @@ def test_the_search_takes_the_larger_deviation_either_way(link):
 def test_the_least_code_and_its_tie(dies):
     assert model.pick_least([5, 3, 1, 4, 6]) == 2
     assert model.pick_least([6, 4, 1, 3, 5]) == 2
-    tie = model.TIE_DEVIATION
-    assert tie == 2 and model.DEAD_DEVIATION == 16
-    # a quarter code of eighths ties, three eighths do not
-    assert model.pick_least([20, 13, 15, 14, 20], tolerance=tie) == 2
-    assert model.pick_least([20, 13, 16, 14, 15, 20], tolerance=tie) == 3
-    assert model.pick_least([20, 15, 14, 16, 13, 20], tolerance=tie) == 1
-    assert model.pick_least([10, 12, 13, 10], tolerance=tie) == 0
-    assert model.pick_least([10, 12, 12, 10], tolerance=tie) == 1
+    assert model.TIE_DEVIATION == 0 and model.DEAD_DEVIATION == 16
+    # within the tolerance ties, one more does not
+    assert model.pick_least([20, 13, 15, 14, 20], tolerance=2) == 2
+    assert model.pick_least([20, 13, 16, 14, 15, 20], tolerance=2) == 3
+    assert model.pick_least([20, 15, 14, 16, 13, 20], tolerance=2) == 1
+    assert model.pick_least([10, 12, 13, 10], tolerance=2) == 0
+    assert model.pick_least([10, 12, 12, 10], tolerance=2) == 1
     assert model.pick_least([9, 2, 3, 3, 9, 9], tolerance=1) == 2
     assert model.pick_least([9, 9, 3, 3, 2, 9], tolerance=1) == 3
     assert model.pick_least([4, 2, 9, 3, 3, 3, 9], tolerance=1) == 4
@@ -378,6 +378,23 @@ def test_the_least_code_and_its_tie(dies):
         model.pick_least([])
     with pytest.raises(ValueError):
         model.pick_least([1.0, float("nan")])
+
+
+def test_the_deviations_are_smoothed_over_neighbouring_codes():
+    # 1, 2, 1 with the end codes repeated past the ends
+    assert model.smoothed([1, 2, 3]).tolist() == [5, 8, 11]
+    assert model.smoothed([4, 0, 0, 0, 8]).tolist() == [12, 4, 0, 8, 24]
+    assert model.smoothed([7]).tolist() == [28]
+
+    # a lone dip of one code loses to the broad least, in both orders
+    curve = [20, 9, 20, 14, 12, 11, 12, 14, 20]
+    assert model.pick_least(curve) == 1
+    assert model.pick_least(model.smoothed(curve)) == 5
+    assert model.pick_least(model.smoothed(curve[::-1])) == 3
+    with pytest.raises(ValueError):
+        model.smoothed([])
+    with pytest.raises(ValueError):
+        model.smoothed([[1, 2], [3, 4]])
 
 
 def test_quadrature_error_moves_the_training_samples(link):
