@@ -65,7 +65,7 @@ OFFSET_SAMPLES   = 64          # a slicer in one OFFSET step
 CROSSING_SAMPLES = 64          # a slicer in one CROSSING step
 PHASE_ERRORS     = WIRES * 0xFFFF    # eight saturating counters
 DEVIATION_LIMIT  = 255         # eighth trim codes
-TIE_DEVIATION    = 2           # eighth trim codes: MODAL's tie
+TIE_DEVIATION    = 0           # MODAL's tie of sums 1, 2, 1 over neighbouring codes
 MODAL_SETTINGS   = 8           # pair groups, victims and levels
 
 
@@ -93,10 +93,13 @@ def _rows(name, rows, count, width, high):
 
 
 def kept_modal_code(deviation):
-    """MODAL's rule: the centre of the longest run of codes within a tie of the least deviation."""
-    least = min(deviation)
+    """MODAL's rule: deviations summed 1, 2, 1 over neighbouring codes, the end codes repeated,
+    and the centre of the longest run of codes within a tie of the least sum."""
+    padded = [deviation[0]] + list(deviation) + [deviation[-1]]
+    sums = [padded[code] + 2 * padded[code + 1] + padded[code + 2] for code in range(len(deviation))]
+    least = min(sums)
     run = longest = start = best = 0
-    for code, value in enumerate(deviation):
+    for code, value in enumerate(sums):
         if value <= least + TIE_DEVIATION:
             if run == 0:
                 start = code

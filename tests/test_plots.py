@@ -86,11 +86,13 @@ def written(tmp_path, trace):
 def test_modal_code_is_the_centre_of_the_longest_tie():
     assert plots.kept_modal_code([40, 30, 20, 10, 20, 30] + [50] * 26) == 3
     assert plots.kept_modal_code([50] * 26 + [30, 20, 10, 20, 30, 40]) == 28
-    # within two eighths of the least is a tie, three is not
+    # sums 1, 2, 1 over neighbouring codes: a lone dip loses to the broad least
+    assert plots.kept_modal_code([30, 30, 8, 30, 20, 15, 20, 30] + [40] * 24) == 5
+    assert plots.kept_modal_code([40] * 24 + [30, 20, 15, 20, 30, 8, 30, 30]) == 26
+    # equal sums tie, and the lower of two middles is kept
     assert plots.kept_modal_code([11, 10, 9, 12] + [40] * 28) == 1
-    assert plots.kept_modal_code([12, 9, 10, 11] + [40] * 28) == 2
     # the first of two equal runs
-    assert plots.kept_modal_code([20, 10, 10, 20, 20, 10, 10] + [40] * 25) == 1
+    assert plots.kept_modal_code([20, 10, 10, 20, 20, 10, 10, 20] + [40] * 24) == 1
 
 
 def test_crossing_is_replayed_across_the_wrap():
