@@ -29,11 +29,12 @@ TRAINING_SEED   = 1
 TRIM_CODES      = 63           # magnitude of the sign and 6-bit trim DAC
 
 # MODAL as the logic runs it; flip points in quarter trim codes, deviations in eighths
-MODAL_SAMPLES   = 32           # decisions of each slicer a search step (8 word cycles)
+MODAL_SAMPLES   = 64           # decisions of each slicer a search step (16 word cycles)
 QUIET_SEARCH    = (8, 4)       # codes below OFFSET's code, bits: 16 codes
 FIRST_SEARCH    = (16, 5)      # modal code 0, codes below the quiet level: 32 codes
 TRACK_SEARCH    = (2, 2)       # later codes, below the last flip code: 4 codes
-QUARTER_WEIGHT  = 13           # 64ths of a quarter code a one; 1 mV rms gives 20 ones a code
+QUARTER_WEIGHT  = 13           # 128ths of a quarter code a one; 1 mV rms gives 40 ones a code
+QUARTER_SHIFT   = 7
 TIE_DEVIATION   = 0            # smoothed sums: equal sums alone tie
 DEAD_DEVIATION  = 16           # eighths: an aggressor at or below at every code is dead
 DEVIATION_LIMIT = 255          # eighths, the register's saturation
@@ -239,14 +240,14 @@ def worse_victim(peaks):
 
 def pick_least(values, tolerance=0):
     """Code of least value; every code within tolerance of it ties, and the centre of the
-    longest run of tied codes is kept (the first of equal runs, the lower of two middles)."""
+    longest run of tied codes is kept (the first of equal runs, the later of two middles)."""
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size == 0 or not np.isfinite(values).all():
         raise ValueError("values must be a flat list of finite numbers, one a code")
     tied = np.flatnonzero(values <= values.min() + tolerance)
     runs = np.split(tied, np.flatnonzero(np.diff(tied) > 1) + 1)
     longest = max(runs, key=len)
-    return int(longest[(len(longest) - 1) // 2])
+    return int(longest[len(longest) // 2])
 
 
 def smoothed(values):
@@ -261,11 +262,11 @@ def smoothed(values):
 def flip_point(trim, ones):
     """Trim code where half the samples read one, in quarter codes, from one search step's count.
 
-    The count's excess over half moves the point from the step's code by 13/64
+    The count's excess over half moves the point from the step's code by 13/128
     of a quarter code a one, rounded to the nearest, up to three quarters either way.
     """
     excess = np.asarray(ones) - MODAL_SAMPLES // 2
-    return 4 * np.asarray(trim) + (excess * QUARTER_WEIGHT + 32) // 64
+    return 4 * np.asarray(trim) + ((excess * QUARTER_WEIGHT + (1 << (QUARTER_SHIFT - 1))) >> QUARTER_SHIFT)
 
 
 def open_centre(heights):

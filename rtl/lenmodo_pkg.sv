@@ -90,7 +90,7 @@ package lenmodo_pkg;
     localparam int OFFSET_WINDOW      = 16;    // word cycles: 64 samples a slicer
     localparam int PHASE_WINDOW       = 128;   // word cycles: 64 user words
     localparam int CROSSING_WINDOW    = 16;
-    localparam int MODAL_WINDOW       = 8;     // word cycles: 32 samples a slicer
+    localparam int MODAL_WINDOW       = 16;    // word cycles: 64 samples a slicer
     localparam int MODAL_SETTLE       = 4;     // after a trim step alone
     localparam int READY_WINDOW       = 255;
     localparam int MIN_SWING_CODES    = 8;     // trim codes between the two level searches
@@ -99,6 +99,8 @@ package lenmodo_pkg;
     localparam int TRACK_BITS         = 2;     // later codes, from 2 below to 1 above the last
     localparam int DEAD_DEVIATION     = 16;    // eighth trim codes: an aggressor at or below is dead
     localparam int TIE_DEVIATION      = 0;     // smoothed sums: equal sums alone tie
+    localparam int QUARTER_WEIGHT     = 13;    // 128ths of a quarter code a one: 40 ones a code at 1 mV rms
+    localparam int QUARTER_SHIFT      = 7;
     localparam int UI_CODES_MIN       = 16;
     localparam int UI_CODES_TABLE     = 45;    // rx_clock_delay's typical table: 500 ps at 11.1 ps a code
     localparam int LOCK_CYCLES        = 64;

@@ -205,11 +205,12 @@ module rx_half
     endfunction
 
     // the trim code where half the samples read one, in quarter codes, from the last step's count:
-    // 1 mV rms of noise spreads the count over about 1.6 codes, 20 ones a code near the middle
+    // 1 mV rms of noise spreads the count over about 1.6 codes, 40 of 64 ones a code near the middle
     function automatic logic signed [9:0] interpolated(input logic signed [8:0] trim, input logic [9:0] ones);
         logic signed [10:0] excess;
         excess = 11'(signed'({1'b0, ones})) - 11'(MODAL_WINDOW * 2);
-        return 10'(trim) * 10'sd4 + 10'((excess * 11'sd13 + 11'sd32) >>> 6);
+        return 10'(trim) * 10'sd4
+             + 10'((excess * 11'(QUARTER_WEIGHT) + 11'(1 << (QUARTER_SHIFT - 1))) >>> QUARTER_SHIFT);
     endfunction
 
     function automatic logic [9:0] smoothed(input logic [7:0] earlier, input logic [7:0] middle, input logic [7:0] later);
@@ -974,7 +975,7 @@ module rx_half
                         else            code <= code + 7'd1;
                     end
                     16: begin
-                        modal_code[pair[1:0]] <= 5'(tie_best + 5'((tie_longest - 6'd1) >> 1));
+                        modal_code[pair[1:0]] <= 5'(tie_best + 5'(tie_longest >> 1));   // the later of two middles
                         if (pair == PAIRS - 1) begin
                             for (int s = 0; s < SLICERS; s++) trim_of[s] <= centre_code[s];
                             clock_select <= '0;

@@ -253,10 +253,10 @@ def test_worst_is_picked_in_either_order():
 
 def test_a_tie_of_codes_picks_its_centre():
     assert model.pick_least([5, 0, 0, 0, 0, 0, 3]) == 3
-    assert model.pick_least([5, 0, 0, 0, 0, 3]) == 2
+    assert model.pick_least([5, 0, 0, 0, 0, 3]) == 3
     assert model.pick_least([0, 0, 1, 0, 0, 0, 1]) == 4
-    assert model.pick_least([0, 0, 1, 0, 0]) == 0
-    assert model.pick_least([7] * 32) == 15
+    assert model.pick_least([0, 0, 1, 0, 0]) == 1
+    assert model.pick_least([7] * 32) == 16
 
 
 # =============================================================================
@@ -315,14 +315,15 @@ def test_a_same_sign_glitch_moves_the_trained_code(dies, noise):
 
 
 def test_the_flip_point_is_read_from_the_count():
-    # 13/64 of a quarter code a one past half of 32 samples, to the nearest
-    assert model.flip_point(10, 16) == 40
-    assert model.flip_point(10, 21) == 41
-    assert model.flip_point(10, 11) == 39
-    assert model.flip_point(10, 32) == 43
+    # 13/128 of a quarter code a one past half of 64 samples, to the nearest
+    assert model.MODAL_SAMPLES == 64
+    assert model.flip_point(10, 32) == 40
+    assert model.flip_point(10, 42) == 41
+    assert model.flip_point(10, 22) == 39
+    assert model.flip_point(10, 64) == 43
     assert model.flip_point(10, 0) == 37
-    assert model.flip_point(-3, 26) == -10
-    assert model.flip_point(-3, 6) == -14
+    assert model.flip_point(-3, 52) == -10
+    assert model.flip_point(-3, 12) == -14
 
 
 def test_the_search_reads_a_known_flip_point(link):
@@ -337,8 +338,8 @@ def test_the_search_reads_a_known_flip_point(link):
         assert int(point) in (4 * code + 1, 4 * code + 3)
 
     # 1 mV rms: the count reads the level to about a quarter code; a count taken
-    # most of a code from the flip has left its linear part and reads 0.11 code high
-    # at a quarter code (5.36, 5.55 and 5.76 over 400 searches)
+    # most of a code from the flip has left its linear part and reads 0.13 code high
+    # at a quarter code (5.38, 5.53 and 5.75 over 400 searches)
     levels = link.trim_threshold(5) + np.array([0.25, 0.5, 0.75]) * step
     _, points = link.search_flip(np.repeat(levels, 400).reshape(3, 400), -3, 4, 1e-3, rng)
     assert points.mean(axis=1) / 4 == pytest.approx([5.25, 5.5, 5.75], abs=0.15)
@@ -367,10 +368,10 @@ def test_the_least_code_and_its_tie(dies):
     assert model.TIE_DEVIATION == 0 and model.DEAD_DEVIATION == 16
     # within the tolerance ties, one more does not
     assert model.pick_least([20, 13, 15, 14, 20], tolerance=2) == 2
-    assert model.pick_least([20, 13, 16, 14, 15, 20], tolerance=2) == 3
-    assert model.pick_least([20, 15, 14, 16, 13, 20], tolerance=2) == 1
-    assert model.pick_least([10, 12, 13, 10], tolerance=2) == 0
-    assert model.pick_least([10, 12, 12, 10], tolerance=2) == 1
+    assert model.pick_least([20, 13, 16, 14, 15, 20], tolerance=2) == 4
+    assert model.pick_least([20, 15, 14, 16, 13, 20], tolerance=2) == 2
+    assert model.pick_least([10, 12, 13, 10], tolerance=2) == 1
+    assert model.pick_least([10, 12, 12, 10], tolerance=2) == 2
     assert model.pick_least([9, 2, 3, 3, 9, 9], tolerance=1) == 2
     assert model.pick_least([9, 9, 3, 3, 2, 9], tolerance=1) == 3
     assert model.pick_least([4, 2, 9, 3, 3, 3, 9], tolerance=1) == 4
@@ -508,11 +509,11 @@ def test_synthetic_figures(link, dies):
     assert figures["level_high_near_mv"] == pytest.approx(266.0, abs=1.0)
     assert 40 < figures["pattern_eye_height_mv"] < 46
     # MODAL holds the worse level's deviation least, so the trained code keeps the
-    # worse level's ratio near its least over the codes (0.612 at code 9 against
-    # 0.578 at code 10), while the quiet-low ratio alone is 0.383 there
+    # worse level's ratio near its least over the codes (0.578 at code 10, 0.612 at
+    # code 9), and the quiet-low ratio alone is 0.490 there (0.383 at code 9)
     low, high = link.fext_table(level=0).max(axis=1), link.fext_table(level=1).max(axis=1)
     assert figures["fext_ratio"] < np.maximum(low / low[0], high / high[0]).min() + 0.05
-    assert figures["fext_ratio_low"] < 0.45
+    assert figures["fext_ratio_low"] < 0.5
     assert figures["fext_ratio"] == pytest.approx(max(figures["fext_ratio_low"], figures["fext_ratio_high"]))
     assert figures["bus_ber_log10"] < -12
     assert abs(figures["sample_offset_ps"]) <= 4.5
