@@ -108,7 +108,7 @@ def kept_modal_code(deviation):
                 longest, best = run, start
         else:
             run = 0
-    return best + (longest - 1) // 2
+    return best + longest // 2
 
 
 def _offset_checked(path, trace):

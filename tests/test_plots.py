@@ -89,10 +89,10 @@ def test_modal_code_is_the_centre_of_the_longest_tie():
     # sums 1, 2, 1 over neighbouring codes: a lone dip loses to the broad least
     assert plots.kept_modal_code([30, 30, 8, 30, 20, 15, 20, 30] + [40] * 24) == 5
     assert plots.kept_modal_code([40] * 24 + [30, 20, 15, 20, 30, 8, 30, 30]) == 26
-    # equal sums tie, and the lower of two middles is kept
-    assert plots.kept_modal_code([11, 10, 9, 12] + [40] * 28) == 1
+    # equal sums tie, and the later of two middles is kept
+    assert plots.kept_modal_code([11, 10, 9, 12] + [40] * 28) == 2
     # the first of two equal runs
-    assert plots.kept_modal_code([20, 10, 10, 20, 20, 10, 10, 20] + [40] * 24) == 1
+    assert plots.kept_modal_code([20, 10, 10, 20, 20, 10, 10, 20] + [40] * 24) == 2
 
 
 def test_crossing_is_replayed_across_the_wrap():
