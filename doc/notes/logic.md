@@ -43,23 +43,40 @@ MODAL measures the quiet victim's crosstalk with the trim DAC as an ADC. It runs
 
 For each setting the sequencer first finds the victim's quiet level. Each of its two slicers is searched for its flip point, the trim at which half the samples read one, with the partner held low and then held high, over 16 codes from 8 below the code that OFFSET found at that level. The quiet level is the mean of the two flip points. The partner then toggles 1010, and for each of the 32 modal codes each slicer's flip point is searched again. At code 0 the search covers 32 codes from 16 below the quiet level. At every later code it covers four codes, from two below the previous code's flip code to one above, which follows a change of one code up or two down between modal codes where the crosstalk moves by about half a code. One slicer samples the partner's rising crossings and the other its falling crossings, so a same-sign glitch, which moves both samples the same way, shows as a deviation on both and is counted.
 
-Each search is a successive approximation, and its last step, which lies within a code of the flip, also gives the flip point between codes. The slicer noise of about 1 mV rms spreads the count of ones over about 1.6 codes, so near the middle each code is worth about 20 of the 32 samples, and the count's excess over 16 times 13/64 is added in quarter codes, up to three either way. A slicer's deviation is the distance of its flip point from its quiet level, in eighths of a trim code. A code's deviation is the largest of the deviations of both victims, both levels and both slicers of the pair. The code kept for each pair is the centre of the longest run of codes whose deviation lies within a quarter of a trim code of the least (TIE_DEVIATION), the resolution of the count. An aggressor whose victim shows a deviation of at most two trim codes (DEAD_DEVIATION) at every code and level is dead, and MODAL fails with the dead-wire cause and the aggressor's wire as its index.
+Each search is a successive approximation, and its last step, which lies within a code of the flip, also gives the flip point between codes. The slicer noise of about 1 mV rms spreads the count of ones over about 1.6 codes, so near the middle each code is worth about 40 of the 64 samples, and the count's excess over 32 times 13/128 (QUARTER_WEIGHT, QUARTER_SHIFT) is added in quarter codes, up to three either way. A slicer's deviation is the distance of its flip point from its quiet level, in eighths of a trim code. A code's deviation is the largest of the deviations of both victims, both levels and both slicers of the pair.
 
-A search step waits 16 reference cycles after a sideband command and 4 after a trim step alone (MODAL_SETTLE), and counts 32 samples a slicer (MODAL_WINDOW, 8 word cycles). The deviations take 1,024 flops against the 1,536 of the former hit counters.
+Each code's deviation is then summed with its two neighbours' with weights 1, 2 and 1, the end codes repeated past the ends, and the code kept for each pair is the code of the least sum. Where several codes share the least sum (TIE_DEVIATION is zero), the centre of the longest run of them is kept, the later of two middle codes. The sums are formed as the deviations are read, one code a cycle, from two registers holding the two codes before. An aggressor whose victim shows a deviation of at most two trim codes (DEAD_DEVIATION) at every code and level is dead, and MODAL fails with the dead-wire cause and the aggressor's wire as its index.
 
-The `train` case (ideal front, tests/cases/dies/tt.json, 30 mm) reached each state at the word cycle below, before the new rule and after it, on the logic bench (Icarus, RTL at zero delay on the link model). The wall times are of the case alone, back to back on the present bench with the machine shared with other work.
+A search step waits 16 reference cycles after a sideband command and 4 after a trim step alone (MODAL_SETTLE), and counts 64 samples a slicer (MODAL_WINDOW, 16 word cycles). The deviations take 1,024 flops against the 1,536 of the former hit counters, and the sums add 16.
 
-| State | Before | After |
-|---|---|---|
-| RESET to OFFSET | 1,792 | 1,904 |
-| PHASE | 26,416 | 26,536 |
-| CROSSING | 3,456 | 3,456 |
-| MODAL | 15,016 | 58,024 |
-| PRBS, PHASE's repeat, ALIGN | 27,576 | 13,360 |
-| To READY | 74,256 | 103,280 |
-| Wall time of the case | 25.8 s | 27.2 s |
+### 3.1 Resolution of the kept code
 
-MODAL takes 3.9 times its former length, because every setting and code costs a sideband command, 256 in all, and each a search. The training as a whole takes 1.39 times its former length, because PHASE's repeat no longer scans the quadrature code. The wall time grows less, since building the link and the front costs the same in both.
+Towards its least the worse level's deviation falls by only 0.25 to 0.35 mV a code, about a fifth of a trim code, and on the far side it rises about twice as fast. The former rule read 32 samples a step and kept the centre of the longest run of codes within a quarter code of the least deviation, the lower of two middles. Noise of about 0.14 code rms on each flip point, the largest of eight taken at each code, let that run reach two codes or more down the shallow side, and a run of two took its lower code. At ss the front's crosstalk on pair 2 is 2.25 mV at code 8, 2.03 mV at code 9 and 2.82 mV at code 10, so code 8 was kept in most runs and code 7 in some.
+
+The sums take the noise of each code down to about 0.6 of a single reading at no cost in time, the 64 samples take it down by a further 0.7, and the later middle of a tie removes the pull down the shallow side. The table below compares the rules on the same front, on a working-folder copy of modal_training_finds_least_fext at ss (logic bench, Icarus, RTL on the silicon front of tests/cases/dies, seeds 19 and 31 to 37, each pair counted), and on the model's MODAL (Link.train, seeds 1 to 20 on each parameter file).
+
+| Rule | Logic bench at ss, pairs kept 2 or more codes from the least | Link.train on tests/cases/dies tt, ss, ff | Link.train on model_ci tt, ss, ff | Link.train on model_tt_synthetic |
+|---|---|---|---|---|
+| 32 samples, quarter-code tie, lower middle | 1 of 32 (code 7 against 9) | 2, 2, 5 of 20 | 5, 8, 2 of 20 | 6 of 20 |
+| 32 samples, sums, lower middle           | 0 of 32                    | not run        | not run        | not run |
+| 64 samples, sums, later middle           | 0 of 32                    | 0, 0, 0 of 20  | 1, 2, 0 of 20  | 0 of 20 |
+
+On the logic bench the former rule kept code 8 on 20 of the 32 pairs and code 9 on 11, the sums at 32 samples code 8 on 14 and code 9 on 18, and the present rule code 8 on 11 and code 9 on 21.
+
+A larger window alone did not help. The search and pick of Link.train, run in a working-folder script with the window and rule changed, kept a code two or more from the least of the characterised ss corner (model_ci_ss, whose least is flatter still) in 83 of 200 seeds with 32 samples and the former rule, 93 with 64 samples and 123 with 128, since less noise leaves the kept code to the tie's pull down the shallow side. With the sums it kept 57 at 32 samples, 34 at 64 and 29 at 128, and 20 at 64 samples with the later middle. Reading only each search's last step over 128 samples kept 52, since a wrong decision of an earlier step leaves the last count outside its linear part. On the recorded dies' waveforms over 300 seeds, 32 samples with the former rule kept 9, 12 and 50 such codes at tt, ss and ff, 32 samples with the sums 3, 2 and 4, and 64 samples with the sums 2, 2 and 3.
+
+The `train` case (ideal front, tests/cases/dies/tt.json, 30 mm, seed 1) reached each state at the word cycle below on the logic bench (Icarus, RTL at zero delay on the link model). The first column is the training before MODAL's searches (the former hit counters), as recorded when they were replaced. The other two come from a working-folder copy of the case that notes the cycle at which rx_half enters each state, on the RTL before the sums and 64 samples (32 samples a step, PHASE as it stands) and on this commit.
+
+| State | Hit counters | 32 samples, quarter-code tie | 64 samples, sums |
+|---|---|---|---|
+| RESET to OFFSET                | 1,792  | 1,904  | 1,904  |
+| PHASE                          | 26,416 | 11,992 | 11,992 |
+| CROSSING                       | 3,456  | 3,592  | 3,592  |
+| MODAL                          | 15,016 | 58,016 | 62,832 |
+| PRBS, PHASE's repeat, ALIGN    | 27,576 | 13,368 | 13,368 |
+| To READY                       | 74,256 | 88,872 | 93,688 |
+
+The 64 samples add 8 word cycles to each of MODAL's 600 search steps, 4,800 in all, and the sums one reference cycle to each of the two passes over a pair's codes. The whole training takes 1.26 times the length it had with the hit counters, against 1.20 with 32 samples.
 
 ## 4. Failures met and their fixes
 
@@ -86,33 +103,33 @@ The failures below were met in runs of the logic bench, its train case and the s
 
 ## 5. Runs
 
-The figures below come from the logic bench's own command, `python3 -m lenmodo.logicbench --workers 2`, in this clone, on the RTL and cases of the same commit (Icarus, RTL at zero delay on the link model of tests/cases/dies). The bench ran 14 cases, and 2 of their 123 checks failed, as listed below. The table gives the checks that bear on the rules above.
+The figures below come from the logic bench's own command, `python3 -m lenmodo.logicbench --workers 2`, in this clone, on the RTL and cases of the same commit (Icarus, RTL at zero delay on the link model of tests/cases/dies). The bench ran 14 cases, and 2 of their 112 checks failed, as listed below. The table gives the checks that bear on the rules above.
 
 | Case | Front | Result |
 |---|---|---|
-| bring_up_at_each_corner | silicon, seed 11 | in-phase codes 13, 25 and 37 at tt, ss and ff, sampling -7.5, -4.7 and -3.2 ps from the eye centre; quadrature codes 36, 42 and 9, at +6.4, -2.0 and +1.6 ps from the crossing; UI 45 codes (one region, the table), 35 (two regions) and 55 (one region, the bound) |
-| dies_at_opposite_corners | silicon, seed 12 | transmitting die ss, receiving die ff: one region, UI 48 codes (the bound), in-phase code 22 at +30.2 ps, beyond the check's 24.9 ps (failed check); quadrature code 45 at -3.8 ps from the crossing. The other way round: in-phase code 37 at -0.1 ps, quadrature code 54 at +3.5 ps |
-| eye_at_the_ends_of_the_range | silicon, seed 13 | eye centre moved to code 2: in-phase code 3 at +10.3 ps, quadrature code 25 at +3.7 ps; moved to code 61: in-phase code 17 at -1.4 ps, quadrature code 39 at +4.7 ps |
-| modal_training_finds_least_fext | silicon, seed 19 | trained 11, 10, 10, 10 at tt and 11, 11, 12, 12 at ff against the least at 10 and 12; trained 9, 8, 7, 9 at ss against the least at 9 (failed check on pair 2) |
-| modal_training_with_same_sign_glitch | silicon, seed 21, +7 mV | trained 7 on every pair at tt, 6 at ss and 9, 8, 8, 9 at ff, against the least at 7, 6 and 8 |
-| modal_training_with_same_sign_glitch | silicon, seed 21, -7 mV | trained 7, 7, 6, 6 at tt against the least at 7 |
+| bring_up_at_each_corner | silicon, seed 11 | no result (failed check): the case's training trace reads a PHASE signal, quadrature_scan, that rx_half no longer has, and the case stops at its first scan. The same case stops the same way on the RTL and cases before the change of MODAL |
+| dies_at_opposite_corners | silicon, seed 12 | transmitting die ss, receiving die ff: UI 48 codes, in-phase code 22 at +29.2 ps, beyond the check's 24.9 ps (failed check); quadrature code 45 at -3.8 ps from the crossing. The other way round: in-phase code 37 at -0.4 ps, quadrature code 54 at +3.5 ps |
+| eye_at_the_ends_of_the_range | silicon, seed 13 | eye centre moved to code 2: in-phase code 3 at +10.3 ps, quadrature code 25 at +5.1 ps; moved to code 61: in-phase code 16 at -11.8 ps, quadrature code 39 at +6.1 ps |
+| modal_training_finds_least_fext | silicon, seed 19 | trained 11, 11, 10, 11 at tt, 9, 8, 8, 9 at ss and 12, 11, 12, 11 at ff, against the least at 10, 9 and 12 |
+| modal_training_with_same_sign_glitch | silicon, seed 21, +7 mV | trained 7, 7, 8, 7 at tt, 6 on every pair at ss and 9 on every pair at ff, against the least at 7, 6 and 8 |
+| modal_training_with_same_sign_glitch | silicon, seed 21, -7 mV | trained 7 on every pair at tt against the least at 7 |
 | transmit_word_clock_stopped | silicon, seed 22 | FAIL with the sideband cause in CLOCKS, both of tx_half's state machines idle; READY after the clock started, 15,992 user words, none wrong |
 | ready_monitor_after_user_words | silicon, seed 23 | after 80 us of user words the status register reads READY, all eight lock bits set, and every error register 0 |
 | reference_clocks_200_ppm_apart | silicon, seed 14 | 219,992 user words compared over the whole bus, none wrong |
 | wide_eye_without_errors | ideal, no slicer noise, 8 mm, tt | both in-phase scans clean at clock shifts of +0.5 and -12 ps; UI 45 codes from the table, crossing codes 36 and 37, in-phase codes 58 and 59 at +7.0 and +5.9 ps from the eye centre |
 | wire_stuck_low | silicon, seed 17 | a silent pair 1 failed in MODAL with the dead-wire cause and index 2 |
-| every case | | no runt counted on the RX word clock |
+| every case that ran | | no runt counted on the RX word clock |
 
-The miss at ss in modal_training_finds_least_fext is MODAL's. Its run trained the in-phase code 24 and the quadrature code 42, which is the front's own code of the crossing, 2.0 ps before it, and the front's table gives 2.56, 2.25 and 2.03 mV of crosstalk on pair 2 at modal codes 7, 8 and 9. The cause was not traced further.
+The miss at ss that modal_training_finds_least_fext showed before (code 7 on pair 2 against the least at 9) came from the former rule of MODAL, as section 3.1 gives, and the case now passes at every corner with its seed and check unchanged.
 
-The `train` case (ideal front, seed 1, 30 mm), run through the bench's training entry on each recorded die, reached READY at every corner with the codes below. The quadrature code less the in-phase code is taken in UI from the die's delay table.
+The `train` case (ideal front, seed 1, 30 mm), run through the bench's training entry (`lenmodo.logicbench.train`) on each recorded die, reached READY at every corner with the codes below. The quadrature code less the in-phase code is taken in UI from the die's delay table.
 
 | Corner | In-phase code | Sampling from the eye centre, ps | Quadrature code | Quadrature from the crossing, ps | Quadrature less in-phase, UI | UI, codes | Modal codes | Least FEXT |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14 | +3.4 | 36 | +6.4 | 0.496  | 45 | 7 on every pair | 7 |
-| ss | 25 | -4.7 | 42 | -2.0 | 0.492  | 35 | 6 on every pair | 6 |
-| ff | 37 | -3.2 | 9  | +1.6 | -0.503 | 55 | 8 on every pair | 8 |
+| tt | 14 | +2.1 | 36 | +6.4 | 0.496 | 45 | 7 on every pair | 7 |
+| ss | 25 | -4.7 | 42 | -2.0 | 0.492 | 35 | 7, 7, 6, 6      | 6 |
+| ff | 37 | -3.2 | 9  | +1.6 | 0.497 | 55 | 8 on every pair | 8 |
 
-With the planted fault tests/faults/training_most_hits.patch applied in a copy of the clone, the same bench counted 10 failed checks: every least-FEXT check (trained codes 29 to 31), both wide-eye scans (errors at 3 codes of each repeat scan) and the sampling phase with the dies at opposite corners, which fails without the fault too (+49.4 ps with it). The reset bench (`signoff sim signoff/lenmodo.toml reset`) found none of the 20 outputs unknown after reset. The synth bench (`signoff sim signoff/lenmodo.toml synth`) mapped tx_half to 3,646 cells and rx_half to 32,480, with no latch and no unmapped cell, against 31,722 for rx_half before the change. tests/test_logic.py passed.
+With the planted fault tests/faults/training_most_hits.patch applied in a fresh clone, the same bench counted 11 failed checks: every least-FEXT check of both MODAL cases (trained code 31 on every pair), both wide-eye scans (errors at 3 codes of each repeat scan), and the two that fail without the fault, the sampling phase with the dies at opposite corners (+48.3 ps with it) and bring_up_at_each_corner's missing result. The patch was rebased on the sums, where it takes the most sum in place of the least. The reset bench (`signoff sim signoff/lenmodo.toml reset`) found none of the 20 outputs unknown after reset. The synth bench (`signoff sim signoff/lenmodo.toml synth`) mapped tx_half to 3,646 cells and rx_half to 32,979, with no latch and no unmapped cell, against 32,480 for rx_half on the RTL before the sums and 64 samples. tests/test_logic.py and tests/test_model.py passed.
 
-Not run on this commit: the flow bench, the lane and fext benches, which train on their own parameter files, and the bench's run through signoff with four workers.
+Not run on this commit: the flow bench, the lane and fext benches, which train on their own parameter files, and the bench's run through signoff with four workers. The training trace of bring_up_at_each_corner, whose reading of MODAL's kept code follows the sums, was not exercised, since that case stops before MODAL.

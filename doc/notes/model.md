@@ -93,11 +93,11 @@ where t_clock runs from the clock driver's mid-step to the far pad's crossing of
 
 Training follows MODAL as rx_half runs it, with the trim DAC used as an ADC of the crosstalk. CROSSING is modelled first. Each wire toggles 1010 alone at modal code 0, the crossings of both wires through their thresholds are averaged modulo the UI, and the quadrature code is the rx_clock_delay code whose instant is nearest, since the quadrature delay has the in-phase delay's table. Each victim in turn is held quiet low and then quiet high, and its two slicers decide at the quadrature instants one UI apart, so that one samples the partner's rising crossings and the other its falling ones.
 
-Every search finds one slicer's flip code by successive approximation over a window of codes, from its lowest code upwards. A step sets its bit where more than 16 of 32 decisions read one, each decision the victim's volts plus Gaussian noise of 1 mV rms from a generator of fixed seed, so the search ends on the highest code whose threshold lies below the victim. The last step lies within a code of the flip, and its count gives the flip point in quarter codes,
+Every search finds one slicer's flip code by successive approximation over a window of codes, from its lowest code upwards. A step sets its bit where more than 32 of 64 decisions read one (MODAL_SAMPLES), each decision the victim's volts plus Gaussian noise of 1 mV rms from a generator of fixed seed, so the search ends on the highest code whose threshold lies below the victim. The last step lies within a code of the flip, and its count gives the flip point in quarter codes,
 
-    p = 4 k + floor(((n - 16) 13 + 32) / 64)
+    p = 4 k + floor(((n - 32) 13 + 64) / 128)
 
-where k is the last step's code and n its count of ones. With 1 mV of noise against a 1.55 mV step the count moves by about 20 ones a code near the flip, so the excess reaches three quarters either way. The searches are those of the logic, given below.
+where k is the last step's code and n its count of ones. With 1 mV of noise against a 1.55 mV step the count moves by about 40 ones a code near the flip, so the excess reaches three quarters either way. The searches are those of the logic, given below.
 
 | Search | Partner | Window | Steps |
 |---|---|---|---|
@@ -105,9 +105,11 @@ where k is the last step's code and n its count of ones. With 1 mV of noise agai
 | Modal code 0 | toggling 1010 | 32 codes from 16 below the quiet level | 5 |
 | Modal codes 1 to 31 | toggling 1010 | 4 codes from 2 below the last flip code | 2 |
 
-OFFSET is not modelled, and its code is the highest trim code whose threshold lies below the victim with its pair held at the victim's level, without noise. The quiet level q is the sum of the two held flip points in quarter codes, which is their mean in eighths of a code. A slicer's deviation at a modal code is |2p - q| in eighths, held to 255, and a code's deviation is the largest over both victims, both levels and both slicers. The code kept is the centre of the longest run of codes whose deviation lies within two eighths of the least (a quarter code, TIE_DEVIATION), the first of equal runs and the lower of two middle codes. An aggressor whose victim stays at or below 16 eighths (two trim codes, DEAD_DEVIATION) at every code and level ends training with the cause "dead aggressor". A quadrature path with a timing error of its own is modelled by `train(sample_offset=...)`, which moves the instants from where CROSSING put them.
+OFFSET is not modelled, and its code is the highest trim code whose threshold lies below the victim with its pair held at the victim's level, without noise. The quiet level q is the sum of the two held flip points in quarter codes, which is their mean in eighths of a code. A slicer's deviation at a modal code is |2p - q| in eighths, held to 255, and a code's deviation is the largest over both victims, both levels and both slicers. Each code's deviation is summed with its neighbours' with weights 1, 2 and 1, the end codes repeated past the ends (`smoothed`), and the code kept is that of the least sum. Codes whose sums equal the least tie (TIE_DEVIATION is zero), and the centre of the longest run of them is kept, the first of equal runs and the later of two middle codes. An aggressor whose victim stays at or below 16 eighths (two trim codes, DEAD_DEVIATION) at every code and level ends training with the cause "dead aggressor". A quadrature path with a timing error of its own is modelled by `train(sample_offset=...)`, which moves the instants from where CROSSING put them.
 
-The count reads a level to about a quarter code near the flip. A count taken most of a code away has left its linear part, so a level a quarter code above a trim code reads 0.11 code high on average over 400 searches, and one half and three quarters above read 0.05 and 0.01 code high. Without noise the count is all or none and the point lands three quarters of a code from the search's last code. Training takes 0.16 to 0.20 s of CPU with its waveforms, against 0.40 s for the former search of 256 decisions a step.
+The count reads a level to about a quarter code near the flip. A count taken most of a code away has left its linear part, so a level a quarter code above a trim code reads 0.13 code high on average over 400 searches, and one half and three quarters above read 0.03 and 0.00 code high, with 0.10 to 0.14 code rms (`test_the_search_reads_a_known_flip_point`, synthetic set). Without noise the count is all or none and the point lands three quarters of a code from the search's last code.
+
+The sums and the 64 decisions follow the logic's change (logic notes, section 3.1). Towards its least the worse level's deviation falls by only a fifth of a trim code a code, so with 32 decisions and a tie within a quarter code of the least deviation, noise moved the kept code by two or more. Over seeds 1 to 20, the former rule kept a code two or more from the least in 2, 2 and 5 trainings on tests/cases/dies at tt, ss and ff, 5, 8 and 2 on model_ci tt, ss and ff, and 6 on model_tt_synthetic. The present rule keeps 0, 0 and 0, then 1, 2 and 0, and 0, with the codes kept lying from 10 to 10, 8 to 9 and 11 to 12 against the least at 10, 9 and 12 on tests/cases/dies, and from 5 to 9 against 8 on model_ci_ss (Link.train in a working-folder script, each training's code against the least of `quadrature_deviations` of tests/test_model.py). On model_tt_synthetic the trained code moved from 9 to 10, the least of the worse level's ratio (0.578, against 0.612 at code 9), where the quiet-low ratio alone is 0.490 (0.383 at code 9). Training on model_tt_synthetic takes 0.19 s of CPU with its waveforms and 0.15 s without, against 0.18 and 0.14 s with 32 decisions a step.
 
 ### 2.6 Unit edges and modal delay from the block
 
