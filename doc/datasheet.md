@@ -315,13 +315,13 @@ rx_half steps through the states below. Every wait has a time-out that ends in F
 | OFFSET | 3 | all 16 slicers searched bit by bit (7 bits, 64 samples a step) with the pairs steady low, then steady high; the mean code is loaded | every search inside the trim range, with at least 8 codes between its two levels |
 | PHASE | 4 | PRBS7 on every wire; the in-phase code scanned over 64 codes, 64 user words a code; UI in codes from two error edges of one kind, else the larger of the bound that a lone error region gives and the typical table's 45 codes; a clean run between two error regions kept as it stands, else the error-free codes folded onto one UI and the centre of the longest run kept; RX dividers held for the move and re-phased | a run of at least a quarter UI, or a scan without error |
 | CROSSING | 5 | in each pair each wire in turn toggles 1010, the other low; one slicer on the quadrature clock, from the PHASE code upwards until the reading changes (downwards where code 63 comes first); the code nearer half the count kept; the wires' codes averaged modulo the UI | every wire found |
-| MODAL | 6 | pairs 0 and 2, then 1 and 3; each wire in turn is the quiet victim, held low and then high, while its partner toggles; quadrature clock at the crossing code; each slicer's flip point searched with the trim DAC, to a quarter code, against the victim's quiet level (the mean of its flip points with the partner held low and high); for each of the 32 codes the largest deviation of both victims, levels and slicers; the centre of the longest run within a quarter code of the least kept | every pair trained; an aggressor at or below 2 trim codes at every code fails (dead aggressor) |
+| MODAL | 6 | pairs 0 and 2, then 1 and 3; each wire in turn is the quiet victim, held low and then high, while its partner toggles; quadrature clock at the crossing code; each slicer's flip point searched with the trim DAC, 64 samples a step, to a quarter code, against the victim's quiet level (the mean of its flip points with the partner held low and high); for each of the 32 codes the largest deviation of both victims, levels and slicers, summed 1, 2, 1 with its neighbours'; the code of the least sum kept, the later middle of a tie | every pair trained; an aggressor at or below 2 trim codes at every code fails (dead aggressor) |
 | PRBS | 7 | trims restored, in-phase clock, each pair's modal code sent, PRBS7 on every wire, PHASE once more | every checker locked within 64 cycles, after words holding both ones and zeros |
 | ALIGN | 8 | marker word 0F35 (all 16 rotations differ); each wire's RX gearbox slips one bit at a time until 8 words in a row match | aligned within 4096 cycles |
 | READY | 9 | user words; the checkers count and lock only while PRBS7 is commanded, so user words read no error | restart by register, or the partner's ready level drops |
 | FAIL | 10 | cause held | restart by register |
 
-A bring-up from reset to READY takes 74,304 word-clock cycles (297 us) at tt, 44,800 at ss and 60,608 at ff (logic bench, case 1).
+A bring-up from reset to READY takes 93,696 word-clock cycles (375 us) at tt, 93,056 at ss and 97,856 at ff (logic bench, case 1, whole bench run outside CI on the commit that CI runs). MODAL takes about two thirds of it, since each of its 256 settings of pair group, victim, level and code costs a sideband command and a search.
 
 The causes of FAIL are given below. The status register also holds the state in which FAIL was entered and the index of the slicer, wire or pair that caused it.
 
@@ -406,20 +406,24 @@ Most cases use the detailed front, whose impairments are drawn from a seed: 2.0 
 
 | Case | Result |
 |---|---|
-| 1. Bring-up at tt, ss and ff | READY at each; 15,992 user words compared at each, none wrong; sampling +3.4, -3.3 and -2.3 ps from the eye centre |
-| 2. Dies at opposite corners | READY both ways; sampling -7.2 ps (TX ss, RX ff) and +25.7 ps (TX ff, RX ss) from the eye centre against one step plus 15 ps (24.9 and 30.2 ps); quadrature sample +7.3 and +5.6 ps from the crossing |
-| 3. Eye centre and crossing moved to codes 2 and 61 | READY both; PHASE and CROSSING joined the runs across the wrap; sampling +10.3 and -1.4 ps, quadrature sample +5.1 and +3.7 ps from the crossing, against 27.4 ps |
-| 4. Reference clocks 200 ppm apart | READY; 219,992 user words over 220 us compared, none wrong |
+| 1. Bring-up at tt, ss and ff | READY at each; 15,992 user words compared at each, none wrong; sampling +2.1, -4.7 and -3.2 ps from the eye centre; the training trace read back whole at each |
+| 2. Dies at opposite corners | READY both ways; sampling +29.2 ps (TX ss, RX ff, a miss) and -0.4 ps (TX ff, RX ss) from the eye centre against one step plus 15 ps (24.9 and 30.2 ps); quadrature sample -3.8 and +3.5 ps from the crossing |
+| 3. Eye centre and crossing moved to codes 2 and 61 | READY both; sampling +10.3 and -11.8 ps, quadrature sample +5.1 and +6.1 ps from the crossing, against 27.4 ps |
+| 4. Reference clocks 200 ppm apart | READY; 219,992 user words compared across the bus, none wrong |
 | 5. Late partner, transmit reset, restart | waits in LINK with the partner absent for 104 us, then READY; a transmit reset in READY gives one new training and READY; word clocks stopped in PHASE end in FAIL (sideband), and a register restart gives READY; user words compared after each |
 | 6. Slicer offset of 150 mV | FAIL in OFFSET, trim range, slicer 5 |
-| 7. Wire stuck low, and an aggressor without crosstalk | FAIL in OFFSET, dead wire, wire 2; FAIL in MODAL, dead wire, pair 1 |
-| 8. Reference 30 mV above and below the levels' mid | READY; every loaded threshold within 0.69 mV of its wire's mid-level |
-| 9. Least-FEXT code | trained codes 7 6 7 7, 6 6 6 6 and 8 9 8 8 against the front's least-FEXT codes 7, 7 and 8 at tt, ss and ff |
+| 7. Wire stuck low, and an aggressor without crosstalk | FAIL in OFFSET, dead wire, wire 2; FAIL in MODAL, dead wire, wire 2 (pair 1 silent) |
+| 8. Reference 30 mV above and below the levels' mid | READY; every loaded threshold within 1.43 mV of its wire's mid-level |
+| 9. Least-FEXT code, detailed front | trained codes 11 11 10 11, 9 8 8 9 and 12 11 12 11 against the front's least-FEXT codes 10, 9 and 12 at tt, ss and ff |
 | 10. Four restarts | READY after each, user words compared, none wrong |
+| 11. Same-sign glitch of 7 mV at the far end | trained 7 7 8 7, 6 6 6 6 and 9 9 9 9 against least codes 7, 6 and 8 at tt, ss and ff (+7 mV); 7 on every pair against 7 at tt (-7 mV) |
+| 12. TX word clock stopped | FAIL with the sideband cause in CLOCKS, transmit half idle; clock started and a register restart gives READY, user words clean |
+| 13. Registers after user words in READY | status READY, all eight lock bits set and every error register 0 after 80 us of user words |
+| 14. 8 mm eye with no error in either in-phase scan | READY at two clock shifts; in-phase codes 58 and 59, +7.0 and +5.9 ps from the eye centre |
 
-The bench counts 10 cases and 0 failed checks; the ten cases took 314 s of wall time, summed, in four Icarus processes during the release run. A reset test in Icarus (benches/logic/reset_test.sv) holds both halves in reset with their word clocks stopped, releases them, starts the word clocks 2 us later, and checks all 20 outputs on every reference cycle for 22 us: none is unknown. Yosys maps tx_half to 3,381 cells of sky130_fd_sc_hd (1,453 flip-flops) and rx_half to 24,521 cells (4,338 flip-flops) with the typical Liberty, with no latch and no unmapped cell (synth bench).
+Every case also checks that the RX word clock had no runt, that no unknown value was read and that the TX FIFO never ran empty. The bench counts 14 cases and 1 failed check of 126, the sampling instant of case 2 with the receiving die at ff, which stands in signoff/pending; the 14 cases took 804 s of wall time, summed, in four Icarus processes outside CI. A reset test in Icarus (benches/logic/reset_test.sv) holds both halves in reset with their word clocks stopped, releases them, starts the word clocks 2 us later, and checks all 20 outputs on every reference cycle for 22 us: none is unknown. Yosys maps tx_half to 3,646 cells of sky130_fd_sc_hd and rx_half to 32,979 cells with the typical Liberty, with no latch and no unmapped cell (synth bench, run by the logic workers outside CI).
 
-The training trace below comes from the logic bench's bring-up case at tt, run alone outside CI on the RTL at zero delay, on the link model of the recorded tt dies, with the detailed front drawn from seed 11. The four upper plots give MODAL's deviation of each pair against the modal code, with the victim held low and held high, the worse of the two, and the tie of a quarter trim code above the least; the codes kept are 9, 10, 10 and 11. The middle plot gives the PRBS7 errors of the eight wires at each in-phase code, for PHASE's first scan and its repeat. Both scans held errors at codes 35 and 36 only, so the UI was taken as the typical table's 45 codes, and the in-phase code kept is 13, 8.6 ps before the eye centre. The lower plot gives the count of ones on each toggling wire's quadrature slicer as CROSSING steps the quadrature code up from the in-phase code; the quadrature code kept is 36, 6.4 ps after the crossing. It is drawn by `python3 -m lenmodo.plots training` from the trace that the case writes (training_trace_tt.json), whose reader first replays OFFSET, PHASE, CROSSING and MODAL against the codes that the RTL kept.
+The training trace below comes from the logic bench's bring-up case at tt, in the whole-bench run outside CI on the commit that CI runs (RTL at zero delay, link model of the recorded tt dies, detailed front drawn from seed 11). The four upper plots give MODAL's deviation of each pair against the modal code, with the victim held low and held high and the worse of the two; the codes kept, at the least of the worse level's deviations summed 1, 2, 1 with their neighbours', are 10, 10, 11 and 11, at 1.9 to 2.0 trim codes against 3.2 to 3.6 at code 0. The middle plot gives the PRBS7 errors of the eight wires at each in-phase code, for PHASE's first scan and its repeat. Both scans held errors at codes 35 and 36 only, so the UI was taken as the typical table's 45 codes, and the in-phase code kept is 14, 2.1 ps after the eye centre. The lower plot gives the count of ones on each toggling wire's quadrature slicer as CROSSING steps the quadrature code up from the in-phase code, and the quadrature code kept, 36. It is drawn by `python3 -m lenmodo.plots training` from the trace that the case writes (training_trace_tt.json), whose reader first replays OFFSET, PHASE, CROSSING and MODAL against the codes that the RTL kept.
 
 ![Training trace at tt](training_trace.png)
 
