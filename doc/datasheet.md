@@ -429,7 +429,7 @@ The training trace below comes from the logic bench's bring-up case at tt, in th
 
 ### 7.6 Codes of the lane benches
 
-lane30, lane8 and fext write their corner's parameter file from their own block runs and run one bring-up of both halves on the link model of that file (the logic bench's train case). Every code of the transistor run comes from it: pair 0's modal code, the in-phase and quadrature codes and the four trim codes of wires 0 and 1. The lane's log gives each code with the state that found it, and the model's own training rule beside it. The trim reach left is counted from the OFFSET searches.
+lane30, lane8 and fext write their corner's parameter file from their own block runs and run one bring-up of both halves on the link model of that file (the logic bench's train case). Every code of the transistor run comes from it: pair 0's modal code, the in-phase and quadrature codes and the four trim codes of wires 0 and 1. The train case's front takes the driver unit by unit from the same parameter file, so the modal code hears the drawn driver's own exchange, and it carries none of the detailed front's random impairments. The lane's log gives each code with the state that found it, and the model's own training rule beside it. The trim reach left is counted from the OFFSET searches.
 
 ### 7.7 Flow
 
@@ -489,6 +489,8 @@ The receive path runs from the far clock pad through rx_clock_receiver, rx_clock
 | Serializer q/qb skew, PRBS7, largest, ps | serializer_prbs | 2.00 | 1.44 | 1.00 |
 | Serializer energy, PRBS7, pJ/bit | serializer_prbs | 0.297 | 0.272 | 0.334 |
 
+Both receive clocks come from rx_clock_receiver's output, each through its own rx_clock_delay, and no clock of the receiving die comes from a bench source; the lane decks trace the receiving die's clock tree from its pad and stop on any source in it. The quadrature delay drives a copy of the dividers' multiplexer as well as the wires' multiplexers, so that its load, and with it its table, matches the in-phase delay's; without it the quadrature delay ran 22.7 ps early (clock-delay deck at tt, schematic, rx_clock notes). With one wire on its quadrature clock at CROSSING's code 39 and its partner toggling 1010, the quadrature sample falls 25.2 ps before the partner's far-end crossing, where the model puts it 0.9 ps after (`make lane-quadrature`, lane30 deck at tt, extracted driver, run outside CI with codes from a working copy of the logic; the final logic trains the same quadrature code 39 at tt). The difference is the forwarded path's error against the model, which the in-phase clock shares as its sampling offset.
+
 With the dies at opposite corners the sampling instant moves by -320.5 and +284.6 ps before rx_clock_delay corrects it (rxclock_path design bench at ss and ff, schematic). The in-phase code is trained modulo the UI, and crossed dies need codes 7 to 41 (rxclock_path design bench, clock notes, section 3), inside the 64 codes.
 
 ### 8.4 Offset with mismatch
@@ -540,7 +542,8 @@ Magic extracts every finger of the drawn driver as its own device, which gives n
 - The offset bench runs the 30 mm levels only. The 8 mm search with mismatch is not run, and the lane benches search without mismatch.
 - The 32-code fext sweep ran outside CI in parts, merged by a script in a working folder (section 5.2). `make fext-sweep` itself, which runs each corner whole, was not run to its end; its first run at tt stopped at the bench's time-out of that run, which is now 90 minutes.
 - Extraction is capacitance only. The strap and diffusion-contact resistance of the drawn driver's VDRV, ground, pad and VGL nets is counted by the layout script and placed in series; the resistance of its inner nets (poly gates, li straps) is not counted anywhere, and neither is the junction of each pull-down's n-well island, about 3 fF a gate.
-- The logic bench closes its loops around the link model of recorded tt, ss and ff block runs of the first drawn driver, not around transistors, and at zero delay. Its recorded parameter sets hold no unit edges, so its front sees the driver with mirrored ramps.
+- The logic bench closes its loops around the link model of recorded tt, ss and ff block runs of the first drawn driver, not around transistors, and at zero delay. Its recorded parameter sets hold no unit edges, so its detailed front sees the driver with mirrored ramps, and the drawn driver's exchange enters its cases only as the stated glitch of case 11. The lane benches' train case runs on their own run's parameter file, which holds the units' measured edges.
+- With both receive clocks through delays of one table, PHASE knows the UI in codes only where two data crossings fall inside its scan. Where one error region shows (most clock phases at ff), the in-phase instant can land 2 to 47 ps from the eye centre at ff and about 69 ps at ss (logic notes, section 2), and case 2 of the logic bench misses by 4.3 ps. The quadrature delay in series after the in-phase delay would measure the UI; it was worked out and not built (rx_clock notes, section 5.6).
 - The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes were run on the first driver and not again on the gate-low driver, and their misses stand in signoff/pending.
 - Every figure not met and every part not built are listed in signoff/pending.
 
