@@ -32,7 +32,7 @@ The logic (rtl/) sits on either side of the analog slices: tx_half feeds the ser
 
 ## 2. Results
 
-The figures below come from the clean-clone CI run of this version, `bash .ci/run`, which runs `make check` and with it `signoff run` of both configurations (datasheet, section 12). tx_driver is drawn in Magic with its gate-low last stage, and every bench that instantiates it simulates its extraction with the resistance of its straps and diffusion contacts in series ("extracted driver" below); every other block is simulated from its schematic. The first drawn driver's figures, from its release run, stand beside the rows that moved. The datasheet gives every figure with its bench and corner, and the project's design targets in its section 3. The model figures come from the link model on block simulations at the same corner. The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
+The transistor and model figures below come from the clean-clone CI run of the previous version (195d5d5), before the logic's rework and the receiver's quadrature clock from the clock receiver; they were not refreshed from this version's CI run, which passed with the same pending list plus the logic bench's one miss (datasheet, section 7.5), and the logic rows give this version's whole-bench run outside CI. Those runs are `bash .ci/run`, which runs `make check` and with it `signoff run` of both configurations (datasheet, section 12). tx_driver is drawn in Magic with its gate-low last stage, and every bench that instantiates it simulates its extraction with the resistance of its straps and diffusion contacts in series ("extracted driver" below); every other block is simulated from its schematic. The first drawn driver's figures, from its release run, stand beside the rows that moved. The datasheet gives every figure with its bench and corner, and the project's design targets in its section 3. The model figures come from the link model on block simulations at the same corner. The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
 
 ![lane30 eye at tt](doc/lane30_eye_tt.png)
 
@@ -68,8 +68,8 @@ The figures below come from the clean-clone CI run of this version, `bash .ci/ru
 | Slicer offset after the trim search, worst of 16 mismatch samples, mV | offset, schematic with mismatch | 1.88 | 2.38 | 2.38 | at most 10 |
 | Strap resistance of VDRV, ground and pad, ohm (no corner); VGL path, printed | layout, drawing | 0.185, 0.044, 0.150; 1.156 | | | 0.2, 0.2, 0.5 (own rows) |
 | Design rules, layout against schematic, layout fault | tx_driver configuration | clean, match, caught | | | |
-| Failed checks of the closed-loop logic bench (no corner) | logic, RTL on the model | 0 | | | 0 (max) |
-| Cases run by the logic bench (no corner) | logic, RTL on the model | 10 | | | at least 6 |
+| Failed checks of the closed-loop logic bench (no corner) | logic, RTL on the model, this version outside CI | 1 of 126 (pending) | | | 0 (max) |
+| Cases run by the logic bench (no corner) | logic, RTL on the model, this version outside CI | 14 | | | at least 6 |
 | Outputs unknown after reset, word clocks stopped (no corner) | reset, RTL | 0 | | | 0 (max) |
 | Latches in both halves after synthesis (no corner) | synth, RTL | 0 | | | 0 (own row) |
 | Setup and hold slack, slow Liberty corner, worse die, ns (no transistor corner) | flow, outside CI | -5.51, +0.28 | | | at least 0 |
