@@ -7,12 +7,14 @@ driver bench -- modal delay, levels and static crosstalk of the encoded driver
 * (w0n - w1n) minus that of the even-mode pad voltage ((w0n + w1n) / 2). Each
 * mode's mid-level lies halfway between its own values at the edge's source
 * step and 650 ps later, since the driver's own delay reaches 300 ps at ss.
-* Four edges are taken at every code, 700 ps apart: a rising and
-* falling with b low, then b rising and falling with a low. The range is the
-* smallest of the four (code 31 minus code 0), the step figures the worst
-* adjacent-code step over all four. The levels are DC operating points at the
-* near-end pads in the four states of the pair, and the static crosstalk is the
-* largest change of a wire's level when its partner's bit flips.
+* Eight edges are taken at every code, 700 ps apart, so that each bit rises
+* and falls once with its partner low and once with its partner high. On a
+* partner-high edge the two wires sit at different levels, so part of the
+* even units' step appears in the odd mode. The range is the smallest of the
+* eight (code 31 minus code 0), the step figures the worst adjacent-code step
+* over all eight. The levels are DC operating points at the near-end pads in
+* the four states of the pair, and the static crosstalk is the largest change
+* of a wire's level when its partner's bit flips.
 
 * -----------------------------------------------------------------------------
 * supplies, 0.4 V rail through the package
@@ -30,10 +32,11 @@ Xvgl    vgl   vdrv  vdd   0  tx_gate_bias
 * -----------------------------------------------------------------------------
 * data, 40 ps edges through an estimate of the final multiplexer's output
 * -----------------------------------------------------------------------------
-Va      a_s   0     dc 0      pwl(0 0 50p 0 90p {vdd} 750p {vdd} 790p 0)
-Vab     ab_s  0     dc {vdd}  pwl(0 {vdd} 50p {vdd} 90p 0 750p 0 790p {vdd})
-Vb      b_s   0     dc 0      pwl(0 0 1450p 0 1490p {vdd} 2150p {vdd} 2190p 0)
-Vbb     bb_s  0     dc {vdd}  pwl(0 {vdd} 1450p {vdd} 1490p 0 2150p 0 2190p {vdd})
+*                       (a, b): 00 -> 10 -> 11 -> 01 -> 00 -> 01 -> 11 -> 10 -> 00
+Va      a_s   0     dc 0      pwl(0 0 50p 0 90p {vdd} 1450p {vdd} 1490p 0 3550p 0 3590p {vdd} 4950p {vdd} 4990p 0)
+Vab     ab_s  0     dc {vdd}  pwl(0 {vdd} 50p {vdd} 90p 0 1450p 0 1490p {vdd} 3550p {vdd} 3590p 0 4950p 0 4990p {vdd})
+Vb      b_s   0     dc 0      pwl(0 0 750p 0 790p {vdd} 2150p {vdd} 2190p 0 2850p 0 2890p {vdd} 4250p {vdd} 4290p 0)
+Vbb     bb_s  0     dc {vdd}  pwl(0 {vdd} 750p {vdd} 790p 0 2150p 0 2190p {vdd} 2850p {vdd} 2890p 0 4250p 0 4290p {vdd})
 Ra      a_s   a     300
 Rab     ab_s  ab    300
 Rb      b_s   b     300
@@ -149,16 +152,18 @@ let crosstalk = 1000 * vecmax(xt)
 let i_wire = 1000 * mean(idrv) / 2
 
 * -----------------------------------------------------------------------------
-* modal delay over the 32 codes, four edges a run
+* modal delay over the 32 codes, eight edges a run
 * -----------------------------------------------------------------------------
-let starts = vector(4)
-let starts[0] = 50e-12
-let starts[1] = 750e-12
-let starts[2] = 1450e-12
-let starts[3] = 2150e-12
+let edges = 8
+let starts = vector(edges)
+let k = 0
+while k < edges
+  let starts[k] = 50e-12 + 700e-12 * k
+  let k = k + 1
+end
 let settled = 650e-12
-let dly = vector(128)
-let edge = vector(4)
+let dly = vector(32 * edges)
+let edge = vector(edges)
 let code = 0
 while code < 32
 
@@ -183,19 +188,38 @@ while code < 32
   * is reset before every code, which also drops the options. The transients
   * run under KLU, because the default solver reorders badly on some codes and
   * a run then takes minutes. The operating points above stay on the default.
-  reset
-  option reltol=1e-3
-  option klu
-  alter vc4 dc = $&c4
-  alter vc3 dc = $&c3
-  alter vc2 dc = $&c2
-  alter vc1 dc = $&c1
-  alter vc0 dc = $&c0
-
-  tran 5p 2.86n
-  set tp = $curplot
-  strcmp same $tp $res
-  if $same = 0
+  * Now and then a transient stops with its time step too small at an edge,
+  * on a code that runs through on another try, so a transient that ends
+  * short is run again at a tighter tolerance.
+  set done = 0
+  foreach tolerance 1e-3 1e-4 1e-5
+    if $done = 0
+      reset
+      option reltol=$tolerance
+      option klu
+      alter vc4 dc = $&c4
+      alter vc3 dc = $&c3
+      alter vc2 dc = $&c2
+      alter vc1 dc = $&c1
+      alter vc0 dc = $&c0
+      tran 5p 5.66n
+      set tp = $curplot
+      strcmp same $tp $res
+      if $same = 0
+        echo transient gave no plot at code $&code, reltol $tolerance
+      else
+        let last_time = vecmax(time)
+        if last_time > 5.65e-9
+          set done = 1
+        else
+          echo transient ended at $&last_time s, reltol $tolerance
+          setplot $res
+          destroy $tp
+        end
+      end
+    end
+  end
+  if $done = 0
     echo Error: transient failed at code $&code
     quit 1
   end
@@ -203,11 +227,11 @@ while code < 32
   let even = (v(w0n) + v(w1n)) / 2
 
   * levels and mode crossings, a failed measurement left at 10 V or -1 s
-  let crossing = vector(8)
-  let step_size = vector(8)
+  let crossing = vector(16)
+  let step_size = vector(16)
   let failed = 0
   let k = 0
-  while k < 4
+  while k < 8
     let t_from = {$res}.starts[k]
     let t_to = t_from + {$res}.settled
     let odd_from = 10
@@ -246,30 +270,30 @@ while code < 32
     echo Error: a mode step below 10 mV at code $&code
     quit 1
   end
-  let edge[0] = 1e12 * (tv[0] - tv[1])
-  let edge[1] = 1e12 * (tv[2] - tv[3])
-  let edge[2] = 1e12 * (tv[4] - tv[5])
-  let edge[3] = 1e12 * (tv[6] - tv[7])
-  let dly[4*code]   = edge[0]
-  let dly[4*code+1] = edge[1]
-  let dly[4*code+2] = edge[2]
-  let dly[4*code+3] = edge[3]
+  let k = 0
+  while k < edges
+    let edge[k] = 1e12 * (tv[2*k] - tv[2*k+1])
+    let dly[edges*code+k] = edge[k]
+    let k = k + 1
+  end
   echo code $&code modal delay in ps: $&edge
   let code = code + 1
 end
 
 * -----------------------------------------------------------------------------
-* range and steps, worst of the four edges
+* range and steps, worst of the eight edges
 * -----------------------------------------------------------------------------
-let range = vector(4)
+let range = vector(edges)
+let zero = vector(edges)
 let step_max = -1e9
 let step_min = 1e9
 let e = 0
-while e < 4
-  let range[e] = dly[124+e] - dly[e]
+while e < edges
+  let range[e] = dly[31*edges+e] - dly[e]
+  let zero[e] = abs(dly[e])
   let code = 1
   while code < 32
-    let step = dly[4*code+e] - dly[4*code-4+e]
+    let step = dly[edges*code+e] - dly[edges*code-edges+e]
     if step > step_max
       let step_max = step
     end
@@ -281,11 +305,6 @@ while e < 4
   let e = e + 1
 end
 let modal_range = vecmin(range)
-let zero = vector(4)
-let zero[0] = abs(dly[0])
-let zero[1] = abs(dly[1])
-let zero[2] = abs(dly[2])
-let zero[3] = abs(dly[3])
 let code0_delay = vecmax(zero)
 
 echo mean VDRV current per wire over the four states: $&i_wire mA
@@ -293,14 +312,40 @@ echo modal_range_ps = $&modal_range
 echo modal_step_ps = $&step_max
 echo modal_step_min_ps = $&step_min
 echo code0_delay_ps = $&code0_delay
-let reading = dly[0]
-echo code0_a_rise_ps = $&reading
-let reading = dly[1]
-echo code0_a_fall_ps = $&reading
-let reading = dly[2]
-echo code0_b_rise_ps = $&reading
-let reading = dly[3]
-echo code0_b_fall_ps = $&reading
+
+* each edge, in the order of the data pattern
+let r = range[0]
+let z = dly[0]
+echo range_a_rise_b_low_ps = $&r
+echo code0_a_rise_b_low_ps = $&z
+let r = range[1]
+let z = dly[1]
+echo range_b_rise_a_high_ps = $&r
+echo code0_b_rise_a_high_ps = $&z
+let r = range[2]
+let z = dly[2]
+echo range_a_fall_b_high_ps = $&r
+echo code0_a_fall_b_high_ps = $&z
+let r = range[3]
+let z = dly[3]
+echo range_b_fall_a_low_ps = $&r
+echo code0_b_fall_a_low_ps = $&z
+let r = range[4]
+let z = dly[4]
+echo range_b_rise_a_low_ps = $&r
+echo code0_b_rise_a_low_ps = $&z
+let r = range[5]
+let z = dly[5]
+echo range_a_rise_b_high_ps = $&r
+echo code0_a_rise_b_high_ps = $&z
+let r = range[6]
+let z = dly[6]
+echo range_b_fall_a_high_ps = $&r
+echo code0_b_fall_a_high_ps = $&z
+let r = range[7]
+let z = dly[7]
+echo range_a_fall_b_low_ps = $&r
+echo code0_a_fall_b_low_ps = $&z
 echo level_low_mv = $&level_low
 echo level_high_mv = $&level_high
 echo static_crosstalk_mv = $&crosstalk

@@ -469,6 +469,12 @@ signoff/pending.
        schematic, now on VGL, stays until PHASE handles an eye with no
        error region.
      - stands in signoff/pending (clock_replica_drawn)
+   * - BR16
+     - With the partner high, the odd mode followed the code half as far,
+       13.9 ps at ff. All four bench edges had it low.
+     - high
+     - Bank units 0.595 um wide, bits 0 and 4 trimmed.
+     - driver bench, eight edges
    * - PR1
      - A standard PMOS pull-down to VGL cuts off near 1 V, and an NMOS to a
        1 V rail has no overdrive at ss, so the turn-off would slow where the

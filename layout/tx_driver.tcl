@@ -354,7 +354,10 @@ set height  11.1
 set nb      3.4
 set pb      7.1
 set ly      4.815
-set bank_w  0.42
+set bank_w  0.595    ;# units of code bits 1 to 3, and the rows' height
+set bank_w0 0.495    ;# unit of code bit 0
+set bank_w4 0.59     ;# units of code bit 4
+set island  0.4      ;# diffusion gap between the bank's segments
 
 proc t_track {bit} { return [expr {0.84 + 0.48 * $bit}] }
 proc u_track {bit} { return [expr {8.36 + 0.48 * $bit}] }
@@ -367,16 +370,44 @@ set tie_x   1.7
 set rail_x0 1.4
 set x_left  2.1
 
-# bank regions from left to right: k0 x k1 x k2 x k2 x (k3 x)x4 (k4 x)x8
-proc bank_nets {} {
-    set nets {k0 x k1 x k2 x k2 x}
-    for {set i 0} {$i < 4} {incr i} { lappend nets k3 x }
-    for {set i 0} {$i < 8} {incr i} { lappend nets k4 x }
-    return $nets
+# The bank is drawn as three segments of shared diffusion, bit 0 alone, bits
+# 1 to 3 and bit 4, each a list of its regions from left to right.
+proc bank_segments {} {
+    global bank_w0 bank_w bank_w4
+    set low {x k1 x k2 x k2 x}
+    for {set i 0} {$i < 4} {incr i} { lappend low k3 x }
+    set high {x}
+    for {set i 0} {$i < 8} {incr i} { lappend high k4 x }
+    return [list [list $bank_w0 {k0 x}] [list $bank_w $low] [list $bank_w4 $high]]
 }
 
 # first and last gate of each code bit
 set bit_gates {{0 0} {1 2} {3 6} {7 14} {15 30}}
+
+# Every far node but k0 serves two gates in a shared row, so a lone unit of
+# bit 0 carries twice the far diffusion and weighed about 1.2 units in the
+# extracted bank. Bit 0 therefore sits alone at a narrower width, and bit 4,
+# which weighed about 1 % heavy, on a slightly narrower row of its own.
+proc bank_width {} {
+    global island
+    set width [expr {-$island}]
+    foreach segment [bank_segments] {
+        set width [expr {$width + [width_of [expr {[llength [lindex $segment 1]] - 1}]] + $island}]
+    }
+    return $width
+}
+
+# x of every gate of the bank, segment by segment
+proc bank_gates_x {x} {
+    global region pitch island
+    set xs {}
+    foreach segment [bank_segments] {
+        set gates [expr {[llength [lindex $segment 1]] - 1}]
+        for {set g 0} {$g < $gates} {incr g} { lappend xs [expr {$x + $region + $g * $pitch}] }
+        set x [expr {$x + [width_of $gates] + $island}]
+    }
+    return $xs
+}
 
 # The bank sits in the middle of the strip with its nmos and pmos rows close
 # together, so that the li strap joining the two halves of each unit stays
@@ -384,24 +415,34 @@ set bit_gates {{0 0} {1 2} {3 6} {7 14} {15 30}}
 # nodes. The bank node sets the modal delay, and the coupling of these straps
 # to the unit nodes is the largest part of its wiring.
 set bank_nb 5.4
-set bank_pb 6.35
+set bank_pb [expr {6.35 + $bank_w - 0.42}]
 
 proc bank {x even} {
-    global pb bank_nb bank_pb bank_w gate region pitch bit_gates mid_track
-    set nets [bank_nets]
+    global pb bank_nb bank_pb bank_w gate region pitch bit_gates mid_track island
     set nb $bank_nb
 
     set ny [expr {$bank_nb - 0.635}]
     set py [expr {$bank_pb + $bank_w + 0.435}]
-    set ncols [fingers n $x $bank_nb $bank_w 31 [expr {$ny - 0.165}] [expr {$bank_nb + $bank_w + 0.13}]]
-    set pcols [fingers p $x $bank_pb $bank_w 31 [expr {$bank_pb - 0.13}] [expr {$py + 0.165}]]
-    rect nwell [expr {$x - 0.3}] [expr {$bank_pb - 0.18}] [expr {$x + [width_of 31] + 0.3}] $pb
+    set nets {}
+    set ncols {}
+    set pcols {}
+    set xs $x
+    foreach segment [bank_segments] {
+        lassign $segment w regions
+        set gates [expr {[llength $regions] - 1}]
+        lappend ncols {*}[fingers n $xs $bank_nb $w $gates [expr {$ny - 0.165}] [expr {$bank_nb + $w + 0.13}]]
+        lappend pcols {*}[fingers p $xs $bank_pb $w $gates [expr {$bank_pb - 0.13}] [expr {$py + 0.165}]]
+        lappend nets {*}$regions
+        set xs [expr {$xs + [width_of $gates] + $island}]
+    }
+    rect nwell [expr {$x - 0.3}] [expr {$bank_pb - 0.18}] [expr {$x + [bank_width] + 0.3}] $pb
+    set gate_x [bank_gates_x $x]
 
     # gate bars, one a code bit, each on its code track
     foreach span $bit_gates bit {0 1 2 3 4} {
         lassign $span g0 g1
-        set gx0 [expr {$x + $region + $g0 * $pitch}]
-        set gx1 [expr {$x + $region + $g1 * $pitch + $gate}]
+        set gx0 [lindex $gate_x $g0]
+        set gx1 [expr {[lindex $gate_x $g1] + $gate}]
         set cx  [expr {($gx0 + $gx1) / 2}]
         rect poly $gx0 [expr {$ny - 0.165}] $gx1 [expr {$ny + 0.165}]
         rect poly $gx0 [expr {$py - 0.165}] $gx1 [expr {$py + 0.165}]
@@ -418,7 +459,7 @@ proc bank {x even} {
     # li straps from the nmos to the pmos half of each unit, up to the tracks
     set track_of {x 0 k2 1 k3 2 k4 3}
     set spans {}
-    for {set i 0} {$i < 32} {incr i} {
+    for {set i 0} {$i < [llength $ncols]} {incr i} {
         set cx  [lindex $ncols $i]
         set net [lindex $nets $i]
         if {$net eq "x"} {
@@ -484,7 +525,7 @@ proc strip {kind input dummy_input} {
 
     set bank_x $x
     set bank_drains [bank $x $even]
-    set x [expr {$x + [width_of 31] + $gap}]
+    set x [expr {$x + [bank_width] + $gap}]
 
     # third stage
     set s3_gate [expr {$x + $region / 2}]

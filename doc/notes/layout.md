@@ -6,7 +6,7 @@ tx_driver is drawn by layout/tx_driver.tcl, a Magic script that paints the kit's
 
 ![tx_driver layout](../tx_driver_layout.png)
 
-The block is 46.2 um wide and 53.3 um tall (tx_driver.area_um2 = 2459, signoff run of the tx_driver configuration). Four predriver strips are stacked, E0, O0, O1 and E1 from the bottom, every other one mirrored so that neighbours share a rail. Each strip runs from left to right through the input dummy, the first two stages, the 31-unit delay bank, the third stage, the last stage, the vgl, vdd and vss straps and the sub-driver at the pad edge. The strips are drawn by one procedure, and only the net on the bank's gate tracks differs: codes in O0 and O1, the rails in E0 and E1. Two rows of code buffers lie above the strips. Their ten outputs run down on metal 3 over all four strips and drop onto the code tracks of the odd strips.
+The block is 47.5 um wide and 53.3 um tall (tx_driver.area_um2 = 2531, signoff run of the tx_driver configuration). Four predriver strips are stacked, E0, O0, O1 and E1 from the bottom, every other one mirrored so that neighbours share a rail. Each strip runs from left to right through the input dummy, the first two stages, the 31-unit delay bank, the third stage, the last stage, the vgl, vdd and vss straps and the sub-driver at the pad edge. The strips are drawn by one procedure, and only the net on the bank's gate tracks differs: codes in O0 and O1, the rails in E0 and E1. The bank is drawn as three rows of shared diffusion 0.4 um apart: bit 0 alone at 0.495 um, bits 1 to 3 at 0.595 um and bit 4 at 0.59 um. In a shared row every far node serves two gates, and a lone unit of bit 0 there carries twice the far diffusion of any other unit (section 4.7). Two rows of code buffers lie above the strips. Their ten outputs run down on metal 3 over all four strips and drop onto the code tracks of the odd strips.
 
 Each sub-driver is one 14-finger row of 1.24 um gates turned on its side next to its strip. The VDRV columns rise straight into a metal 2 and 3 sheet laid over the sub-drivers, which is the VDRV pin. The pad columns run on metal 1 under that sheet to a 2 um pad strap beside it, which is the pad pin. The sub-drivers' body ties lie under the 2 um vss strap to their left. The even units carry a gate-only finger at each end, between two pad columns, so every sub-driver has the same footprint and the same gate load.
 
@@ -48,16 +48,16 @@ The contacts, not the straps, set the drawn driver's loss. On the drawing before
 
 ## 3. Wiring
 
-The schematic carries no estimated wire loads since the block was first drawn, so the table below sets the extraction of this drawing beside that of the drawing before the gate-low stage (build/extracted/tx_driver.spice, sum of every capacitor on the net, E0's nets).
+The schematic carries no estimated wire loads since the block was first drawn, so the table below sets the extraction of this drawing beside that of the drawing before the gate-low stage (build/extracted/tx_driver.spice, sum of every capacitor on the net, E0's nets). The bank node's figure includes the diffusion of its off units, which grew with the units' width.
 
 | Net | Previous drawing, fF | Extracted, fF |
 |---|---|---|
 | first stage out (e0_1) | 3.19 | 3.19 |
-| bank node (e0_2) | 11.19 | 11.18 |
-| third stage out (e0_3) | 3.84 | 5.77 |
-| pull-up gate (e0_u) | none | 2.08 |
-| pull-down gate (e0_d) | none | 9.93, of which 2.62 to e0_g |
-| sub-driver gates (e0_g) | 7.46 | 20.27, of which 5.20 to vgl |
+| bank node (e0_2) | 11.19 | 12.34 |
+| third stage out (e0_3) | 3.84 | 5.73 |
+| pull-up gate (e0_u) | none | 2.07 |
+| pull-down gate (e0_d) | none | 9.92, of which 2.62 to e0_g |
+| sub-driver gates (e0_g) | 7.46 | 20.26, of which 5.20 to vgl |
 | vgl | none | 56.0, of which 15.7 to vss |
 | input a | 7.03 | 7.14 |
 | pad | 34.2, of which 23.0 to VDRV | 34.2, of which 23.0 to VDRV |
@@ -91,3 +91,7 @@ The first alone bench took the modal delay as the odd-mode crossing less the eve
 ### 4.6 Metal 1 holes under the gate link
 
 The first drawing of the last stage failed the kit's KLayout rules in all four strips with a hole in metal 1 of about 0.10 um2 against 0.14 um2 (m1.7). The pull-up's drain columns drop through the gate link at the contact level to the island tap 0.17 um below it, and the link, the tap and two columns closed a hole. The tap's metal 1 now runs up to the link.
+
+### 4.7 Bit 0 heavy in the shared row
+
+With the bank drawn as one row of 31 gates sharing diffusion, bit 0 weighed about 1.2 units at the sub-driver gates in the extracted bank (1.2 to 1.4 ps against 0.95 to 1.17 ps a unit over the corners, driver bench circuit in a working folder), because its far node k0 is an end region that serves one gate, where every other far node serves two. The odd codes then stepped about 0.4 ps further than the even ones at the pads at ss, which the widened bank of the driver notes (section 5.9) could not afford. Bit 0 now sits on an island of its own, narrower than the other units, and bit 4, which weighed about 1 % heavy, on a row of its own. The island widths were trimmed on the extraction until the odd and even codes' steps at ss agreed.

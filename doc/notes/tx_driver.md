@@ -4,7 +4,7 @@
 
 The encoded driver of one wire (`tx_driver`) has four NMOS pull-up sub-drivers from the 0.4 V rail to the pad, each switched by its own predriver. E0 follows a, E1 follows b, O0 follows a and O1 follows bb, and the two odd predrivers carry the modal delay. The partner wire uses the same subcircuit with a and b exchanged, so a wire has one unit on for a zero and three for a one.
 
-All four predrivers are the same circuit of three inverters and a last stage, so code zero is zero modal delay by construction. A bank of 31 transmission-gate units hangs on the second stage, 1, 2, 4, 8 and 16 units for code0 to code4. A unit that is on adds its channel and far diffusion to the node, about 1.3 fF and 1.1 ps at tt. The even banks are the same devices held off. The complement path to O1 starts at the bb input and has no inverter of its own. Copies of the input stage give each of a, ab, b and bb two stage inputs.
+All four predrivers are the same circuit of three inverters and a last stage, so code zero is zero modal delay by construction. A bank of 31 transmission-gate units hangs on the second stage, 1, 2, 4, 8 and 16 units for code0 to code4. A unit that is on adds its channel and far diffusion to the node, about 1.3 ps at tt. The units are 0.595 um wide, so that the edges with the partner wire high, on which the odd mode follows the code only about half as far, still reach 20 ps at ff (section 5.9). Bit 0 is 0.495 um and bit 4 0.59 um, which keeps the drawn bank binary. The even banks are the same devices held off. The complement path to O1 starts at the bb input and has no inverter of its own. Copies of the input stage give each of a, ab, b and bb two stage inputs.
 
 The sub-drivers are built from 1.24 um fingers. The even units have 12 fingers (about 70 ohm on at tt) and the odd units 14, a ratio of 7/6 chosen from a sweep of finger counts so that a wire's level holds when its partner's bit flips. Each even gate also drives two gate-only fingers, so every predriver sees the same load.
 
@@ -31,7 +31,7 @@ The device sizes are given below (width of one finger times the number of finger
 | 4, inverter to the pull-down | 1.0 x 3 | 2.4 x 3 | drives the pull-down gate, 0 to VDD |
 | 4, pull-up | | 1.9 x 4 | triode switch to VDD |
 | 4, pull-down | | 2.0 x 16, l = 0.35, low threshold | triode switch to VGL, n-well on the gate node |
-| Bank unit | 0.42 x 1 | 0.42 x 1 | transmission gate, own diffusions |
+| Bank unit | 0.595 x 1 | 0.595 x 1 | transmission gate; bit 0 at 0.495 and bit 4 at 0.59 (section 5.9) |
 | Code buffers, bit i | 0.42 x 2^i | 0.84 x 2^i | two inverters, one finger for each unit of a bank |
 | Sub-driver, even | 1.24 x 12, plus 2 gate-only | | 7/6 ratio to the odd unit |
 | Sub-driver, odd | 1.24 x 14 | | |
@@ -67,9 +67,9 @@ Further figures from design decks run in a working folder are given below. They 
 
 ### 3.1 Measurement
 
-The modal delay of an edge is taken at the near-end pads, where the modes are launched into the line. The odd-mode voltage (w0n - w1n) and the even-mode voltage ((w0n + w1n) / 2) are each timed at their own mid-crossing, halfway between their values at the edge's source step and 350 ps later, and the delay is the odd crossing less the even one. Four edges are taken in one transient at every code: a rising and falling with b low, then b rising and falling with a low. Each mode must move by at least 10 mV, and a level or crossing that is not found stops the bench with an error.
+The modal delay of an edge is taken at the near-end pads, where the modes are launched into the line. The odd-mode voltage (w0n - w1n) and the even-mode voltage ((w0n + w1n) / 2) are each timed at their own mid-crossing, halfway between their values at the edge's source step and 650 ps later, and the delay is the odd crossing less the even one. Eight edges, 700 ps apart, are taken in one transient at every code, so that each bit rises and falls once with its partner low and once with it high. The range is the least of the eight and the step figures are the worst over all eight. Each mode must move by at least 10 mV, and a level or crossing that is not found stops the bench with an error.
 
-The delay per code below is the mean of the four edges less the mean at code zero (driver bench, tt, schematic).
+The first driver's bench took four edges, all with the partner low, 350 ps long. Its delay per code below is the mean of those four edges less the mean at code zero (driver bench, tt, schematic of the first driver).
 
 | Code | 0 | 1 | 2 | 4 | 8 | 12 | 16 | 20 | 24 | 28 | 31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
