@@ -188,39 +188,29 @@ while code < 32
   * is reset before every code, which also drops the options. The transients
   * run under KLU, because the default solver reorders badly on some codes and
   * a run then takes minutes. The operating points above stay on the default.
-  * Now and then a transient stops with its time step too small at an edge,
-  * on a code that runs through on another try, so a transient that ends
-  * short is run again at a tighter tolerance.
-  set done = 0
-  foreach tolerance 1e-3 1e-4 1e-5
-    if $done = 0
-      reset
-      option reltol=$tolerance
-      option klu
-      alter vc4 dc = $&c4
-      alter vc3 dc = $&c3
-      alter vc2 dc = $&c2
-      alter vc1 dc = $&c1
-      alter vc0 dc = $&c0
-      tran 5p 5.66n
-      set tp = $curplot
-      strcmp same $tp $res
-      if $same = 0
-        echo transient gave no plot at code $&code, reltol $tolerance
-      else
-        let last_time = vecmax(time)
-        if last_time > 5.65e-9
-          set done = 1
-        else
-          echo transient ended at $&last_time s, reltol $tolerance
-          setplot $res
-          destroy $tp
-        end
-      end
-    end
-  end
-  if $done = 0
+  * Single codes stopped at an edge with the time step too small (code 23 at
+  * ff, code 20 at ff_slow_passives), so the charge tolerance is set far
+  * below the default. A tighter reltol alone stopped on another code.
+  reset
+  option reltol=1e-3
+  option klu
+  option chgtol=1e-16
+  alter vc4 dc = $&c4
+  alter vc3 dc = $&c3
+  alter vc2 dc = $&c2
+  alter vc1 dc = $&c1
+  alter vc0 dc = $&c0
+
+  tran 5p 5.66n
+  set tp = $curplot
+  strcmp same $tp $res
+  if $same = 0
     echo Error: transient failed at code $&code
+    quit 1
+  end
+  let last_time = vecmax(time)
+  if last_time < 5.65e-9
+    echo Error: transient stopped at $&last_time s at code $&code
     quit 1
   end
   let odd = v(w0n) - v(w1n)

@@ -32,7 +32,7 @@ The logic (rtl/) sits on either side of the analog slices: tx_half feeds the ser
 
 ## 2. Results
 
-The transistor and model figures below come from the clean-clone CI run of the previous version (195d5d5), before the logic's rework and the receiver's quadrature clock from the clock receiver; they were not refreshed from this version's CI run, which passed with the same pending list plus the logic bench's one miss (datasheet, section 7.5), and the logic rows give this version's whole-bench run outside CI. Those runs are `bash .ci/run`, which runs `make check` and with it `signoff run` of both configurations (datasheet, section 12). tx_driver is drawn in Magic with its gate-low last stage, and every bench that instantiates it simulates its extraction with the resistance of its straps and diffusion contacts in series ("extracted driver" below); every other block is simulated from its schematic. The first drawn driver's figures, from its release run, stand beside the rows that moved. The datasheet gives every figure with its bench and corner, and the project's design targets in its section 3. The model figures come from the link model on block simulations at the same corner. The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
+The figures below come from the clean-clone CI run of this version. That run is `bash .ci/run`, which runs `make check` and with it `signoff run` of both configurations (datasheet, section 12). tx_driver is drawn in Magic with its gate-low last stage, and every bench that instantiates it simulates its extraction with the resistance of its straps and diffusion contacts in series ("extracted driver" below); every other block is simulated from its schematic. The first drawn driver's figures, from its release run, stand beside the rows that moved. The datasheet gives every figure with its bench and corner, and the project's design targets in its section 3. The model figures come from the link model on block simulations at the same corner. The eye of lane30 at tt, which the lane bench writes into its run folder as eye_lane30.png, is shown below.
 
 ![lane30 eye at tt](doc/lane30_eye_tt.png)
 
@@ -40,45 +40,45 @@ The transistor and model figures below come from the clean-clone CI run of the p
 |---|---|---|---|---|---|
 | PRBS7 bit errors, both wires, 30 mm | lane30, extracted driver | 0 | 0 | 0 | 0 (max) |
 | Bits compared on each wire, 30 mm | lane30, extracted driver | 136 | 136 | 137 | at least 127 |
-| Eye height at the slicer input, worst wire, 30 mm, mV | lane30, extracted driver | 34.69 | 36.12 | 31.57 | at least 30 |
+| Eye height at the slicer input, worst wire, 30 mm, mV | lane30, extracted driver | 34.07 | 35.67 | 31.61 | at least 30 |
 | Eye height, 30 mm, first drawn driver, mV | lane30, release run | 36.33 | 38.57 | 33.77 | |
-| Eye width at the threshold, worst wire, 30 mm, UI | lane30, extracted driver | 0.937 | 0.862 | 0.937 | at least 0.55 |
-| Model's eye against the transistors', 30 mm, % | lane30, model and extracted driver | 7.93 | 6.18 | 12.67 | at most 20 |
-| Sampling instant from the eye centre, 30 mm, ps | lane30, extracted driver | -15.0 | +28.2 | +8.7 | one rx_clock_delay step plus 15 ps after training (design target) |
-| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30, extracted driver | 2.95 | 2.55 | 3.56 | 2.0 (stretch) |
-| Trim reach left after the search, 30 mm, codes | lane30, extracted driver | 50 | 48 | 51 | at least 30 (own row) |
+| Eye width at the threshold, worst wire, 30 mm, UI | lane30, extracted driver | 0.936 | 0.869 | 0.946 | at least 0.55 |
+| Model's eye against the transistors', 30 mm, % | lane30, model and extracted driver | 4.18 | 1.77 | 3.32 | at most 20 |
+| Sampling instant from the eye centre, 30 mm, ps | lane30, extracted driver | -29.1 | +25.1 | -10.6 | one rx_clock_delay step plus 15 ps after training (design target, missed at tt) |
+| Energy per bit, TX and RX of both wires and a quarter of the clock path, pJ/bit | lane30, extracted driver | 3.02 | 2.62 | 3.59 | 2.0 (stretch) |
+| Trim reach left after the search, 30 mm, codes | lane30, extracted driver | 49 | 46 | 50 | at least 30 (own row) |
 | PRBS7 bit errors, both wires, 8 mm | lane8, extracted driver | 0 | | | 0 (max) |
 | Bits compared on each wire, 8 mm | lane8, extracted driver | 136 | | | at least 127 |
-| Eye height at the slicer input, 8 mm, mV | lane8, extracted driver | 58.81 | | | |
-| Sampling instant from the eye centre, 8 mm, ps | lane8, extracted driver | +9.1 | | | as 30 mm |
-| Trim reach left after the search, 8 mm, codes | lane8, extracted driver | 47 | | | at least 30 (own row) |
-| Trained FEXT over code zero, worse quiet level | fext, extracted driver | 0.769 | 0.865 | 0.800 | at most 0.35 |
-| Trained FEXT over code zero, victim quiet low | fext, extracted driver | 0.599 | 0.703 | 0.402 | |
+| Eye height at the slicer input, 8 mm, mV | lane8, extracted driver | 58.58 | | | |
+| Sampling instant from the eye centre, 8 mm, ps | lane8, extracted driver | -15.2 | | | as 30 mm |
+| Trim reach left after the search, 8 mm, codes | lane8, extracted driver | 41 | | | at least 30 (own row) |
+| Trained FEXT over code zero, worse quiet level | fext, extracted driver | 0.825 | 0.744 | 0.803 | at most 0.35 |
+| Trained FEXT over code zero, victim quiet high | fext, extracted driver | 0.649 | 0.731 | 0.662 | |
 | Trained FEXT over code zero, first drawn driver, victim low | fext, release run | 0.956 | 1.047 | 1.009 | |
-| Same-sign far-end part of the quiet wire's glitch at the trained code, mV | fext, extracted driver | -2.19 | -1.64 | -1.55 | 0.7 (design target) |
-| Trained FEXT over code zero, worse quiet level | model | 0.657 | 0.761 | 0.604 | at most 0.35 |
-| Eye of the worst bus wire after the budget, mV | model | 19.86 | 18.41 | 18.77 | at least 30 (stretch) |
-| BER of the worst bus wire, log10 | model | -65.2 | -60.8 | -60.4 | at most -12 |
-| Modal delay range, ps | driver, extracted driver | 35.68 | 42.60 | 30.23 | at least 20 |
-| Largest modal step, ps | driver, extracted driver | 1.953 | 2.558 | 1.688 | at most 3 |
-| Smallest modal step, ps | driver, extracted driver | 0.776 | 0.850 | 0.638 | above 0 |
+| Same-sign far-end part of the quiet wire's glitch at the trained code, mV | fext, extracted driver | -2.14 | -1.48 | -1.91 | 0.7 (design target) |
+| Trained FEXT over code zero, worse quiet level | model | 0.888 | 0.732 | 0.722 | at most 0.35 |
+| Eye of the worst bus wire after the budget, mV | model | 17.77 | 17.08 | 16.20 | at least 30 (stretch) |
+| BER of the worst bus wire, log10 | model | -59.5 | -55.9 | -53.8 | at most -12 |
+| Modal delay range, least of eight edges, ps | driver, extracted driver | 26.11 | 35.41 | 20.37 | at least 20 |
+| Largest modal step, ps | driver, extracted driver | 2.309 | 2.941 | 1.959 | at most 3 |
+| Smallest modal step, ps | driver, extracted driver | 0.624 | 0.688 | 0.499 | above 0 |
 | Static mode crosstalk, mV | driver, extracted driver | 2.71 | 3.06 | 2.62 | at most 5 (design target) |
-| VDRV droop at the drivers' pins, eight drivers on PRBS7, mV | droop, extracted driver | 6.26 | 6.42 | 6.32 | at most 60 (target 10) |
-| VGL peak-to-peak and its shift from steady patterns to PRBS7, mV | droop, extracted driver | 2.06, +2.48 | 4.82, +8.50 | 2.02, +1.80 | |
-| Slicer offset after the trim search, worst of 16 mismatch samples, mV | offset, schematic with mismatch | 1.88 | 2.38 | 2.38 | at most 10 |
+| VDRV droop at the drivers' pins, eight drivers on PRBS7, mV | droop, extracted driver | 6.25 | 6.42 | 6.22 | at most 60 (target 10) |
+| VGL peak-to-peak and its shift from steady patterns to PRBS7, mV | droop, extracted driver | 2.06, +2.47 | 4.78, +8.45 | 2.02, +1.80 | |
+| Slicer offset after the trim search, worst of 16 mismatch samples, mV | offset, schematic with mismatch | 2.38 | 1.88 | 2.38 | at most 10 |
 | Strap resistance of VDRV, ground and pad, ohm (no corner); VGL path, printed | layout, drawing | 0.185, 0.044, 0.150; 1.156 | | | 0.2, 0.2, 0.5 (own rows) |
 | Design rules, layout against schematic, layout fault | tx_driver configuration | clean, match, caught | | | |
-| Failed checks of the closed-loop logic bench (no corner) | logic, RTL on the model, this version outside CI | 1 of 126 (pending) | | | 0 (max) |
-| Cases run by the logic bench (no corner) | logic, RTL on the model, this version outside CI | 14 | | | at least 6 |
+| Failed checks of the closed-loop logic bench (no corner) | logic, RTL on the model | 1 of 126 (pending) | | | 0 (max) |
+| Cases run by the logic bench (no corner) | logic, RTL on the model | 14 | | | at least 6 |
 | Outputs unknown after reset, word clocks stopped (no corner) | reset, RTL | 0 | | | 0 (max) |
 | Latches in both halves after synthesis (no corner) | synth, RTL | 0 | | | 0 (own row) |
 | Setup and hold slack, slow Liberty corner, worse die, ns (no transistor corner) | flow, outside CI | -5.51, +0.28 | | | at least 0 |
 | Setup and hold slack, fast Liberty corner, worse die, ns | flow, outside CI | +0.81, +0.14 | | | at least 0 |
 | Detailed-route violations, both dies | flow, outside CI | 0 | | | 0 (max) |
-| Energy by block at tt, largest terms, pJ/bit | lane30, extracted driver | sub-drivers 0.83, driver VDD 0.57, slicers 0.29 | | | |
-| CPU seconds a bit, 30 mm | lane30, extracted driver, loaded machine | 3.66 | 3.53 | 4.19 | 1 (design target) |
+| Energy by block at tt, largest terms, pJ/bit | lane30, extracted driver | sub-drivers 0.83, driver VDD 0.60, slicers 0.29 | | | |
+| CPU seconds a bit, 30 mm | lane30, extracted driver, loaded machine | 7.46 | 7.72 | 8.33 | 1 (design target) |
 
-The eye rows of the specification hold the extracted driver and are met on it. The driver's last predriver stage swings each sub-driver gate between VDD and a gate-low rail VGL from tx_gate_bias, near the gate voltage where a unit at the low pad level carries 2 % of its current, so that the quiet wire's own exchange of two sub-drivers on every partner edge keeps its current sum. This cut the same-sign part of the quiet wire's glitch from about 7 mV to 1.5 to 2.2 mV at the far end and the quiet-low victim's trained ratio from about 1 to 0.40 to 0.70, but not to the 0.35 of the specification, and the quiet-high victim keeps 0.77 to 0.86 of its code-zero peak: a wire at its high level has three units on, and the code that cancels one quiet level leaves the other (datasheet, section 5.2). The off-current of the off units at VGL costs about 2 mV of the far-end swing. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate is the model's, with 1 mV rms of slicer noise and 2 ps rms of clock jitter. Every code of the lane and fext benches (modal, in-phase and quadrature clock, and trim codes) comes from one bring-up of both logic halves on the link model of the bench's own block runs at its corner. The flow rows come from one run of the flow bench outside CI (flow notes), since it costs more CPU time than CI can carry beside the transistor benches.
+The eye rows of the specification hold the extracted driver and are met on it. The driver's last predriver stage swings each sub-driver gate between VDD and a gate-low rail VGL from tx_gate_bias, near the gate voltage where a unit at the low pad level carries 2 % of its current, so that the quiet wire's own exchange of two sub-drivers on every partner edge keeps its current sum. This cut the same-sign part of the quiet wire's glitch from about 7 mV to 1.5 to 2.1 mV at the far end, but the trained ratio of the worse quiet level stays at 0.74 to 0.83 against the 0.35 of the specification. A wire at its high level has three units on, so the code that cancels one quiet level leaves the other (datasheet, section 5.2). For the same reason the odd mode follows the modal code only about half as far on an edge whose partner wire is high, and the delay bank is sized so that those edges reach 20 ps at ff while the partner-low edges keep their steps within 3 ps at ss (driver notes, section 5.9). The off-current of the off units at VGL costs about 2 mV of the far-end swing. Each lane run simulates 288 bits (144 a wire); a run this short proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate is the model's, with 1 mV rms of slicer noise and 2 ps rms of clock jitter. Every code of the lane and fext benches (modal, in-phase and quadrature clock, and trim codes) comes from one bring-up of both logic halves on the link model of the bench's own block runs at its corner. The flow rows come from one run of the flow bench outside CI (flow notes), since it costs more CPU time than CI can carry beside the transistor benches.
 
 Figures not met yet, and every row, part and fault of the specification that is not built yet, are listed in signoff/pending, which CI prints.
 

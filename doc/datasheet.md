@@ -70,22 +70,22 @@ The table below gives every row of the specification at each corner, the worst o
 | PRBS7 bits compared on the wire with fewer, 30 mm | lane30 | transistors, extracted driver | 136 | 136 | 137 | at least 127 | met |
 | PRBS7 bit errors, both wires, 8 mm, typical | lane8 | transistors, extracted driver | 0 |  |  | at most 0 | met |
 | PRBS7 bits compared on the wire with fewer, 8 mm, typical | lane8 | transistors, extracted driver | 136 |  |  | at least 127 | met |
-| eye height at the slicer input, 30 mm, extracted driver | lane30 | transistors, extracted driver | 34.69 | 36.12 | 31.57 | at least 30 mV | met |
-| eye width at the slicer input, 30 mm, extracted driver | lane30 | transistors, extracted driver | 0.9366 | 0.8621 | 0.9368 | at least 0.55 UI | met |
-| eye height of the model against the transistors, 30 mm | lane30 | model against transistors, extracted driver | 7.93 | 6.18 | 12.67 | at most 20 % | met |
-| energy per bit, TX and RX of both wires and a quarter of the clock path over the pair's 4 Gb/s, 30 mm | lane30 | transistors, extracted driver | 2.95 | 2.552 | 3.564 | at most 2 pJ/bit | missed (stretch) |
-| peak FEXT on a quiet victim, trained over code zero, 30 mm (transistors) | fext | transistors, extracted driver | 0.7693 | 0.8649 | 0.7999 | at most 0.35 | missed |
-| trained FEXT over code zero, stretch | fext | transistors, extracted driver | 0.7693 | 0.8649 | 0.7999 | at most 0.2 | missed (stretch) |
-| peak FEXT on a quiet victim, trained over code zero, 30 mm (model) | model | model of block runs | 0.6566 | 0.7605 | 0.6044 | at most 0.35 | missed |
-| peak-distortion eye height, worst wire of the eight-wire bus, 30 mm (model) | model | model of block runs | 19.86 | 18.41 | 18.77 | at least 30 mV | missed (stretch) |
-| BER estimate, worst wire of the eight-wire bus, 30 mm (model) | model | model of block runs | -65.18 | -60.79 | -60.43 | at most -12 | met (stretch) |
-| modal delay from code zero to full code | driver | transistors, extracted driver | 35.67 | 42.6 | 30.23 | at least 20 ps | met |
-| largest modal delay step between adjacent codes | driver | transistors, extracted driver | 1.953 | 2.558 | 1.688 | at most 3 ps | met |
-| smallest modal delay step between adjacent codes | driver | transistors, extracted driver | 0.776 | 0.85 | 0.638 | at least 0 ps | met |
-| 0.4 V rail, eight drivers on PRBS7, 0.5 nH and 0.1 ohm | droop | transistors, extracted driver | 6.257 | 6.419 | 6.315 | at most 60 mV | met |
-| slicer input offset after trim, magnitude, mismatch | offset | transistors, schematic, mismatch | 1.875 (16 samples) | 2.375 (16 samples) | 2.375 (16 samples) | at most 10 mV | met |
-| failed checks of the closed-loop logic bench | logic | RTL, link model | 0 |  |  | at most 0 | met |
-| cases run by the closed-loop logic bench | logic | RTL, link model | 10 |  |  | at least 6 | met |
+| eye height at the slicer input, 30 mm, extracted driver | lane30 | transistors, extracted driver | 34.07 | 35.67 | 31.61 | at least 30 mV | met |
+| eye width at the slicer input, 30 mm, extracted driver | lane30 | transistors, extracted driver | 0.9363 | 0.869 | 0.9456 | at least 0.55 UI | met |
+| eye height of the model against the transistors, 30 mm | lane30 | model against transistors, extracted driver | 4.18 | 1.77 | 3.32 | at most 20 % | met |
+| energy per bit, TX and RX of both wires and a quarter of the clock path over the pair's 4 Gb/s, 30 mm | lane30 | transistors, extracted driver | 3.018 | 2.624 | 3.589 | at most 2 pJ/bit | missed (stretch) |
+| peak FEXT on a quiet victim, trained over code zero, 30 mm (transistors) | fext | transistors, extracted driver | 0.8254 | 0.7441 | 0.8035 | at most 0.35 | missed |
+| trained FEXT over code zero, stretch | fext | transistors, extracted driver | 0.8254 | 0.7441 | 0.8035 | at most 0.2 | missed (stretch) |
+| peak FEXT on a quiet victim, trained over code zero, 30 mm (model) | model | model of block runs | 0.8876 | 0.7318 | 0.7217 | at most 0.35 | missed |
+| peak-distortion eye height, worst wire of the eight-wire bus, 30 mm (model) | model | model of block runs | 17.77 | 17.08 | 16.2 | at least 30 mV | missed (stretch) |
+| BER estimate, worst wire of the eight-wire bus, 30 mm (model) | model | model of block runs | -59.48 | -55.85 | -53.77 | at most -12 | met (stretch) |
+| modal delay from code zero to full code | driver | transistors, extracted driver | 26.11 | 35.41 | 20.37 | at least 20 ps | met |
+| largest modal delay step between adjacent codes | driver | transistors, extracted driver | 2.309 | 2.941 | 1.959 | at most 3 ps | met |
+| smallest modal delay step between adjacent codes | driver | transistors, extracted driver | 0.624 | 0.688 | 0.4988 | at least 0 ps | met |
+| 0.4 V rail, eight drivers on PRBS7, 0.5 nH and 0.1 ohm | droop | transistors, extracted driver | 6.248 | 6.423 | 6.217 | at most 60 mV | met |
+| slicer input offset after trim, magnitude, mismatch | offset | transistors, schematic, mismatch | 2.375 (16 samples) | 1.875 (16 samples) | 2.375 (16 samples) | at most 10 mV | met |
+| failed checks of the closed-loop logic bench | logic | RTL, link model | 1 |  |  | at most 0 | missed |
+| cases run by the closed-loop logic bench | logic | RTL, link model | 14 |  |  | at least 6 | met |
 | outputs unknown after reset | reset | RTL | 0 |  |  | at most 0 | met |
 | setup slack, slow Liberty corner, 5 % derate | flow | OpenROAD flow, outside CI | -5.51 |  |  | at least 0 ns | missed |
 | hold slack, slow Liberty corner, 5 % derate | flow | OpenROAD flow, outside CI | 0.2835 |  |  | at least 0 ns | met |
@@ -97,8 +97,8 @@ The table below gives every row of the specification at each corner, the worst o
 | pad straps and vias of tx_driver | layout | layout | 0.1503 |  |  | at most 0.5 ohm | met |
 | latches in both sequencer halves after synthesis | synth | synthesis | 0 |  |  | at most 0 | met |
 | cells of both halves not mapped to sky130_fd_sc_hd | synth | synthesis | 0 |  |  | at most 0 | met |
-| trim codes left for slicer offset after the search, 30 mm (about 45 mV) | lane30 | transistors, extracted driver | 50 | 48 | 51 | at least 30 | met |
-| trim codes left for slicer offset after the search, 8 mm (about 45 mV) | lane8 | transistors, extracted driver | 47 |  |  | at least 30 | met |
+| trim codes left for slicer offset after the search, 30 mm (about 45 mV) | lane30 | transistors, extracted driver | 49 | 46 | 50 | at least 30 | met |
+| trim codes left for slicer offset after the search, 8 mm (about 45 mV) | lane8 | transistors, extracted driver | 41 |  |  | at least 30 | met |
 
 The CI run ends in SIGNOFF OPEN, because every row that fails stands in signoff/pending (section 12).
 
@@ -110,29 +110,29 @@ Each lane run carries PRBS7 on both wires through the transistor blocks, pads an
 |---|---|---|---|---|---|
 | PRBS7 bit errors, both wires, 30 mm | lane30 | 0 | 0 | 0 | 0 |
 | Bits compared on each wire, 30 mm | lane30 | 136 | 136 | 137 | at least 127 |
-| Eye height, worst wire, 30 mm, mV | lane30 | 34.69 | 36.12 | 31.57 | at least 30 |
+| Eye height, worst wire, 30 mm, mV | lane30 | 34.07 | 35.67 | 31.61 | at least 30 |
 | Eye height, first drawn driver, mV | lane30, release run | 36.33 | 38.57 | 33.77 | |
-| Eye width, worst wire, 30 mm, UI | lane30 | 0.937 | 0.862 | 0.937 | at least 0.55 |
+| Eye width, worst wire, 30 mm, UI | lane30 | 0.936 | 0.869 | 0.946 | at least 0.55 |
 | Eye width, first drawn driver, UI | lane30, release run | 0.911 | 0.902 | 0.920 | |
-| Model's eye against the transistors', 30 mm, % | lane30 | 7.93 | 6.18 | 12.67 | at most 20 |
-| Sampling instant from the eye centre, worst wire, 30 mm, ps | lane30 | -15.0 | +28.2 | +8.7 | one step plus 15 ps after training (section 3) |
-| Energy, pJ/bit | lane30 | 2.950 | 2.552 | 3.564 | 2.0 (stretch) |
+| Model's eye against the transistors', 30 mm, % | lane30 | 4.18 | 1.77 | 3.32 | at most 20 |
+| Sampling instant from the eye centre, worst wire, 30 mm, ps | lane30 | -29.1 | +25.1 | -10.6 | one step plus 15 ps after training (section 3) |
+| Energy, pJ/bit | lane30 | 3.018 | 2.624 | 3.589 | 2.0 (stretch) |
 | Energy, first drawn driver, pJ/bit | lane30, release run | 2.684 | 2.311 | 3.260 | |
-| Trim reach left, 30 mm, codes | lane30 | 50 | 48 | 51 | at least 30 (own row) |
-| Modal code, in-phase and quadrature clock codes from the logic, 30 mm | lane30 | 7, 18, 18 | 3, 29, 29 | 7, 42, 41 | |
-| Modal code, in-phase and quadrature clock codes from the logic, 8 mm | lane8 | 4, 21, 21 | | | |
+| Trim reach left, 30 mm, codes | lane30 | 49 | 46 | 50 | at least 30 (own row) |
+| Modal code, in-phase and quadrature clock codes from the logic, 30 mm | lane30 | 8, 17, 39 | 5, 29, 45 | 9, 41, 13 | |
+| Modal code, in-phase and quadrature clock codes from the logic, 8 mm | lane8 | 2, 20, 43 | | | |
 | PRBS7 bit errors, both wires, 8 mm | lane8 | 0 | | | 0 |
 | Bits compared on each wire, 8 mm | lane8 | 136 | | | at least 127 |
-| Eye height, worst wire, 8 mm, mV | lane8 | 58.81 | | | |
+| Eye height, worst wire, 8 mm, mV | lane8 | 58.58 | | | |
 | Eye height, 8 mm, first drawn driver, mV | lane8, release run | 61.84 | | | |
-| Model's eye against the transistors', 8 mm, % | lane8 | 2.38 | | | |
-| Sampling instant from the eye centre, 8 mm, ps | lane8 | +9.1 | | | as 30 mm |
-| Energy, 8 mm, pJ/bit | lane8 | 3.038 | | | |
-| Trim reach left, 8 mm, codes | lane8 | 47 | | | at least 30 (own row) |
+| Model's eye against the transistors', 8 mm, % | lane8 | 3.14 | | | |
+| Sampling instant from the eye centre, 8 mm, ps | lane8 | -15.2 | | | as 30 mm |
+| Energy, 8 mm, pJ/bit | lane8 | 3.109 | | | |
+| Trim reach left, 8 mm, codes | lane8 | 41 | | | at least 30 (own row) |
 
-The eye height is taken at the slicer input at the slicers' decision instants (each in-phase clock edge plus the slicer's sampling delay from its characterisation run at the corner), worst wire, and the width at the decision threshold. The sampling instant is measured from the centre of the eye at the slicer input. The energy counts the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate comes from the model (section 5). The eye rows are judged on the extracted driver as the specification states them. The gate-low driver's eye is 1.6 to 2.5 mV lower than the first drawn driver's, about the off-current at VGL, which raises each wire's far-end low level by about 2 mV (89.9 against 87.7 mV at tt, lane30's DC solve), and its width is larger at tt and ff, where its quiet wires carry less crosstalk.
+The eye height is taken at the slicer input at the slicers' decision instants (each in-phase clock edge plus the slicer's sampling delay from its characterisation run at the corner), worst wire, and the width at the decision threshold. The sampling instant is measured from the centre of the eye at the slicer input. The energy counts the TX and RX of both wires and a quarter of the clock path, over 4 Gb/s. A run of 144 bits a wire (288 simulated) proves no low error rate, and ngspice's devices are noiseless in transient, so the error rate comes from the model (section 5). The eye rows are judged on the extracted driver as the specification states them. The gate-low driver's eye is 2.2 to 2.9 mV lower than the first drawn driver's, about the off-current at VGL, which raises each wire's far-end low level by about 2 mV (89.9 against 87.7 mV at tt, lane30's DC solve), and its width is larger at tt and ff, where its quiet wires carry less crosstalk.
 
-The in-phase code is the centre of the error-free codes that PHASE found on the model. lane30 samples -15.0 ps from the eye centre at tt, +28.2 ps at ss and +8.7 ps at ff, and lane8 +9.1 ps at tt, inside one step plus 15 ps (27.4, 30.2, 24.9 and 27.4 ps). The first drawn driver sampled 47.6 ps late at ss, where the model predicted +8.0 ps, and the gate-low driver lands within the budget there by 2 ps. The cause of the earlier miss was not found, and the model's timing chain is still not checked against the lane's own segment delays.
+The in-phase code is the centre of the error-free codes that PHASE found on the model. lane30 samples -29.1 ps from the eye centre at tt, +25.1 ps at ss and -10.6 ps at ff, and lane8 -15.2 ps at tt, against one step plus 15 ps (27.4, 30.2, 24.9 and 27.4 ps), so lane30 misses the design target at tt by 1.7 ps. There the logic kept in-phase code 17, where the model predicted -7.8 ps from its own eye centre, so the model's timing chain and the lane's differ by about 21 ps at tt. The first drawn driver sampled 47.6 ps late at ss, where the model predicted +8.0 ps. The cause of the earlier miss was not found, and the model's timing chain is still not checked against the lane's own segment delays.
 
 ### 4.3 Energy by block
 
@@ -140,27 +140,27 @@ The lane bench charges every leaf block's supply pins through its own sense resi
 
 | Group | Blocks | tt | ss | ff |
 |---|---|---|---|---|
-| sub_drivers | tx_driver VDRV, both wires | 0.832 | 0.595 | 1.092 |
-| tx_driver_vdd | tx_driver VDD (predrivers, delay banks, code buffers, input dummies), both wires | 0.569 | 0.526 | 0.630 |
-| rx_slicer | four rx_slicer | 0.286 | 0.276 | 0.320 |
-| rx_clock_mux | three rx_clock_mux | 0.229 | 0.212 | 0.255 |
+| sub_drivers | tx_driver VDRV, both wires | 0.832 | 0.595 | 1.091 |
+| tx_driver_vdd | tx_driver VDD (predrivers, delay banks, code buffers, input dummies), both wires | 0.596 | 0.552 | 0.660 |
+| rx_slicer | four rx_slicer | 0.287 | 0.276 | 0.320 |
+| rx_clock_mux | three rx_clock_mux | 0.245 | 0.227 | 0.273 |
 | tx_final_mux | two tx_final_mux | 0.200 | 0.182 | 0.225 |
-| tx_clock_driver_vdd | tx_clock_driver VDD, at a quarter | 0.150 | 0.142 | 0.168 |
+| tx_clock_driver_vdd | tx_clock_driver VDD, at a quarter | 0.155 | 0.146 | 0.173 |
 | tx_clock_driver_vdrv | tx_clock_driver VDRV, at a quarter | 0.122 | 0.086 | 0.163 |
 | tx_clock_delay | tx_clock_delay, at a quarter | 0.110 | 0.101 | 0.135 |
-| rx_clock_delay_in_phase | in-phase rx_clock_delay, at a quarter | 0.107 | 0.111 | 0.145 |
-| rx_clock_delay_quadrature | quadrature rx_clock_delay, at a quarter | 0.092 | 0.098 | 0.129 |
+| rx_clock_delay_in_phase | in-phase rx_clock_delay, at a quarter | 0.106 | 0.111 | 0.144 |
+| rx_clock_delay_quadrature | quadrature rx_clock_delay, at a quarter | 0.121 | 0.119 | 0.100 |
 | tx_clock_divider | tx_clock_divider | 0.054 | 0.049 | 0.060 |
 | rx_clock_divider | two rx_clock_divider | 0.049 | 0.044 | 0.054 |
-| rx_clock_receiver | rx_clock_receiver, at a quarter | 0.041 | 0.036 | 0.058 |
+| rx_clock_receiver | rx_clock_receiver, at a quarter | 0.043 | 0.038 | 0.059 |
 | tx_gate_bias | tx_gate_bias, at a quarter | 0.036 | 0.028 | 0.050 |
 | rx_deserializer | four rx_deserializer | 0.036 | 0.033 | 0.039 |
 | tx_latch_mux | twelve tx_latch_mux | 0.024 | 0.023 | 0.026 |
-| rx_trim_dac | four rx_trim_dac | 0.010 | 0.008 | 0.013 |
+| rx_trim_dac | four rx_trim_dac | 0.000 | 0.012 | 0.014 |
 | rx_reference | rx_reference | 0.002 | 0.002 | 0.003 |
-| Sum, pJ/bit | | 2.950 | 2.552 | 3.564 |
+| Sum, pJ/bit | | 3.018 | 2.624 | 3.589 |
 
-Each driver costs 1.40 pJ/bit a wire at tt, 0.83 from VDRV and 0.57 from VDD, against the 0.9 pJ/bit of the design targets and 1.21 pJ/bit for the first drawn driver. The gate-low stage's pull-down is a 32 um low-threshold PMOS whose gate swings the full supply, so the predrivers take 0.18 pJ/bit more than before, where the plan expected the smaller gate swing to save energy. The sub-drivers draw static current, since a wire has one unit on for a zero and three for a one. The lane notes (sections 3.4 and 3.5) estimate savings from narrower sub-drivers, fewer input dummies, the dividers' multiplexer at half width, the slicer latch's reset and a stopped quadrature rx_clock_delay after training. None is built, so the stretch row stands in signoff/pending.
+Each driver costs 1.43 pJ/bit a wire at tt, 0.83 from VDRV and 0.60 from VDD, against the 0.9 pJ/bit of the design targets and 1.21 pJ/bit for the first drawn driver. The gate-low stage's pull-down is a 32 um low-threshold PMOS whose gate swings the full supply, so the predrivers take about 0.18 pJ/bit more than the first drawn driver's, where the plan expected the smaller gate swing to save energy. The sub-drivers draw static current, since a wire has one unit on for a zero and three for a one. The lane notes (sections 3.4 and 3.5) estimate savings from narrower sub-drivers, fewer input dummies, the dividers' multiplexer at half width, the slicer latch's reset and a stopped quadrature rx_clock_delay after training. None is built, so the stretch row stands in signoff/pending.
 
 ### 4.4 Eyes
 
@@ -182,19 +182,19 @@ The model (lenmodo/model.py, equations in the model notes) takes every parameter
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Trained modal code (model's own rule) | model | 9 | 7 | 11 | |
-| Peak FEXT at code 0 and at the trained code, victim low, mV | model | 3.71, 2.43 | 2.53, 1.92 | 3.80, 2.01 | |
-| Peak FEXT at code 0 and at the trained code, victim high, mV | model | 4.65, 2.99 | 3.28, 2.24 | 4.75, 2.87 | |
-| FEXT ratio, victim low and victim high | model | 0.657, 0.642 | 0.761, 0.682 | 0.529, 0.604 | |
-| FEXT ratio, worse quiet level | model | 0.657 | 0.761 | 0.604 | at most 0.35 |
-| Same-sign far-end part at code 0, victim low, mV | model | -1.78 | -1.39 | -1.24 | |
-| PRBS7 pattern eye of the pair at its centre, mV | model | 37.57 | 37.67 | 35.54 | |
-| Peak-distortion eye of the worst bus wire after the budget, mV | model | 19.86 | 18.41 | 18.77 | at least 30 (stretch) |
+| Trained modal code (model's own rule) | model | 9 | 6 | 10 | |
+| Peak FEXT at code 0 and at the trained code, victim low, mV | model | 3.78, 3.36 | 2.75, 2.01 | 4.00, 2.89 | |
+| Peak FEXT at code 0 and at the trained code, victim high, mV | model | 4.75, 2.48 | 3.26, 2.05 | 4.91, 2.58 | |
+| FEXT ratio, victim low and victim high | model | 0.888, 0.522 | 0.732, 0.631 | 0.722, 0.525 | |
+| FEXT ratio, worse quiet level | model | 0.888 | 0.732 | 0.722 | at most 0.35 |
+| Same-sign far-end part at code 0, victim low, mV | model | -1.83 | -1.34 | -1.39 | |
+| PRBS7 pattern eye of the pair at its centre, mV | model | 38.11 | 38.12 | 36.11 | |
+| Peak-distortion eye of the worst bus wire after the budget, mV | model | 17.77 | 17.08 | 16.20 | at least 30 (stretch) |
 | Peak-distortion eye of the worst bus wire, first drawn driver, mV | model, release run | 22.13 | 21.09 | 21.11 | |
-| Peak-distortion eye width, UI | model | 0.662 | 0.620 | 0.690 | |
-| BER of the worst bus wire, log10 | model | -65.2 | -60.8 | -60.4 | at most -12 |
+| Peak-distortion eye width, UI | model | 0.630 | 0.594 | 0.659 | |
+| BER of the worst bus wire, log10 | model | -59.5 | -55.9 | -53.8 | at most -12 |
 
-The driver enters the model as its four units, each with its own turn-on and turn-off edge measured at the pads of the simulated driver behind the final multiplexer at the same corner, so the quiet wire's exchange glitch is inside the model's crosstalk and is counted once (model notes, sections 2.2 and 2.6). The modal delay of each code is timed at the pads from the units' output currents, with the code-zero offset kept. Against the 32-code sweep on transistors (section 5.2) the model's peak FEXT differs by at most 1.30, 1.15 and 1.98 mV at tt, ss and ff, over both quiet levels, against 1 mV, and its best codes for the worse level are 9 and 8, 6 and 7, and 12 and 11, where the transistors' are 9 and 8, 5 and 6, and 11 and 10.
+The driver enters the model as its four units, each with its own turn-on and turn-off edge measured at the pads of the simulated driver behind the final multiplexer at the same corner, so the quiet wire's exchange glitch is inside the model's crosstalk and is counted once (model notes, sections 2.2 and 2.6). The modal delay of each code is timed at the pads from the units' output currents, with the code-zero offset kept. Against the 32-code sweep on transistors on the drawing before the delay bank was widened (section 5.2) the model's peak FEXT then differed by at most 1.30, 1.15 and 1.98 mV at tt, ss and ff, over both quiet levels, against 1 mV, and its best codes for the worse level were 9 and 8, 6 and 7, and 12 and 11, where the transistors' were 9 and 8, 5 and 6, and 11 and 10.
 
 The off units of a zero carry 2.5 to 2.9 % of a unit's current at VGL. Since three units are off in a zero, this costs about 2.2 times that fraction of the swing, 5 to 6 %, or about 2 mV of the far-end swing at tt. It is the budget's own line, counted once: the model's DC levels come from the driver's measured I-V curves, which hold the off-current, so the line sits inside the levels and is not subtracted from the eyes again.
 
@@ -212,19 +212,21 @@ The fext bench drives two tx_driver from tx_final_mux into pads, both pi termina
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Trained code (logic, pair 0) | fext | 7 | 3 | 7 | |
-| Peak FEXT at code 0, victim low and high, mV | fext | 4.32, 5.05 | 2.39, 3.67 | 4.32, 5.12 | |
-| Peak FEXT at the trained code, victim low and high, mV | fext | 2.59, 3.88 | 1.68, 3.17 | 1.74, 4.10 | |
-| FEXT ratio, victim low and high | fext | 0.599, 0.769 | 0.703, 0.865 | 0.402, 0.800 | |
-| FEXT ratio, worse level | fext | 0.769 | 0.865 | 0.800 | at most 0.35 |
-| FEXT ratio one code below and above the trained code | fext | 0.808, 0.743 | 0.916, 0.835 | 0.835, 0.776 | |
-| best_code_offset (least of the three less the trained code) | fext | +1 | +1 | +1 | |
-| Same-sign far-end part at the trained code, worse victim, mV | fext | -2.19 | -1.64 | -1.55 | 0.7 (design target) |
-| Model's FEXT ratio at the same codes, worse level | fext, model | 0.721 | 0.854 | 0.747 | |
-| Model's same-sign part, mV | fext, model | -1.73 | -1.36 | -1.19 | |
+| Trained code (logic, pair 0) | fext | 8 | 5 | 9 | |
+| Peak FEXT at code 0, victim low and high, mV | fext | 4.38, 5.07 | 2.59, 3.48 | 4.51, 5.20 | |
+| Peak FEXT at the trained code, victim low and high, mV | fext | 3.61, 3.29 | 1.93, 2.54 | 3.62, 3.44 | |
+| FEXT ratio, victim low and high | fext | 0.825, 0.649 | 0.744, 0.731 | 0.803, 0.662 | |
+| FEXT ratio, worse level | fext | 0.825 | 0.744 | 0.803 | at most 0.35 |
+| FEXT ratio one code below and above the trained code | fext | 0.726, 0.949 | 0.790, 0.793 | 0.700, 0.930 | |
+| best_code_offset (least of the three less the trained code) | fext | -1 | 0 | -1 | |
+| Same-sign far-end part at the trained code, worse victim, mV | fext | -2.14 | -1.48 | -1.91 | 0.7 (design target) |
+| Model's FEXT ratio at the same codes, worse level | fext, model | 0.781 | 0.690 | 0.614 | |
+| Model's same-sign part, mV | fext, model | -1.78 | -1.28 | -1.34 | |
 | FEXT ratio, first drawn driver (victim low only) | fext, release run | 0.956 | 1.047 | 1.009 | |
 
-The fext row is missed at every corner, and the quiet-high victim sets it. The gate-low stage cut the same-sign part of the quiet wire's glitch from about 7 mV to 1.5 to 2.2 mV at the far end behind the final multiplexer (0.9 to 1.3 mV at code 0 with ideal inputs, driver notes, section 5.4), and the quiet-low victim's ratio fell from 0.96 to 1.05 to 0.40 to 0.70. The quiet-high victim keeps 0.77 to 0.86. The 32-code sweep (below) puts the quiet-low victim's least at codes 5, 3 and 7 (0.54, 0.70 and 0.40 at tt, ss and ff) and the quiet-high victim's at codes 21, 18 and 25 (0.36, 0.34 and 0.33), so no single code serves both, and the best code for the worse level gives 0.706 (code 9), 0.784 (code 5) and 0.709 (code 11). The model shows the same split with mirrored ramps and no glitch at all, while a linear driver of one conductance cancels both levels at one code (model notes): the sub-drivers' conductance follows their bits, so a wire at its high level loads the line differently from one at its low level. The logic's MODAL counts hits with the victim low only and trains the quiet-low victim's code region, two codes below the worse level's best at tt. Both rows stand in signoff/pending. The figure below gives the peak far-end crosstalk of the worse wire against the modal code for both quiet levels, on transistors and in the model, at tt, ss and ff on the extracted gate-low driver. It was drawn by `python3 -m lenmodo.fext --plot` from the sweep's results files. The sweep ran outside CI in parts, with its codes split over parallel `signoff sim` runs of the fext bench at ss and ff, and at tt codes 0 to 19 from a first run that stopped at the bench's time-out of that run, with the model's columns taken from the later run's parameter file. The parts were merged into one results file a corner by a script in a working folder.
+The fext row is missed at every corner. The gate-low stage cut the same-sign part of the quiet wire's glitch from about 7 mV to 1.5 to 2.1 mV at the far end behind the final multiplexer (0.9 to 1.3 mV at code 0 with ideal inputs, driver notes, section 5.4). On the widened delay bank the quiet-low victim sets the ratio at the logic's code at every corner (0.83, 0.74 and 0.80), while the quiet-high victim keeps 0.65, 0.73 and 0.66, and at tt and ff the code one below the logic's gives less for the worse level (0.73 and 0.70). No single code serves both levels, because the sub-drivers' conductance follows their bits, so a wire at its high level loads the line differently from one at its low level, and on a partner-high edge the odd mode follows the code only about half as far (driver notes, section 5.9). The model shows the same split with mirrored ramps and no glitch at all, while a linear driver of one conductance cancels both levels at one code (model notes). Both rows stand in signoff/pending.
+
+The figure below comes from the 32-code sweep outside CI on the drawing before the delay bank was widened, so its codes count about 1.42 times fewer picoseconds each than the present bank's. It gives the peak far-end crosstalk of the worse wire against the modal code for both quiet levels, on transistors and in the model, at tt, ss and ff on the extracted gate-low driver. On that bank the quiet-low victim was least at codes 5, 3 and 7 (0.54, 0.70 and 0.40 at tt, ss and ff) and the quiet-high victim at codes 21, 18 and 25 (0.36, 0.34 and 0.33), and the best code for the worse level gave 0.706, 0.784 and 0.709. It was drawn by `python3 -m lenmodo.fext --plot` from the sweep's results files. The sweep ran in parts, with its codes split over parallel `signoff sim` runs of the fext bench at ss and ff, and at tt codes 0 to 19 from a first run that stopped at the bench's time-out of that run, with the model's columns taken from the later run's parameter file. The parts were merged into one results file a corner by a script in a working folder. The sweep was not run again on the widened bank.
 
 ![FEXT against modal code](fext_vs_code.png)
 
@@ -232,28 +234,28 @@ The fext row is missed at every corner, and the quiet-high victim sets it. The g
 
 ### 6.1 Modal delay and levels
 
-The figures below come from the driver bench (benches/driver.sp), with the 30 mm ladder, pads and pi terminations at both ends, VDRV through 0.5 nH and 0.1 ohm and VGL from tx_gate_bias, on the extracted driver with its strap and contact resistance in series. The modal delay of an edge is the mid-crossing of the odd-mode pad voltage (the difference of the two near-end pads) less that of the even-mode pad voltage (their mean), for rising and falling edges of both bits, each taken over 650 ps from its source step. The first drawn driver's figures from its release run are given beside them.
+The figures below come from the driver bench (benches/driver.sp), with the 30 mm ladder, pads and pi terminations at both ends, VDRV through 0.5 nH and 0.1 ohm and VGL from tx_gate_bias, on the extracted driver with its strap and contact resistance in series. The modal delay of an edge is the mid-crossing of the odd-mode pad voltage (the difference of the two near-end pads) less that of the even-mode pad voltage (their mean), each taken over 650 ps from its source step. Eight edges are taken, each bit rising and falling once with its partner low and once with it high, and the range is the least of the eight and the steps the worst. With the partner high, the odd mode follows the code only about half as far as with it low, because the partner's exchange pulse at its high level is small (driver notes, section 5.9), so the least range lies on a partner-high rising edge and the largest step on a partner-low falling edge at every corner. The first drawn driver's figures from its release run, which took the four partner-low edges only, are given beside them.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Modal delay range, ps | driver | 35.67 | 42.60 | 30.23 | at least 20 |
-| Modal delay range, first drawn driver, ps | driver, release run | 38.96 | 44.51 | 31.79 | |
-| Largest modal step, ps | driver | 1.953 | 2.558 | 1.688 | at most 3 |
-| Largest modal step, first drawn driver, ps | driver, release run | 2.311 | 2.595 | 2.103 | |
-| Smallest modal step, ps | driver | 0.776 | 0.850 | 0.638 | above 0 |
-| Code-zero delay on the four edges (a and b rising, a and b falling), ps | driver | +7.7, +6.7, -0.5, -0.6 | +10.2, +5.2, -1.1, -1.0 | +6.3, +6.0, +0.1, +0.1 | |
+| Modal delay range, least of eight edges, ps | driver | 26.11 | 35.41 | 20.37 | at least 20 |
+| Modal delay range, first drawn driver, four partner-low edges, ps | driver, release run | 38.96 | 44.51 | 31.79 | |
+| Largest modal step, ps | driver | 2.309 | 2.941 | 1.959 | at most 3 |
+| Largest modal step, first drawn driver, four partner-low edges, ps | driver, release run | 2.311 | 2.595 | 2.103 | |
+| Smallest modal step, ps | driver | 0.624 | 0.688 | 0.499 | above 0 |
+| Code-zero delay, least and largest of the eight edges, ps | driver | +0.90, +7.54 | -0.22, +12.16 | +0.41, +5.85 | |
 | Near-end low and high level, mV | driver | 171.9, 251.5 | 140.7, 217.7 | 193.2, 274.3 | |
 | Near-end low and high level, first drawn driver, mV | driver, release run | 167.7, 251.1 | 136.9, 217.3 | 188.6, 273.9 | |
 | Static mode crosstalk, mV | driver | 2.71 | 3.06 | 2.62 | at most 5 (section 3) |
-| Modal delay range into the kit's termination resistors, ps | alone (tx_driver configuration) | 36.1 | 45.3 | 30.5 | at least 20 (own row) |
+| Modal delay range into the kit's termination resistors, ps | alone (tx_driver configuration) | 47.4 | 61.7 | 39.2 | at least 20 (own row) |
 
-The code-zero delay is not zero because the quiet and toggling sub-drivers exchange their currents on every edge, which shifts the odd-mode crossing by a few picoseconds, differently on rising and falling edges. The low level sits 4.2 to 4.6 mV higher than the first drawn driver's, the off-current of the three off units of a zero at VGL. The driver's delay from its input to the sub-driver gates reaches about 300 ps at ss, so the bench's edges are 700 ps apart (driver notes, section 5.8). The driver bench feeds the driver ideal complementary inputs, and the fext and lane benches drive it from tx_final_mux. In the lane, with the energy of every leaf block metered, tx_driver costs 1.40 pJ/bit a wire at tt, 0.83 from VDRV and 0.57 from VDD (section 4.3).
+The code-zero delay is not zero because the quiet and toggling sub-drivers exchange their currents on every edge, which shifts the odd-mode crossing by a few picoseconds, differently on rising and falling edges. The low level sits 4.2 to 4.6 mV higher than the first drawn driver's, the off-current of the three off units of a zero at VGL. The driver's delay from its input to the sub-driver gates reaches about 300 ps at ss, so the bench's edges are 700 ps apart (driver notes, section 5.8). The driver bench feeds the driver ideal complementary inputs, and the fext and lane benches drive it from tx_final_mux. In the lane, with the energy of every leaf block metered, tx_driver costs 1.43 pJ/bit a wire at tt, 0.83 from VDRV and 0.60 from VDD (section 4.3).
 
 The alone bench (benches/driver_alone.sp) drives two pairs, one at code zero and one at full code, into the near-end termination's shunts and bridge drawn from the kit's resistors, each pair with its own tx_gate_bias, and takes the shift of the odd-mode crossing. It is the one row of signoff/tx_driver.toml, which runs the drawn block's design rules, layout against schematic and extraction.
 
 ### 6.2 Layout
 
-tx_driver is drawn by layout/tx_driver.tcl in Magic (layout notes) and measures 46.2 by 53.3 um (2459 um2). Four predriver strips, each with its sub-driver at the pad edge, are stacked with the code buffers above them. Each last stage's low-threshold pull-down sits in its own n-well island tied to its sub-driver gate, and a metal 3 VGL strap runs over the four strips. The four predrivers are drawn alike, so that their nets agree within 0.03 fF in the extraction. signoff/tx_driver.toml passes the kit's KLayout and Magic design rules and Netgen's comparison of the layout against blocks/tx_driver.spice, and its planted fault (one sub-driver's VDRV columns without their via) fails the comparison. The drawing is shown below (layout/plot.py).
+tx_driver is drawn by layout/tx_driver.tcl in Magic (layout notes) and measures 47.5 by 53.3 um (2531 um2). Four predriver strips, each with its sub-driver at the pad edge, are stacked with the code buffers above them. Each last stage's low-threshold pull-down sits in its own n-well island tied to its sub-driver gate, and a metal 3 VGL strap runs over the four strips. The four predrivers are drawn alike, so that their nets agree within 0.03 fF in the extraction. signoff/tx_driver.toml passes the kit's KLayout and Magic design rules and Netgen's comparison of the layout against blocks/tx_driver.spice, and its planted fault (one sub-driver's VDRV columns without their via) fails the comparison. The drawing is shown below (layout/plot.py).
 
 ![tx_driver layout](tx_driver_layout.png)
 
@@ -274,13 +276,13 @@ The droop bench (benches/droop.sp) runs eight extracted drivers on PRBS7, each w
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Rail peak-to-peak at the drivers' VDRV pins, mV | droop | 6.26 | 6.42 | 6.32 | at most 60 (target 10) |
+| Rail peak-to-peak at the drivers' VDRV pins, mV | droop | 6.25 | 6.42 | 6.22 | at most 60 (target 10) |
 | Rail peak-to-peak, first drawn driver, mV | droop, release run | 6.82 | 7.40 | 7.17 | |
 | Rail mean, mV | droop | 396.6 | 377.4 | 415.7 | |
-| Peak-to-peak behind the straps and contacts, worst driver, mV | droop | 12.25 | 11.14 | 13.69 | |
+| Peak-to-peak behind the straps and contacts, worst driver, mV | droop | 12.06 | 11.14 | 13.66 | |
 | VGL at the steady seed states, mV | droop | 956.6 | 886.2 | 976.9 | |
-| VGL peak-to-peak on PRBS7, mV | droop | 2.06 | 4.82 | 2.02 | |
-| VGL's mean on PRBS7 less its steady value, mV | droop | +2.48 | +8.50 | +1.80 | a few mV (section 6.4) |
+| VGL peak-to-peak on PRBS7, mV | droop | 2.06 | 4.78 | 2.02 | |
+| VGL's mean on PRBS7 less its steady value, mV | droop | +2.47 | +8.45 | +1.80 | a few mV (section 6.4) |
 
 The ripple behind the straps includes the drop of each driver's own current across its 2.4 ohm of VDRV strap and diffusion contact, which the lane decks hold as well.
 
@@ -295,7 +297,7 @@ tx_gate_bias makes VGL, the low rail of the sub-drivers' last predriver stages, 
 | Output impedance at 1 MHz and 16 MHz, ohm | gate_bias | 8.4, 10.2 | 18.5, 9.5 | 6.0, 8.0 | about 10 up to 16 MHz |
 | Quiescent current, VDD and VDRV, uA | gate_bias | 296, 132 | 245, 92 | 383, 174 | |
 
-The rail holds its value within 5 mV of the 2 % point at every corner. At ss its sink loop alone reaches 18.5 ohm at 1 MHz, and the rail's mean moves by 8.5 mV from the steady patterns of OFFSET to PRBS7 in the droop bench's window, which moves a wire's far-end low level by about 1.5 mV (0.18 mV a millivolt of VGL). Both stand in signoff/pending. The decoupling's gate area is 0.16 mm2, far above the plan's 80 pF, because a few hundred microamperes hold the sink loop at about 10 ohm only up to a few megahertz.
+The rail holds its value within 5 mV of the 2 % point at every corner. At ss its sink loop alone reaches 18.5 ohm at 1 MHz, and the rail's mean moves by 8.45 mV from the steady patterns of OFFSET to PRBS7 in the droop bench's window, which moves a wire's far-end low level by about 1.5 mV (0.18 mV a millivolt of VGL). Both stand in signoff/pending. The decoupling's gate area is 0.16 mm2, far above the plan's 80 pF, because a few hundred microamperes hold the sink loop at about 10 ohm only up to a few megahertz.
 
 The off units of a zero carry 2.5 to 2.9 % of a unit's current each at VGL (driver notes, section 5.2), which raises a wire's low level by 4.2 to 4.6 mV at the near end and about 2 mV at the far end (driver bench and lane30's DC solve at tt, extracted driver). It stands as its own line in the voltage budget (section 5.1).
 
@@ -540,11 +542,11 @@ Magic extracts every finger of the drawn driver as its own device, which gives n
 - tx_gate_bias is simulated from its schematic and is not drawn. Its loop stability was judged from its output impedance and its step and start-up responses, not from a loop probe.
 - The logic's OpenROAD flow runs outside CI (section 7.7), so the specification's five flow rows are not judged by the signoff run and stand in signoff/pending with the figures of the run outside CI.
 - The offset bench runs the 30 mm levels only. The 8 mm search with mismatch is not run, and the lane benches search without mismatch.
-- The 32-code fext sweep ran outside CI in parts, merged by a script in a working folder (section 5.2). `make fext-sweep` itself, which runs each corner whole, was not run to its end; its first run at tt stopped at the bench's time-out of that run, which is now 90 minutes.
+- The 32-code fext sweep ran outside CI in parts, merged by a script in a working folder, on the delay bank before it was widened, and was not run again (section 5.2). `make fext-sweep` itself, which runs each corner whole, was not run to its end; its first run at tt stopped at the bench's time-out of that run, which is now 90 minutes.
 - Extraction is capacitance only. The strap and diffusion-contact resistance of the drawn driver's VDRV, ground, pad and VGL nets is counted by the layout script and placed in series; the resistance of its inner nets (poly gates, li straps) is not counted anywhere, and neither is the junction of each pull-down's n-well island, about 3 fF a gate.
 - The logic bench closes its loops around the link model of recorded tt, ss and ff block runs of the first drawn driver, not around transistors, and at zero delay. Its recorded parameter sets hold no unit edges, so its detailed front sees the driver with mirrored ramps, and the drawn driver's exchange enters its cases only as the stated glitch of case 11. The lane benches' train case runs on their own run's parameter file, which holds the units' measured edges.
 - With both receive clocks through delays of one table, PHASE knows the UI in codes only where two data crossings fall inside its scan. Where one error region shows (most clock phases at ff), the in-phase instant can land 2 to 47 ps from the eye centre at ff and about 69 ps at ss (logic notes, section 2), and case 2 of the logic bench misses by 4.3 ps. The quadrature delay in series after the in-phase delay would measure the UI; it was worked out and not built (rx_clock notes, section 5.6).
-- The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes were run on the first driver and not again on the gate-low driver, and their misses stand in signoff/pending.
+- The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes run the driver bench on the present drawing's extraction and every other block's design bench on the schematic, and their misses stand in signoff/pending.
 - Every figure not met and every part not built are listed in signoff/pending.
 
 ## 12. CI check
@@ -553,7 +555,7 @@ No release run was made for this version. The figures of this datasheet come fro
 
 | Configuration | Verdict | Checks |
 |---|---|---|
-| signoff/tx_driver.toml | SIGNOFF PASS | design rules, layout against schematic, extraction, the alone row (30.5 ps at ff, at least 20) and the layout fault, each passed |
+| signoff/tx_driver.toml | SIGNOFF PASS | design rules, layout against schematic, extraction, the alone row (39.2 ps at ff, at least 20) and the layout fault, each passed |
 | signoff/lenmodo.toml | SIGNOFF OPEN | lock and rebuilt views (6 of 6) passed; spec 23 of 30 items passed; planted faults 2 of 3 |
 
 Every item that failed stands in signoff/pending. The rows open are fext (0.769, 0.865 and 0.800 at tt, ss and ff), model_fext (0.657, 0.761 and 0.604), the five flow rows, which the signoff run does not measure, and the planted fault odd_true_data, whose target row model_fext fails without the fault, so that signoff can catch nothing with it. The stretch rows energy (2.55 to 3.56 pJ/bit against 2.0), fext_stretch and bus_eye (18.4 to 19.9 mV against 30) are missed and printed, and gate nothing. None of the open rows is marked out of reach. The project's own targets that the blocks miss stand in signoff/pending with their figures (section 3).

@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners hold every device of both dies at one process, supply and temperature. The specification's ranges (1.8 V and 0.4 V each within 5 %, 0 to 100 C) also allow a process to meet the other end of the supply or temperature range, and the resistors and capacitors to sit at the other end from the transistors. Four such crossings are run outside CI, once for the shortest design bench of each leaf block, by `make crossed-corners` (benches/blocks/crossed.mk with the configuration benches/blocks/crossed.toml). Every figure in this note comes from the schematic; the crossed corners were run before tx_driver was drawn and were not rerun on its extraction.
+The locked corners hold every device of both dies at one process, supply and temperature. The specification's ranges (1.8 V and 0.4 V each within 5 %, 0 to 100 C) also allow a process to meet the other end of the supply or temperature range, and the resistors and capacitors to sit at the other end from the transistors. Four such crossings are run outside CI, once for the shortest design bench of each leaf block, by `make crossed-corners` (benches/blocks/crossed.mk with the configuration benches/blocks/crossed.toml). The driver bench runs the drawn tx_driver's extraction with its strap resistance (section 3.1). Every other figure comes from the schematic.
 
 ## 1. Corners
 
@@ -24,7 +24,7 @@ Each leaf block of the lane runs in its shortest design bench that exercises it,
 
 | Bench | Blocks | Held to | Wall time, s |
 |---|---|---|---|
-| driver | tx_driver, pad_esd, pi_termination, vdrv_decap | modal range at least 20 ps, steps at most 3 ps and monotonic (specification); static mode crosstalk at most 5 mV (design target) | 52, 38, 37, 42 |
+| driver | tx_driver, pad_esd, pi_termination, vdrv_decap | modal range at least 20 ps, steps at most 3 ps and monotonic over eight edges (specification); static mode crosstalk at most 5 mV (design target) | 1129, 984, 1187, 1162 |
 | serializer_divider | tx_clock_divider | first ck250 and ck500 edge on the third ck edge after reset, outputs held in reset; complements within 12 ps (serializer notes) | 101, 77, 76, 75 |
 | serializer_dcd | tx_latch_mux, tx_final_mux | q and qb within 1 ps (design target), duty of q | 169, 153, 145, 137 |
 | deserializer | rx_deserializer, rx_clock_divider | no bit error, first edges on the third ck edge, positive setup and hold margin at all three clock phases | 282, 303, 271, 269 |
@@ -48,21 +48,21 @@ The locked columns come from the same decks at tt, ss and ff, run by `make block
 
 ### 3.1 Encoded driver
 
-The driver bench gives the figures below.
+The driver bench (benches/driver.sp) takes eight edges, each bit rising and falling once with its partner low and once with it high, on the extracted driver with its strap resistance, as the slice's configuration runs it (crossed.toml holds the same layout entry). The locked columns come from `signoff sim signoff/lenmodo.toml driver` and the crossings from `signoff sim` of the crossed configuration, one corner a run with thirteen other runs side by side.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives | Limit |
 |---|---|---|---|---|---|---|---|---|
-| modal_range_ps | 41.63 | 50.08 | 34.81 | 45.92 | 40.56 | 49.59 | 35.13 | at least 20 |
-| modal_step_ps | 2.01 | 2.45 | 1.88 | 4.95 | 2.01 | 2.32 | 1.94 | at most 3 |
-| modal_step_min_ps | 0.98 | 1.24 | 0.79 | 1.16 | 0.93 | 1.21 | 0.67 | at least 0 |
-| code0_delay_ps | 6.99 | 8.19 | 4.94 | 18.32 | 7.64 | 6.76 | 6.22 | |
-| Code-zero delay, rising edges of a and b, ps | -2.10, -3.74 | -3.04, -6.44 | 0.23, -1.09 | -13.04, -18.32 | -4.76, -7.28 | -2.47, -6.76 | 0.11, -0.64 | |
-| Code-zero delay, falling edges of a and b, ps | 6.81, 6.99 | 6.82, 8.19 | 4.76, 4.94 | 10.52, 11.25 | 7.53, 7.64 | 5.73, 6.42 | 6.05, 6.22 | |
-| level_low_mv | 173.5 | 140.7 | 196.6 | 160.1 | 157.7 | 122.8 | 220.8 | |
-| level_high_mv | 265.8 | 227.3 | 293.2 | 247.1 | 254.1 | 206.1 | 313.0 | |
-| static_crosstalk_mv | 2.47 | 3.01 | 2.47 | 2.45 | 3.31 | 3.61 | 4.36 | at most 5 |
+| modal_range_ps | 26.11 | 35.41 | 20.37 | 32.96 | 29.49 | 35.53 | 19.71 | at least 20 |
+| modal_step_ps | 2.309 | 2.941 | 1.959 | 2.693 | 2.277 | 2.826 | 2.064 | at most 3 |
+| modal_step_min_ps | 0.624 | 0.688 | 0.499 | 0.745 | 0.738 | 0.889 | 0.468 | at least 0 |
+| Least range with the partner low, ps | 48.13 | 60.59 | 39.68 | 59.01 | 51.31 | 59.77 | 40.18 | |
+| level_low_mv | 171.9 | 140.7 | 193.2 | 159.1 | 156.8 | 122.4 | 217.6 | |
+| level_high_mv | 251.5 | 217.7 | 274.3 | 235.4 | 240.3 | 196.2 | 295.6 | |
+| static_crosstalk_mv | 2.71 | 3.06 | 2.62 | 2.62 | 3.42 | 3.61 | 3.46 | at most 5 |
 
-ss_fast_passives gives the lowest levels and the smallest near-end swing, 83.3 mV against 86.6 mV at ss, so the slow-corner eye height, which the lane holds and which was not run at the crossings, has its tightest case there. ff_slow_passives brings the static mode crosstalk closest to its limit.
+The least range lies on a partner-high rising edge at every corner and the largest step on a partner-low falling edge. ff_slow_passives misses the range by 0.3 ps: its high poly resistance raises both levels, which compresses the partner's pulse on partner-high edges further (driver notes, section 5.9). ss_fast_passives gives the lowest levels and the smallest near-end swing, 73.8 mV against 77.1 mV at ss, so the slow-corner eye height, which the lane holds and which was not run at the crossings, has its tightest case there. ff_slow_passives brings the static mode crosstalk closest to its limit.
+
+The first driver's schematic, with four partner-low edges, gave a largest step of 4.95 ps at ss_cold, the step from code 0 to 1 on a rising edge, where its code-zero readings of rising and falling edges lay 29.6 ps apart. On the drawn gate-low driver the rising and falling edges' code-zero readings at ss_cold lie within 6.8 ps of each other over the eight edges, and the largest step is 2.69 ps.
 
 ### 3.2 Serializer
 
@@ -176,19 +176,15 @@ The table below lists the figures that miss a limit at a crossing, and one witho
 
 | Block | Bench | Corner | Figure | Value | Limit |
 |---|---|---|---|---|---|
-| tx_driver | driver | ss_cold | largest modal step | 4.95 ps | at most 3 ps (specification) |
+| tx_driver | driver | ff_slow_passives | modal range | 19.71 ps | at least 20 ps (specification) |
 | rx_clock_receiver | rxclock_receiver | ss_cold | duty-cycle error at 50 mV | 18.7 ps | within 15 ps (design target) |
 | tx_clock_delay | rxclock_path | ss_cold | duty-cycle error of the replica | -20.8 ps | none stated |
 | tx_final_mux | serializer_dcd | ss_cold, ff_hot_low | q/qb skew | 7.41 ps, 3.27 ps | 1 ps (design target, already missed at tt) |
 | tx_clock_divider | serializer_divider | ss_cold | ck500 complement skew | 14.33 ps | 12 ps (serializer notes) |
 
-### 4.1 Modal step at ss_cold
+### 4.1 Modal range at ff_slow_passives
 
-At ss_cold the largest modal step is 4.95 ps, against the specification's 3 ps at every corner. It is the step from code 0 to 1 on the rising edge of b (4.81 ps on the rising edge of a), and the rising edges step by more than 3 ps up to code 3. The falling edges step by 2.2 ps at most, and the range (45.9 ps) and monotonicity hold. At code zero the rising edges read -13.0 and -18.3 ps and the falling edges +10.5 and +11.2 ps, so the two directions lie 29.6 ps apart, against 10.7 ps at tt and 14.6 ps at ss. The steps are largest at low codes at every corner (driver notes, section 3.1), and at ss_cold the low-code steps of the rising edges grow with the code-zero spread.
-
-The spread has the pattern of the turn-on against turn-off balance of the sub-drivers (driver notes, section 4.5), which was set at the locked corners: cold thresholds at 1.71 V raise the gate voltage that a sub-driver needs for half its current. The balance was not probed at ss_cold here. A trained code centres the mean of the four edges, so at ss_cold it would leave about 15 ps of opposite-sign timing error on rising and falling edges, against the channel's modal skew of 11.5 ps. The fext row, which was not run at the crossings, is the one that this would move.
-
-The mend is in the predriver. The last stage's weak pull-down must hold the two current crossings together from 0 to 100 C at 1.71 V, so that the code-zero spread at ss_cold comes near that of ss. The driver bench at all seven corners checks it.
+At ff_slow_passives the least modal range is 19.71 ps, on a rising edge with the partner high, against the specification's 20 ps. The bank was sized between the largest step at ss (2.941 ps) and the least range at ff (20.37 ps), and at the locked corners the two limits leave a window of a few per cent (driver notes, section 5.9). High poly resistance in the terminations raises the near-end levels by 21 to 24 mV against ff, and the partner's pulse at the high level, which carries the odd mode on partner-high edges, shrinks with them. A mend needs more range at ff without more step at ss, which the driver notes found no way to give with the named sub-drivers. The row stands in signoff/pending.
 
 ### 4.2 Clock receiver gain at ss_cold
 
@@ -210,4 +206,4 @@ The ck500 complement of tx_clock_divider trails ck500 by 14.33 ps at ss_cold, be
 
 ## 5. Not run
 
-The lane benches (lane30, lane8), the fext, model, droop and offset benches were not run at the crossings, so no eye, bit-error, trained-FEXT, droop or offset figure is given for them. The dies at opposite corners are the model's case. The crossed-corner runs used the schematic driver, since they were made before the driver was drawn, and were not repeated on the extracted driver. The longer design benches of the same blocks (serializer_prbs, serializer_latch, slicer_trim and rxclock_settle) were not run, so the trim DAC's full scale and step at the crossings and the start-up of the clock receiver and replica bias are not given here.
+The lane benches (lane30, lane8), the fext, model, droop and offset benches were not run at the crossings, so no eye, bit-error, trained-FEXT, droop or offset figure is given for them. The dies at opposite corners are the model's case. The longer design benches of the same blocks (serializer_prbs, serializer_latch, slicer_trim and rxclock_settle) were not run, so the trim DAC's full scale and step at the crossings and the start-up of the clock receiver and replica bias are not given here.

@@ -44,7 +44,7 @@ The pull-downs conduct one or two at a time, on an edge, so the vgl figure is on
 
 blocks/tx_driver_straps.spice, written by the script, wraps tx_driver with these four resistors, and the lane, driver, fext, droop and characterisation decks instantiate the wrapper. The licons of the body ties and of the island tap carry no current and are left out. The kit's device models may already hold part of the diffusion contacts' resistance, so the series figures can be pessimistic by that part. Of the vgl path, the 48 p+ licons of the drain columns make 12.19 ohm.
 
-The contacts, not the straps, set the drawn driver's loss. On the drawing before the gate-low stage, in the driver bench at tt, the near-end levels fell from 173.5 and 265.8 mV on the schematic to 167.7 and 251.0 mV on the extracted driver with these resistors (swing 92.3 to 83.3 mV), and lane30 gave 36.33, 38.56 and 33.81 mV of eye at tt, ss and ff against 40.27, 41.76 and 38.65 mV with the schematic driver (lane30, extracted driver, in the clean-clone CI run that the datasheet quotes, and the run before it). On the present drawing the driver bench at tt gave near-end levels of 171.9 and 251.5 mV (swing 79.6 mV, the off-current at VGL raising the low level), and lane30 gave 34.69, 36.12 and 31.57 mV of eye at tt, ss and ff (clean-clone CI run).
+The contacts, not the straps, set the drawn driver's loss. On the drawing before the gate-low stage, in the driver bench at tt, the near-end levels fell from 173.5 and 265.8 mV on the schematic to 167.7 and 251.0 mV on the extracted driver with these resistors (swing 92.3 to 83.3 mV), and lane30 gave 36.33, 38.56 and 33.81 mV of eye at tt, ss and ff against 40.27, 41.76 and 38.65 mV with the schematic driver (lane30, extracted driver, in the clean-clone CI run that the datasheet quotes, and the run before it). On the present drawing the driver bench at tt gave near-end levels of 171.9 and 251.5 mV (swing 79.6 mV, the off-current at VGL raising the low level), and lane30 gives 34.07, 35.67 and 31.61 mV of eye at tt, ss and ff (clean-clone CI run).
 
 ## 3. Wiring
 
@@ -64,7 +64,7 @@ The schematic carries no estimated wire loads since the block was first drawn, s
 
 The four predrivers agree within 0.03 fF on every net, E0's pull-down gate being the lightest, so code zero stays at zero modal delay as far as the wiring goes. The sub-driver gate gains the pull-down's source columns and the island tap. Most of its coupling to vgl lies between the interleaved source and drain columns of the pull-down, since a first drawing with a metal 2 vgl track over the source columns gave 5.73 fF and the bus under the island 5.20 fF. The island's well junction to the substrate is not in the extraction, since the kit's Magic technology file gives the n-well no area capacitance, nor in the schematic. By the kit's n-well junction figure (0.092 fF/um2 at zero bias) its 33.5 um2 add about 3.1 fF at zero bias and less at the gate's levels, the same on all four gates.
 
-In the signoff run of the tx_driver configuration, the alone bench gives a modal range of 36.1, 45.3 and 30.5 ps at tt, ss and ff on the extracted driver (row modal_range_alone, at least 20 ps), with the gate-low rail's schematic included in the deck.
+In the signoff run of the tx_driver configuration, the alone bench gives a modal range of 47.4, 61.7 and 39.2 ps at tt, ss and ff on the extracted driver (row modal_range_alone, at least 20 ps), with the gate-low rail's schematic included in the deck. It takes a rising and a falling edge of a with b low only, and times the odd mode alone (section 4.5).
 
 ## 4. Design failures
 

@@ -51,7 +51,7 @@ The figures below belong to the first drawn driver, whose last stage swung the g
 | static_crosstalk_mv | 2.47 | 3.01 | 2.47 | at most 5 |
 | Mean rail current per wire, four states, mA | 4.41 | 3.26 | 5.58 | |
 
-The range is the smallest of the four edges that the bench measures, and the steps are the worst over all four. The largest step is the first or second one of a falling edge at every corner (code 0 to 1 at tt, 1 to 2 at ss, 2 to 3 at ff), and the smallest lies at code 16 or above. The bench costs 38 s of ngspice CPU at tt, against 24.5 s for the gate-crossing bench it replaced, both run outside signoff on the same corner header.
+That bench took four edges, all with the partner low (section 5.9), and the range was the smallest of the four and the steps the worst over all four. The largest step is the first or second one of a falling edge at every corner (code 0 to 1 at tt, 1 to 2 at ss, 2 to 3 at ff), and the smallest lay at code 16 or above. That bench cost 38 s of ngspice CPU at tt, against 24.5 s for the gate-crossing bench it replaced, both run outside signoff on the same corner header.
 
 Further figures from design decks run in a working folder are given below. They were taken before the predriver wire estimates (1 to 6 fF a node, equal on all four predrivers) were added, and they are not printed by the driver bench.
 
@@ -312,21 +312,51 @@ The figures of sections 5.2 to 5.5 are from the schematic. Section 5.7 gives the
 
 ### 5.7 On the drawn driver
 
-The block was drawn again with its new last stages (layout notes), and every bench that instantiates it now simulates the extraction with its strap and contact resistance, 13.3 ohm of it in the VGL path. The driver bench on the extracted driver gave the figures below (`signoff sim signoff/lenmodo.toml driver` at each corner, VGL from tx_gate_bias), beside the first drawn driver's from the release run.
+The block was drawn again with its new last stages and, later, its widened bank (layout notes), and every bench that instantiates it simulates the extraction with its strap and contact resistance, 13.3 ohm of it in the VGL path. The driver bench on the extracted driver gave the figures below over its eight edges (signoff/lenmodo.toml in the clean-clone CI run, VGL from tx_gate_bias), beside the first drawn driver's from its release run, which took the four partner-low edges only.
 
 | Figure | tt | ss | ff | First drawn driver, tt, ss, ff | Limit |
 |---|---|---|---|---|---|
-| modal_range_ps | 35.68 | 42.60 | 30.23 | 38.96, 44.51, 31.79 | at least 20 |
-| modal_step_ps | 1.953 | 2.558 | 1.688 | 2.311, 2.595, 2.103 | at most 3 |
-| modal_step_min_ps | 0.776 | 0.850 | 0.638 | 0.662, 0.478, 0.536 | above 0 |
+| modal_range_ps | 26.11 | 35.41 | 20.37 | 38.96, 44.51, 31.79 | at least 20 |
+| modal_step_ps | 2.309 | 2.941 | 1.959 | 2.311, 2.595, 2.103 | at most 3 |
+| modal_step_min_ps | 0.624 | 0.688 | 0.499 | 0.662, 0.478, 0.536 | above 0 |
 | level_low_mv | 171.9 | 140.7 | 193.2 | 167.7, 136.9, 188.6 | |
 | level_high_mv | 251.5 | 217.7 | 274.3 | 251.1, 217.3, 273.9 | |
 | static_crosstalk_mv | 2.71 | 3.06 | 2.62 | 3.02, 3.35, 2.95 | at most 5 |
 
-Every driver row holds on the drawing, with a smaller largest step than the first drawn driver at every corner. The low level sits 4.2 to 4.6 mV higher, the off-current at VGL, and the swing is that much smaller. The fext bench, the lanes, the droop bench and the model on this drawing are given in the datasheet and the fext notes.
+Every driver row holds on the drawing. The least range lies on a partner-high rising edge and the largest step on a partner-low falling edge at every corner (section 5.9). The low level sits 4.2 to 4.6 mV higher than the first drawn driver's, the off-current at VGL, and the swing is that much smaller. The fext bench, the lanes, the droop bench and the model on this drawing are given in the datasheet and the fext notes.
 
 ### 5.8 Design failures on the drawn driver
 
 **Bench windows shorter than the driver's delay.** The pass gate and inverter ahead of the last stage, and the 20 fF that the drawing puts on each sub-driver gate with the pull-down's well, made the driver's delay from its input to the sub-driver gates about 300 ps at ss. The driver bench took each mode's levels at its edge's source step and 350 ps later, so at ss the falling edges had not settled and the deck stopped with "a mode step below 10 mV at code 16". The bench's edges are now 700 ps apart and its levels are taken 650 ps after each step. The characterisation's unit deck had the same fault with its one-bit windows ("the edge still moves 57.3 % over its last 30 ps" at ss), and its edges are now two bits apart.
 
+**Transients that stopped at an edge.** With eight edges a run, the driver bench's transient stopped with its time step too small at code 23 at ff and, at reltol 1e-4, at code 20 at ff_slow_passives, each time at a source step. signoff voids a run whose log reports it, so a rerun at a tighter tolerance in the deck would not have saved the run. The charge tolerance is now 1e-16 against the default 1e-14, which ran every code at all seven corners. Gear's method also ran through them. Against the trapezoidal runs at the default tolerance, either change moves the range and step figures by up to about 0.25 ps (the range at ff_hot_low), and the charge tolerance keeps the trapezoidal rule of the other transient decks.
+
 **Forwarded clock from the drawn driver.** A clock driver generated from the drawn driver with its straps, in place of the copy of the schematic, put the forwarded clock 60 ps later against the data at tt (clock launch 610 against 550 ps, transmit timing deck), which is the design review's BR15 fix. lane8 at tt then stopped before its transient, because the logic's PHASE ended in FAIL with no eye. The 8 mm eye is 0.98 UI wide in the model, and with that clock timing every one of the 64 in-phase codes sampled without error, so the in-phase scan held no error edge for PHASE to take the UI from (pass maps read from the logic bench outside CI). Moving the clock launch by -56, -30 or +30 ps in the parameter file let PHASE train, so the fault lies in PHASE and not in the eye. The clock driver stays the generated copy of the schematic, now with its VGL port, until PHASE handles a scan with no error region, and the item stands in signoff/pending.
+
+### 5.9 Partner-high edges
+
+The driver bench first took four edges, a and then b rising and falling, each with its partner low. A pair carries PRBS data, so about half of its edges move one wire while the partner sits at its high level, and on those edges the code moved the odd mode about half as far. With the same circuit and rule and four more edges with the partner high, the previous drawing gave the least ranges below (extracted driver, the bench's circuit in a working folder, and the eight-edge bench itself at ff).
+
+| Figure | tt | ss | ff | ss_cold | ff_hot_low |
+|---|---|---|---|---|---|
+| Least range, partner low, ps | 35.95 | 43.81 | 30.23 | 43.39 | 39.14 |
+| Least range, partner high, ps | 17.52 | 24.18 | 13.87 | 21.93 | 20.24 |
+| Largest step over eight edges, ps | 1.99 | 2.57 | 1.68 | 2.17 | 1.90 |
+
+The code reaches the odd sub-drivers' gates alike on every edge (25.3 ps at code 31 at ff, extracted). At the pads the odd mode is set by the partner wire, which exchanges E1 for O1 while the moving wire steps twice. With the partner low, its exchange lifts it from one unit on to two for the modal delay, a step as large as the moving wire's first, so the odd mode is the delayed step alone. With the partner high it goes from three units to four, and the compressed levels make that pulse about 11 mV against 27 mV (ff, code 31, waveforms of the extracted driver). Both modes then follow the moving wire, whose first, undelayed step is the larger, and their crossings move together. The same pulse sets the quiet-high victim's crosstalk (fext notes).
+
+The pulse's size follows the wire's level through the units' conductance, so the cause cannot be removed while a wire's units stay switched conductances from the 0.4 V rail into ground terminations. Weaker units compress less, but units at 0.3 of the load's conductance instead of about 0.58 lose about 9 % of the swing, which the ff eye (31.61 mV against 30 mV) cannot give. The odd mode's reach was therefore raised instead, within the step limit. The attempts are given below, each with its least partner-high range at ff and its largest step at ss over the eight edges.
+
+| Attempt | Circuit | Range at ff, ps | Step at ss, ps | Result |
+|---|---|---|---|---|
+| 1. E0 at 8 fingers and O0 at 18, gate-only fingers to 18 on every gate | schematic, codes 0 and 31 | 19.27 (18.90 before) | not run | not used; 14 and 12 gave 17.70 |
+| 2. Stage 2 doubled behind a 1.41 kohm xhigh_po resistor, to flatten the bank over the corners | schematic | 30.29 | not run | not used; the gate span at ss over ff rose from 1.44 to 1.54 |
+| 3. Bank units 1.40 times wider, bit 0 1.12 | extraction with device widths scaled | 20.66 | 3.25 | bit 0 light, steps alternate |
+| 4. Bank units 1.42 times wider, bit 0 1.22 | same | 21.09 | 3.10 | bit 4 about 1 % heavy at code 16 |
+| 5. Drawn, units 0.59 um, bit 0 0.51 um, bit 4 0.585 um | extraction | 20.35 | 3.01 | bit 0 heavy |
+| 6. Drawn, 0.60, 0.485 and 0.595 um | extraction | 20.77 | 3.02 | bit 0 light |
+| 7. Drawn, 0.595, 0.495 and 0.59 um | extraction | 20.37 | 2.941 | committed |
+
+Attempt 1 moves the moving wire's split between its undelayed and delayed step, which the partner's pulse must straddle, and barely moves the range. Attempt 2 fails because the kit's xhigh_po follows its resistor corner (1.60 kohm at ss, 1.20 kohm at ff, 1.61 kohm at ss_cold in ngspice's model, which carries no temperature coefficient for it), so it spreads the delay over the corners more than the transistors do. Attempts 3 to 7 widen the bank. The largest step always lies on a partner-low falling edge at ss near code 14, where the partner's own pulse makes the odd mode's crossing move about 1.8 times as fast as the gates, and the least range on a partner-high rising edge at ff, so the two limits leave a window of only a few per cent, and the committed bank holds each with about 2 % to spare (20.37 ps against 20 ps at ff, 2.941 ps against 3 ps at ss). In a shared diffusion row bit 0 weighed about 1.2 units (layout notes, section 4.7), which attempts 3 and 5 show as steps that alternate between odd and even codes, so bit 0 and bit 4 now sit on rows of their own and were trimmed until the odd and even codes stepped alike at ss.
+
+Attempts 1 and 2 were run in a working folder on the bench's circuit at codes 0 and 31 (attempt 2 at every code), attempts 3 to 6 in a working folder on the bench's circuit over all 32 codes, and attempt 7 is the driver bench (section 5.7). The committed bank puts about a third more capacitance on an odd predriver's bank node at full code, and the even banks' off units add their wider diffusion to every predriver alike, so code zero stays at zero modal delay by construction. At ff_slow_passives, a crossing of the corner notes, the range is 19.71 ps, and that miss stands in signoff/pending.
