@@ -475,6 +475,12 @@ signoff/pending.
      - high
      - Bank units 0.595 um wide, bits 0 and 4 trimmed.
      - driver bench, eight edges
+   * - BR17
+     - The word clock was not named, and the odd slicers' words come from
+       the other divider, 500 ps later.
+     - medium
+     - ck250e named as rx_half's word_clock.
+     - none; the lane reads each slicer on its own word clock
    * - PR1
      - A standard PMOS pull-down to VGL cuts off near 1 V, and an NMOS to a
        1 V rail has no overdrive at ss, so the turn-off would slow where the

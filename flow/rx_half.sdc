@@ -64,7 +64,9 @@ set quasi_static [get_ports {sideband_request sideband_data* divider_reset trim_
 set_output_delay {*}$reference -max [expr {$reference_period / 2}] $quasi_static
 set_output_delay {*}$reference -min 0.0 $quasi_static
 
-# deserializer words, launched by the same divider as the word clock
+# deserializer words: the even slicers' words are launched by the same divider
+# as the word clock (ck250e); the odd slicers' words come from the other divider
+# (ck250o), clocked half a 1 GHz receive clock period (500 ps) later
 set word [at_mean_arrival word_clock]
 set_input_delay {*}$word -max 1.0 [get_ports deserializer_words*]
 set_input_delay {*}$word -min 0.2 [get_ports deserializer_words*]

@@ -36,7 +36,7 @@ The pins of one pair's transmit and receive slices (the parents tx_slice and rx_
 | t0e6 to t1o0 | RX | trim codes of the four slicers, sign in bit 6 |
 | q0e3 to q1o0 | RX | deserialized bits, even and odd slicer of each wire |
 | cki | RX | in-phase sampling clock out, after rx_clock_delay |
-| ck250e, ck250o | RX | 250 MHz receive word clocks of the even and odd slicers |
+| ck250e, ck250o | RX | 250 MHz receive word clocks of the even and odd slicers; ck250e is rx_half's word_clock |
 | vdrv, vdd, vddc, vss, vssc | TX, RX | 0.4 V driver rail, 1.8 V core, clock-path supply and grounds; both rx_clock_delay run from vddc and vssc |
 
 ## 3. Design targets
@@ -385,7 +385,7 @@ The ports of both halves are listed below; each side of a slice in section 2 tak
 |---|---|---|
 | reference_clock, reset_n | both | the die's 125 MHz reference clock and its reset, asserted low without a clock |
 | divider_reset | both | reset of the die's clock dividers; the word-clock domain's reset follows it at once and is released in that domain |
-| word_clock | both | 250 MHz word clock from the die's divider |
+| word_clock | both | 250 MHz word clock from the die's divider (ck250e on the receiving die) |
 | user_words[127:0] | TX | a 16-bit word a wire on each reference cycle, low byte sent first |
 | serial_words[63:0] | TX | 8 bits a wire to the serializers (w0d0 to w0d7 of section 2) |
 | modal_codes[19:0] | TX | 5-bit modal code of each pair |
