@@ -91,7 +91,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | Does |
 |---|---|
 | `make lane` | builds the Python environment, draws tx_driver and runs lane30 at the typical corner (about 15 to 20 minutes on one core) |
-| `make check` | rebuilds the channel ladders, the clock replica and the drawn driver, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/tx_driver.toml and signoff/lenmodo.toml whole; this is the test command of CI; it prints its total CPU minutes as its last line; on a clean clone with eight cores it printed 194.0 CPU minutes in 33.9 minutes of wall time with four other bench runs on the machine beside it, above the budget of 150 CPU minutes, and 104.2 on the first drawn driver with the machine to itself (datasheet, section 10) |
+| `make check` | rebuilds the channel ladders, the clock replica and the drawn driver, runs the unit tests, prints signoff/pending and runs `signoff run` on signoff/tx_driver.toml and signoff/lenmodo.toml whole; this is the test command of CI; it prints its total CPU minutes as its last line; on a clean clone of b385542 with eight cores and no other run on the machine it printed 196.5 CPU minutes in 34.3 minutes of wall time, above the budget of 150 CPU minutes (datasheet, section 10) |
 
 `make layout` draws tx_driver in Magic (layout/tx_driver.tcl) into build/layout with its strap figures, extracts it and merges its parallel fingers, and `make driver` runs the drawn driver's own sign-off (design rules, layout against schematic, extraction, its alone row and its layout fault). `make model` runs the model bench at the typical corner (block characterisation and the model, about ten minutes on one core). `make fext-sweep` runs the fext bench over all 32 modal codes with both quiet levels at tt, ss and ff on transistors, holds the model's FEXT against it and redraws doc/fext_vs_code.png (outside CI, about an hour of CPU a corner). `make flow` takes both sequencer halves through the kit's stock OpenROAD flow (sky130hd) to detailed route and times them at the slow and fast Liberty corners; it costs about 80 CPU minutes and runs outside CI (flow notes). `make logic` runs the closed-loop logic bench (about 2 minutes on four cores), the reset test and the synthesis of both halves. `python3 -m lenmodo.model FILE [--receive FILE]` prints the model's figures for a parameter file that a model, lane or fext run wrote into its run folder, and with `--receive` takes the receiving die from another corner's file. `make block-benches` runs the block design benches of benches/blocks at every corner (outside CI) and writes their figures to build/block-benches/figures.txt, and `make crossed-corners` runs each block's shortest design bench at the crossed corners of the corner notes (outside CI).
 

@@ -518,21 +518,21 @@ The channel is the project's own coupled RLGC model, written as ladders by lenmo
 
 ## 10. Simulation cost
 
-Every lane transient runs under KLU, with its operating point from the default solver as nodesets and the pad diodes' series resistance zeroed (lane notes). The figures below are CPU seconds of one core from the clean-clone CI run, with the benches sharing eight cores and, for the first 25 minutes of its 34, four other bench runs of this version beside them on the same machine, so they are high by an unknown part.
+Every lane transient runs under KLU, with its operating point from the default solver as nodesets and the pad diodes' series resistance zeroed (lane notes). The figures below are CPU seconds of one core from the clean-clone CI run of b385542, with the benches sharing eight cores and no other run on the machine.
 
 | Figure | Bench | tt | ss | ff | Target |
 |---|---|---|---|---|---|
-| Lane transient, s | lane30 | 620.7 | 586.7 | 752.1 | |
-| Whole bench with its characterisation, s | lane30 | 1054.0 | 1016.5 | 1206.0 | |
-| CPU seconds a bit, 288 bits | lane30 | 3.66 | 3.53 | 4.19 | 1 |
-| Lane transient and whole bench, 8 mm, s | lane8 | 585.1, 1025.9 | | | |
-| CPU seconds a bit, 288 bits, 8 mm | lane8 | 3.56 | | | 1 |
-| One fext transient, s | fext | 23.6 | 23.8 | 23.0 | |
-| Characterisation of both dies, s | model | 405 | 396 | 391 | |
+| Lane transient, s | lane30 | 574.6 | 490.7 | 683.7 | |
+| Whole bench with its characterisation, s | lane30 | 962.8 | 856.4 | 1063.5 | |
+| CPU seconds a bit, 288 bits | lane30 | 3.34 | 2.97 | 3.69 | 1 |
+| Lane transient and whole bench, 8 mm, s | lane8 | 503.8, 886.0 | | | |
+| CPU seconds a bit, 288 bits, 8 mm | lane8 | 3.08 | | | 1 |
+| One fext transient, s | fext | 18.1 | 19.1 | 17.8 | |
+| Characterisation of both dies, s | model | 340 | 325 | 381 | |
 
-The same decks run alone on the machine took less: one fext transient about 15 s, the characterisation's modal run 66 s and its transmit timing run 57 s at tt (runs outside signoff on the CI run's decks). The characterisation runs in each model, fext and lane bench, and it grew from about 190 s with the first driver, because the unit deck drives the pair through its final multiplexers and gives each of a pair's eight edges two bits. The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
+The characterisation runs in each model, fext and lane bench, and it grew from about 190 s with the first driver, because the unit deck drives the pair through its final multiplexers and gives each of a pair's eight edges two bits. The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
 
-`make check` printed 194.0 CPU minutes in 33.9 minutes of wall time in that run, above the budget of 150, with the four other bench runs beside it. The last run with the machine to itself, on the first drawn driver, printed 104.2. Since then the characterisation, the fext bench's two quiet levels and four codes, and the driver bench's longer edges add to each corner, and after that run the fext bench was cut to one victim wire (eight transients a corner instead of sixteen), which took 498 CPU seconds at tt with the machine nearly to itself against 815 s in the CI run, with the same figures. From the benches' own CPU figures, the run is estimated at about 135 CPU minutes on an unloaded machine, close to the budget. `make check` prints its total as its last line, and a run on an unloaded machine is the figure to hold against the budget; it was not made for this version.
+`make check` printed 196.5 CPU minutes in 34.3 minutes of wall time in that run, above the budget of 150. Since the last run under the budget (104.2 CPU minutes, on the first drawn driver), the characterisation, the fext bench's two quiet levels and four codes, the logic bench's fourteen cases and the driver bench's eight longer edges add to each run. No cut was made, and signoff/pending lists the budget.
 
 Magic extracts every finger of the drawn driver as its own device, which gives ngspice about four times the equations of the schematic. The alone bench's transient took 130 s on that netlist against 7 s on the schematic, and the droop bench's tt run 1077 s against 271 s (runs outside signoff on the decks that signoff wrote, and droop notes). `make layout` therefore writes a second netlist with the parallel fingers of each device merged into one device with m (lenmodo/extraction.py), which keeps every capacitor of Magic's extraction, and signoff/lenmodo.toml names it as tx_driver's extraction. On it the alone transient took 14 s with the same modal range within 0.01 ps, and the droop bench 488 s with the same ripple within 0.04 mV.
 
