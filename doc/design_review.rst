@@ -477,10 +477,10 @@ signoff/pending.
      - driver bench, eight edges
    * - BR17
      - The word clock was not named, and the odd slicers' words come from
-       the other divider, 500 ps later.
+       the other divider, half a 1 GHz period later.
      - medium
      - ck250e named as rx_half's word_clock.
-     - none; the lane reads each slicer on its own word clock
+     - none in CI: the lane reads each slicer on its own word clock
    * - PR1
      - A standard PMOS pull-down to VGL cuts off near 1 V, and an NMOS to a
        1 V rail has no overdrive at ss, so the turn-off would slow where the

@@ -518,7 +518,7 @@ The channel is the project's own coupled RLGC model, written as ladders by lenmo
 
 ## 10. Simulation cost
 
-Every lane transient runs under KLU, with its operating point from the default solver as nodesets and the pad diodes' series resistance zeroed (lane notes). The figures below are CPU seconds of one core from the clean-clone CI run of b385542, with the benches sharing eight cores and no other run on the machine.
+Every lane transient runs under KLU, with its operating point from the default solver as nodesets and the pad diodes' series resistance zeroed (lane notes). The figures below are CPU seconds of one core from the clean-clone CI run of b385542, with the benches sharing eight cores and no other run on the machine; the lane and fext benches ran on the extracted driver (parallel fingers merged) and the model bench characterised its blocks on it.
 
 | Figure | Bench | tt | ss | ff | Target |
 |---|---|---|---|---|---|
@@ -532,7 +532,7 @@ Every lane transient runs under KLU, with its operating point from the default s
 
 The characterisation runs in each model, fext and lane bench, and it grew from about 190 s with the first driver, because the unit deck drives the pair through its final multiplexers and gives each of a pair's eight edges two bits. The goal of one CPU second a bit is missed by a factor of three to four, and signoff/pending lists it.
 
-`make check` printed 196.5 CPU minutes in 34.3 minutes of wall time in that run, above the budget of 150. Since the last run under the budget (104.2 CPU minutes, on the first drawn driver), the characterisation, the fext bench's two quiet levels and four codes, the logic bench's fourteen cases and the driver bench's eight longer edges add to each run. No cut was made, and signoff/pending lists the budget.
+`make check` printed 196.5 CPU minutes in 34.3 minutes of wall time in that run, and 168.9 in 29.4 minutes in the next clean-clone CI run (a8a3409, which changed only documents), both above the budget of 150; at about 170 to 200 CPU minutes a two-core machine would need at least 85 to 100 minutes of wall time (CPU minutes over two cores, an estimate; no two-core run was made). Since the last run under the budget (104.2 CPU minutes, on the first drawn driver), the characterisation, the fext bench's two quiet levels and four codes, the logic bench's fourteen cases and the driver bench's eight longer edges add to each run. No cut was made, and signoff/pending lists the budget.
 
 Magic extracts every finger of the drawn driver as its own device, which gives ngspice about four times the equations of the schematic. The alone bench's transient took 130 s on that netlist against 7 s on the schematic, and the droop bench's tt run 1077 s against 271 s (runs outside signoff on the decks that signoff wrote, and droop notes). `make layout` therefore writes a second netlist with the parallel fingers of each device merged into one device with m (lenmodo/extraction.py), which keeps every capacitor of Magic's extraction, and signoff/lenmodo.toml names it as tx_driver's extraction. On it the alone transient took 14 s with the same modal range within 0.01 ps, and the droop bench 488 s with the same ripple within 0.04 mV.
 
