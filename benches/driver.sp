@@ -1,21 +1,14 @@
 driver bench -- modal delay, levels and static crosstalk of the encoded driver
 * =============================================================================
-* driver.sp -- encoded pair driver behind its final multiplexers, with pads,
-*              terminations and channel
+* driver.sp -- encoded pair driver with pads, terminations and channel
 * =============================================================================
-*
-* Each driver is fed as tx_slice feeds it: by its own tx_final_mux, whose q
-* and qb drive a and ab, and the partner's b and bb. The multiplexers take a
-* 1 GHz clock through kit clock inverters and their data from kit buffers,
-* so the driver sees their real edges and the skew of q against qb.
 *
 * Modal delay of an edge is the mid-crossing of the odd-mode pad voltage
 * (w0n - w1n) minus that of the even-mode pad voltage ((w0n + w1n) / 2). Each
-* mode's mid-level lies halfway between its own values at the clock edge that
-* launches the bit and 1.5 ns later, just before the next launch. Eight edges
-* are taken at every code, three bits (1.5 ns) apart, so that each bit rises
-* and falls once with its partner low and once with its partner high, and the
-* launches alternate between the multiplexers' two clock phases. On a
+* mode's mid-level lies halfway between its own values at the edge's source
+* step and 650 ps later, since the driver's own delay reaches 300 ps at ss.
+* Eight edges are taken at every code, 700 ps apart, so that each bit rises
+* and falls once with its partner low and once with its partner high. On a
 * partner-high edge the two wires sit at different levels, so part of the
 * even units' step appears in the odd mode. The range is the smallest of the
 * eight (code 31 minus code 0), the step figures the worst adjacent-code step
@@ -27,7 +20,6 @@ driver bench -- modal delay, levels and static crosstalk of the encoded driver
 * supplies, 0.4 V rail through the package
 * -----------------------------------------------------------------------------
 Vdd     vdd   0     {vdd}
-Vbench  vdd_bench 0 {vdd}
 Vpkg    pkg   0     {vdrv}
 Rpkg    pkg   pkgl  0.1
 Lpkg    pkgl  vdrv  0.5n
@@ -38,66 +30,17 @@ Xdecap1 vdrv  0     vdrv_decap
 Xvgl    vgl   vdrv  vdd   0  tx_gate_bias
 
 * -----------------------------------------------------------------------------
-* 1 GHz clock, sine sources through kit clock inverters
+* data, 40 ps edges through an estimate of the final multiplexer's output
 * -----------------------------------------------------------------------------
-* Sine sources, which set no time-step breakpoints: several transients with
-* 60 ps trapezoidal clock edges stopped with the time step too small at a
-* clock source edge. ck rises at 0.25, 1.25, 2.25 ... ns and falls half a
-* period later, with about 65 ps edges from the sines' slope. While ck is
-* high q carries latch 1 (d1, taken at the rising edge), while it is low
-* latch 0 (d0, taken at the falling edge).
-Vck     ck_s  0     sin({vdd/2} {vdd/2} 1G 0 0 90)
-Vckb    ckb_s 0     sin({vdd/2} {vdd/2} 1G 0 0 270)
-Xckinv  ck_s  0 0 vdd_bench vdd_bench ck   sky130_fd_sc_hd__clkinv_4
-Xckbinv ckb_s 0 0 vdd_bench vdd_bench ckb  sky130_fd_sc_hd__clkinv_4
-
-* -----------------------------------------------------------------------------
-* data through kit buffers
-* -----------------------------------------------------------------------------
-*                    (a, b): 00 -> 10 -> 11 -> 01 -> 00 -> 01 -> 11 -> 10 -> 00
-* launched at 0.72, 2.22, 3.72 ... 11.22 ns, on the falling, rising,
-* falling ... clock edge. For each launch the latch that the edge selects
-* gets the new bit 450 ps before it, as soon as it opens, and the other latch
-* 50 ps after it.
-Vd00    d00_s 0     pwl(0 0 0.25n 0 0.31n {vdd} 3.25n {vdd} 3.31n 0 8.25n 0 8.31n {vdd} 11.25n {vdd} 11.31n 0)
-Vd01    d01_s 0     pwl(0 0 0.75n 0 0.81n {vdd} 3.75n {vdd} 3.81n 0 7.75n 0 7.81n {vdd} 10.75n {vdd} 10.81n 0)
-Vd10    d10_s 0     pwl(0 0 2.25n 0 2.31n {vdd} 5.25n {vdd} 5.31n 0 6.25n 0 6.31n {vdd} 9.25n {vdd} 9.31n 0)
-Vd11    d11_s 0     pwl(0 0 1.75n 0 1.81n {vdd} 4.75n {vdd} 4.81n 0 6.75n 0 6.81n {vdd} 9.75n {vdd} 9.81n 0)
-Rd00    d00_s d00_r 50
-Rd01    d01_s d01_r 50
-Rd10    d10_s d10_r 50
-Rd11    d11_s d11_r 50
-Xd00    d00_r 0 0 vdd_bench vdd_bench d00  sky130_fd_sc_hd__buf_2
-Xd01    d01_r 0 0 vdd_bench vdd_bench d01  sky130_fd_sc_hd__buf_2
-Xd10    d10_r 0 0 vdd_bench vdd_bench d10  sky130_fd_sc_hd__buf_2
-Xd11    d11_r 0 0 vdd_bench vdd_bench d11  sky130_fd_sc_hd__buf_2
-
-* -----------------------------------------------------------------------------
-* final multiplexers, one a wire
-* -----------------------------------------------------------------------------
-Xmux0   d00 d01 ck ckb q0 q0b vdd 0  tx_final_mux
-Xmux1   d10 d11 ck ckb q1 q1b vdd 0  tx_final_mux
-
-* A held latch's state is undecided at DC, and an operating point that put a
-* held 1 on q stopped one transient at its first step, so the transients
-* start from latches that hold the low bits of both inputs.
-.ic v(xmux0.y0)=0 v(xmux0.y1)=0 v(xmux1.y0)=0 v(xmux1.y1)=0
-
-* The multiplexers reach the driver inputs through 1 mohm. For the DC levels
-* they are cut off and static sources drive the inputs instead, because a
-* multiplexer's output at DC is the state of a held latch.
-Rqa     q0    a     1m
-Rqab    q0b   ab    1m
-Rqb     q1    b     1m
-Rqbb    q1b   bb    1m
-Va      a_s   0     dc 0
-Vab     ab_s  0     dc {vdd}
-Vb      b_s   0     dc 0
-Vbb     bb_s  0     dc {vdd}
-Rsa     a_s   a     1e12
-Rsab    ab_s  ab    1e12
-Rsb     b_s   b     1e12
-Rsbb    bb_s  bb    1e12
+*                       (a, b): 00 -> 10 -> 11 -> 01 -> 00 -> 01 -> 11 -> 10 -> 00
+Va      a_s   0     dc 0      pwl(0 0 50p 0 90p {vdd} 1450p {vdd} 1490p 0 3550p 0 3590p {vdd} 4950p {vdd} 4990p 0)
+Vab     ab_s  0     dc {vdd}  pwl(0 {vdd} 50p {vdd} 90p 0 1450p 0 1490p {vdd} 3550p {vdd} 3590p 0 4950p 0 4990p {vdd})
+Vb      b_s   0     dc 0      pwl(0 0 750p 0 790p {vdd} 2150p {vdd} 2190p 0 2850p 0 2890p {vdd} 4250p {vdd} 4290p 0)
+Vbb     bb_s  0     dc {vdd}  pwl(0 {vdd} 750p {vdd} 790p 0 2150p 0 2190p {vdd} 2850p {vdd} 2890p 0 4250p 0 4290p {vdd})
+Ra      a_s   a     300
+Rab     ab_s  ab    300
+Rb      b_s   b     300
+Rbb     bb_s  bb    300
 
 * -----------------------------------------------------------------------------
 * modal code, static
@@ -143,16 +86,6 @@ set res = $curplot
 
 * tight operating points, the crosstalk is a difference of two
 option reltol=1e-6
-
-* static sources on the driver inputs, multiplexers cut off
-alter rqa = 1e12
-alter rqab = 1e12
-alter rqb = 1e12
-alter rqbb = 1e12
-alter rsa = 1m
-alter rsab = 1m
-alter rsb = 1m
-alter rsbb = 1m
 
 * -----------------------------------------------------------------------------
 * DC levels for the four states of (a, b)
@@ -225,10 +158,10 @@ let edges = 8
 let starts = vector(edges)
 let k = 0
 while k < edges
-  let starts[k] = 0.72e-9 + 1.5e-9 * k
+  let starts[k] = 50e-12 + 700e-12 * k
   let k = k + 1
 end
-let settled = 1.5e-9
+let settled = 650e-12
 let dly = vector(32 * edges)
 let edge = vector(edges)
 let code = 0
@@ -252,30 +185,23 @@ while code < 32
 
   * After a transient, ngspice solves the ladder's coupled inductors to a false
   * operating point (pads near 0.21 V instead of 0.17 V at tt), so the circuit
-  * is reset before every code, which also drops the options and puts the
-  * multiplexers back on the driver inputs. The transients
+  * is reset before every code, which also drops the options. The transients
   * run under KLU, because the default solver reorders badly on some codes and
   * a run then takes minutes. The operating points above stay on the default.
   * Single codes stopped at an edge with the time step too small (code 23 at
   * ff, code 20 at ff_slow_passives), so the charge tolerance is set far
-  * below the default. A tighter reltol alone stopped on another code. Behind
-  * the multiplexers' sharper edges the trapezoidal rule still stopped in the
-  * ladder (code 0 at ff), and Gear's method then stopped in tx_gate_bias
-  * (code 0 at ff on another multiplexer), which a 1e12 ohm shunt on every
-  * node runs through.
+  * below the default. A tighter reltol alone stopped on another code.
   reset
   option reltol=1e-3
   option klu
   option chgtol=1e-16
-  option method=gear
-  option rshunt=1e12
   alter vc4 dc = $&c4
   alter vc3 dc = $&c3
   alter vc2 dc = $&c2
   alter vc1 dc = $&c1
   alter vc0 dc = $&c0
 
-  tran 5p 12.73n
+  tran 5p 5.66n
   set tp = $curplot
   strcmp same $tp $res
   if $same = 0
@@ -283,7 +209,7 @@ while code < 32
     quit 1
   end
   let last_time = vecmax(time)
-  if last_time < 12.72e-9
+  if last_time < 5.65e-9
     echo Error: transient stopped at $&last_time s at code $&code
     quit 1
   end

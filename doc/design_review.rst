@@ -481,6 +481,14 @@ signoff/pending.
      - medium
      - ck250e named as rx_half's word_clock.
      - none in CI: the lane reads each slicer on its own word clock
+   * - BR18
+     - The driver bench fed ideal edges; behind tx_final_mux the step reaches
+       3.59 ps at ss_cold.
+     - high
+     - A driver_mux bench drives the pair from the multiplexers; three
+       multiplexer sizings failed.
+     - driver_mux at the crossed corners; signoff/pending
+       (crossed_modal_step)
    * - PR1
      - A standard PMOS pull-down to VGL cuts off near 1 V, and an NMOS to a
        1 V rail has no overdrive at ss, so the turn-off would slow where the

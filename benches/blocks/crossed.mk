@@ -8,7 +8,7 @@ CROSSED_OUT     := build/crossed-corners
 CROSSED_RUN     := $(CROSSED_OUT)/crossed.toml
 CROSSED_NAME    := $(basename $(notdir $(CROSSED_RUN)))
 CROSSED_CORNERS := ss_cold ff_hot_low ss_fast_passives ff_slow_passives
-CROSSED_BENCHES := driver serializer_divider serializer_dcd deserializer \
+CROSSED_BENCHES := driver driver_mux serializer_divider serializer_dcd deserializer \
                    slicer_timing slicer_flipcode slicer_reference \
                    rxclock_receiver rxclock_mux rxclock_delay rxclock_path
 

@@ -61,6 +61,7 @@ The figures below come from the clean-clone CI run of this version. That run is 
 | BER of the worst bus wire, log10 | model | -59.5 | -55.9 | -53.8 | at most -12 |
 | Modal delay range, least of eight edges, ps | driver, extracted driver | 26.11 | 35.41 | 20.37 | at least 20 |
 | Largest modal step, ps | driver, extracted driver | 2.309 | 2.941 | 1.959 | at most 3 |
+| Largest modal step behind the final multiplexers, ps | driver_mux, extracted driver | 2.310 | 2.817 | 1.997 | at most 3; 3.59 at the crossed corner ss_cold, missed (datasheet section 6.1) |
 | Smallest modal step, ps | driver, extracted driver | 0.624 | 0.688 | 0.499 | above 0 |
 | Static mode crosstalk, mV | driver, extracted driver | 2.71 | 3.06 | 2.62 | at most 5 (design target) |
 | VDRV droop at the drivers' pins, eight drivers on PRBS7, mV | droop, extracted driver | 6.25 | 6.42 | 6.22 | at most 60 (target 10) |

@@ -234,22 +234,28 @@ The figure below comes from the 32-code sweep outside CI on the drawing before t
 
 ### 6.1 Modal delay and levels
 
-The figures below come from the driver bench (benches/driver.sp), with the 30 mm ladder, pads and pi terminations at both ends, VDRV through 0.5 nH and 0.1 ohm and VGL from tx_gate_bias, on the extracted driver with its strap and contact resistance in series. The modal delay of an edge is the mid-crossing of the odd-mode pad voltage (the difference of the two near-end pads) less that of the even-mode pad voltage (their mean), each taken over 650 ps from its source step. Eight edges are taken, each bit rising and falling once with its partner low and once with it high, and the range is the least of the eight and the steps the worst. With the partner high, the odd mode follows the code only about half as far as with it low, because the partner's exchange pulse at its high level is small (driver notes, section 5.9), so the least range lies on a partner-high rising edge and the largest step on a partner-low falling edge at every corner. The first drawn driver's figures from its release run, which took the four partner-low edges only, are given beside them.
+The figures below come from the driver bench (benches/driver.sp), with the 30 mm ladder, pads and pi terminations at both ends, VDRV through 0.5 nH and 0.1 ohm and VGL from tx_gate_bias, on the extracted driver with its strap and contact resistance in series. The modal delay of an edge is the mid-crossing of the odd-mode pad voltage (the difference of the two near-end pads) less that of the even-mode pad voltage (their mean), each taken over 650 ps from its source step. Eight edges are taken, each bit rising and falling once with its partner low and once with it high, and the range is the least of the eight and the steps the worst. With the partner high, the odd mode follows the code only about half as far as with it low, because the partner's exchange pulse at its high level is small (driver notes, section 5.9), so the least range lies on a partner-high rising edge at every corner. The driver bench feeds the pair ideal complementary edges. The driver_mux design bench (benches/blocks/driver_mux.sp) is the same circuit with each driver fed as tx_slice feeds it, by its own tx_final_mux clocked at 1 GHz through kit clock inverters and fed from kit buffers, its edges three bits (1.5 ns) apart and each mode's levels taken at the launching clock edge and 1.5 ns later; its tt, ss and ff figures come from the clean-clone CI run of 32230b9, in which that deck ran as the driver bench. The first drawn driver's figures from its release run, which took the four partner-low edges only, are given beside them.
+
+The step misses at ss_cold behind the final multiplexer. At that crossing of the corner notes (slow transistors at 0 C) driver_mux's largest step is 3.59 ps, on a rising edge with the partner low, against 3 ps, because the multiplexer's rising output lags its falling one by 12 to 13 ps there (crossed configuration, extracted driver; corner notes, section 4.5). Three sizings of tx_final_mux that mended it broke the step at ss or the range at ff (driver notes, section 5.10), and signoff/pending lists it as crossed_modal_step.
 
 | Figure | Bench | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | Modal delay range, least of eight edges, ps | driver | 26.11 | 35.41 | 20.37 | at least 20 |
+| Modal delay range, behind the final multiplexers, ps | driver_mux, CI run of 32230b9 | 26.83 | 34.26 | 21.20 | at least 20 |
 | Modal delay range, first drawn driver, four partner-low edges, ps | driver, release run | 38.96 | 44.51 | 31.79 | |
 | Largest modal step, ps | driver | 2.309 | 2.941 | 1.959 | at most 3 |
+| Largest modal step, behind the final multiplexers, ps | driver_mux, CI run of 32230b9 | 2.310 | 2.817 | 1.997 | at most 3 |
 | Largest modal step, first drawn driver, four partner-low edges, ps | driver, release run | 2.311 | 2.595 | 2.103 | |
 | Smallest modal step, ps | driver | 0.624 | 0.688 | 0.499 | above 0 |
+| Smallest modal step, behind the final multiplexers, ps | driver_mux, CI run of 32230b9 | 0.702 | 0.780 | 0.506 | above 0 |
 | Code-zero delay, least and largest of the eight edges, ps | driver | +0.90, +7.54 | -0.22, +12.16 | +0.41, +5.85 | |
+| Code-zero delay, behind the final multiplexers, ps | driver_mux, CI run of 32230b9 | -5.11, +12.46 | -1.16, +9.24 | -3.52, +10.42 | |
 | Near-end low and high level, mV | driver | 171.9, 251.5 | 140.7, 217.7 | 193.2, 274.3 | |
 | Near-end low and high level, first drawn driver, mV | driver, release run | 167.7, 251.1 | 136.9, 217.3 | 188.6, 273.9 | |
 | Static mode crosstalk, mV | driver | 2.71 | 3.06 | 2.62 | at most 5 (section 3) |
 | Modal delay range into the kit's termination resistors, ps | alone (tx_driver configuration) | 47.4 | 61.7 | 39.2 | at least 20 (own row) |
 
-The code-zero delay is not zero because the quiet and toggling sub-drivers exchange their currents on every edge, which shifts the odd-mode crossing by a few picoseconds, differently on rising and falling edges. The low level sits 4.2 to 4.6 mV higher than the first drawn driver's, the off-current of the three off units of a zero at VGL. The driver's delay from its input to the sub-driver gates reaches about 300 ps at ss, so the bench's edges are 700 ps apart (driver notes, section 5.8). The driver bench feeds the driver ideal complementary inputs, and the fext and lane benches drive it from tx_final_mux. In the lane, with the energy of every leaf block metered, tx_driver costs 1.43 pJ/bit a wire at tt, 0.83 from VDRV and 0.60 from VDD (section 4.3).
+The code-zero delay is not zero because the quiet and toggling sub-drivers exchange their currents on every edge, which shifts the odd-mode crossing by a few picoseconds, differently on rising and falling edges. The low level sits 4.2 to 4.6 mV higher than the first drawn driver's, the off-current of the three off units of a zero at VGL. The driver's delay from its input to the sub-driver gates reaches about 300 ps at ss, so the driver bench's edges are 700 ps apart (driver notes, section 5.8); with the multiplexer's clock-to-output delay ahead of it, about 700 ps at ss_cold, driver_mux's edges are 1.5 ns apart. The driver bench feeds the driver ideal complementary inputs, and the driver_mux, fext and lane benches drive it from tx_final_mux. In the lane, with the energy of every leaf block metered, tx_driver costs 1.43 pJ/bit a wire at tt, 0.83 from VDRV and 0.60 from VDD (section 4.3).
 
 The alone bench (benches/driver_alone.sp) drives two pairs, one at code zero and one at full code, into the near-end termination's shunts and bridge drawn from the kit's resistors, each pair with its own tx_gate_bias, and takes the shift of the odd-mode crossing. It is the one row of signoff/tx_driver.toml, which runs the drawn block's design rules, layout against schematic and extraction.
 

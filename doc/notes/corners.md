@@ -25,6 +25,7 @@ Each leaf block of the lane runs in its shortest design bench that exercises it,
 | Bench | Blocks | Held to | Wall time, s |
 |---|---|---|---|
 | driver | tx_driver, pad_esd, pi_termination, vdrv_decap | modal range at least 20 ps, steps at most 3 ps and monotonic over eight edges (specification); static mode crosstalk at most 5 mV (design target) | 1129, 984, 1187, 1162 |
+| driver_mux | tx_driver behind tx_final_mux | the driver bench's rows | 783, 807, 707, 1019 |
 | serializer_divider | tx_clock_divider | first ck250 and ck500 edge on the third ck edge after reset, outputs held in reset; complements within 12 ps (serializer notes) | 101, 77, 76, 75 |
 | serializer_dcd | tx_latch_mux, tx_final_mux | q and qb within 1 ps (design target), duty of q | 169, 153, 145, 137 |
 | deserializer | rx_deserializer, rx_clock_divider | no bit error, first edges on the third ck edge, positive setup and hold margin at all three clock phases | 282, 303, 271, 269 |
@@ -63,6 +64,18 @@ The driver bench (benches/driver.sp) takes eight edges, each bit rising and fall
 The least range lies on a partner-high rising edge at every corner and the largest step on a partner-low falling edge. ff_slow_passives misses the range by 0.3 ps: its high poly resistance raises both levels, which compresses the partner's pulse on partner-high edges further (driver notes, section 5.9). ss_fast_passives gives the lowest levels and the smallest near-end swing, 73.8 mV against 77.1 mV at ss, so the slow-corner eye height, which the lane holds and which was not run at the crossings, has its tightest case there. ff_slow_passives brings the static mode crosstalk closest to its limit.
 
 The first driver's schematic, with four partner-low edges, gave a largest step of 4.95 ps at ss_cold, the step from code 0 to 1 on a rising edge, where its code-zero readings of rising and falling edges lay 29.6 ps apart. On the drawn gate-low driver the rising and falling edges' code-zero readings at ss_cold lie within 6.8 ps of each other over the eight edges, and the largest step is 2.69 ps.
+
+The driver_mux design bench (benches/blocks/driver_mux.sp) is the driver bench with each driver fed as tx_slice feeds it, by its own tx_final_mux (q and qb into a and ab, the partner's into b and bb), clocked at 1 GHz through kit clock inverters and fed from kit buffers, with its edges three bits apart. Its locked columns come from the clean-clone CI run of 32230b9, in which the same deck ran as the driver bench, and the crossings from `signoff sim` of the crossed configuration, one corner a run beside that CI run. The levels and crosstalk are operating points with static inputs and match the driver bench's.
+
+| Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives | Limit |
+|---|---|---|---|---|---|---|---|---|
+| modal_range_ps | 26.83 | 34.26 | 21.20 | 35.14 | 29.03 | 35.41 | 20.44 | at least 20 |
+| modal_step_ps | 2.310 | 2.817 | 1.997 | 3.590 | 2.200 | 2.680 | 2.112 | at most 3 |
+| modal_step_min_ps | 0.702 | 0.780 | 0.506 | 0.897 | 0.717 | 0.913 | 0.416 | at least 0 |
+| Least range with the partner low, ps | 50.56 | 63.14 | 42.24 | 54.28 | 49.73 | 62.12 | 42.93 | |
+| Code-zero readings, least and largest of the eight edges, ps | -5.11, +12.46 | -1.16, +9.24 | -3.52, +10.42 | -26.53, +28.04 | -6.47, +12.33 | -0.69, +8.84 | -3.52, +12.05 | |
+
+Behind the multiplexers the least range lies on a partner-high rising edge at every corner, and ff_slow_passives keeps 20.44 ps. ss_cold misses the step row: its largest step, 3.59 ps, lies on a rising edge with the partner low (section 4.5), where the rising and falling edges' code-zero readings lie 54.6 ps apart against 6.8 ps in the driver bench. At every other corner the largest step lies on a partner-low edge within the limit.
 
 ### 3.2 Serializer
 
@@ -177,6 +190,7 @@ The table below lists the figures that miss a limit at a crossing, and one witho
 | Block | Bench | Corner | Figure | Value | Limit |
 |---|---|---|---|---|---|
 | tx_driver | driver | ff_slow_passives | modal range | 19.71 ps | at least 20 ps (specification) |
+| tx_driver, tx_final_mux | driver_mux | ss_cold | largest modal step | 3.59 ps | at most 3 ps (specification) |
 | rx_clock_receiver | rxclock_receiver | ss_cold | duty-cycle error at 50 mV | 18.7 ps | within 15 ps (design target) |
 | tx_clock_delay | rxclock_path | ss_cold | duty-cycle error of the replica | -20.8 ps | none stated |
 | tx_final_mux | serializer_dcd | ss_cold, ff_hot_low | q/qb skew | 7.41 ps, 3.27 ps | 1 ps (design target, already missed at tt) |
@@ -196,13 +210,17 @@ A mend needs more linear gain at the cold, low-supply corner, for example a thir
 
 ### 4.3 Final multiplexer skew at ss_cold and ff_hot_low
 
-The q/qb skew of tx_final_mux is +7.41 ps on rising q and -6.54 ps on falling q at ss_cold, and -2.68 and +3.27 ps at ff_hot_low, against the design target of 1 ps. The locked corners already miss it (1.85 ps at tt), and signoff/pending lists it as final_mux_skew. The opposite signs on the two edges mean that q and qb cross away from vdd/2, and the sign changes between the two crossings. At ss_cold the odd sub-drivers on the true and complement paths are therefore 7 ps apart at their inputs. The trim or resizing of the mid buffers that the serializer notes (section 5) propose must centre the skew between ss_cold and ff_hot_low, not between ss and ff.
+The q/qb skew of tx_final_mux is +7.41 ps on rising q and -6.54 ps on falling q at ss_cold, and -2.68 and +3.27 ps at ff_hot_low, against the design target of 1 ps. The locked corners already miss it (1.85 ps at tt), and signoff/pending lists it as final_mux_skew. The opposite signs on the two edges mean that q and qb cross away from vdd/2, and the sign changes between the two crossings. At ss_cold the odd sub-drivers on the true and complement paths are therefore 7 ps apart at their inputs, and in driver_mux's clock 12 to 13 ps, which sets the modal step miss of section 4.5. The trim or resizing of the mid buffers that the serializer notes (section 5) propose must centre the skew between ss_cold and ff_hot_low, not between ss and ff.
 
 The 1010 pattern at q has a high time of 488.8 ps and a low time of 511.8 ps at ss_cold. That follows the bench's own clock, whose high time falls to 482.3 ps there, so it is not a figure of the serializer.
 
 ### 4.4 Divider complements at ss_cold
 
 The ck500 complement of tx_clock_divider trails ck500 by 14.33 ps at ss_cold, beyond the 12 ps that the serializer notes state (11.03 ps at tt). The 4:2 stage that ck500 times has 547 ps of setup slack at ss, so it costs no timing, and the divider starts on the third ck edge at every crossing. Either the notes take the crossing's figure or the two slave stages are balanced at ss_cold.
+
+### 4.5 Modal step at ss_cold behind the final multiplexer
+
+At ss_cold driver_mux's largest modal step is 3.59 ps, from code 6 to 7 on a rising edge with the partner low, against the specification's 3 ps. The step misses at ss_cold behind the final multiplexer; with ideal inputs the driver bench gives 2.693 ps there. The multiplexer's q and qb cross vdd/2 12 to 13 ps apart at ss_cold in the bench's clock, the rising output late (section 4.3), so on a rising partner-low edge the partner's odd unit turns off before its even unit turns on, and the edge reads -26.5 ps at code zero. The steps grow to about 3.6 ps where the edge's modal delay passes between about -14 and -2 ps. Three sizings of tx_final_mux that moved q's rising edge ahead brought ss_cold to 2.47 to 3.36 ps but took the step at ss to 3.07 and 3.51 ps or the range at ff to about 17 ps (driver notes, section 5.10), because the multiplexer's skew drifts by about 13 ps between ss and ss_cold. The row stands in signoff/pending as crossed_modal_step.
 
 ## 5. Not run
 

@@ -67,7 +67,7 @@ Further figures from design decks run in a working folder are given below. They 
 
 ### 3.1 Measurement
 
-The modal delay of an edge is taken at the near-end pads, where the modes are launched into the line. The odd-mode voltage (w0n - w1n) and the even-mode voltage ((w0n + w1n) / 2) are each timed at their own mid-crossing, halfway between their values at the edge's source step and 650 ps later, and the delay is the odd crossing less the even one. Eight edges, 700 ps apart, are taken in one transient at every code, so that each bit rises and falls once with its partner low and once with it high. The range is the least of the eight and the step figures are the worst over all eight. Each mode must move by at least 10 mV, and a level or crossing that is not found stops the bench with an error.
+The modal delay of an edge is taken at the near-end pads, where the modes are launched into the line. The odd-mode voltage (w0n - w1n) and the even-mode voltage ((w0n + w1n) / 2) are each timed at their own mid-crossing, halfway between their values at the edge's source step and 650 ps later, and the delay is the odd crossing less the even one. Eight edges, 700 ps apart, are taken in one transient at every code, so that each bit rises and falls once with its partner low and once with it high. The range is the least of the eight and the step figures are the worst over all eight. Each mode must move by at least 10 mV, and a level or crossing that is not found stops the bench with an error. The driver_mux design bench drives the same circuit from the final multiplexers (section 5.10).
 
 The first driver's bench took four edges, all with the partner low, 350 ps long. Its delay per code below is the mean of those four edges less the mean at code zero (driver bench, tt, schematic of the first driver).
 
@@ -186,7 +186,7 @@ The driver bench of attempt 1's best form gave a range of 37.5, 49.1 and 30.6 ps
 
 The fext row is not met, and the committed driver is kept. The best ratio of a design that holds every driver bench row is 0.66 at tt, and the best found at all is 0.41 to 0.49 over the corners (attempt 3), which fails the modal_step row. The sign-flipping part alone leaves about 1 mV at the best code. A switched triode driver with equal linear ramps and no gate charge, run on the ladder for the model notes, left 0.99 mV at its best code against 4.37 mV at code 0 (0.23, synthetic tt set), so the ratio needs the far-end same-sign part below about 0.7 mV at the best code. That asks for turn-on and turn-off matched within about 0.5 ps at every corner and for the multiplexer's real edges, whose crossing offset alone spans 3 ps over the corners, and for the gate-charge residual of about 1 mV at the far end to be removed. Only a decelerating turn-off came near 1 mV, and its conduction tail breaks the modal step. A turn-off whose conduction ends as fast as the turn-on's, with the gate charge compensated at the pad, was not found.
 
-The driver bench drives the pair from ideal edges. With the multiplexer's 1.7 ps crossing offset added to its inputs, the committed driver's largest step at tt rose from 2.01 to 2.90 ps and its code-zero readings reached 9.7 ps (design deck), so the modal_step row has less margin behind the real multiplexer than the bench shows.
+The driver bench drives the pair from ideal edges (driver_mux, section 5.10, drives it from the multiplexers). With the multiplexer's 1.7 ps crossing offset added to its inputs, the committed driver's largest step at tt rose from 2.01 to 2.90 ps and its code-zero readings reached 9.7 ps (design deck), so the modal_step row has less margin behind the real multiplexer than the bench shows.
 
 The last stage was then rebuilt to swing between VDD and a gate-low rail (section 5), which brought the far-end same-sign part at code zero from about 7 mV to 0.8 to 1.3 mV.
 
@@ -359,4 +359,22 @@ The pulse's size follows the wire's level through the units' conductance, so the
 
 Attempt 1 moves the moving wire's split between its undelayed and delayed step, which the partner's pulse must straddle, and barely moves the range. Attempt 2 fails because the kit's xhigh_po follows its resistor corner (1.60 kohm at ss, 1.20 kohm at ff, 1.61 kohm at ss_cold in ngspice's model, which carries no temperature coefficient for it), so it spreads the delay over the corners more than the transistors do. Attempts 3 to 7 widen the bank. The largest step always lies on a partner-low falling edge at ss near code 14, where the partner's own pulse makes the odd mode's crossing move about 1.8 times as fast as the gates, and the least range on a partner-high rising edge at ff, so the two limits leave a window of only a few per cent, and the committed bank holds each with about 2 % to spare (20.37 ps against 20 ps at ff, 2.941 ps against 3 ps at ss). In a shared diffusion row bit 0 weighed about 1.2 units (layout notes, section 4.7), which attempts 3 and 5 show as steps that alternate between odd and even codes, so bit 0 and bit 4 now sit on rows of their own and were trimmed until the odd and even codes stepped alike at ss.
 
-Attempts 1 and 2 were run in a working folder on the bench's circuit at codes 0 and 31 (attempt 2 at every code), attempts 3 to 6 in a working folder on the bench's circuit over all 32 codes, and attempt 7 is the driver bench (section 5.7). The committed bank puts about a third more capacitance on an odd predriver's bank node at full code, and the even banks' off units add their wider diffusion to every predriver alike, so code zero stays at zero modal delay by construction. At ff_slow_passives, a crossing of the corner notes, the range is 19.71 ps, and that miss stands in signoff/pending.
+Attempts 1 and 2 were run in a working folder on the bench's circuit at codes 0 and 31 (attempt 2 at every code), attempts 3 to 6 in a working folder on the bench's circuit over all 32 codes, and attempt 7 is the driver bench (section 5.7). The committed bank puts about a third more capacitance on an odd predriver's bank node at full code, and the even banks' off units add their wider diffusion to every predriver alike, so code zero stays at zero modal delay by construction. At ff_slow_passives, a crossing of the corner notes, the range is 19.71 ps, and that miss stands in signoff/pending; behind the final multiplexers (driver_mux, section 5.10) it is 20.44 ps.
+
+### 5.10 Behind the final multiplexer
+
+The driver bench feeds the pair ideal complementary edges, 40 ps through 300 ohm, so it does not show how the step row behaves behind tx_final_mux. The driver_mux design bench (benches/blocks/driver_mux.sp) feeds each driver as tx_slice does, by its own tx_final_mux (q and qb into a and ab, the partner's into b and bb), clocked at 1 GHz through kit clock inverters from sine sources and fed from kit buffers, with its eight edges three bits (1.5 ns) apart, launched alternately on the two clock phases, and each mode's levels taken at the launching clock edge and 1.5 ns later. At ss_cold q and qb cross vdd/2 12 to 13 ps apart in the bench's clock, the rising output late on both of its edges, with 20 to 80 % edges of 73 and 65 ps (design deck of the bench's circuit in a working folder). The partner's odd unit then turns off before its even unit turns on on a rising partner-low edge, and that edge reads -26.3 and -26.5 ps at code zero. At ss_cold driver_mux's largest step is 3.59 ps on that edge (crossed configuration, extracted driver), against 3 ps. At tt, ss and ff it gives ranges of 26.83, 34.26 and 21.20 ps and largest steps of 2.310, 2.817 and 1.997 ps (clean-clone CI run of 32230b9, in which the deck ran as the driver bench), and the other crossings hold (corner notes, section 3.1).
+
+In every run below, the largest steps of the rising partner-low edges lay where the edge's modal delay passed between about -14 and -2 ps: code 0 to 1 where code zero read -5 ps, codes 4 to 7 where it read -25 to -27 ps. Where code zero read +2 ps or more, those steps stayed at 2.7 ps or below. A mend must therefore move q's rising edge ahead of qb's falling one at ss_cold, where the multiplexer's stacked PMOS tristates and its output PMOS are weakest, without moving the falling partner-low edges at ss or the partner-high edges at ff, which need the opposite. Three sizings of tx_final_mux were run in copies of the bench's deck in a working folder, each on the extracted driver.
+
+| Attempt | Sizing | ss_cold | ss | tt | ff_hot_low | ff | Result |
+|---|---|---|---|---|---|---|---|
+| 1 | output stage 10.6/4.0 um (from 6.6/2.5), output pair halved, tristate pull-ups 1.6 um | 3.36 | 2.75 | 2.18 | 2.31 | not run | q/qb within 5.2 ps at vdd/2 at all five corners, but ss_cold's rising edges still read -5.0 ps at code zero |
+| 2 | as 1, output PMOS 12.0 um (P/N 3) | 2.47 | 3.07 (codes 0 to 20) | 2.24 | 2.39 | about 17 ps of range (estimate) | q rising 6 to 10 ps ahead at every corner; ss's falling edges and ff's partner-high edges lose |
+| 3 | as 2, mid buffers 4.8/1.76 um (from 2.1/0.8), local clock PMOS 1.8 um | 2.78 | 3.51 | 2.32 | 2.28 | 9 codes, partner-high steps as committed | ss's falling partner-low edges read -10.5 ps at code zero and step 3.51 ps at code 23 to 24 |
+
+The figures are the largest step over the eight edges, in ps. Attempt 2's ff run stopped with its time step too small at code 0 and, under Gear's method, ran seven codes, over which the partner-high edges stepped 0.52 ps a code against 0.63 to 0.65 ps for the committed multiplexer (21.3 ps of range in the same working-folder deck), so its range would fall near 17 ps. Attempts 1 and 2 ran with a trapezoidal clock and integration, attempt 3 under Gear's method with the shunt that the bench now sets; the ss run of attempt 2 was stopped after 20 codes. Side trials gave 3.86 ps at ss_cold with only the tristate pull-ups at 2.4 um, 3.78 and 3.64 ps with the tristate pull-ups of attempts 1 and 3 at 1.4 um, and 2.91 ps at ss (codes 0 to 18) with them at 2.0 um.
+
+The multiplexer's skew at vdd/2 drifts by about 13 ps between ss (100 C) and ss_cold with the committed sizes, because its PMOS lose more drive in the cold than its NMOS, and each sizing moved the drift and the centre together. No sizing of the three put ss_cold's rising edges above -2 ps at code zero while ss's falling edges and ff's partner-high steps stayed as committed, so the committed multiplexer stays, and the miss stands in signoff/pending. A mend in the driver, whose partner exchange would then not rest on q against qb, for example the odd predriver of the partner's complement taken from its true input through a delay-matched inverter, was not tried; it changes the drawn block.
+
+Behind the multiplexers, transients with trapezoidal 60 ps clock edges stopped with the time step too small at a clock source edge (in the ladder, the pad diodes and tx_gate_bias), and once at the first step when the operating point left a held 1 on q. driver_mux therefore takes its clock from sine sources, starts its transients from latches set by .ic, and runs them under Gear's method with a 1e12 ohm shunt on every node. When the deck ran as the driver bench in CI, the planted fault code_bits_exchanged still stopped at ff, at a data source edge on code 26, which voided the catch. The driver bench in CI therefore keeps its ideal inputs, and driver_mux runs at the crossed corners (`make crossed-corner-driver_mux`).
