@@ -552,7 +552,7 @@ Magic extracts every finger of the drawn driver as its own device, which gives n
 - Extraction is capacitance only. The strap and diffusion-contact resistance of the drawn driver's VDRV, ground, pad and VGL nets is counted by the layout script and placed in series; the resistance of its inner nets (poly gates, li straps) is not counted anywhere, and neither is the junction of each pull-down's n-well island, about 3 fF a gate.
 - The logic bench closes its loops around the link model of recorded tt, ss and ff block runs of the first drawn driver, not around transistors, and at zero delay. Its recorded parameter sets hold no unit edges, so its detailed front sees the driver with mirrored ramps, and the drawn driver's exchange enters its cases only as the stated glitch of case 11. The lane benches' train case runs on their own run's parameter file, which holds the units' measured edges.
 - With both receive clocks through delays of one table, PHASE knows the UI in codes only where two data crossings fall inside its scan. Where one error region shows (most clock phases at ff), the in-phase instant can land 2 to 47 ps from the eye centre at ff and about 69 ps at ss (logic notes, section 2), and case 2 of the logic bench misses by 4.3 ps. The quadrature delay in series after the in-phase delay would measure the UI; it was worked out and not built (rx_clock notes, section 5.6).
-- The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes run the driver bench on the present drawing's extraction and every other block's design bench on the schematic, and their misses stand in signoff/pending.
+- The lane, fext and model benches run at the locked corners only. The crossed corners of the corner notes run the driver and driver_mux benches on the present drawing's extraction and every other block's design bench on the schematic, and their misses stand in signoff/pending.
 - Every figure not met and every part not built are listed in signoff/pending.
 
 ## 12. CI check

@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners hold every device of both dies at one process, supply and temperature. The specification's ranges (1.8 V and 0.4 V each within 5 %, 0 to 100 C) also allow a process to meet the other end of the supply or temperature range, and the resistors and capacitors to sit at the other end from the transistors. Four such crossings are run outside CI, once for the shortest design bench of each leaf block, by `make crossed-corners` (benches/blocks/crossed.mk with the configuration benches/blocks/crossed.toml). The driver bench runs the drawn tx_driver's extraction with its strap resistance (section 3.1). Every other figure comes from the schematic.
+The locked corners hold every device of both dies at one process, supply and temperature. The specification's ranges (1.8 V and 0.4 V each within 5 %, 0 to 100 C) also allow a process to meet the other end of the supply or temperature range, and the resistors and capacitors to sit at the other end from the transistors. Four such crossings are run outside CI, once for the shortest design bench of each leaf block, by `make crossed-corners` (benches/blocks/crossed.mk with the configuration benches/blocks/crossed.toml). The driver and driver_mux benches run the drawn tx_driver's extraction with its strap resistance (section 3.1). Every other figure comes from the schematic.
 
 ## 1. Corners
 
@@ -65,7 +65,7 @@ The least range lies on a partner-high rising edge at every corner and the large
 
 The first driver's schematic, with four partner-low edges, gave a largest step of 4.95 ps at ss_cold, the step from code 0 to 1 on a rising edge, where its code-zero readings of rising and falling edges lay 29.6 ps apart. On the drawn gate-low driver the rising and falling edges' code-zero readings at ss_cold lie within 6.8 ps of each other over the eight edges, and the largest step is 2.69 ps.
 
-The driver_mux design bench (benches/blocks/driver_mux.sp) is the driver bench with each driver fed as tx_slice feeds it, by its own tx_final_mux (q and qb into a and ab, the partner's into b and bb), clocked at 1 GHz through kit clock inverters and fed from kit buffers, with its edges three bits apart. Its locked columns come from the clean-clone CI run of 32230b9, in which the same deck ran as the driver bench, and the crossings from `signoff sim` of the crossed configuration, one corner a run beside that CI run. The levels and crosstalk are operating points with static inputs and match the driver bench's.
+The driver_mux design bench (benches/blocks/driver_mux.sp) is the driver bench with each driver fed as tx_slice feeds it, by its own tx_final_mux (q and qb into a and ab, the partner's into b and bb), clocked at 1 GHz through kit clock inverters and fed from kit buffers, with its edges three bits apart. Its locked columns come from the clean-clone CI run of 32230b9, in which the same deck ran as the driver bench, and the crossings from `signoff sim` of the crossed configuration on that commit, where it also ran under the name driver, one corner a run beside that CI run. The levels and crosstalk are operating points with static inputs and match the driver bench's.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives | Limit |
 |---|---|---|---|---|---|---|---|---|
